@@ -1,0 +1,277 @@
+.subckt pdc clkin_p clkin_n clkout_p clkout_n sel_p sel_n divn_p divn_n swap_h swap_hb cal_on boost_on
++ up_p up_n dn1_p dn1_n dn2_p dn2_n early_p early_n inwin_p inwin_n iref vcc vdd vss
+
+* BIAS
+* Every tail is a multiple of the 100 uA unit below. MOS junction areas are left to the kit (pre_layout).
+Xmref iref iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1
+Xrbb vcc vbb vss rppd w=0.5u l=2.7u b=0  ; 1.5k at 0.1 mA, mid-swing reference
+Xqbb vbb vbb vbb2 vss npn13G2 Nx=1  ; level-2 reference, one VBE down
+Xrbb3 vbb2 vbb3 vss rppd w=0.5u l=5.6u b=0  ; 3k, vbb3 holds level-2 devices off
+Xmbb vbb3 iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1
+Xcref iref vss cap_cmim w=20u l=20u  ; tail drains kick the shared gate line
+Xcbb vbb vcc cap_cmim w=15u l=15u
+Xcbb2 vbb2 vcc cap_cmim w=15u l=15u
+
+* DOMAIN SWITCHES
+* lv devices are safe here because each sits under an hv tail and sees at most about 0.4 V.
+* They are wide so that their drop (a few mV) does not upset the mirror.
+Xmcal scal cal_on vss vss sg13_lv_nmos w=80u l=0.13u ng=16 m=1
+Xmmcal smis cal_on vss vss sg13_lv_nmos w=80u l=0.13u ng=16 m=1
+Xmmbst smis boost_on vss vss sg13_lv_nmos w=80u l=0.13u ng=16 m=1
+Xmbst sbst boost_on vss vss sg13_lv_nmos w=80u l=0.13u ng=16 m=1
+Xmsw0 ssw0 swap_hb vss vss sg13_hv_nmos w=100u l=0.45u ng=20 m=1
+Xmsw1 ssw1 swap_h vss vss sg13_hv_nmos w=100u l=0.45u ng=20 m=1
+
+* DUMMY MUX, CLKIN ON THE B (SELECTED) SIDE
+Xqr1 ckr_n clkin_p mr_b vss npn13G2 Nx=1
+Xqr2 ckr_p clkin_n mr_b vss npn13G2 Nx=1
+Xqr3 ckr_n vbb mr_a vss npn13G2 Nx=1
+Xqr4 ckr_p vbb mr_a vss npn13G2 Nx=1
+Xqr5 mr_b vbb2 mr_t vss npn13G2 Nx=1
+Xqr6 mr_a vbb3 mr_t vss npn13G2 Nx=1
+Xmr mr_t iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=5  ; 0.5 mA
+Xrr1 vcc ckr_p vss rppd w=0.5u l=0.9u b=0  ; 600, 300 mV swing
+Xrr2 vcc ckr_n vss rppd w=0.5u l=0.9u b=0
+
+* DUMMY MUX, CLKOUT ON THE A SIDE
+Xqo1 cko_n vbb mo_b vss npn13G2 Nx=1
+Xqo2 cko_p vbb mo_b vss npn13G2 Nx=1
+Xqo3 cko_n clkout_p mo_a vss npn13G2 Nx=1
+Xqo4 cko_p clkout_n mo_a vss npn13G2 Nx=1
+Xqo5 mo_b vbb3 mo_t vss npn13G2 Nx=1
+Xqo6 mo_a vbb2 mo_t vss npn13G2 Nx=1
+Xmo mo_t iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=5
+Xro1 vcc cko_p vss rppd w=0.5u l=0.9u b=0
+Xro2 vcc cko_n vss rppd w=0.5u l=0.9u b=0
+
+* WINDOW
+* Normal group: open while CLKIN, CLKOUT and DIV_N are all low.
+* After a missed injection CLKIN is already high, so the window is SEL high and CLKOUT low instead.
+Xqw1 win_p ckr_p wn vss npn13G2 Nx=1
+Xqw2 win_p cko_p wn vss npn13G2 Nx=1
+Xqw3 win_p divn_p wn vss npn13G2 Nx=1
+Xqw4 win_n vbb wn vss npn13G2 Nx=1
+Xqw5 win_p cko_p wm vss npn13G2 Nx=1
+Xqw6 win_p sel_n wm vss npn13G2 Nx=1
+Xqw7 win_n vbb wm vss npn13G2 Nx=1
+Xqw8 wn missn2 wt vss npn13G2 Nx=1
+Xqw9 wm vbb2 wt vss npn13G2 Nx=1
+Xmw wt iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3  ; 0.3 mA
+Xrw1 vcc win_p vss rppd w=0.5u l=1.7u b=0  ; 1k
+Xrw2 vcc win_n vss rppd w=0.5u l=1.7u b=0
+
+* RESET AND ARM LATCH
+* RST is UP AND DN1, so both orders of arrival take the same path. The window sets the arm latch
+* and RST clears it.
+Xqt1 rst_p up_n rt vss npn13G2 Nx=1
+Xqt2 rst_p dn1_n rt vss npn13G2 Nx=1
+Xqt3 rst_n vbb rt vss npn13G2 Nx=1
+Xmt rt iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3  ; 0.3 mA
+Xrt1 vcc rst_p vss rppd w=0.5u l=1.7u b=0  ; 1k
+Xrt2 vcc rst_n vss rppd w=0.5u l=1.7u b=0
+Xqa1 arm_p rst_p ah vss npn13G2 Nx=1
+Xqa2 arm_p arm_n ah vss npn13G2 Nx=1
+Xqa3 arm_n vbb ah vss npn13G2 Nx=1
+Xqa4 arm_n win2 at vss npn13G2 Nx=1
+Xqa5 ah vbb2 at vss npn13G2 Nx=1
+Xma at iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3
+Xra1 vcc arm_p vss rppd w=0.5u l=1.7u b=0
+Xra2 vcc arm_n vss rppd w=0.5u l=1.7u b=0
+
+* FOLLOWERS TO LEVEL 2
+Xqf1 vcc win_p win2 vss npn13G2 Nx=1
+Xmf1 win2 iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1
+Xqf2 vcc arm_p arm2p vss npn13G2 Nx=1
+Xmf2 arm2p iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1
+Xqf8 vcc arm_n arm2n vss npn13G2 Nx=1
+Xmf8 arm2n iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1
+Xqf3 vcc missed_n missn2 vss npn13G2 Nx=1
+Xmf3 missn2 iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1
+Xqf4 vcc sel_p sel2 vss npn13G2 Nx=1
+Xmf4 sel2 iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1
+Xqf7 vcc divn_n divb2 vss npn13G2 Nx=1
+Xmf7 divb2 iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1
+Xqf5 vcc cs_p clk2p vss npn13G2 Nx=1
+Xmf5 clk2p iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=2  ; 0.2 mA, the falling side sets the clock crossing
+Xqf9 vcc cs_n clk2n vss npn13G2 Nx=1
+Xmf9 clk2n iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=2
+Xqf6 vcc ckr_p ckr2 vss npn13G2 Nx=1
+Xmf6 ckr2 iref smis vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1
+
+* UP AND DN1
+* Armed: set by the clock edge, then held by the output. Disarmed: forced low.
+Xqu1 up_n ckr_p uh vss npn13G2 Nx=1
+Xqu2 up_n up_p uh vss npn13G2 Nx=1
+Xqu3 up_p vbb uh vss npn13G2 Nx=1
+Xqu4 uh arm2p ut vss npn13G2 Nx=1
+Xqu5 up_p arm2n ut vss npn13G2 Nx=1
+Xmu ut iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=5  ; 0.5 mA
+Xru1 vcc up_p vss rppd w=0.5u l=0.9u b=0
+Xru2 vcc up_n vss rppd w=0.5u l=0.9u b=0
+Xqd1 dn1_n cko_p dh vss npn13G2 Nx=1
+Xqd2 dn1_n dn1_p dh vss npn13G2 Nx=1
+Xqd3 dn1_p vbb dh vss npn13G2 Nx=1
+Xqd4 dh arm2p dt vss npn13G2 Nx=1
+Xqd5 dn1_p arm2n dt vss npn13G2 Nx=1
+Xmd dt iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=5
+Xrd1 vcc dn1_p vss rppd w=0.5u l=0.9u b=0
+Xrd2 vcc dn1_n vss rppd w=0.5u l=0.9u b=0
+
+* DN2
+* DN2 is DN1 AND a delayed copy of it, so it carries only the part of DN1 past the dead zone.
+Xqy1 dl_n dn1_p yt vss npn13G2 Nx=1
+Xqy2 dl_p dn1_n yt vss npn13G2 Nx=1
+Xmy yt iref sbst vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3  ; 0.3 mA
+Xry1 vcc dl_p vss rppd w=0.5u l=1.7u b=0
+Xry2 vcc dl_n vss rppd w=0.5u l=1.7u b=0
+Xcy dl_p dl_n cap_cmim w=5.5u l=5.5u  ; sets the delay
+Xqz1 dn2_p dn1_n zt vss npn13G2 Nx=1
+Xqz2 dn2_p dl_n zt vss npn13G2 Nx=1
+Xqz3 dn2_n vbb zt vss npn13G2 Nx=1
+Xmz zt iref sbst vss sg13_hv_nmos w=6u l=0.45u ng=1 m=5  ; 0.5 mA
+Xrz1 vcc dn2_p vss rppd w=0.5u l=0.9u b=0
+Xrz2 vcc dn2_n vss rppd w=0.5u l=0.9u b=0
+
+* SAMPLER GATES WITH SWAP
+* Gate 1 feeds the samplers' data and gate 2 their clock. Each group is a latch armed while SEL is
+* high or DIV_N is low: group A is set by CLKOUT, group B by CLKIN, and SWAP picks the group that
+* each gate runs. The latch keeps the edge until well after both edges, so the sampler clock is
+* never a short pulse.
+Xqs1 ds_n cko_p s1a vss npn13G2 Nx=1
+Xqs2 ds_n ds_p s1a vss npn13G2 Nx=1
+Xqs3 ds_p vbb s1a vss npn13G2 Nx=1
+Xqs4 s1a sel2 s1at vss npn13G2 Nx=1
+Xqs5 s1a divb2 s1at vss npn13G2 Nx=1
+Xqs6 ds_p vbb2 s1at vss npn13G2 Nx=1
+Xms1a s1at iref ssw0 vss sg13_hv_nmos w=6u l=0.45u ng=1 m=4
+Xqs7 ds_n ckr_p s1b vss npn13G2 Nx=1
+Xqs8 ds_n ds_p s1b vss npn13G2 Nx=1
+Xqs9 ds_p vbb s1b vss npn13G2 Nx=1
+Xqs10 s1b sel2 s1bt vss npn13G2 Nx=1
+Xqs11 s1b divb2 s1bt vss npn13G2 Nx=1
+Xqs12 ds_p vbb2 s1bt vss npn13G2 Nx=1
+Xms1b s1bt iref ssw1 vss sg13_hv_nmos w=6u l=0.45u ng=1 m=4
+Xrs1 vcc ds_p vss rppd w=0.5u l=1.2u b=0
+Xrs2 vcc ds_n vss rppd w=0.5u l=1.2u b=0
+Xqc1 cs_n cko_p s2a vss npn13G2 Nx=1
+Xqc2 cs_n cs_p s2a vss npn13G2 Nx=1
+Xqc3 cs_p vbb s2a vss npn13G2 Nx=1
+Xqc4 s2a sel2 s2at vss npn13G2 Nx=1
+Xqc5 s2a divb2 s2at vss npn13G2 Nx=1
+Xqc6 cs_p vbb2 s2at vss npn13G2 Nx=1
+Xms2a s2at iref ssw1 vss sg13_hv_nmos w=6u l=0.45u ng=1 m=4
+Xqc7 cs_n ckr_p s2b vss npn13G2 Nx=1
+Xqc8 cs_n cs_p s2b vss npn13G2 Nx=1
+Xqc9 cs_p vbb s2b vss npn13G2 Nx=1
+Xqc10 s2b sel2 s2bt vss npn13G2 Nx=1
+Xqc11 s2b divb2 s2bt vss npn13G2 Nx=1
+Xqc12 cs_p vbb2 s2bt vss npn13G2 Nx=1
+Xms2b s2bt iref ssw0 vss sg13_hv_nmos w=6u l=0.45u ng=1 m=4
+Xrc1 vcc cs_p vss rppd w=0.5u l=1.2u b=0
+Xrc2 vcc cs_n vss rppd w=0.5u l=1.2u b=0
+Xcc cs_p cs_n cap_cmim w=2.2u l=2.2u  ; matches the heavier load on the data gate
+
+* OFFSET BUFFERS
+* Delayed data for the -20 ps sampler, delayed clock (on a shifted rail, so it stays at level 2)
+* for the +20 ps sampler.
+Xqb1 dd_n ds_p bt vss npn13G2 Nx=1
+Xqb2 dd_p ds_n bt vss npn13G2 Nx=1
+Xmb bt iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3
+Xrb1 vcc dd_p vss rppd w=0.5u l=1.7u b=0
+Xrb2 vcc dd_n vss rppd w=0.5u l=1.7u b=0
+Xcb dd_p dd_n cap_cmim w=3u l=3u  ; sets the -20 ps offset
+Xqk0 vcc vcc ksh vss npn13G2 Nx=1
+Xqk1 kd_n clk2p kt vss npn13G2 Nx=1
+Xqk2 kd_p clk2n kt vss npn13G2 Nx=1
+Xmk kt iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3
+Xrk1 ksh kd_p vss rppd w=0.5u l=1.7u b=0
+Xrk2 ksh kd_n vss rppd w=0.5u l=1.7u b=0
+Xck kd_p kd_n cap_cmim w=2u l=2u  ; sets the +20 ps offset
+
+* INWIN SAMPLERS
+* Masters track while their clock is low. The shared slave takes late AND NOT early.
+Xqp1 pm_n ds_p pmt vss npn13G2 Nx=1
+Xqp2 pm_p ds_n pmt vss npn13G2 Nx=1
+Xqp3 pm_n pm_p pmh vss npn13G2 Nx=1
+Xqp4 pm_p pm_n pmh vss npn13G2 Nx=1
+Xqp5 pmh kd_p pt vss npn13G2 Nx=1
+Xqp6 pmt kd_n pt vss npn13G2 Nx=1
+Xmp pt iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3
+Xrp1 vcc pm_p vss rppd w=0.5u l=1.7u b=0
+Xrp2 vcc pm_n vss rppd w=0.5u l=1.7u b=0
+Xqn1 nm_n dd_p nmt vss npn13G2 Nx=1
+Xqn2 nm_p dd_n nmt vss npn13G2 Nx=1
+Xqn3 nm_n nm_p nmh vss npn13G2 Nx=1
+Xqn4 nm_p nm_n nmh vss npn13G2 Nx=1
+Xqn5 nmh clk2p nt vss npn13G2 Nx=1
+Xqn6 nmt clk2n nt vss npn13G2 Nx=1
+Xmn nt iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3
+Xrn1 vcc nm_p vss rppd w=0.5u l=1.7u b=0
+Xrn2 vcc nm_n vss rppd w=0.5u l=1.7u b=0
+Xqi1 inwin_p pm_n it vss npn13G2 Nx=1
+Xqi2 inwin_p nm_p it vss npn13G2 Nx=1
+Xqi3 inwin_n vbb it vss npn13G2 Nx=1
+Xqi4 inwin_n inwin_p ih vss npn13G2 Nx=1
+Xqi5 inwin_p inwin_n ih vss npn13G2 Nx=1
+Xqi6 it clk2p iq vss npn13G2 Nx=1
+Xqi7 ih clk2n iq vss npn13G2 Nx=1
+Xmi iq iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3
+Xri1 vcc inwin_p vss rppd w=0.5u l=1.7u b=0
+Xri2 vcc inwin_n vss rppd w=0.5u l=1.7u b=0
+
+* EARLY SAMPLER
+* The master takes data AND NOT MISSED, so a missed injection forces the next decision to slow.
+Xqe1 em_p ds_n emt vss npn13G2 Nx=1
+Xqe2 em_p missed_p emt vss npn13G2 Nx=1
+Xqe3 em_n vbb emt vss npn13G2 Nx=1
+Xqe4 em_n em_p emh vss npn13G2 Nx=1
+Xqe5 em_p em_n emh vss npn13G2 Nx=1
+Xqe6 emh clk2p et vss npn13G2 Nx=1
+Xqe7 emt clk2n et vss npn13G2 Nx=1
+Xme et iref scal vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3
+Xre1 vcc em_p vss rppd w=0.5u l=1.7u b=0
+Xre2 vcc em_n vss rppd w=0.5u l=1.7u b=0
+Xqg1 early_n em_p egt vss npn13G2 Nx=1
+Xqg2 early_p em_n egt vss npn13G2 Nx=1
+Xqg3 early_n early_p egh vss npn13G2 Nx=1
+Xqg4 early_p early_n egh vss npn13G2 Nx=1
+Xqg5 egt clk2p gt vss npn13G2 Nx=1
+Xqg6 egh clk2n gt vss npn13G2 Nx=1
+Xmg gt iref scal vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3
+Xrg1 vcc early_p vss rppd w=0.5u l=1.7u b=0
+Xrg2 vcc early_n vss rppd w=0.5u l=1.7u b=0
+
+* MISSED
+* Flip-flop on CLKIN's rising edge that stores SEL low. Unpowered, both outputs sit at VCC,
+* which reads as not missed at the window.
+Xqm1 mq_n sel_n mqt vss npn13G2 Nx=1
+Xqm2 mq_p vbb mqt vss npn13G2 Nx=1
+Xqm3 mq_n mq_p mqh vss npn13G2 Nx=1
+Xqm4 mq_p mq_n mqh vss npn13G2 Nx=1
+Xqm5 mqh ckr2 mt vss npn13G2 Nx=1
+Xqm6 mqt vbb2 mt vss npn13G2 Nx=1
+Xmm mt iref smis vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3
+Xrm1 vcc mq_p vss rppd w=0.5u l=1.7u b=0
+Xrm2 vcc mq_n vss rppd w=0.5u l=1.7u b=0
+Xqv1 missed_n mq_p mvt vss npn13G2 Nx=1
+Xqv2 missed_p mq_n mvt vss npn13G2 Nx=1
+Xqv3 missed_n missed_p mvh vss npn13G2 Nx=1
+Xqv4 missed_p missed_n mvh vss npn13G2 Nx=1
+Xqv5 mvt ckr2 vt vss npn13G2 Nx=1
+Xqv6 mvh vbb2 vt vss npn13G2 Nx=1
+Xmv vt iref smis vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3
+Xrv1 vcc missed_p vss rppd w=0.5u l=1.7u b=0
+Xrv2 vcc missed_n vss rppd w=0.5u l=1.7u b=0
+
+* WIRE LOADS
+Cwup1 up_p vss 5f  ; route to the pump
+Cwup2 up_n vss 5f
+Cwdn1 dn1_p vss 5f
+Cwdn2 dn1_n vss 5f
+Cwdn3 dn2_p vss 5f
+Cwdn4 dn2_n vss 5f
+Cwea1 early_p vss 10f  ; route to the converter
+Cwea2 early_n vss 10f
+Cwin1 inwin_p vss 10f
+Cwin2 inwin_n vss 10f
+.ends pdc

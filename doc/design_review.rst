@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who saw only the
+requirements and the plan. Each finding below was shown with a failing
+case, and the plan was fixed before any circuit was drawn up. The last
+column names the test or run that covers the fix. Where that test does not
+exist yet, the row says so and names the row or bench that will cover it.
+Every part not built yet also stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Tail current follows V_BG/R, so a line sized for 2.0 to 3.8 GHz at
+       the typical corner falls to about 3.08 GHz at its top at ss_125C and
+       rises to about 2.49 GHz at its bottom at ff_m40C.
+     - serious
+     - The typical line covers about 1.8 to 4.3 GHz in 32 bands. The divider
+       and the detector are rated for the top band at ff_m40C.
+     - Rows line_low, line_high and band_overlap of the blocks bench at
+       every corner. The crossings outside CI are not run yet.
+   * - DR-2
+     - An npn pair cannot take a 1.2 V select, and a 1.2 V gate cannot switch
+       the filter's gates over the 0.8 to 1.8 V VCTRL range.
+     - serious
+     - Selects and filter gates pass the level cell (hv devices). Only tail
+       on/off switches take 1.2 V.
+     - The level cell's own testbench and the closed loop, whose preset and
+       n8 pass the level cell. A filter and level check inside the blocks
+       bench at each corner is not built yet.
+   * - DR-3
+     - Swapping the PD inputs flipped the PD offset but not the sampler's,
+       so the mean of the two trim searches kept the PD offset in the lock
+       point.
+     - serious
+     - SWAP exchanges the samplers' clock and data only. The logic inverts
+       EARLY while SWAP is high.
+     - The pdc testbench exercises SWAP on the samplers. Row trim_mismatch
+       (offset bench) and a logic bench case with a sampler offset are not
+       built yet.
+   * - DR-4
+     - A keep-alive current of the UP mirror reached VCTRL as DC, 25 ps of
+       offset for 4 uA, beyond the trim range.
+     - serious
+     - UP is always on and steered between VCTRL and a dump node held at
+       VCTRL. DC on VCTRL other than TRIM stays under 0.2 uA.
+     - The pump testbench (DC current at VCTRL over trim codes). The offset
+       bench's untrimmed offset is not built yet.
+   * - DR-5
+     - With R1 = 4 kOhm the proportional kick equalled the integral gain,
+       so the bandwidth reached 19.5 MHz or a first-order model failed the
+       agreement row.
+     - serious
+     - C1 = 0.5 pF, C2 = 0.1 pF, R1 = 0.5 kOhm (kick 8 %), and the model
+       carries both paths.
+     - The pump testbench measures the kick. Rows bandwidth and agreement
+       need the model, which is not built yet.
+   * - DR-6
+     - The band search's first step at N = 8 is later than the slow capture
+       limit, EARLY alternates, and DN2 drove VCTRL the wrong way.
+     - serious
+     - MISSED forces the next decision to slow and raises UP. DN2 is the
+       part of DN1 past a dead zone. The loop closes from the fast side.
+     - The pdc testbench sweeps the error over +-1 ns with the missed case.
+       The closed loop closes from vfast with DN2 on. The logic bench case
+       from code 16 is not built yet.
+   * - DR-7
+     - The window closed on the first edge, so UP and DN1 never overlapped
+       and the loop dithered by +-2.6 ps.
+     - serious
+     - WIN arms the PD, both flip-flops take their edges and reset
+       together, so the detector is linear through zero.
+     - The pdc testbench transfer through zero, and row period_error of
+       the loop bench.
+   * - DR-8
+     - The detector's gates needed 9 to 14 mA, which took the total power
+       to 75 to 90 mW.
+     - serious
+     - Each gate is budgeted, and the EARLY sampler, SWAP and DN2 are
+       powered only while calibrating or boosting.
+     - Row power of the loop bench.
+   * - DR-9
+     - At 125 C and VCC = 2.625 V an npn tail under a single-level cell sees
+       about 1.73 V, over BVCEO.
+     - serious
+     - Every npn keeps VCE at or below 1.4 V there, by degeneration or an
+       hv NMOS sink.
+     - The hot, high-supply crossing with a check of every npn's VCE is not
+       run yet.
+   * - DR-10
+     - In standby the samplers kept clocking, loss of lock was declared and
+       the band search overwrote BAND and VCTRL.
+     - serious
+     - The sequencer and the lock counters freeze in standby, lock clears on
+       entry and the count restarts at wake.
+     - Logic bench standby case and row relock, not built yet.
+   * - DR-11
+     - An N change during standby woke the ring 625 ps ahead of the
+       reference, past the capture range.
+     - serious
+     - BAND and TRIM are kept for each N, and a change of N clears lock.
+     - Logic bench N-change case and row cold_lock_2g4, not built yet.
+   * - DR-12
+     - The fine range was spread over 0.8 V, so K was 0.125 and the slow
+       corner's bandwidth fell under 6 MHz.
+     - serious
+     - N times dT/dV is 250 ps/V over 1.0 V with I_CP = 400 uA and 0.6 pF.
+       K is checked at both ends of the fine range at every corner.
+     - The blocks bench prints the gain at both ends of the fine range at
+       every corner. Rows bandwidth and relock need the model, not built
+       yet.
+   * - DR-13
+     - A 5-bit search and the rounded mean of two codes left 1.17 ps, and
+       the period-error budget reached 4.7 ps.
+     - serious
+     - TRIM is 6 bits, each search runs at 5 bits with a half-step offset,
+       and the mean is applied exactly.
+     - Rows period_error and trim_mismatch. The logic and the offset bench
+       are not built yet.
+   * - DR-14
+     - The closed loop on transistors may take 20 to 60 minutes a corner.
+     - serious
+     - The lock run is short, the first loop measures its time, and over
+       30 minutes a corner the loop bench takes the two-run form.
+     - The loop bench prints loop_seconds at every corner, and the
+       datasheet records it.

@@ -1,0 +1,148 @@
+Design failures
+===============
+
+Each note gives what failed, the cause and the fix. Notes are grouped by
+block and kept in the order they were met.
+
+Ring and line bias
+------------------
+
+- The operating point would not converge with ``.ic`` on the ring outputs.
+  The line testbench now starts from the balanced operating point and a
+  real CLKIN edge passed by the MUX.
+- With a 300 mV load drop CLKOUT swung only about 100 mV, because a
+  three-stage CML ring runs near-sinusoidal. The drop was raised to 450 mV
+  (0.18 VCC), which gives about 180 mV per side. A latch pair at 25 % of the
+  tail gave nothing at these speeds and was removed.
+- At low bands the triode PMOS load alone pushed vload near 1.6 V, where the
+  PMOS sat close to saturation and the common-mode drop fell to 0.1 V. A
+  750 ohm rppd in parallel with each load fixed it.
+- The first corner runs gave line_high 2.79 GHz at ss_125C and line_low
+  2.77 GHz at ff_m40C. A DAC cascode gated at VDD left the mirrors in
+  triode at 1.14 V, the swing reference moved with the resistor corner, and
+  the loads ran out of strength at band 31. The switches now scale with
+  their mirrors, the drop comes from an rhigh divider of VCC, and the loads
+  were widened from 48 to 64 um.
+- The standby switch in the unit mirror's drain starved it at VDD = 1.14 V
+  (78 uA instead of 100 uA). A lower-overdrive mirror and a 40 um switch
+  fixed it.
+- The fine gain came out at 203/184 ps/V with a 55 kOhm V-to-I resistor and
+  332/271 ps/V with 42 kOhm. It was set with 48 kOhm.
+- In the closed loop the ring's frequency followed VCTRL about 20 ns late,
+  so VCTRL ran to 0.35 V while the period error barely moved, and the loop
+  never locked. Every other block swapped alone into the behavioural loop
+  locked. The slow node was in the replica and tail-line path of the line
+  bias, which is being made fast enough to follow VCTRL within a reference
+  period.
+
+Divider
+-------
+
+- SEL = TCQ AND NOT(CLKIN AND CLKOUT) glitched at the first CLKOUT fall of
+  the count, because CLKOUT falls before TCQ. SEL now takes the retiming
+  master, which is already low then: SEL = TCQ AND (NOT CLKIN OR M).
+- Hold cannot force a stage by pulling its threshold above VCC. Each forced
+  stage is arranged so that its input side wins when the threshold is
+  pulled down.
+- Freezing the divide-by-2 in hold left the counter's opaque latches
+  random. The counter is forced while the divide-by-2 runs, so SEL falls at
+  the first or second overlap after release.
+- DIV_N = NOT TCQ opened the detector window during hold and in the slaved
+  period after release, and DN1 then ran for most of a reference period.
+  DIV_N now comes from its own latch, which stays high in hold.
+- The DIV_N latch taking the retiming master missed at 5.3 GHz, because two
+  latch delays did not fit in half a period. It now decodes the counter.
+- Hold forcing failed at ss_125C with 12 kOhm and a 2 um NMOS. 6 kOhm and
+  10 um fixed it.
+- Standby left 1.3 mA flowing, because an lv PMOS pull-down with its body
+  at VDD left the gate line at 0.55 V. An lv inverter and NMOS pull-down
+  replaced it.
+
+Detector
+--------
+
+- When CLKIN switched, the bias lines and the tail gate line bounced 15 to
+  25 mV and set the arm and DN1 latches outside the window. Larger cmim
+  decoupling fixed it.
+- UP reached only half swing before the reset arrived. The reset now comes
+  from a separate gate after UP AND DN1.
+- UP reached the arm latch through a level-2 follower and DN1 through
+  level 1, which gave a gain of 1.5 near zero error. A symmetric RST gate
+  fixed it.
+- The kit's ``w`` is the total width, so ``w=8u ng=8`` is 8 um, and the
+  switched tails ran at half current. The switches are now 80 um (lv) and
+  100 um (hv).
+- A plain SEL AND CLKOUT falls again with CLKOUT, so for errors earlier than
+  half an output period EARLY read late. The sampler data is now a latch
+  meaning "CLKOUT has risen", and the matched clock gate is the same latch
+  set by CLKIN.
+- The single-ended level-2 clock had only 50 mV of overdrive. Differential
+  followers fixed it.
+- The sampler offset was -12 ps, because the data gate carried more load
+  than the clock gate. A 2.2 um matching cmim on the clock gate fixed it.
+- The clock followers at 0.1 mA set the crossing time with their falling
+  side at ss_125C. They now run at 0.2 mA.
+
+Pump and filter
+---------------
+
+- Resistor sinks on the DN followers divided the base swing to 0.22 V, so
+  the idle switch leaked when hot. Current-source sinks fixed it.
+- With boost off the DN2 bases floated high and forward-biased the out-side
+  collector, putting 0.8 uA into VCTRL. The DN2 follower sinks now stay on.
+- The dump follower's hv PMOS diode load needed 1.45 V, so the dump node sat
+  at 2.09 V with VCTRL at 1.8 V. 20 um loads fixed it.
+- The trim step came out 2.6 times too large, because the unit currents were
+  mirrored from a short-channel diode. The reference diode now uses the same
+  long devices.
+- UP gave nothing below 35 ps. The driver tail's drain capacitance starved
+  the pair, the followers fell slowly, and the current-source node charged
+  while both switches were off. An 800 uA driver, 300 uA follower sinks and
+  a 50 mV offset in the UP shift fixed most of it. UP is still non-linear
+  under about 60 ps.
+- The first isolation gate added 0.17 pF, so the filter came to 0.77 pF.
+  Smaller gates, C1 = 0.45 pF and C2 = 0.05 pF bring it to 0.61 pF at tt_27C.
+- Standby did not converge at ss_125C because the follower nodes floated.
+  The follower amplifier now stays on in standby.
+
+Bias and level shifters
+-----------------------
+
+- At 125 C the bandgap found a second stable state with V_BG near 1.93 V and
+  both npn saturated. A clamp PMOS from V_BG turns the output device off in
+  that state, and an open-loop sweep now shows one operating point.
+- The presets settled in 18 to 24 ns because of slew limiting and charge
+  sharing with the output capacitor. A 200 uA tail and 0.2 pF fixed it.
+- Q2 reached VCE = 1.48 V at -40 C and 2.625 V. A 0.1 V rppd drop in each
+  collector brings it to 1.40 V.
+
+Driver and converter
+--------------------
+
+- The first converter's pseudo-NMOS stage reached only 0.51 V, because the
+  diode-connected hv PMOS of its mirror turned off with a slow tail. The
+  switching threshold was set at half the on-current.
+- An hv PMOS level-shift pair would not switch on 300 mV. An npn pair with a
+  mirror replaced it.
+- An off converter npn reached VCE = 1.78 V at ff_m40C, because its
+  collector floated to VCC. Unused collectors now go to a node one VBE below
+  VCC.
+
+Benches and simulation
+----------------------
+
+- Newton's method found no operating point for the whole IP, nor for the
+  detector or the converter alone, once two or more latches sat together
+  (the HBT thermal nodes went to NaN). Gmin and source stepping fail too.
+  Every deck now takes its operating point from a pseudo-transient
+  (``optran 0 0 0 100p 20n 0``) straight away.
+- A fast supply ramp from zero left the bandgap in a wrong state (V_BG near
+  0.7 V after 60 ns), so power-up transients are not used to start a bench.
+- The default reltol left about 2 ps of numerical jitter in every reference
+  period. The decks run at reltol = 1e-4.
+- While SEL is held high, the window opens on CLKOUT alone and DN1 runs for
+  most of a reference period. The loop bench keeps the pump off until the
+  first injected edge after the divider's release.
+- The behavioural detector built from XSPICE flip-flops showed about 1.5 ps
+  of UP and DN1 width noise from the bridges' time steps. Its latches are
+  analog now.

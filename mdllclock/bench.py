@@ -1,0 +1,231 @@
+"""The blocks and loop benches: ngspice runs at the sign-off corner, measured into the specification's figures.
+
+    python3 -m mdllclock.bench blocks    line sweep over every band, driver into its load
+    python3 -m mdllclock.bench loop      band search, trim sweep and the closed loop on transistors
+"""
+
+import csv
+import sys
+import time
+
+from . import measure, waves
+from .ngspice import Corner, SimulationError, deck, run
+
+F_REF = 400e6
+T_REF = 1 / F_REF
+N = 8
+F_TARGET = N * F_REF
+VCTRL_SLOW, VCTRL_MID, VCTRL_FAST = 0.8, 1.3, 1.8
+BANDS = 32
+TRIM_ZERO = 32
+
+# LOOP TIMING
+FIRST_EDGE = 1e-9
+HOLD_RELEASE = FIRST_EDGE + 3 * T_REF - 0.6e-9
+CLOSE = FIRST_EDGE + 3 * T_REF + 0.5e-9
+BOOST_CYCLES = 16
+LOOP_CYCLES = 56
+
+
+def bits(code, width):
+    return [(code >> bit) & 1 for bit in range(width)]
+
+
+def report(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+# LINE
+
+def line_sweep(corner, points, name):
+    """Free-running frequency of the ring at each (band, vctrl), and the driver delay at each point."""
+    params = {f"bit{bit}": 0 for bit in range(5)} | {"vctrl": VCTRL_MID}
+    control = ["set wr_singlescale", "set wr_vecnames",
+               "save v(clkout_p) v(clkout_n) v(out_p) v(out_n)"]
+    for index, (band, vctrl) in enumerate(points):
+        control += [f"alter vband{bit} dc = {corner.vdd * level}" for bit, level in enumerate(bits(band, 5))]
+        control += [f"alter vvctrl dc = {vctrl}",
+                    "tran 2p 7n 0 4p",
+                    "let clkout = v(clkout_p) - v(clkout_n)",
+                    "let out = v(out_p) - v(out_n)",
+                    f"wrdata {name}_{index}.txt clkout out",
+                    "destroy all"]
+    text = deck(f"* {name}: ring line sweep at {corner.name}", corner,
+                ["benches/cml_load.cir", "benches/line.cir"], params, control)
+    run(name, text, corner.folder)
+
+    results = {}
+    for index, point in enumerate(points):
+        data = waves.read(corner.folder / f"{name}_{index}.txt", ["time", "clkout", "out"])
+        frequency = measure.frequency(data["time"], data["clkout"], 3e-9, 4)
+        delay = measure.driver_delay(data["time"], data["clkout"], data["out"], 3e-9)
+        results[point] = (frequency, delay)
+    return results
+
+
+def write_tuning(path, results):
+    with open(path, "w", newline="") as handle:
+        table = csv.writer(handle)
+        table.writerow(["band", "vctrl", "f_ghz"])
+        for (band, vctrl), (frequency, _) in sorted(results.items()):
+            table.writerow([band, vctrl, f"{frequency / 1e9:.5f}"])
+
+
+def blocks(corner):
+    points = [(band, vctrl) for band in range(BANDS) for vctrl in (VCTRL_SLOW, VCTRL_MID, VCTRL_FAST)]
+    results = line_sweep(corner, points, "line")
+    write_tuning(corner.folder / "tuning.csv", results)
+
+    f_min = [results[(band, VCTRL_SLOW)][0] for band in range(BANDS)]
+    f_max = [results[(band, VCTRL_FAST)][0] for band in range(BANDS)]
+    report("line_low_ghz", f_min[0] / 1e9)
+    report("line_high_ghz", f_max[-1] / 1e9)
+    report("band_overlap_pct", measure.band_overlap_pct(f_min, f_max))
+
+    nearest = min(range(BANDS), key=lambda band: abs(results[(band, VCTRL_MID)][0] - F_TARGET))
+    slow, mid, fast = (results[(nearest, vctrl)][0] for vctrl in (VCTRL_SLOW, VCTRL_MID, VCTRL_FAST))
+    report("target_band", nearest)
+    report("fine_range_pct", 100 * (fast - slow) / mid)
+    report("gain_slow_ps_per_v", N * (1 / slow - 1 / mid) / (VCTRL_MID - VCTRL_SLOW) * 1e12)
+    report("gain_fast_ps_per_v", N * (1 / mid - 1 / fast) / (VCTRL_FAST - VCTRL_MID) * 1e12)
+    report("driver_delay_ps", results[(nearest, VCTRL_MID)][1] * 1e12)
+
+
+# BAND SEARCH
+
+def band_search(corner):
+    """Binary search from the MSB at mid VCTRL, as the logic runs it: a fast ring takes the lower band."""
+    band = 0
+    for bit in reversed(range(5)):
+        trial = band | (1 << bit)
+        frequency, _ = line_sweep(corner, [(trial, VCTRL_MID)], f"search{bit}")[(trial, VCTRL_MID)]
+        print(f"band search: code {trial} runs at {frequency / 1e9:.4f} GHz", flush=True)
+        if frequency <= F_TARGET:
+            band = trial
+    return band
+
+
+# TRIM
+
+TRIM_CODES = (16, 48)
+TRIM_PRESET_END = 3.1e-9
+TRIM_CYCLES = 8
+C_FILTER = 0.6e-12
+I_CP = 400e-6
+
+
+def trim_sweep(corner):
+    """Drift of VCTRL with the detector and pump in lock at two TRIM codes, and the code that stops it."""
+    control = ["set wr_singlescale", "set wr_vecnames", "save v(vctrl) v(clkin_p) v(clkin_n)"]
+    stop = FIRST_EDGE + (TRIM_CYCLES + 2) * T_REF
+    for code in TRIM_CODES:
+        control += [f"alter vtrim{bit} dc = {corner.vdd * level}" for bit, level in enumerate(bits(code, 6))]
+        control += [f"tran 2p {stop:.4e} 0 5p",
+                    "let clkin = v(clkin_p) - v(clkin_n)",
+                    f"wrdata trim_{code}.txt v(vctrl) clkin",
+                    "destroy all"]
+    text = deck(f"* trim: static offset of detector and pump at {corner.name}", corner,
+                ["benches/cml_load.cir", "benches/trim_sweep.cir"], {"skew": 0}, control, hierarchy=())
+    run("trim", text, corner.folder)
+
+    slopes = []
+    for code in TRIM_CODES:
+        data = waves.read(corner.folder / f"trim_{code}.txt", ["time", "v(vctrl)", "clkin"])
+        edges = measure.crossings(data["time"], data["clkin"], "rise")
+        samples = edges[edges > TRIM_PRESET_END + T_REF] - 0.2e-9
+        if len(samples) < 4:
+            raise ValueError(f"trim run at code {code} holds only {len(samples)} reference periods after the preset")
+        slopes.append(measure.drift(data["time"], data["v(vctrl)"], samples))
+        print(f"trim code {code}: VCTRL drifts {slopes[-1] * 1e-6:+.4f} mV/ns", flush=True)
+
+    (low, high), (slope_low, slope_high) = TRIM_CODES, slopes
+    untrimmed = slope_low + (slope_high - slope_low) * (TRIM_ZERO - low) / (high - low)
+    return measure.trim_zero(TRIM_CODES, slopes), untrimmed * T_REF * C_FILTER / I_CP
+
+
+# CLOSED LOOP
+
+def loop_run(corner, band, trim):
+    release_boost = CLOSE + BOOST_CYCLES * T_REF
+    stop = CLOSE + LOOP_CYCLES * T_REF
+    params = ({f"band{bit}": level for bit, level in enumerate(bits(band, 5))}
+              | {f"trim{bit}": level for bit, level in enumerate(bits(trim, 6))}
+              | {"thold": f"{HOLD_RELEASE:.4e}", "tclose": f"{CLOSE:.4e}", "tboost": f"{release_boost:.4e}"})
+    control = ["set wr_singlescale", "set wr_vecnames",
+               "save v(out_p) v(out_n) v(clkin_p) v(clkin_n) v(xdut.vctrl) i(vvcc) i(vvdd)",
+               f"tran 2p {stop:.4e} 0 5p",
+               "let out = v(out_p) - v(out_n)",
+               "let clkin = v(clkin_p) - v(clkin_n)",
+               "let vctrl = v(xdut.vctrl)",
+               "let ivcc = i(vvcc)",
+               "let ivdd = i(vvdd)",
+               "wrdata loop.txt out clkin vctrl ivcc ivdd"]
+    text = deck(f"* loop: closed loop at {corner.name}", corner, ["benches/loop.cir"], params, control,
+                hierarchy=("circuits/ring.sp", "circuits/mdll.sp"), pseudo_transient=True)
+    wall = time.monotonic()
+    run("loop", text, corner.folder)
+    print(f"loop run: {time.monotonic() - wall:.0f} s wall", flush=True)
+    return waves.read(corner.folder / "loop.txt", ["time", "out", "clkin", "vctrl", "ivcc", "ivdd"]), time.monotonic() - wall
+
+
+def loop(corner):
+    band = band_search(corner)
+    report("band", band)
+    trim, offset = trim_sweep(corner)
+    report("trim", trim)
+    report("untrimmed_offset_ps", offset * 1e12)
+
+    data, seconds = loop_run(corner, band, trim)
+    report("loop_seconds", seconds)
+
+    reference = measure.crossings(data["time"], data["clkin"], "rise")
+    reference = reference[reference > CLOSE]
+    output = measure.crossings(data["time"], data["out"], "fall")
+    _, errors = measure.period_errors(output, reference, N, T_REF / N / 3)
+    for index, error in enumerate(errors):
+        print(f"reference period {index}: period error {error * 1e12:+.2f} ps", flush=True)
+
+    figure("start_error_ps", lambda: measure.start_error(errors) * 1e12)
+    if figure("lock_cycles", lambda: locked(errors)) is None:
+        print("period_error_ps, spur_dbc and power_mw not measured: they are figures in lock", flush=True)
+        return
+    figure("period_error_ps", lambda: measure.locked_period_error(errors) * 1e12)
+    figure("spur_dbc", lambda: measure.spur_dbc(F_TARGET, measure.locked_period_error(errors)))
+    start, end = measure.last_periods(reference)
+    figure("power_mw", lambda: 1e3 * measure.supply_power(
+        data["time"], {"vcc": data["ivcc"], "vdd": data["ivdd"]}, {"vcc": corner.vcc, "vdd": corner.vdd}, start, end))
+
+
+def locked(errors):
+    cycles = measure.lock_cycles(errors)
+    if cycles is None:
+        raise ValueError("the period error is outside 5 ps at the end of the run, so the loop never locked")
+    return cycles
+
+
+def figure(name, compute):
+    """Print one figure. A figure that can't be had is left unprinted, so its row fails as unmeasured."""
+    try:
+        value = compute()
+    except ValueError as failure:
+        print(f"{name} not measured: {failure}", flush=True)
+        return None
+    report(name, value)
+    return value
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in ("blocks", "loop"):
+        print(__doc__, file=sys.stderr)
+        return 2
+    corner = Corner.from_environment()
+    try:
+        {"blocks": blocks, "loop": loop}[argv[1]](corner)
+    except (SimulationError, ValueError, OSError) as failure:
+        print(f"{argv[1]} failed at {corner.name}: {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,271 @@
+import math
+
+import numpy as np
+
+
+# INPUT CHECKS
+
+def _trace(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape:
+        raise ValueError("time and value must be 1-D arrays of the same length")
+    if len(time) < 2:
+        raise ValueError("a waveform needs at least two samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise ValueError("waveform holds non-finite samples")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time does not increase")
+    return time, value
+
+
+def _edges(edges, what):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1:
+        raise ValueError(f"{what} must be a 1-D array")
+    if not np.all(np.isfinite(edges)):
+        raise ValueError(f"{what} hold non-finite times")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError(f"{what} do not increase")
+    return edges
+
+
+def _errors(errors):
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or len(errors) == 0:
+        raise ValueError("no period errors")
+    if np.any(np.isnan(errors)):
+        raise ValueError("period errors hold NaN")
+    return errors
+
+
+# EDGES
+
+def crossings(time, value, direction, level=0.0, hysteresis=0.0):
+    """Times at which ``value`` crosses ``level`` in ``direction`` ('rise' or 'fall').
+
+    Times are interpolated linearly between samples. With ``hysteresis``, a rising
+    crossing counts only if the signal has been below level - hysteresis since the
+    previous rising crossing, and a falling one likewise above level + hysteresis.
+    """
+    time, value = _trace(time, value)
+    if direction not in ("rise", "fall"):
+        raise ValueError(f"direction must be 'rise' or 'fall', not {direction!r}")
+    if not (math.isfinite(hysteresis) and hysteresis >= 0):
+        raise ValueError("hysteresis must be finite and not negative")
+
+    # Mirror a falling crossing into a rising one
+    if direction == "fall":
+        value, level = -value, -level
+
+    before, after = value[:-1], value[1:]
+    candidates = np.flatnonzero((before < level) & (after >= level))
+    if len(candidates) == 0:
+        return np.empty(0)
+
+    # A candidate counts if the signal was armed since the previous candidate
+    armed = np.flatnonzero(value < level - hysteresis)
+    if len(armed) == 0:
+        return np.empty(0)
+    latest_arm = np.searchsorted(armed, candidates, side="right") - 1
+    latest_arm_index = np.where(latest_arm >= 0, armed[np.maximum(latest_arm, 0)], -1)
+    previous = np.concatenate(([-1], candidates[:-1]))
+    counted = candidates[latest_arm_index > previous]
+
+    fraction = (level - value[counted]) / (value[counted + 1] - value[counted])
+    return time[counted] + fraction * (time[counted + 1] - time[counted])
+
+
+# PERIOD ERROR AND LOCK
+
+def period_errors(out_edges, ref_edges, n, lag):
+    """Signed period error of each reference period, as (reference time, error).
+
+    The injected edge of reference period k is the first output edge at or after
+    ref_edges[k] + lag. The N output periods that end on it are taken, and the error
+    is the last period less the mean of the other N - 1. A reference period that does
+    not hold exactly N output periods gets +inf. The first reference edge only opens
+    the first period, and the last one is dropped when the output data end before its
+    injected edge.
+    """
+    out_edges = _edges(out_edges, "output edges")
+    ref_edges = _edges(ref_edges, "reference edges")
+    if int(n) != n or n < 2:
+        raise ValueError("n must be an integer of at least 2")
+    n = int(n)
+    if not math.isfinite(lag):
+        raise ValueError("lag must be finite")
+    if len(ref_edges) < 2 or len(out_edges) < 2:
+        raise ValueError("too few edges for one reference period")
+
+    injected = np.searchsorted(out_edges, ref_edges + lag, side="left")
+    missing = injected >= len(out_edges)
+    if missing[-1]:
+        injected, missing, ref_edges = injected[:-1], missing[:-1], ref_edges[:-1]
+
+    times, errors = [], []
+    for k in range(1, len(ref_edges)):
+        times.append(ref_edges[k])
+        start, stop = injected[k - 1], injected[k]
+        if missing[k] or stop - start != n:
+            errors.append(math.inf)
+            continue
+        periods = np.diff(out_edges[start:stop + 1])
+        errors.append(periods[-1] - periods[:-1].mean())
+    if not errors:
+        raise ValueError("no reference period is covered by output edges")
+    return np.array(times), np.array(errors)
+
+
+def lock_cycles(errors, tolerance=5e-12, hold=20):
+    """Index of the first period from which every |error| stays within ``tolerance``.
+
+    Returns None if the last period is out of tolerance. Raises if fewer than
+    ``hold`` periods follow the index, because the run is then too short to tell.
+    """
+    errors = _errors(errors)
+    within = np.abs(errors) <= tolerance
+    if not within[-1]:
+        return None
+    outside = np.flatnonzero(~within)
+    first = int(outside[-1]) + 1 if len(outside) else 0
+    following = len(errors) - 1 - first
+    if following < hold:
+        raise ValueError(f"only {following} periods follow period {first}, fewer than {hold}")
+    return first
+
+
+def start_error(errors):
+    """Magnitude of the period error of the first reference period."""
+    return float(abs(_errors(errors)[0]))
+
+
+def locked_period_error(errors, last=10):
+    """Mean magnitude of the period error over the last ``last`` reference periods."""
+    errors = _errors(errors)
+    if len(errors) < last:
+        raise ValueError(f"{len(errors)} period errors, fewer than {last}")
+    tail = np.abs(errors[-last:])
+    if not np.all(np.isfinite(tail)):
+        raise ValueError("a reference period near the end lacks output edges")
+    return float(tail.mean())
+
+
+def spur_dbc(f_out, eps):
+    """Reference spur in dBc from the period error ``eps`` (s) at ``f_out`` (Hz)."""
+    if not (math.isfinite(f_out) and f_out > 0):
+        raise ValueError("f_out must be positive and finite")
+    if not (math.isfinite(eps) and eps > 0):
+        raise ValueError("eps must be a positive, finite magnitude")
+    return 20 * math.log10(f_out * eps)
+
+
+def last_periods(ref_edges, count=10):
+    """Start and end times of the last ``count`` whole reference periods."""
+    ref_edges = _edges(ref_edges, "reference edges")
+    if len(ref_edges) < count + 1:
+        raise ValueError(f"{len(ref_edges)} reference edges, fewer than {count + 1}")
+    return float(ref_edges[-count - 1]), float(ref_edges[-1])
+
+
+# POWER
+
+def supply_power(time, branch_currents_by_supply, volts_by_supply, t0, t1):
+    """Mean power delivered by the supplies over [t0, t1], in W.
+
+    Currents are ngspice branch currents of the voltage sources, negative while a
+    source delivers. Voltages are scalars or waveforms on ``time``, by the same keys.
+    """
+    time = np.asarray(time, dtype=float)
+    if set(branch_currents_by_supply) != set(volts_by_supply):
+        raise ValueError("currents and voltages must name the same supplies")
+    if not branch_currents_by_supply:
+        raise ValueError("no supplies")
+    if not (math.isfinite(t0) and math.isfinite(t1) and t0 < t1):
+        raise ValueError("the window must satisfy t0 < t1")
+    if len(time) < 2 or t0 < time[0] or t1 > time[-1]:
+        raise ValueError("the window lies outside the data")
+
+    power = np.zeros_like(time)
+    for supply, current in branch_currents_by_supply.items():
+        volts = np.broadcast_to(np.asarray(volts_by_supply[supply], dtype=float), time.shape)
+        time, current = _trace(time, current)
+        power = power - current * volts
+
+    inside = (time > t0) & (time < t1)
+    window = np.concatenate(([t0], time[inside], [t1]))
+    samples = np.interp(window, time, power)
+    return float(np.trapezoid(samples, window) / (t1 - t0))
+
+
+# OSCILLATOR AND DRIVER
+
+def frequency(time, value, t0, cycles_min, hysteresis=0.0):
+    """Mean frequency in Hz from the rising zero crossings after ``t0``."""
+    edges = crossings(time, value, "rise", hysteresis=hysteresis)
+    edges = edges[edges >= t0]
+    cycles = len(edges) - 1
+    if cycles < max(cycles_min, 1):
+        raise ValueError(f"{max(cycles, 0)} cycles after t0, fewer than {cycles_min}")
+    return cycles / (edges[-1] - edges[0])
+
+
+def band_overlap_pct(f_min, f_max):
+    """Least overlap of adjacent bands, (f_max(b) - f_min(b+1)) / (f_max(b) - f_min(b)), in %."""
+    f_min = np.asarray(f_min, dtype=float)
+    f_max = np.asarray(f_max, dtype=float)
+    if f_min.ndim != 1 or f_min.shape != f_max.shape:
+        raise ValueError("f_min and f_max must be 1-D and of equal length")
+    if len(f_min) < 2:
+        raise ValueError("overlap needs at least two bands")
+    if not (np.all(np.isfinite(f_min)) and np.all(np.isfinite(f_max))):
+        raise ValueError("band frequencies must be finite")
+    span = f_max[:-1] - f_min[:-1]
+    if np.any(span <= 0):
+        raise ValueError("every band needs f_max above f_min")
+    overlap = (f_max[:-1] - f_min[1:]) / span
+    return float(100 * overlap.min())
+
+
+def driver_delay(time, v_in, v_out, t0, hysteresis=0.0):
+    """Mean delay from each zero crossing of ``v_in`` after ``t0`` to the next
+    zero crossing of ``v_out`` in the same direction, in s."""
+    delays = []
+    for direction in ("rise", "fall"):
+        inputs = crossings(time, v_in, direction, hysteresis=hysteresis)
+        outputs = crossings(time, v_out, direction, hysteresis=hysteresis)
+        inputs = inputs[inputs >= t0]
+        following = np.searchsorted(outputs, inputs, side="left")
+        paired = following < len(outputs)
+        delays.append(outputs[following[paired]] - inputs[paired])
+    delays = np.concatenate(delays)
+    if len(delays) == 0:
+        raise ValueError("no input crossing after t0 is followed by an output crossing")
+    return float(delays.mean())
+
+
+# STATIC OFFSET
+
+def drift(time, value, sample_times):
+    """Least-squares slope of ``value`` sampled at ``sample_times``, in units per s."""
+    time, value = _trace(time, value)
+    samples = _edges(sample_times, "sample times")
+    if len(samples) < 3:
+        raise ValueError(f"{len(samples)} samples, fewer than 3")
+    if samples[0] < time[0] or samples[-1] > time[-1]:
+        raise ValueError("sample times lie outside the data")
+    slope, _ = np.polyfit(samples, np.interp(samples, time, value), 1)
+    return float(slope)
+
+
+def trim_zero(codes, slopes, lowest=0, highest=63):
+    """The TRIM code, rounded and clamped, at which the drift of VCTRL crosses zero between two codes."""
+    (low, high), (slope_low, slope_high) = codes, slopes
+    if low == high:
+        raise ValueError("the two TRIM codes are equal")
+    if not (math.isfinite(slope_low) and math.isfinite(slope_high)):
+        raise ValueError("drift must be finite")
+    if slope_low == slope_high:
+        raise ValueError("VCTRL drifts alike at both TRIM codes, so TRIM does not act")
+    zero = low + (high - low) * slope_low / (slope_low - slope_high)
+    return min(highest, max(lowest, round(zero)))

@@ -1,0 +1,80 @@
+"""Batch ngspice runs for the benches: one deck, one process, one log."""
+
+import os
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+FAILURE = re.compile(
+    r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|doanalyses:|"
+    r"unable to open|no such command|could not find|undefined parameter|too (few|many) parameters|"
+    r"operating point could not be simulated",
+    re.IGNORECASE | re.MULTILINE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Corner:
+    """The corner that the sign-off command hands to a bench, from its environment."""
+    name: str
+    vdd: float
+    vcc: float
+    temp: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+    @classmethod
+    def from_environment(cls, environ=os.environ):
+        missing = [key for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_VCC", "SIGNOFF_TEMP",
+                                   "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not environ.get(key)]
+        if missing:
+            raise SimulationError("not started by the sign-off command: " + ", ".join(missing) + " unset")
+        return cls(environ["SIGNOFF_CORNER"], float(environ["SIGNOFF_VDD"]), float(environ["SIGNOFF_VCC"]),
+                   float(environ["SIGNOFF_TEMP"]), Path(environ["SIGNOFF_HEADER"]),
+                   Path(environ["SIGNOFF_NETLIST"]), Path(environ["SIGNOFF_DIR"]))
+
+
+def deck(title, corner, bodies, params, control, hierarchy=("circuits/ring.sp",), pseudo_transient=False):
+    """A plain deck: models and cells from the corner, the upper levels, the bench body and its control block.
+
+    With pseudo_transient the operating point comes from a pseudo-transient straight away, because Newton's
+    method finds none once the latches of the detector, divider and converter sit in one netlist.
+    """
+    lines = [title,
+             f".include {corner.header}",
+             f".include {corner.netlist}",
+             *(f".include {ROOT / path}" for path in hierarchy),
+             *(f".param {name}={value}" for name, value in params.items()),
+             *(f".include {ROOT / body}" for body in bodies),
+             # The default reltol leaves about 2 ps of numerical jitter on the ring in every reference
+             # period, half the period-error limit.
+             ".options method=trap xmu=0.4 reltol=1e-4",
+             ".control",
+             *(["optran 0 0 0 100p 20n 0"] if pseudo_transient else []),
+             *control,
+             "quit",
+             ".endc",
+             ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(name, text, folder):
+    """Run one deck in the folder and return its log. Any error in the log fails the run."""
+    folder = Path(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    found = FAILURE.search(log)
+    if done.returncode != 0 or found:
+        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
+        raise SimulationError(f"{name}: ngspice failed ({reason}); see {folder / (name + '.log')}")
+    return log

@@ -1,0 +1,63 @@
+from pathlib import Path
+
+import pytest
+
+from mdllclock.ngspice import Corner, SimulationError, deck, run
+
+ENVIRONMENT = {"SIGNOFF_CORNER": "tt_27C", "SIGNOFF_VDD": "1.2", "SIGNOFF_VCC": "2.5", "SIGNOFF_TEMP": "27",
+               "SIGNOFF_HEADER": "/models/header.spice", "SIGNOFF_NETLIST": "/cells/cells.spice",
+               "SIGNOFF_DIR": "/runs/tt_27C"}
+
+RC = """* rc divider
+V1 in 0 2
+R1 in out 1k
+R2 out 0 3k
+.control
+op
+print v(out)
+.endc
+.end
+"""
+
+
+def test_corner_reads_the_environment():
+    corner = Corner.from_environment(ENVIRONMENT)
+    assert (corner.name, corner.vdd, corner.vcc, corner.temp) == ("tt_27C", 1.2, 2.5, 27.0)
+    assert corner.folder == Path("/runs/tt_27C")
+
+
+def test_corner_fails_outside_the_signoff_command():
+    partial = dict(ENVIRONMENT)
+    del partial["SIGNOFF_NETLIST"]
+    with pytest.raises(SimulationError, match="SIGNOFF_NETLIST"):
+        Corner.from_environment(partial)
+
+
+def test_deck_orders_models_cells_and_body():
+    corner = Corner.from_environment(ENVIRONMENT)
+    text = deck("* title", corner, ["benches/line.cir"], {"vctrl": 1.3}, ["tran 1p 1n"], pseudo_transient=True)
+    lines = text.splitlines()
+    assert lines[0] == "* title"
+    assert lines.index(".include /models/header.spice") < lines.index(".include /cells/cells.spice")
+    assert ".param vctrl=1.3" in lines
+    assert lines.index("optran 0 0 0 100p 20n 0") < lines.index("tran 1p 1n")
+    assert lines[-1] == ".end"
+    assert "optran" not in deck("* title", corner, [], {}, [])
+
+
+def test_run_returns_the_log(tmp_path):
+    log = run("rc", RC, tmp_path)
+    assert "v(out) = 1.5" in log
+    assert (tmp_path / "rc.log").read_text() == log
+
+
+def test_run_fails_on_an_error_in_the_log(tmp_path):
+    broken = RC.replace("R2 out 0 3k", "X2 out 0 missing_cell")
+    with pytest.raises(SimulationError):
+        run("broken", broken, tmp_path)
+
+
+def test_run_fails_on_a_missing_include(tmp_path):
+    missing = RC.replace("V1 in 0 2", ".include /no/such/file.sp\nV1 in 0 2")
+    with pytest.raises(SimulationError):
+        run("missing", missing, tmp_path)
