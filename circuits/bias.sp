@@ -20,10 +20,15 @@ Xrref vbg vss vss rppd w=1u l=42.4u b=0   ; 100 uA at tt
 Xcc vcc c1 cap_cmim w=20u l=20u          ; dominant pole, tied to vcc so supply steps hold vsg
 
 * START-UP
-* With vbg low, su is pulled up and xsu3 pulls c1 down until vbg passes a threshold.
-Xsu1 su vbg vss vss sg13_hv_nmos w=1u l=1u ng=1
-Xsu2 su vss vcc vcc sg13_hv_pmos w=0.5u l=20u ng=1   ; 1 to 2 uA pull-up
-Xsu3 c1 su vss vss sg13_hv_nmos w=0.5u l=2u ng=1
+* xsn copies the core current into xsd, and xsu1 pulls su down once that copy
+* passes the xsu2 pull-up (about a fifth of the target at tt), so xsu3 pulls c1
+* only while the core is nearly off. Sensing vbg instead is unsafe, because
+* the drain-well diode of xcl charges vbg while c1 sits near vcc.
+Xsn sn c1 vcc vcc sg13_hv_pmos w=8u l=2u ng=1     ; 10 uA copy of the core
+Xsd sn sn vss vss sg13_hv_nmos w=1u l=1u ng=1
+Xsu1 su sn vss vss sg13_hv_nmos w=4u l=1u ng=1
+Xsu2 su vss vcc vcc sg13_hv_pmos w=1u l=6u ng=1   ; 5 to 11 uA over the corners, fast su
+Xsu3 c1 su vss vss sg13_hv_nmos w=2u l=0.5u ng=1  ; slews c1 in a few ns
 
 * OUTPUT MIRRORS
 Xline iref_line c1 vcc vcc sg13_hv_pmos w=80u l=2u ng=8

@@ -3,30 +3,32 @@
 * REFERENCE MIRROR
 Xref iref iref vss vss sg13_hv_nmos w=4u l=1u m=8  $ 12.5 uA a unit
 Xunit unit iref vss vss sg13_hv_nmos w=4u l=1u m=8
-Xotat otat iref off vss sg13_hv_nmos w=4u l=1u m=1
-Xotas vload iref off vss sg13_hv_nmos w=4u l=1u m=1
-Xoff off line_on vss vss sg13_hv_nmos w=2u l=0.45u ng=1  $ freezes vload in standby
+Xotat otat iref off vss sg13_hv_nmos w=4u l=1u m=32  $ 400 uA amplifier tail
+Xotas vload iref off vss sg13_hv_nmos w=4u l=1u m=64  $ 800 uA, balances the x4 output mirror
+Xoff off line_on vss vss sg13_hv_nmos w=40u l=0.45u ng=8  $ freezes vload in standby
 Xunit_on sum line_on unit vss sg13_hv_nmos w=40u l=0.45u ng=4  $ standby cuts the unit and fine currents
 
 * FINE V-TO-I
 * A follower into rppd, with no current sink, keeps headroom at VCTRL = 0.8 V.
 * Its current joins the unit current before the DAC, so the fine step is a fixed share of every band.
-Xfine sum vctrl fine vss sg13_hv_nmos w=50u l=0.45u ng=5
-Xrf fine fine_on vss rppd w=0.5u l=92.3u b=0  $ 48 kOhm, about 17 uA over the fine range
+* The follower is kept narrow because its gate-drain charge kicks sum the wrong way on a VCTRL step.
+Xfine sum vctrl fine vss sg13_hv_nmos w=20u l=0.45u ng=2
+Xrf fine fine_on vss rppd w=0.5u l=80.8u b=0  $ 42 kOhm, about 20 uA over the fine range
 Xfine_on fine_on line_on vss vss sg13_hv_nmos w=10u l=0.45u ng=1
-Xsum sum sum vcc vcc sg13_hv_pmos w=8u l=1u m=2
-Xcopy dacref sum vcc vcc sg13_hv_pmos w=8u l=1u m=1  $ half of unit plus fine
+Xsum sum sum vcc vcc sg13_hv_pmos w=3.6u l=0.45u m=2
+Xcopy dacref sum vcc vcc sg13_hv_pmos w=3.6u l=0.45u m=1  $ half of unit plus fine
 
 * BAND DAC
 * Each source switch is scaled with its mirror, so every source sits at the same few mV
 * and the drains keep the headroom of the tail line diode.
-Xdacref dacref dacref sref vss sg13_hv_nmos w=4u l=1u m=19
-Xbase dacout dacref sbase vss sg13_hv_nmos w=4u l=1u m=14  $ band 0 floor
-Xb0 dacout dacref s0 vss sg13_hv_nmos w=4u l=1u m=1
-Xb1 dacout dacref s1 vss sg13_hv_nmos w=4u l=1u m=2
-Xb2 dacout dacref s2 vss sg13_hv_nmos w=4u l=1u m=4
-Xb3 dacout dacref s3 vss sg13_hv_nmos w=4u l=1u m=8
-Xb4 dacout dacref s4 vss sg13_hv_nmos w=4u l=1u m=16
+* The mirrors are short and narrow so that dacref and dacout settle in a few hundred ps.
+Xdacref dacref dacref sref vss sg13_hv_nmos w=0.9u l=0.45u m=19
+Xbase dacout dacref sbase vss sg13_hv_nmos w=0.9u l=0.45u m=14  $ band 0 floor
+Xb0 dacout dacref s0 vss sg13_hv_nmos w=0.9u l=0.45u m=1
+Xb1 dacout dacref s1 vss sg13_hv_nmos w=0.9u l=0.45u m=2
+Xb2 dacout dacref s2 vss sg13_hv_nmos w=0.9u l=0.45u m=4
+Xb3 dacout dacref s3 vss sg13_hv_nmos w=0.9u l=0.45u m=8
+Xb4 dacout dacref s4 vss sg13_hv_nmos w=0.9u l=0.45u m=16
 Xsref sref vdd vss vss sg13_hv_nmos w=2u l=0.45u m=19
 Xsbase sbase vdd vss vss sg13_hv_nmos w=2u l=0.45u m=14
 Xs0 s0 band0 vss vss sg13_hv_nmos w=2u l=0.45u m=1
@@ -36,25 +38,30 @@ Xs3 s3 band3 vss vss sg13_hv_nmos w=2u l=0.45u m=8
 Xs4 s4 band4 vss vss sg13_hv_nmos w=2u l=0.45u m=16
 
 * TAIL LINE
-Xdac dacout dacout vcc vcc sg13_hv_pmos w=10u l=1u ng=2
-Xline itail dacout vcc vcc sg13_hv_pmos w=10u l=1u ng=2
-Xmaster itail itail vss vss sg13_hv_nmos w=6u l=0.45u ng=1  $ 1/16 of a tail
+* The line carries the gates of every tail (about 1 pF), so its master runs at half a tail
+* to keep the line's pole near 1 GHz. No decoupling goes on the line.
+Xdac dacout dacout vcc vcc sg13_hv_pmos w=2.25u l=0.45u ng=1
+Xline itail dacout vcc vcc sg13_hv_pmos w=18u l=0.45u ng=4  $ x8 of the DAC current
+Xmaster itail itail vss vss sg13_hv_nmos w=48u l=0.45u ng=8  $ 1/2 of a tail
 Xinv_n line_off line_on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 Xinv_p line_off line_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 Xclamp itail line_off vss vss sg13_hv_nmos w=2u l=0.45u ng=1  $ tails off in standby
 
 * LOAD REPLICA
-Xrepn rep itail vss vss sg13_hv_nmos w=6u l=0.45u ng=1
-Xrepp rep vload vcc vcc sg13_hv_pmos w=4u l=0.45u ng=1  $ one finger of a load
-Xrepr vcc rep vss rppd w=1u l=46.4u b=0  $ 16x the load resistor
+Xrepn rep itail vss vss sg13_hv_nmos w=12u l=0.45u ng=2  $ 1/8 of a tail
+Xrepp rep vload vcc vcc sg13_hv_pmos w=8u l=0.45u ng=2  $ two fingers of a load
+Xrepr vcc rep vss rppd w=1u l=23.2u b=0  $ 8x the load resistor
 * The load drop is a fixed share of VCC, which offsets part of the supply's effect on speed.
-Xtop vcc swing vss rhigh w=1u l=11u b=0  $ 0.18 of VCC, 450 mV at 2.5 V
+* The tap sits 20 mV below the 450 mV target to take up the amplifier's systematic offset.
+Xtop vcc swing vss rhigh w=1u l=11.6u b=0  $ 0.19 of VCC
 Xbottom swing vss vss rhigh w=1u l=50u b=0
 
 * LOAD AMPLIFIER
-Xin_ref vcc swing otat vss sg13_hv_nmos w=4u l=1u ng=1
-Xin_rep ydiode rep otat vss sg13_hv_nmos w=4u l=1u ng=1
-Xmir ydiode ydiode vcc vcc sg13_hv_pmos w=2u l=1u ng=1
-Xout vload ydiode vcc vcc sg13_hv_pmos w=2u l=1u m=2
-Xhold vload vcc cap_cmim w=20u l=20u  $ dominant pole, holds vload in standby
+* The load gates (about 0.85 pF) are the only capacitance on vload and set the dominant pole.
+* A hold capacitor must not be added there, because the ring's speed follows vload
+* and a slow vload makes the frequency lag VCTRL by tens of ns.
+Xin_ref vcc swing otat vss sg13_hv_nmos w=16u l=0.45u ng=2
+Xin_rep ydiode rep otat vss sg13_hv_nmos w=16u l=0.45u ng=2
+Xmir ydiode ydiode vcc vcc sg13_hv_pmos w=16u l=0.45u ng=2
+Xout vload ydiode vcc vcc sg13_hv_pmos w=16u l=0.45u ng=2 m=4
 .ends line_bias

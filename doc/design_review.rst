@@ -134,3 +134,80 @@ First review
        30 minutes a corner the loop bench takes the two-run form.
      - The loop bench prints loop_seconds at every corner, and the
        datasheet records it.
+
+Second review
+-------------
+
+A second reading of the plan, again without simulation, gave six more cases.
+Each was checked against the circuits and benches as they stand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R2-1
+     - The EARLY sampler is powered only by ``cal_on``. A sequencer that
+       asserts ``cal_on`` for the trim alone runs the band search on a dead
+       sampler, and the search ends on a rail.
+     - serious
+     - ``cal_on`` is asserted from the start of the band search to the end
+       of trim, and the model returns an invalid EARLY while it is low. The
+       pdc testbench confirms that EARLY has no tail current with
+       ``cal_on`` low.
+     - Not built yet: a logic bench case around the model (open item
+       ``review_cal_on``).
+   * - R2-2
+     - With SEL held high in standby, CLKOUT follows CLKIN inverted, so on
+       wake the window opens on CLKOUT alone and DN1 runs for about 1.1 ns,
+       0.7 V on the filter.
+     - serious
+     - The divider keeps DIV_N high while ``hold`` is asserted, and the pump
+       stays off until the first injected edge after release. The loop
+       bench starts in that order.
+     - The divider testbench (DIV_N in hold) and the loop bench's start.
+       The standby sequence of the logic is not built (open item
+       ``review_wake_release``).
+   * - R2-3
+     - A band frozen in lock must follow the ring's temperature drift inside
+       the fine range, and a stale band after an N change raises no loss of
+       lock.
+     - serious
+     - Size the fine range or the tail's temperature slope for the drift,
+       and restart the band search on a lock time-out.
+     - Still open: the ring moves about 7 % from 27 C to -40 C at band 31
+       (ring crossing run, tt models) against a fine range near 10 % (open
+       item ``review_band_drift``).
+   * - R2-4
+     - Injection erases a phase error without the loop, so a run started
+       with the right VCTRL passes lock_start and lock_cycles with a dead
+       pump, and a 20 % agreement limit passes a dead pump too.
+     - serious
+     - The loop bench closes the loop from vfast, so N times T starts tens
+       of ps from the reference period and only the pump can bring it back.
+       The agreement figure will also be taken against the model's peak
+       response.
+     - Row lock_start of the loop bench. The agreement part waits for the
+       model (open item ``review_agreement_scale``).
+   * - R2-5
+     - Standby gates the line bias, so on wake the tail current and vload
+       settle from off, and a slow replica loop leaves tens of ps of period
+       error after 20 cycles.
+     - serious
+     - A transistor wake run of line bias, ring and pump at each corner
+       feeds the model's relock run.
+     - Not built yet. The ring testbench already shows the case: the ring
+       restarts about 10 ns after ``line_on`` and runs 9 % slow 13 ns later
+       (open item ``review_line_wake``).
+   * - R2-6
+     - In the two-run form, ten cycles started in lock from a preset VCTRL
+       average only half of the true offset at ss_125C.
+     - moderate
+     - The loop bench runs in its one-run form at every corner, from vfast
+       until it has settled and held for 20 periods. The two-run form, if
+       ever needed, presets VCTRL where the pump's net charge is zero.
+     - The loop bench's recorded run time at each corner.

@@ -37,12 +37,10 @@ def report(name, value, digits=4):
 
 # LINE
 
-def line_sweep(corner, points, name):
-    """Free-running frequency of the ring at each (band, vctrl), and the driver delay at each point."""
-    params = {f"bit{bit}": 0 for bit in range(5)} | {"vctrl": VCTRL_MID}
+def line_control(corner, points, name):
     control = ["set wr_singlescale", "set wr_vecnames",
                "save v(clkout_p) v(clkout_n) v(out_p) v(out_n)"]
-    for index, (band, vctrl) in enumerate(points):
+    for index, (band, vctrl) in points:
         control += [f"alter vband{bit} dc = {corner.vdd * level}" for bit, level in enumerate(bits(band, 5))]
         control += [f"alter vvctrl dc = {vctrl}",
                     "tran 2p 7n 0 4p",
@@ -50,9 +48,27 @@ def line_sweep(corner, points, name):
                     "let out = v(out_p) - v(out_n)",
                     f"wrdata {name}_{index}.txt clkout out",
                     "destroy all"]
-    text = deck(f"* {name}: ring line sweep at {corner.name}", corner,
-                ["benches/cml_load.cir", "benches/line.cir"], params, control)
-    run(name, text, corner.folder)
+    return control
+
+
+def line_sweep(corner, points, name):
+    """Free-running frequency of the ring at each (band, vctrl), and the driver delay at each point.
+
+    The points share one run. A point whose operating point fails there is run again on its own, from a
+    pseudo-transient, and fails the sweep if it fails again.
+    """
+    params = {f"bit{bit}": 0 for bit in range(5)} | {"vctrl": VCTRL_MID}
+    bodies = ["benches/cml_load.cir", "benches/line.cir"]
+    title = f"* {name}: ring line sweep at {corner.name}"
+    for index in range(len(points)):
+        (corner.folder / f"{name}_{index}.txt").unlink(missing_ok=True)
+    run(name, deck(title, corner, bodies, params, line_control(corner, list(enumerate(points)), name)),
+        corner.folder, strict=False)
+    for index, point in enumerate(points):
+        if not (corner.folder / f"{name}_{index}.txt").exists():
+            print(f"{name}: band {point[0]} at {point[1]} V runs again on its own", flush=True)
+            run(f"{name}_{index}", deck(title, corner, bodies, params, line_control(corner, [(index, point)], name),
+                                        pseudo_transient=True), corner.folder)
 
     results = {}
     for index, point in enumerate(points):
@@ -125,7 +141,8 @@ def trim_sweep(corner):
                     f"wrdata trim_{code}.txt v(vctrl) clkin",
                     "destroy all"]
     text = deck(f"* trim: static offset of detector and pump at {corner.name}", corner,
-                ["benches/cml_load.cir", "benches/trim_sweep.cir"], {"skew": 0}, control, hierarchy=())
+                ["benches/cml_load.cir", "benches/trim_sweep.cir"], {"skew": 0}, control, hierarchy=(),
+                pseudo_transient=True)
     run("trim", text, corner.folder)
 
     slopes = []

@@ -54,10 +54,13 @@ def deck(title, corner, bodies, params, control, hierarchy=("circuits/ring.sp",)
              *(f".param {name}={value}" for name, value in params.items()),
              *(f".include {ROOT / body}" for body in bodies),
              # The default reltol leaves about 2 ps of numerical jitter on the ring in every reference
-             # period, half the period-error limit.
-             ".options method=trap xmu=0.4 reltol=1e-4",
+             # period, half the period-error limit. The detector's latches find no operating point at the
+             # default gmin; 1e-10 S moves at most 0.2 nA a junction, far below the pump's DC on VCTRL.
+             f".options method={'gear' if pseudo_transient else 'trap'} xmu=0.4 reltol=1e-4 gmin=1e-10",
              ".control",
-             *(["optran 0 0 0 100p 20n 0"] if pseudo_transient else []),
+             # The pseudo-transient lasts 150 ns because the bandgap takes about 60 ns to settle from it.
+             # Trapezoidal integration stalls in it, so these decks integrate by Gear throughout.
+             *(["optran 0 0 0 100p 150n 0"] if pseudo_transient else []),
              *control,
              "quit",
              ".endc",
@@ -65,15 +68,16 @@ def deck(title, corner, bodies, params, control, hierarchy=("circuits/ring.sp",)
     return "\n".join(lines) + "\n"
 
 
-def run(name, text, folder):
-    """Run one deck in the folder and return its log. Any error in the log fails the run."""
+def run(name, text, folder, strict=True):
+    """Run one deck in the folder and return its log. Any error in the log fails the run, unless the
+    caller checks each result itself (strict=False)."""
     folder = Path(folder)
     path = folder / f"{name}.sp"
     path.write_text(text)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    found = FAILURE.search(log)
+    found = FAILURE.search(log) if strict else None
     if done.returncode != 0 or found:
         reason = found.group(0).strip() if found else f"exit code {done.returncode}"
         raise SimulationError(f"{name}: ngspice failed ({reason}); see {folder / (name + '.log')}")

@@ -40,7 +40,7 @@ def test_deck_orders_models_cells_and_body():
     assert lines[0] == "* title"
     assert lines.index(".include /models/header.spice") < lines.index(".include /cells/cells.spice")
     assert ".param vctrl=1.3" in lines
-    assert lines.index("optran 0 0 0 100p 20n 0") < lines.index("tran 1p 1n")
+    assert lines.index("optran 0 0 0 100p 150n 0") < lines.index("tran 1p 1n")
     assert lines[-1] == ".end"
     assert "optran" not in deck("* title", corner, [], {}, [])
 
