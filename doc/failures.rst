@@ -27,13 +27,22 @@ Ring and line bias
   (78 uA instead of 100 uA). A lower-overdrive mirror and a 40 um switch
   fixed it.
 - The fine gain came out at 203/184 ps/V with a 55 kOhm V-to-I resistor and
-  332/271 ps/V with 42 kOhm. It was set with 48 kOhm.
+  332/271 ps/V with 42 kOhm, and was first set with 48 kOhm.
 - In the closed loop the ring's frequency followed VCTRL about 20 ns late,
   so VCTRL ran to 0.35 V while the period error barely moved, and the loop
   never locked. Every other block swapped alone into the behavioural loop
-  locked. The slow node was in the replica and tail-line path of the line
-  bias, which is being made fast enough to follow VCTRL within a reference
-  period.
+  locked. The element delay follows vload, and the vload amplifier ran on
+  12.5 uA into a 0.6 pF hold capacitor, a pole at 6.3 MHz. The hold
+  capacitor was removed, the amplifier runs at 400 uA with a x4 output
+  mirror, the DAC and tail-line mirrors were shortened, and the fine
+  resistor went back to 42 kOhm to keep the gain. The period now settles in
+  about 2 ns (10 to 90 %) after a VCTRL step at tt_27C.
+- That change cost line_high at ss_125C, which fell from 3.54 GHz to
+  3.06 GHz (blocks bench), below the specification's 3.3 GHz. The 2.25 um
+  PMOS diode at the top of the band DAC needed 2.01 V of gate drive at band
+  31, which left the DAC's NMOS mirrors 0.36 V and cut each tail by 14 %.
+  The diode was widened to 3.6 um, the x8 tail-line mirror to 28.8 um, and
+  the DAC mirrors lengthened to 0.6 um to hold band 0 down at ff_m40C.
 
 Divider
 -------
@@ -115,6 +124,12 @@ Bias and level shifters
   sharing with the output capacitor. A 200 uA tail and 0.2 pF fixed it.
 - Q2 reached VCE = 1.48 V at -40 C and 2.625 V. A 0.1 V rppd drop in each
   collector brings it to 1.40 V.
+- On a fast supply ramp the clamp PMOS's well diode charged V_BG to about
+  1.3 V with the core off, so the start-up, which sensed V_BG, shut off and
+  the core took 60 ns or more to recover. The start-up now senses a copy of
+  the core current. From a pseudo-transient operating point the bandgap
+  still needs about 60 ns to settle, because its core node carries about
+  6 pF of gates.
 
 Driver and converter
 --------------------
@@ -138,6 +153,22 @@ Benches and simulation
   (``optran 0 0 0 100p 20n 0``) straight away.
 - A fast supply ramp from zero left the bandgap in a wrong state (V_BG near
   0.7 V after 60 ns), so power-up transients are not used to start a bench.
+- With a 150 ns pseudo-transient the trim sweep gave the same VCTRL drift at
+  TRIM codes 16 and 48. In ngspice 45 the pseudo-transient's last state is
+  the operating point, and the gate of the pump's trim DAC (about 15 pF on
+  2 uA) was still at 0.1 V, so neither the bleed nor its balancing sink
+  conducted. The pseudo-transient now lasts 6 us in 100 ps steps, and the
+  sweep gives trim 21 at tt_27C and ff_m40C and 48 at ss_125C.
+- The whole IP's deck does not start in ngspice. Its pseudo-transient dies
+  with "timestep too small" between 8 ps and 16 ns, whatever the step,
+  reltol, integration method, shunt options or supply ramp, and also with
+  the ring held off. The failure sticks once it starts, which points to a
+  NaN iterate rather than a stiff circuit, and switching off self-heating
+  in a copy of the HBT model removed the NaN message but not the failure.
+  A start from ``wrnodev`` values misses the internal nodes of the PSP and
+  resistor models and kicks the circuit. Not fixed yet: the next step is
+  to swap blocks for their stand-ins in the failing deck until the NaN
+  goes, then start from a ``.nodeset`` of a surviving pseudo-transient.
 - The default reltol left about 2 ps of numerical jitter in every reference
   period. The decks run at reltol = 1e-4.
 - While SEL is held high, the window opens on CLKOUT alone and DN1 runs for

@@ -68,7 +68,7 @@ def line_sweep(corner, points, name):
         if not (corner.folder / f"{name}_{index}.txt").exists():
             print(f"{name}: band {point[0]} at {point[1]} V runs again on its own", flush=True)
             run(f"{name}_{index}", deck(title, corner, bodies, params, line_control(corner, [(index, point)], name),
-                                        pseudo_transient=True), corner.folder)
+                                        pseudo_transient="150n"), corner.folder)
 
     results = {}
     for index, point in enumerate(points):
@@ -124,6 +124,9 @@ def band_search(corner):
 # TRIM
 
 TRIM_CODES = (16, 48)
+# The gate of the pump's trim DAC, about 15 pF on 2 uA, settles only after microseconds. A shorter
+# pseudo-transient left the bleed and its balancing sink off, and every code gave the same drift.
+TRIM_SETTLE = "6u"
 TRIM_PRESET_END = 3.1e-9
 TRIM_CYCLES = 8
 C_FILTER = 0.6e-12
@@ -142,7 +145,7 @@ def trim_sweep(corner):
                     "destroy all"]
     text = deck(f"* trim: static offset of detector and pump at {corner.name}", corner,
                 ["benches/cml_load.cir", "benches/trim_sweep.cir"], {"skew": 0}, control, hierarchy=(),
-                pseudo_transient=True)
+                pseudo_transient=TRIM_SETTLE)
     run("trim", text, corner.folder)
 
     slopes = []
@@ -178,7 +181,7 @@ def loop_run(corner, band, trim):
                "let ivdd = i(vvdd)",
                "wrdata loop.txt out clkin vctrl ivcc ivdd"]
     text = deck(f"* loop: closed loop at {corner.name}", corner, ["benches/loop.cir"], params, control,
-                hierarchy=("circuits/ring.sp", "circuits/mdll.sp"), pseudo_transient=True)
+                hierarchy=("circuits/ring.sp", "circuits/mdll.sp"), pseudo_transient=TRIM_SETTLE)
     wall = time.monotonic()
     run("loop", text, corner.folder)
     print(f"loop run: {time.monotonic() - wall:.0f} s wall", flush=True)

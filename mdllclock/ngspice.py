@@ -41,11 +41,12 @@ class Corner:
                    Path(environ["SIGNOFF_NETLIST"]), Path(environ["SIGNOFF_DIR"]))
 
 
-def deck(title, corner, bodies, params, control, hierarchy=("circuits/ring.sp",), pseudo_transient=False):
+def deck(title, corner, bodies, params, control, hierarchy=("circuits/ring.sp",), pseudo_transient=None):
     """A plain deck: models and cells from the corner, the upper levels, the bench body and its control block.
 
-    With pseudo_transient the operating point comes from a pseudo-transient straight away, because Newton's
-    method finds none once the latches of the detector, divider and converter sit in one netlist.
+    With pseudo_transient (its length, as "6u") the operating point comes from a pseudo-transient straight
+    away, because Newton's method finds none once the latches of the detector, divider and converter sit in
+    one netlist. The bandgap needs about 60 ns to settle from it, and the pump's trim DAC a few microseconds.
     """
     lines = [title,
              f".include {corner.header}",
@@ -58,9 +59,9 @@ def deck(title, corner, bodies, params, control, hierarchy=("circuits/ring.sp",)
              # default gmin; 1e-10 S moves at most 0.2 nA a junction, far below the pump's DC on VCTRL.
              f".options method={'gear' if pseudo_transient else 'trap'} xmu=0.4 reltol=1e-4 gmin=1e-10",
              ".control",
-             # The pseudo-transient lasts 150 ns because the bandgap takes about 60 ns to settle from it.
-             # Trapezoidal integration stalls in it, so these decks integrate by Gear throughout.
-             *(["optran 0 0 0 100p 150n 0"] if pseudo_transient else []),
+             # Steps over 100 ps lose the pseudo-transient at ss_125C, and trapezoidal integration stalls in
+             # it, so these decks use Gear throughout.
+             *([f"optran 0 0 0 100p {pseudo_transient} 0"] if pseudo_transient else []),
              *control,
              "quit",
              ".endc",
