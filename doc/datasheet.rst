@@ -93,12 +93,70 @@ Ports
 Measured figures
 ----------------
 
-DATASHEET_TABLE
+All figures are from the schematic (``circuits/`` with the kit's junction
+areas and estimated wire loads), measured by the blocks bench in one
+``signoff run signoff/mdll.toml``. None comes from an extracted layout or
+from the model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt_27C
+     - ss_125C
+     - ff_m40C
+   * - lowest frequency, band 0, VCTRL 0.8 V (GHz)
+     - at most 2.3
+     - 1.696
+     - 1.249
+     - 2.423
+   * - highest frequency, band 31, VCTRL 1.8 V (GHz)
+     - at least 3.3
+     - 4.532
+     - 3.357
+     - 6.253
+   * - least band overlap (%)
+     - at least 15
+     - 57.4
+     - 57.2
+     - 52.1
+   * - band nearest 3.2 GHz at VCTRL 1.3 V
+     -
+     - 14
+     - 31
+     - 4
+   * - fine range in that band (% of frequency)
+     -
+     - 12.0
+     - 9.3
+     - 12.8
+   * - N times dT/dV, slow end / fast end (ps/V)
+     - near 250
+     - 349 / 258
+     - 238 / 225
+     - 338 / 292
+   * - driver delay into 200 fF per side (ps)
+     - at most 40 (stretch)
+     - 17.2
+     - 21.2
+     - 13.8
+
+The loop bench's own steps ran at every corner in the same run. Its band
+search at VCTRL 1.3 V chose bands 13, 30 and 3 (tt, ss, ff), and its trim
+sweep of the detector and pump chose TRIM codes 21, 48 and 21 from static
+offsets of 4.06, -4.95 and 5.35 ps. The closed loop itself does not start
+yet, so lock, period error, spur and power have no figure.
 
 Run times
 ---------
 
-RUNTIME_TABLE
+The closed loop does not start in ngspice yet, so its CPU time per corner
+is not established. One 56-cycle transient of the whole IP at tt_27C ran to
+the end during development in 650 s of wall time, on an earlier bias block
+that started in a wrong state, so it gave no lock figure. The loop bench
+also runs a 6 us pseudo-transient for its operating point, because the
+gate of the pump's trim DAC settles only after microseconds.
 
 Not measured yet
 ----------------

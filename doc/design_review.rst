@@ -28,7 +28,9 @@ First review
      - The typical line covers about 1.8 to 4.3 GHz in 32 bands. The divider
        and the detector are rated for the top band at ff_m40C.
      - Rows line_low, line_high and band_overlap of the blocks bench at
-       every corner. The crossings outside CI are not run yet.
+       every corner. line_low still misses at ff_m40C (2.423 GHz), where the
+       real bias adds 10 % to the line's own spread. The crossings outside
+       CI are not run yet.
    * - DR-2
      - An npn pair cannot take a 1.2 V select, and a 1.2 V gate cannot switch
        the filter's gates over the 0.8 to 1.8 V VCTRL range.

@@ -30,11 +30,43 @@ discharge path closes the loop from the fast side.
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/mdll.toml` on this
+tree (the run `.ci/run` makes), on the schematic at the corners of the
+specification. Nothing is drawn or extracted yet, and no figure comes from
+the z-domain model, which is not built.
 
-Every figure names the run that made it. "Schematic" means the transistor
-netlist of `circuits/` with the kit's junction areas and estimated wire loads.
-Nothing here is drawn or extracted yet.
+| Row | Limit | tt_27C | ss_125C | ff_m40C | Bench | Status |
+|---|---|---|---|---|---|---|
+| line_low | at most 2.3 GHz | 1.696 | 1.249 | 2.423 | blocks | missed at ff_m40C |
+| line_high | at least 3.3 GHz | 4.532 | 3.357 | 6.253 | blocks | met |
+| band_overlap | at least 15 % | 57.4 | 57.2 | 52.1 | blocks | met |
+| driver_delay (stretch) | at most 40 ps | 17.2 | 21.2 | 13.8 | blocks | met |
+| lock_typical, lock_corners, lock_start, period_error, spur, power | see the specification | no figure | no figure | no figure | loop | open |
+| jitter, relock, cold_lock, cold_lock_2g4, bandwidth, agreement | see the specification | no figure | no figure | no figure | model | not built |
+| trim_mismatch | at most 2 ps | no figure | | | offset | not built |
+| logic and flow rows | see the specification | no figure | | | logic, flow | not built |
+
+The closed loop on transistors does not run yet. Its deck, which holds every
+block as transistors, finds no starting point in ngspice, so the loop bench
+stops after its band search and trim sweep. Those two steps do run at every
+corner, from the line and from the detector and pump with the bias and
+level cells:
+
+| Loop bench step | tt_27C | ss_125C | ff_m40C |
+|---|---|---|---|
+| band from the binary search at VCTRL 1.3 V | 13 | 30 | 3 |
+| TRIM code that stops VCTRL's drift | 21 | 48 | 21 |
+| static offset of detector and pump before trim (ps) | 4.06 | -4.95 | 5.35 |
+
+The tuning curves at tt_27C (`doc/plots/tuning_tt_27C.png`) are drawn by
+`make line` from the blocks bench's table. The lock transient plot waits for
+the loop to run.
+
+![Tuning curves at tt_27C](doc/plots/tuning_tt_27C.png)
+
+"Schematic" means the transistor netlist of `circuits/` with the kit's
+junction areas and estimated wire loads. The open items are listed, each with
+its reason, in `signoff/pending`, which CI prints.
 
 ## Running it
 
