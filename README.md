@@ -58,9 +58,10 @@ level cells:
 | TRIM code that stops VCTRL's drift | 21 | 48 | 21 |
 | static offset of detector and pump before trim (ps) | 4.06 | -4.95 | 5.35 |
 
-The tuning curves at tt_27C (`doc/plots/tuning_tt_27C.png`) are drawn by
-`make line` from the blocks bench's table. The lock transient plot waits for
-the loop to run.
+The tuning curves at tt_27C (`doc/plots/tuning_tt_27C.png`, schematic) were
+drawn by `mdllclock/plots.py` from the blocks bench's tuning table of the
+same run, as `make line` draws them. The lock transient plot waits for the
+loop to run.
 
 ![Tuning curves at tt_27C](doc/plots/tuning_tt_27C.png)
 
