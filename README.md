@@ -82,8 +82,14 @@ On a fresh machine with `signoff`, ngspice and the IHP SG13G2 PDK under
     make loop     # closed loop at tt_27C on transistors, and its lock plot
     make test     # the measurement code's tests
 
-Both install the Python packages they need. `make line` sweeps the line at
-tt_27C and plots its tuning curves, and `make signoff` runs the whole sign-off.
+Both install the Python packages they need. `make loop` runs the loop bench
+at tt_27C. Until the whole transistor deck starts, it ends after the band
+search and trim sweep, and the plot step fails for want of a waveform.
+`make line` sweeps the line at tt_27C and plots its tuning curves, and
+`make signoff` runs the whole sign-off. The block testbenches in `benches/`
+run from the repository root after `make kit`, as
+`SPICE_USERINIT_DIR=build/spice ngspice -b benches/line_tb.sp` (some take a
+corner header from `build/corners/` first on the command line).
 CI runs `.ci/run`, which installs what it uses, runs `make test`, runs
 `signoff run` on every configuration in `signoff/` and prints the open items.
 
