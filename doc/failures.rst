@@ -166,9 +166,19 @@ Benches and simulation
   NaN iterate rather than a stiff circuit, and switching off self-heating
   in a copy of the HBT model removed the NaN message but not the failure.
   A start from ``wrnodev`` values misses the internal nodes of the PSP and
-  resistor models and kicks the circuit. Not fixed yet: the next step is
-  to swap blocks for their stand-ins in the failing deck until the NaN
-  goes, then start from a ``.nodeset`` of a surviving pseudo-transient.
+  resistor models and kicks the circuit. Not fixed yet.
+- Bisecting that failure with the stand-ins did not work, because real
+  blocks next to XSPICE stand-ins fail within 1 ps on their own. Replacing
+  one real block at a time by a passive termination instead shows every
+  failure landing between 10 and 16 ns, while the bias's start-up node
+  releases and CLKOUT starts to swing on half-biased tails. Inside the
+  converter the dump-side transistors of the CML-to-CMOS stages saturate
+  (bases from 25 uA followers about 0.06 V above a dump node one diode
+  below VCC). With those followers at 100 uA and the dump-side collectors
+  at VCC, the whole deck ran 40 ns from both a static and a ramped start at
+  tt_27C, but this is not yet in the converter, was not tried with the
+  loop bench's own start or at the other corners, and puts VCE near 1.55 V
+  on those devices.
 - The default reltol left about 2 ps of numerical jitter in every reference
   period. The decks run at reltol = 1e-4.
 - While SEL is held high, the window opens on CLKOUT alone and DN1 runs for
