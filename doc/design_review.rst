@@ -181,9 +181,10 @@ Each was checked against the circuits and benches as they stand.
      - serious
      - Size the fine range or the tail's temperature slope for the drift,
        and restart the band search on a lock time-out.
-     - Still open: the ring moves about 7 % from 27 C to -40 C at band 31
-       (ring crossing run, tt models) against a fine range near 10 % (open
-       item ``review_band_drift``).
+     - Still open: the first ring moved about 6 % from 27 C to -40 C at
+       band 31 (a development run with tt models at -40 C and 2.375 V, not
+       kept in the repository) against a fine range near 10 % (open item
+       ``review_band_drift``).
    * - R2-4
      - Injection erases a phase error without the loop, so a run started
        with the right VCTRL passes lock_start and lock_cycles with a dead
@@ -202,9 +203,10 @@ Each was checked against the circuits and benches as they stand.
      - serious
      - A transistor wake run of line bias, ring and pump at each corner
        feeds the model's relock run.
-     - Not built yet. The ring testbench already shows the case: the ring
-       restarts about 10 ns after ``line_on`` and runs 9 % slow 13 ns later
-       (open item ``review_line_wake``).
+     - Not built yet. A development run of the first ring at tt_27C, not
+       kept in the repository and made before its line bias was made fast,
+       showed the case: the ring restarted about 10 ns after ``line_on``
+       and ran 9 % slow 13 ns later (open item ``review_line_wake``).
    * - R2-6
      - In the two-run form, ten cycles started in lock from a preset VCTRL
        average only half of the true offset at ss_125C.

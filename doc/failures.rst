@@ -2,7 +2,10 @@ Design failures
 ===============
 
 Each note gives what failed, the cause and the fix. Notes are grouped by
-block and kept in the order they were met.
+block and kept in the order they were met. Unless a note names another
+run, its figures come from the block's own testbench in ``benches/`` on
+the schematic, at tt_27C or at the corner it names. Some of those decks
+were development copies and are not in the repository.
 
 Ring and line bias
 ------------------
@@ -180,7 +183,12 @@ Benches and simulation
   loop bench's own start or at the other corners, and puts VCE near 1.55 V
   on those devices.
 - The default reltol left about 2 ps of numerical jitter in every reference
-  period. The decks run at reltol = 1e-4.
+  period (behavioural loop deck). The decks run at reltol = 1e-4.
+- With the reworked bias start-up, Newton's method failed at some points of
+  the line sweep (one point at tt_27C before; 8, 0 and 49 of 96 points at
+  tt_27C, ss_125C and ff_m40C after, in the sign-off run).
+  A failed point now runs again on its own from a 150 ns pseudo-transient,
+  and the sweep fails if it fails there too.
 - While SEL is held high, the window opens on CLKOUT alone and DN1 runs for
   most of a reference period. The loop bench keeps the pump off until the
   first injected edge after the divider's release.

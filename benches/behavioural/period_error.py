@@ -8,53 +8,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2]))
-try:
-    from mdllclock import measure, waves as wavefile
-except ImportError:
-    measure = wavefile = None
-
-
-def read_waves(path):
-    with open(path) as handle:
-        names = handle.readline().split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != len(names):
-        raise ValueError(f"{path}: {len(names)} names but {data.shape[1]} columns")
-    return {name: data[:, column] for column, name in enumerate(names)}
-
-
-def crossings(time, value, direction):
-    if direction == "rise":
-        index = np.nonzero((value[:-1] < 0) & (value[1:] >= 0))[0]
-    else:
-        index = np.nonzero((value[:-1] > 0) & (value[1:] <= 0))[0]
-    share = value[index] / (value[index] - value[index + 1])
-    return time[index] + share * (time[index + 1] - time[index])
-
-
-def period_errors(out_edges, ref_edges, n, lag):
-    injected = np.searchsorted(out_edges, ref_edges + lag)
-    times, errors = [], []
-    for previous, current, ref in zip(injected[:-1], injected[1:], ref_edges[1:]):
-        if current >= len(out_edges):
-            break
-        if current - previous != n:
-            times.append(ref)
-            errors.append(np.inf)
-            continue
-        periods = np.diff(out_edges[previous:current + 1])
-        times.append(ref)
-        errors.append(periods[-1] - periods[:-1].mean())
-    return np.array(times), np.array(errors)
-
-
-def lock_index(errors, tolerance):
-    outside = np.nonzero(~(np.abs(errors) <= tolerance))[0]
-    if len(outside) == 0:
-        return 0
-    if outside[-1] == len(errors) - 1:
-        return None
-    return outside[-1] + 1
+from mdllclock import measure, waves as wavefile  # noqa: E402
 
 
 def main():
@@ -65,18 +19,11 @@ def main():
     parser.add_argument("--tolerance", type=float, default=5e-12)
     args = parser.parse_args()
 
-    if measure:
-        waves = wavefile.read(args.waves)
-        time = waves["time"]
-        out_edges = measure.crossings(time, waves["out"], "fall")
-        ref_edges = measure.crossings(time, waves["clkin"], "rise")
-        times, errors = measure.period_errors(out_edges, ref_edges, args.n, args.lag)
-    else:
-        waves = read_waves(args.waves)
-        time = waves["time"]
-        out_edges = crossings(time, waves["out"], "fall")
-        ref_edges = crossings(time, waves["clkin"], "rise")
-        times, errors = period_errors(out_edges, ref_edges, args.n, args.lag)
+    waves = wavefile.read(args.waves)
+    time = waves["time"]
+    out_edges = measure.crossings(time, waves["out"], "fall")
+    ref_edges = measure.crossings(time, waves["clkin"], "rise")
+    times, errors = measure.period_errors(out_edges, ref_edges, args.n, args.lag)
     # sample VCTRL a quarter of a reference period before the edge, clear of the pump pulse
     reference = np.median(np.diff(ref_edges))
     vctrl = np.interp(times - reference / 4, time, waves["vctrl"])
@@ -90,8 +37,12 @@ def main():
         print("no complete reference period")
         return 1
     first = int(np.argmax(finite))
-    locked = lock_index(errors, args.tolerance)
     print(f"start_error_ps = {errors[first] * 1e12:.2f}")
+    try:
+        locked = measure.lock_cycles(errors, args.tolerance)
+    except ValueError as failure:
+        print(f"lock_cycles not measured: {failure}")
+        return 1
     if locked is None:
         print("lock_cycles = none")
         return 1

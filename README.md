@@ -88,7 +88,7 @@ search and trim sweep, and the plot step fails for want of a waveform.
 `make line` sweeps the line at tt_27C and plots its tuning curves, and
 `make signoff` runs the whole sign-off. The block testbenches in `benches/`
 run from the repository root after `make kit`, as
-`SPICE_USERINIT_DIR=build/spice ngspice -b benches/line_tb.sp` (some take a
+`SPICE_USERINIT_DIR=build/spice ngspice -b benches/line_step_tb.sp` (some take a
 corner header from `build/corners/` first on the command line).
 CI runs `.ci/run`, which installs what it uses, runs `make test`, runs
 `signoff run` on every configuration in `signoff/` and prints the open items.
