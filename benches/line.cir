@@ -1,19 +1,15 @@
 * LINE SWEEP BODY
 * The ring runs free with SEL low. CLKIN passes for the first 1.2 ns to start it from a real edge.
 
-Vvcc vcc 0 {vcc}
-Vvdd vdd 0 {vdd}
-Vvss vss 0 0
-
 * REFERENCE THROUGH 50 OHM
-Vrefp refp_src 0 pulse({vcc-0.3} {vcc} 0.5n 25p 25p 1.225n 2.5n)
-Vrefn refn_src 0 pulse({vcc} {vcc-0.3} 0.5n 25p 25p 1.225n 2.5n)
+Vrefp refp_src vcc pulse(-0.3 0 0.5n 25p 25p 1.225n 2.5n)
+Vrefn refn_src vcc pulse(0 -0.3 0.5n 25p 25p 1.225n 2.5n)
 Rrefp refp_src clkin_p 50
 Rrefn refn_src clkin_n 50
 
 * SELECT FROM A CML-LEVEL SOURCE
-Vselp selp_src 0 pwl(0 {vcc} 1.2n {vcc} 1.225n {vcc-0.3})
-Vseln seln_src 0 pwl(0 {vcc-0.3} 1.2n {vcc-0.3} 1.225n {vcc})
+Vselp selp_src vcc pwl(0 0 1.2n 0 1.225n -0.3)
+Vseln seln_src vcc pwl(0 -0.3 1.2n -0.3 1.225n 0)
 Rselp selp_src sel_p 100
 Rseln seln_src sel_n 100
 

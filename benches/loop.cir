@@ -2,13 +2,10 @@
 * Times come from the runner: thold (divider released), tclose (pump on, preset off), tboost (boost off).
 * The pump stays off until the first injected edge after the divider's release has passed, because while
 * SEL is held the window opens on CLKOUT alone and DN1 would run for most of a reference period.
-Vvcc vcc 0 {vcc}
-Vvdd vdd 0 {vdd}
-Vvss vss 0 0
 
 * REFERENCE THROUGH 50 OHM, RISING EDGES AT 1 NS + K * 2.5 NS
-Vrefp refp_src 0 pulse({vcc-0.3} {vcc} {1n-12.5p} 25p 25p 1.225n 2.5n)
-Vrefn refn_src 0 pulse({vcc} {vcc-0.3} {1n-12.5p} 25p 25p 1.225n 2.5n)
+Vrefp refp_src vcc pulse(-0.3 0 {1n-12.5p} 25p 25p 1.225n 2.5n)
+Vrefn refn_src vcc pulse(0 -0.3 {1n-12.5p} 25p 25p 1.225n 2.5n)
 Rrefp refp_src clkin_p 50
 Rrefn refn_src clkin_n 50
 

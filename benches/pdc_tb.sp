@@ -3,7 +3,7 @@
 .include circuits/pdc.sp
 .include benches/pdc/cml_in.sp
 
-.param err=0 tself=30p cal=1 boost=1 swap=0
+.param err=0 tself=30p cal=1 pump=1 swap=0
 .param tref=2.5n tout=312.5p tedge=25p t0=1.5n tcq=25p
 
 * SUPPLIES AND BIAS
@@ -55,12 +55,12 @@ Rdivn divn divn_n 100
 
 * CONTROLS
 Vcal cal_on 0 {vdd*cal}
-Vboost boost_on 0 {vdd*boost}
+Vpump pump_on 0 {vdd*pump}
 Vswh swap_h 0 {vcc*swap}
 Vswhb swap_hb 0 {vcc*(1-swap)}
 
 * DETECTOR AND ITS LOADS
-Xdut clkin_p clkin_n clkout_p clkout_n sel_p sel_n divn_p divn_n swap_h swap_hb cal_on boost_on
+Xdut clkin_p clkin_n clkout_p clkout_n sel_p sel_n divn_p divn_n swap_h swap_hb cal_on pump_on
 + up_p up_n dn1_p dn1_n dn2_p dn2_n early_p early_n inwin_p inwin_n iref vccd vdd vss pdc
 Xlup up_p up_n vcc vss pdc_cml_in
 Xldn1 dn1_p dn1_n vcc vss pdc_cml_in
@@ -72,13 +72,13 @@ Xlin inwin_p inwin_n vcc vss pdc_cml_in
 .control
 * CASES
 * Transfer over +-1 ns with everything powered, then the samplers with SWAP set, then the
-* supply current in lock, with cal_on, with boost_on and with both.
+* supply current with neither, with cal_on, with pump_on (as in lock) and with both.
 compose errv values (-1000) (-700) (-400) (-250) (-160) (-120) (-100) (-80) (-60) (-40) (-20) (-10) (-5) 0 5 10 20 40 60 100 140 180 250 400 700 1000
 let ntransfer = length(errv)
 compose swerr values (-100) (-10) (-5) 5 10 100
 compose pwerr values 0 0 0 0
 compose pwcal values 0 1 0 1
-compose pwboost values 0 0 1 1
+compose pwpump values 0 0 1 1
 if $?quick
   compose errv values (-100) (-50) (-10) 0 10 50 400
   let ntransfer = length(errv)
@@ -96,7 +96,7 @@ let i = 0
 while i lt ncase
   let swap = 0
   let cal = 1
-  let boost = 1
+  let pump = 1
   if i lt ntransfer
     let ev = errv[i] * 1e-12
   else
@@ -107,7 +107,7 @@ while i lt ncase
       let k = i - ntransfer - nswap
       let ev = pwerr[k] * 1e-12
       let cal = pwcal[k]
-      let boost = pwboost[k]
+      let pump = pwpump[k]
     end
   end
 
@@ -127,7 +127,7 @@ while i lt ncase
   alterparam tself = $&ts
   alterparam swap = $&swap
   alterparam cal = $&cal
-  alterparam boost = $&boost
+  alterparam pump = $&pump
   reset
   tran 2p 7.8n uic
 
@@ -163,7 +163,7 @@ while i lt ncase
     if i lt ntransfer + nswap
       echo "swap=1 err_ps=$&eps early_raw=$&early inwin=$&inwin"
     else
-      echo "cal_on=$&cal boost_on=$&boost ivcc_ma=$&ma up_ps=$&up dn1_ps=$&dn1 dn2_ps=$&dn2"
+      echo "cal_on=$&cal pump_on=$&pump ivcc_ma=$&ma up_ps=$&up dn1_ps=$&dn1 dn2_ps=$&dn2"
     end
   end
   let i = i + 1

@@ -1,27 +1,25 @@
-* STATIC OFFSET OF DETECTOR AND PUMP
+* DETECTOR, PUMP AND FILTER IN LOCK
 * CLKOUT is a bench clock whose N-th rising edge meets CLKIN's, as in lock, so any drift of VCTRL
 * is the detector's and pump's own offset. SEL and DIV_N follow the divider's timing in lock.
-Vvcc vcc 0 {vcc}
-Vvdd vdd 0 {vdd}
-Vvss vss 0 0
+* With boost set, boost_on falls at trelease, and VCTRL must not move.
 
 * REFERENCE AND OUTPUT CLOCKS THROUGH 50 OHM, RISING EDGES AT 1 NS + K * TREF
-Vrefp refp_src 0 pulse({vcc-0.3} {vcc} {1n-12.5p} 25p 25p 1.225n 2.5n)
-Vrefn refn_src 0 pulse({vcc} {vcc-0.3} {1n-12.5p} 25p 25p 1.225n 2.5n)
+Vrefp refp_src vcc pulse(-0.3 0 {1n-12.5p} 25p 25p 1.225n 2.5n)
+Vrefn refn_src vcc pulse(0 -0.3 {1n-12.5p} 25p 25p 1.225n 2.5n)
 Rrefp refp_src clkin_p 50
 Rrefn refn_src clkin_n 50
-Voutp outp_src 0 pulse({vcc-0.3} {vcc} {1n-12.5p+skew} 25p 25p 131.25p 312.5p)
-Voutn outn_src 0 pulse({vcc} {vcc-0.3} {1n-12.5p+skew} 25p 25p 131.25p 312.5p)
+Voutp outp_src vcc pulse(-0.3 0 {1n-12.5p+skew} 25p 25p 131.25p 312.5p)
+Voutn outn_src vcc pulse(0 -0.3 {1n-12.5p+skew} 25p 25p 131.25p 312.5p)
 Routp outp_src clkout_p 50
 Routn outn_src clkout_n 50
 
 * SEL FROM THE N-TH FALLING EDGE TO THE OVERLAP, DIV_N LOW FOR THE LAST CYCLE
-Vselp selp_src 0 pulse({vcc-0.3} {vcc} {1n-156.25p+20p} 20p 20p 170p 2.5n)
-Vseln seln_src 0 pulse({vcc} {vcc-0.3} {1n-156.25p+20p} 20p 20p 170p 2.5n)
+Vselp selp_src vcc pulse(-0.3 0 {1n-156.25p+20p} 20p 20p 170p 2.5n)
+Vseln seln_src vcc pulse(0 -0.3 {1n-156.25p+20p} 20p 20p 170p 2.5n)
 Rselp selp_src sel_p 100
 Rseln seln_src sel_n 100
-Vdivp divp_src 0 pulse({vcc} {vcc-0.3} {1n-156.25p+20p} 20p 20p 292.5p 2.5n)
-Vdivn divn_src 0 pulse({vcc-0.3} {vcc} {1n-156.25p+20p} 20p 20p 292.5p 2.5n)
+Vdivp divp_src vcc pulse(0 -0.3 {1n-156.25p+20p} 20p 20p 292.5p 2.5n)
+Vdivn divn_src vcc pulse(-0.3 0 {1n-156.25p+20p} 20p 20p 292.5p 2.5n)
 Rdivp divp_src divn_p 100
 Rdivn divn_src divn_n 100
 
@@ -35,7 +33,7 @@ Vtrim5 trim5 0 {vdd}
 Vswap swap 0 0
 Vn8 n8 0 {vdd}
 Vcal_on cal_on 0 0
-Vboost_on boost_on 0 0
+Vboost_on boost_on 0 pwl(0 {vdd*boost} {trelease} {vdd*boost} {trelease+100p} 0)
 Vpump_on pump_on 0 {vdd}
 Visolate isolate 0 0
 Vpreset_fast preset_fast 0 0
@@ -51,7 +49,7 @@ Xspare4 spare_drv spare_drv vss vss npn13G2 Nx=1
 Xspare5 spare_conv spare_conv vss vss npn13G2 Nx=1
 Xlevel swap n8 isolate preset_mid preset_fast swap_h swap_hb n8_h n8_hb isolate_h isolate_hb
 + preset_mid_h preset_mid_hb preset_fast_h preset_fast_hb vcc vdd vss level
-Xpdc clkin_p clkin_n clkout_p clkout_n sel_p sel_n divn_p divn_n swap_h swap_hb cal_on boost_on
+Xpdc clkin_p clkin_n clkout_p clkout_n sel_p sel_n divn_p divn_n swap_h swap_hb cal_on pump_on
 + up_p up_n dn1_p dn1_n dn2_p dn2_n early_p early_n inwin_p inwin_n iref_pdc vcc vdd vss pdc
 Xpump up_p up_n dn1_p dn1_n dn2_p dn2_n pump_on boost_on trim0 trim1 trim2 trim3 trim4 trim5
 + pump_out iref_pump vcc vdd vss pump

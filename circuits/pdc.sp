@@ -1,4 +1,4 @@
-.subckt pdc clkin_p clkin_n clkout_p clkout_n sel_p sel_n divn_p divn_n swap_h swap_hb cal_on boost_on
+.subckt pdc clkin_p clkin_n clkout_p clkout_n sel_p sel_n divn_p divn_n swap_h swap_hb cal_on pump_on
 + up_p up_n dn1_p dn1_n dn2_p dn2_n early_p early_n inwin_p inwin_n iref vcc vdd vss
 
 * BIAS
@@ -15,10 +15,12 @@ Xcbb2 vbb2 vcc cap_cmim w=15u l=15u
 * DOMAIN SWITCHES
 * lv devices are safe here because each sits under an hv tail and sees at most about 0.4 V.
 * They are wide so that their drop (a few mV) does not upset the mirror.
+* The DN2 gate runs whenever the pump does. Powered from boost_on it lost its state the moment
+* boost fell, while the pump's DN2 tail still conducted, and both switches then drew on VCTRL.
 Xmcal scal cal_on vss vss sg13_lv_nmos w=80u l=0.13u ng=16 m=1
 Xmmcal smis cal_on vss vss sg13_lv_nmos w=80u l=0.13u ng=16 m=1
-Xmmbst smis boost_on vss vss sg13_lv_nmos w=80u l=0.13u ng=16 m=1
-Xmbst sbst boost_on vss vss sg13_lv_nmos w=80u l=0.13u ng=16 m=1
+Xmmpump smis pump_on vss vss sg13_lv_nmos w=80u l=0.13u ng=16 m=1
+Xmpump spump pump_on vss vss sg13_lv_nmos w=80u l=0.13u ng=16 m=1
 Xmsw0 ssw0 swap_hb vss vss sg13_hv_nmos w=100u l=0.45u ng=20 m=1
 Xmsw1 ssw1 swap_h vss vss sg13_hv_nmos w=100u l=0.45u ng=20 m=1
 
@@ -121,14 +123,14 @@ Xrd2 vcc dn1_n vss rppd w=0.5u l=0.9u b=0
 * DN2 is DN1 AND a delayed copy of it, so it carries only the part of DN1 past the dead zone.
 Xqy1 dl_n dn1_p yt vss npn13G2 Nx=1
 Xqy2 dl_p dn1_n yt vss npn13G2 Nx=1
-Xmy yt iref sbst vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3  ; 0.3 mA
+Xmy yt iref spump vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3  ; 0.3 mA
 Xry1 vcc dl_p vss rppd w=0.5u l=1.7u b=0
 Xry2 vcc dl_n vss rppd w=0.5u l=1.7u b=0
 Xcy dl_p dl_n cap_cmim w=5.5u l=5.5u  ; sets the delay
 Xqz1 dn2_p dn1_n zt vss npn13G2 Nx=1
 Xqz2 dn2_p dl_n zt vss npn13G2 Nx=1
 Xqz3 dn2_n vbb zt vss npn13G2 Nx=1
-Xmz zt iref sbst vss sg13_hv_nmos w=6u l=0.45u ng=1 m=5  ; 0.5 mA
+Xmz zt iref spump vss sg13_hv_nmos w=6u l=0.45u ng=1 m=5  ; 0.5 mA
 Xrz1 vcc dn2_p vss rppd w=0.5u l=0.9u b=0
 Xrz2 vcc dn2_n vss rppd w=0.5u l=0.9u b=0
 

@@ -10,7 +10,7 @@ Xpass_on nbias pump_on ngate vss sg13_lv_nmos w=1u l=0.13u
 Xoff_on ngate pump_off vss vss sg13_lv_nmos w=1u l=0.13u
 Xinv_boost boost_off boost_on vdd vss sg13g2_inv_1
 Xpass_boost ngate boost_on nboost vss sg13_lv_nmos w=2u l=0.13u
-Xoff_boost nboost boost_off vss vss sg13_lv_nmos w=1u l=0.13u
+Xoff_boost nboost boost_off vss vss sg13_lv_nmos w=20u l=0.13u ng=4  $ empties the 8 pF DN2 tail gate in under 1 ns
 
 * UP SOURCE
 Xfeed_hv pgate iref feed vss sg13_hv_nmos w=8u l=0.5u ng=2
@@ -58,14 +58,17 @@ Xdn1_tail dn1_tail ngate vss vss sg13_lv_nmos w=8u l=1u m=16  $ 400 uA
 * DN2 SWITCH
 * The idle side returns to vcc through a resistor, so the dump follower never sources the 1.6 mA
 * and the idle collector stays about 1 V under VCC for the hot ceiling.
+* The conducting side's base current drops across its shift resistor. With 7 kohm it took 73 mV of
+* the 0.29 V swing at ss_125C, and the out side leaked about 6 uA into VCTRL all through boost.
+* The shift now runs at 200 uA, and the out side takes 60 mV more of it to stay off when idle.
 Xfollow_dn2_p vcc dn2_p dn2_emit_p vss npn13G2 Nx=1
 Xfollow_dn2_n vcc dn2_n dn2_emit_n vss npn13G2 Nx=1
-Xshift_dn2_p dn2_emit_p dn2_base_p vss rppd w=1u l=27u b=0
-Xshift_dn2_n dn2_emit_n dn2_base_n vss rppd w=1u l=27u b=0
+Xshift_dn2_p dn2_emit_p dn2_base_p vss rppd w=1u l=7.9u b=0  $ 410 mV
+Xshift_dn2_n dn2_emit_n dn2_base_n vss rppd w=1u l=6.75u b=0  $ 350 mV
 Xspeed_dn2_p dn2_emit_p dn2_base_p cap_cmim w=10u l=10u
 Xspeed_dn2_n dn2_emit_n dn2_base_n cap_cmim w=10u l=10u
-Xsink_dn2_p dn2_base_p nbias vss vss sg13_lv_nmos w=8u l=1u m=2  $ 50 uA
-Xsink_dn2_n dn2_base_n nbias vss vss sg13_lv_nmos w=8u l=1u m=2
+Xsink_dn2_p dn2_base_p nbias vss vss sg13_lv_nmos w=8u l=1u m=8  $ 200 uA
+Xsink_dn2_n dn2_base_n nbias vss vss sg13_lv_nmos w=8u l=1u m=8
 Xdn2_out out dn2_base_p dn2_tail vss npn13G2 Nx=2
 Xdn2_idle dn2_drop dn2_base_n dn2_tail vss npn13G2 Nx=2
 Xdn2_load vcc dn2_drop vss rppd w=2u l=4.1u b=0  $ 0.9 V at 1.6 mA
@@ -88,7 +91,9 @@ Xhold dump vss cap_cmim w=12u l=12u
 * TRIM BLEED
 * The unit sinks take their gate from a diode of the same long devices, so the 62.5 nA step
 * does not depend on the threshold shift between short and long channels.
-Xtrim_feed_lv trim_feed ngate vss vss sg13_lv_nmos w=8u l=1u  $ 25 uA
+* The DAC's reference runs from nbias, not the switched ngate, so its 15 pF gate line is settled
+* whenever the bias is, and the bleed is right as soon as pump_on rises.
+Xtrim_feed_lv trim_feed nbias vss vss sg13_lv_nmos w=8u l=1u  $ 25 uA
 Xtrim_feed_hv trim_pref iref trim_feed vss sg13_hv_nmos w=4u l=0.5u
 Xtrim_pref trim_pref trim_pref vcc vcc sg13_hv_pmos w=25u l=2u ng=5
 Xtrim_pout trim_gate trim_pref vcc vcc sg13_hv_pmos w=2u l=2u  $ 2 uA

@@ -47,7 +47,7 @@ Subcircuits
    * - div34
      - clk_p clk_n in_p in_n clkin_p clkin_n n8_h n8_hb hold sel_p sel_n divn_p divn_n iref divider_on vcc vdd vss
    * - pdc
-     - clkin_p clkin_n clkout_p clkout_n sel_p sel_n divn_p divn_n swap_h swap_hb cal_on boost_on up_p up_n dn1_p dn1_n dn2_p dn2_n early_p early_n inwin_p inwin_n iref vcc vdd vss
+     - clkin_p clkin_n clkout_p clkout_n sel_p sel_n divn_p divn_n swap_h swap_hb cal_on pump_on up_p up_n dn1_p dn1_n dn2_p dn2_n early_p early_n inwin_p inwin_n iref vcc vdd vss
    * - pump
      - up_p up_n dn1_p dn1_n dn2_p dn2_n pump_on boost_on trim0 trim1 trim2 trim3 trim4 trim5 out iref vcc vdd vss
    * - filter

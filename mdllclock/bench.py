@@ -6,10 +6,9 @@
 
 import csv
 import sys
-import time
 
 from . import measure, waves
-from .ngspice import Corner, SimulationError, deck, run
+from .ngspice import ABORTED, Corner, SimulationError, deck, run
 
 F_REF = 400e6
 T_REF = 1 / F_REF
@@ -37,13 +36,20 @@ def report(name, value, digits=4):
 
 # LINE
 
+LINE_STOP = 7e-9
+# Newton's method finds no operating point for the line deck at ss_125C and ff_m40C once its supplies
+# have a source impedance, so every point starts from a pseudo-transient that outlasts the bandgap.
+LINE_SETTLE = "150n"
+LINE_RETRY_SETTLE = "400n"
+
+
 def line_control(corner, points, name):
     control = ["set wr_singlescale", "set wr_vecnames",
                "save v(clkout_p) v(clkout_n) v(out_p) v(out_n)"]
     for index, (band, vctrl) in points:
         control += [f"alter vband{bit} dc = {corner.vdd * level}" for bit, level in enumerate(bits(band, 5))]
         control += [f"alter vvctrl dc = {vctrl}",
-                    "tran 2p 7n 0 4p",
+                    f"tran 2p {LINE_STOP:.4e} 0 4p",
                     "let clkout = v(clkout_p) - v(clkout_n)",
                     "let out = v(out_p) - v(out_n)",
                     f"wrdata {name}_{index}.txt clkout out",
@@ -54,29 +60,48 @@ def line_control(corner, points, name):
 def line_sweep(corner, points, name):
     """Free-running frequency of the ring at each (band, vctrl), and the driver delay at each point.
 
-    The points share one run. A point whose operating point fails there is run again on its own, from a
-    pseudo-transient, and fails the sweep if it fails again.
+    The points share one run, each from its own pseudo-transient. A point whose data stop short of the
+    run's end is run again on its own with a longer start, and fails the sweep if it fails again. The
+    shared log must not count more aborted runs than there are short points.
     """
     params = {f"bit{bit}": 0 for bit in range(5)} | {"vctrl": VCTRL_MID}
-    bodies = ["benches/cml_load.cir", "benches/line.cir"]
+    bodies = ["benches/supplies.cir", "benches/cml_load.cir", "benches/line.cir"]
     title = f"* {name}: ring line sweep at {corner.name}"
-    for index in range(len(points)):
-        (corner.folder / f"{name}_{index}.txt").unlink(missing_ok=True)
-    run(name, deck(title, corner, bodies, params, line_control(corner, list(enumerate(points)), name)),
-        corner.folder, strict=False)
-    for index, point in enumerate(points):
-        if not (corner.folder / f"{name}_{index}.txt").exists():
-            print(f"{name}: band {point[0]} at {point[1]} V runs again on its own", flush=True)
-            run(f"{name}_{index}", deck(title, corner, bodies, params, line_control(corner, [(index, point)], name),
-                                        pseudo_transient="150n"), corner.folder)
+    files = [corner.folder / f"{name}_{index}.txt" for index in range(len(points))]
+    for path in files:
+        path.unlink(missing_ok=True)
+    log = run(name, deck(title, corner, bodies, params, line_control(corner, list(enumerate(points)), name),
+                         pseudo_transient=LINE_SETTLE), corner.folder, strict=False)
+    short = [index for index, path in enumerate(files) if not complete(path, LINE_STOP)]
+    check_aborts(log, len(short))
+    for index in short:
+        print(f"{name}: band {points[index][0]} at {points[index][1]} V runs again on its own", flush=True)
+        files[index].unlink(missing_ok=True)
+        run(f"{name}_{index}", deck(title, corner, bodies, params, line_control(corner, [(index, points[index])], name),
+                                    pseudo_transient=LINE_RETRY_SETTLE), corner.folder)
 
     results = {}
-    for index, point in enumerate(points):
-        data = waves.read(corner.folder / f"{name}_{index}.txt", ["time", "clkout", "out"])
+    for point, path in zip(points, files):
+        data = waves.read(path, ["time", "clkout", "out"], until=LINE_STOP)
         frequency = measure.frequency(data["time"], data["clkout"], 3e-9, 4)
         delay = measure.driver_delay(data["time"], data["clkout"], data["out"], 3e-9)
         results[point] = (frequency, delay)
     return results
+
+
+def complete(path, stop):
+    try:
+        waves.read(path, until=stop)
+    except (OSError, ValueError):
+        return False
+    return True
+
+
+def check_aborts(log, short):
+    """A run that ngspice aborted must show as a short or missing file; more aborts than that is a fault."""
+    aborted = len(ABORTED.findall(log))
+    if aborted > short:
+        raise SimulationError(f"the log holds {aborted} aborted runs but only {short} points stopped short")
 
 
 def write_tuning(path, results):
@@ -105,6 +130,7 @@ def blocks(corner):
     report("gain_slow_ps_per_v", N * (1 / slow - 1 / mid) / (VCTRL_MID - VCTRL_SLOW) * 1e12)
     report("gain_fast_ps_per_v", N * (1 / mid - 1 / fast) / (VCTRL_FAST - VCTRL_MID) * 1e12)
     report("driver_delay_ps", results[(nearest, VCTRL_MID)][1] * 1e12)
+    boost_release(corner)
 
 
 # BAND SEARCH
@@ -124,13 +150,38 @@ def band_search(corner):
 # TRIM
 
 TRIM_CODES = (16, 48)
-# The gate of the pump's trim DAC, about 15 pF on 2 uA, settles only after microseconds. A shorter
-# pseudo-transient left the bleed and its balancing sink off, and every code gave the same drift.
-TRIM_SETTLE = "6u"
+# The gate line of the pump's trim DAC, about 15 pF on 2 uA, needs about 3 us from the start of the
+# pseudo-transient. At tt_27C it stood 0.4 mV lower after 3 us than after 8 us.
+TRIM_SETTLE = "3u"
 TRIM_PRESET_END = 3.1e-9
 TRIM_CYCLES = 8
 C_FILTER = 0.6e-12
 I_CP = 400e-6
+
+
+LOCKED_BODIES = ["benches/supplies.cir", "benches/cml_load.cir", "benches/trim_sweep.cir"]
+
+# BOOST RELEASE
+# boost_on falls 0.5 ns after a reference edge, in the quiet part of the period, and VCTRL is compared
+# over 1.6 ns across the fall and over the same part of the period before.
+RELEASE = FIRST_EDGE + 3 * T_REF + 0.5e-9
+QUIET = (RELEASE - T_REF - 0.1e-9, RELEASE - T_REF + 1.5e-9)
+ACROSS = (RELEASE - 0.1e-9, RELEASE + 1.5e-9)
+
+
+def boost_release(corner):
+    """Step of VCTRL when boost_on falls in lock."""
+    stop = ACROSS[1] + 0.3e-9
+    control = ["set wr_singlescale", "set wr_vecnames", "save v(vctrl)",
+               f"tran 2p {stop:.4e} 0 5p", "wrdata release.txt v(vctrl)"]
+    text = deck(f"* release: boost_on falls in lock at {corner.name}", corner, LOCKED_BODIES,
+                {"skew": 0, "boost": 1, "trelease": f"{RELEASE:.4e}"}, control, hierarchy=(),
+                pseudo_transient=TRIM_SETTLE)
+    run("release", text, corner.folder)
+    data = waves.read(corner.folder / "release.txt", ["time", "v(vctrl)"], until=stop)
+    step = measure.release_step(data["time"], data["v(vctrl)"], QUIET, ACROSS)
+    print(f"boost release: VCTRL steps {step * 1e3:+.3f} mV", flush=True)
+    report("boost_release_mv", abs(step) * 1e3)
 
 
 def trim_sweep(corner):
@@ -143,14 +194,13 @@ def trim_sweep(corner):
                     "let clkin = v(clkin_p) - v(clkin_n)",
                     f"wrdata trim_{code}.txt v(vctrl) clkin",
                     "destroy all"]
-    text = deck(f"* trim: static offset of detector and pump at {corner.name}", corner,
-                ["benches/cml_load.cir", "benches/trim_sweep.cir"], {"skew": 0}, control, hierarchy=(),
-                pseudo_transient=TRIM_SETTLE)
+    text = deck(f"* trim: static offset of detector and pump at {corner.name}", corner, LOCKED_BODIES,
+                {"skew": 0, "boost": 0, "trelease": 0}, control, hierarchy=(), pseudo_transient=TRIM_SETTLE)
     run("trim", text, corner.folder)
 
     slopes = []
     for code in TRIM_CODES:
-        data = waves.read(corner.folder / f"trim_{code}.txt", ["time", "v(vctrl)", "clkin"])
+        data = waves.read(corner.folder / f"trim_{code}.txt", ["time", "v(vctrl)", "clkin"], until=stop)
         edges = measure.crossings(data["time"], data["clkin"], "rise")
         samples = edges[edges > TRIM_PRESET_END + T_REF] - 0.2e-9
         if len(samples) < 4:
@@ -172,20 +222,20 @@ def loop_run(corner, band, trim):
               | {f"trim{bit}": level for bit, level in enumerate(bits(trim, 6))}
               | {"thold": f"{HOLD_RELEASE:.4e}", "tclose": f"{CLOSE:.4e}", "tboost": f"{release_boost:.4e}"})
     control = ["set wr_singlescale", "set wr_vecnames",
-               "save v(out_p) v(out_n) v(clkin_p) v(clkin_n) v(xdut.vctrl) i(vvcc) i(vvdd)",
+               "save v(out_p) v(out_n) v(clkin_p) v(clkin_n) v(xdut.vctrl) v(xdut.xpump.trim_gate) i(vvcc) i(vvdd)",
                f"tran 2p {stop:.4e} 0 5p",
                "let out = v(out_p) - v(out_n)",
                "let clkin = v(clkin_p) - v(clkin_n)",
                "let vctrl = v(xdut.vctrl)",
+               "let trim_gate = v(xdut.xpump.trim_gate)",
                "let ivcc = i(vvcc)",
                "let ivdd = i(vvdd)",
-               "wrdata loop.txt out clkin vctrl ivcc ivdd"]
-    text = deck(f"* loop: closed loop at {corner.name}", corner, ["benches/loop.cir"], params, control,
+               "wrdata loop.txt out clkin vctrl trim_gate ivcc ivdd"]
+    text = deck(f"* loop: closed loop at {corner.name}", corner, ["benches/supplies.cir", "benches/loop.cir"], params, control,
                 hierarchy=("circuits/ring.sp", "circuits/mdll.sp"), pseudo_transient=TRIM_SETTLE)
-    wall = time.monotonic()
     run("loop", text, corner.folder)
-    print(f"loop run: {time.monotonic() - wall:.0f} s wall", flush=True)
-    return waves.read(corner.folder / "loop.txt", ["time", "out", "clkin", "vctrl", "ivcc", "ivdd"]), time.monotonic() - wall
+    return waves.read(corner.folder / "loop.txt", ["time", "out", "clkin", "vctrl", "trim_gate", "ivcc", "ivdd"],
+                      until=stop)
 
 
 def loop(corner):
@@ -195,8 +245,9 @@ def loop(corner):
     report("trim", trim)
     report("untrimmed_offset_ps", offset * 1e12)
 
-    data, seconds = loop_run(corner, band, trim)
-    report("loop_seconds", seconds)
+    data = loop_run(corner, band, trim)
+    gate = data["trim_gate"][data["time"] > CLOSE]
+    print(f"trim_gate from the loop's close to its end: {gate.min():.4f} to {gate.max():.4f} V", flush=True)
 
     reference = measure.crossings(data["time"], data["clkin"], "rise")
     reference = reference[reference > CLOSE]

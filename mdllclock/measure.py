@@ -269,3 +269,21 @@ def trim_zero(codes, slopes, lowest=0, highest=63):
         raise ValueError("VCTRL drifts alike at both TRIM codes, so TRIM does not act")
     zero = low + (high - low) * slope_low / (slope_low - slope_high)
     return min(highest, max(lowest, round(zero)))
+
+
+def release_step(time, value, quiet, across):
+    """Change of ``value`` over the interval ``across``, which holds the event, less its change over the
+    equally long interval ``quiet`` before it.
+
+    The intervals are (start, end) pairs. A steady drift cancels, so only the step that the event caused is left.
+    """
+    time, value = _trace(time, value)
+    samples = _edges([*quiet, *across], "interval ends")
+    if len(samples) != 4:
+        raise ValueError("quiet and across must each be a (start, end) pair")
+    if not math.isclose(samples[1] - samples[0], samples[3] - samples[2], rel_tol=1e-6):
+        raise ValueError("the quiet interval and the interval across the event differ in length")
+    if samples[0] < time[0] or samples[-1] > time[-1]:
+        raise ValueError("interval ends lie outside the data")
+    start, end, before, after = np.interp(samples, time, value)
+    return float((after - before) - (end - start))

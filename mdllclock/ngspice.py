@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -13,6 +14,8 @@ FAILURE = re.compile(
     r"unable to open|no such command|could not find|undefined parameter|too (few|many) parameters|"
     r"operating point could not be simulated",
     re.IGNORECASE | re.MULTILINE)
+
+ABORTED = re.compile(r"simulation\(s\) aborted", re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):
@@ -44,9 +47,10 @@ class Corner:
 def deck(title, corner, bodies, params, control, hierarchy=("circuits/ring.sp",), pseudo_transient=None):
     """A plain deck: models and cells from the corner, the upper levels, the bench body and its control block.
 
-    With pseudo_transient (its length, as "6u") the operating point comes from a pseudo-transient straight
+    With pseudo_transient (its length, as "3u") the operating point comes from a pseudo-transient straight
     away, because Newton's method finds none once the latches of the detector, divider and converter sit in
-    one netlist. The bandgap needs about 60 ns to settle from it, and the pump's trim DAC a few microseconds.
+    one netlist, nor for the line deck at ss_125C and ff_m40C once its supplies have a source impedance.
+    The bandgap needs about 60 ns to settle from it, and the gate line of the pump's trim DAC about 3 us.
     """
     lines = [title,
              f".include {corner.header}",
@@ -58,10 +62,14 @@ def deck(title, corner, bodies, params, control, hierarchy=("circuits/ring.sp",)
              # period, half the period-error limit. The detector's latches find no operating point at the
              # default gmin; 1e-10 S moves at most 0.2 nA a junction, far below the pump's DC on VCTRL.
              f".options method={'gear' if pseudo_transient else 'trap'} xmu=0.4 reltol=1e-4 gmin=1e-10",
+             # KLU takes about 40 % less CPU on the whole-IP deck, but its Newton operating point fails
+             # on the line deck where Sparse 1.3 finds one, so only the pseudo-transient decks use it.
+             *([".options klu"] if pseudo_transient else []),
              ".control",
-             # Steps over 100 ps lose the pseudo-transient at ss_125C, and trapezoidal integration stalls in
-             # it, so these decks use Gear throughout.
-             *([f"optran 0 0 0 100p {pseudo_transient} 0"] if pseudo_transient else []),
+             # Trapezoidal integration stalls in the pseudo-transient, so these decks use Gear throughout.
+             # With the supplies behind their source impedance, 1 ns steps hold at every corner and cost a
+             # sixth of the CPU that 100 ps steps did.
+             *([f"optran 0 0 0 1n {pseudo_transient} 0"] if pseudo_transient else []),
              *control,
              "quit",
              ".endc",
@@ -75,11 +83,18 @@ def run(name, text, folder, strict=True):
     folder = Path(folder)
     path = folder / f"{name}.sp"
     path.write_text(text)
+    before = _child_cpu()
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
+    print(f"{name}: {_child_cpu() - before:.0f} s CPU", flush=True)
     found = FAILURE.search(log) if strict else None
     if done.returncode != 0 or found:
         reason = found.group(0).strip() if found else f"exit code {done.returncode}"
         raise SimulationError(f"{name}: ngspice failed ({reason}); see {folder / (name + '.log')}")
     return log
+
+
+def _child_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime

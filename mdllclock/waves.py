@@ -8,11 +8,13 @@ class WaveformError(ValueError):
     """A wrdata file that cannot give the requested waveforms."""
 
 
-def read(path, names=None):
+def read(path, names=None, until=None):
     """Return the columns of a wrdata file as a dict of float arrays by vector name.
 
     With ``names``, only those vectors and ``time`` are returned, and each must be
     present. Names are matched exactly, or else case-insensitively, as ngspice does.
+    With ``until``, the data must reach that time. ngspice writes the waveform of an
+    aborted transient up to the abort, so a short file is a failed run.
     """
     path = Path(path)
     if not path.is_file():
@@ -54,6 +56,9 @@ def read(path, names=None):
     if np.any(steps <= 0):
         number = lines[int(np.argmax(steps <= 0)) + 2][0]
         raise WaveformError(f"{path}:{number}: time does not increase")
+
+    if until is not None and rows[-1, 0] < until * (1 - 1e-9):
+        raise WaveformError(f"{path}: data end at {rows[-1, 0]:.6g} s, before {until:.6g} s, so the run stopped early")
 
     columns = {name: rows[:, index].copy() for index, name in enumerate(header)}
     if names is None:

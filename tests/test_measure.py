@@ -376,3 +376,30 @@ def test_trim_zero_clamps_and_fails():
         measure.trim_zero((16, 16), (1.0, -1.0))
     with pytest.raises(ValueError):
         measure.trim_zero((16, 48), (math.nan, 1.0))
+
+
+# BOOST RELEASE STEP
+
+def test_release_step_removes_the_drift():
+    time = np.linspace(0, 10e-9, 1001)
+    drift = 2e6 * time  # 2 mV/ns
+    step = np.where(time > 7e-9, -3e-3, 0.0)
+    assert measure.release_step(time, drift + step, (2e-9, 4e-9), (6e-9, 8e-9)) == pytest.approx(-3e-3, abs=1e-9)
+    # a step inside the quiet interval reads with the other sign
+    early = np.where(time > 3e-9, 3e-3, 0.0)
+    assert measure.release_step(time, drift + early, (2e-9, 4e-9), (6e-9, 8e-9)) == pytest.approx(-3e-3, abs=1e-9)
+
+
+def test_release_step_needs_two_ordered_equal_intervals_inside_the_data():
+    time = np.linspace(0, 10e-9, 101)
+    value = np.zeros_like(time)
+    with pytest.raises(ValueError):
+        measure.release_step(time, value, (2e-9,), (6e-9, 8e-9))
+    with pytest.raises(ValueError):
+        measure.release_step(time, value, (6e-9, 8e-9), (2e-9, 4e-9))
+    with pytest.raises(ValueError):
+        measure.release_step(time, value, (2e-9, 4e-9), (6e-9, 9e-9))
+    with pytest.raises(ValueError):
+        measure.release_step(time, value, (2e-9, 4e-9), (9e-9, 11e-9))
+    with pytest.raises(ValueError):
+        measure.release_step(time, np.full_like(time, np.nan), (2e-9, 4e-9), (6e-9, 8e-9))

@@ -68,3 +68,15 @@ def test_missing_file_fails():
 def test_absent_name_fails():
     with pytest.raises(waves.WaveformError, match="v\\(in\\)"):
         waves.read(CASES / "rc.txt", ["v(out)", "v(in)"])
+
+
+# RUNS THAT STOPPED EARLY
+
+def test_data_reaching_the_stop_time_pass():
+    data = waves.read(CASES / "rc.txt", ["diff"], until=3e-9)
+    assert data["time"][-1] == pytest.approx(3e-9)
+
+
+def test_truncated_data_fail():
+    with pytest.raises(waves.WaveformError, match="stopped early"):
+        waves.read(CASES / "rc_truncated.txt", ["diff"], until=3e-9)
