@@ -4,7 +4,7 @@
 XNref iref iref vss vss sg13_hv_nmos w=20u l=0.5u ng=4 ; 100 uA diode, low overdrive for the stacked tails
 XNpl pload iref vss vss sg13_hv_nmos w=5u l=0.5u ng=1
 XPpl pload pload vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 ; 25 uA for the CMOS loads
-XQdump vcc vcc dump vss npn13G2 Nx=1 ; one VBE below VCC for the unused collectors
+XQdump vcc vcc dump vss npn13G2 Nx=8 ; one VBE below VCC for the unused collectors, at a low current density
 XNdump dump iref vss vss sg13_hv_nmos w=2u l=0.5u ng=1 ; 10 uA keeps dump biased
 
 * CLOCK FOLLOWERS
@@ -36,8 +36,8 @@ XRes2 vcc es_p vss rppd w=0.5u l=5.6u b=0
 XNes es_t iref vss vss sg13_hv_nmos w=20u l=0.5u ng=4 ; 100 uA
 XQef1 vcc es_p ef_p vss npn13G2 Nx=1
 XQef2 vcc es_n ef_n vss npn13G2 Nx=1
-XNef1 ef_p iref vss vss sg13_hv_nmos w=5u l=0.5u ng=1 ; 25 uA
-XNef2 ef_n iref vss vss sg13_hv_nmos w=5u l=0.5u ng=1
+XNef1 ef_p iref vss vss sg13_hv_nmos w=20u l=0.5u ng=4 ; 100 uA
+XNef2 ef_n iref vss vss sg13_hv_nmos w=20u l=0.5u ng=4
 
 * INWIN RETIMING ON THE CLKIN FALLING EDGE
 XQim1 im_n inwin_p im_d vss npn13G2 Nx=1
@@ -60,8 +60,8 @@ XRis2 vcc is_p vss rppd w=0.5u l=5.6u b=0
 XNis is_t iref vss vss sg13_hv_nmos w=20u l=0.5u ng=4 ; 100 uA
 XQif1 vcc is_p if_p vss npn13G2 Nx=1
 XQif2 vcc is_n if_n vss npn13G2 Nx=1
-XNif1 if_p iref vss vss sg13_hv_nmos w=5u l=0.5u ng=1 ; 25 uA
-XNif2 if_n iref vss vss sg13_hv_nmos w=5u l=0.5u ng=1
+XNif1 if_p iref vss vss sg13_hv_nmos w=20u l=0.5u ng=4 ; 100 uA
+XNif2 if_n iref vss vss sg13_hv_nmos w=20u l=0.5u ng=4
 
 * CLOCK TO CMOS
 XQcc1 cc_c ck_p cc_t vss npn13G2 Nx=1
@@ -76,6 +76,10 @@ XPcc3 cc_o pload vdd vdd sg13_lv_pmos w=2u l=0.5u ng=2 ; 50 uA, half the switche
 Xccinv clk_cmos cc_o vdd vss sg13g2_inv_2
 
 * BITS TO CMOS
+* The dump-side collectors sit on dump, so each base must stay below it. With 25 uA followers and a
+* one-emitter dump diode carrying up to 300 uA, the conducting side saturated by about 60 mV and the
+* whole deck failed 32 ns into its start. 100 uA followers and an eight-emitter diode leave about
+* 26 mV of reverse bias.
 XQec1 ec_c ef_p ec_t vss npn13G2 Nx=1
 XQec2 dump ef_n ec_t vss npn13G2 Nx=1
 XRec ec_c dump vss rhigh w=0.5u l=30u b=0 ; 50 kohm holds the collector near dump while off, to limit VCE

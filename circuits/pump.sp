@@ -91,19 +91,20 @@ Xhold dump vss cap_cmim w=12u l=12u
 * TRIM BLEED
 * The unit sinks take their gate from a diode of the same long devices, so the 62.5 nA step
 * does not depend on the threshold shift between short and long channels.
-* The DAC's reference runs from nbias, not the switched ngate, so its 15 pF gate line is settled
-* whenever the bias is, and the bleed is right as soon as pump_on rises.
+* The DAC's reference runs from nbias, not the switched ngate, so its gate line is settled whenever
+* the bias is, and the bleed is right as soon as pump_on rises. Minimum-width units keep that line
+* near 1.4 pF, so it settles in a few hundred ns on its 2 uA (0.5 x 25 um units gave 15 pF and 3 us).
 Xtrim_feed_lv trim_feed nbias vss vss sg13_lv_nmos w=8u l=1u  $ 25 uA
 Xtrim_feed_hv trim_pref iref trim_feed vss sg13_hv_nmos w=4u l=0.5u
 Xtrim_pref trim_pref trim_pref vcc vcc sg13_hv_pmos w=25u l=2u ng=5
 Xtrim_pout trim_gate trim_pref vcc vcc sg13_hv_pmos w=2u l=2u  $ 2 uA
-Xtrim_diode trim_gate trim_gate vss vss sg13_lv_nmos w=0.5u l=25u m=32
-Xtrim_unit0 trim_d0 trim_gate vss vss sg13_lv_nmos w=0.5u l=25u m=1
-Xtrim_unit1 trim_d1 trim_gate vss vss sg13_lv_nmos w=0.5u l=25u m=2
-Xtrim_unit2 trim_d2 trim_gate vss vss sg13_lv_nmos w=0.5u l=25u m=4
-Xtrim_unit3 trim_d3 trim_gate vss vss sg13_lv_nmos w=0.5u l=25u m=8
-Xtrim_unit4 trim_d4 trim_gate vss vss sg13_lv_nmos w=0.5u l=25u m=16
-Xtrim_unit5 trim_d5 trim_gate vss vss sg13_lv_nmos w=0.5u l=25u m=32
+Xtrim_diode trim_gate trim_gate vss vss sg13_lv_nmos w=0.15u l=7.5u m=32
+Xtrim_unit0 trim_d0 trim_gate vss vss sg13_lv_nmos w=0.15u l=7.5u m=1
+Xtrim_unit1 trim_d1 trim_gate vss vss sg13_lv_nmos w=0.15u l=7.5u m=2
+Xtrim_unit2 trim_d2 trim_gate vss vss sg13_lv_nmos w=0.15u l=7.5u m=4
+Xtrim_unit3 trim_d3 trim_gate vss vss sg13_lv_nmos w=0.15u l=7.5u m=8
+Xtrim_unit4 trim_d4 trim_gate vss vss sg13_lv_nmos w=0.15u l=7.5u m=16
+Xtrim_unit5 trim_d5 trim_gate vss vss sg13_lv_nmos w=0.15u l=7.5u m=32
 Xtrim_sw0 trim_sum trim0 trim_d0 vss sg13_hv_nmos w=1u l=0.45u
 Xtrim_sw1 trim_sum trim1 trim_d1 vss sg13_hv_nmos w=1u l=0.45u
 Xtrim_sw2 trim_sum trim2 trim_d2 vss sg13_hv_nmos w=1u l=0.45u
@@ -113,7 +114,7 @@ Xtrim_sw5 trim_sum trim5 trim_d5 vss sg13_hv_nmos w=1u l=0.45u
 Xtrim_ref trim_sum trim_sum vcc vcc sg13_hv_pmos w=16u l=4u ng=2
 Xtrim_source out trim_sum vcc vcc sg13_hv_pmos w=16u l=4u ng=2
 Xtrim_sink_hv out iref trim_sink vss sg13_hv_nmos w=1u l=0.45u
-Xtrim_sink_lv trim_sink trim_gate vss vss sg13_lv_nmos w=0.5u l=25u m=32  $ 2 uA, balances code 32
+Xtrim_sink_lv trim_sink trim_gate vss vss sg13_lv_nmos w=0.15u l=7.5u m=32  $ 2 uA, balances code 32
 
 * WIRE LOADS
 Cwout out vss 10f  $ pump output route to the filter

@@ -150,9 +150,9 @@ def band_search(corner):
 # TRIM
 
 TRIM_CODES = (16, 48)
-# The gate line of the pump's trim DAC, about 15 pF on 2 uA, needs about 3 us from the start of the
-# pseudo-transient. At tt_27C it stood 0.4 mV lower after 3 us than after 8 us.
-TRIM_SETTLE = "3u"
+# The gate line of the pump's trim DAC settles within 600 ns of the start of the pseudo-transient
+# (at tt_27C the same to 0.1 mV as after 3 us), and everything else sooner.
+SETTLE = "600n"
 TRIM_PRESET_END = 3.1e-9
 TRIM_CYCLES = 8
 C_FILTER = 0.6e-12
@@ -176,7 +176,7 @@ def boost_release(corner):
                f"tran 2p {stop:.4e} 0 5p", "wrdata release.txt v(vctrl)"]
     text = deck(f"* release: boost_on falls in lock at {corner.name}", corner, LOCKED_BODIES,
                 {"skew": 0, "boost": 1, "trelease": f"{RELEASE:.4e}"}, control, hierarchy=(),
-                pseudo_transient=TRIM_SETTLE)
+                pseudo_transient=SETTLE)
     run("release", text, corner.folder)
     data = waves.read(corner.folder / "release.txt", ["time", "v(vctrl)"], until=stop)
     step = measure.release_step(data["time"], data["v(vctrl)"], QUIET, ACROSS)
@@ -195,7 +195,7 @@ def trim_sweep(corner):
                     f"wrdata trim_{code}.txt v(vctrl) clkin",
                     "destroy all"]
     text = deck(f"* trim: static offset of detector and pump at {corner.name}", corner, LOCKED_BODIES,
-                {"skew": 0, "boost": 0, "trelease": 0}, control, hierarchy=(), pseudo_transient=TRIM_SETTLE)
+                {"skew": 0, "boost": 0, "trelease": 0}, control, hierarchy=(), pseudo_transient=SETTLE)
     run("trim", text, corner.folder)
 
     slopes = []
@@ -232,7 +232,7 @@ def loop_run(corner, band, trim):
                "let ivdd = i(vvdd)",
                "wrdata loop.txt out clkin vctrl trim_gate ivcc ivdd"]
     text = deck(f"* loop: closed loop at {corner.name}", corner, ["benches/supplies.cir", "benches/loop.cir"], params, control,
-                hierarchy=("circuits/ring.sp", "circuits/mdll.sp"), pseudo_transient=TRIM_SETTLE)
+                hierarchy=("circuits/ring.sp", "circuits/mdll.sp"), pseudo_transient=SETTLE)
     run("loop", text, corner.folder)
     return waves.read(corner.folder / "loop.txt", ["time", "out", "clkin", "vctrl", "trim_gate", "ivcc", "ivdd"],
                       until=stop)

@@ -35,12 +35,12 @@ def test_corner_fails_outside_the_signoff_command():
 
 def test_deck_orders_models_cells_and_body():
     corner = Corner.from_environment(ENVIRONMENT)
-    text = deck("* title", corner, ["benches/line.cir"], {"vctrl": 1.3}, ["tran 1p 1n"], pseudo_transient="3u")
+    text = deck("* title", corner, ["benches/line.cir"], {"vctrl": 1.3}, ["tran 1p 1n"], pseudo_transient="600n")
     lines = text.splitlines()
     assert lines[0] == "* title"
     assert lines.index(".include /models/header.spice") < lines.index(".include /cells/cells.spice")
     assert ".param vctrl=1.3" in lines
-    assert lines.index("optran 0 0 0 1n 3u 0") < lines.index("tran 1p 1n")
+    assert lines.index("optran 0 0 0 100p 600n 0") < lines.index("tran 1p 1n")
     assert lines[-1] == ".end"
     assert "optran" not in deck("* title", corner, [], {}, [])
 
