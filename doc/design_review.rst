@@ -134,8 +134,9 @@ First review
      - serious
      - The lock run is short, the first loop measures its time, and over
        30 minutes a corner the loop bench takes the two-run form.
-     - The loop bench prints loop_seconds at every corner, and the
-       datasheet records it.
+     - Each ngspice run of the loop bench prints its CPU time, and the
+       datasheet records the loop run's at every corner. The loop bench
+       runs in its one-run form.
 
 Second review
 -------------
@@ -215,3 +216,143 @@ Each was checked against the circuits and benches as they stand.
        until it has settled and held for 20 periods. The two-run form, if
        ever needed, presets VCTRL where the pump's net charge is zero.
      - The loop bench's recorded run time at each corner.
+
+Review of the first transistor cut
+----------------------------------
+
+The first transistor cut was read as a netlist and its decks were run where
+a suspicion needed a figure. Each finding below is in our own words, with
+what has been done about it so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - TR-1
+     - The whole-IP deck never started. In the pseudo-transient the ideal
+       supplies reach full value in about a picosecond, while nodes
+       decoupled to VCC jump with them over tails still at 0 V.
+     - serious
+     - The loop, trim, release and line decks feed VCC and VDD through
+       0.1 ohm and 100 nF and hang their CML sources from VCC. That alone
+       did not start our deck, so the pseudo-transient now runs in 100 ps
+       steps with abstol 1e-13 and chgtol 1e-16, the converter's dump-side
+       bases sit below their collectors, and the pump's trim DAC settles
+       in 600 ns (see the failure notes).
+     - The loop bench at every corner in CI.
+   * - TR-2
+     - Releasing boost dumped VCTRL by 0.27 to 0.84 V, because the
+       detector's DN2 gate lost its tail at once while the pump's DN2 tail
+       still conducted, so both DN2 switches drew on VCTRL.
+     - serious
+     - The DN2 gate is powered by ``pump_on``, so its drive holds the VCTRL
+       side off whenever the pump's DN2 tail can conduct, and that tail now
+       empties its gate in under 1 ns. The out-side base also sits 60 mV
+       lower, because at ss_125C it leaked about 6 uA into VCTRL all
+       through boost.
+     - The blocks bench's boost release check (``boost_release_mv``, a row
+       of the project's own at most 5 mV) at every corner, and the loop
+       bench's release. The other enables (``pump_on``, ``line_on``,
+       ``divider_on``, ``cal_on``) are not checked yet (open item
+       ``review_enables``).
+   * - TR-3
+     - MISSED was powered only with ``cal_on`` or ``boost_on``, so in lock a
+       missed injection had no detector behind it.
+     - serious
+     - MISSED is powered with ``cal_on`` or ``pump_on``.
+     - Not covered yet: the pdc testbench has no case of a missed
+       injection with ``cal_on`` and ``boost_on`` low (open item
+       ``review_missed_case``).
+   * - TR-4
+     - The trim bleed was never on in the loop bench, because the trim DAC
+       hung on the pump's switched gate line and needed microseconds to
+       charge.
+     - serious
+     - The DAC's reference runs from the always-on pump bias, and
+       minimum-width units cut its gate line from about 15 pF to 1.4 pF,
+       so it settles within 600 ns of the supplies.
+     - The loop bench prints ``trim_gate`` over the lock run. The pump
+       testbench case that toggles ``pump_on`` is not built yet (open item
+       ``review_bleed_case``).
+   * - TR-5
+     - The samplers differ, so at ss_125C EARLY's flip point falls outside
+       INWIN and lock is never declared there.
+     - serious
+     - Not fixed yet.
+     - Open item ``pdc_inwin_ss``.
+   * - TR-6
+     - Band 0 runs above 2.3 GHz at ff_m40C, so N = 6 cannot calibrate
+       there, and band 31 has little margin at ss_125C.
+     - serious
+     - Not fixed yet.
+     - Rows line_low and line_high of the blocks bench.
+   * - TR-7
+     - The loop gain spreads past what a 15 MHz bandwidth allows.
+     - serious
+     - Not fixed yet.
+     - Row bandwidth (model, not built).
+   * - TR-8
+     - npn VCE exceeds 1.4 V in normal operation in the detector and pump.
+     - serious
+     - Not fixed yet.
+     - Open items ``pdc_vce`` and ``crossings``.
+   * - TR-9
+     - A figure could come from an aborted run, because ngspice exits 0
+       after "timestep too small" and wrdata writes the waveform up to the
+       abort.
+     - serious
+     - Every waveform the benches read must reach its run's stop time, and
+       the line sweep's shared log may hold no more aborted runs than it
+       has short points.
+     - ``tests/test_waves.py`` and ``tests/test_bench.py`` (a truncated
+       file and a log holding an abort).
+   * - TR-10
+     - The loop bench took 40 to 48 CPU minutes a corner.
+     - serious
+     - KLU, a 600 ns pseudo-transient in place of 6 us, and a trim DAC that
+       settles within it.
+     - The CPU times in the datasheet. The times of the offset, logic and
+       flow benches wait for those benches.
+   * - TR-11
+     - The isolation gate in series with the pump dips the pump's output
+       during a boost pulse at ss_125C.
+     - moderate
+     - Not fixed yet.
+     - None yet (open item ``review_isolation``).
+   * - TR-12
+     - The pump's idle current at ss_125C is about -0.44 uA and drifts with
+       temperature.
+     - moderate
+     - Not fixed yet.
+     - Open item ``pump_dc_ss``.
+   * - TR-13
+     - The detector has a dead spot near +110 to +135 ps.
+     - moderate
+     - Not fixed yet.
+     - Open item ``pdc_dead_spot``.
+   * - TR-14
+     - The block benches and the trim sweep run from square 300 mV clocks,
+       not from the ring's near-sinusoidal 180 mV.
+     - moderate
+     - Not fixed yet.
+     - None yet (open item ``review_ring_clocks``).
+   * - TR-15
+     - The lv PMOS UP switches see up to 1.8 V, and switched PDC tails float
+       while off.
+     - moderate
+     - Not fixed yet.
+     - The crossings run, not made yet (open items ``crossings`` and
+       ``review_up_switch``).
+   * - TR-16
+     - The measurement code and documents claimed more than was run.
+     - moderate
+     - start_error fails on a first period without N output periods, the
+       loop bench's time is its CPU time, the review table no longer names
+       a figure that is not printed, and requirements are pinned. The other
+       items are not mended yet.
+     - The tests and a clean-clone CI.

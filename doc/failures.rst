@@ -69,6 +69,10 @@ Divider
 - Standby left 1.3 mA flowing, because an lv PMOS pull-down with its body
   at VDD left the gate line at 0.55 V. An lv inverter and NMOS pull-down
   replaced it.
+- In the whole IP's start, with the clock static, the divide-by-2's
+  holding latch sat exactly balanced (both outputs at 2.180 V) while its
+  tail came up. While hold is high a 40 kohm pull on one output now gives
+  it a defined state. This did not cure the start failure below.
 
 Detector
 --------
@@ -94,6 +98,12 @@ Detector
   than the clock gate. A 2.2 um matching cmim on the clock gate fixed it.
 - The clock followers at 0.1 mA set the crossing time with their falling
   side at ss_125C. They now run at 0.2 mA.
+- At ss_125C the closed loop, started 127 ps fast, corrected only about
+  0.5 ps a reference period and had not locked after 56 periods. A
+  development run of the loop deck there, with the detector's outputs
+  saved, showed UP and DN1 both about 80 ps wide while the period error
+  was near 100 ps, and DN2 never fired. The cause is not found yet. The
+  arm latch behind the dead spot near +110 ps is the first suspect.
 
 Pump and filter
 ---------------
@@ -116,6 +126,30 @@ Pump and filter
   Smaller gates, C1 = 0.45 pF and C2 = 0.05 pF bring it to 0.61 pF at tt_27C.
 - Standby did not converge at ss_125C because the follower nodes floated.
   The follower amplifier now stays on in standby.
+- Releasing boost dumped VCTRL (0.71 V at tt_27C in the release deck,
+  0.27 to 0.84 V in the review's loop runs). The detector's DN2 gate ran
+  from ``boost_on`` and lost its state at once, while the pump's DN2 tail
+  gate (about 8 pF) emptied through a 1 um device, so both DN2 switches
+  conducted for nanoseconds. The DN2 gate now runs from ``pump_on`` and the
+  tail's pull-down is 20 um. The step is now -0.07 mV at tt_27C and
+  -0.21 mV at ff_m40C.
+- At ss_125C the same release deck then showed VCTRL falling 14 mV a
+  reference period all through boost. The conducting DN2 switch's base
+  current (about 10 uA) dropped 73 mV across its 7 kohm shift resistor,
+  which left only 0.22 V between the bases, and the out side leaked about
+  6 uA. The shift now runs at 200 uA through a quarter of the resistance,
+  with 60 mV more on the out side, and the step at release is 0.86 mV.
+- The trim DAC's reference hung on the pump's switched gate line, so the
+  bleed was off in standby and in every pseudo-transient, and its 15 pF
+  gate line needed about 3 us on 2 uA. The reference now runs from the
+  pump's always-on bias, and minimum-width units (0.15 x 7.5 um) cut the
+  line to about 1.4 pF. It now settles within 600 ns (0.3135 V after
+  600 ns and after 3 us at tt_27C).
+- In the loop run at tt_27C the trim DAC's gate line still fell 15 mV after
+  ``pump_on`` rose and took about 100 ns to return. The pump's bias line
+  shares its charge with the 12 pF tail gate line when ``pump_on`` closes
+  the switch between them, and the DAC's reference hangs on that bias
+  line. Not fixed yet.
 
 Bias and level shifters
 -----------------------
@@ -145,6 +179,10 @@ Driver and converter
 - An off converter npn reached VCE = 1.78 V at ff_m40C, because its
   collector floated to VCC. Unused collectors now go to a node one VBE below
   VCC.
+- The dump-side npn of the CML-to-CMOS stages saturated by about 60 mV,
+  because their 25 uA followers put the bases above a dump node that a
+  one-emitter diode held one VBE (at up to 300 uA) below VCC. The followers
+  now run at 100 uA and the dump diode has eight emitters.
 
 Benches and simulation
 ----------------------
@@ -161,7 +199,9 @@ Benches and simulation
   the operating point, and the gate of the pump's trim DAC (about 15 pF on
   2 uA) was still at 0.1 V, so neither the bleed nor its balancing sink
   conducted. The pseudo-transient now lasts 6 us in 100 ps steps, and the
-  sweep gives trim 21 at tt_27C and ff_m40C and 48 at ss_125C.
+  sweep gives trim 21 at tt_27C and ff_m40C and 48 at ss_125C. That start
+  alone cost about 6 CPU minutes on the trim deck. With the faster trim DAC
+  every pseudo-transient now lasts 600 ns.
 - The whole IP's deck does not start in ngspice. Its pseudo-transient dies
   with "timestep too small" between 8 ps and 16 ns, whatever the step,
   reltol, integration method, shunt options or supply ramp, and also with
@@ -169,7 +209,7 @@ Benches and simulation
   NaN iterate rather than a stiff circuit, and switching off self-heating
   in a copy of the HBT model removed the NaN message but not the failure.
   A start from ``wrnodev`` values misses the internal nodes of the PSP and
-  resistor models and kicks the circuit. Not fixed yet.
+  resistor models and kicks the circuit.
 - Bisecting that failure with the stand-ins did not work, because real
   blocks next to XSPICE stand-ins fail within 1 ps on their own. Replacing
   one real block at a time by a passive termination instead shows every
@@ -182,12 +222,29 @@ Benches and simulation
   tt_27C, but this is not yet in the converter, was not tried with the
   loop bench's own start or at the other corners, and puts VCE near 1.55 V
   on those devices.
+- Fixed in three steps. First the supplies were fed through 0.1 ohm and
+  100 nF and the CML sources hung from VCC, as the review asked. The deck
+  still failed, now 24 to 32 ns into the start while the bias came up, in
+  a different device each time (converter, driver, bandgap). Taking out
+  both dividers let it through, but taking out either alone did not, and
+  neither did self-heating off, the converter change above, gmin, reltol,
+  trapezoidal integration, a lower Gear order or more Newton iterations.
+  Tighter tolerances (abstol 1e-13, chgtol 1e-16) got it through at
+  tt_27C, and with 100 ps steps the pseudo-transient passes at all three
+  corners. 300 ps and 1 ns steps still fail at tt_27C and ff_m40C.
+- With the supplies behind their source impedance Newton's method found no
+  operating point for the line deck at ss_125C and ff_m40C, and a point
+  whose transient then aborted at 20 fs still left a two-row file that the
+  sweep accepted. Every line point now starts from a 150 ns
+  pseudo-transient, and every waveform must reach its run's stop time.
+- KLU's Newton operating point fails on the line deck where Sparse 1.3
+  finds one, so only the pseudo-transient decks use KLU.
 - The default reltol left about 2 ps of numerical jitter in every reference
   period (behavioural loop deck). The decks run at reltol = 1e-4.
 - With the reworked bias start-up, Newton's method failed at some points of
   the line sweep (one point at tt_27C before; 8, 0 and 49 of 96 points at
   tt_27C, ss_125C and ff_m40C after, in the sign-off run).
-  A failed point now runs again on its own from a 150 ns pseudo-transient,
+  A failed point now runs again on its own from a 400 ns pseudo-transient,
   and the sweep fails if it fails there too.
 - While SEL is held high, the window opens on CLKOUT alone and DN1 runs for
   most of a reference period. The loop bench keeps the pump off until the

@@ -78,7 +78,7 @@ def line_sweep(corner, points, name):
         print(f"{name}: band {points[index][0]} at {points[index][1]} V runs again on its own", flush=True)
         files[index].unlink(missing_ok=True)
         run(f"{name}_{index}", deck(title, corner, bodies, params, line_control(corner, [(index, points[index])], name),
-                                    pseudo_transient=LINE_RETRY_SETTLE), corner.folder)
+                                    pseudo_transient=LINE_RETRY_SETTLE, careful=True), corner.folder)
 
     results = {}
     for point, path in zip(points, files):
@@ -232,7 +232,7 @@ def loop_run(corner, band, trim):
                "let ivdd = i(vvdd)",
                "wrdata loop.txt out clkin vctrl trim_gate ivcc ivdd"]
     text = deck(f"* loop: closed loop at {corner.name}", corner, ["benches/supplies.cir", "benches/loop.cir"], params, control,
-                hierarchy=("circuits/ring.sp", "circuits/mdll.sp"), pseudo_transient=SETTLE)
+                hierarchy=("circuits/ring.sp", "circuits/mdll.sp"), pseudo_transient=SETTLE, careful=True)
     run("loop", text, corner.folder)
     return waves.read(corner.folder / "loop.txt", ["time", "out", "clkin", "vctrl", "trim_gate", "ivcc", "ivdd"],
                       until=stop)

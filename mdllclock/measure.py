@@ -136,8 +136,11 @@ def lock_cycles(errors, tolerance=5e-12, hold=20):
 
 
 def start_error(errors):
-    """Magnitude of the period error of the first reference period."""
-    return float(abs(_errors(errors)[0]))
+    """Magnitude of the period error of the first reference period, which must hold N output periods."""
+    first = float(abs(_errors(errors)[0]))
+    if not math.isfinite(first):
+        raise ValueError("the first reference period does not hold N output periods")
+    return first
 
 
 def locked_period_error(errors, last=10):

@@ -44,13 +44,16 @@ class Corner:
                    Path(environ["SIGNOFF_NETLIST"]), Path(environ["SIGNOFF_DIR"]))
 
 
-def deck(title, corner, bodies, params, control, hierarchy=("circuits/ring.sp",), pseudo_transient=None):
+def deck(title, corner, bodies, params, control, hierarchy=("circuits/ring.sp",), pseudo_transient=None,
+         careful=False):
     """A plain deck: models and cells from the corner, the upper levels, the bench body and its control block.
 
     With pseudo_transient (its length, as "600n") the operating point comes from a pseudo-transient straight
     away, because Newton's method finds none once the latches of the detector, divider and converter sit in
     one netlist, nor for the line deck at ss_125C and ff_m40C once its supplies have a source impedance.
     The bandgap needs about 60 ns to settle from it, and the gate line of the pump's trim DAC about 500 ns.
+    A careful start takes 100 ps steps at tight tolerances, which the whole IP needs and which costs the
+    smaller decks twice the CPU.
     """
     lines = [title,
              f".include {corner.header}",
@@ -64,13 +67,13 @@ def deck(title, corner, bodies, params, control, hierarchy=("circuits/ring.sp",)
              f".options method={'gear' if pseudo_transient else 'trap'} xmu=0.4 reltol=1e-4 gmin=1e-10",
              # KLU takes about 40 % less CPU on the whole-IP deck, but its Newton operating point fails
              # on the line deck where Sparse 1.3 finds one, so only the pseudo-transient decks use it.
+             *([".options klu"] if pseudo_transient else []),
              # At the default abstol and chgtol the whole IP's start collapsed its step 24 to 32 ns in,
-             # while the bias came up, at every corner.
-             *([".options klu abstol=1e-13 chgtol=1e-16"] if pseudo_transient else []),
+             # while the bias came up, at every corner, and steps of 300 ps and more lost it too.
+             *([".options abstol=1e-13 chgtol=1e-16"] if careful else []),
              ".control",
              # Trapezoidal integration stalls in the pseudo-transient, so these decks use Gear throughout.
-             # Steps of 300 ps and more lost the whole IP's start at tt_27C and ff_m40C.
-             *([f"optran 0 0 0 100p {pseudo_transient} 0"] if pseudo_transient else []),
+             *([f"optran 0 0 0 {'100p' if careful else '1n'} {pseudo_transient} 0"] if pseudo_transient else []),
              *control,
              "quit",
              ".endc",

@@ -197,6 +197,11 @@ def test_start_error_is_a_magnitude_of_the_first():
         measure.start_error([])
 
 
+def test_start_error_fails_without_n_cycles():
+    with pytest.raises(ValueError):
+        measure.start_error(np.array([math.inf, 3, 1]) * PS)
+
+
 def test_locked_period_error_takes_the_last_ten():
     errors = np.array([50, -50, 50] + [2, -4] * 5) * PS
     assert measure.locked_period_error(errors) == pytest.approx(3 * PS)
