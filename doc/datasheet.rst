@@ -61,14 +61,22 @@ Ports
      - in
      - 1.2 V
      - sampler swap for the trim search, N = 8 when high
-   * - cal_on, boost_on
+   * - cal_on
      - in
      - 1.2 V
-     - EARLY sampler and swap powered, DN2 path powered
-   * - pump_on, line_on, divider_on
+     - EARLY sampler, swap and MISSED powered
+   * - boost_on
      - in
      - 1.2 V
-     - standby gates of pump, line and divider
+     - the pump's DN2 tail powered
+   * - pump_on
+     - in
+     - 1.2 V
+     - pump, and the detector's DN2 gate and MISSED, powered
+   * - line_on, divider_on
+     - in
+     - 1.2 V
+     - standby gates of line and divider
    * - hold
      - in
      - 1.2 V
@@ -94,9 +102,9 @@ Measured figures
 ----------------
 
 All figures are from the schematic (``circuits/`` with the kit's junction
-areas and estimated wire loads), measured by the blocks bench in one
-``signoff run signoff/mdll.toml``. None comes from an extracted layout or
-from the model.
+areas and estimated wire loads), measured by the blocks and loop benches in
+one ``signoff run signoff/mdll.toml`` on a clean clone, the run that
+``.ci/run`` makes. None comes from an extracted layout or from the model.
 
 .. list-table::
    :header-rows: 1
@@ -108,19 +116,19 @@ from the model.
      - ff_m40C
    * - lowest frequency, band 0, VCTRL 0.8 V (GHz)
      - at most 2.3
-     - 1.696
-     - 1.249
-     - 2.423
+     - 1.686
+     - 1.242
+     - 2.399
    * - highest frequency, band 31, VCTRL 1.8 V (GHz)
      - at least 3.3
-     - 4.532
-     - 3.357
-     - 6.253
+     - 4.448
+     - 3.306
+     - 6.090
    * - least band overlap (%)
      - at least 15
      - 57.4
-     - 57.2
-     - 52.1
+     - 57.5
+     - 56.6
    * - band nearest 3.2 GHz at VCTRL 1.3 V
      -
      - 14
@@ -128,35 +136,122 @@ from the model.
      - 4
    * - fine range in that band (% of frequency)
      -
-     - 12.0
-     - 9.3
-     - 12.8
+     - 10.7
+     - 9.2
+     - 12.7
    * - N times dT/dV, slow end / fast end (ps/V)
      - near 250
-     - 349 / 258
-     - 238 / 225
-     - 338 / 292
+     - 284 / 258
+     - 240 / 225
+     - 339 / 292
    * - driver delay into 200 fF per side (ps)
      - at most 40 (stretch)
      - 17.2
-     - 21.2
-     - 13.8
+     - 21.3
+     - 13.9
+   * - VCTRL step when boost_on falls in lock (mV)
+     - at most 5 (project row)
+     - 0.21
+     - 0.87
+     - 0.07
+   * - band chosen by the loop bench's search
+     -
+     - 14
+     - 31
+     - 3
+   * - TRIM code from the loop bench's static-offset sweep
+     -
+     - 12
+     - 3
+     - 17
+   * - static offset of detector and pump at TRIM 32 (ps, nominal 0.6 pF and 400 uA)
+     -
+     - 7.53
+     - 9.02
+     - 7.25
+   * - period error of the first reference period (ps)
+     - at least 20
+     - 116.2
+     - 126.7
+     - 34.8
+   * - reference periods to lock
+     - at most 40
+     - 29
+     - not measured
+     - 27
+   * - period error in lock, mean of the last 10 periods (ps)
+     - at most 4 (extracted)
+     - 1.63
+     - not measured
+     - 2.72
+   * - reference spur from that period error (dBc)
+     - at most -35
+     - -45.6
+     - not measured
+     - -41.2
+   * - power of both supplies in lock (mW)
+     - at most 80 at tt_27C
+     - 75.3
+     - not measured
+     - 84.6
 
-The loop bench's own steps ran at every corner in the same run. Its band
-search at VCTRL 1.3 V chose bands 13, 30 and 3 (tt, ss, ff), and its trim
-sweep of the detector and pump chose TRIM codes 21, 48 and 21 from static
-offsets of 4.06, -4.95 and 5.35 ps. The closed loop itself does not start
-yet, so lock, period error, spur and power have no figure.
+The loop does not lock at ss_125C within its 56 periods, so it has no lock,
+period-error or spur figure there. A development run of the loop deck there
+with the detector's outputs saved gave UP and DN1 of nearly the same width
+while the period error was near 100 ps, and the cause is not found yet. In lock the detector draws 7.61 mA at tt_27C (pdc testbench),
+against 5.9 mA in the budget, because its DN2 gate and MISSED now run
+whenever the pump does.
+
+Plots
+-----
+
+``doc/plots/lock_tt_27C.png`` shows the period error of each reference
+period and VCTRL through the loop bench's run at tt_27C, and
+``doc/plots/tuning_tt_27C.png`` the line's frequency against band code at
+VCTRL 0.8, 1.3 and 1.8 V. Both are schematic, from the run above, drawn by
+``mdllclock/plots.py`` as ``make loop`` and ``make line`` draw them.
 
 Run times
 ---------
 
-The closed loop does not start in ngspice yet, so its CPU time per corner
-is not established. One 56-cycle transient of the whole IP at tt_27C ran to
-the end during development in 650 s of wall time, on an earlier bias block
-that started in a wrong state, so it gave no lock figure. The loop bench
-also runs a 6 us pseudo-transient for its operating point, because the
-gate of the pump's trim DAC settles only after microseconds.
+CPU times are those that each ngspice run of the benches printed in the run
+above, with all six bench corners running side by side on an 8-core machine
+that ran nothing else.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench step
+     - tt_27C (s)
+     - ss_125C (s)
+     - ff_m40C (s)
+   * - blocks: line sweep, 96 points
+     - 588
+     - 473
+     - 699
+   * - blocks: boost release
+     - 32
+     - 37
+     - 28
+   * - loop: closed loop, 56 periods
+     - 1764
+     - 1465
+     - 2133
+   * - loop: trim sweep
+     - 118
+     - 135
+     - 169
+   * - loop: band search, 5 line points
+     - 34
+     - 31
+     - 34
+
+The whole ``.ci/run`` took 39 min 15 s of wall time, with the blocks and
+loop benches at all three corners side by side. Each bench's ``minutes`` in
+``signoff/mdll.toml`` is at least twice its longest corner (blocks 60, loop
+120). The loop bench takes 32 CPU minutes at tt_27C and 39 at ff_m40C, over
+the 30 minutes a corner past which the specification asks for its two-run
+form. That form is not built yet.
 
 Not measured yet
 ----------------

@@ -30,38 +30,53 @@ discharge path closes the loop from the fast side.
 
 ## Results
 
-The figures below come from one `signoff run signoff/mdll.toml` on this
-tree (the run `.ci/run` makes), on the schematic at the corners of the
+The closed loop on transistors locks at the typical and the fast corner. The
+figures below come from one `signoff run signoff/mdll.toml` on this tree (the
+run `.ci/run` makes, on a clean clone), on the schematic at the corners of the
 specification. Nothing is drawn or extracted yet, and no figure comes from
 the z-domain model, which is not built.
 
 | Row | Limit | tt_27C | ss_125C | ff_m40C | Bench | Status |
 |---|---|---|---|---|---|---|
-| line_low | at most 2.3 GHz | 1.696 | 1.249 | 2.423 | blocks | missed at ff_m40C |
-| line_high | at least 3.3 GHz | 4.532 | 3.357 | 6.253 | blocks | met |
-| band_overlap | at least 15 % | 57.4 | 57.2 | 52.1 | blocks | met |
-| driver_delay (stretch) | at most 40 ps | 17.2 | 21.2 | 13.8 | blocks | met |
-| lock_typical, lock_corners, lock_start, period_error, spur, power | see the specification | no figure | no figure | no figure | loop | open |
+| line_low | at most 2.3 GHz | 1.686 | 1.242 | 2.399 | blocks | missed at ff_m40C |
+| line_high | at least 3.3 GHz | 4.448 | 3.306 | 6.090 | blocks | met |
+| band_overlap | at least 15 % | 57.4 | 57.5 | 56.6 | blocks | met |
+| driver_delay (stretch) | at most 40 ps | 17.2 | 21.3 | 13.9 | blocks | met |
+| boost_release (project) | at most 5 mV | 0.21 | 0.87 | 0.07 | blocks | met |
+| lock_typical | at most 40 cycles | 29 | | | loop | met |
+| lock_corners | at most 40 cycles | 29 | not measured | 27 | loop | missed at ss_125C |
+| lock_start | at least 20 ps | 116.2 | 126.7 | 34.8 | loop | met |
+| period_error | at most 4 ps | 1.63 | not measured | 2.72 | loop | met where locked, on the schematic |
+| spur | at most -35 dBc | -45.6 | not measured | -41.2 | loop | met where locked |
+| power | at most 80 mW | 75.3 | | | loop | met |
 | jitter, relock, cold_lock, cold_lock_2g4, bandwidth, agreement | see the specification | no figure | no figure | no figure | model | not built |
 | trim_mismatch | at most 2 ps | no figure | | | offset | not built |
 | logic and flow rows | see the specification | no figure | | | logic, flow | not built |
 
-The closed loop on transistors does not run yet. Its deck, which holds every
-block as transistors, finds no starting point in ngspice, so the loop bench
-stops after its band search and trim sweep. Those two steps do run at every
-corner, from the line and from the detector and pump with the bias and
-level cells:
+The loop bench picks its codes from its own block runs at each corner, closes
+the loop from VCTRL preset to vfast, releases boost after 16 reference periods
+and runs 56 periods in all:
 
 | Loop bench step | tt_27C | ss_125C | ff_m40C |
 |---|---|---|---|
-| band from the binary search at VCTRL 1.3 V | 13 | 30 | 3 |
-| TRIM code that stops VCTRL's drift | 21 | 48 | 21 |
-| static offset of detector and pump before trim (ps) | 4.06 | -4.95 | 5.35 |
+| band from the binary search at VCTRL 1.3 V | 14 | 31 | 3 |
+| TRIM code that stops VCTRL's drift | 12 | 3 | 17 |
+| static offset of detector and pump before trim (ps) | 7.53 | 9.02 | 7.25 |
+| CPU time of the closed-loop run (s) | 1764 | 1465 | 2133 |
 
-The tuning curves at tt_27C (`doc/plots/tuning_tt_27C.png`, schematic) were
-drawn by `mdllclock/plots.py` from the blocks bench's tuning table of the
-same run, as `make line` draws them. The lock transient plot waits for the
-loop to run.
+At ss_125C the loop starts 126.7 ps fast and corrects only about 0.5 ps a
+period, because the detector's UP and DN1 come out nearly equal there for so
+large an error (a development run with the detector's outputs saved). The
+untrimmed offset is scaled to ps with the nominal 0.6 pF and 400 uA at every
+corner. The closed-loop run alone takes 29 to 36 CPU minutes a corner, so at
+ff_m40C the loop bench is over the 30 minutes past which the specification
+asks for its two-run form, which is not built yet.
+
+The lock transient at tt_27C (`doc/plots/lock_tt_27C.png`) and the tuning
+curves at tt_27C (`doc/plots/tuning_tt_27C.png`), both schematic, were drawn
+by `mdllclock/plots.py` from the waveform and the tuning table of that run.
+
+![Lock transient at tt_27C](doc/plots/lock_tt_27C.png)
 
 ![Tuning curves at tt_27C](doc/plots/tuning_tt_27C.png)
 
@@ -71,27 +86,28 @@ its reason, in `signoff/pending`, which CI prints.
 
 ## Running it
 
+The set-up comes first. The machine needs `signoff`, ngspice 45, the IHP
+SG13G2 PDK under `$PDK_ROOT`, Python 3 with pip, and make. The Python
+packages, pinned in `requirements.txt`, are installed by the make targets
+themselves.
+
 The sign-off command `signoff` is a tool that this project needs. It runs the
 project's benches at the corners of the specification and holds each figure to
 its limit. Only a run whose last line reads `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failing item stands in `signoff/pending`.
 
-On a fresh machine with `signoff`, ngspice and the IHP SG13G2 PDK under
-`$PDK_ROOT`:
-
     make loop     # closed loop at tt_27C on transistors, and its lock plot
     make test     # the measurement code's tests
 
-Both install the Python packages they need. `make loop` runs the loop bench
-at tt_27C. Until the whole transistor deck starts, it ends after the band
-search and trim sweep, and the plot step fails for want of a waveform.
-`make line` sweeps the line at tt_27C and plots its tuning curves, and
-`make signoff` runs the whole sign-off. The block testbenches in `benches/`
-run from the repository root after `make kit`, as
-`SPICE_USERINIT_DIR=build/spice ngspice -b benches/line_step_tb.sp` (some take a
-corner header from `build/corners/` first on the command line).
-CI runs `.ci/run`, which installs what it uses, runs `make test`, runs
-`signoff run` on every configuration in `signoff/` and prints the open items.
+`make loop` runs the loop bench at tt_27C (about half an hour of CPU) and
+draws `doc/plots/lock_tt_27C.png` from it. `make line` sweeps the line at
+tt_27C and plots its tuning curves, and `make signoff` runs the whole
+sign-off. The block testbenches in `benches/` run from the repository root
+after `make kit`, as `SPICE_USERINIT_DIR=build/spice ngspice -b
+benches/line_step_tb.sp` (some take a corner header from `build/corners/`
+first on the command line). CI runs `.ci/run`, which installs what it uses,
+runs `make test`, runs `signoff run` on every configuration in `signoff/` and
+prints the open items.
 
 ## Layout of the repository
 
