@@ -77,9 +77,8 @@ Xccinv clk_cmos cc_o vdd vss sg13g2_inv_2
 
 * BITS TO CMOS
 * The dump-side collectors sit on dump, so each base must stay below it. With 25 uA followers and a
-* one-emitter dump diode carrying up to 300 uA, the conducting side saturated by about 60 mV and the
-* whole deck failed 32 ns into its start. 100 uA followers and an eight-emitter diode leave about
-* 26 mV of reverse bias.
+* one-emitter dump diode carrying up to 300 uA, the conducting side saturated by about 60 mV.
+* 100 uA followers and an eight-emitter diode put each base about 26 mV under dump by the diode law.
 XQec1 ec_c ef_p ec_t vss npn13G2 Nx=1
 XQec2 dump ef_n ec_t vss npn13G2 Nx=1
 XRec ec_c dump vss rhigh w=0.5u l=30u b=0 ; 50 kohm holds the collector near dump while off, to limit VCE
