@@ -71,8 +71,9 @@ Divider
   replaced it.
 - In the whole IP's start, with the clock static, the divide-by-2's
   holding latch sat exactly balanced (both outputs at 2.180 V) while its
-  tail came up. While hold is high a 40 kohm pull on one output now gives
-  it a defined state. This did not cure the start failure below.
+  tail came up. A 40 kohm pull on one output while hold is high was tried
+  and taken out again, because it did not cure the start failure below
+  and would have drawn about 50 uA all through standby.
 
 Detector
 --------
@@ -104,6 +105,10 @@ Detector
   saved, showed UP and DN1 both about 80 ps wide while the period error
   was near 100 ps, and DN2 never fired. The cause is not found yet. The
   arm latch behind the dead spot near +110 ps is the first suspect.
+- With the DN2 gate and MISSED powered in lock, the loop bench's untrimmed
+  offset at ss_125C moved from -4.95 ps to +9.02 ps (the sign-off runs
+  before and after), and TRIM from 48 to 3. The cause was not isolated,
+  because a trim deck with the old detector did not start at ss_125C.
 
 Pump and filter
 ---------------
@@ -131,25 +136,28 @@ Pump and filter
   from ``boost_on`` and lost its state at once, while the pump's DN2 tail
   gate (about 8 pF) emptied through a 1 um device, so both DN2 switches
   conducted for nanoseconds. The DN2 gate now runs from ``pump_on`` and the
-  tail's pull-down is 20 um. The step is now -0.07 mV at tt_27C and
-  -0.21 mV at ff_m40C.
+  tail's pull-down is 20 um. The release deck is the blocks bench's boost
+  release, and the 0.71 V came from a development run of it on the old
+  pump and detector.
 - At ss_125C the same release deck then showed VCTRL falling 14 mV a
   reference period all through boost. The conducting DN2 switch's base
   current (about 10 uA) dropped 73 mV across its 7 kohm shift resistor,
   which left only 0.22 V between the bases, and the out side leaked about
   6 uA. The shift now runs at 200 uA through a quarter of the resistance,
-  with 60 mV more on the out side, and the step at release is 0.86 mV.
+  with 60 mV more on the out side. In the sign-off run the step at release
+  is 0.21, 0.87 and 0.07 mV at tt_27C, ss_125C and ff_m40C.
 - The trim DAC's reference hung on the pump's switched gate line, so the
   bleed was off in standby and in every pseudo-transient, and its 15 pF
   gate line needed about 3 us on 2 uA. The reference now runs from the
   pump's always-on bias, and minimum-width units (0.15 x 7.5 um) cut the
   line to about 1.4 pF. It now settles within 600 ns (0.3135 V after
-  600 ns and after 3 us at tt_27C).
-- In the loop run at tt_27C the trim DAC's gate line still fell 15 mV after
-  ``pump_on`` rose and took about 100 ns to return. The pump's bias line
-  shares its charge with the 12 pF tail gate line when ``pump_on`` closes
-  the switch between them, and the DAC's reference hangs on that bias
-  line. Not fixed yet.
+  600 ns and after 3 us, in development runs of the trim deck at tt_27C).
+- In the sign-off run's loop at tt_27C the trim DAC's gate line still fell
+  15 mV after ``pump_on`` rose and took about 100 ns to return. The likely
+  cause, not yet checked by a run, is that ``pump_on`` connects the pump's
+  bias line to the tail gate line (about 12 pF by its gate areas), which
+  takes its charge, and the DAC's reference hangs on that bias line. Not
+  fixed yet.
 
 Bias and level shifters
 -----------------------

@@ -37,6 +37,7 @@ def report(name, value, digits=4):
 # LINE
 
 LINE_STOP = 7e-9
+LINE_VECTORS = ["clkout", "out"]
 # Newton's method finds no operating point for the line deck at ss_125C and ff_m40C once its supplies
 # have a source impedance, so every point starts from a pseudo-transient that outlasts the bandgap.
 LINE_SETTLE = "150n"
@@ -72,29 +73,30 @@ def line_sweep(corner, points, name):
         path.unlink(missing_ok=True)
     log = run(name, deck(title, corner, bodies, params, line_control(corner, list(enumerate(points)), name),
                          pseudo_transient=LINE_SETTLE), corner.folder, strict=False)
-    short = [index for index, path in enumerate(files) if not complete(path, LINE_STOP)]
+    waveforms = [read_point(path) for path in files]
+    short = [index for index, data in enumerate(waveforms) if data is None]
     check_aborts(log, len(short))
     for index in short:
         print(f"{name}: band {points[index][0]} at {points[index][1]} V runs again on its own", flush=True)
         files[index].unlink(missing_ok=True)
         run(f"{name}_{index}", deck(title, corner, bodies, params, line_control(corner, [(index, points[index])], name),
                                     pseudo_transient=LINE_RETRY_SETTLE, careful=True), corner.folder)
+        waveforms[index] = waves.read(files[index], LINE_VECTORS, until=LINE_STOP)
 
     results = {}
-    for point, path in zip(points, files):
-        data = waves.read(path, ["time", "clkout", "out"], until=LINE_STOP)
+    for point, data in zip(points, waveforms):
         frequency = measure.frequency(data["time"], data["clkout"], 3e-9, 4)
         delay = measure.driver_delay(data["time"], data["clkout"], data["out"], 3e-9)
         results[point] = (frequency, delay)
     return results
 
 
-def complete(path, stop):
+def read_point(path):
+    """The waveforms of one line point, or None where the file is missing or stops short."""
     try:
-        waves.read(path, until=stop)
+        return waves.read(path, LINE_VECTORS, until=LINE_STOP)
     except (OSError, ValueError):
-        return False
-    return True
+        return None
 
 
 def check_aborts(log, short):
