@@ -246,6 +246,9 @@ that ran nothing else.
      - 31
      - 34
 
+Outside the sign-off run, the pdc testbench (``benches/pdc_tb.sp``, all 36
+cases) took 593 s of CPU at tt_27C, run alone. It gave the 7.61 mA above.
+
 The whole ``.ci/run`` took 39 min 15 s of wall time, with the blocks and
 loop benches at all three corners side by side. Each bench's ``minutes`` in
 ``signoff/mdll.toml`` is at least twice its longest corner (blocks 60, loop

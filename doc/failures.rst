@@ -71,9 +71,11 @@ Divider
   replaced it.
 - In the whole IP's start, with the clock static, the divide-by-2's
   holding latch sat exactly balanced (both outputs at 2.180 V) while its
-  tail came up. A 40 kohm pull on one output while hold is high was tried
-  and taken out again, because it did not cure the start failure below
-  and would have drawn about 50 uA all through standby.
+  tail came up. While hold is high a 40 kohm pull on one output now gives
+  it a defined state. Alone it did not cure the start failure below, and
+  it draws about 50 uA all through standby. Taken out again after the start
+  had been cured, the whole IP's start failed at tt_27C in a clean-clone
+  sign-off run, so it stays.
 
 Detector
 --------
