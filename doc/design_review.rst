@@ -243,9 +243,11 @@ what has been done about it so far.
      - The loop, trim, release and line decks feed VCC and VDD through
        0.1 ohm and 100 nF and hang their CML sources from VCC. That alone
        did not start our deck, so the whole-IP deck's pseudo-transient now
-       runs in 100 ps steps with abstol 1e-13 and chgtol 1e-16 (see the
-       failure notes). The converter's saturating dump-side stages were
-       mended on the way, though that alone did not cure the start.
+       runs in 100 ps steps with abstol 1e-13 and chgtol 1e-16, and the
+       divide-by-2 is pulled to a defined state while held, without which
+       that start still failed at tt_27C (see the failure notes). The
+       converter's saturating dump-side stages were mended on the way,
+       though that alone did not cure the start.
      - The loop bench at every corner in CI.
    * - TR-2
      - Releasing boost dumped VCTRL by 0.27 to 0.84 V, because the
