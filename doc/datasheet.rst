@@ -226,35 +226,35 @@ that ran nothing else.
      - ss_125C (s)
      - ff_m40C (s)
    * - blocks: line sweep, 96 points
-     - 588
-     - 473
-     - 699
+     - 613
+     - 530
+     - 704
    * - blocks: boost release
-     - 32
-     - 37
-     - 28
+     - 29
+     - 30
+     - 25
    * - loop: closed loop, 56 periods
-     - 1764
-     - 1465
-     - 2133
+     - 1551
+     - 1307
+     - 1855
    * - loop: trim sweep
-     - 118
-     - 135
-     - 169
+     - 121
+     - 122
+     - 150
    * - loop: band search, 5 line points
-     - 34
-     - 31
-     - 34
+     - 32
+     - 29
+     - 39
 
 Outside the sign-off run, the pdc testbench (``benches/pdc_tb.sp``, all 36
 cases) took 593 s of CPU at tt_27C, run alone. It gave the 7.61 mA above.
 
-The whole ``.ci/run`` took 39 min 15 s of wall time, with the blocks and
+The whole ``.ci/run`` took 34 min 21 s of wall time, with the blocks and
 loop benches at all three corners side by side. Each bench's ``minutes`` in
 ``signoff/mdll.toml`` is at least twice its longest corner (blocks 60, loop
-120). The loop bench takes 32 CPU minutes at tt_27C and 39 at ff_m40C, over
-the 30 minutes a corner past which the specification asks for its two-run
-form. That form is not built yet.
+120). The loop bench takes 28 CPU minutes at tt_27C, 24 at ss_125C and 34
+at ff_m40C. At ff_m40C that is over the 30 minutes a corner past which the
+specification asks for its two-run form, which is not built yet.
 
 Not measured yet
 ----------------

@@ -136,9 +136,9 @@ First review
        30 minutes a corner the loop bench takes the two-run form.
      - Each ngspice run of the loop bench prints its CPU time, and the
        datasheet records it at every corner. The loop bench runs in its
-       one-run form and takes 32 and 39 CPU minutes at tt_27C and ff_m40C,
-       over the 30 minutes that call for the two-run form, which is not
-       built yet (open item ``loop_time``).
+       one-run form and takes 34 CPU minutes at ff_m40C, over the 30
+       minutes that call for the two-run form, which is not built yet
+       (open item ``loop_time``).
 
 Second review
 -------------

@@ -62,15 +62,15 @@ and runs 56 periods in all:
 | band from the binary search at VCTRL 1.3 V | 14 | 31 | 3 |
 | TRIM code that stops VCTRL's drift | 12 | 3 | 17 |
 | static offset of detector and pump before trim (ps) | 7.53 | 9.02 | 7.25 |
-| CPU time of the closed-loop run (s) | 1764 | 1465 | 2133 |
+| CPU time of the closed-loop run (s) | 1551 | 1307 | 1855 |
 
 At ss_125C the loop starts 126.7 ps fast and corrects only about 0.5 ps a
 period, because the detector's UP and DN1 come out nearly equal there for so
 large an error (a development run with the detector's outputs saved). The
 untrimmed offset is scaled to ps with the nominal 0.6 pF and 400 uA at every
-corner. The closed-loop run alone takes 29 to 36 CPU minutes a corner, so at
-ff_m40C the loop bench is over the 30 minutes past which the specification
-asks for its two-run form, which is not built yet.
+corner. The whole loop bench takes 24 to 34 CPU minutes a corner, so at
+ff_m40C it is over the 30 minutes past which the specification asks for its
+two-run form, which is not built yet.
 
 The lock transient at tt_27C (`doc/plots/lock_tt_27C.png`) and the tuning
 curves at tt_27C (`doc/plots/tuning_tt_27C.png`), both schematic, were drawn
