@@ -259,7 +259,7 @@ what has been done about it so far.
        empties its gate in under 1 ns. The out-side base also sits 60 mV
        lower, because at ss_125C it leaked about 6 uA into VCTRL all
        through boost.
-     - The blocks bench's boost release check (``boost_release_mv``, a row
+     - The release bench's boost release check (``boost_release_mv``, a row
        of the project's own at most 5 mV) at every corner, and the loop
        bench's release. The other enables (``pump_on``, ``line_on``,
        ``divider_on``, ``cal_on``) are not checked yet (open item

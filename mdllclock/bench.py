@@ -1,6 +1,7 @@
 """The blocks and loop benches: ngspice runs at the sign-off corner, measured into the specification's figures.
 
     python3 -m mdllclock.bench blocks    line sweep over every band, driver into its load
+    python3 -m mdllclock.bench release   step of VCTRL when boost_on falls in lock
     python3 -m mdllclock.bench loop      band search, trim sweep and the closed loop on transistors
 """
 
@@ -132,7 +133,6 @@ def blocks(corner):
     report("gain_slow_ps_per_v", N * (1 / slow - 1 / mid) / (VCTRL_MID - VCTRL_SLOW) * 1e12)
     report("gain_fast_ps_per_v", N * (1 / mid - 1 / fast) / (VCTRL_FAST - VCTRL_MID) * 1e12)
     report("driver_delay_ps", results[(nearest, VCTRL_MID)][1] * 1e12)
-    boost_release(corner)
 
 
 # BAND SEARCH
@@ -171,7 +171,7 @@ QUIET = (RELEASE - T_REF - 0.1e-9, RELEASE - T_REF + 1.5e-9)
 ACROSS = (RELEASE - 0.1e-9, RELEASE + 1.5e-9)
 
 
-def boost_release(corner):
+def release(corner):
     """Step of VCTRL when boost_on falls in lock."""
     stop = ACROSS[1] + 0.3e-9
     control = ["set wr_singlescale", "set wr_vecnames", "save v(vctrl)",
@@ -288,12 +288,13 @@ def figure(name, compute):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("blocks", "loop"):
+    benches = {"blocks": blocks, "release": release, "loop": loop}
+    if len(argv) != 2 or argv[1] not in benches:
         print(__doc__, file=sys.stderr)
         return 2
     corner = Corner.from_environment()
     try:
-        {"blocks": blocks, "loop": loop}[argv[1]](corner)
+        benches[argv[1]](corner)
     except (SimulationError, ValueError, OSError) as failure:
         print(f"{argv[1]} failed at {corner.name}: {failure}", file=sys.stderr)
         return 1

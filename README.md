@@ -42,7 +42,7 @@ the z-domain model, which is not built.
 | line_high | at least 3.3 GHz | 4.448 | 3.306 | 6.090 | blocks | met |
 | band_overlap | at least 15 % | 57.4 | 57.5 | 56.6 | blocks | met |
 | driver_delay (stretch) | at most 40 ps | 17.2 | 21.3 | 13.9 | blocks | met |
-| boost_release (project) | at most 5 mV | 0.21 | 0.87 | 0.07 | blocks | met |
+| boost_release (project) | at most 5 mV | 0.21 | 0.87 | 0.07 | release | met |
 | lock_typical | at most 40 cycles | 29 | | | loop | met |
 | lock_corners | at most 40 cycles | 29 | not measured | 27 | loop | missed at ss_125C |
 | lock_start | at least 20 ps | 116.2 | 126.7 | 34.8 | loop | met |
