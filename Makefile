@@ -3,7 +3,7 @@ CONFIG := signoff/mdll.toml
 SIM := build/signoff/mdll.sim
 PLOTS := doc/plots
 
-.PHONY: setup kit test line loop plots signoff clean
+.PHONY: setup kit test line loop plots crossings signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -26,6 +26,10 @@ loop: setup
 	$(PYTHON) -m mdllclock.plots lock $(SIM).loop/spec/loop/tt_27C/loop.txt $(PLOTS)/lock_tt_27C.png --n 8 --edge fall --lag 1.0417e-10 --start 9e-9
 
 plots: line loop
+
+# EACH BLOCK'S SHORTEST BENCH AT THE CROSSINGS, OUTSIDE CI
+crossings: setup kit
+	$(PYTHON) -m mdllclock.crossings --jobs 4
 
 signoff: setup
 	signoff run $(CONFIG)

@@ -173,17 +173,26 @@ ACROSS = (RELEASE - 0.1e-9, RELEASE + 1.5e-9)
 
 def release(corner):
     """Step of VCTRL when boost_on falls in lock."""
-    stop = ACROSS[1] + 0.3e-9
-    control = ["set wr_singlescale", "set wr_vecnames", "save v(vctrl)",
-               f"tran 2p {stop:.4e} 0 5p", "wrdata release.txt v(vctrl)"]
-    text = deck(f"* release: boost_on falls in lock at {corner.name}", corner, LOCKED_BODIES,
-                {"skew": 0, "boost": 1, "trelease": f"{RELEASE:.4e}"}, control, hierarchy=(),
-                pseudo_transient=SETTLE)
-    run("release", text, corner.folder)
-    data = waves.read(corner.folder / "release.txt", ["time", "v(vctrl)"], until=stop)
-    step = measure.release_step(data["time"], data["v(vctrl)"], QUIET, ACROSS)
+    run("release", release_deck(corner), corner.folder)
+    step = release_step(corner.folder)
     print(f"boost release: VCTRL steps {step * 1e3:+.3f} mV", flush=True)
     report("boost_release_mv", abs(step) * 1e3)
+
+
+RELEASE_STOP = ACROSS[1] + 0.3e-9
+
+
+def release_deck(corner, careful=False):
+    control = ["set wr_singlescale", "set wr_vecnames", "save v(vctrl)",
+               f"tran 2p {RELEASE_STOP:.4e} 0 5p", "wrdata release.txt v(vctrl)"]
+    return deck(f"* release: boost_on falls in lock at {corner.name}", corner, LOCKED_BODIES,
+                {"skew": 0, "boost": 1, "trelease": f"{RELEASE:.4e}"}, control, hierarchy=(),
+                pseudo_transient=SETTLE, careful=careful)
+
+
+def release_step(folder):
+    data = waves.read(folder / "release.txt", ["time", "v(vctrl)"], until=RELEASE_STOP)
+    return measure.release_step(data["time"], data["v(vctrl)"], QUIET, ACROSS)
 
 
 def trim_sweep(corner):

@@ -1,0 +1,186 @@
+"""Each block's shortest bench at the crossings of process, passives, supply and temperature, with every
+npn's peak VCE and VBC.
+
+    python3 -m mdllclock.crossings [--jobs 4] [--only NAME ...]
+"""
+
+import argparse
+import csv
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import stress
+from .bench import release_deck, release_step
+from .ngspice import FAILURE, ROOT, Corner, SimulationError, run
+
+MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
+STDCELLS = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+VCE_RULE = 1.4
+FIGURE = re.compile(r"^\s*([a-z][\w.]*)\s*=\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)", re.IGNORECASE | re.MULTILINE)
+CORNER_INCLUDE = re.compile(r"^\s*\.include\s+\S*build/corners/\S+\s*$", re.IGNORECASE | re.MULTILINE)
+
+
+@dataclass(frozen=True)
+class Crossing:
+    name: str
+    mos: str
+    resistor: str
+    capacitor: str
+    hbt: str
+    diode: str
+    temp: float
+    vdd: float
+    vcc: float
+
+    def header(self):
+        models = os.path.expandvars(MODELS)
+        return "\n".join([f"* {self.name}",
+                          f".lib {models}/cornerMOSlv.lib mos_{self.mos}",
+                          f".lib {models}/cornerMOShv.lib mos_{self.mos}",
+                          f".lib {models}/cornerRES.lib res_{self.resistor}",
+                          f".lib {models}/cornerCAP.lib cap_{self.capacitor}",
+                          f".lib {models}/cornerHBT.lib hbt_{self.hbt}",
+                          f".lib {models}/cornerDIO.lib dio_{self.diode}",
+                          f".include {models}/sg13g2_bondpad.lib",
+                          f".temp {self.temp:g}",
+                          f".param vdd={self.vdd:g}",
+                          f".param vcc={self.vcc:g}"]) + "\n"
+
+
+CROSSINGS = [
+    Crossing("slow_cold_low", "ss", "wcs", "wcs", "wcs", "ss", -40, 1.14, 2.375),
+    Crossing("fast_hot_low", "ff", "bcs", "bcs", "bcs", "ff", 125, 1.14, 2.375),
+    Crossing("slow_devices_fast_passives", "ss", "bcs", "bcs", "wcs", "ss", 27, 1.2, 2.5),
+    Crossing("fast_devices_slow_passives", "ff", "wcs", "wcs", "bcs", "ff", 27, 1.2, 2.5),
+    Crossing("typical_hot_high", "tt", "typ", "typ", "typ", "tt", 125, 1.26, 2.625),
+    Crossing("typical_cold_high", "tt", "typ", "typ", "typ", "tt", -40, 1.26, 2.625),
+]
+
+# SHORTEST BENCH OF EACH BLOCK
+TESTBENCHES = {
+    "bias": "benches/bias_start_tb.sp",
+    "level": "benches/level_tb.sp",
+    "converter": "benches/converter_tb.sp",
+    "driver": "benches/driver_tb.sp",
+    "div2 and div34": "benches/div_tb.sp",
+    "mux, delay and line_bias": "benches/line_step_tb.sp",
+}
+RELEASE_CELLS = ["bias", "level", "pdc", "pump", "filter"]
+RELEASE_NAME = "pdc, pump and filter"
+
+
+def testbench_deck(path, header):
+    """The testbench with the crossing's header in place of its own corner, includes made absolute."""
+    path = ROOT / path
+    text = CORNER_INCLUDE.sub("", path.read_text())
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        match = stress.INCLUDE.match(line)
+        if match:
+            lines[index] = f".include {stress.resolve(match.group(2), path.parent, ROOT)}"
+    return "\n".join([lines[0], f".include {header}", *lines[1:]]) + "\n"
+
+
+def with_measures(text, root):
+    """The deck with a peak VCE and VBC measure for every npn it holds, ahead of its control block."""
+    folder = Path(root)
+    source = folder / "flat.sp"
+    source.write_text(text)
+    devices = stress.npns(stress.read_deck(source, ROOT))
+    extra = stress.measures(devices)
+    # A deck that saves chosen vectors keeps only those, so the copies must be saved too.
+    if re.search(r"^\s*\.?save\b", text, re.IGNORECASE | re.MULTILINE):
+        extra += [f".save v({line.split()[1]})" for line in extra if line.startswith("E")]
+    lines = text.splitlines()
+    at = next((index for index, line in enumerate(lines) if line.strip().lower() in (".control", ".end")),
+              len(lines))
+    return "\n".join(lines[:at] + extra + lines[at:]) + "\n", devices
+
+
+def run_testbench(crossing, block, path, folder):
+    header = folder / "corner.spice"
+    header.write_text(crossing.header())
+    text, devices = with_measures(testbench_deck(path, header), folder)
+    (folder / "deck.sp").write_text(text)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "deck.log").write_text(log)
+    failure = FAILURE.search(log)
+    if done.returncode != 0 or failure:
+        raise SimulationError(failure.group(0).strip() if failure else f"exit code {done.returncode}")
+    return log, devices
+
+
+def run_release(crossing, folder):
+    """The release bench's deck (detector, pump and filter in lock) at the crossing, and its VCTRL step."""
+    header = folder / "corner.spice"
+    header.write_text(crossing.header())
+    cells = folder / "cells.spice"
+    cells.write_text(f".include {STDCELLS}\n" + "".join(f".include {ROOT / 'circuits' / cell}.sp\n" for cell in RELEASE_CELLS))
+    corner = Corner(crossing.name, crossing.vdd, crossing.vcc, crossing.temp, header, cells, folder)
+    # The release deck's start at 1 ns steps failed at typical_hot_high, so the crossings take the careful start.
+    text, devices = with_measures(release_deck(corner, careful=True), folder)
+    log = run("release", text, folder)
+    step = release_step(folder)
+    return log + f"\nboost_release_mv = {abs(step) * 1e3:.4g}\n", devices
+
+
+def one(crossing, block, path):
+    # the kit's OSDI models and one thread a run, from the start-up file that make kit writes
+    os.environ["SPICE_USERINIT_DIR"] = str(ROOT / "build/spice")
+    folder = ROOT / "build/crossings" / crossing.name / re.sub(r"\W+", "_", block)
+    folder.mkdir(parents=True, exist_ok=True)
+    row = {"crossing": crossing.name, "block": block, "bench": path or "release bench"}
+    try:
+        log, devices = run_release(crossing, folder) if path is None else run_testbench(crossing, block, path, folder)
+        peaks = stress.peaks(log, devices)
+    except (SimulationError, ValueError, OSError) as failure:
+        return row | {"status": f"failed: {failure}"}
+    figures = [f"{name}={value}" for name, value in FIGURE.findall(log)
+               if not re.match(r"(vce|vbc)_\d{4}$", name, re.IGNORECASE)]
+    row |= {"status": "ran", "npn": len(peaks), "over_rule": sum(1 for _, peak, _ in peaks if peak > VCE_RULE),
+            "figures": " ".join(figures)}
+    if peaks:
+        vce = max(peaks, key=lambda item: item[1])
+        vbc = max(peaks, key=lambda item: item[2])
+        row |= {"vce_max": f"{vce[1]:.3f}", "vce_device": vce[0].path,
+                "vbc_max": f"{vbc[2]:.3f}", "vbc_device": vbc[0].path}
+    return row
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--only", nargs="*", default=None, help="crossing names")
+    options = parser.parse_args(argv[1:])
+    crossings = [crossing for crossing in CROSSINGS if options.only is None or crossing.name in options.only]
+    if not crossings:
+        print("no crossing of that name", file=sys.stderr)
+        return 2
+
+    jobs = [(crossing, block, path) for crossing in crossings
+            for block, path in [*TESTBENCHES.items(), (RELEASE_NAME, None)]]
+    with ThreadPoolExecutor(options.jobs) as pool:
+        rows = list(pool.map(lambda job: one(*job), jobs))
+
+    table = ROOT / "build/crossings/results.csv"
+    fields = ["crossing", "block", "bench", "status", "npn", "over_rule", "vce_max", "vce_device",
+              "vbc_max", "vbc_device", "figures"]
+    with open(table, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fields)
+        writer.writeheader()
+        writer.writerows(rows)
+    for row in rows:
+        print(f"{row['crossing']:28s} {row['block']:26s} {row['status'][:60]:60s} "
+              f"VCE {row.get('vce_max', '-'):>6s} ({row.get('vce_device', '-')})")
+    print(f"table: {table}")
+    return 1 if any(row["status"] != "ran" for row in rows) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
