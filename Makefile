@@ -3,7 +3,7 @@ CONFIG := signoff/mdll.toml
 SIM := build/signoff/mdll.sim
 PLOTS := doc/plots
 
-.PHONY: setup kit test line loop plots crossings signoff clean
+.PHONY: setup kit test line loop plots lock-plots crossings signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -23,9 +23,17 @@ line: setup
 # CLOSED LOOP AT THE TYPICAL CORNER
 loop: setup
 	signoff sim $(CONFIG) loop --corner tt_27C
-	$(PYTHON) -m mdllclock.plots lock $(SIM).loop/spec/loop/tt_27C/loop.txt $(PLOTS)/lock_tt_27C.png --n 8 --edge fall --lag 1.0417e-10 --start 9e-9
+	$(PYTHON) -m mdllclock.plots lock $(SIM).loop/spec/loop/tt_27C/loop.txt $(PLOTS)/lock_tt_27C.png $(LOCK_OPTIONS)
 
 plots: line loop
+
+# LOCK TRANSIENT OF EVERY CORNER FROM THE LAST WHOLE SIGN-OFF RUN
+RUN := build/signoff/mdll/spec
+LOCK_OPTIONS := --n 8 --edge fall --lag 1.0417e-10 --start 9e-9
+lock-plots: setup
+	for corner in tt_27C ss_125C ff_m40C; do \
+		$(PYTHON) -m mdllclock.plots lock $(RUN)/loop/$$corner/loop.txt $(PLOTS)/lock_$$corner.png $(LOCK_OPTIONS) || exit 1; \
+	done
 
 # EACH BLOCK'S SHORTEST BENCH AT THE CROSSINGS, OUTSIDE CI
 crossings: setup kit
