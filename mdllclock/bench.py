@@ -197,31 +197,42 @@ def release_step(folder):
 
 def trim_sweep(corner):
     """Drift of VCTRL with the detector and pump in lock at two TRIM codes, and the code that stops it."""
+    slopes = drifts(corner, TRIM_CODES)
+    (low, high), (slope_low, slope_high) = TRIM_CODES, slopes
+    untrimmed = slope_low + (slope_high - slope_low) * (TRIM_ZERO - low) / (high - low)
+    return measure.trim_zero(TRIM_CODES, slopes), offset_seconds(untrimmed)
+
+
+def offset_seconds(slope):
+    """A drift of VCTRL as the static timing offset that causes it, with the nominal C1 and pump current."""
+    return slope * T_REF * C_FILTER / I_CP
+
+
+def drifts(corner, codes, name="trim", careful=False):
+    """Drift of VCTRL in V/s with the detector and pump in lock, at each TRIM code, from one run."""
     control = ["set wr_singlescale", "set wr_vecnames", "save v(vctrl) v(clkin_p) v(clkin_n)"]
     stop = FIRST_EDGE + (TRIM_CYCLES + 2) * T_REF
-    for code in TRIM_CODES:
+    for code in codes:
         control += [f"alter vtrim{bit} dc = {corner.vdd * level}" for bit, level in enumerate(bits(code, 6))]
         control += [f"tran 2p {stop:.4e} 0 5p",
                     "let clkin = v(clkin_p) - v(clkin_n)",
-                    f"wrdata trim_{code}.txt v(vctrl) clkin",
+                    f"wrdata {name}_{code}.txt v(vctrl) clkin",
                     "destroy all"]
-    text = deck(f"* trim: static offset of detector and pump at {corner.name}", corner, LOCKED_BODIES,
-                {"skew": 0, "boost": 0, "trelease": 0}, control, hierarchy=(), pseudo_transient=SETTLE)
-    run("trim", text, corner.folder)
+    text = deck(f"* {name}: static offset of detector and pump at {corner.name}", corner, LOCKED_BODIES,
+                {"skew": 0, "boost": 0, "trelease": 0}, control, hierarchy=(), pseudo_transient=SETTLE,
+                careful=careful)
+    run(name, text, corner.folder)
 
     slopes = []
-    for code in TRIM_CODES:
-        data = waves.read(corner.folder / f"trim_{code}.txt", ["time", "v(vctrl)", "clkin"], until=stop)
+    for code in codes:
+        data = waves.read(corner.folder / f"{name}_{code}.txt", ["time", "v(vctrl)", "clkin"], until=stop)
         edges = measure.crossings(data["time"], data["clkin"], "rise")
         samples = edges[edges > TRIM_PRESET_END + T_REF] - 0.2e-9
         if len(samples) < 4:
-            raise ValueError(f"trim run at code {code} holds only {len(samples)} reference periods after the preset")
+            raise ValueError(f"{name} run at code {code} holds only {len(samples)} reference periods after the preset")
         slopes.append(measure.drift(data["time"], data["v(vctrl)"], samples))
-        print(f"trim code {code}: VCTRL drifts {slopes[-1] * 1e-6:+.4f} mV/ns", flush=True)
-
-    (low, high), (slope_low, slope_high) = TRIM_CODES, slopes
-    untrimmed = slope_low + (slope_high - slope_low) * (TRIM_ZERO - low) / (high - low)
-    return measure.trim_zero(TRIM_CODES, slopes), untrimmed * T_REF * C_FILTER / I_CP
+        print(f"{name} code {code}: VCTRL drifts {slopes[-1] * 1e-6:+.4f} mV/ns", flush=True)
+    return slopes
 
 
 # CLOSED LOOP

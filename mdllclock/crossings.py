@@ -116,13 +116,18 @@ def run_testbench(crossing, block, path, folder):
     return log, devices
 
 
-def run_release(crossing, folder):
-    """The release bench's deck (detector, pump and filter in lock) at the crossing, and its VCTRL step."""
+def lock_corner(crossing, folder):
+    """The crossing as a sign-off corner for the decks of detector, pump and filter in lock."""
     header = folder / "corner.spice"
     header.write_text(crossing.header())
     cells = folder / "cells.spice"
     cells.write_text(f".include {STDCELLS}\n" + "".join(f".include {ROOT / 'circuits' / cell}.sp\n" for cell in RELEASE_CELLS))
-    corner = Corner(crossing.name, crossing.vdd, crossing.vcc, crossing.temp, header, cells, folder)
+    return Corner(crossing.name, crossing.vdd, crossing.vcc, crossing.temp, header, cells, folder)
+
+
+def run_release(crossing, folder):
+    """The release bench's deck (detector, pump and filter in lock) at the crossing, and its VCTRL step."""
+    corner = lock_corner(crossing, folder)
     # The release deck's start at 1 ns steps failed at typical_hot_high, so the crossings take the careful start.
     text, devices = with_measures(release_deck(corner, careful=True), folder)
     log = run("release", text, folder)
