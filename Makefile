@@ -3,7 +3,7 @@ CONFIG := signoff/mdll.toml
 SIM := build/signoff/mdll.sim
 PLOTS := doc/plots
 
-.PHONY: setup kit test line loop plots lock-plots crossings signoff clean
+.PHONY: setup kit test line loop plots lock-plots crossings drift signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -34,6 +34,10 @@ lock-plots: setup
 	for corner in tt_27C ss_125C ff_m40C; do \
 		$(PYTHON) -m mdllclock.plots lock $(RUN)/loop/$$corner/loop.txt $(PLOTS)/lock_$$corner.png $(LOCK_OPTIONS) || exit 1; \
 	done
+
+# DETECTOR AND PUMP OFFSET OVER TEMPERATURE WITH TRIM FROZEN, OUTSIDE CI
+drift: setup kit
+	$(PYTHON) -m mdllclock.drift
 
 # EACH BLOCK'S SHORTEST BENCH AT THE CROSSINGS, OUTSIDE CI
 crossings: setup kit
