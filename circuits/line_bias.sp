@@ -23,15 +23,15 @@ Xcopy dacref sum vcc vcc sg13_hv_pmos w=3.6u l=0.45u m=1  $ half of unit plus fi
 * and the drains keep the headroom of the tail line diode.
 * The mirrors are kept at 0.6 um. At 0.45 um their output conductance lets band 0 rise with dacout
 * at ff -40C, and band 0 then spreads too far between corners to fit the 2.3 GHz limit.
-Xdacref dacref dacref sref vss sg13_hv_nmos w=1.2u l=0.6u m=19
-Xbase dacout dacref sbase vss sg13_hv_nmos w=1.2u l=0.6u m=14  $ band 0 floor
+Xdacref dacref dacref sref vss sg13_hv_nmos w=1.2u l=0.6u m=17  $ unit 1/17, band 31 over 3.3 GHz at ss 125C
+Xbase dacout dacref sbase vss sg13_hv_nmos w=1.2u l=0.6u m=11  $ floor, band 0 under 2.3 GHz at ff -40C
 Xb0 dacout dacref s0 vss sg13_hv_nmos w=1.2u l=0.6u m=1
 Xb1 dacout dacref s1 vss sg13_hv_nmos w=1.2u l=0.6u m=2
 Xb2 dacout dacref s2 vss sg13_hv_nmos w=1.2u l=0.6u m=4
 Xb3 dacout dacref s3 vss sg13_hv_nmos w=1.2u l=0.6u m=8
 Xb4 dacout dacref s4 vss sg13_hv_nmos w=1.2u l=0.6u m=16
-Xsref sref vdd vss vss sg13_hv_nmos w=2u l=0.45u m=19
-Xsbase sbase vdd vss vss sg13_hv_nmos w=2u l=0.45u m=14
+Xsref sref vdd vss vss sg13_hv_nmos w=2u l=0.45u m=17
+Xsbase sbase vdd vss vss sg13_hv_nmos w=2u l=0.45u m=11
 Xs0 s0 band0 vss vss sg13_hv_nmos w=2u l=0.45u m=1
 Xs1 s1 band1 vss vss sg13_hv_nmos w=2u l=0.45u m=2
 Xs2 s2 band2 vss vss sg13_hv_nmos w=2u l=0.45u m=4
@@ -41,10 +41,11 @@ Xs4 s4 band4 vss vss sg13_hv_nmos w=2u l=0.45u m=16
 * TAIL LINE
 * The line carries the gates of every tail (about 1 pF), so its master runs at half a tail
 * to keep the line's pole near 1 GHz. No decoupling goes on the line.
-* The DAC diode must not be made narrower. At ss 125C and band 31 a 2.25 um diode needs 2 V
-* of gate drive, which leaves the DAC 0.36 V and costs 14 % of the tail current.
-Xdac dacout dacout vcc vcc sg13_hv_pmos w=3.6u l=0.45u ng=1  $ 1.75 V gate drive at ss band 31
-Xline itail dacout vcc vcc sg13_hv_pmos w=28.8u l=0.45u ng=8  $ x8 of the DAC current
+* The DAC diode must not be made narrower. At 3.6 um it needed 1.75 V of gate drive at ss 125C
+* and band 31, and the DAC mirrors, left with 0.66 V, gave band 31 about 9 % less than its ratio
+* to band 0.
+Xdac dacout dacout vcc vcc sg13_hv_pmos w=7.2u l=0.45u ng=2  $ 1.4 V gate drive at ss band 31
+Xline itail dacout vcc vcc sg13_hv_pmos w=57.6u l=0.45u ng=16  $ x8 of the DAC current
 Xmaster itail itail vss vss sg13_hv_nmos w=48u l=0.45u ng=8  $ 1/2 of a tail
 Xinv_n line_off line_on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 Xinv_p line_off line_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
