@@ -6,6 +6,7 @@
 """
 
 import csv
+import math
 import sys
 
 from . import measure, waves
@@ -43,6 +44,7 @@ LINE_VECTORS = ["clkout", "out"]
 # have a source impedance, so every point starts from a pseudo-transient that outlasts the bandgap.
 LINE_SETTLE = "150n"
 LINE_RETRY_SETTLE = "400n"
+GAIN_STEP = 0.05
 
 
 def line_control(corner, points, name):
@@ -126,27 +128,58 @@ def blocks(corner):
     report("line_high_ghz", f_max[-1] / 1e9)
     report("band_overlap_pct", measure.band_overlap_pct(f_min, f_max))
 
-    nearest = min(range(BANDS), key=lambda band: abs(results[(band, VCTRL_MID)][0] - F_TARGET))
-    slow, mid, fast = (results[(nearest, vctrl)][0] for vctrl in (VCTRL_SLOW, VCTRL_MID, VCTRL_FAST))
-    report("target_band", nearest)
+    # BAND OF THE SEARCH AND ITS LOCAL GAIN
+    band = search_band(lambda code: results[(code, VCTRL_MID)][0])
+    slow, mid, fast = (results[(band, vctrl)][0] for vctrl in (VCTRL_SLOW, VCTRL_MID, VCTRL_FAST))
+    report("target_band", band)
     report("fine_range_pct", 100 * (fast - slow) / mid)
-    report("gain_slow_ps_per_v", N * (1 / slow - 1 / mid) / (VCTRL_MID - VCTRL_SLOW) * 1e12)
-    report("gain_fast_ps_per_v", N * (1 / mid - 1 / fast) / (VCTRL_FAST - VCTRL_MID) * 1e12)
-    report("driver_delay_ps", results[(nearest, VCTRL_MID)][1] * 1e12)
+    report("driver_delay_ps", results[(band, VCTRL_MID)][1] * 1e12)
+
+    local = line_sweep(corner, [(band, vctrl + side * GAIN_STEP) for vctrl in (VCTRL_SLOW, VCTRL_FAST)
+                                for side in (-1, 1)], "gain")
+    for (_, vctrl), (frequency, _) in sorted(local.items()):
+        print(f"band {band} at {vctrl:.2f} V: {frequency / 1e9:.5f} GHz", flush=True)
+    for name, vctrl in (("gain_slow_ps_per_v", VCTRL_SLOW), ("gain_fast_ps_per_v", VCTRL_FAST)):
+        below, above = (local[(band, vctrl + side * GAIN_STEP)][0] for side in (-1, 1))
+        figure(name, lambda: 1e12 * local_gain(below, above, GAIN_STEP))
+
+
+def search_band(frequency_at_mid):
+    """The band that the logic's search ends on, from the ring's frequency at mid VCTRL for a band code.
+
+    Five binary steps from the MSB. A ring at or under the target keeps the trial bit, a faster one drops it.
+    """
+    band = 0
+    for bit in reversed(range(5)):
+        trial = band | (1 << bit)
+        frequency = frequency_at_mid(trial)
+        if not (math.isfinite(frequency) and frequency > 0):
+            raise ValueError(f"band {trial} has no frequency at mid VCTRL ({frequency})")
+        if frequency <= F_TARGET:
+            band = trial
+    return band
+
+
+def local_gain(below, above, step):
+    """N·|dT/dV| in s/V from the ring's frequencies at VCTRL - step and VCTRL + step."""
+    if not all(math.isfinite(value) and value > 0 for value in (below, above, step)):
+        raise ValueError("frequencies and the VCTRL step must be positive and finite")
+    gain = N * (1 / below - 1 / above) / (2 * step)
+    if gain <= 0:
+        raise ValueError(f"the ring is no faster at {2 * step:.3g} V more VCTRL ({below:.6g} Hz, then {above:.6g} Hz)")
+    return gain
 
 
 # BAND SEARCH
 
 def band_search(corner):
-    """Binary search from the MSB at mid VCTRL, as the logic runs it: a fast ring takes the lower band."""
-    band = 0
-    for bit in reversed(range(5)):
-        trial = band | (1 << bit)
-        frequency, _ = line_sweep(corner, [(trial, VCTRL_MID)], f"search{bit}")[(trial, VCTRL_MID)]
-        print(f"band search: code {trial} runs at {frequency / 1e9:.4f} GHz", flush=True)
-        if frequency <= F_TARGET:
-            band = trial
-    return band
+    """The logic's band search, run point by point on the line at mid VCTRL."""
+    def trial(code):
+        frequency, _ = line_sweep(corner, [(code, VCTRL_MID)], f"search{code}")[(code, VCTRL_MID)]
+        print(f"band search: code {code} runs at {frequency / 1e9:.4f} GHz", flush=True)
+        return frequency
+
+    return search_band(trial)
 
 
 # TRIM
