@@ -39,14 +39,14 @@ Xs3 s3 band3 vss vss sg13_hv_nmos w=2u l=0.45u m=8
 Xs4 s4 band4 vss vss sg13_hv_nmos w=2u l=0.45u m=16
 
 * TAIL LINE
-* The line carries the gates of every tail (about 1 pF), so its master runs at half a tail
-* to keep the line's pole near 1 GHz. No decoupling goes on the line.
+* The line carries the gates of every tail (about 1 pF) and no decoupling. Its master runs at
+* a quarter of a tail, which still settles the line well within the time that vload takes.
 * The DAC diode must not be made narrower. At 3.6 um it needed 1.75 V of gate drive at ss 125C
 * and band 31, and the DAC mirrors, left with 0.66 V, gave band 31 about 9 % less than its ratio
 * to band 0.
 Xdac dacout dacout vcc vcc sg13_hv_pmos w=7.2u l=0.45u ng=2  $ 1.4 V gate drive at ss band 31
-Xline itail dacout vcc vcc sg13_hv_pmos w=57.6u l=0.45u ng=16  $ x8 of the DAC current
-Xmaster itail itail vss vss sg13_hv_nmos w=48u l=0.45u ng=8  $ 1/2 of a tail
+Xline itail dacout vcc vcc sg13_hv_pmos w=28.8u l=0.45u ng=8  $ x4 of the DAC current
+Xmaster itail itail vss vss sg13_hv_nmos w=24u l=0.45u ng=4  $ 1/4 of a tail
 Xinv_n line_off line_on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 Xinv_p line_off line_on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 Xclamp itail line_off vss vss sg13_hv_nmos w=2u l=0.45u ng=1  $ tails off in standby
