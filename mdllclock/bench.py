@@ -38,7 +38,10 @@ def report(name, value, digits=4):
 
 # LINE
 
-LINE_STOP = 7e-9
+# The frequency is taken over at least 4 cycles after LINE_START. The slowest point, band 0 at 0.8 V
+# at ss_125C, runs near 1.1 GHz.
+LINE_START = 3e-9
+LINE_STOP = 8e-9
 LINE_VECTORS = ["clkout", "out"]
 # Newton's method finds no operating point for the line deck at ss_125C and ff_m40C once its supplies
 # have a source impedance, so every point starts from a pseudo-transient that outlasts the bandgap.
@@ -88,8 +91,8 @@ def line_sweep(corner, points, name):
 
     results = {}
     for point, data in zip(points, waveforms):
-        frequency = measure.frequency(data["time"], data["clkout"], 3e-9, 4)
-        delay = measure.driver_delay(data["time"], data["clkout"], data["out"], 3e-9)
+        frequency = measure.frequency(data["time"], data["clkout"], LINE_START, 4)
+        delay = measure.driver_delay(data["time"], data["clkout"], data["out"], LINE_START)
         results[point] = (frequency, delay)
     return results
 
@@ -127,6 +130,10 @@ def blocks(corner):
     report("line_low_ghz", f_min[0] / 1e9)
     report("line_high_ghz", f_max[-1] / 1e9)
     report("band_overlap_pct", measure.band_overlap_pct(f_min, f_max))
+    for ratio in (6, N):
+        holding = bands_holding(f_min, f_max, ratio * F_REF)
+        print(f"{ratio * F_REF / 1e9:.1f} GHz lies in the fine range of "
+              + (f"bands {holding[0]} to {holding[-1]}" if holding else "no band"), flush=True)
 
     # BAND OF THE SEARCH AND ITS LOCAL GAIN
     band = search_band(lambda code: results[(code, VCTRL_MID)][0])
@@ -142,6 +149,13 @@ def blocks(corner):
     for name, vctrl in (("gain_slow_ps_per_v", VCTRL_SLOW), ("gain_fast_ps_per_v", VCTRL_FAST)):
         below, above = (local[(band, vctrl + side * GAIN_STEP)][0] for side in (-1, 1))
         figure(name, lambda: 1e12 * local_gain(below, above, GAIN_STEP))
+
+
+def bands_holding(f_min, f_max, frequency):
+    """Bands whose fine range, from f_min at the slow end to f_max at the fast end, holds the frequency."""
+    if len(f_min) != len(f_max) or not all(math.isfinite(value) for value in [*f_min, *f_max, frequency]):
+        raise ValueError("band limits must be finite and paired")
+    return [band for band, (low, high) in enumerate(zip(f_min, f_max)) if low <= frequency <= high]
 
 
 def search_band(frequency_at_mid):

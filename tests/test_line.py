@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from mdllclock.bench import F_TARGET, N, local_gain, search_band
+from mdllclock.bench import F_TARGET, N, bands_holding, local_gain, search_band
 
 STEP = 0.05
 
@@ -72,3 +72,18 @@ def test_local_gain_swapped_points_fail():
 def test_local_gain_garbled_input_fails(below, above, step):
     with pytest.raises(ValueError, match="positive and finite"):
         local_gain(below, above, step)
+
+
+def test_bands_holding_a_frequency():
+    f_min = [2.0e9, 2.1e9, 2.2e9]
+    f_max = [2.3e9, 2.4e9, 2.5e9]
+    assert bands_holding(f_min, f_max, 2.25e9) == [0, 1, 2]
+    assert bands_holding(f_min, f_max, 2.4e9) == [1, 2]
+    assert bands_holding(f_min, f_max, 1.9e9) == []
+    assert bands_holding(f_max, f_min, 2.25e9) == []
+
+
+@pytest.mark.parametrize("f_min, f_max", [([2.0e9, math.nan], [2.3e9, 2.4e9]), ([2.0e9], [2.3e9, 2.4e9])])
+def test_bands_holding_garbled_limits_fail(f_min, f_max):
+    with pytest.raises(ValueError, match="finite and paired"):
+        bands_holding(f_min, f_max, 2.2e9)
