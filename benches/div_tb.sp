@@ -8,8 +8,8 @@ Divider testbench: div2 and div34 behind a ring stand-in, lock timing and rate l
 .param tclk=312.5p nref=8 n8=1 tref={nref*tclk} tedge=25p tramp=0.5n thold=20n t0=1.5n
 
 * SUPPLIES
-* Everything ramps up from zero and the run starts with uic, because the many latches
-* leave the operating point without a unique solution.
+* Everything ramps up from zero, because the many latches leave the operating point
+* without a unique solution.
 Vcc vcc 0 pwl(0 0 {tramp} {vcc})
 Vdd vdd 0 pwl(0 0 {tramp} {vdd})
 Vcl vccl 0 pwl(0 0 {tramp} {vcc}) $ loads and stand-ins
@@ -47,6 +47,7 @@ Xdetdivn2 divn_p divn_n vccl 0 pair_load
 
 .options method=trap
 
+* The waveforms are checked by python3 -m mdllclock.divider, which runs this deck.
 .control
 set num_threads=1
 set wr_singlescale
@@ -95,7 +96,5 @@ foreach fghz 1.0 1.8 3.4 5.0 5.3 5.6 6.0 6.5 7.0 7.5 8.0
   let idd = -i(vdd)
   wrdata div_run_rate_f$fghz ck ci sel divn half icc idd
 end
-
-shell python3 benches/div/check.py div_run_
 .endc
 .end
