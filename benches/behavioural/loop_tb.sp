@@ -30,7 +30,8 @@ Rclkin_p clkin_src_p clkin_p 50
 Rclkin_n clkin_src_n clkin_n 50
 
 * CONTROLS
-* Band 16 and trim 32, N = 8. hold and preset_fast are released at 5 ns, boost_on after 16 reference periods.
+* Band 16 and trim 32 unless python3 -m mdllclock.behavioural sets others, N = 8. hold and preset_fast
+* are released at 5 ns, boost_on after 16 reference periods.
 Vband0 band0 0 0
 Vband1 band1 0 0
 Vband2 band2 0 0
