@@ -52,6 +52,8 @@ Xdetdivn2 divn_p divn_n vccl 0 pair_load
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* The default nine digits cannot tell apart the shortest time steps near a breakpoint.
+set numdgt=16
 shell rm -f div_run_*
 
 * LOCK TIMING AT N = 8 AND 6

@@ -46,7 +46,9 @@ def runs(text):
         found.append(Run(f"{PREFIX}lock_n{word}", int(word), T_REF / int(word), LOCK_STOP))
     for word in rate.group(1).split():
         period = 1e-9 / float(word)
-        found.append(Run(f"{PREFIX}rate_f{word}", 8, period, RATE_SETTLE + 7 * 8 * period, float(word)))
+        # The deck hands its stop time to tran through $&, which prints six digits.
+        stop = float(f"{RATE_SETTLE + 7 * 8 * period:.6g}")
+        found.append(Run(f"{PREFIX}rate_f{word}", 8, period, stop, float(word)))
     return found
 
 

@@ -84,6 +84,7 @@ def test_runs_follow_the_testbench():
     assert [run.name for run in planned[:3]] == ["div_run_lock_n8", "div_run_lock_n6", "div_run_rate_f1.0"]
     assert planned[0].period == pytest.approx(312.5e-12)
     assert planned[2].stop == pytest.approx(77e-9)
+    assert planned[3].stop == 5.21111e-8
     assert any(run.ghz == 3.4 for run in planned) and any(run.ghz == 1.8 for run in planned)
 
 

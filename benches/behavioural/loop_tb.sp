@@ -77,6 +77,8 @@ Cload_n out_n 0 200f
 optran 1 1 1 10p 3n 0
 set wr_singlescale
 set wr_vecnames
+* The default nine digits cannot tell apart the shortest time steps near a breakpoint.
+set numdgt=16
 run
 rusage time
 * The injected edge is the falling crossing of out that follows each rising crossing of clkin by
