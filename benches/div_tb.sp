@@ -2,7 +2,7 @@ Divider testbench: div2 and div34 behind a ring stand-in, lock timing and rate l
 .include build/corners/tt_27C.spice
 .include circuits/div2.sp
 .include circuits/div34.sp
-.include benches/div/loads.sp
+.include benches/cml_stand_ins.sp
 .include benches/div/ring_model.sp
 
 .param tclk=312.5p nref=8 n8=1 tref={nref*tclk} tedge=25p tramp=0.5n thold=20n t0=1.5n

@@ -1,6 +1,6 @@
 * Output driver testbench (run with a corner header first on the command line)
 .include circuits/driver.sp
-.include benches/drvconv/cml_source.sp
+.include benches/cml_stand_ins.sp
 .include benches/drvconv/iref_source.sp
 
 .param period=303p
