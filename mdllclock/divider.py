@@ -133,7 +133,8 @@ def lock_timing(run, modulus, period, hold_release=HOLD_RELEASE):
                          % ((stop - moment) * 1e12, (shut - moment) * 1e12))
         for moment in low:
             lines.append("divn low from %.1f ps before clkin rises, for %.1f ps"
-                         % ((stop - moment) * 1e12, (first_after(divn_rise, moment) - moment) * 1e12))
+                         % ((first_after(clkin_rise, moment) - moment) * 1e12,
+                            (first_after(divn_rise, moment) - moment) * 1e12))
         pulses = np.sum((sel_rise > start) & (sel_rise < stop))
         if pulses != 1:
             failures.append("%d sel pulses in the reference period from %.3f ns" % (pulses, start * 1e9))

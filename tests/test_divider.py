@@ -33,6 +33,7 @@ def test_divide_by_4_with_the_clock_late_passes():
     assert set(pulses) == {"sel: count 4, rises 290.0 ps after clkout falls and 200.0 ps before clkin rises, "
                            "falls 90.0 ps after the later rising edge, 410.0 ps before clkout falls"}
     assert sum(line.startswith("window opens 490.0 ps before clkin rises") for line in lines) == 2
+    assert "divn low from 750.0 ps before clkin rises, for 1000.0 ps" in lines
 
 
 def test_divide_by_4_with_the_clock_early_passes():
