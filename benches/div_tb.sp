@@ -2,14 +2,14 @@ Divider testbench: div2 and div34 behind a ring stand-in, lock timing and rate l
 .include build/corners/tt_27C.spice
 .include circuits/div2.sp
 .include circuits/div34.sp
-.include benches/div/loads.sp
+.include benches/cml_stand_ins.sp
 .include benches/div/ring_model.sp
 
 .param tclk=312.5p nref=8 n8=1 tref={nref*tclk} tedge=25p tramp=0.5n thold=20n t0=1.5n
 
 * SUPPLIES
-* Everything ramps up from zero and the run starts with uic, because the many latches
-* leave the operating point without a unique solution.
+* Everything ramps up from zero, because the many latches leave the operating point
+* without a unique solution.
 Vcc vcc 0 pwl(0 0 {tramp} {vcc})
 Vdd vdd 0 pwl(0 0 {tramp} {vdd})
 Vcl vccl 0 pwl(0 0 {tramp} {vcc}) $ loads and stand-ins
@@ -47,10 +47,13 @@ Xdetdivn2 divn_p divn_n vccl 0 pair_load
 
 .options method=trap
 
+* The waveforms are checked by python3 -m mdllclock.divider, which runs this deck.
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* The default nine digits cannot tell apart the shortest time steps near a breakpoint.
+set numdgt=16
 shell rm -f div_run_*
 
 * LOCK TIMING AT N = 8 AND 6
@@ -95,7 +98,5 @@ foreach fghz 1.0 1.8 3.4 5.0 5.3 5.6 6.0 6.5 7.0 7.5 8.0
   let idd = -i(vdd)
   wrdata div_run_rate_f$fghz ck ci sel divn half icc idd
 end
-
-shell python3 benches/div/check.py div_run_
 .endc
 .end
