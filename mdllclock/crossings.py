@@ -14,7 +14,7 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import stress
+from . import stress, testbench
 from .bench import release_deck, release_step
 from .ngspice import FAILURE, ROOT, Corner, SimulationError, run
 
@@ -22,7 +22,6 @@ MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
 STDCELLS = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 VCE_RULE = 1.4
 FIGURE = re.compile(r"^\s*([a-z][\w.]*)\s*=\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)", re.IGNORECASE | re.MULTILINE)
-CORNER_INCLUDE = re.compile(r"^\s*\.include\s+\S*build/corners/\S+\s*$", re.IGNORECASE | re.MULTILINE)
 
 
 @dataclass(frozen=True)
@@ -74,18 +73,6 @@ RELEASE_CELLS = ["bias", "level", "pdc", "pump", "filter"]
 RELEASE_NAME = "pdc, pump and filter"
 
 
-def testbench_deck(path, header):
-    """The testbench with the crossing's header in place of its own corner, includes made absolute."""
-    path = ROOT / path
-    text = CORNER_INCLUDE.sub("", path.read_text())
-    lines = text.splitlines()
-    for index, line in enumerate(lines):
-        match = stress.INCLUDE.match(line)
-        if match:
-            lines[index] = f".include {stress.resolve(match.group(2), path.parent, ROOT)}"
-    return "\n".join([lines[0], f".include {header}", *lines[1:]]) + "\n"
-
-
 def with_measures(text, root):
     """The deck with a peak VCE and VBC measure for every npn it holds, ahead of its control block."""
     folder = Path(root)
@@ -105,7 +92,8 @@ def with_measures(text, root):
 def run_testbench(crossing, block, path, folder):
     header = folder / "corner.spice"
     header.write_text(crossing.header())
-    text, devices = with_measures(testbench_deck(path, header), folder)
+    path = ROOT / path
+    text, devices = with_measures(testbench.deck(path.read_text(), header, path.parent), folder)
     (folder / "deck.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr

@@ -22,9 +22,10 @@ def header(corner):
 
 
 def deck(text, corner_header, folder=ROOT):
-    """The deck with the corner header in place of its own corner, every include made absolute."""
-    if len(CORNER_INCLUDE.findall(text)) != 1:
-        raise SimulationError("the testbench must include exactly one corner header from build/corners/")
+    """The deck with the corner header in place of its own corner, every include made absolute. A testbench
+    that takes its corner from the command line has none of its own."""
+    if len(CORNER_INCLUDE.findall(text)) > 1:
+        raise SimulationError("the testbench includes more than one corner header from build/corners/")
     lines = CORNER_INCLUDE.sub("", text).splitlines()
     for index, line in enumerate(lines):
         match = stress.INCLUDE.match(line)
