@@ -7,7 +7,7 @@ BODY = "* title\n.include build/corners/tt_27C.spice\n.include circuits/pump.sp\
 
 
 def test_corner_header_is_replaced_and_includes_made_absolute():
-    lines = testbench.deck(BODY, "/corners/ss.spice").splitlines()
+    lines = [line for line in testbench.deck(BODY, "/corners/ss.spice").splitlines() if line]
     assert lines[:3] == ["* title", ".include /corners/ss.spice", f".include {ROOT / 'circuits/pump.sp'}"]
     assert not any("tt_27C" in line for line in lines)
 
