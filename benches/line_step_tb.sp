@@ -184,7 +184,13 @@ while s < 4
   let tinns = 1e9*tin
   let tailpct = 100*tail
   echo step=$&s t_ns=$&ts period_before_ps=$&p0ps period_after_ps=$&pfps
-  echo step=$&s t10_ns=$&t10ns t90_ns=$&t90ns settle_10_90_ns=$&rise last_outside_10pct_ns=$&tinns tail_after_2n5_pct=$&tailpct
+  * Each period sample spans one period, so a step that is complete within it shows t10 = t90.
+  if rise > 0
+    echo step=$&s t10_ns=$&t10ns t90_ns=$&t90ns settle_10_90_ns=$&rise last_outside_10pct_ns=$&tinns tail_after_2n5_pct=$&tailpct
+  else
+    let bound = 1e9*pf
+    echo step=$&s t10_ns=$&t10ns t90_ns=$&t90ns settle_10_90_ns_under=$&bound last_outside_10pct_ns=$&tinns tail_after_2n5_pct=$&tailpct
+  end
   let s = s + 1
 end
 .endc
