@@ -19,7 +19,7 @@
 .param bit2={floor(band/4) - 2*floor(band/8)}
 .param bit3={floor(band/8) - 2*floor(band/16)}
 .param bit4={floor(band/16)}
-.param thold=7.9n tclose=9n tisolate=37n tline_off=44n tline_on=49n tdiv_off=54n tdiv_on=59n
+.param thold=7.9n tclose=11.5n tisolate=37n tline_off=44n tline_on=49n tdiv_off=54n tdiv_on=59n
 
 * REFERENCE THROUGH 50 OHM, RISING EDGES AT 1 NS + K * 2.5 NS
 Vrefp refp_src vcc pulse(-0.3 0 {1n-12.5p} 25p 25p 1.225n 2.5n)
@@ -29,8 +29,8 @@ Rrefn refn_src clkin_n 50
 
 * CODES AND CONTROLS, 500 OHM OUTPUTS WITH 100 PS EDGES
 * VCTRL is preset to vmid, the divider is released at thold, and an ideal pump of 400 uA on the
-* detector's UP and DN1 closes the loop at tclose. At tisolate the filter is isolated, so VCTRL is
-* then held by the filter alone, as in standby.
+* detector's UP and DN1 closes the loop at tclose, after the first injected edge. At tisolate the
+* pump stops and the filter is isolated, so VCTRL is then held by the filter alone, as in standby.
 Vband0 band0 0 {vdd*bit0}
 Vband1 band1 0 {vdd*bit1}
 Vband2 band2 0 {vdd*bit2}
@@ -45,7 +45,8 @@ Riso iso_src isolate 500
 Vpreset_fast preset_fast 0 0
 Vmid mid_src 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
 Rmid mid_src preset_mid 500
-Vclose close 0 pwl(0 0 {tclose} 0 {tclose+100p} 1)
+Vclose close 0 pwl(0 0 {tclose} 0 {tclose+100p} 1 {tisolate-200p} 1 {tisolate-100p} 0)
+Rkeep pump_out vmid 10meg
 Bpump 0 pump_out I = v(close) * 400u * (tanh((v(up_p) - v(up_n)) / 0.02) - tanh((v(dn1_p) - v(dn1_n)) / 0.02)) / 2
 Vhold hold_src 0 pwl(0 {vdd} {thold} {vdd} {thold+100p} 0)
 Rhold hold_src hold 500

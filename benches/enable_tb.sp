@@ -74,6 +74,21 @@ Xload_inwin inwin_p inwin_n vcc vss cml_load
 
 .options method=gear xmu=0.4 reltol=1e-4 gmin=1e-10 klu
 .control
+* With -D acquisition on the command line boost_on is high from the start, so that the DN2 tail has
+* settled, and pump_on and boost_on fall together at 9 ns.
+set stoptime = 70e-9
+if $?acquisition
+  alterparam boost0 = 1
+  alterparam tcal_on = 100e-9
+  alterparam tcal_off = 101e-9
+  alterparam tpump_off = 102e-9
+  alterparam tpump_on = 103e-9
+  alterparam tboost_on = 104e-9
+  alterparam tboth_off = 9e-9
+  reset
+  set stoptime = 20e-9
+end
+
 save v(vctrl) v(pump_out) v(pump_on) v(cal_on) v(boost_on)
 + v(xpump.dn2_base_p) v(xpump.dn2_base_n) v(xpump.dn1_base_p) v(xpump.dn1_base_n)
 + v(xpump.up_base_p) v(xpump.up_base_n) v(xpump.up_gate) v(xpump.dump_gate)
@@ -84,27 +99,17 @@ save v(vctrl) v(pump_out) v(pump_on) v(cal_on) v(boost_on)
 + @q.xpump.xdn1_out.qnpn13g2[ic] @q.xpump.xdn2_out.qnpn13g2[ic]
 + @n.xpump.xtrim_source.nsg13_hv_pmos[ids] @n.xpump.xtrim_sink_hv.nsg13_hv_nmos[ids]
 + v(xpump.nbias) v(xpump.ngate) v(xpump.pgate) v(xpump.s) v(xpump.trim_gate) v(xpump.dump)
-* With -D acquisition on the command line boost_on is high from the start, so that the DN2 tail has
-* settled, and pump_on and boost_on fall together at 9 ns.
-if $?acquisition
-  alterparam boost0 = 1
-  alterparam tcal_on = 100e-9
-  alterparam tcal_off = 101e-9
-  alterparam tpump_off = 102e-9
-  alterparam tpump_on = 103e-9
-  alterparam tboost_on = 104e-9
-  alterparam tboth_off = 9e-9
-  reset
-  let stop = 20e-9
-  compose toggles values 9e-9
-else
-  let stop = 70e-9
-  compose toggles values 9e-9 14e-9 19e-9 24e-9 59e-9 64e-9
-end
 
 * The trim DAC's gate line needs the 600 ns pseudo-transient to settle.
 optran 0 0 0 1n 600n 0
-tran 2p $&stop 0 5p
+tran 2p $stoptime 0 5p
+let stop = $stoptime
+* Nothing switches at 14 ns in the acquisition case, so its line shows the noise floor of the method.
+if $?acquisition
+  compose toggles values 9e-9 14e-9
+else
+  compose toggles values 9e-9 14e-9 19e-9 24e-9 59e-9 64e-9
+end
 
 * PAIRS WHOSE DRIVE COLLAPSES WHILE THEIR TAIL CONDUCTS
 * A pair counts as undriven while its two inputs lie within 50 mV (100 mV for the PMOS UP

@@ -10,9 +10,11 @@
 .include benches/inject/dummy_copy.sp
 .include benches/supplies.cir
 
-* BAND OF THE LOOP'S LOCK AT EACH CORNER, PICKED FROM THE SUPPLY
+* BAND AND VCTRL OF THE LOOP'S LOCK AT EACH CORNER, PICKED FROM THE SUPPLY
+* VCTRL is set so that the ring's own period is within 0.2 ps of 312.5 ps in this testbench.
 .param band={vcc < 2.45 ? 31 : vcc > 2.55 ? 3 : 14}
-.param vctrl=1.3 tselr=25p tself=30p
+.param vctrl={vcc < 2.45 ? 1.325 : vcc > 2.55 ? 1.513 : 1.31}
+.param tselr=25p tself=30p
 .param bit0={band - 2*floor(band/2)}
 .param bit1={floor(band/2) - 2*floor(band/4)}
 .param bit2={floor(band/4) - 2*floor(band/8)}
@@ -129,7 +131,8 @@ let clkin_rate = deriv(clkin)
 * PER REFERENCE PERIOD
 * F0 is the injected falling edge of CLKOUT after the previous reference edge, F8 this period's.
 * a is the detector's error at the dummy MUX outputs, so the loop in lock would make it zero
-* and leave the period error less a. The MUX part compares the real MUX's injected and ring
+* and leave the period error less a. The detector's gates and samplers take each dummy output
+* single-ended against vbb, so that crossing is the one the trimmed loop aligns. The MUX part compares the real MUX's injected and ring
 * paths with the dummy's CLKIN and CLKOUT paths, at their output crossings.
 let tref = 2.5e-9
 let tout = 312.5e-12
@@ -140,6 +143,7 @@ let perr = vector(nper)
 let aerr = vector(nper)
 let struct = vector(nper)
 let muxerr = vector(nper)
+let selock = vector(nper)
 let k = first
 while k le last
   let tprev = 1e-9 + (k - 1) * tref - 100e-12
@@ -182,7 +186,7 @@ while k le last
   let tpre = tin - 100e-12
   meas tran muxlow min mux from=$&tpre to=$&tin
 
-  let failed = (tin lt 0) + (tr7 lt 0) + (trn lt 0) + (tm7 lt 0) + (tmi lt 0) + (tckr lt 0) + (tcko lt 0) + (vecmin(fall) lt 0)
+  let failed = (tin lt 0) + (tr7 lt 0) + (trn lt 0) + (tm7 lt 0) + (tmi lt 0) + (tckr lt 0) + (tcko lt 0) + (tckrs lt 0) + (tckos lt 0) + (tf7 lt 0) + (vecmin(fall) lt 0)
   if failed gt 0
     echo "ERROR: a crossing of reference period $&k was not found"
   end
@@ -193,7 +197,9 @@ while k le last
   let d12_in = (fall[8] - tmi) * 1e12
   let d12_ring = (tf7 - tm7) * 1e12
   let se_error = (tckrs - tckos) * 1e12
-  echo "ref=$&k d1d2_injected_ps=$&d12_in d1d2_ring_ps=$&d12_ring detector_error_single_ended_ps=$&se_error"
+  let lock_se = perr[k - first] - se_error
+  let selock[k - first] = lock_se
+  echo "ref=$&k d1d2_injected_ps=$&d12_in d1d2_ring_ps=$&d12_ring detector_error_single_ended_ps=$&se_error error_in_lock_single_ended_ps=$&lock_se"
   let real_in = (tmi - tin) * 1e12
   let real_ring = (tm7 - tr7) * 1e12
   let dummy_in = (tckr - tin) * 1e12
@@ -206,9 +212,10 @@ while k le last
   let se = struct[k - first]
   let me = muxerr[k - first]
   let low = muxlow * 1e3
+  let me_se = (real_in - real_ring) - ((tckrs - tin) - (tckos - trn)) * 1e12
   echo "ref=$&k periods_ps=$&periods"
   echo "ref=$&k period_error_ps=$&pe detector_error_ps=$&ae error_in_lock_ps=$&se"
-  echo "ref=$&k real_mux_clkin_ps=$&real_in real_mux_clkout_ps=$&real_ring dummy_clkin_ps=$&dummy_in dummy_clkout_ps=$&dummy_ring mux_mismatch_ps=$&me mux_start_mv=$&low"
+  echo "ref=$&k real_mux_clkin_ps=$&real_in real_mux_clkout_ps=$&real_ring dummy_clkin_ps=$&dummy_in dummy_clkout_ps=$&dummy_ring mux_mismatch_ps=$&me mux_mismatch_single_ended_ps=$&me_se mux_start_mv=$&low"
   foreach copy 0 1 2 3
     let tc_r = -1
     let tc_o = -1
@@ -225,7 +232,8 @@ let pmean = mean(perr)
 let smean = mean(struct)
 let mmean = mean(muxerr)
 let amean = mean(aerr)
-echo "mean period_error_ps=$&pmean detector_error_ps=$&amean error_in_lock_ps=$&smean mux_mismatch_ps=$&mmean"
+let semean = mean(selock)
+echo "mean period_error_ps=$&pmean detector_error_ps=$&amean error_in_lock_ps=$&smean error_in_lock_single_ended_ps=$&semean mux_mismatch_ps=$&mmean"
 
 * RING WAVEFORM OVER THE LAST REFERENCE PERIOD, AWAY FROM THE INJECTED CYCLE
 let tw0 = 1e-9 + 10 * tref + 3 * tout
