@@ -1,8 +1,7 @@
-* Charge pump and loop filter testbench
-.include build/corners/tt_27C.spice
+* Charge pump and loop filter testbench (run with a corner header first on the command line)
 .include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../circuits/pump.sp
-.include ../circuits/filter.sp
+.include circuits/pump.sp
+.include circuits/filter.sp
 
 .param tup=1n wup=30p tdn=1n wdn=30p edge=25p period=2.5n
 .param vforce=1.3
@@ -17,7 +16,7 @@ Iref_tr vcc iref_tr 100u
 * CONTROLS
 Von pump_on 0 {vdd}
 Vboost boost_on 0 0
-Von_dc pump_on_dc 0 {vdd}
+Von_dc pump_on_dc 0 dc {vdd} pwl(0 {vdd} 1 {vdd})
 Vboost_dc boost_on_dc 0 0
 Vt0 trim0 0 0
 Vt1 trim1 0 0
@@ -305,6 +304,50 @@ foreach vo 0.8 1.3 1.8
   set droop_v = $&droop
   set leak_v = $&leak
   echo "standby at $vo V: preset_release_mv = $inj_v droop_mv = $droop_v leak_pa = $leak_v"
+end
+* TRIM BLEED AFTER PUMP_ON
+* pump_on rises at 20 ns with boost_on set, as when the loop closes. The bleed is taken as the
+* difference between codes 63 and 32, so the pump's own turn-on current drops out.
+alter vboost_dc dc = $vdv
+alter vforce dc = 1.3
+alter @von_dc[pwl] = [ 0 0 20n 0 20.1n $vdv ]
+foreach code 32 63
+  if $code = 63
+    foreach k 0 1 2 3 4
+      alter vt$k dc = $vdv
+    end
+  end
+  tran 50p 400n 0 0.2n
+  foreach t 30n 50n 100n 200n 400n
+    meas tran current find i(vforce) at=$t
+    set i{$code}_{$t} = "$&current"
+  end
+end
+foreach k 0 1 2 3 4
+  alter vt$k dc = 0
+end
+let settled = ($i63_400n - $i32_400n)*1e9
+set settled_v = $&settled
+echo "bleed at code 63, settled 380 ns after pump_on: $settled_v nA"
+let bleed = vector(4)
+let bleed[0] = ($i63_30n - $i32_30n)*1e9
+let bleed[1] = ($i63_50n - $i32_50n)*1e9
+let bleed[2] = ($i63_100n - $i32_100n)*1e9
+let bleed[3] = ($i63_200n - $i32_200n)*1e9
+let error = 100*(bleed/settled - 1)
+let lag = vector(4)
+let lag[0] = 10
+let lag[1] = 30
+let lag[2] = 80
+let lag[3] = 180
+foreach k 0 1 2 3
+  let b = bleed[$k]
+  let e = error[$k]
+  let t = lag[$k]
+  set bleed_v = $&b
+  set error_v = $&e
+  set lag_v = $&t
+  echo "bleed $lag_v ns after pump_on: $bleed_v nA, error_pct = $error_v"
 end
 .endc
 .end

@@ -2,19 +2,18 @@
 + out iref vcc vdd vss
 
 * BIAS
-* iref sinks in a stacked diode, lv at the bottom for the mirrors and hv on top as the cascode gate
+* iref sinks in a stacked diode, lv at the bottom for the mirrors and hv on top as the cascode gate.
+* Every tail gate sits on nbias at all times and the tails are switched at their drains. Switched
+* gates drew their charge from nbias, and the trim bleed was 14 % low for 100 ns after pump_on.
 Xdiode_hv iref iref nbias vss sg13_hv_nmos w=8u l=0.5u ng=2
 Xdiode_lv nbias nbias vss vss sg13_lv_nmos w=8u l=1u m=4  $ 25 uA a unit
-Xinv_on pump_off pump_on vdd vss sg13g2_inv_1
-Xpass_on nbias pump_on ngate vss sg13_lv_nmos w=1u l=0.13u
-Xoff_on ngate pump_off vss vss sg13_lv_nmos w=1u l=0.13u
-Xinv_boost boost_off boost_on vdd vss sg13g2_inv_1
-Xpass_boost ngate boost_on nboost vss sg13_lv_nmos w=2u l=0.13u
-Xoff_boost nboost boost_off vss vss sg13_lv_nmos w=20u l=0.13u ng=4  $ empties the 8 pF DN2 tail gate in under 1 ns
+Xbuf_on pump_en pump_on vdd vss sg13g2_buf_2
+Xand_boost boost_en boost_on pump_on vdd vss sg13g2_and2_2
 
 * UP SOURCE
 Xfeed_hv pgate iref feed vss sg13_hv_nmos w=8u l=0.5u ng=2
-Xfeed_lv feed ngate vss vss sg13_lv_nmos w=8u l=1u m=4
+Xfeed_sw feed pump_en feed_tail vss sg13_lv_nmos w=8u l=0.13u ng=2
+Xfeed_lv feed_tail nbias vss vss sg13_lv_nmos w=8u l=1u m=4
 Xsource_ref pgate pgate vcc vcc sg13_hv_pmos w=15u l=0.5u ng=3
 Xsource s pgate vcc vcc sg13_hv_pmos w=60u l=0.5u ng=12  $ 400 uA
 
@@ -35,7 +34,8 @@ Xsink_up_sw up_sink pump_on vss vss sg13_hv_nmos w=10u l=0.45u ng=2
 Xdrive_p up_gate up_base_p drive_emit vss npn13G2 Nx=1
 Xdrive_n dump_gate up_base_n drive_emit vss npn13G2 Nx=1
 Xdrive_iso drive_emit drive_tail vss rppd w=2u l=1.2u b=0  $ hides the tail drain capacitance
-Xdrive_tail drive_tail ngate vss vss sg13_lv_nmos w=8u l=1u m=32  $ 800 uA
+Xdrive_sw drive_tail pump_en drive_sink vss sg13_lv_nmos w=32u l=0.13u ng=8
+Xdrive_tail drive_sink nbias vss vss sg13_lv_nmos w=8u l=1u m=32  $ 800 uA
 Xload_p top up_gate vss rppd w=1u l=3.6u b=0  $ 0.8 V gate swing
 Xload_n top dump_gate vss rppd w=1u l=3.6u b=0
 Xload_top vcc top vss rppd w=2u l=3.6u b=0  $ off level 0.4 V under VCC
@@ -53,7 +53,8 @@ Xsink_dn1_p dn1_base_p nbias vss vss sg13_lv_nmos w=8u l=1u m=4  $ 100 uA
 Xsink_dn1_n dn1_base_n nbias vss vss sg13_lv_nmos w=8u l=1u m=4
 Xdn1_out out dn1_base_p dn1_tail vss npn13G2 Nx=1
 Xdn1_dump dump dn1_base_n dn1_tail vss npn13G2 Nx=1
-Xdn1_tail dn1_tail ngate vss vss sg13_lv_nmos w=8u l=1u m=16  $ 400 uA
+Xdn1_sw dn1_tail pump_en dn1_sink vss sg13_lv_nmos w=16u l=0.13u ng=4
+Xdn1_tail dn1_sink nbias vss vss sg13_lv_nmos w=8u l=1u m=16  $ 400 uA
 
 * DN2 SWITCH
 * The idle side returns to vcc through a resistor, so the dump follower never sources the 1.6 mA
@@ -72,7 +73,8 @@ Xsink_dn2_n dn2_base_n nbias vss vss sg13_lv_nmos w=8u l=1u m=8
 Xdn2_out out dn2_base_p dn2_tail vss npn13G2 Nx=2
 Xdn2_idle dn2_drop dn2_base_n dn2_tail vss npn13G2 Nx=2
 Xdn2_load vcc dn2_drop vss rppd w=2u l=4.1u b=0  $ 0.9 V at 1.6 mA
-Xdn2_tail dn2_tail nboost vss vss sg13_lv_nmos w=8u l=1u m=64  $ 1.6 mA
+Xdn2_sw dn2_tail boost_en dn2_sink vss sg13_lv_nmos w=64u l=0.13u ng=16
+Xdn2_tail dn2_sink nbias vss vss sg13_lv_nmos w=8u l=1u m=64  $ 1.6 mA
 
 * DUMP FOLLOWER
 * Wide PMOS loads keep the pair drains near VCC - 0.8 V, so the input range reaches 1.8 V at VCC = 2.375 V.
@@ -84,17 +86,21 @@ Xmirror_ref mirror mirror vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4
 Xmirror amp mirror vcc vcc sg13_hv_pmos w=20u l=0.5u ng=4
 Xdrive_dump dump amp vcc vcc sg13_hv_pmos w=40u l=0.5u ng=8
 Xsink_dump_hv dump iref sink_dump vss sg13_hv_nmos w=4u l=0.5u
-Xsink_dump_lv sink_dump ngate vss vss sg13_lv_nmos w=8u l=1u m=4  $ 100 uA
+Xsink_dump_sw sink_dump pump_en sink_dump_tail vss sg13_lv_nmos w=8u l=0.13u ng=2
+Xsink_dump_lv sink_dump_tail nbias vss vss sg13_lv_nmos w=8u l=1u m=4  $ 100 uA
 Xcomp amp dump cap_cmim w=7u l=7u
 Xhold dump vss cap_cmim w=12u l=12u
 
 * TRIM BLEED
 * The unit sinks take their gate from a diode of the same long devices, so the 62.5 nA step
 * does not depend on the threshold shift between short and long channels.
-* The DAC's reference runs from nbias, not the switched ngate, so its gate line is settled whenever
-* the bias is, and the bleed is right as soon as pump_on rises. Minimum-width units keep that line
-* near 1.4 pF, so it settles in a few hundred ns on its 2 uA (0.5 x 25 um units gave 15 pF and 3 us).
-Xtrim_feed_lv trim_feed nbias vss vss sg13_lv_nmos w=8u l=1u  $ 25 uA
+* The DAC's reference runs from nbias, which is never switched, so the bleed is right as soon as
+* pump_on rises. Its feed takes nbias through a 50 ns filter, because the tail switches still lift
+* nbias by about 45 mV for 10 ns (tt_27C, boost_on set). Minimum-width units keep the gate line near 1.4 pF, so it settles
+* in a few hundred ns on its 2 uA (0.5 x 25 um units gave 15 pF and 3 us).
+Xtrim_filter nbias trim_bias vss rhigh w=0.5u l=40u b=0  $ 110 kohm
+Xtrim_hold trim_bias vss cap_cmim w=18u l=18u  $ 0.5 pF
+Xtrim_feed_lv trim_feed trim_bias vss vss sg13_lv_nmos w=8u l=1u  $ 25 uA
 Xtrim_feed_hv trim_pref iref trim_feed vss sg13_hv_nmos w=4u l=0.5u
 Xtrim_pref trim_pref trim_pref vcc vcc sg13_hv_pmos w=25u l=2u ng=5
 Xtrim_pout trim_gate trim_pref vcc vcc sg13_hv_pmos w=2u l=2u  $ 2 uA
