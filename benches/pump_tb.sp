@@ -134,6 +134,8 @@ foreach k 0 10 20
 end
 let a1 = dc1.iup[10]
 set icp_v = $&a1
+let a2 = dc2.idn1[10]
+set idn1dc_v = $&a2
 alter vforce dc = 1.3
 
 * TRIM STEPS AT OUT = 1.3 V
@@ -277,6 +279,40 @@ set step_v = $&stepmv
 let ctot = qpulse/step*1e12
 set ctot_v = $&ctot
 echo "r1 kick: step_mv = $step_v peak_over_final_mv = $peak_v kick_ratio = $kick_v filter_pf = $ctot_v"
+
+* UP AND DN1 CHARGE AGAINST PULSE WIDTH
+* Pulses with 10 ps edges at 1 ns and 3.5 ns on one switch, the other idle, and the second cycle is
+* integrated. The idle current before the first pulse is taken off. The equivalent width is the
+* charge over the switch's DC current.
+foreach switch 1 2
+  foreach w 10 15 20 25 30 40 50 60 80
+    let pw = $w*1e-12 - 9.99e-12
+    set pw_v = $&pw
+    if $switch = 1
+      set side = up
+      alter @vupp_src[pulse] = [ $vclv $vcv 0.995n 10p 10p $pw_v 2.5n ]
+      alter @vupn_src[pulse] = [ $vcv $vclv 0.995n 10p 10p $pw_v 2.5n ]
+      alter @vd1p_src[pulse] = [ $vclv $vclv 50n 10p 10p 75p 100n ]
+      alter @vd1n_src[pulse] = [ $vcv $vcv 50n 10p 10p 75p 100n ]
+      set idc_v = $icp_v
+    else
+      set side = dn1
+      alter @vupp_src[pulse] = [ $vclv $vclv 50n 10p 10p 75p 100n ]
+      alter @vupn_src[pulse] = [ $vcv $vcv 50n 10p 10p 75p 100n ]
+      alter @vd1p_src[pulse] = [ $vclv $vcv 0.995n 10p 10p $pw_v 2.5n ]
+      alter @vd1n_src[pulse] = [ $vcv $vclv 0.995n 10p 10p $pw_v 2.5n ]
+      set idc_v = $idn1dc_v
+    end
+    tran 0.5p 5.95n 0 1p
+    meas tran qpulse integ i(vsense) from=3.4n to=5.9n
+    meas tran qidle integ i(vsense) from=0.4n to=0.9n
+    let q = abs(qpulse - 5*qidle)*1e15
+    let teq = q/$idc_v*1e3
+    set q_v = $&q
+    set teq_v = $&teq
+    echo "$side pulse $w ps: charge_fc = $q_v equivalent_ps = $teq_v"
+  end
+end
 
 * STANDBY LEAKAGE INTO VCTRL OVER 10 US
 * vctrl is preset, then the preset opens at 50 ns with the filter isolated and the pump off.
