@@ -98,7 +98,8 @@ Xhold dump vss cap_cmim w=12u l=12u
 * pump_on rises. Its feed takes nbias through a 50 ns filter, because the tail switches still lift
 * nbias by about 45 mV for 10 ns (tt_27C, boost_on set). Minimum-width units keep the gate line near 1.4 pF, so it settles
 * in a few hundred ns on its 2 uA (0.5 x 25 um units gave 15 pF and 3 us).
-Xtrim_filter nbias trim_bias vss rhigh w=0.5u l=40u b=0  $ 110 kohm
+* rppd rather than rhigh: with rhigh the trim sweep's second pseudo-transient start went to NaN.
+Xtrim_filter nbias trim_bias vss rppd w=0.5u l=200u b=0  $ 100 kohm
 Xtrim_hold trim_bias vss cap_cmim w=18u l=18u  $ 0.5 pF
 Xtrim_feed_lv trim_feed trim_bias vss vss sg13_lv_nmos w=8u l=1u  $ 25 uA
 Xtrim_feed_hv trim_pref iref trim_feed vss sg13_hv_nmos w=4u l=0.5u
