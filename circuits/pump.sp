@@ -96,9 +96,10 @@ Xhold dump vss cap_cmim w=12u l=12u
 * does not depend on the threshold shift between short and long channels.
 * The DAC's reference runs from nbias, which is never switched, so the bleed is right as soon as
 * pump_on rises. Its feed takes nbias through a 50 ns filter, because the tail switches still lift
-* nbias by about 45 mV for 10 ns (tt_27C, boost_on set). Minimum-width units keep the gate line near 1.4 pF, so it settles
-* in a few hundred ns on its 2 uA (0.5 x 25 um units gave 15 pF and 3 us).
-* rppd rather than rhigh: with rhigh the trim sweep's second pseudo-transient start went to NaN.
+* nbias by about 45 mV for 10 ns (tt_27C, boost_on set). Minimum-width units keep the gate line
+* near 1.4 pF, so it settles in a few hundred ns on its 2 uA (0.5 x 25 um units gave 15 pF and 3 us).
+* The filter resistor is rppd, because with rhigh the trim sweep's second pseudo-transient start
+* went to NaN.
 Xtrim_filter nbias trim_bias vss rppd w=0.5u l=200u b=0  $ 100 kohm
 Xtrim_hold trim_bias vss cap_cmim w=18u l=18u  $ 0.5 pF
 Xtrim_feed_lv trim_feed trim_bias vss vss sg13_lv_nmos w=8u l=1u  $ 25 uA
