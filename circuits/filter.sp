@@ -3,7 +3,7 @@
 
 * ISOLATION
 * The gate carries DN1 and DN2 together, 2 mA during a boost pulse. At 30 + 60 um it is about
-* 450 ohm at ss_125C, and its channel and junctions take the place of C2.
+* 410 ohm at ss_125C and 1.3 V, and its channel and junctions take the place of C2.
 Xisolate_n in isolate_hb vctrl vss sg13_hv_nmos w=30u l=0.45u ng=5
 Xisolate_p in isolate_h vctrl vcc sg13_hv_pmos w=60u l=0.45u ng=10
 
