@@ -225,7 +225,7 @@ def loop_run(corner, band, trim):
               | {"thold": f"{HOLD_RELEASE:.4e}", "tclose": f"{CLOSE:.4e}", "tboost": f"{release_boost:.4e}"})
     control = ["set wr_singlescale", "set wr_vecnames",
                "save v(out_p) v(out_n) v(clkin_p) v(clkin_n) v(xdut.vctrl) v(xdut.xpump.trim_gate) i(vvcc) i(vvdd)",
-               f"tran 2p {stop:.4e} 0 5p",
+               "run",
                "let out = v(out_p) - v(out_n)",
                "let clkin = v(clkin_p) - v(clkin_n)",
                "let vctrl = v(xdut.vctrl)",
@@ -234,7 +234,8 @@ def loop_run(corner, band, trim):
                "let ivdd = i(vvdd)",
                "wrdata loop.txt out clkin vctrl trim_gate ivcc ivdd"]
     text = deck(f"* loop: closed loop at {corner.name}", corner, ["benches/supplies.cir", "benches/loop.cir"], params, control,
-                hierarchy=("circuits/ring.sp", "circuits/mdll.sp"), pseudo_transient=SETTLE, careful=True)
+                hierarchy=("circuits/ring.sp", "circuits/mdll.sp"), pseudo_transient=SETTLE, careful=True,
+                transient=f"2p {stop:.4e} 0 5p")
     run("loop", text, corner.folder)
     return waves.read(corner.folder / "loop.txt", ["time", "out", "clkin", "vctrl", "trim_gate", "ivcc", "ivdd"],
                       until=stop)

@@ -10,12 +10,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 
 FAILURE = re.compile(
-    r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|doanalyses:|"
+    r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|doanalyses:(?! pause requested)|"
     r"unable to open|no such command|could not find|undefined parameter|too (few|many) parameters|"
     r"operating point could not be simulated",
     re.IGNORECASE | re.MULTILINE)
 
 ABORTED = re.compile(r"simulation\(s\) aborted", re.IGNORECASE)
+
+
+# The careful tolerances end with the pseudo-transient
+RELAXED_RUN = ["stop when time > 2p", "run", "delete all", "option abstol=1e-12 chgtol=1e-14", "resume"]
 
 
 class SimulationError(RuntimeError):
@@ -45,7 +49,7 @@ class Corner:
 
 
 def deck(title, corner, bodies, params, control, hierarchy=("circuits/ring.sp",), pseudo_transient=None,
-         careful=False):
+         careful=False, transient=None):
     """A plain deck: models and cells from the corner, the upper levels, the bench body and its control block.
 
     With pseudo_transient (its length, as "600n") the operating point comes from a pseudo-transient straight
@@ -54,7 +58,15 @@ def deck(title, corner, bodies, params, control, hierarchy=("circuits/ring.sp",)
     The bandgap needs about 60 ns to settle from it, and the gate line of the pump's trim DAC about 500 ns.
     A careful start takes 100 ps steps at tight tolerances, which the whole IP needs and which costs the
     smaller decks twice the CPU.
+
+    With transient (the arguments of a tran command) the deck holds that analysis as its own .tran, and
+    a "run" line in control starts it. In a careful deck that run pauses 2 ps in and goes on at ngspice's
+    default abstol and chgtol, because the tight ones cost the whole IP's transient about 40 % more CPU
+    and only its start needs them. ngspice applies an option changed during a pause only to the deck's
+    own analysis, never to one that a tran command started.
     """
+    if "run" in control and not transient:
+        raise ValueError("a deck that runs its own analysis needs that analysis")
     lines = [title,
              f".include {corner.header}",
              f".include {corner.netlist}",
@@ -71,10 +83,11 @@ def deck(title, corner, bodies, params, control, hierarchy=("circuits/ring.sp",)
              # At the default abstol and chgtol the whole IP's start collapsed its step 24 to 32 ns in,
              # while the bias came up, at every corner, and steps of 300 ps and more lost it too.
              *([".options abstol=1e-13 chgtol=1e-16"] if careful else []),
+             *([f".tran {transient}"] if transient else []),
              ".control",
              # Trapezoidal integration stalls in the pseudo-transient, so these decks use Gear throughout.
              *([f"optran 0 0 0 {'100p' if careful else '1n'} {pseudo_transient} 0"] if pseudo_transient else []),
-             *control,
+             *(line for command in control for line in (RELAXED_RUN if careful and command == "run" else [command])),
              "quit",
              ".endc",
              ".end"]

@@ -1,8 +1,9 @@
+import re
 from pathlib import Path
 
 import pytest
 
-from mdllclock.ngspice import Corner, SimulationError, deck, run
+from mdllclock.ngspice import FAILURE, RELAXED_RUN, Corner, SimulationError, deck, run
 
 ENVIRONMENT = {"SIGNOFF_CORNER": "tt_27C", "SIGNOFF_VDD": "1.2", "SIGNOFF_VCC": "2.5", "SIGNOFF_TEMP": "27",
                "SIGNOFF_HEADER": "/models/header.spice", "SIGNOFF_NETLIST": "/cells/cells.spice",
@@ -48,10 +49,40 @@ def test_deck_orders_models_cells_and_body():
     assert "optran" not in deck("* title", corner, [], {}, [])
 
 
+def test_careful_deck_relaxes_its_own_transient():
+    corner = Corner.from_environment(ENVIRONMENT)
+    control = ["save v(out)", "run", "wrdata out.txt v(out)"]
+    lines = deck("* title", corner, [], {}, control, pseudo_transient="600n", careful=True,
+                 transient="2p 10n 0 5p").splitlines()
+    assert lines.index(".tran 2p 10n 0 5p") < lines.index(".control")
+    start = lines.index("save v(out)") + 1
+    assert lines[start:start + len(RELAXED_RUN)] == RELAXED_RUN
+    assert "option abstol=1e-12 chgtol=1e-14" in lines
+    plain = deck("* title", corner, [], {}, control, pseudo_transient="600n", transient="2p 10n 0 5p").splitlines()
+    assert "resume" not in plain and "run" in plain
+    with pytest.raises(ValueError):
+        deck("* title", corner, [], {}, control, careful=True)
+
+
+def test_pause_is_no_failure_but_an_aborted_analysis_is():
+    assert not FAILURE.search("doAnalyses: pause requested\nrun simulation interrupted")
+    assert FAILURE.search("doAnalyses: TRAN:  Timestep too small; time = 1e-09")
+    assert FAILURE.search("doAnalyses: iteration limit reached")
+
+
 def test_run_returns_the_log(tmp_path):
     log = run("rc", RC, tmp_path)
     assert "v(out) = 1.5" in log
     assert (tmp_path / "rc.log").read_text() == log
+
+
+def test_run_passes_a_paused_and_resumed_transient(tmp_path):
+    paused = RC.replace("V1 in 0 2", "V1 in 0 pulse(0 2 1n 1n 1n 50n 100n)\nC1 out 0 1p\n.tran 10p 10n")
+    paused = paused.replace("op\nprint v(out)", "\n".join(RELAXED_RUN) + "\nprint v(out)[length(v(out)) - 1]")
+    log = run("paused", paused, tmp_path)
+    assert "pause requested" in log
+    final = re.search(r"\] = (\S+)", log)
+    assert final and float(final.group(1)) == pytest.approx(1.5, abs=1e-3)
 
 
 def test_run_fails_on_an_error_in_the_log(tmp_path):
