@@ -18,8 +18,8 @@ FAILURE = re.compile(
 ABORTED = re.compile(r"simulation\(s\) aborted", re.IGNORECASE)
 
 
-# The careful tolerances end with the pseudo-transient
-RELAXED_RUN = ["stop when time > 2p", "run", "delete all", "option abstol=1e-12 chgtol=1e-14", "resume"]
+# The careful chgtol ends with the pseudo-transient
+RELAXED_RUN = ["stop when time > 2p", "run", "delete all", "option chgtol=1e-15", "resume"]
 
 
 class SimulationError(RuntimeError):
@@ -60,10 +60,11 @@ def deck(title, corner, bodies, params, control, hierarchy=("circuits/ring.sp",)
     smaller decks twice the CPU.
 
     With transient (the arguments of a tran command) the deck holds that analysis as its own .tran, and
-    a "run" line in control starts it. In a careful deck that run pauses 2 ps in and goes on at ngspice's
-    default abstol and chgtol, because the tight ones cost the whole IP's transient about 40 % more CPU
-    and only its start needs them. ngspice applies an option changed during a pause only to the deck's
-    own analysis, never to one that a tran command started.
+    a "run" line in control starts it. In a careful deck that run pauses 2 ps in and goes on at chgtol
+    1e-15, which takes a quarter fewer Newton iterations on the whole IP. ngspice applies an option
+    changed during a pause only to the deck's own analysis, never to one that a tran command started.
+    The start itself still fails at 1e-15. ngspice's default of 1e-14 halves the iterations, but the
+    whole IP's transient then ended in NaN at tt_27C and the ring ran 0.2 % slow.
     """
     if "run" in control and not transient:
         raise ValueError("a deck that runs its own analysis needs that analysis")

@@ -57,7 +57,7 @@ def test_careful_deck_relaxes_its_own_transient():
     assert lines.index(".tran 2p 10n 0 5p") < lines.index(".control")
     start = lines.index("save v(out)") + 1
     assert lines[start:start + len(RELAXED_RUN)] == RELAXED_RUN
-    assert "option abstol=1e-12 chgtol=1e-14" in lines
+    assert "option chgtol=1e-15" in lines
     plain = deck("* title", corner, [], {}, control, pseudo_transient="600n", transient="2p 10n 0 5p").splitlines()
     assert "resume" not in plain and "run" in plain
     with pytest.raises(ValueError):
