@@ -61,10 +61,10 @@ def deck(title, corner, bodies, params, control, hierarchy=("circuits/ring.sp",)
 
     With transient (the arguments of a tran command) the deck holds that analysis as its own .tran, and
     a "run" line in control starts it. In a careful deck that run pauses 2 ps in and goes on at chgtol
-    1e-15, which takes a quarter fewer Newton iterations on the whole IP. ngspice applies an option
-    changed during a pause only to the deck's own analysis, never to one that a tran command started.
-    The start itself still fails at 1e-15. ngspice's default of 1e-14 halves the iterations, but the
-    whole IP's transient then ended in NaN at tt_27C and the ring ran 0.2 % slow.
+    1e-15, which saves a quarter of the whole IP's Newton iterations. ngspice applies an option changed
+    during a pause only to the deck's own analysis, never to one that a tran command started. The start
+    itself fails at 1e-15 at ff_m40C. At ngspice's default of 1e-14 the transient took half the
+    iterations, but it ended in NaN at tt_27C, and the ring ran 0.2 % slower than at 1e-16.
     """
     if "run" in control and not transient:
         raise ValueError("a deck that runs its own analysis needs that analysis")
