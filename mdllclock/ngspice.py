@@ -56,7 +56,7 @@ def deck(title, corner, bodies, params, control, hierarchy=("circuits/ring.sp",)
     away, because Newton's method finds none once the latches of the detector, divider and converter sit in
     one netlist, nor for the line deck at ss_125C and ff_m40C once its supplies have a source impedance.
     The bandgap needs about 60 ns to settle from it, and the gate line of the pump's trim DAC about 500 ns.
-    A careful start takes 100 ps steps at tight tolerances, which the whole IP needs and which costs the
+    A careful start takes 50 ps steps at tight tolerances, which the whole IP needs and which costs the
     smaller decks twice the CPU.
 
     With transient (the arguments of a tran command) the deck holds that analysis as its own .tran, and
@@ -87,7 +87,9 @@ def deck(title, corner, bodies, params, control, hierarchy=("circuits/ring.sp",)
              *([f".tran {transient}"] if transient else []),
              ".control",
              # Trapezoidal integration stalls in the pseudo-transient, so these decks use Gear throughout.
-             *([f"optran 0 0 0 {'100p' if careful else '1n'} {pseudo_transient} 0"] if pseudo_transient else []),
+             # With the TR-6 line bias and the drain-switched pump the whole IP's pseudo-transient went to
+             # NaN at its first step in 100 ps steps at tt_27C, and got through in 50 ps steps.
+             *([f"optran 0 0 0 {'50p' if careful else '1n'} {pseudo_transient} 0"] if pseudo_transient else []),
              *(line for command in control for line in (RELAXED_RUN if careful and command == "run" else [command])),
              "quit",
              ".endc",

@@ -43,7 +43,7 @@ def test_deck_orders_models_cells_and_body():
     assert ".param vctrl=1.3" in lines
     assert lines.index("optran 0 0 0 1n 600n 0") < lines.index("tran 1p 1n")
     careful = deck("* title", corner, [], {}, ["tran 1p 1n"], pseudo_transient="600n", careful=True).splitlines()
-    assert "optran 0 0 0 100p 600n 0" in careful
+    assert "optran 0 0 0 50p 600n 0" in careful
     assert ".options abstol=1e-13 chgtol=1e-16" in careful
     assert lines[-1] == ".end"
     assert "optran" not in deck("* title", corner, [], {}, [])
