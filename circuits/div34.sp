@@ -3,8 +3,8 @@
 
 * BIAS
 * Standby grounds the tail gate line behind riso, so iref keeps a path and its pin stays near 0.7 V.
-Xdiode iref iref vss vss sg13_hv_nmos w=5u l=0.5u ng=1 $ 100 uA reference
-Xriso iref bias vss rppd w=0.5u l=13u b=0 $ 7 kohm
+Xdiode iref iref vss vss sg13_hv_nmos w=5u l=0.5u ng=1 ; 100 uA reference
+Xriso iref bias vss rppd w=0.5u l=13u b=0 ; 7 kohm
 Xinvp off divider_on vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 Xinvn off divider_on vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
 Xoff bias off vss vss sg13_lv_nmos w=1u l=0.13u ng=1
@@ -12,17 +12,17 @@ Xoff bias off vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 * THRESHOLDS
 * vfix sits mid-swing for the single-ended stages. vforce drops about 0.85 V while hold is high,
 * so every counter stage takes its input-side branch and the count parks in its terminal state.
-Xfixt vcc vfix vss rppd w=0.5u l=5.5u b=0 $ 3 kohm, 150 mV below vcc
-Xfixb vfix vss vss rppd w=0.5u l=90u b=0 $ 47 kohm
+Xfixt vcc vfix vss rppd w=0.5u l=5.5u b=0 ; 3 kohm, 150 mV below vcc
+Xfixb vfix vss vss rppd w=0.5u l=90u b=0 ; 47 kohm
 Xfort vcc vforce vss rppd w=0.5u l=5.5u b=0
 Xforb vforce vss vss rppd w=0.5u l=90u b=0
-Xforh vforce hdrop vss rppd w=0.5u l=11.3u b=0 $ 6 kohm
+Xforh vforce hdrop vss rppd w=0.5u l=11.3u b=0 ; 6 kohm
 Xfors hdrop hold vss vss sg13_hv_nmos w=10u l=0.5u ng=1
 
 * FOLLOWERS
 Xfcp vcc clk_p ck_p vss npn13G2 Nx=1
 Xfcn vcc clk_n ck_n vss npn13G2 Nx=1
-Xscp ck_p bias vss vss sg13_hv_nmos w=5u l=0.5u ng=1 m=2 $ 0.2 mA
+Xscp ck_p bias vss vss sg13_hv_nmos w=5u l=0.5u ng=1 m=2 ; 0.2 mA
 Xscn ck_n bias vss vss sg13_hv_nmos w=5u l=0.5u ng=1 m=2
 Xfhp vcc in_p h_p vss npn13G2 Nx=1
 Xfhn vcc in_n h_n vss npn13G2 Nx=1
@@ -37,7 +37,7 @@ Xsin ci_n bias vss vss sg13_hv_nmos w=5u l=0.5u ng=1 m=2
 * Latches a1, a2 are open while in is high, b1, b2 while it is low. The terminal state is
 * a1 b1 a2 b2 = 1 1 0 0. a1 takes NOT b2 for N = 8, and NOT (b1 AND b2) for N = 6.
 Xmodep modex n8_h b1_n vcc sg13_hv_pmos w=2u l=0.45u ng=1
-Xmoden modex n8_h vdd vss sg13_hv_nmos w=1u l=0.5u ng=1 $ parks the base at vdd, not 0 V, to spare its emitter junction
+Xmoden modex n8_h vdd vss sg13_hv_nmos w=1u l=0.5u ng=1 ; parks the base at vdd, not 0 V, to spare its emitter junction
 
 Xa1c1 a1t h_p a1tail vss npn13G2 Nx=1
 Xa1c2 a1h h_n a1tail vss npn13G2 Nx=1
@@ -46,7 +46,7 @@ Xa1d2 a1_n modex a1t vss npn13G2 Nx=1
 Xa1d3 a1_p vforce a1t vss npn13G2 Nx=1
 Xa1h1 a1_n a1_p a1h vss npn13G2 Nx=1
 Xa1h2 a1_p a1_n a1h vss npn13G2 Nx=1
-Xa1rp vcc a1_p vss rppd w=1u l=3.6u b=0 $ 1 kohm, 0.3 mA
+Xa1rp vcc a1_p vss rppd w=1u l=3.6u b=0 ; 1 kohm, 0.3 mA
 Xa1rn vcc a1_n vss rppd w=1u l=3.6u b=0
 Xa1t a1tail bias vss vss sg13_hv_nmos w=5u l=0.5u ng=1 m=3
 
@@ -89,7 +89,7 @@ Xtd2 term_p a2_p tt vss npn13G2 Nx=1
 Xtd3 term_n vfix tt vss npn13G2 Nx=1
 Xth1 term_n term_p th vss npn13G2 Nx=1
 Xth2 term_p term_n th vss npn13G2 Nx=1
-Xtrp vcc term_p vss rppd w=1u l=2.6u b=0 $ 750 ohm, 0.4 mA
+Xtrp vcc term_p vss rppd w=1u l=2.6u b=0 ; 750 ohm, 0.4 mA
 Xtrn vcc term_n vss rppd w=1u l=2.6u b=0
 Xtt ttail bias vss vss sg13_hv_nmos w=5u l=0.5u ng=1 m=4
 
@@ -127,13 +127,13 @@ Xsd2 sel_p q_n slow vss npn13G2 Nx=1
 Xse1 sel_p q_n shigh vss npn13G2 Nx=1
 Xse2 sel_p term_n shigh vss npn13G2 Nx=1
 Xse3 sel_n vfix shigh vss npn13G2 Nx=1
-Xsrp vcc sel_p vss rppd w=1u l=1.65u b=0 $ 500 ohm, 0.6 mA
+Xsrp vcc sel_p vss rppd w=1u l=1.65u b=0 ; 500 ohm, 0.6 mA
 Xsrn vcc sel_n vss rppd w=1u l=1.65u b=0
 Xst stail bias vss vss sg13_hv_nmos w=5u l=0.5u ng=1 m=6
 
 * WIRE
-Cwsel_p sel_p vss 15f $ to the ring and the detector
+Cwsel_p sel_p vss 15f ; to the ring and the detector
 Cwsel_n sel_n vss 15f
-Cwdivn_p divn_p vss 10f $ to the detector
+Cwdivn_p divn_p vss 10f ; to the detector
 Cwdivn_n divn_n vss 10f
 .ends div34

@@ -14,8 +14,8 @@ Xfast_n vfast preset_fast_h vctrl vss sg13_hv_nmos w=2u l=0.45u
 Xfast_p vfast preset_fast_hb vctrl vcc sg13_hv_pmos w=4u l=0.45u
 
 * LOOP FILTER
-Xr1 vctrl zero vss rppd w=2u l=3.6u b=0  $ 0.5 kohm
-Xc1 zero vss cap_cmim w=17.3u l=17.3u  $ 0.45 pF
-Cwvctrl vctrl vss 5f  $ vctrl route to the line bias
+Xr1 vctrl zero vss rppd w=2u l=3.6u b=0 ; 0.5 kohm
+Xc1 zero vss cap_cmim w=17.3u l=17.3u ; 0.45 pF
+Cwvctrl vctrl vss 5f ; vctrl route to the line bias
 
 .ends filter

@@ -3,7 +3,7 @@
 * SELECT SHIFT
 Xe1 vcc sel_p shift_p vss npn13G2 Nx=1
 Xe2 vcc sel_n shift_n vss npn13G2 Nx=1
-Xs1 shift_p itail vss vss sg13_hv_nmos w=6u l=0.45u ng=1  $ 1/16 of the tail
+Xs1 shift_p itail vss vss sg13_hv_nmos w=6u l=0.45u ng=1 ; 1/16 of the tail
 Xs2 shift_n itail vss vss sg13_hv_nmos w=6u l=0.45u ng=1
 
 * SELECT PAIR
@@ -28,6 +28,6 @@ Xt tail itail vss vss sg13_hv_nmos w=96u l=0.45u ng=16
 Xc1 out_p vcc cap_cmim w=14u l=14u
 Xc2 out_n vcc cap_cmim w=14u l=14u
 
-Cw1 out_p vss 5f  $ wire to D1
+Cw1 out_p vss 5f ; wire to D1
 Cw2 out_n vss 5f
 .ends mux
