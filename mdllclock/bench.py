@@ -244,7 +244,9 @@ def release_step(folder):
 
 def trim_sweep(corner):
     """Drift of VCTRL with the detector and pump in lock at two TRIM codes, and the code that stops it."""
-    slopes = drifts(corner, TRIM_CODES)
+    # The trim deck's first start went to NaN at ss_125C in 1 ns steps once the detector and pump of the
+    # first transistor review's repairs were in, so it takes the careful start as the loop does.
+    slopes = drifts(corner, TRIM_CODES, careful=True)
     (low, high), (slope_low, slope_high) = TRIM_CODES, slopes
     untrimmed = slope_low + (slope_high - slope_low) * (TRIM_ZERO - low) / (high - low)
     return measure.trim_zero(TRIM_CODES, slopes), offset_seconds(untrimmed)
