@@ -4,7 +4,7 @@
 * BIAS
 * Every tail is a multiple of the 100 uA unit below. MOS junction areas are left to the kit (pre_layout).
 Xmref iref iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1
-Xrbb vcc vbb vss rppd w=0.5u l=2.7u b=0  ; 1.5k at 0.1 mA, mid-swing reference
+Xrbb vcc vbb vss rppd w=0.5u l=2.7u b=0  ; 1.5k at 0.1 mA, 0.16 to 0.18 V below VCC
 Xqbb vbb vbb vbb2 vss npn13G2 Nx=1  ; level-2 reference, one VBE down
 Xrbb3 vbb2 vbb3 vss rppd w=0.5u l=5.6u b=0  ; 3k, vbb3 holds level-2 devices off
 Xmbb vbb3 iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1
@@ -12,8 +12,14 @@ Xcref iref vss cap_cmim w=20u l=20u  ; tail drains kick the shared gate line
 Xcbb vbb vcc cap_cmim w=15u l=15u
 Xcbb2 vbb2 vcc cap_cmim w=15u l=15u
 
+* Every latch that holds its state against vbb needs both levels well clear of it. With a 0.27 V
+* swing the unset level sat only 0.09 V under vbb at ss_125C, and UP, DN1 and the sampler gates
+* set themselves about 80 ps after arming. Their loads now give 0.33 V or more there.
+* A level-2 device that pulls an output directly sits under a cascode with its base at VCC, which
+* keeps its VCE near one VBE instead of two.
+
 * DOMAIN SWITCHES
-* lv devices are safe here because each sits under an hv tail and sees at most about 0.4 V.
+* lv devices are safe here because each sits under an hv tail and sees at most VDD.
 * They are wide so that their drop (a few mV) does not upset the mirror.
 * The DN2 gate runs whenever the pump does. Powered from boost_on it lost its state the moment
 * boost fell, while the pump's DN2 tail still conducted, and both switches then drew on VCTRL.
@@ -24,6 +30,14 @@ Xmpump spump pump_on vss vss sg13_lv_nmos w=80u l=0.13u ng=16 m=1
 Xmsw0 ssw0 swap_hb vss vss sg13_hv_nmos w=100u l=0.45u ng=20 m=1
 Xmsw1 ssw1 swap_h vss vss sg13_hv_nmos w=100u l=0.45u ng=20 m=1
 
+* KEEPERS
+* A keeper holds each switched tail source at VDD while its switch is off, so the tail is firmly
+* off and every switch-on starts from the same level instead of a floating one.
+Xkcal scal cal_on vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
+Xkmis1 kmis cal_on vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
+Xkmis2 smis pump_on kmis vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
+Xkpump spump pump_on vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
+
 * DUMMY MUX, CLKIN ON THE B (SELECTED) SIDE
 Xqr1 ckr_n clkin_p mr_b vss npn13G2 Nx=1
 Xqr2 ckr_p clkin_n mr_b vss npn13G2 Nx=1
@@ -32,8 +46,8 @@ Xqr4 ckr_p vbb mr_a vss npn13G2 Nx=1
 Xqr5 mr_b vbb2 mr_t vss npn13G2 Nx=1
 Xqr6 mr_a vbb3 mr_t vss npn13G2 Nx=1
 Xmr mr_t iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=5  ; 0.5 mA
-Xrr1 vcc ckr_p vss rppd w=0.5u l=0.9u b=0  ; 600, 300 mV swing
-Xrr2 vcc ckr_n vss rppd w=0.5u l=0.9u b=0
+Xrr1 vcc ckr_p vss rppd w=0.5u l=1.2u b=0  ; 750
+Xrr2 vcc ckr_n vss rppd w=0.5u l=1.2u b=0
 
 * DUMMY MUX, CLKOUT ON THE A SIDE
 Xqo1 cko_n vbb mo_b vss npn13G2 Nx=1
@@ -43,8 +57,8 @@ Xqo4 cko_p clkout_n mo_a vss npn13G2 Nx=1
 Xqo5 mo_b vbb3 mo_t vss npn13G2 Nx=1
 Xqo6 mo_a vbb2 mo_t vss npn13G2 Nx=1
 Xmo mo_t iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=5
-Xro1 vcc cko_p vss rppd w=0.5u l=0.9u b=0
-Xro2 vcc cko_n vss rppd w=0.5u l=0.9u b=0
+Xro1 vcc cko_p vss rppd w=0.5u l=1.2u b=0
+Xro2 vcc cko_n vss rppd w=0.5u l=1.2u b=0
 
 * WINDOW
 * Normal group: open while CLKIN, CLKOUT and DIV_N are all low.
@@ -74,7 +88,8 @@ Xrt2 vcc rst_n vss rppd w=0.5u l=1.7u b=0
 Xqa1 arm_p rst_p ah vss npn13G2 Nx=1
 Xqa2 arm_p arm_n ah vss npn13G2 Nx=1
 Xqa3 arm_n vbb ah vss npn13G2 Nx=1
-Xqa4 arm_n win2 at vss npn13G2 Nx=1
+Xqa4 arm_c win2 at vss npn13G2 Nx=1
+Xqa6 arm_n vcc arm_c vss npn13G2 Nx=1  ; cascode
 Xqa5 ah vbb2 at vss npn13G2 Nx=1
 Xma at iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3
 Xra1 vcc arm_p vss rppd w=0.5u l=1.7u b=0
@@ -93,10 +108,6 @@ Xqf4 vcc sel_p sel2 vss npn13G2 Nx=1
 Xmf4 sel2 iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1
 Xqf7 vcc divn_n divb2 vss npn13G2 Nx=1
 Xmf7 divb2 iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1
-Xqf5 vcc cs_p clk2p vss npn13G2 Nx=1
-Xmf5 clk2p iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=2  ; 0.2 mA, the falling side sets the clock crossing
-Xqf9 vcc cs_n clk2n vss npn13G2 Nx=1
-Xmf9 clk2n iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=2
 Xqf6 vcc ckr_p ckr2 vss npn13G2 Nx=1
 Xmf6 ckr2 iref smis vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1
 
@@ -106,18 +117,20 @@ Xqu1 up_n ckr_p uh vss npn13G2 Nx=1
 Xqu2 up_n up_p uh vss npn13G2 Nx=1
 Xqu3 up_p vbb uh vss npn13G2 Nx=1
 Xqu4 uh arm2p ut vss npn13G2 Nx=1
-Xqu5 up_p arm2n ut vss npn13G2 Nx=1
+Xqu5 up_c arm2n ut vss npn13G2 Nx=1
+Xqu6 up_p vcc up_c vss npn13G2 Nx=1  ; cascode
 Xmu ut iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=5  ; 0.5 mA
-Xru1 vcc up_p vss rppd w=0.5u l=0.9u b=0
-Xru2 vcc up_n vss rppd w=0.5u l=0.9u b=0
+Xru1 vcc up_p vss rppd w=0.5u l=1.2u b=0
+Xru2 vcc up_n vss rppd w=0.5u l=1.2u b=0
 Xqd1 dn1_n cko_p dh vss npn13G2 Nx=1
 Xqd2 dn1_n dn1_p dh vss npn13G2 Nx=1
 Xqd3 dn1_p vbb dh vss npn13G2 Nx=1
 Xqd4 dh arm2p dt vss npn13G2 Nx=1
-Xqd5 dn1_p arm2n dt vss npn13G2 Nx=1
+Xqd5 dn1_c arm2n dt vss npn13G2 Nx=1
+Xqd6 dn1_p vcc dn1_c vss npn13G2 Nx=1  ; cascode
 Xmd dt iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=5
-Xrd1 vcc dn1_p vss rppd w=0.5u l=0.9u b=0
-Xrd2 vcc dn1_n vss rppd w=0.5u l=0.9u b=0
+Xrd1 vcc dn1_p vss rppd w=0.5u l=1.2u b=0
+Xrd2 vcc dn1_n vss rppd w=0.5u l=1.2u b=0
 
 * DN2
 * DN2 is DN1 AND a delayed copy of it, so it carries only the part of DN1 past the dead zone.
@@ -138,71 +151,104 @@ Xrz2 vcc dn2_n vss rppd w=0.5u l=0.9u b=0
 * Gate 1 feeds the samplers' data and gate 2 their clock. Each group is a latch armed while SEL is
 * high or DIV_N is low: group A is set by CLKOUT, group B by CLKIN, and SWAP picks the group that
 * each gate runs. The latch keeps the edge until well after both edges, so the sampler clock is
-* never a short pulse.
+* never a short pulse. MISSED sets group B as soon as it is armed, so after a missed injection the
+* CLKIN side leads and the next decision reads slow with either SWAP.
 Xqs1 ds_n cko_p s1a vss npn13G2 Nx=1
 Xqs2 ds_n ds_p s1a vss npn13G2 Nx=1
 Xqs3 ds_p vbb s1a vss npn13G2 Nx=1
 Xqs4 s1a sel2 s1at vss npn13G2 Nx=1
 Xqs5 s1a divb2 s1at vss npn13G2 Nx=1
-Xqs6 ds_p vbb2 s1at vss npn13G2 Nx=1
+Xqs6 ds_c vbb2 s1at vss npn13G2 Nx=1
 Xms1a s1at iref ssw0 vss sg13_hv_nmos w=6u l=0.45u ng=1 m=4
 Xqs7 ds_n ckr_p s1b vss npn13G2 Nx=1
+Xqs13 ds_n missed_p s1b vss npn13G2 Nx=1
 Xqs8 ds_n ds_p s1b vss npn13G2 Nx=1
 Xqs9 ds_p vbb s1b vss npn13G2 Nx=1
 Xqs10 s1b sel2 s1bt vss npn13G2 Nx=1
 Xqs11 s1b divb2 s1bt vss npn13G2 Nx=1
-Xqs12 ds_p vbb2 s1bt vss npn13G2 Nx=1
+Xqs12 ds_c vbb2 s1bt vss npn13G2 Nx=1
+Xqs14 ds_p vcc ds_c vss npn13G2 Nx=1  ; cascode for both disarm devices
 Xms1b s1bt iref ssw1 vss sg13_hv_nmos w=6u l=0.45u ng=1 m=4
-Xrs1 vcc ds_p vss rppd w=0.5u l=1.2u b=0
-Xrs2 vcc ds_n vss rppd w=0.5u l=1.2u b=0
+Xrs1 vcc ds_p vss rppd w=0.5u l=1.6u b=0
+Xrs2 vcc ds_n vss rppd w=0.5u l=1.6u b=0
 Xqc1 cs_n cko_p s2a vss npn13G2 Nx=1
 Xqc2 cs_n cs_p s2a vss npn13G2 Nx=1
 Xqc3 cs_p vbb s2a vss npn13G2 Nx=1
 Xqc4 s2a sel2 s2at vss npn13G2 Nx=1
 Xqc5 s2a divb2 s2at vss npn13G2 Nx=1
-Xqc6 cs_p vbb2 s2at vss npn13G2 Nx=1
+Xqc6 cs_c vbb2 s2at vss npn13G2 Nx=1
 Xms2a s2at iref ssw1 vss sg13_hv_nmos w=6u l=0.45u ng=1 m=4
 Xqc7 cs_n ckr_p s2b vss npn13G2 Nx=1
+Xqc13 cs_n missed_p s2b vss npn13G2 Nx=1
 Xqc8 cs_n cs_p s2b vss npn13G2 Nx=1
 Xqc9 cs_p vbb s2b vss npn13G2 Nx=1
 Xqc10 s2b sel2 s2bt vss npn13G2 Nx=1
 Xqc11 s2b divb2 s2bt vss npn13G2 Nx=1
-Xqc12 cs_p vbb2 s2bt vss npn13G2 Nx=1
+Xqc12 cs_c vbb2 s2bt vss npn13G2 Nx=1
+Xqc14 cs_p vcc cs_c vss npn13G2 Nx=1
 Xms2b s2bt iref ssw0 vss sg13_hv_nmos w=6u l=0.45u ng=1 m=4
-Xrc1 vcc cs_p vss rppd w=0.5u l=1.2u b=0
-Xrc2 vcc cs_n vss rppd w=0.5u l=1.2u b=0
-Xcc cs_p cs_n cap_cmim w=2.2u l=2.2u  ; matches the heavier load on the data gate
+Xrc1 vcc cs_p vss rppd w=0.5u l=1.6u b=0
+Xrc2 vcc cs_n vss rppd w=0.5u l=1.6u b=0
+Xcc cs_p cs_n cap_cmim w=1.7u l=1.7u
 
-* OFFSET BUFFERS
-* Delayed data for the -20 ps sampler, delayed clock (on a shifted rail, so it stays at level 2)
-* for the +20 ps sampler.
-Xqb1 dd_n ds_p bt vss npn13G2 Nx=1
-Xqb2 dd_p ds_n bt vss npn13G2 Nx=1
-Xmb bt iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3
-Xrb1 vcc dd_p vss rppd w=0.5u l=1.7u b=0
-Xrb2 vcc dd_n vss rppd w=0.5u l=1.7u b=0
-Xcb dd_p dd_n cap_cmim w=3u l=3u  ; sets the -20 ps offset
-Xqk0 vcc vcc ksh vss npn13G2 Nx=1
-Xqk1 kd_n clk2p kt vss npn13G2 Nx=1
-Xqk2 kd_p clk2n kt vss npn13G2 Nx=1
-Xmk kt iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3
-Xrk1 ksh kd_p vss rppd w=0.5u l=1.7u b=0
-Xrk2 ksh kd_n vss rppd w=0.5u l=1.7u b=0
-Xck kd_p kd_n cap_cmim w=2u l=2u  ; sets the +20 ps offset
+* CLOCK BUFFER AND FOLLOWERS
+* The clock passes a copy of the data chain's buffer, and the capacitors on the clock gate and
+* buffer stand for the sampler inputs that load the data side, so that EARLY sees data and clock
+* through equal delays. One clock net serves all three masters and both slaves.
+Xqb7 c0_n cs_p b0t vss npn13G2 Nx=1
+Xqb8 c0_p cs_n b0t vss npn13G2 Nx=1
+Xmb0 b0t iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3
+Xrb5 vcc c0_p vss rppd w=0.5u l=1.7u b=0
+Xrb6 vcc c0_n vss rppd w=0.5u l=1.7u b=0
+Xcb0 c0_p c0_n cap_cmim w=2.9u l=2.9u
+Xqf5 vcc c0_p clk2p vss npn13G2 Nx=1
+Xmf5 clk2p iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3  ; 0.3 mA, the falling side sets the crossing
+Xqf9 vcc c0_n clk2n vss npn13G2 Nx=1
+Xmf9 clk2n iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3
 
-* INWIN SAMPLERS
-* Masters track while their clock is low. The shared slave takes late AND NOT early.
+* DATA DELAY CHAIN
+* Two matched buffers give the three samplers' data 0, 1 and 2 buffer delays, so EARLY sits in
+* the middle of INWIN by construction. The dummy input on the last tap gives the second buffer
+* the same load as the first.
+Xqb1 d1_n ds_p b1t vss npn13G2 Nx=1
+Xqb2 d1_p ds_n b1t vss npn13G2 Nx=1
+Xmb1 b1t iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3
+Xrb1 vcc d1_p vss rppd w=0.5u l=1.7u b=0
+Xrb2 vcc d1_n vss rppd w=0.5u l=1.7u b=0
+Xcb1 d1_p d1_n cap_cmim w=2.4u l=2.4u  ; sets the 20 ps step
+Xqb3 d2_n d1_p b2t vss npn13G2 Nx=1
+Xqb4 d2_p d1_n b2t vss npn13G2 Nx=1
+Xmb2 b2t iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3
+Xrb3 vcc d2_p vss rppd w=0.5u l=1.7u b=0
+Xrb4 vcc d2_n vss rppd w=0.5u l=1.7u b=0
+Xcb2 d2_p d2_n cap_cmim w=2.4u l=2.4u
+Xqb5 vcc d2_p b3t vss npn13G2 Nx=1
+Xqb6 vcc d2_n b3t vss npn13G2 Nx=1
+Xmb3 b3t iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3
+
+* SAMPLER MASTERS
+* Three identical masters track while the clock is low. The late master takes undelayed data,
+* EARLY's master one buffer delay and the early master two.
 Xqp1 pm_n ds_p pmt vss npn13G2 Nx=1
 Xqp2 pm_p ds_n pmt vss npn13G2 Nx=1
 Xqp3 pm_n pm_p pmh vss npn13G2 Nx=1
 Xqp4 pm_p pm_n pmh vss npn13G2 Nx=1
-Xqp5 pmh kd_p pt vss npn13G2 Nx=1
-Xqp6 pmt kd_n pt vss npn13G2 Nx=1
+Xqp5 pmh clk2p pt vss npn13G2 Nx=1
+Xqp6 pmt clk2n pt vss npn13G2 Nx=1
 Xmp pt iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3
 Xrp1 vcc pm_p vss rppd w=0.5u l=1.7u b=0
 Xrp2 vcc pm_n vss rppd w=0.5u l=1.7u b=0
-Xqn1 nm_n dd_p nmt vss npn13G2 Nx=1
-Xqn2 nm_p dd_n nmt vss npn13G2 Nx=1
+Xqe1 em_n d1_p emt vss npn13G2 Nx=1
+Xqe2 em_p d1_n emt vss npn13G2 Nx=1
+Xqe3 em_n em_p emh vss npn13G2 Nx=1
+Xqe4 em_p em_n emh vss npn13G2 Nx=1
+Xqe5 emh clk2p et vss npn13G2 Nx=1
+Xqe6 emt clk2n et vss npn13G2 Nx=1
+Xme et iref scal vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3
+Xre1 vcc em_p vss rppd w=0.5u l=1.7u b=0
+Xre2 vcc em_n vss rppd w=0.5u l=1.7u b=0
+Xqn1 nm_n d2_p nmt vss npn13G2 Nx=1
+Xqn2 nm_p d2_n nmt vss npn13G2 Nx=1
 Xqn3 nm_n nm_p nmh vss npn13G2 Nx=1
 Xqn4 nm_p nm_n nmh vss npn13G2 Nx=1
 Xqn5 nmh clk2p nt vss npn13G2 Nx=1
@@ -210,6 +256,9 @@ Xqn6 nmt clk2n nt vss npn13G2 Nx=1
 Xmn nt iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3
 Xrn1 vcc nm_p vss rppd w=0.5u l=1.7u b=0
 Xrn2 vcc nm_n vss rppd w=0.5u l=1.7u b=0
+
+* SLAVES
+* INWIN takes late AND NOT early.
 Xqi1 inwin_p pm_n it vss npn13G2 Nx=1
 Xqi2 inwin_p nm_p it vss npn13G2 Nx=1
 Xqi3 inwin_n vbb it vss npn13G2 Nx=1
@@ -220,19 +269,6 @@ Xqi7 ih clk2n iq vss npn13G2 Nx=1
 Xmi iq iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3
 Xri1 vcc inwin_p vss rppd w=0.5u l=1.7u b=0
 Xri2 vcc inwin_n vss rppd w=0.5u l=1.7u b=0
-
-* EARLY SAMPLER
-* The master takes data AND NOT MISSED, so a missed injection forces the next decision to slow.
-Xqe1 em_p ds_n emt vss npn13G2 Nx=1
-Xqe2 em_p missed_p emt vss npn13G2 Nx=1
-Xqe3 em_n vbb emt vss npn13G2 Nx=1
-Xqe4 em_n em_p emh vss npn13G2 Nx=1
-Xqe5 em_p em_n emh vss npn13G2 Nx=1
-Xqe6 emh clk2p et vss npn13G2 Nx=1
-Xqe7 emt clk2n et vss npn13G2 Nx=1
-Xme et iref scal vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3
-Xre1 vcc em_p vss rppd w=0.5u l=1.7u b=0
-Xre2 vcc em_n vss rppd w=0.5u l=1.7u b=0
 Xqg1 early_n em_p egt vss npn13G2 Nx=1
 Xqg2 early_p em_n egt vss npn13G2 Nx=1
 Xqg3 early_n early_p egh vss npn13G2 Nx=1
@@ -244,10 +280,11 @@ Xrg1 vcc early_p vss rppd w=0.5u l=1.7u b=0
 Xrg2 vcc early_n vss rppd w=0.5u l=1.7u b=0
 
 * MISSED
-* Flip-flop on CLKIN's rising edge that stores SEL low. Unpowered, both outputs sit at VCC,
-* which reads as not missed at the window.
-Xqm1 mq_n sel_n mqt vss npn13G2 Nx=1
-Xqm2 mq_p vbb mqt vss npn13G2 Nx=1
+* Flip-flop on CLKIN's rising edge that stores the arm latch low. This covers both a CLKIN edge
+* before SEL and one in a window too short to arm. Unpowered, both outputs sit at VCC, which reads
+* as not missed at the window.
+Xqm1 mq_n arm_n mqt vss npn13G2 Nx=1
+Xqm2 mq_p arm_p mqt vss npn13G2 Nx=1
 Xqm3 mq_n mq_p mqh vss npn13G2 Nx=1
 Xqm4 mq_p mq_n mqh vss npn13G2 Nx=1
 Xqm5 mqh ckr2 mt vss npn13G2 Nx=1
