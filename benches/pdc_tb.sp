@@ -126,17 +126,17 @@ set npn_name = ( xqbb xqr1 xqr2 xqr3 xqr4 xqr5 xqr6 xqo1 xqo2 xqo3 xqo4 xqo5 xqo
 set npn_c = ( xdut.vbb xdut.ckr_n xdut.ckr_p xdut.ckr_n xdut.ckr_p xdut.mr_b xdut.mr_a xdut.cko_n
 + xdut.cko_p xdut.cko_n xdut.cko_p xdut.mo_b xdut.mo_a xdut.win_p xdut.win_p xdut.win_p xdut.win_n
 + xdut.win_p xdut.win_p xdut.win_n xdut.wn xdut.wm xdut.rst_p xdut.rst_p xdut.rst_n xdut.arm_p
-+ xdut.arm_p xdut.arm_n xdut.arm_c xdut.arm_n xdut.ah vccd vccd vccd vccd vccd vccd vccd up_n up_n
-+ up_p xdut.uh xdut.up_c up_p dn1_n dn1_n dn1_p xdut.dh xdut.dn1_c dn1_p xdut.dl_n xdut.dl_p dn2_p
-+ dn2_p dn2_n xdut.ds_n xdut.ds_n xdut.ds_p xdut.s1a xdut.s1a xdut.ds_c xdut.ds_n xdut.ds_n
-+ xdut.ds_n xdut.ds_p xdut.s1b xdut.s1b xdut.ds_c xdut.ds_p xdut.cs_n xdut.cs_n xdut.cs_p xdut.s2a
-+ xdut.s2a xdut.cs_c xdut.cs_n xdut.cs_n xdut.cs_n xdut.cs_p xdut.s2b xdut.s2b xdut.cs_c xdut.cs_p
-+ xdut.c0_n xdut.c0_p vccd vccd xdut.d1_n xdut.d1_p xdut.d2_n xdut.d2_p vccd vccd xdut.pm_n
-+ xdut.pm_p xdut.pm_n xdut.pm_p xdut.pmh xdut.pmt xdut.em_n xdut.em_p xdut.em_n xdut.em_p xdut.emh
-+ xdut.emt xdut.nm_n xdut.nm_p xdut.nm_n xdut.nm_p xdut.nmh xdut.nmt inwin_p inwin_p inwin_n inwin_n
-+ inwin_p xdut.it xdut.ih early_n early_p early_n early_p xdut.egt xdut.egh xdut.mq_n xdut.mq_p
-+ xdut.mq_n xdut.mq_p xdut.mqh xdut.mqt xdut.missed_n xdut.missed_p xdut.missed_n xdut.missed_p
-+ xdut.mvt xdut.mvh )
++ xdut.arm_p xdut.arm_n xdut.arm_c xdut.arm_n xdut.ah xdut.wcol vccd vccd vccd vccd vccd xdut.kcol
++ up_n up_n up_p xdut.uh xdut.up_c up_p dn1_n dn1_n dn1_p xdut.dh xdut.dn1_c dn1_p xdut.dl_n
++ xdut.dl_p dn2_p dn2_p dn2_n xdut.ds_n xdut.ds_n xdut.ds_p xdut.s1a xdut.s1a xdut.ds_c xdut.ds_n
++ xdut.ds_n xdut.ds_n xdut.ds_p xdut.s1b xdut.s1b xdut.ds_c xdut.ds_p xdut.cs_n xdut.cs_n xdut.cs_p
++ xdut.s2a xdut.s2a xdut.cs_c xdut.cs_n xdut.cs_n xdut.cs_n xdut.cs_p xdut.s2b xdut.s2b xdut.cs_c
++ xdut.cs_p xdut.c0_n xdut.c0_p vccd vccd xdut.d1_n xdut.d1_p xdut.d2_n xdut.d2_p vccd vccd
++ xdut.pm_n xdut.pm_p xdut.pm_n xdut.pm_p xdut.pmh xdut.pmt xdut.em_n xdut.em_p xdut.em_n xdut.em_p
++ xdut.emh xdut.emt xdut.nm_n xdut.nm_p xdut.nm_n xdut.nm_p xdut.nmh xdut.nmt inwin_p inwin_p
++ inwin_n inwin_n inwin_p xdut.it xdut.ih early_n early_p early_n early_p xdut.egt xdut.egh
++ xdut.mq_n xdut.mq_p xdut.mq_n xdut.mq_p xdut.mqh xdut.mqt xdut.missed_n xdut.missed_p
++ xdut.missed_n xdut.missed_p xdut.mvt xdut.mvh )
 set npn_e = ( xdut.vbb2 xdut.mr_b xdut.mr_b xdut.mr_a xdut.mr_a xdut.mr_t xdut.mr_t xdut.mo_b
 + xdut.mo_b xdut.mo_a xdut.mo_a xdut.mo_t xdut.mo_t xdut.wn xdut.wn xdut.wn xdut.wn xdut.wm xdut.wm
 + xdut.wm xdut.wt xdut.wt xdut.rt xdut.rt xdut.rt xdut.ah xdut.ah xdut.ah xdut.at xdut.arm_c xdut.at

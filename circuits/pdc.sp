@@ -96,7 +96,10 @@ Xra1 vcc arm_p vss rppd w=0.5u l=1.7u b=0
 Xra2 vcc arm_n vss rppd w=0.5u l=1.7u b=0
 
 * FOLLOWERS TO LEVEL 2
-Xqf1 vcc win_p win2 vss npn13G2 Nx=1
+* The followers on the window and the CLKIN copy take a collector resistor, because their inputs
+* swing 0.35 V or more and their VCE would reach 1.43 V cold.
+Xqf1 wcol win_p win2 vss npn13G2 Nx=1
+Xrf1 vcc wcol vss rppd w=0.5u l=3.6u b=0  ; 2k
 Xmf1 win2 iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1
 Xqf2 vcc arm_p arm2p vss npn13G2 Nx=1
 Xmf2 arm2p iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1
@@ -108,7 +111,8 @@ Xqf4 vcc sel_p sel2 vss npn13G2 Nx=1
 Xmf4 sel2 iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1
 Xqf7 vcc divn_n divb2 vss npn13G2 Nx=1
 Xmf7 divb2 iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1
-Xqf6 vcc ckr_p ckr2 vss npn13G2 Nx=1
+Xqf6 kcol ckr_p ckr2 vss npn13G2 Nx=1
+Xrf6 vcc kcol vss rppd w=0.5u l=3.6u b=0
 Xmf6 ckr2 iref smis vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1
 
 * UP AND DN1
