@@ -46,6 +46,24 @@ Ring and line bias
   31, which left the DAC's NMOS mirrors 0.36 V and cut each tail by 14 %.
   The diode was widened to 3.6 um, the x8 tail-line mirror to 28.8 um, and
   the DAC mirrors lengthened to 0.6 um to hold band 0 down at ff_m40C.
+- Band 0 still ran at 2.42 GHz at ff_m40C, over the 2.3 GHz row, because
+  the reference and the DAC there run about 22 % above tt, and band 31 fell
+  about 9 % short of its ratio to band 0 at ss_125C, where the narrow DAC
+  diode needed 1.75 V of gate drive and left the DAC mirrors 0.66 V. The
+  floor is now 11/17 of the reference and the unit 1/17, and the DAC diode
+  and line mirror are twice as wide. Blocks bench at every corner: band 0
+  runs at 1.52, 1.12 and 2.17 GHz and band 31 at 4.74, 3.55 and 6.47 GHz
+  (tt_27C, ss_125C, ff_m40C).
+- With band 0 that low, the line sweep at ss_125C failed: band 0 at 0.8 V
+  runs at 1.12 GHz and only three cycles fell between 3 and 7 ns. Every
+  line point now runs to 8 ns.
+- The fine gain still spreads 217 to 358 ps/V over the corners in the band
+  that the search picks (blocks bench, local slope over 100 mV), against
+  199 to 390 ps/V before the band change. The V-to-I is already
+  ratiometric (its share of the line current is 14.2 to 16.1 % at every
+  corner and band in development DC sweeps of the line bias), so the spread
+  comes from the ring's frequency-to-current law at each corner's band. A
+  fine share that grows with the band code would level it and is not built.
 
 Divider
 -------
@@ -76,6 +94,18 @@ Divider
   it draws about 50 uA all through standby. Taken out again after the start
   had been cured, the whole IP's start failed at tt_27C in a clean-clone
   sign-off run, so it stays.
+- The divider testbench's check printed PASS with no data, could not fail
+  the run, and measured DIV_N's lead against the CLKIN edge one reference
+  period late (2761.1 ps where the figure is 261.1 ps). It is now
+  ``python3 -m mdllclock.divider``, which runs the testbench in a fresh
+  folder and exits non-zero on any failure. Two of its old waveforms held
+  repeated time stamps at wrdata's default 9 digits, so its decks now
+  write 16.
+- At 6.0 GHz, outside the ring's range, the divide-by-2 missed one clock
+  about 1.3 ns after hold fell at tt_27C and ss_125C, so the first SEL
+  count was 7. It did not happen at 5.6 or 6.5 GHz, nor at ff_m40C. The
+  likely cause, not checked, is hold releasing close to a clock edge. At
+  8 GHz at ss_125C the chain opened no window in one reference period.
 
 Detector
 --------
@@ -102,11 +132,34 @@ Detector
 - The clock followers at 0.1 mA set the crossing time with their falling
   side at ss_125C. They now run at 0.2 mA.
 - At ss_125C the closed loop, started 127 ps fast, corrected only about
-  0.5 ps a reference period and had not locked after 56 periods. A
-  development run of the loop deck there, with the detector's outputs
-  saved, showed UP and DN1 both about 80 ps wide while the period error
-  was near 100 ps, and DN2 never fired. The cause is not found yet. The
-  arm latch behind the dead spot near +110 ps is the first suspect.
+  0.5 ps a reference period and had not locked after 56 periods. A copy of
+  the loop deck there with the detector's nodes saved showed UP and DN1
+  both about 78 ps wide at 80 ps error. Every latch that holds against vbb
+  (UP, DN1 and both sampler gates) swung only 0.27 V at ss_125C, so its
+  unset level sat 0.09 V under vbb, and each set itself about 80 ps after
+  arming. The same fault skewed the sampler clock gate (the review's 48 ps).
+  Larger loads give these latches at least 0.33 V at ss_125C, and the loop
+  deck there now pulls down about 5 ps a period.
+- Setting vbb at mid-swing instead took the arm latch's margin at ss_125C:
+  it drifted to armed, re-armed after every reset, and DN1 ran 1.1 ns wide
+  at +120 ps (pdc testbench, intermediate circuit). Reverted.
+- The dead spot near +110 to +135 ps: the window closed before the arm
+  latch could set (about 20 ps behind its follower), and MISSED needed SEL
+  still low. MISSED now stores the arm latch low on CLKIN's rising edge
+  (``pdc_tb -D deadspot``).
+- With three identical samplers the data gate and its buffer each carried
+  one sampler input more than the clock side, so EARLY flipped at -13 ps at
+  tt_27C (``pdc_tb -D window``, intermediate circuit). Capacitors on the
+  clock side in place of those inputs bring the flip to -1 to -3 ps at
+  every corner. This is a match sized at tt_27C, not one by construction.
+- The larger swings lifted the window and CLKIN followers to 1.43 V VCE at
+  ff_m40C and VCC 2.625 V. A 2 kohm collector resistor on each fixed it.
+- Isolating each switched group's gate line with 2 kohm and 600 fF starved
+  every tail in the pdc testbench, whose precharge covers iref only.
+  Dropped. lv PMOS keepers hold the switched tail sources at VDD while off.
+- In ngspice a one-element vector can't be indexed, and the failed ``let``
+  keeps its old value, so one quick-mode case ran at the wrong error. The
+  testbench's case lists hold at least two values.
 - With the DN2 gate and MISSED powered in lock, the loop bench's untrimmed
   offset at ss_125C moved from -4.95 ps to +9.02 ps (the sign-off runs
   before and after), and TRIM from 48 to 3. The cause was not isolated,
@@ -155,11 +208,34 @@ Pump and filter
   line to about 1.4 pF. It now settles within 600 ns (0.3135 V after
   600 ns and after 3 us, in development runs of the trim deck at tt_27C).
 - In the sign-off run's loop at tt_27C the trim DAC's gate line still fell
-  15 mV after ``pump_on`` rose and took about 100 ns to return. The likely
-  cause, not yet checked by a run, is that ``pump_on`` connects the pump's
-  bias line to the tail gate line (about 12 pF by its gate areas), which
-  takes its charge, and the DAC's reference hangs on that bias line. Not
-  fixed yet.
+  15 mV after ``pump_on`` rose and took about 100 ns to return. ``pump_on``
+  tied about 120 tail units sitting at 0 V to the always-on bias line,
+  which fell about 100 mV, and the bleed was 14 % low for about 100 ns
+  (pump testbench). Every tail gate now sits on that bias at all times and
+  the tails are switched at their drains, and the DAC's feed takes the
+  bias through a 50 ns filter, because the drain switches still lift it by
+  about 45 mV for 10 ns. The bleed is now within 0.2 % 10 ns after
+  ``pump_on`` and within 4 % throughout. A source follower charging the
+  tail gates shifted them by 23 mV, and shorter tails lost 6 % of every
+  current, so both were dropped. With rhigh in the feed filter the trim
+  deck's second start went to NaN, so it is rppd.
+- The isolation gate (450 to 1018 ohm at ss_125C) starved DN2, but with it
+  shorted DN2 still gave only 60 to 85 % of its charge at ss_125C into a
+  held source: C2 was too small as well. A gate under 150 ohm at ss_125C
+  would double the filter capacitance and halve the loop gain, so the gate
+  went to 30 + 60 um (about 410 ohm at ss_125C and 1.3 V) and its channel
+  and junctions replace C2. The filter capacitance is 0.71 pF at tt_27C,
+  16 % more than before, in place of the larger C1 that the review asked.
+- UP stays non-linear under about 40 ps (gain 1.29 to 1.41 between 30 and
+  40 ps, a dead zone of 15 to 18 ps at ss_125C), because the switch
+  crossover lifts the source node by about 160 mV and releases that charge
+  into VCTRL. An lv source device, half-width switches, a smaller gate
+  swing and a capacitor on the source node were tried without effect.
+- The idle current into VCTRL at ss_125C stays about -0.41 uA (pump
+  testbench). The DN1 off side leaks about 0.36 uA with its 264 mV base
+  swing, and DN2's out side adds about 0.38 uA with boost set (sensitivity
+  run on a scratch deck). A 400 mV swing needs gain in the DN1 drive, as
+  UP's has. Not fixed.
 
 Bias and level shifters
 -----------------------
@@ -262,3 +338,43 @@ Benches and simulation
 - The behavioural detector built from XSPICE flip-flops showed about 1.5 ps
   of UP and DN1 width noise from the bridges' time steps. Its latches are
   analog now.
+- The loop bench's trim deck and the release deck started in 1 ns steps at
+  default tolerances. Once the detector and pump repairs were in, the trim
+  deck's first start went to NaN at ss_125C (the second, after its
+  ``alter``, passed), and the release deck's failed at 125 C and VCC
+  2.625 V in the crossings. The trim sweep takes the careful start now, as
+  do the crossings' release decks.
+- With the line bias of TR-6 and the drain-switched pump together, the
+  whole IP's pseudo-transient went to NaN at its first step at tt_27C in
+  100 ps steps, with either detector, and the converter change of an
+  earlier note (dump-side collectors at VCC) or ten times the dump bias did
+  not help. 50 ps steps got it through, so the careful start takes them.
+- An option changed while a ``tran`` command is paused is ignored: ngspice
+  writes it to the default options, and ``resume`` goes on with the
+  command's own copy. The loop deck holds its transient as its own
+  ``.tran``, started by ``run``, so that chgtol can go from 1e-16 to 1e-15
+  after the start, which cuts its accepted steps by about a third (45,171
+  from 66,803 at ff_m40C). At the default chgtol after the start the run
+  aborted at 83.4 ns at tt_27C, and the ring ran 0.23 % slow at ff_m40C.
+- The start itself needs chgtol 1e-16. abstol 1e-13 alone, chgtol 1e-15,
+  trtol 14 and 30 ps steps at default tolerances each failed at ff_m40C.
+- Enable checks (``benches/enable_tb.sp``, ``benches/enable_ring_tb.sp``,
+  every corner, on the pump and detector before their repairs): dropping
+  ``pump_on`` let the UP drive's bases collapse while the UP source still
+  conducted and moved VCTRL by 32 to 64 mV, and raising it took 11 to more
+  than 14 reference periods to restore UP, because the tail gate line
+  recharged through 1 um. The drain-switched pump removes the slow gate
+  line. With ``line_on`` low CLKOUT sits at VCC on both sides, and with
+  ``divider_on`` low SEL does, so the MUX select pair, the detector's
+  dummy CLKOUT pair and the divider's clock followers lose their drive
+  while their tails conduct, and the ring and divider stayed stuck after
+  ``divider_on`` rose at every corner. The logic must keep ``divider_on``
+  high whenever ``line_on`` or ``pump_on`` is, drop ``pump_on`` and
+  isolate the filter before either falls, and raise ``pump_on`` only after
+  the first injected edge. ``cal_on`` moved VCTRL by under 2 mV.
+- In the injection testbench (``benches/inject_tb.sp``) the injected cycle
+  came out short by 18 ps at ss_125C with the bench's SEL timing and by
+  8.4 ps with the divider's, because SEL's rise cuts the ring's N-th
+  falling transition short inside the MUX. The trim cannot see this. SEL
+  rising about 50 ps after the N-th falling edge left about 4 ps at
+  ss_125C. Not fixed yet.
