@@ -98,7 +98,7 @@ save v(vctrl) v(pump_out) v(pump_on) v(cal_on) v(boost_on)
 + @n.xpdc.xmw.nsg13_hv_nmos[ids] @n.xpdc.xme.nsg13_hv_nmos[ids]
 + @q.xpump.xdn1_out.qnpn13g2[ic] @q.xpump.xdn2_out.qnpn13g2[ic]
 + @n.xpump.xtrim_source.nsg13_hv_pmos[ids] @n.xpump.xtrim_sink_hv.nsg13_hv_nmos[ids]
-+ v(xpump.nbias) v(xpump.ngate) v(xpump.pgate) v(xpump.s) v(xpump.trim_gate) v(xpump.dump)
++ v(xpump.nbias) v(xpump.pgate) v(xpump.s) v(xpump.trim_gate) v(xpump.dump)
 
 * The trim DAC's gate line needs the 600 ns pseudo-transient to settle.
 optran 0 0 0 1n 600n 0
@@ -205,9 +205,9 @@ end
 set wr_singlescale
 set wr_vecnames
 let trim_gate = v(xpump.trim_gate)
-let ngate = v(xpump.ngate)
+let nbias = v(xpump.nbias)
 let pgate = v(xpump.pgate)
-wrdata enable.txt vc trim_gate ngate pgate q_out_up q_out_dn1 q_out_dn2 q_out_trim v(pump_out) v(pump_on) v(cal_on) v(boost_on) v(xpump.dn2_base_p) v(xpump.dn2_base_n) v(xpump.up_gate) v(xpump.dump_gate) v(xpdc.missed_p) v(xpdc.missed_n) idn2 isrc
+wrdata enable.txt vc trim_gate nbias pgate q_out_up q_out_dn1 q_out_dn2 q_out_trim v(pump_out) v(pump_on) v(cal_on) v(boost_on) v(xpump.dn2_base_p) v(xpump.dn2_base_n) v(xpump.up_gate) v(xpump.dump_gate) v(xpdc.missed_p) v(xpdc.missed_n) idn2 isrc
 quit
 .endc
 .end
