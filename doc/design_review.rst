@@ -63,8 +63,10 @@ First review
        so the bandwidth reached 19.5 MHz or a first-order model failed the
        agreement row.
      - serious
-     - C1 = 0.5 pF, C2 = 0.1 pF, R1 = 0.5 kOhm (kick 8 %), and the model
-       carries both paths.
+     - The plan set C1 = 0.5 pF, C2 = 0.1 pF and R1 = 0.5 kOhm (kick 8 %).
+       The netlist has R1 = 0.5 kOhm and C1 = 0.45 pF, and the isolation
+       gate's own capacitance in place of C2, 0.71 pF in all at tt_27C
+       (kick 4.8 %, pump testbench). The model must carry both paths.
      - The pump testbench measures the kick. Rows bandwidth and agreement
        need the model, which is not built yet.
    * - DR-6
@@ -242,69 +244,90 @@ what has been done about it so far.
      - serious
      - The loop, trim, release and line decks feed VCC and VDD through
        0.1 ohm and 100 nF and hang their CML sources from VCC. That alone
-       did not start our deck, so the whole-IP deck's pseudo-transient now
-       runs in 100 ps steps with abstol 1e-13 and chgtol 1e-16, and the
-       divide-by-2 is pulled to a defined state while held, without which
-       that start still failed at tt_27C (see the failure notes). The
-       converter's saturating dump-side stages were mended on the way,
-       though that alone did not cure the start.
+       did not start our deck, so the whole-IP deck's pseudo-transient runs
+       in 50 ps steps with abstol 1e-13 and chgtol 1e-16 (100 ps steps went
+       to NaN at tt_27C once the repaired line bias and pump were in), and
+       the trim deck takes the same start. The divide-by-2 is pulled to a
+       defined state while held. The 600 ns start outlasts the bandgap and
+       the trim DAC's filtered feed.
      - The loop bench at every corner in CI.
    * - TR-2
      - Releasing boost dumped VCTRL by 0.27 to 0.84 V, because the
        detector's DN2 gate lost its tail at once while the pump's DN2 tail
        still conducted, so both DN2 switches drew on VCTRL.
      - serious
-     - The DN2 gate is powered by ``pump_on``, so its drive holds the VCTRL
-       side off whenever the pump's DN2 tail can conduct, and that tail now
-       empties its gate in under 1 ns. The out-side base also sits 60 mV
-       lower, because at ss_125C it leaked about 6 uA into VCTRL all
-       through boost.
-     - The release bench's boost release check (``boost_release_mv``, a row
-       of the project's own at most 5 mV) at every corner, and the loop
-       bench's release. The other enables (``pump_on``, ``line_on``,
-       ``divider_on``, ``cal_on``) are not checked yet (open item
-       ``review_enables``).
+     - The DN2 gate is powered by ``pump_on``. Every pump tail gate now sits
+       on the always-on bias and the tails are switched at their drains,
+       DN2's by ``boost_on`` AND ``pump_on``, so no tail outlives its drive.
+       The out-side base sits 60 mV lower. The other enables were checked
+       the same way: dropping ``pump_on`` had moved VCTRL by 32 to 64 mV
+       and raising it took more than 11 periods to restore UP, which the
+       drain switches cured (no charge into VCTRL while off, UP and DN1 back
+       in the first period at tt_27C). ``line_on`` and ``divider_on`` leave
+       the MUX select, the dummy CLKOUT pair and the divider's followers
+       undriven with their tails on, so the logic must keep ``divider_on``
+       high whenever ``line_on`` or ``pump_on`` is.
+     - The release bench (``boost_release``, a row of our own, at most
+       5 mV) at every corner, and its fault ``dn2_shift_sink``.
+       ``benches/enable_tb.sp`` and ``benches/enable_ring_tb.sp``. The enable
+       order waits for the logic (open item ``review_enables``).
    * - TR-3
      - MISSED was powered only with ``cal_on`` or ``boost_on``, so in lock a
        missed injection had no detector behind it.
      - serious
-     - MISSED is powered with ``cal_on`` or ``pump_on``.
-     - Not covered yet: the pdc testbench has no case of a missed
-       injection with ``cal_on`` and ``boost_on`` low (open item
-       ``review_missed_case``).
+     - MISSED runs whenever the pump does, and it now stores the arm latch
+       low on CLKIN's rising edge (TR-13).
+     - The pdc testbench's missed injections at +130, +200 and +300 ps with
+       ``cal_on`` and ``boost_on`` low, at every corner.
    * - TR-4
      - The trim bleed was never on in the loop bench, because the trim DAC
        hung on the pump's switched gate line and needed microseconds to
        charge.
      - serious
-     - The DAC's reference runs from the always-on pump bias, and
-       minimum-width units cut its gate line from about 15 pF to 1.4 pF,
-       so it settles within 600 ns of the supplies.
-     - The loop bench prints ``trim_gate`` over the lock run. The pump
-       testbench case that toggles ``pump_on`` is not built yet (open item
-       ``review_bleed_case``).
+     - The DAC's reference runs from the always-on pump bias through a
+       50 ns filter, its units are minimum width, and no pump tail gate is
+       switched any more, so ``pump_on`` no longer pulls the bias down.
+     - The pump testbench's bleed case (within 0.2 % 10 ns after
+       ``pump_on``, within 4 % throughout, at every corner) and the loop
+       bench's ``trim_gate`` print.
    * - TR-5
      - The samplers differ, so at ss_125C EARLY's flip point falls outside
        INWIN and lock is never declared there.
      - serious
-     - Not fixed yet.
-     - Open item ``pdc_inwin_ss``.
+     - Three identical differential samplers on one clock net, with the
+       +-20 ps taps from two matched buffers in series, MISSED on the clock
+       side, and the latches that hold against vbb given at least 0.33 V of
+       swing at ss_125C. The data has no follower, because a second level
+       does not fit under the cold floor at 2.375 V, and two capacitors on
+       the clock side stand in for the data side's extra sampler inputs, a
+       match sized at tt_27C.
+     - The pdc testbench's window sweep (-40 to +40 ps in 2 ps steps):
+       EARLY flips 16 to 28 ps inside INWIN at every corner.
    * - TR-6
-     - Band 0 runs above 2.3 GHz at ff_m40C, so N = 6 cannot calibrate
-       there, and band 31 has little margin at ss_125C.
+     - Band 0 ran above 2.3 GHz at ff_m40C, so N = 6 could not calibrate
+       there, and band 31 had little margin at ss_125C.
      - serious
-     - Not fixed yet.
-     - Rows line_low and line_high of the blocks bench.
+     - Band 0 is 11/17 of the DAC reference and the unit 1/17, with a DAC
+       diode and line mirror twice as wide.
+     - Rows line_low, line_high and band_overlap of the blocks bench, and
+       its print of the bands that hold 2.4 and 3.2 GHz.
    * - TR-7
      - The loop gain spreads past what a 15 MHz bandwidth allows.
      - serious
-     - Not fixed yet.
-     - Row bandwidth (model, not built).
+     - The blocks bench prints N dT/dV as the local slope over 100 mV at
+       both ends of the fine range in the band that the search picks. The
+       filter capacitance grew 16 % through the isolation gate (TR-11)
+       instead of a larger C1. UP is still non-linear under about 40 ps,
+       and the gain still spreads 217 to 358 ps/V.
+     - Row bandwidth (model, not built); open item ``pump_budget``.
    * - TR-8
      - npn VCE exceeds 1.4 V in normal operation in the detector and pump.
      - serious
-     - Not fixed yet.
-     - Open items ``pdc_vce`` and ``crossings``.
+     - The detector's output-pulling level-2 devices are cascoded and its
+       window and CLKIN followers carry 2 kohm collector resistors. The
+       pump's DN2 idle side, DN1 dump side and UP driver are not fixed.
+     - The crossings run (``make crossings``, table in doc/crossings.rst)
+       and the pdc and filter testbenches; open item ``pump_vce``.
    * - TR-9
      - A figure could come from an aborted run, because ngspice exits 0
        after "timestep too small" and wrdata writes the waveform up to the
@@ -318,45 +341,62 @@ what has been done about it so far.
    * - TR-10
      - The loop bench took 40 to 48 CPU minutes a corner.
      - serious
-     - KLU, a 600 ns pseudo-transient in place of 6 us, and a trim DAC that
-       settles within it.
-     - The CPU times in the datasheet. The times of the offset, logic and
-       flow benches wait for those benches.
+     - KLU, a 600 ns pseudo-transient, and the careful tolerances kept for
+       the start only: the loop's transient is the deck's own ``.tran``,
+       paused 2 ps in to relax chgtol to 1e-15, which cut its accepted
+       steps by a third.
+     - The CPU times in the datasheet, from the clean-clone CI run.
    * - TR-11
      - The isolation gate in series with the pump dips the pump's output
        during a boost pulse at ss_125C.
      - moderate
-     - Not fixed yet.
-     - None yet (open item ``review_isolation``).
+     - The gate is 30 + 60 um (about 410 ohm at ss_125C and 1.3 V) and its
+       channel and junctions replace C2. A gate under 150 ohm would double
+       the filter capacitance and halve the loop gain.
+     - ``benches/filter_tb.sp`` at 0.8, 1.3 and 1.8 V at every corner; open
+       item ``review_isolation``.
    * - TR-12
      - The pump's idle current at ss_125C is about -0.44 uA and drifts with
        temperature.
      - moderate
-     - Not fixed yet.
-     - Open item ``pump_dc_ss``.
+     - Not fixed. The DN1 off side leaks with its 264 mV base swing, and
+       400 mV needs gain in the DN1 drive.
+     - The pump testbench's idle current at every corner, and ``make drift``
+       (offset over -40 to 125 C with TRIM frozen); open item
+       ``pump_dc_ss``.
    * - TR-13
-     - The detector has a dead spot near +110 to +135 ps.
+     - The detector had a dead spot near +110 to +135 ps.
      - moderate
-     - Not fixed yet.
-     - Open item ``pdc_dead_spot``.
+     - MISSED stores the arm latch low on CLKIN's rising edge.
+     - The pdc testbench from +100 to +150 ps in 5 ps steps at tt_27C and
+       ss_125C: the net charge pulls down at every step.
    * - TR-14
-     - The block benches and the trim sweep run from square 300 mV clocks,
+     - The block benches and the trim sweep ran from square 300 mV clocks,
        not from the ring's near-sinusoidal 180 mV.
      - moderate
-     - Not fixed yet.
-     - None yet (open item ``review_ring_clocks``).
+     - The trim sweep and the release deck take CLKOUT shaped as the ring
+       gives it at the corner's band (levels and edges from the injection
+       testbench). With square clocks the loop settled about 5 ps off at
+       tt_27C, and with the ring's shape the offset needed a trim range of
+       +-4 uA instead of +-2 uA. The other block benches still run square,
+       and the dummy MUX is not matched to the real one.
+     - ``benches/inject_tb.sp`` (per-cycle periods, real against dummy
+       MUX); open item ``review_ring_clocks``.
    * - TR-15
      - The lv PMOS UP switches see up to 1.8 V, and switched PDC tails float
        while off.
      - moderate
-     - Not fixed yet.
-     - The crossings run, not made yet (open items ``crossings`` and
-       ``review_up_switch``).
+     - Keepers hold the detector's switched tail sources at VDD while off.
+       The UP switches are not changed.
+     - The crossings run; open item ``review_up_switch``.
    * - TR-16
      - The measurement code and documents claimed more than was run.
      - moderate
-     - start_error fails on a first period without N output periods, the
-       loop bench's time is its CPU time, the review table no longer names
-       a figure that is not printed, and requirements are pinned. The other
-       items are not mended yet.
+     - start_error fails without N output periods, the divider's check and
+       the behavioural loop run from ``mdllclock`` and fail on missing,
+       stale or short data, the line step testbench prints a bound where
+       the step is complete within one period, the stand-ins of the divider
+       and driver benches are one file, requirements are pinned and
+       ``.ci/run`` installs what it uses. Pending rows name committed
+       decks.
      - The tests and a clean-clone CI.
