@@ -100,12 +100,20 @@ its limit. Only a run whose last line reads `SIGNOFF PASS` is signed off.
     make test     # the measurement code's tests
 
 `make loop` runs the loop bench at tt_27C (about half an hour of CPU) and
-draws `doc/plots/lock_tt_27C.png` from it. `make line` sweeps the line at
+draws `doc/plots/lock_tt_27C.png` from it. `make lock-plots` draws the lock
+transient of every corner from the last whole sign-off run. `make line` sweeps the line at
 tt_27C and plots its tuning curves, and `make signoff` runs the whole
 sign-off. The block testbenches in `benches/` run from the repository root
 after `make kit`, as `SPICE_USERINIT_DIR=build/spice ngspice -b
 benches/line_step_tb.sp` (some take a corner header from `build/corners/`
-first on the command line). CI runs `.ci/run`, which installs what it uses,
+first on the command line). Some testbenches have their own runner:
+
+    python3 -m mdllclock.divider tt_27C               # divider lock timing and rate limits
+    python3 -m mdllclock.behavioural build/beh tt_27C  # loop with behavioural stand-ins
+    make crossings                                    # each block at the crossings, npn VCE
+    make drift                                        # offset over temperature, TRIM frozen
+
+CI runs `.ci/run`, which installs what it uses,
 runs `make test`, runs `signoff run` on every configuration in `signoff/` and
 prints the open items.
 
