@@ -2,6 +2,7 @@
 npn's peak VCE and VBC.
 
     python3 -m mdllclock.crossings [--jobs 4] [--only NAME ...]
+    python3 -m mdllclock.crossings --table     doc/crossings_table.rst from the last run's results
 """
 
 import argparse
@@ -151,6 +152,9 @@ def main(argv):
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--only", nargs="*", default=None, help="crossing names")
     options = parser.parse_args(argv[1:])
+    if options.table:
+        write_table()
+        return 0
     crossings = [crossing for crossing in CROSSINGS if options.only is None or crossing.name in options.only]
     if not crossings:
         print("no crossing of that name", file=sys.stderr)
@@ -161,7 +165,7 @@ def main(argv):
     with ThreadPoolExecutor(options.jobs) as pool:
         rows = list(pool.map(lambda job: one(*job), jobs))
 
-    table = ROOT / "build/crossings/results.csv"
+    table = RESULTS
     fields = ["crossing", "block", "bench", "status", "npn", "over_rule", "vce_max", "vce_device",
               "vbc_max", "vbc_device", "figures"]
     with open(table, "w", newline="") as handle:
