@@ -4,12 +4,14 @@
 * With boost set, boost_on falls at trelease, and VCTRL must not move.
 
 * REFERENCE AND OUTPUT CLOCKS THROUGH 50 OHM, RISING EDGES AT 1 NS + K * TREF
+* CLKOUT has the ring's own levels and slow edges at the corner, because the detector's
+* offset depends on the edge shape.
 Vrefp refp_src vcc pulse(-0.3 0 {1n-12.5p} 25p 25p 1.225n 2.5n)
 Vrefn refn_src vcc pulse(0 -0.3 {1n-12.5p} 25p 25p 1.225n 2.5n)
 Rrefp refp_src clkin_p 50
 Rrefn refn_src clkin_n 50
-Voutp outp_src vcc pulse(-0.3 0 {1n-12.5p+skew} 25p 25p 131.25p 312.5p)
-Voutn outn_src vcc pulse(0 -0.3 {1n-12.5p+skew} 25p 25p 131.25p 312.5p)
+Voutp outp_src vcc pulse({-ring_low} {-ring_high} {1n-ring_edge/2+skew} {ring_edge} {ring_edge} {156.25p-ring_edge} 312.5p)
+Voutn outn_src vcc pulse({-ring_high} {-ring_low} {1n-ring_edge/2+skew} {ring_edge} {ring_edge} {156.25p-ring_edge} 312.5p)
 Routp outp_src clkout_p 50
 Routn outn_src clkout_n 50
 

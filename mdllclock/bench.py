@@ -208,6 +208,18 @@ C_FILTER = 0.6e-12
 I_CP = 400e-6
 
 
+# CLKOUT IN THE LOCKED DECKS
+# The ring's levels under VCC (high, low) and its 0 to 100 % edge in lock at each corner, from the
+# injection testbench. Other corners (crossings, drift) take the typical shape.
+RING_SHAPE = {"tt_27C": (0.061, 0.243, 112e-12), "ss_125C": (0.092, 0.253, 106e-12),
+              "ff_m40C": (0.051, 0.238, 121e-12)}
+
+
+def ring_clock(corner):
+    high, low, edge = RING_SHAPE.get(corner.name, RING_SHAPE["tt_27C"])
+    return {"ring_high": high, "ring_low": low, "ring_edge": f"{edge:.4e}"}
+
+
 LOCKED_BODIES = ["benches/supplies.cir", "benches/cml_load.cir", "benches/trim_sweep.cir"]
 
 # BOOST RELEASE
@@ -233,7 +245,7 @@ def release_deck(corner, careful=False):
     control = ["set wr_singlescale", "set wr_vecnames", "save v(vctrl)",
                f"tran 2p {RELEASE_STOP:.4e} 0 5p", "wrdata release.txt v(vctrl)"]
     return deck(f"* release: boost_on falls in lock at {corner.name}", corner, LOCKED_BODIES,
-                {"skew": 0, "boost": 1, "trelease": f"{RELEASE:.4e}"}, control, hierarchy=(),
+                {"skew": 0, "boost": 1, "trelease": f"{RELEASE:.4e}"} | ring_clock(corner), control, hierarchy=(),
                 pseudo_transient=SETTLE, careful=careful)
 
 
@@ -268,7 +280,7 @@ def drifts(corner, codes, name="trim", careful=False):
                     f"wrdata {name}_{code}.txt v(vctrl) clkin",
                     "destroy all"]
     text = deck(f"* {name}: static offset of detector and pump at {corner.name}", corner, LOCKED_BODIES,
-                {"skew": 0, "boost": 0, "trelease": 0}, control, hierarchy=(), pseudo_transient=SETTLE,
+                {"skew": 0, "boost": 0, "trelease": 0} | ring_clock(corner), control, hierarchy=(), pseudo_transient=SETTLE,
                 careful=careful)
     run(name, text, corner.folder)
 
