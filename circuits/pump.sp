@@ -92,12 +92,14 @@ Xcomp amp dump cap_cmim w=7u l=7u
 Xhold dump vss cap_cmim w=12u l=12u
 
 * TRIM BLEED
-* The unit sinks take their gate from a diode of the same long devices, so the 62.5 nA step
+* The unit sinks take their gate from a diode of the same long devices, so the 125 nA step
 * does not depend on the threshold shift between short and long channels.
+* The bleed spans +-4 uA (+-25 ps), not +-2 uA, because with CLKOUT shaped as the ring's own the
+* trim sweep needed about 42 codes of the old 62.5 nA at tt_27C and ff_m40C.
 * The DAC's reference runs from nbias, which is never switched, so the bleed is right as soon as
 * pump_on rises. Its feed takes nbias through a 50 ns filter, because the tail switches still lift
 * nbias by about 45 mV for 10 ns (tt_27C, boost_on set). Minimum-width units keep the gate line
-* near 1.4 pF, so it settles in a few hundred ns on its 2 uA (0.5 x 25 um units gave 15 pF and 3 us).
+* near 1.4 pF, so it settles in a few hundred ns on its 4 uA (0.5 x 25 um units gave 15 pF and 3 us).
 * The filter resistor is rppd, because with rhigh the trim sweep's second pseudo-transient start
 * went to NaN.
 Xtrim_filter nbias trim_bias vss rppd w=0.5u l=200u b=0 ; 100 kohm
@@ -105,7 +107,7 @@ Xtrim_hold trim_bias vss cap_cmim w=18u l=18u ; 0.5 pF
 Xtrim_feed_lv trim_feed trim_bias vss vss sg13_lv_nmos w=8u l=1u ; 25 uA
 Xtrim_feed_hv trim_pref iref trim_feed vss sg13_hv_nmos w=4u l=0.5u
 Xtrim_pref trim_pref trim_pref vcc vcc sg13_hv_pmos w=25u l=2u ng=5
-Xtrim_pout trim_gate trim_pref vcc vcc sg13_hv_pmos w=2u l=2u ; 2 uA
+Xtrim_pout trim_gate trim_pref vcc vcc sg13_hv_pmos w=4u l=2u ; 4 uA
 Xtrim_diode trim_gate trim_gate vss vss sg13_lv_nmos w=0.15u l=7.5u m=32
 Xtrim_unit0 trim_d0 trim_gate vss vss sg13_lv_nmos w=0.15u l=7.5u m=1
 Xtrim_unit1 trim_d1 trim_gate vss vss sg13_lv_nmos w=0.15u l=7.5u m=2
@@ -122,7 +124,7 @@ Xtrim_sw5 trim_sum trim5 trim_d5 vss sg13_hv_nmos w=1u l=0.45u
 Xtrim_ref trim_sum trim_sum vcc vcc sg13_hv_pmos w=16u l=4u ng=2
 Xtrim_source out trim_sum vcc vcc sg13_hv_pmos w=16u l=4u ng=2
 Xtrim_sink_hv out iref trim_sink vss sg13_hv_nmos w=1u l=0.45u
-Xtrim_sink_lv trim_sink trim_gate vss vss sg13_lv_nmos w=0.15u l=7.5u m=32 ; 2 uA, balances code 32
+Xtrim_sink_lv trim_sink trim_gate vss vss sg13_lv_nmos w=0.15u l=7.5u m=32 ; 4 uA, balances code 32
 
 * WIRE LOADS
 Cwout out vss 10f ; pump output route to the filter
