@@ -76,6 +76,8 @@ let n = 0
 let tx = 0
 let tprev = 0
 let k = 1
+* The scan stops at the last crossing, so no measurement runs past the data and fails.
+meas tran tlast when v(clkout_p)=v(clkout_n) cross=LAST
 while k <= ncross
   meas tran tx when v(clkout_p)=v(clkout_n) cross=$&k
   if tx <= tprev
@@ -85,6 +87,9 @@ while k <= ncross
   let tprev = tx
   let n = n + 1
   let k = k + 1
+  if tx >= tlast
+    break
+  end
 end
 echo crossings = $&n
 
