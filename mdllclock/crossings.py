@@ -151,6 +151,8 @@ def main(argv):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--only", nargs="*", default=None, help="crossing names")
+    parser.add_argument("--block", nargs="*", default=None,
+                        help="run these blocks again and replace their rows in the last results")
     options = parser.parse_args(argv[1:])
     if options.table:
         write_table()
@@ -161,9 +163,18 @@ def main(argv):
         return 2
 
     jobs = [(crossing, block, path) for crossing in crossings
-            for block, path in [*TESTBENCHES.items(), (RELEASE_NAME, None)]]
+            for block, path in [*TESTBENCHES.items(), (RELEASE_NAME, None)]
+            if options.block is None or block in options.block]
+    if not jobs:
+        print("no block of that name", file=sys.stderr)
+        return 2
     with ThreadPoolExecutor(options.jobs) as pool:
         rows = list(pool.map(lambda job: one(*job), jobs))
+    if options.block is not None:
+        with open(RESULTS, newline="") as handle:
+            last = list(csv.DictReader(handle))
+        fresh = {(row["crossing"], row["block"]): row for row in rows}
+        rows = [fresh.pop((row["crossing"], row["block"]), row) for row in last] + list(fresh.values())
 
     table = RESULTS
     fields = ["crossing", "block", "bench", "status", "npn", "over_rule", "vce_max", "vce_device",
