@@ -160,6 +160,37 @@ Detector
 - In ngspice a one-element vector can't be indexed, and the failed ``let``
   keeps its old value, so one quick-mode case ran at the wrong error. The
   testbench's case lists hold at least two values.
+- With the repaired detector the loop settled about 5 ps off lock at
+  tt_27C (+4.5 to +4.9 ps over its last periods, development run of the
+  loop bench on the whole repaired tree), with the TRIM code from the trim
+  sweep's square 300 mV CLKOUT. The detector's offset depends on the edge
+  shape, and the ring gives about 180 mV per side with 110 ps edges. The
+  trim sweep and the release deck now take the ring's own levels and edges
+  at each corner (from the injection testbench). Their static offset then
+  came to 13.9 ps at tt_27C and 16.8 ps at ff_m40C, past the +-2 uA bleed,
+  so the trim search ended at code 0. The bleed now spans +-4 uA, and the
+  loop at tt_27C locks in 19 periods with a period error of 1.95 ps.
+- The loop at ss_125C, three attempts, all development runs of the loop
+  bench on the tree of the time:
+
+  1. The detector repairs alone (old pump and line bias): from period 36
+     the error stayed within 5 ps, but over the last periods it alternated
+     with a growing amplitude (-0.36, +1.16, -1.09, ..., -2.38 ps).
+  2. With the repaired pump and line bias, TRIM from square clocks: lock in
+     26 periods, period error 0.28 ps, spur -61 dBc, 70.3 mW. This is the
+     best figure at ss_125C. The alternation was there too, growing from
+     0.2 to 0.46 ps over the last eight periods.
+  3. The final tree (ring-shaped trim clocks, +-4 uA bleed): the error
+     settled near -4 ps by period 30, then broke into a period-two
+     oscillation that grew about 1.6 times every two periods, to -68 ps at
+     the end of the run.
+
+  A growth of 1.6 in two periods means the loop's gain near zero error is
+  about 2.3 there, ten times what the pump and line give. The
+  likely cause, not checked by a run, is the new MISSED rule firing on
+  small late errors at ss_125C, where the arm latch is slowest, so that a
+  few ps of late error draws the full missed-injection correction. Not
+  fixed.
 - With the DN2 gate and MISSED powered in lock, the loop bench's untrimmed
   offset at ss_125C moved from -4.95 ps to +9.02 ps (the sign-off runs
   before and after), and TRIM from 48 to 3. The cause was not isolated,
