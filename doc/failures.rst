@@ -185,6 +185,11 @@ Detector
      oscillation that grew about 1.6 times every two periods, to -68 ps at
      the end of the run.
 
+  At ff_m40C the final tree settles near -2 ps and then alternates
+  between about -5.6 and +1.9 ps to the end of its run (development run of
+  the loop bench), where the old detector had locked in 27 periods. The
+  detector-only run there alternated between +4.7 and +6.6 ps.
+
   A growth of 1.6 in two periods means the loop's gain near zero error is
   about 2.3 there, ten times what the pump and line give. The
   likely cause, not checked by a run, is the new MISSED rule firing on
