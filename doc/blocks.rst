@@ -78,5 +78,5 @@ Behaviour at the pins
   it. UP is set by CLKIN and DN1 by CLKOUT once the window has armed the
   detector, and both reset together.
 - ``trim`` is an offset-binary code. Code 32 bleeds nothing, and each
-  step moves 62.5 nA, positive into VCTRL for codes above 32.
+  step moves 125 nA, positive into VCTRL for codes above 32.
 - ``band`` is binary, ``band4`` the MSB. A higher code is faster.

@@ -56,7 +56,7 @@ Ports
    * - trim0 to trim5
      - in
      - 1.2 V
-     - pump balance, offset binary, code 32 bleeds nothing, 62.5 nA a step
+     - pump balance, offset binary, code 32 bleeds nothing, 125 nA a step
    * - swap, n8
      - in
      - 1.2 V
@@ -102,9 +102,10 @@ Measured figures
 ----------------
 
 All figures are from the schematic (``circuits/`` with the kit's junction
-areas and estimated wire loads), measured by the blocks and loop benches in
-one ``signoff run signoff/mdll.toml`` on a clean clone, the run that
-``.ci/run`` makes. None comes from an extracted layout or from the model.
+areas and estimated wire loads), measured by the blocks, release and loop
+benches in one ``signoff run signoff/mdll.toml`` on a clean clone of
+commit e5366e8, the run that ``.ci/run`` makes. None comes from an extracted
+layout or from the model.
 
 .. list-table::
    :header-rows: 1
@@ -116,107 +117,171 @@ one ``signoff run signoff/mdll.toml`` on a clean clone, the run that
      - ff_m40C
    * - lowest frequency, band 0, VCTRL 0.8 V (GHz)
      - at most 2.3
-     - 1.686
-     - 1.242
-     - 2.399
+     - 1.521
+     - 1.122
+     - 2.168
    * - highest frequency, band 31, VCTRL 1.8 V (GHz)
      - at least 3.3
-     - 4.448
-     - 3.306
-     - 6.090
+     - 4.744
+     - 3.551
+     - 6.472
    * - least band overlap (%)
      - at least 15
-     - 57.4
-     - 57.5
-     - 56.6
-   * - band nearest 3.2 GHz at VCTRL 1.3 V
+     - 45.9
+     - 42.4
+     - 45.2
+   * - bands whose fine range holds 3.2 GHz
      -
-     - 14
-     - 31
+     - 12 to 15
+     - 25 to 30
+     - 4 to 5
+   * - bands whose fine range holds 2.4 GHz
+     -
+     - 5 to 6
+     - 13 to 15
+     - 0 to 1
+   * - band that the search picks at VCTRL 1.3 V
+     -
+     - 13
+     - 27
      - 4
    * - fine range in that band (% of frequency)
      -
-     - 10.7
-     - 9.2
-     - 12.7
-   * - N times dT/dV, slow end / fast end (ps/V)
+     - 10.9
+     - 9.7
+     - 13.0
+   * - N times dT/dV over 100 mV at 0.8 V / 1.8 V in that band (ps/V)
      - near 250
-     - 284 / 258
-     - 240 / 225
-     - 339 / 292
+     - 292 / 246
+     - 248 / 217
+     - 358 / 292
    * - driver delay into 200 fF per side (ps)
      - at most 40 (stretch)
-     - 17.2
+     - 17.3
      - 21.3
      - 13.9
    * - VCTRL step when boost_on falls in lock (mV)
      - at most 5 (project row)
-     - 0.21
-     - 0.87
-     - 0.07
+     - 1.20
+     - 2.29
+     - 1.54
    * - band chosen by the loop bench's search
      -
-     - 14
-     - 31
-     - 3
+     - 13
+     - 27
+     - 4
    * - TRIM code from the loop bench's static-offset sweep
      -
-     - 12
-     - 3
-     - 17
+     - 11
+     - 18
+     - 10
    * - static offset of detector and pump at TRIM 32 (ps, nominal 0.6 pF and 400 uA)
      -
-     - 7.53
-     - 9.02
-     - 7.25
+     - 13.73
+     - 7.60
+     - 16.78
    * - period error of the first reference period (ps)
      - at least 20
-     - 116.2
-     - 126.7
-     - 34.8
+     - 158.0
+     - 141.5
+     - 99.8
    * - reference periods to lock
      - at most 40
-     - 29
-     - not measured
-     - 27
+     - 19
+     - not locked
+     - not locked
    * - period error in lock, mean of the last 10 periods (ps)
      - at most 4 (extracted)
-     - 1.63
+     - 1.95
      - not measured
-     - 2.72
+     - not measured
    * - reference spur from that period error (dBc)
      - at most -35
-     - -45.6
+     - -44.1
      - not measured
-     - -41.2
+     - not measured
    * - power of both supplies in lock (mW)
      - at most 80 at tt_27C
-     - 75.3
+     - 76.9
      - not measured
-     - 84.6
+     - not measured
 
-The loop does not lock at ss_125C within its 56 periods, so it has no lock,
-period-error or spur figure there. A development run of the loop deck there
-with the detector's outputs saved gave UP and DN1 of nearly the same width
-while the period error was near 100 ps, and the cause is not found yet. In lock the detector draws 7.61 mA at tt_27C (pdc testbench),
-against 5.9 mA in the budget, because its DN2 gate and MISSED now run
-whenever the pump does.
+At ss_125C the loop settles near -4 ps by period 30 and then breaks into a period-two oscillation that grows about 1.6 times every two periods, to -68 ps at the end of the run. At ff_m40C it settles near -2 ps and then alternates between about -5.6 and +1.9 ps. The failure notes give the three attempts at ss_125C and the likely cause.
+
+The trim sweep and the release deck clock the detector with CLKOUT shaped
+as the ring gives it at each corner (levels and edges from
+``benches/inject_tb.sp``). The static offset is scaled to ps with the
+nominal 0.6 pF and 400 uA at every corner, while the filter now comes to
+0.71 pF at tt_27C (pump testbench), so the scaled figures are about 15 %
+low. The TRIM bleed spans +-4 uA in 64 steps.
+
+Block figures from the block testbenches (schematic, development runs of
+the committed testbenches, not part of CI):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_27C
+     - ss_125C
+     - ff_m40C
+     - Testbench
+   * - EARLY's flip point, INWIN's edges (ps)
+     - -1; -23, +23
+     - -1; -29, +31
+     - -3; -19, +15
+     - ``pdc_tb.sp -D window``
+   * - detector current in lock (mA, budget 5.9)
+     - 8.57
+     -
+     -
+     - ``pdc_tb.sp`` quick cases
+   * - TRIM bleed 10 ns after ``pump_on``, against settled (%)
+     - -0.02
+     - -0.15
+     - -0.01
+     - ``pump_tb.sp``
+   * - pump idle current into VCTRL at 1.3 V (nA, at most 200)
+     - -54
+     - -413
+     - +7
+     - ``pump_tb.sp``
+   * - pump current in lock / boosting / standby (mA)
+     - 2.67 / 4.24 / 0.82
+     -
+     -
+     - ``pump_tb.sp``
+   * - filter capacitance (pF)
+     - 0.709
+     - 0.738
+     - 0.679
+     - ``pump_tb.sp``
+   * - DN2 charge into a following source at 0.8 / 1.3 / 1.8 V (%)
+     - 84 / 99.4 / 99.0
+     - 80 / 98.4 / 97.7
+     - 85 / 99.5 / 99.6
+     - ``filter_tb.sp``
+
+These block figures come from runs on the circuits of this tree except the
+TRIM step, which was 62.5 nA in those pump testbench runs.
 
 Plots
 -----
 
-``doc/plots/lock_tt_27C.png`` shows the period error of each reference
-period and VCTRL through the loop bench's run at tt_27C, and
-``doc/plots/tuning_tt_27C.png`` the line's frequency against band code at
-VCTRL 0.8, 1.3 and 1.8 V. Both are schematic, from the run above, drawn by
-``mdllclock/plots.py`` as ``make loop`` and ``make line`` draw them.
+``doc/plots/lock_tt_27C.png``, ``lock_ss_125C.png`` and ``lock_ff_m40C.png``
+show the period error of each reference period and VCTRL through the loop
+bench's run at each corner, and ``doc/plots/tuning_tt_27C.png`` the line's
+frequency against band code at VCTRL 0.8, 1.3 and 1.8 V. All are schematic,
+from the run above, drawn by ``mdllclock/plots.py`` (``make lock-plots`` and
+the tuning plot of ``make line``, from that run's waveforms and table).
 
 Run times
 ---------
 
 CPU times are those that each ngspice run of the benches printed in the run
-above, with all six bench corners running side by side on an 8-core machine
-that ran nothing else.
+above, with all nine bench corners running side by side on an 8-core machine
+that also ran the line bench's crossings and the drift run, so they are not
+idle-machine figures.
 
 .. list-table::
    :header-rows: 1
@@ -227,34 +292,37 @@ that ran nothing else.
      - ff_m40C (s)
    * - blocks: line sweep, 96 points
      - 613
-     - 530
-     - 704
-   * - blocks: boost release
+     - 500
+     - 712
+   * - blocks: local gain, 4 points
+     - 20
+     - 26
      - 29
-     - 30
-     - 25
-   * - loop: closed loop, 56 periods
-     - 1551
-     - 1307
-     - 1855
-   * - loop: trim sweep
-     - 121
-     - 122
-     - 150
+   * - release: boost release
+     - 37
+     - 33
+     - 43
    * - loop: band search, 5 line points
-     - 32
-     - 29
-     - 39
+     - 41
+     - 35
+     - 45
+   * - loop: trim sweep, careful start
+     - 301
+     - 293
+     - 330
+   * - loop: closed loop, 56 periods
+     - 1220
+     - 1017
+     - 1616
 
-Outside the sign-off run, the pdc testbench (``benches/pdc_tb.sp``, all 36
-cases) took 593 s of CPU at tt_27C, run alone. It gave the 7.61 mA above.
+The loop bench took 26 CPU minutes at tt_27C, 22 at ss_125C and 33 at ff_m40C (band search, trim sweep and closed loop). At ff_m40C that is over the 30 minutes a corner past which the specification asks for its two-run form, which is not built. A development run of the loop bench at ff_m40C on a less loaded machine, with the detector before its repairs and without the trim sweep's careful start, took 21 minutes. The whole ``.ci/run`` took 34 min 28 s of wall time. Each bench's ``minutes`` in ``signoff/mdll.toml`` is at least twice its longest corner (blocks 60, release 5, loop 120).
 
-The whole ``.ci/run`` took 34 min 21 s of wall time, with the blocks and
-loop benches at all three corners side by side. Each bench's ``minutes`` in
-``signoff/mdll.toml`` is at least twice its longest corner (blocks 60, loop
-120). The loop bench takes 28 CPU minutes at tt_27C, 24 at ss_125C and 34
-at ff_m40C. At ff_m40C that is over the 30 minutes a corner past which the
-specification asks for its two-run form, which is not built yet.
+Outside the sign-off run: the pdc testbench's window sweep took 787 to
+948 s of CPU a corner, the pump testbench 402 to 471 s, the filter
+testbench 48 to 67 s, the divider check (``mdllclock.divider``) 617 to
+697 s, the enable testbench 153 to 179 s, the injection testbench 144 to
+174 s, the line step testbench 184 s at tt_27C, and the behavioural loop
+40 s at tt_27C.
 
 Not measured yet
 ----------------

@@ -345,7 +345,10 @@ what has been done about it so far.
        the start only: the loop's transient is the deck's own ``.tran``,
        paused 2 ps in to relax chgtol to 1e-15, which cut its accepted
        steps by a third.
-     - The CPU times in the datasheet, from the clean-clone CI run.
+     - The CPU times in the datasheet, from the clean-clone CI run: 26, 22
+       and 33 CPU minutes (tt_27C, ss_125C, ff_m40C) on a loaded machine,
+       so ff_m40C is still over 30 and the two-run form is not built (open
+       item ``loop_time``).
    * - TR-11
      - The isolation gate in series with the pump dips the pump's output
        during a boost pulse at ss_125C.
@@ -362,8 +365,9 @@ what has been done about it so far.
      - Not fixed. The DN1 off side leaks with its 264 mV base swing, and
        400 mV needs gain in the DN1 drive.
      - The pump testbench's idle current at every corner, and ``make drift``
-       (offset over -40 to 125 C with TRIM frozen); open item
-       ``pump_dc_ss``.
+       (offset over -40 to 125 C with TRIM frozen at its 27 C code, typical
+       process): -0.63 to +0.28 ps, a spread of 0.92 ps. The slow process
+       is not run. Open item ``pump_dc_ss``.
    * - TR-13
      - The detector had a dead spot near +110 to +135 ps.
      - moderate

@@ -271,7 +271,10 @@ Pump and filter
   testbench). The DN1 off side leaks about 0.36 uA with its 264 mV base
   swing, and DN2's out side adds about 0.38 uA with boost set (sensitivity
   run on a scratch deck). A 400 mV swing needs gain in the DN1 drive, as
-  UP's has. Not fixed.
+  UP's has. Not fixed. With TRIM frozen at its 27 C code the offset moves
+  only 0.92 ps from -40 to 125 C at the typical process (``make drift``).
+  On the pump and detector before their repairs the same run gave a drift
+  of 13 mV/ns at 85 C and did not start at 125 C.
 
 Bias and level shifters
 -----------------------

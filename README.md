@@ -30,25 +30,25 @@ discharge path closes the loop from the fast side.
 
 ## Results
 
-The closed loop on transistors locks at the typical and the fast corner. The
-figures below come from one `signoff run signoff/mdll.toml` on this tree (the
-run `.ci/run` makes, on a clean clone), on the schematic at the corners of the
-specification. Nothing is drawn or extracted yet, and no figure comes from
-the z-domain model, which is not built.
+The closed loop on transistors locks at the typical corner. At the slow and the fast corner the repaired detector leaves a period-two oscillation near lock, so the loop does not hold lock there. The figures below come from one `signoff run signoff/mdll.toml` on
+this tree (the run `.ci/run` makes, on a clean clone of commit e5366e8), on
+the schematic at the corners of the specification. Nothing is drawn or
+extracted yet, and no figure comes from the z-domain model, which is not
+built.
 
 | Row | Limit | tt_27C | ss_125C | ff_m40C | Bench | Status |
 |---|---|---|---|---|---|---|
-| line_low | at most 2.3 GHz | 1.686 | 1.242 | 2.399 | blocks | missed at ff_m40C |
-| line_high | at least 3.3 GHz | 4.448 | 3.306 | 6.090 | blocks | met |
-| band_overlap | at least 15 % | 57.4 | 57.5 | 56.6 | blocks | met |
-| driver_delay (stretch) | at most 40 ps | 17.2 | 21.3 | 13.9 | blocks | met |
-| boost_release (project) | at most 5 mV | 0.21 | 0.87 | 0.07 | release | met |
-| lock_typical | at most 40 cycles | 29 | | | loop | met |
-| lock_corners | at most 40 cycles | 29 | not measured | 27 | loop | missed at ss_125C |
-| lock_start | at least 20 ps | 116.2 | 126.7 | 34.8 | loop | met |
-| period_error | at most 4 ps | 1.63 | not measured | 2.72 | loop | met where locked, on the schematic |
-| spur | at most -35 dBc | -45.6 | not measured | -41.2 | loop | met where locked |
-| power | at most 80 mW | 75.3 | | | loop | met |
+| line_low | at most 2.3 GHz | 1.521 | 1.122 | 2.168 | blocks | met |
+| line_high | at least 3.3 GHz | 4.744 | 3.551 | 6.472 | blocks | met |
+| band_overlap | at least 15 % | 45.9 | 42.4 | 45.2 | blocks | met |
+| driver_delay (stretch) | at most 40 ps | 17.3 | 21.3 | 13.9 | blocks | met |
+| boost_release (project) | at most 5 mV | 1.20 | 2.29 | 1.54 | release | met |
+| lock_typical | at most 40 cycles | 19 | | | loop | met |
+| lock_corners | at most 40 cycles | 19 | not locked | not locked | loop | missed at ss_125C and ff_m40C |
+| lock_start | at least 20 ps | 158.0 | 141.5 | 99.8 | loop | met |
+| period_error | at most 4 ps | 1.95 | not measured | not measured | loop | met at tt_27C on the schematic, not measured elsewhere |
+| spur | at most -35 dBc | -44.1 | not measured | not measured | loop | met at tt_27C, not measured elsewhere |
+| power | at most 80 mW | 76.9 | | | loop | met |
 | jitter, relock, cold_lock, cold_lock_2g4, bandwidth, agreement | see the specification | no figure | no figure | no figure | model | not built |
 | trim_mismatch | at most 2 ps | no figure | | | offset | not built |
 | logic and flow rows | see the specification | no figure | | | logic, flow | not built |
@@ -59,30 +59,33 @@ and runs 56 periods in all:
 
 | Loop bench step | tt_27C | ss_125C | ff_m40C |
 |---|---|---|---|
-| band from the binary search at VCTRL 1.3 V | 14 | 31 | 3 |
-| TRIM code that stops VCTRL's drift | 12 | 3 | 17 |
-| static offset of detector and pump before trim (ps) | 7.53 | 9.02 | 7.25 |
-| CPU time of the closed-loop run (s) | 1551 | 1307 | 1855 |
+| band from the binary search at VCTRL 1.3 V | 13 | 27 | 4 |
+| TRIM code that stops VCTRL's drift | 11 | 18 | 10 |
+| static offset of detector and pump before trim (ps) | 13.73 | 7.60 | 16.78 |
+| CPU time of the closed-loop run (s) | 1220 | 1017 | 1616 |
 
-At ss_125C the loop starts 126.7 ps fast and corrects only about 0.5 ps a
-period, because the detector's UP and DN1 come out nearly equal there for so
-large an error (a development run with the detector's outputs saved). The
-untrimmed offset is scaled to ps with the nominal 0.6 pF and 400 uA at every
-corner. The whole loop bench takes 24 to 34 CPU minutes a corner, so at
-ff_m40C it is over the 30 minutes past which the specification asks for its
-two-run form, which is not built yet.
+At ss_125C the loop settles near -4 ps by period 30 and then breaks into a period-two oscillation that grows about 1.6 times every two periods, to -68 ps at the end of the run. At ff_m40C it settles near -2 ps and then alternates between about -5.6 and +1.9 ps. The failure notes give the three attempts at ss_125C and the likely cause. The untrimmed offset is scaled to ps with the nominal 0.6 pF and
+400 uA at every corner. The trim sweep clocks the detector with CLKOUT
+shaped as the ring's own at each corner.
 
-The lock transient at tt_27C (`doc/plots/lock_tt_27C.png`) and the tuning
-curves at tt_27C (`doc/plots/tuning_tt_27C.png`), both schematic, were drawn
-by `mdllclock/plots.py` from the waveform and the tuning table of that run.
+The lock transients (`doc/plots/lock_tt_27C.png`, `lock_ss_125C.png`,
+`lock_ff_m40C.png`) and the tuning curves at tt_27C
+(`doc/plots/tuning_tt_27C.png`), all schematic, were drawn by
+`mdllclock/plots.py` from the waveforms and the tuning table of that run.
 
 ![Lock transient at tt_27C](doc/plots/lock_tt_27C.png)
+
+![Lock transient at ss_125C](doc/plots/lock_ss_125C.png)
+
+![Lock transient at ff_m40C](doc/plots/lock_ff_m40C.png)
 
 ![Tuning curves at tt_27C](doc/plots/tuning_tt_27C.png)
 
 "Schematic" means the transistor netlist of `circuits/` with the kit's
-junction areas and estimated wire loads. The open items are listed, each with
-its reason, in `signoff/pending`, which CI prints.
+junction areas and estimated wire loads. Each block's shortest bench was
+also run at six crossings of process, passives, supply and temperature
+(`doc/crossings.rst`). The open items are listed, each with its reason, in
+`signoff/pending`, which CI prints.
 
 ## Running it
 
