@@ -129,4 +129,4 @@ prints the open items.
 | `mdllclock/` | the bench runner and the measurement code |
 | `signoff/` | the configuration, the locked limits and the open items |
 | `tests/` | tests of the measurement code, with their cases |
-| `doc/` | datasheet, block ports, design review, logic rules, failures |
+| `doc/` | datasheet, block ports, design review, logic rules, failures, crossings |
