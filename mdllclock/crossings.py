@@ -9,7 +9,6 @@ import argparse
 import csv
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -17,7 +16,7 @@ from pathlib import Path
 
 from . import stress, testbench
 from .bench import release_deck, release_step
-from .ngspice import FAILURE, ROOT, Corner, SimulationError, run
+from .ngspice import ROOT, Corner, SimulationError
 
 MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
 STDCELLS = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
@@ -90,19 +89,12 @@ def with_measures(text, root):
     return "\n".join(lines[:at] + extra + lines[at:]) + "\n", devices
 
 
-def run_testbench(crossing, block, path, folder):
+def run_testbench(crossing, path, folder):
     header = folder / "corner.spice"
     header.write_text(crossing.header())
     path = ROOT / path
     text, devices = with_measures(testbench.deck(path.read_text(), header, path.parent), folder)
-    (folder / "deck.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "deck.log").write_text(log)
-    failure = FAILURE.search(log)
-    if done.returncode != 0 or failure:
-        raise SimulationError(failure.group(0).strip() if failure else f"exit code {done.returncode}")
-    return log, devices
+    return testbench.simulate("deck", text, folder), devices
 
 
 def lock_corner(crossing, folder):
@@ -119,19 +111,17 @@ def run_release(crossing, folder):
     corner = lock_corner(crossing, folder)
     # The release deck's start at 1 ns steps failed at typical_hot_high, so the crossings take the careful start.
     text, devices = with_measures(release_deck(corner, careful=True), folder)
-    log = run("release", text, folder)
+    log = testbench.simulate("release", text, folder)
     step = release_step(folder)
     return log + f"\nboost_release_mv = {abs(step) * 1e3:.4g}\n", devices
 
 
 def one(crossing, block, path):
-    # the kit's OSDI models and one thread a run, from the start-up file that make kit writes
-    os.environ["SPICE_USERINIT_DIR"] = str(ROOT / "build/spice")
     folder = ROOT / "build/crossings" / crossing.name / re.sub(r"\W+", "_", block)
     folder.mkdir(parents=True, exist_ok=True)
     row = {"crossing": crossing.name, "block": block, "bench": path or "release bench"}
     try:
-        log, devices = run_release(crossing, folder) if path is None else run_testbench(crossing, block, path, folder)
+        log, devices = run_release(crossing, folder) if path is None else run_testbench(crossing, path, folder)
         peaks = stress.peaks(log, devices)
     except (SimulationError, ValueError, OSError) as failure:
         return row | {"status": f"failed: {failure}"}
