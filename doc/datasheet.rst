@@ -321,8 +321,10 @@ Outside the sign-off run: the pdc testbench's window sweep took 787 to
 948 s of CPU a corner, the pump testbench 402 to 471 s, the filter
 testbench 48 to 67 s, the divider check (``mdllclock.divider``) 617 to
 697 s, the enable testbench 153 to 179 s, the injection testbench 144 to
-174 s, the line step testbench 184 s at tt_27C, and the behavioural loop
-40 s at tt_27C.
+174 s, the line step testbench 184 s at tt_27C, the behavioural loop
+40 s at tt_27C, and ``make drift`` about 140 to 175 s a temperature. The
+crossings' CPU is not recorded per run, because their runs share one
+process whose CPU print counts every run that has ended.
 
 Not measured yet
 ----------------
