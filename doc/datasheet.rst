@@ -206,7 +206,7 @@ layout or from the model.
      - not measured
      - not measured
 
-At ss_125C the loop settles near -4 ps by period 30 and then breaks into a period-two oscillation that grows about 1.6 times every two periods, to -68 ps at the end of the run. At ff_m40C it settles near -2 ps and then alternates between about -5.6 and +1.9 ps. The failure notes give the three attempts at ss_125C and the likely cause.
+At ss_125C the loop settles near -4 ps by period 30 and then breaks into a period-two oscillation that grows about 1.6 times every two periods, to -68 ps at the end of the run. At ff_m40C it settles near -2 ps and then alternates between about -5.6 and +1.9 ps. The failure notes give the three attempts at ss_125C and what a run with the detector's outputs saved showed.
 
 The trim sweep and the release deck clock the detector with CLKOUT shaped
 as the ring gives it at each corner (levels and edges from

@@ -191,11 +191,16 @@ Detector
   detector-only run there alternated between +4.7 and +6.6 ps.
 
   A growth of 1.6 in two periods means the loop's gain near zero error is
-  about 2.3 there, ten times what the pump and line give. The
-  likely cause, not checked by a run, is the new MISSED rule firing on
-  small late errors at ss_125C, where the arm latch is slowest, so that a
-  few ps of late error draws the full missed-injection correction. Not
-  fixed.
+  about 2.3 there, ten times what the pump and line give. A copy of the
+  CI run's loop deck at ss_125C with the detector's outputs saved (964 s
+  CPU) showed that MISSED never fires and DN2 stays silent after boost.
+  UP and DN1 are both 62 to 70 ps wide in lock, and their difference
+  alternates from period 47 on with a growing amplitude (+11, +3, +11,
+  +3, +18, 0, +21, -6, +21, -15, +32, -26 ps of UP less DN1). The
+  oscillation thus passes through an ordinary detector response, and the
+  excess gain must come from the pump, the filter or the ring within one
+  reference period. The proportional kick through R1, with the ring's lag
+  behind VCTRL, is the next suspect. Not fixed.
 - With the DN2 gate and MISSED powered in lock, the loop bench's untrimmed
   offset at ss_125C moved from -4.95 ps to +9.02 ps (the sign-off runs
   before and after), and TRIM from 48 to 3. The cause was not isolated,

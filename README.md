@@ -64,7 +64,7 @@ and runs 56 periods in all:
 | static offset of detector and pump before trim (ps) | 13.73 | 7.60 | 16.78 |
 | CPU time of the closed-loop run (s) | 1220 | 1017 | 1616 |
 
-At ss_125C the loop settles near -4 ps by period 30 and then breaks into a period-two oscillation that grows about 1.6 times every two periods, to -68 ps at the end of the run. At ff_m40C it settles near -2 ps and then alternates between about -5.6 and +1.9 ps. The failure notes give the three attempts at ss_125C and the likely cause. The untrimmed offset is scaled to ps with the nominal 0.6 pF and
+At ss_125C the loop settles near -4 ps by period 30 and then breaks into a period-two oscillation that grows about 1.6 times every two periods, to -68 ps at the end of the run. At ff_m40C it settles near -2 ps and then alternates between about -5.6 and +1.9 ps. The failure notes give the three attempts at ss_125C and what a run with the detector's outputs saved showed. The untrimmed offset is scaled to ps with the nominal 0.6 pF and
 400 uA at every corner. The trim sweep clocks the detector with CLKOUT
 shaped as the ring's own at each corner.
 
