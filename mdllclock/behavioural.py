@@ -11,7 +11,6 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, testbench, waves
-from .crossings import STDCELLS
 from .ngspice import ROOT, SimulationError
 
 TESTBENCH = ROOT / "benches/behavioural/loop_tb.sp"
@@ -73,8 +72,8 @@ def loop_deck(text, blocks=(), band=16, trim=32):
 
     # kit cells used by any swapped block, loaded once ahead of the blocks
     if cells:
-        text = re.sub(r"^\* BLOCKS$", f"* BLOCKS\n.include {STDCELLS}", text, count=1, flags=re.MULTILINE)
-        if STDCELLS not in text:
+        text = re.sub(r"^\* BLOCKS$", f"* BLOCKS\n.include {testbench.STDCELLS}", text, count=1, flags=re.MULTILINE)
+        if testbench.STDCELLS not in text:
             raise SimulationError("the loop deck has no * BLOCKS line to load the kit cells under")
     return text
 
@@ -116,7 +115,7 @@ def report(data):
     last = np.abs(errors[-10:])
     print(f"lock_cycles = {locked}")
     print(f"periods_after_lock = {len(errors) - locked}")
-    print(f"locked_error_ps = {last.mean() * 1e12:.2f}")
+    print(f"locked_error_ps = {measure.locked_period_error(errors) * 1e12:.2f}")
     print(f"locked_error_max_ps = {last.max() * 1e12:.2f}")
     window = data["time"] >= times[-10]
     span = data["time"][window]

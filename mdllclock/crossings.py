@@ -19,7 +19,6 @@ from .bench import release_deck, release_step
 from .ngspice import ROOT, Corner, SimulationError
 
 MODELS = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
-STDCELLS = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 VCE_RULE = 1.4
 FIGURE = re.compile(r"^\s*([a-z][\w.]*)\s*=\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)", re.IGNORECASE | re.MULTILINE)
 
@@ -102,7 +101,7 @@ def lock_corner(crossing, folder):
     header = folder / "corner.spice"
     header.write_text(crossing.header())
     cells = folder / "cells.spice"
-    cells.write_text(f".include {STDCELLS}\n" + "".join(f".include {ROOT / 'circuits' / cell}.sp\n" for cell in RELEASE_CELLS))
+    cells.write_text(f".include {testbench.STDCELLS}\n" + "".join(f".include {ROOT / 'circuits' / cell}.sp\n" for cell in RELEASE_CELLS))
     return Corner(crossing.name, crossing.vdd, crossing.vcc, crossing.temp, header, cells, folder)
 
 

@@ -8,6 +8,7 @@ from . import stress
 from .ngspice import ROOT, SimulationError, run
 
 CORNERS = ("tt_27C", "ss_125C", "ff_m40C")
+STDCELLS = os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
 CORNER_INCLUDE = re.compile(r"^\s*\.include\s+\S*build/corners/\S+\s*$", re.IGNORECASE | re.MULTILINE)
 
 

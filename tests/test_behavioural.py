@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from mdllclock import behavioural, testbench
-from mdllclock.crossings import STDCELLS
+from mdllclock.testbench import STDCELLS
 from mdllclock.ngspice import SimulationError
 
 CASES = Path(__file__).parent / "cases"
