@@ -226,7 +226,10 @@ Review of the first transistor cut
 
 The first transistor cut was read as a netlist and its decks were run where
 a suspicion needed a figure. Each finding below is in our own words, with
-what has been done about it so far.
+what has been done about it so far. Every figure in the table is from the
+schematic, made by the testbench or run named in its last column, and the
+loop and release figures come from the clean-clone sign-off run that the
+datasheet names.
 
 .. list-table::
    :header-rows: 1

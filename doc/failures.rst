@@ -385,14 +385,15 @@ Benches and simulation
 - The loop bench's trim deck and the release deck started in 1 ns steps at
   default tolerances. Once the detector and pump repairs were in, the trim
   deck's first start went to NaN at ss_125C (the second, after its
-  ``alter``, passed), and the release deck's failed at 125 C and VCC
-  2.625 V in the crossings. The trim sweep takes the careful start now, as
+  ``alter``, passed; development run of the loop bench), and the release
+  deck's failed at 125 C and VCC 2.625 V in the crossings. The trim sweep takes the careful start now, as
   do the crossings' release decks.
 - With the line bias of TR-6 and the drain-switched pump together, the
   whole IP's pseudo-transient went to NaN at its first step at tt_27C in
   100 ps steps, with either detector, and the converter change of an
   earlier note (dump-side collectors at VCC) or ten times the dump bias did
-  not help. 50 ps steps got it through, so the careful start takes them.
+  not help (development copies of the loop deck at tt_27C, 40 ns each).
+  50 ps steps got it through, so the careful start takes them.
 - An option changed while a ``tran`` command is paused is ignored: ngspice
   writes it to the default options, and ``resume`` goes on with the
   command's own copy. The loop deck holds its transient as its own
