@@ -403,6 +403,14 @@ Benches and simulation
   aborted at 83.4 ns at tt_27C, and the ring ran 0.23 % slow at ff_m40C.
 - The start itself needs chgtol 1e-16. abstol 1e-13 alone, chgtol 1e-15,
   trtol 14 and 30 ps steps at default tolerances each failed at ff_m40C.
+- In the crossings every first run of the line step testbench was voided,
+  because its crossing scan ended on a measurement that failed past the
+  last crossing and ngspice logs that as an error. The scan now stops at
+  the last crossing (``cross=LAST``).
+- The bias start-up testbench found no operating point at -40 C in the
+  crossings slow_cold_low and typical_cold_high (its pseudo-transient went
+  to NaN in the bandgap's Q2). Not mended; the whole IP's loop deck starts
+  at ff_m40C.
 - Enable checks (``benches/enable_tb.sp``, ``benches/enable_ring_tb.sp``,
   every corner, on the pump and detector before their repairs): dropping
   ``pump_on`` let the UP drive's bases collapse while the UP source still
