@@ -2,7 +2,7 @@
 * The corner is the first include. Other corners run from a copy with that line changed.
 .include build/corners/tt_27C.spice
 .include circuits/pdc.sp
-.include benches/pdc/cml_in.sp
+.include benches/cml_stand_ins.sp
 
 .param err=0 tself=30p cal=1 pump=1 swap=0
 .param tref=2.5n tout=312.5p tedge=25p t0=1.5n tcq=25p
@@ -63,11 +63,11 @@ Vswhb swap_hb 0 {vcc*(1-swap)}
 * DETECTOR AND ITS LOADS
 Xdut clkin_p clkin_n clkout_p clkout_n sel_p sel_n divn_p divn_n swap_h swap_hb cal_on pump_on
 + up_p up_n dn1_p dn1_n dn2_p dn2_n early_p early_n inwin_p inwin_n iref vccd vdd vss pdc
-Xlup up_p up_n vcc vss pdc_cml_in
-Xldn1 dn1_p dn1_n vcc vss pdc_cml_in
-Xldn2 dn2_p dn2_n vcc vss pdc_cml_in
-Xlea early_p early_n vcc vss pdc_cml_in
-Xlin inwin_p inwin_n vcc vss pdc_cml_in
+Xlup up_p up_n vcc vss pair_load rload=600 rtail=2k
+Xldn1 dn1_p dn1_n vcc vss pair_load rload=600 rtail=2k
+Xldn2 dn2_p dn2_n vcc vss pair_load rload=600 rtail=2k
+Xlea early_p early_n vcc vss pair_load rload=600 rtail=2k
+Xlin inwin_p inwin_n vcc vss pair_load rload=600 rtail=2k
 
 .options method=trap
 .control
