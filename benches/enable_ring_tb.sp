@@ -9,7 +9,7 @@
 .include circuits/div34.sp
 .include circuits/pdc.sp
 .include circuits/filter.sp
-.include benches/cml_load.cir
+.include benches/cml_stand_ins.sp
 .include benches/supplies.cir
 
 * BAND OF THE LOOP'S LOCK AT EACH CORNER, PICKED FROM THE SUPPLY
@@ -73,13 +73,13 @@ Xfilter pump_out vctrl isolate_h isolate_hb preset_mid_h preset_mid_hb preset_fa
 + vmid vfast vcc vdd vss filter
 
 * LOADS: PUMP AND CONVERTER INPUTS, DRIVER AND CONVERTER ON THE CLOCKS
-Xload_up up_p up_n vcc vss cml_load
-Xload_dn1 dn1_p dn1_n vcc vss cml_load
-Xload_dn2 dn2_p dn2_n vcc vss cml_load
-Xload_early early_p early_n vcc vss cml_load
-Xload_inwin inwin_p inwin_n vcc vss cml_load
-Xload_driver clkout_p clkout_n vcc vss cml_load
-Xload_conv clkin_p clkin_n vcc vss cml_load
+Xload_up up_p up_n vcc vss pair_load rload=600 rtail=1.6k
+Xload_dn1 dn1_p dn1_n vcc vss pair_load rload=600 rtail=1.6k
+Xload_dn2 dn2_p dn2_n vcc vss pair_load rload=600 rtail=1.6k
+Xload_early early_p early_n vcc vss pair_load rload=600 rtail=1.6k
+Xload_inwin inwin_p inwin_n vcc vss pair_load rload=600 rtail=1.6k
+Xload_driver clkout_p clkout_n vcc vss pair_load rload=600 rtail=1.6k
+Xload_conv clkin_p clkin_n vcc vss pair_load rload=600 rtail=1.6k
 
 .options method=gear xmu=0.4 reltol=1e-4 gmin=1e-10 klu
 * The dividers and detector need the careful start of the whole IP: 100 ps steps at tight tolerances.

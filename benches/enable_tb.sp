@@ -5,7 +5,7 @@
 .include circuits/pdc.sp
 .include circuits/pump.sp
 .include circuits/filter.sp
-.include benches/cml_load.cir
+.include benches/cml_stand_ins.sp
 .include benches/supplies.cir
 
 * In lock cal_on rises at 9 ns and falls at 14 ns, and pump_on falls at 19 ns and rises at 24 ns.
@@ -69,8 +69,8 @@ Xpump up_p up_n dn1_p dn1_n dn2_p dn2_n pump_on boost_on trim0 trim1 trim2 trim3
 + pump_out iref_pump vcc vdd vss pump
 Xfilter pump_out vctrl isolate_h isolate_hb preset_mid_h preset_mid_hb preset_fast_h preset_fast_hb
 + vmid vfast vcc vdd vss filter
-Xload_early early_p early_n vcc vss cml_load
-Xload_inwin inwin_p inwin_n vcc vss cml_load
+Xload_early early_p early_n vcc vss pair_load rload=600 rtail=1.6k
+Xload_inwin inwin_p inwin_n vcc vss pair_load rload=600 rtail=1.6k
 
 .options method=gear xmu=0.4 reltol=1e-4 gmin=1e-10 klu
 .control

@@ -6,7 +6,7 @@
 .include circuits/bias.sp
 .include circuits/pdc.sp
 .include circuits/driver.sp
-.include benches/cml_load.cir
+.include benches/cml_stand_ins.sp
 .include benches/inject/dummy_copy.sp
 .include benches/supplies.cir
 
@@ -64,11 +64,11 @@ Xring clkin_p clkin_n sel_p sel_n clkout_p clkout_n band0 band1 band2 band3 band
 + vcc vdd vss ring
 Xpdc clkin_p clkin_n clkout_p clkout_n sel_p sel_n divn_p divn_n swap_h swap_hb cal_on pump_on
 + up_p up_n dn1_p dn1_n dn2_p dn2_n early_p early_n inwin_p inwin_n iref_pdc vcc vdd vss pdc
-Xload_up up_p up_n vcc vss cml_load
-Xload_dn1 dn1_p dn1_n vcc vss cml_load
-Xload_dn2 dn2_p dn2_n vcc vss cml_load
-Xload_early early_p early_n vcc vss cml_load
-Xload_inwin inwin_p inwin_n vcc vss cml_load
+Xload_up up_p up_n vcc vss pair_load rload=600 rtail=1.6k
+Xload_dn1 dn1_p dn1_n vcc vss pair_load rload=600 rtail=1.6k
+Xload_dn2 dn2_p dn2_n vcc vss pair_load rload=600 rtail=1.6k
+Xload_early early_p early_n vcc vss pair_load rload=600 rtail=1.6k
+Xload_inwin inwin_p inwin_n vcc vss pair_load rload=600 rtail=1.6k
 
 * DUMMY MUX COPIES WITH ADDED LOAD, DRIVEN FROM THE REAL CLOCK NODES WITHOUT LOADING THEM
 Ebp bp 0 clkin_p 0 1
@@ -81,10 +81,10 @@ Xcopy2 bp bn ap an ckr2_p ckr2_n cko2_p cko2_n vcc vss dummy_copy cload=40f
 Xcopy3 bp bn ap an ckr3_p ckr3_n cko3_p cko3_n vcc vss dummy_copy cload=80f
 
 * OTHER LOADS: DIVIDERS ON CLKOUT, DIVIDER AND CONVERTER ON CLKIN, DRIVER INTO THE CLOCK LOAD
-Xload_div2 clkout_p clkout_n vcc vss cml_load
-Xload_div34 clkout_p clkout_n vcc vss cml_load
-Xload_div34_ref clkin_p clkin_n vcc vss cml_load
-Xload_conv clkin_p clkin_n vcc vss cml_load
+Xload_div2 clkout_p clkout_n vcc vss pair_load rload=600 rtail=1.6k
+Xload_div34 clkout_p clkout_n vcc vss pair_load rload=600 rtail=1.6k
+Xload_div34_ref clkin_p clkin_n vcc vss pair_load rload=600 rtail=1.6k
+Xload_conv clkin_p clkin_n vcc vss pair_load rload=600 rtail=1.6k
 Xdriver clkout_p clkout_n out_p out_n iref_drv vcc vdd vss driver
 Cload_p out_p 0 200f
 Cload_n out_n 0 200f

@@ -35,9 +35,9 @@ Xring clkin_p clkin_n sel_p sel_n clkout_p clkout_n band0 band1 band2 band3 band
 + vcc vdd vss ring
 
 * CLKOUT LOADS: DETECTOR, DIVIDERS, DRIVER INTO THE CLOCK LOAD
-Xload_pdc clkout_p clkout_n vcc vss cml_load
-Xload_div2 clkout_p clkout_n vcc vss cml_load
-Xload_div34 clkout_p clkout_n vcc vss cml_load
+Xload_pdc clkout_p clkout_n vcc vss pair_load rload=600 rtail=1.6k
+Xload_div2 clkout_p clkout_n vcc vss pair_load rload=600 rtail=1.6k
+Xload_div34 clkout_p clkout_n vcc vss pair_load rload=600 rtail=1.6k
 Xdriver clkout_p clkout_n out_p out_n iref_drv vcc vdd vss driver
 Cload_p out_p 0 200f
 Cload_n out_n 0 200f

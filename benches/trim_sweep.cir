@@ -59,5 +59,5 @@ Xfilter pump_out vctrl isolate_h isolate_hb preset_mid_h preset_mid_hb preset_fa
 + vmid vfast vcc vdd vss filter
 
 * DETECTOR OUTPUT LOADS ON THE SAMPLERS
-Xload_early early_p early_n vcc vss cml_load
-Xload_inwin inwin_p inwin_n vcc vss cml_load
+Xload_early early_p early_n vcc vss pair_load rload=600 rtail=1.6k
+Xload_inwin inwin_p inwin_n vcc vss pair_load rload=600 rtail=1.6k

@@ -72,7 +72,7 @@ def line_sweep(corner, points, name):
     shared log must not count more aborted runs than there are short points.
     """
     params = {f"bit{bit}": 0 for bit in range(5)} | {"vctrl": VCTRL_MID}
-    bodies = ["benches/supplies.cir", "benches/cml_load.cir", "benches/line.cir"]
+    bodies = ["benches/supplies.cir", "benches/cml_stand_ins.sp", "benches/line.cir"]
     title = f"* {name}: ring line sweep at {corner.name}"
     files = [corner.folder / f"{name}_{index}.txt" for index in range(len(points))]
     for path in files:
@@ -220,7 +220,7 @@ def ring_clock(corner):
     return {"ring_high": high, "ring_low": low, "ring_edge": f"{edge:.4e}"}
 
 
-LOCKED_BODIES = ["benches/supplies.cir", "benches/cml_load.cir", "benches/trim_sweep.cir"]
+LOCKED_BODIES = ["benches/supplies.cir", "benches/cml_stand_ins.sp", "benches/trim_sweep.cir"]
 
 # BOOST RELEASE
 # boost_on falls 0.5 ns after a reference edge, in the quiet part of the period, and VCTRL is compared
