@@ -200,7 +200,47 @@ Detector
   oscillation thus passes through an ordinary detector response, and the
   excess gain must come from the pump, the filter or the ring within one
   reference period. The proportional kick through R1, with the ring's lag
-  behind VCTRL, is the next suspect. Not fixed.
+  behind VCTRL, was the next suspect.
+
+  A fourth round of runs took the oscillation apart, each on a copy of the
+  CI run's ss_125C loop deck with one change (development copies, 15 to 17
+  CPU minutes each, not in the repository):
+
+  - The edge times of the debug run show where the error comes from. When
+    the ring's own N-th rising edge came x early, the injected edge reached
+    CLKOUT about 0.5 to 0.6 x late, and the first period after it was
+    about 0.5 x long, so the next error had the other sign. During pull-in
+    the same slope was about -0.3. The injected cycle over-corrects the
+    ring's error.
+  - With the ring driven from an ideal VCTRL (pump, filter and detector
+    still in the deck, the loop open), the alternation still grew, from
+    -36 to +48 ps in 14 periods, until the ring missed every other
+    injection. The loop is not needed for the oscillation.
+  - With the detector also fed from ideal copies of CLKIN, CLKOUT and SEL,
+    the alternation decayed by only about 0.95 a period. Isolating CLKOUT
+    alone left a steady 4 ps alternation, and isolating CLKIN or SEL alone
+    changed nothing, so the detector's kick back into CLKOUT adds about
+    -0.3 to the injection's own -0.95.
+  - SEL delayed by 50 ps into the MUX made it worse (a steady +-21 ps
+    alternation in the closed loop), and the closed loop with VCTRL
+    filtered into the ring (20 kohm, 0.25 pF) grew at about 1.1 a period
+    instead of 1.6 in two.
+  - The detector isolated and a 20 kohm, 0.13 pF filter into the ring
+    together brought the closed loop within 2 ps, but the alternation still
+    grew slowly (0.9 to 2.7 ps over the last six periods).
+
+  The cause is the ring itself. Its three stages run near-sinusoidal, so
+  each stage's time constant is a large part of the half period, and when
+  the reference edge passes the MUX, D1 and D2 each still remembers when
+  the ring's own last edge went through it. A ring that came early leaves
+  every stage more settled, so the injected edge comes out late. At
+  ss_125C this gives a realignment factor near -1, and the detector's kick
+  on CLKOUT and the proportional kick through R1 take it past -1. Filters
+  and buffers alone leave the loop at the edge of stability, so the fix is
+  a ring whose stages settle within the half period (the open ring_swing
+  row) or an injection that overrides the stages' state, with a buffer
+  between CLKOUT and the detector and a pole between VCTRL and the line
+  bias. This is a change to the ring's architecture and is not made yet.
 - With the DN2 gate and MISSED powered in lock, the loop bench's untrimmed
   offset at ss_125C moved from -4.95 ps to +9.02 ps (the sign-off runs
   before and after), and TRIM from 48 to 3. The cause was not isolated,
@@ -425,6 +465,11 @@ Benches and simulation
   high whenever ``line_on`` or ``pump_on`` is, drop ``pump_on`` and
   isolate the filter before either falls, and raise ``pump_on`` only after
   the first injected edge. ``cal_on`` moved VCTRL by under 2 mV.
+- On the repaired tree ``benches/enable_ring_tb.sp`` stops at 9.74 ns at
+  tt_27C with a timestep too small in the ring's D1, just after the
+  divider's hold is released, with the 100 ps and with a 50 ps
+  pseudo-transient step. Its figures above can no longer be reproduced.
+  Not mended.
 - In the injection testbench (``benches/inject_tb.sp``) the injected cycle
   came out short by 18 ps at ss_125C with the bench's SEL timing and by
   8.4 ps with the divider's, because SEL's rise cuts the ring's N-th
