@@ -227,7 +227,9 @@ Detector
     instead of 1.6 in two.
   - The detector isolated and a 20 kohm, 0.13 pF filter into the ring
     together brought the closed loop within 2 ps, but the alternation still
-    grew slowly (0.9 to 2.7 ps over the last six periods).
+    grew slowly (0.9 to 2.7 ps over the last six periods). The same pair of
+    changes on the ff_m40C deck left a steady drift of the alternation from
+    3.4 to 5.8 ps peak to peak over the last 20 periods.
 
   The cause is the ring itself. Its three stages run near-sinusoidal, so
   each stage's time constant is a large part of the half period, and when
