@@ -19,7 +19,8 @@ Xsource s pgate vcc vcc sg13_hv_pmos w=60u l=0.5u ng=12 ; 400 uA
 
 * UP SWITCHES
 * lv PMOS for speed. s sits about 0.5 V under VCC and the gates swing from VCC - 0.4 V to VCC - 1.2 V,
-* so in operation no terminal pair exceeds 1.45 V (gate to drain at out = 0.8 V, VCC = 2.625 V).
+* so gate to drain reaches about 1.45 V at out = 0.8 V and VCC = 2.625 V, and about 1.8 V in standby,
+* over the 1.2 V rating. The pump testbench prints both.
 Xup_out out up_gate s s sg13_lv_pmos w=8u l=0.13u ng=4
 Xup_dump dump dump_gate s s sg13_lv_pmos w=8u l=0.13u ng=4
 
@@ -73,8 +74,8 @@ Xshift_dn1_p dn1_emit_p dn1_base_p vss rppd w=1u l=13.4u b=0 ; bases high near 1
 Xshift_dn1_n dn1_emit_n dn1_base_n vss rppd w=1u l=13.4u b=0
 Xspeed_dn1_p dn1_emit_p dn1_base_p cap_cmim w=10u l=10u
 Xspeed_dn1_n dn1_emit_n dn1_base_n cap_cmim w=10u l=10u
-* The sinks' drains sit behind resistors. Their capacitance slowed the followers' falling edge, and
-* DN1 lost 20 ps of its pulse at the larger swing.
+* The sinks' drains sit behind resistors. Their capacitance slowed the followers' falling edge at the
+* larger swing, and a 20 ps pulse gave 4 ps of charge in place of 13 ps (ss_125C).
 Xhide_dn1_p dn1_base_p dn1_hide_p vss rppd w=1u l=11.5u b=0
 Xhide_dn1_n dn1_base_n dn1_hide_n vss rppd w=1u l=11.5u b=0
 Xsink_dn1_p dn1_hide_p nbias vss vss sg13_lv_nmos w=8u l=1u m=4 ; 100 uA
@@ -89,7 +90,7 @@ Xdn1_tail dn1_sink nbias vss vss sg13_lv_nmos w=8u l=1u m=16 ; 400 uA
 
 * DN2 SWITCH
 * The idle side returns to vcc through an hv NMOS, so the dump follower never sources the 1.6 mA.
-* Its gate sits under VCC, which holds the idle collector under 1.3 V while DN2 fires. Through a
+* Its gate sits under VCC, which keeps the idle side's VCE under 1.3 V while DN2 fires. Through a
 * resistor the collector rose to VCC and the idle side saw 2.3 V.
 * The conducting side's base current drops across its shift resistor. With 7 kohm it took 73 mV of
 * the 0.29 V swing at ss_125C, and the out side leaked about 6 uA into VCTRL all through boost.
