@@ -282,28 +282,12 @@ foreach state 1 2 3 4 5
     let worst = peak
     set worst_name = drive_tail
   end
-  let across = abs(v(xpump_dc.pre_tail) - v(xpump_dc.pump_en))
-  let term = abs(v(xpump_dc.pre_tail) - v(xpump_dc.pre_sink))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.pump_en) - v(xpump_dc.pre_sink))
-  let across = (across + term + abs(across - term))/2
+  let across = abs(v(xpump_dc.pre_tail) - v(xpump_dc.nbias))
   let term = abs(v(xpump_dc.pre_tail) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.pump_en) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.pre_sink) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let peak = vecmax(across)
-  if peak > worst
-    let worst = peak
-    set worst_name = pre_sw
-  end
-  let across = abs(v(xpump_dc.pre_sink) - v(xpump_dc.nbias))
-  let term = abs(v(xpump_dc.pre_sink) - v(vss))
   let across = (across + term + abs(across - term))/2
   let term = abs(v(xpump_dc.nbias) - v(vss))
   let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.pre_sink) - v(vss))
+  let term = abs(v(xpump_dc.pre_tail) - v(vss))
   let across = (across + term + abs(across - term))/2
   let term = abs(v(xpump_dc.nbias) - v(vss))
   let across = (across + term + abs(across - term))/2

@@ -58,15 +58,15 @@ Xtop_hold vcc top cap_cmim w=24u l=24u ; keeps the off level through the gate ed
 * DN1 SWITCH
 * A pair ahead of the followers raises the base swing from 264 mV to 0.42 V (ff_m40C) and 0.5 V
 * (ss_125C), so the off side no longer leaks into out when hot.
-* The follower sinks stay on in standby, so the switch bases never rise over out and
-* forward-bias a collector while the tails are off.
+* The pre-amplifier and the follower sinks stay on in standby. So the switch bases never rise over out
+* and forward-bias a collector while the tails are off, and the switch keeps its drive whenever its
+* tail can conduct.
 Xpre_dn1_p pre_n dn1_p pre_emit vss npn13G2 Nx=1
 Xpre_dn1_n pre_p dn1_n pre_emit vss npn13G2 Nx=1
 Xpre_load_p vcc pre_p vss rppd w=1u l=3.9u b=0
 Xpre_load_n vcc pre_n vss rppd w=1u l=3.9u b=0
 Xpre_hv pre_emit iref pre_tail vss sg13_hv_nmos w=40u l=0.5u ng=4
-Xpre_sw pre_tail pump_en pre_sink vss sg13_lv_nmos w=16u l=0.13u ng=4
-Xpre_sink pre_sink nbias vss vss sg13_lv_nmos w=8u l=1u m=20 ; 500 uA
+Xpre_sink pre_tail nbias vss vss sg13_lv_nmos w=8u l=1u m=20 ; 500 uA
 Xfollow_top vcc follow_top vss rppd w=1u l=3u b=0 ; keeps the followers' VCE under 1.4 V cold
 Xfollow_dn1_p follow_top pre_p dn1_emit_p vss npn13G2 Nx=1
 Xfollow_dn1_n follow_top pre_n dn1_emit_n vss npn13G2 Nx=1
