@@ -834,6 +834,9 @@ foreach vo 0.8 1.3 1.8
   echo "standby at $vo V: preset_release_mv = $inj_v droop_mv = $droop_v leak_pa = $leak_v"
 end
 * TRIM BLEED AFTER PUMP_ON
+* This case integrates as the sign-off decks do. With trapezoidal integration and the default
+* tolerances the step collapsed 0.2 ns after pump_on rose at ss_125C.
+option method=gear xmu=0.4 reltol=1e-4 gmin=1e-10
 * pump_on rises at 20 ns with boost_on set, as when the loop closes. The bleed is taken as the
 * difference between codes 63 and 32, so the pump's own turn-on current drops out.
 alter vboost_dc dc = $vdv
