@@ -237,17 +237,22 @@ the committed testbenches, not part of CI):
      -
      - ``pdc_tb.sp`` quick cases
    * - TRIM bleed 10 ns after ``pump_on``, against settled (%)
-     - -0.02
-     - -0.15
-     - -0.01
+     - +0.025
+     - -0.082
+     - +0.086
      - ``pump_tb.sp``
    * - pump idle current into VCTRL at 1.3 V (nA, at most 200)
      - -54
-     - -413
-     - +7
+     - -118
+     - +12
+     - ``pump_tb.sp``
+   * - DN1 base swing (V, at least 0.4)
+     - 0.469
+     - 0.514
+     - 0.427
      - ``pump_tb.sp``
    * - pump current in lock / boosting / standby (mA)
-     - 2.67 / 4.24 / 0.82
+     - 3.15 / 4.71 / 1.39
      -
      -
      - ``pump_tb.sp``
@@ -257,13 +262,14 @@ the committed testbenches, not part of CI):
      - 0.679
      - ``pump_tb.sp``
    * - DN2 charge into a following source at 0.8 / 1.3 / 1.8 V (%)
-     - 84 / 99.4 / 99.0
-     - 80 / 98.4 / 97.7
-     - 85 / 99.5 / 99.6
+     - 84 / 99.1 / 99.1
+     - 81 / 98.0 / 97.9
+     - 85 / 98.9 / 99.6
      - ``filter_tb.sp``
 
-These block figures come from runs on the circuits of this tree except the
-TRIM step, which was 62.5 nA in those pump testbench runs.
+These block figures come from runs on the circuits of this tree, except the
+filter capacitance, which comes from a pump testbench run made before the
+DN1 pre-amplifier and the UP cascodes went in.
 
 Plots
 -----

@@ -322,6 +322,31 @@ Pump and filter
   only 0.92 ps from -40 to 125 C at the typical process (``make drift``).
   On the pump and detector before their repairs the same run gave a drift
   of 13 mV/ns at 85 C and did not start at 125 C.
+- A pre-amplifier pair ahead of the DN1 followers now gives DN1 about
+  0.5 V of base swing, and the idle current at ss_125C fell to about
+  -0.12 uA. In its first form the followers' falling edge slewed at
+  100 uA into the base sinks' drain capacitance, so a 20 ps pulse gave
+  3.6 ps of charge at ss_125C. The sinks now sit behind 3 kohm. Loads
+  of 3.46 um gave only 0.377 V of swing at ff_m40C, and larger ones cost
+  DN1 its linearity, so the loads are 3.9 um.
+- With the pre-amplifier's tail switched by ``pump_on``, the bleed was
+  4.3 % off 10 ns after ``pump_on`` at ff_m40C and DN1 lost its drive
+  while its tail could conduct. The pre-amplifier now stays on in standby
+  (0.5 mA).
+- hv PMOS UP switches delivered only 150 uA at ss_125C with the 0.8 V gate
+  swing, and the transient failed. hv NMOS guards on the UP driver's
+  collectors saturated its on side. The driver now has npn cascodes with
+  bases from a resistor divider (a diode under VCC gave no operating point
+  at tt_27C), and equal shifts. A 50 mV offset in the UP shift with speed
+  capacitors made the out side's gate undershoot, and UP gave +12 ps at
+  110 ps at ff_m40C.
+- Lowering the UP gates' off level to VCC - 0.65 V saturated the driver
+  (VCE 0.15 V at ss_125C). Dropped.
+- The pump testbench's DC pump found no operating point at tt_27C with
+  ideal sources at VCC. It is now driven through 100 ohm, like the pulsed
+  one. Its bleed case stopped 0.2 ns after ``pump_on`` at ss_125C with
+  trapezoidal integration, on the old pump too once its inputs had the
+  100 ohm, so that case takes the sign-off decks' Gear settings.
 
 Bias and level shifters
 -----------------------
