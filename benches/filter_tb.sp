@@ -93,21 +93,17 @@ foreach vo 0.8 1.8
   tran 1p 4n 0 2p
   let vce_follow_up_p = v(vcc) - v(xreal.up_emit_p)
   let vce_follow_up_n = v(vcc) - v(xreal.up_emit_n)
-  let vce_drive_p = v(xreal.up_cascode) - v(xreal.drive_emit)
-  let vce_drive_n = v(xreal.dump_cascode) - v(xreal.drive_emit)
-  let vce_cascode_p = v(xreal.up_gate) - v(xreal.up_cascode)
-  let vce_cascode_n = v(xreal.dump_gate) - v(xreal.dump_cascode)
-  let vce_pre_dn1_p = v(xreal.pre_n) - v(xreal.pre_emit)
-  let vce_pre_dn1_n = v(xreal.pre_p) - v(xreal.pre_emit)
-  let vce_follow_dn1_p = v(xreal.follow_top) - v(xreal.dn1_emit_p)
-  let vce_follow_dn1_n = v(xreal.follow_top) - v(xreal.dn1_emit_n)
+  let vce_drive_p = v(xreal.up_gate) - v(xreal.drive_emit)
+  let vce_drive_n = v(xreal.dump_gate) - v(xreal.drive_emit)
+  let vce_follow_dn1_p = v(vcc) - v(xreal.dn1_emit_p)
+  let vce_follow_dn1_n = v(vcc) - v(xreal.dn1_emit_n)
   let vce_dn1_out = v(out) - v(xreal.dn1_tail)
-  let vce_dn1_dump = v(xreal.dn1_guard) - v(xreal.dn1_tail)
+  let vce_dn1_dump = v(xreal.dump) - v(xreal.dn1_tail)
   let vce_follow_dn2_p = v(vcc) - v(xreal.dn2_emit_p)
   let vce_follow_dn2_n = v(vcc) - v(xreal.dn2_emit_n)
   let vce_dn2_out = v(out) - v(xreal.dn2_tail)
   let vce_dn2_idle = v(xreal.dn2_drop) - v(xreal.dn2_tail)
-  foreach name follow_up_p follow_up_n drive_p drive_n cascode_p cascode_n pre_dn1_p pre_dn1_n follow_dn1_p follow_dn1_n dn1_out dn1_dump follow_dn2_p follow_dn2_n dn2_out dn2_idle
+  foreach name follow_up_p follow_up_n drive_p drive_n follow_dn1_p follow_dn1_n dn1_out dn1_dump follow_dn2_p follow_dn2_n dn2_out dn2_idle
     meas tran peak max vce_$name from=0.6n to=3.9n
     set peak_v = $&peak
     echo "peak vce at $vo V: $name = $peak_v"

@@ -34,20 +34,12 @@ Vlow low 0 0
 Vhigh high 0 {vcc}
 
 * DC PUMP, OUT FORCED
-* The inputs see the detector's 100 ohm, as the pulsed pump's do. Driven from ideal sources at VCC,
-* the DN1 pre-amplifier's bases left the operating point without a solution at tt_27C.
-Vupp_dc up_p_dc_src 0 {vcc-0.3}
-Vupn_dc up_n_dc_src 0 {vcc}
-Vd1p_dc dn1_p_dc_src 0 {vcc-0.3}
-Vd1n_dc dn1_n_dc_src 0 {vcc}
-Vd2p_dc dn2_p_dc_src 0 {vcc-0.3}
-Vd2n_dc dn2_n_dc_src 0 {vcc}
-Rupp_dc up_p_dc_src up_p_dc 100
-Rupn_dc up_n_dc_src up_n_dc 100
-Rd1p_dc dn1_p_dc_src dn1_p_dc 100
-Rd1n_dc dn1_n_dc_src dn1_n_dc 100
-Rd2p_dc dn2_p_dc_src dn2_p_dc 100
-Rd2n_dc dn2_n_dc_src dn2_n_dc 100
+Vupp_dc up_p_dc 0 {vcc-0.3}
+Vupn_dc up_n_dc 0 {vcc}
+Vd1p_dc dn1_p_dc 0 {vcc-0.3}
+Vd1n_dc dn1_n_dc 0 {vcc}
+Vd2p_dc dn2_p_dc 0 {vcc-0.3}
+Vd2n_dc dn2_n_dc 0 {vcc}
 Vforce out_dc 0 {vforce}
 Vcc_dc vcc_dc 0 {vcc}
 Vdd_dc vdd_dc 0 {vdd}
@@ -127,481 +119,24 @@ alter vd2n_dc dc = $vcv
 alter vboost_dc dc = 0
 dc vforce 0.8 1.8 0.05
 let idle = i(vforce)*1e9
-let dn1_swing = v(xpump_dc.dn1_base_n) - v(xpump_dc.dn1_base_p)
 foreach k 0 10 20
   let vo = dc4.out_dc[$k]
   let a1 = dc1.iup[$k]
   let a2 = dc2.idn1[$k]
   let a3 = dc3.idn2[$k]
   let a4 = dc4.idle[$k]
-  let a5 = dc4.dn1_swing[$k]
   set vo_v = $&vo
   set iup_v = $&a1
   set idn1_v = $&a2
   set idn2_v = $&a3
   set idle_v = $&a4
-  set swing_v = $&a5
-  echo "out $vo_v V: up_ua = $iup_v dn1_ua = $idn1_v dn2_ua = $idn2_v idle_na = $idle_v dn1_swing_v = $swing_v"
+  echo "out $vo_v V: up_ua = $iup_v dn1_ua = $idn1_v dn2_ua = $idn2_v idle_na = $idle_v"
 end
 let a1 = dc1.iup[10]
 set icp_v = $&a1
 let a2 = dc2.idn1[10]
 set idn1dc_v = $&a2
 alter vforce dc = 1.3
-
-* LV DEVICE VOLTAGES
-* The largest voltage across any two terminals of each lv device in the pump (bulk included), over
-* out = 0.8 to 1.8 V in lock, with UP, DN1 and DN2 on, and in standby. The UP switches are printed
-* in every state, the other devices as the worst of them.
-alter vforce dc = 1.3
-foreach state 1 2 3 4 5
-  set name = lock
-  if $state = 2
-    set name = up
-    alter vupp_dc dc = $vcv
-    alter vupn_dc dc = $vclv
-  end
-  if $state = 3
-    set name = updn1
-    alter vd1p_dc dc = $vcv
-    alter vd1n_dc dc = $vclv
-  end
-  if $state = 4
-    set name = boost
-    alter vupp_dc dc = $vclv
-    alter vupn_dc dc = $vcv
-    alter vd1p_dc dc = $vclv
-    alter vd1n_dc dc = $vcv
-    alter vd2p_dc dc = $vcv
-    alter vd2n_dc dc = $vclv
-    alter vboost_dc dc = $vdv
-  end
-  if $state = 5
-    set name = standby
-    alter vd2p_dc dc = $vclv
-    alter vd2n_dc dc = $vcv
-    alter vboost_dc dc = 0
-    alter von_dc dc = 0
-  end
-  dc vforce 0.8 1.8 0.05
-  let worst = 0
-  set worst_name = none
-  let across = abs(v(xpump_dc.nbias) - v(vss))
-  let term = abs(v(xpump_dc.nbias) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.nbias) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.nbias) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let peak = vecmax(across)
-  if peak > worst
-    let worst = peak
-    set worst_name = diode_lv
-  end
-  let across = abs(v(xpump_dc.feed) - v(xpump_dc.pump_en))
-  let term = abs(v(xpump_dc.feed) - v(xpump_dc.feed_tail))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.pump_en) - v(xpump_dc.feed_tail))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.feed) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.pump_en) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.feed_tail) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let peak = vecmax(across)
-  if peak > worst
-    let worst = peak
-    set worst_name = feed_sw
-  end
-  let across = abs(v(xpump_dc.feed_tail) - v(xpump_dc.nbias))
-  let term = abs(v(xpump_dc.feed_tail) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.nbias) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.feed_tail) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.nbias) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let peak = vecmax(across)
-  if peak > worst
-    let worst = peak
-    set worst_name = feed_lv
-  end
-  let across = abs(v(out_dc) - v(xpump_dc.up_gate))
-  let term = abs(v(out_dc) - v(xpump_dc.s))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.up_gate) - v(xpump_dc.s))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(out_dc) - v(xpump_dc.s))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.up_gate) - v(xpump_dc.s))
-  let across = (across + term + abs(across - term))/2
-  let peak = vecmax(across)
-  set peak_v = $&peak
-  echo "lv up_out in $name: peak_v = $peak_v"
-  let across = abs(v(xpump_dc.dump) - v(xpump_dc.dump_gate))
-  let term = abs(v(xpump_dc.dump) - v(xpump_dc.s))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.dump_gate) - v(xpump_dc.s))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.dump) - v(xpump_dc.s))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.dump_gate) - v(xpump_dc.s))
-  let across = (across + term + abs(across - term))/2
-  let peak = vecmax(across)
-  set peak_v = $&peak
-  echo "lv up_dump in $name: peak_v = $peak_v"
-  let across = abs(v(xpump_dc.drive_tail) - v(xpump_dc.pump_en))
-  let term = abs(v(xpump_dc.drive_tail) - v(xpump_dc.drive_sink))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.pump_en) - v(xpump_dc.drive_sink))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.drive_tail) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.pump_en) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.drive_sink) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let peak = vecmax(across)
-  if peak > worst
-    let worst = peak
-    set worst_name = drive_sw
-  end
-  let across = abs(v(xpump_dc.drive_sink) - v(xpump_dc.nbias))
-  let term = abs(v(xpump_dc.drive_sink) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.nbias) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.drive_sink) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.nbias) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let peak = vecmax(across)
-  if peak > worst
-    let worst = peak
-    set worst_name = drive_tail
-  end
-  let across = abs(v(xpump_dc.pre_tail) - v(xpump_dc.nbias))
-  let term = abs(v(xpump_dc.pre_tail) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.nbias) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.pre_tail) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.nbias) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let peak = vecmax(across)
-  if peak > worst
-    let worst = peak
-    set worst_name = pre_sink
-  end
-  let across = abs(v(xpump_dc.dn1_hide_p) - v(xpump_dc.nbias))
-  let term = abs(v(xpump_dc.dn1_hide_p) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.nbias) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.dn1_hide_p) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.nbias) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let peak = vecmax(across)
-  if peak > worst
-    let worst = peak
-    set worst_name = sink_dn1_p
-  end
-  let across = abs(v(xpump_dc.dn1_hide_n) - v(xpump_dc.nbias))
-  let term = abs(v(xpump_dc.dn1_hide_n) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.nbias) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.dn1_hide_n) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.nbias) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let peak = vecmax(across)
-  if peak > worst
-    let worst = peak
-    set worst_name = sink_dn1_n
-  end
-  let across = abs(v(xpump_dc.dn1_tail) - v(xpump_dc.pump_en))
-  let term = abs(v(xpump_dc.dn1_tail) - v(xpump_dc.dn1_sink))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.pump_en) - v(xpump_dc.dn1_sink))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.dn1_tail) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.pump_en) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.dn1_sink) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let peak = vecmax(across)
-  if peak > worst
-    let worst = peak
-    set worst_name = dn1_sw
-  end
-  let across = abs(v(xpump_dc.dn1_sink) - v(xpump_dc.nbias))
-  let term = abs(v(xpump_dc.dn1_sink) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.nbias) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.dn1_sink) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.nbias) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let peak = vecmax(across)
-  if peak > worst
-    let worst = peak
-    set worst_name = dn1_tail
-  end
-  let across = abs(v(xpump_dc.dn2_base_p) - v(xpump_dc.nbias))
-  let term = abs(v(xpump_dc.dn2_base_p) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.nbias) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.dn2_base_p) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.nbias) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let peak = vecmax(across)
-  if peak > worst
-    let worst = peak
-    set worst_name = sink_dn2_p
-  end
-  let across = abs(v(xpump_dc.dn2_base_n) - v(xpump_dc.nbias))
-  let term = abs(v(xpump_dc.dn2_base_n) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.nbias) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.dn2_base_n) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.nbias) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let peak = vecmax(across)
-  if peak > worst
-    let worst = peak
-    set worst_name = sink_dn2_n
-  end
-  let across = abs(v(xpump_dc.dn2_tail) - v(xpump_dc.boost_en))
-  let term = abs(v(xpump_dc.dn2_tail) - v(xpump_dc.dn2_sink))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.boost_en) - v(xpump_dc.dn2_sink))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.dn2_tail) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.boost_en) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.dn2_sink) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let peak = vecmax(across)
-  if peak > worst
-    let worst = peak
-    set worst_name = dn2_sw
-  end
-  let across = abs(v(xpump_dc.dn2_sink) - v(xpump_dc.nbias))
-  let term = abs(v(xpump_dc.dn2_sink) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.nbias) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.dn2_sink) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.nbias) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let peak = vecmax(across)
-  if peak > worst
-    let worst = peak
-    set worst_name = dn2_tail
-  end
-  let across = abs(v(xpump_dc.amp) - v(out_dc))
-  let term = abs(v(xpump_dc.amp) - v(xpump_dc.amp_tail))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(out_dc) - v(xpump_dc.amp_tail))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.amp) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(out_dc) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.amp_tail) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let peak = vecmax(across)
-  if peak > worst
-    let worst = peak
-    set worst_name = amp_out
-  end
-  let across = abs(v(xpump_dc.mirror) - v(xpump_dc.dump))
-  let term = abs(v(xpump_dc.mirror) - v(xpump_dc.amp_tail))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.dump) - v(xpump_dc.amp_tail))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.mirror) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.dump) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.amp_tail) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let peak = vecmax(across)
-  if peak > worst
-    let worst = peak
-    set worst_name = amp_dump
-  end
-  let across = abs(v(xpump_dc.sink_dump) - v(xpump_dc.pump_en))
-  let term = abs(v(xpump_dc.sink_dump) - v(xpump_dc.sink_dump_tail))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.pump_en) - v(xpump_dc.sink_dump_tail))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.sink_dump) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.pump_en) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.sink_dump_tail) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let peak = vecmax(across)
-  if peak > worst
-    let worst = peak
-    set worst_name = sink_dump_sw
-  end
-  let across = abs(v(xpump_dc.sink_dump_tail) - v(xpump_dc.nbias))
-  let term = abs(v(xpump_dc.sink_dump_tail) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.nbias) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.sink_dump_tail) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.nbias) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let peak = vecmax(across)
-  if peak > worst
-    let worst = peak
-    set worst_name = sink_dump_lv
-  end
-  let across = abs(v(xpump_dc.trim_feed) - v(xpump_dc.trim_bias))
-  let term = abs(v(xpump_dc.trim_feed) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.trim_bias) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.trim_feed) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.trim_bias) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let peak = vecmax(across)
-  if peak > worst
-    let worst = peak
-    set worst_name = trim_feed_lv
-  end
-  let across = abs(v(xpump_dc.trim_gate) - v(vss))
-  let term = abs(v(xpump_dc.trim_gate) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.trim_gate) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.trim_gate) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let peak = vecmax(across)
-  if peak > worst
-    let worst = peak
-    set worst_name = trim_diode
-  end
-  let across = abs(v(xpump_dc.trim_d0) - v(xpump_dc.trim_gate))
-  let term = abs(v(xpump_dc.trim_d0) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.trim_gate) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.trim_d0) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.trim_gate) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let peak = vecmax(across)
-  if peak > worst
-    let worst = peak
-    set worst_name = trim_unit0
-  end
-  let across = abs(v(xpump_dc.trim_d1) - v(xpump_dc.trim_gate))
-  let term = abs(v(xpump_dc.trim_d1) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.trim_gate) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.trim_d1) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.trim_gate) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let peak = vecmax(across)
-  if peak > worst
-    let worst = peak
-    set worst_name = trim_unit1
-  end
-  let across = abs(v(xpump_dc.trim_d2) - v(xpump_dc.trim_gate))
-  let term = abs(v(xpump_dc.trim_d2) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.trim_gate) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.trim_d2) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.trim_gate) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let peak = vecmax(across)
-  if peak > worst
-    let worst = peak
-    set worst_name = trim_unit2
-  end
-  let across = abs(v(xpump_dc.trim_d3) - v(xpump_dc.trim_gate))
-  let term = abs(v(xpump_dc.trim_d3) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.trim_gate) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.trim_d3) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.trim_gate) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let peak = vecmax(across)
-  if peak > worst
-    let worst = peak
-    set worst_name = trim_unit3
-  end
-  let across = abs(v(xpump_dc.trim_d4) - v(xpump_dc.trim_gate))
-  let term = abs(v(xpump_dc.trim_d4) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.trim_gate) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.trim_d4) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.trim_gate) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let peak = vecmax(across)
-  if peak > worst
-    let worst = peak
-    set worst_name = trim_unit4
-  end
-  let across = abs(v(xpump_dc.trim_d5) - v(xpump_dc.trim_gate))
-  let term = abs(v(xpump_dc.trim_d5) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.trim_gate) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.trim_d5) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.trim_gate) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let peak = vecmax(across)
-  if peak > worst
-    let worst = peak
-    set worst_name = trim_unit5
-  end
-  let across = abs(v(xpump_dc.trim_sink) - v(xpump_dc.trim_gate))
-  let term = abs(v(xpump_dc.trim_sink) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.trim_gate) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.trim_sink) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let term = abs(v(xpump_dc.trim_gate) - v(vss))
-  let across = (across + term + abs(across - term))/2
-  let peak = vecmax(across)
-  if peak > worst
-    let worst = peak
-    set worst_name = trim_sink_lv
-  end
-  set worst_v = $&worst
-  echo "lv worst other in $name: $worst_name peak_v = $worst_v"
-end
-alter von_dc dc = $vdv
 
 * TRIM STEPS AT OUT = 1.3 V
 foreach code 0 32 63
@@ -748,13 +283,9 @@ echo "r1 kick: step_mv = $step_v peak_over_final_mv = $peak_v kick_ratio = $kick
 * UP AND DN1 CHARGE AGAINST PULSE WIDTH
 * Pulses with 10 ps edges at 1 ns and 3.5 ns on one switch, the other idle, and the second cycle is
 * integrated. The idle current before the first pulse is taken off. The equivalent width is the
-* charge over the switch's DC current, and the gain is its slope from the previous width. The
-* largest voltage across any two terminals of the UP switches is taken over all of these runs.
-set up_across_v = 0
+* charge over the switch's DC current.
 foreach switch 1 2
-  set last_w = 0
-  set last_teq_v = 0
-  foreach w 10 15 20 25 30 40 50 60 70 80 90 110
+  foreach w 10 15 20 25 30 40 50 60 80
     let pw = $w*1e-12 - 9.99e-12
     set pw_v = $&pw
     if $switch = 1
@@ -777,34 +308,11 @@ foreach switch 1 2
     meas tran qidle integ i(vsense) from=0.4n to=0.9n
     let q = abs(qpulse - 5*qidle)*1e15
     let teq = q/$idc_v*1e3
-    let gain = (teq - $last_teq_v)/($w - $last_w)
     set q_v = $&q
     set teq_v = $&teq
-    set gain_v = $&gain
-    set last_teq_v = $teq_v
-    set last_w = $w
-    echo "$side pulse $w ps: charge_fc = $q_v equivalent_ps = $teq_v gain = $gain_v"
-    foreach device 1 2
-      if $device = 1
-        let drain = v(out)
-        let gate = v(xpump.up_gate)
-      else
-        let drain = v(xpump.dump)
-        let gate = v(xpump.dump_gate)
-      end
-      let across = abs(gate - drain)
-      let term = abs(v(xpump.s) - drain)
-      let across = (across + term + abs(across - term))/2
-      let term = abs(v(xpump.s) - gate)
-      let across = (across + term + abs(across - term))/2
-      let peak = vecmax(across)
-      if peak > $up_across_v
-        set up_across_v = $&peak
-      end
-    end
+    echo "$side pulse $w ps: charge_fc = $q_v equivalent_ps = $teq_v"
   end
 end
-echo "lv up switches in the pulse runs: peak_v = $up_across_v"
 
 * STANDBY LEAKAGE INTO VCTRL OVER 10 US
 * vctrl is preset, then the preset opens at 50 ns with the filter isolated and the pump off.
@@ -834,9 +342,6 @@ foreach vo 0.8 1.3 1.8
   echo "standby at $vo V: preset_release_mv = $inj_v droop_mv = $droop_v leak_pa = $leak_v"
 end
 * TRIM BLEED AFTER PUMP_ON
-* This case integrates as the sign-off decks do. With trapezoidal integration and the default
-* tolerances the step collapsed 0.2 ns after pump_on rose at ss_125C.
-option method=gear xmu=0.4 reltol=1e-4 gmin=1e-10
 * pump_on rises at 20 ns with boost_on set, as when the loop closes. The bleed is taken as the
 * difference between codes 63 and 32, so the pump's own turn-on current drops out.
 alter vboost_dc dc = $vdv

@@ -19,79 +19,46 @@ Xsource s pgate vcc vcc sg13_hv_pmos w=60u l=0.5u ng=12 ; 400 uA
 
 * UP SWITCHES
 * lv PMOS for speed. s sits about 0.5 V under VCC and the gates swing from VCC - 0.4 V to VCC - 1.2 V,
-* so gate to drain reaches about 1.45 V at out = 0.8 V and VCC = 2.625 V, and about 1.8 V in standby,
-* over the 1.2 V rating. The pump testbench prints both.
+* so in operation no terminal pair exceeds 1.45 V (gate to drain at out = 0.8 V, VCC = 2.625 V).
 Xup_out out up_gate s s sg13_lv_pmos w=8u l=0.13u ng=4
 Xup_dump dump dump_gate s s sg13_lv_pmos w=8u l=0.13u ng=4
 
 * UP GATE DRIVER
-* The pair's collectors are cascoded, so the gate swing falls on the cascodes. Without them the
-* off side reached 1.65 V at ff_m40C. The cascode bases sit at two thirds of VCC, which leaves
-* the pair about the shift (0.3 to 0.45 V) of VCE. A diode under VCC tracked the pair better, but
-* the operating point at tt_27C did not converge with it.
-* The two shifts are equal. With the old 50 mV offset the pair's emitters jumped at every edge, the
-* tail capacitance added current, and the out side's gate overshot and stretched UP.
 Xfollow_up_p vcc up_p up_emit_p vss npn13G2 Nx=1
 Xfollow_up_n vcc up_n up_emit_n vss npn13G2 Nx=1
-Xshift_up_p up_emit_p up_base_p vss rppd w=1u l=4.65u b=0 ; 0.4 V
-Xshift_up_n up_emit_n up_base_n vss rppd w=1u l=4.65u b=0
-Xspeed_up_p up_emit_p up_base_p cap_cmim w=10u l=10u
-Xspeed_up_n up_emit_n up_base_n cap_cmim w=10u l=10u
+Xshift_up_p up_emit_p up_base_p vss rppd w=1u l=1.05u b=0 ; 50 mV less shift than the n side stretches UP
+Xshift_up_n up_emit_n up_base_n vss rppd w=1u l=1.7u b=0
 Xsink_up_p up_base_p up_sink vss rppd w=1u l=18.8u b=0 ; 300 uA, sets the falling edge of the bases
 Xsink_up_n up_base_n up_sink vss rppd w=1u l=18.8u b=0
 Xsink_up_sw up_sink pump_on vss vss sg13_hv_nmos w=10u l=0.45u ng=2
-Xdrive_p up_cascode up_base_p drive_emit vss npn13G2 Nx=1
-Xdrive_n dump_cascode up_base_n drive_emit vss npn13G2 Nx=1
-Xcascode_p up_gate cascode_base up_cascode vss npn13G2 Nx=2
-Xcascode_n dump_gate cascode_base dump_cascode vss npn13G2 Nx=2
-Xcascode_top vcc cascode_base vss rppd w=1u l=31u b=0
-Xcascode_load cascode_base vss vss rppd w=1u l=62u b=0 ; 100 uA
-Xcascode_hold cascode_base vss cap_cmim w=10u l=10u
-Xdrive_iso drive_emit drive_tail vss rppd w=2u l=2.4u b=0 ; hides the tail drain capacitance
+Xdrive_p up_gate up_base_p drive_emit vss npn13G2 Nx=1
+Xdrive_n dump_gate up_base_n drive_emit vss npn13G2 Nx=1
+Xdrive_iso drive_emit drive_tail vss rppd w=2u l=1.2u b=0 ; hides the tail drain capacitance
 Xdrive_sw drive_tail pump_en drive_sink vss sg13_lv_nmos w=32u l=0.13u ng=8
 Xdrive_tail drive_sink nbias vss vss sg13_lv_nmos w=8u l=1u m=32 ; 800 uA
 Xload_p top up_gate vss rppd w=1u l=3.6u b=0 ; 0.8 V gate swing
 Xload_n top dump_gate vss rppd w=1u l=3.6u b=0
 Xload_top vcc top vss rppd w=2u l=3.6u b=0 ; off level 0.4 V under VCC
-Xtop_hold vcc top cap_cmim w=24u l=24u ; keeps the off level through the gate edges
 
 * DN1 SWITCH
-* A pair ahead of the followers raises the base swing from 264 mV to 0.42 V (ff_m40C) and 0.5 V
-* (ss_125C), so the off side no longer leaks into out when hot.
-* The pre-amplifier and the follower sinks stay on in standby. So the switch bases never rise over out
-* and forward-bias a collector while the tails are off, and the switch keeps its drive whenever its
-* tail can conduct.
-Xpre_dn1_p pre_n dn1_p pre_emit vss npn13G2 Nx=1
-Xpre_dn1_n pre_p dn1_n pre_emit vss npn13G2 Nx=1
-Xpre_load_p vcc pre_p vss rppd w=1u l=3.9u b=0
-Xpre_load_n vcc pre_n vss rppd w=1u l=3.9u b=0
-Xpre_hv pre_emit iref pre_tail vss sg13_hv_nmos w=40u l=0.5u ng=4
-Xpre_sink pre_tail nbias vss vss sg13_lv_nmos w=8u l=1u m=20 ; 500 uA
-Xfollow_top vcc follow_top vss rppd w=1u l=3u b=0 ; keeps the followers' VCE under 1.4 V cold
-Xfollow_dn1_p follow_top pre_p dn1_emit_p vss npn13G2 Nx=1
-Xfollow_dn1_n follow_top pre_n dn1_emit_n vss npn13G2 Nx=1
+* The follower sinks stay on in standby, so the switch bases never rise over out and
+* forward-bias a collector while the tails are off.
+Xfollow_dn1_p vcc dn1_p dn1_emit_p vss npn13G2 Nx=1
+Xfollow_dn1_n vcc dn1_n dn1_emit_n vss npn13G2 Nx=1
 Xshift_dn1_p dn1_emit_p dn1_base_p vss rppd w=1u l=13.4u b=0 ; bases high near 1.25 V
 Xshift_dn1_n dn1_emit_n dn1_base_n vss rppd w=1u l=13.4u b=0
 Xspeed_dn1_p dn1_emit_p dn1_base_p cap_cmim w=10u l=10u
 Xspeed_dn1_n dn1_emit_n dn1_base_n cap_cmim w=10u l=10u
-* The sinks' drains sit behind resistors. Their capacitance slowed the followers' falling edge at the
-* larger swing, and a 20 ps pulse gave 4 ps of charge in place of 13 ps (ss_125C).
-Xhide_dn1_p dn1_base_p dn1_hide_p vss rppd w=1u l=11.5u b=0
-Xhide_dn1_n dn1_base_n dn1_hide_n vss rppd w=1u l=11.5u b=0
-Xsink_dn1_p dn1_hide_p nbias vss vss sg13_lv_nmos w=8u l=1u m=4 ; 100 uA
-Xsink_dn1_n dn1_hide_n nbias vss vss sg13_lv_nmos w=8u l=1u m=4
+Xsink_dn1_p dn1_base_p nbias vss vss sg13_lv_nmos w=8u l=1u m=4 ; 100 uA
+Xsink_dn1_n dn1_base_n nbias vss vss sg13_lv_nmos w=8u l=1u m=4
 Xdn1_out out dn1_base_p dn1_tail vss npn13G2 Nx=1
-* The dump node rises about 0.3 V while DN1 fires, so the dump side's collector is held under
-* VCC less an hv threshold.
-Xdn1_dump dn1_guard dn1_base_n dn1_tail vss npn13G2 Nx=1
-Xguard_dn1 dump vcc dn1_guard vss sg13_hv_nmos w=10u l=0.45u ng=2
+Xdn1_dump dump dn1_base_n dn1_tail vss npn13G2 Nx=1
 Xdn1_sw dn1_tail pump_en dn1_sink vss sg13_lv_nmos w=16u l=0.13u ng=4
 Xdn1_tail dn1_sink nbias vss vss sg13_lv_nmos w=8u l=1u m=16 ; 400 uA
 
 * DN2 SWITCH
-* The idle side returns to vcc through an hv NMOS, so the dump follower never sources the 1.6 mA.
-* Its gate sits under VCC, which keeps the idle side's VCE under 1.3 V while DN2 fires. Through a
-* resistor the collector rose to VCC and the idle side saw 2.3 V.
+* The idle side returns to vcc through a resistor, so the dump follower never sources the 1.6 mA
+* and the idle collector stays about 1 V under VCC for the hot ceiling.
 * The conducting side's base current drops across its shift resistor. With 7 kohm it took 73 mV of
 * the 0.29 V swing at ss_125C, and the out side leaked about 6 uA into VCTRL all through boost.
 * The shift now runs at 200 uA, and the out side takes 60 mV more of it to stay off when idle.
@@ -105,7 +72,7 @@ Xsink_dn2_p dn2_base_p nbias vss vss sg13_lv_nmos w=8u l=1u m=8 ; 200 uA
 Xsink_dn2_n dn2_base_n nbias vss vss sg13_lv_nmos w=8u l=1u m=8
 Xdn2_out out dn2_base_p dn2_tail vss npn13G2 Nx=2
 Xdn2_idle dn2_drop dn2_base_n dn2_tail vss npn13G2 Nx=2
-Xdn2_load vcc follow_top dn2_drop vss sg13_hv_nmos w=20u l=0.45u ng=4
+Xdn2_load vcc dn2_drop vss rppd w=2u l=4.1u b=0 ; 0.9 V at 1.6 mA
 Xdn2_sw dn2_tail boost_en dn2_sink vss sg13_lv_nmos w=64u l=0.13u ng=16
 Xdn2_tail dn2_sink nbias vss vss sg13_lv_nmos w=8u l=1u m=64 ; 1.6 mA
 

@@ -76,17 +76,13 @@ Results
 Every block but the bias ran at every crossing. The findings:
 
 - The detector, pump and filter hold lock-like operation at every
-  crossing, with a boost release step of 0.13 to 3.93 mV (at most 5 mV),
-  with the ring-shaped CLKOUT of the release bench. These rows were run
-  again after the pump's DN1 pre-amplifier, UP cascodes and hv loads went
-  in (``--block "pdc, pump and filter"``). No pump npn is over 1.4 V at
-  any crossing now, and the highest is the UP cascode at 1.397 V
-  (typical_cold_high). In the release decks run before that repair, the
-  DN2 idle side reached 1.76 to 2.12 V. The detector's highest VCE is
-  1.404 V (``xpdc.xqp5``, typical_cold_high), 1.39 V or less elsewhere
-  (open item ``pdc_vce``). The pump's own testbench finds DN2's out side
-  at 1.413 V at ff_m40C with VCTRL at 1.8 V and VCC at 2.625 V (open item
-  ``pump_vce``), a case the release deck does not reach.
+  crossing, with a boost release step of 0.38 to 3.83 mV (at most 5 mV).
+  These release decks still had square CLKOUT, because they ran before the
+  ring-shaped clocks went in. The pump's DN2 idle side reaches 1.76 to
+  2.12 V VCE at every crossing, and with DN1's dump side and the UP driver
+  1 to 4 pump npn are over 1.4 V (open item ``pump_vce``). The detector's
+  highest VCE is 1.404 V (``xpdc.xqp5``, typical_cold_high), 1.39 V or
+  less elsewhere (open item ``pdc_vce``), from the same runs.
 - The dividers' highest VCE is 1.409 V (``xdiv34.xb1c1``,
   typical_cold_high), 1.39 V or less elsewhere (open item ``div_vce``).
   The divider testbench's own checks are made by ``mdllclock.divider`` at

@@ -206,7 +206,7 @@ layout or from the model.
      - not measured
      - not measured
 
-At ss_125C the loop settles near -4 ps by period 30 and then breaks into a period-two oscillation that grows about 1.6 times every two periods, to -68 ps at the end of the run. At ff_m40C it settles near -2 ps and then alternates between about -5.6 and +1.9 ps. The failure notes give the three attempts at ss_125C and what a run with the detector's outputs saved showed.
+At ss_125C the loop settles near -4 ps by period 30 and then breaks into a period-two oscillation that grows about 1.6 times every two periods, to -68 ps at the end of the run. At ff_m40C it settles near -2 ps and then alternates between about -5.6 and +1.9 ps. Runs on copies of the loop deck trace this to the three-stage ring. Its near-sinusoidal stages still remember the ring's own last edge when the reference edge passes, so the injected cycle over-corrects the ring's error (a realignment factor near -1 at ss_125C), and the detector's kick on CLKOUT and the proportional kick through R1 take it past -1. The fix is a change to the ring, which is not made yet. The failure notes give the attempts at ss_125C and the runs that found the cause.
 
 The trim sweep and the release deck clock the detector with CLKOUT shaped
 as the ring gives it at each corner (levels and edges from
@@ -237,22 +237,17 @@ the committed testbenches, not part of CI):
      -
      - ``pdc_tb.sp`` quick cases
    * - TRIM bleed 10 ns after ``pump_on``, against settled (%)
-     - +0.025
-     - -0.082
-     - +0.086
+     - -0.02
+     - -0.15
+     - -0.01
      - ``pump_tb.sp``
    * - pump idle current into VCTRL at 1.3 V (nA, at most 200)
      - -54
-     - -118
-     - +12
-     - ``pump_tb.sp``
-   * - DN1 base swing (V, at least 0.4)
-     - 0.469
-     - 0.514
-     - 0.427
+     - -413
+     - +7
      - ``pump_tb.sp``
    * - pump current in lock / boosting / standby (mA)
-     - 3.15 / 4.71 / 1.39
+     - 2.67 / 4.24 / 0.82
      -
      -
      - ``pump_tb.sp``
@@ -262,14 +257,13 @@ the committed testbenches, not part of CI):
      - 0.679
      - ``pump_tb.sp``
    * - DN2 charge into a following source at 0.8 / 1.3 / 1.8 V (%)
-     - 84 / 99.1 / 99.1
-     - 81 / 98.0 / 97.9
-     - 85 / 98.9 / 99.6
+     - 84 / 99.4 / 99.0
+     - 80 / 98.4 / 97.7
+     - 85 / 99.5 / 99.6
      - ``filter_tb.sp``
 
-These block figures come from runs on the circuits of this tree, except the
-filter capacitance, which comes from a pump testbench run made before the
-DN1 pre-amplifier and the UP cascodes went in.
+These block figures come from runs on the circuits of this tree except the
+TRIM step, which was 62.5 nA in those pump testbench runs.
 
 Plots
 -----

@@ -320,20 +320,15 @@ datasheet names.
      - The blocks bench prints N dT/dV as the local slope over 100 mV at
        both ends of the fine range in the band that the search picks. The
        filter capacitance grew 16 % through the isolation gate (TR-11)
-       instead of a larger C1. Equal shifts and a cascoded driver bring UP's
-       incremental gain at 30 to 40 ps to 1.11 at ss_125C and 1.25 at
-       ff_m40C (was 1.29 and 1.41), but DN1's now falls from 1.14 to 0.92
-       over 20 to 110 ps at ss_125C, and the ring's gain still spreads 217
-       to 358 ps/V.
+       instead of a larger C1. UP is still non-linear under about 40 ps,
+       and the gain still spreads 217 to 358 ps/V.
      - Row bandwidth (model, not built); open item ``pump_budget``.
    * - TR-8
      - npn VCE exceeds 1.4 V in normal operation in the detector and pump.
      - serious
      - The detector's output-pulling level-2 devices are cascoded and its
-       window and CLKIN followers carry 2 kohm collector resistors. In the
-       pump the UP driver is cascoded, the DN1 dump side has an hv NMOS
-       guard and DN2's idle side an hv NMOS load. DN2's out side still
-       reaches 1.413 V at ff_m40C with VCTRL at 1.8 V.
+       window and CLKIN followers carry 2 kohm collector resistors. The
+       pump's DN2 idle side, DN1 dump side and UP driver are not fixed.
      - The crossings run (``make crossings``, table in doc/crossings.rst)
        and the pdc and filter testbenches; open item ``pump_vce``.
    * - TR-9
@@ -370,15 +365,12 @@ datasheet names.
      - The pump's idle current at ss_125C is about -0.44 uA and drifts with
        temperature.
      - moderate
-     - A pre-amplifier ahead of the DN1 followers gives DN1 a base swing of
-       0.47, 0.51 and 0.43 V (tt_27C, ss_125C, ff_m40C). The idle current
-       into VCTRL is now -43 to -68, -106 to -129 and -1 to +24 nA over
-       VCTRL 0.8 to 1.8 V at those corners. What is left at ss_125C is the
-       trim DAC's own imbalance at code 32, not DN1.
-     - The pump testbench's idle current and DN1 swing at every corner, and
-       ``make drift`` (offset over -40 to 125 C with TRIM frozen at its
-       27 C code, typical process, run before this repair): -0.63 to
-       +0.28 ps, a spread of 0.92 ps. The slow process is not run.
+     - Not fixed. The DN1 off side leaks with its 264 mV base swing, and
+       400 mV needs gain in the DN1 drive.
+     - The pump testbench's idle current at every corner, and ``make drift``
+       (offset over -40 to 125 C with TRIM frozen at its 27 C code, typical
+       process): -0.63 to +0.28 ps, a spread of 0.92 ps. The slow process
+       is not run. Open item ``pump_dc_ss``.
    * - TR-13
      - The detector had a dead spot near +110 to +135 ps.
      - moderate
@@ -402,11 +394,7 @@ datasheet names.
        while off.
      - moderate
      - Keepers hold the detector's switched tail sources at VDD while off.
-       The UP switches are not changed. hv switches gave only 150 uA at
-       ss_125C with the present 0.8 V gate swing, and a fixed gate drive
-       has about 0.1 V of room between staying off at VCTRL 1.8 V and
-       staying under 1.2 V at 0.8 V, so the drive must ride on the dump
-       node.
+       The UP switches are not changed.
      - The crossings run; open item ``review_up_switch``.
    * - TR-16
      - The measurement code and documents claimed more than was run.

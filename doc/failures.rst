@@ -322,31 +322,39 @@ Pump and filter
   only 0.92 ps from -40 to 125 C at the typical process (``make drift``).
   On the pump and detector before their repairs the same run gave a drift
   of 13 mV/ns at 85 C and did not start at 125 C.
-- A pre-amplifier pair ahead of the DN1 followers now gives DN1 about
-  0.5 V of base swing, and the idle current at ss_125C fell to about
-  -0.12 uA. In its first form the followers' falling edge slewed at
-  100 uA into the base sinks' drain capacitance, so a 20 ps pulse gave
-  3.6 ps of charge at ss_125C. The sinks now sit behind 3 kohm. Loads
-  of 3.46 um gave only 0.377 V of swing at ff_m40C, and larger ones cost
-  DN1 its linearity, so the loads are 3.9 um.
-- With the pre-amplifier's tail switched by ``pump_on``, the bleed was
-  4.3 % off 10 ns after ``pump_on`` at ff_m40C and DN1 lost its drive
-  while its tail could conduct. The pre-amplifier now stays on in standby
-  (0.5 mA).
-- hv PMOS UP switches delivered only 150 uA at ss_125C with the 0.8 V gate
-  swing, and the transient failed. hv NMOS guards on the UP driver's
-  collectors saturated its on side. The driver now has npn cascodes with
-  bases from a resistor divider (a diode under VCC gave no operating point
-  at tt_27C), and equal shifts. A 50 mV offset in the UP shift with speed
-  capacitors made the out side's gate undershoot, and UP gave +12 ps at
-  110 ps at ff_m40C.
-- Lowering the UP gates' off level to VCC - 0.65 V saturated the driver
-  (VCE 0.15 V at ss_125C). Dropped.
-- The pump testbench's DC pump found no operating point at tt_27C with
-  ideal sources at VCC. It is now driven through 100 ohm, like the pulsed
-  one. Its bleed case stopped 0.2 ns after ``pump_on`` at ss_125C with
-  trapezoidal integration, on the old pump too once its inputs had the
-  100 ohm, so that case takes the sign-off decks' Gear settings.
+- A repair of TR-8, TR-12 and TR-15 in the pump was built and then taken
+  out again. It gave DN1 a pre-amplifier pair (about 0.5 V of base swing,
+  on in standby), cascoded the UP driver with equal shifts, and put hv
+  NMOS loads on DN2's idle side and a guard on DN1's dump side. In the
+  pump testbench the idle current at ss_125C fell to about -0.12 uA, UP's
+  gain at 30 to 40 ps to 1.11 at ss_125C, and no pump npn passed 1.4 V at
+  the crossings, while the pump's current in lock rose to 3.15 mA and
+  DN1's gain lost its flatness. In the clean-clone CI run on it the whole
+  IP's pseudo-transient start went to NaN at ff_m40C, and the release
+  deck with the ``dn2_shift_sink`` fault stopped 1.2 ns in with a
+  timestep too small in the UP driver at tt_27C and ff_m40C, so the fault
+  gave no figure there and was not caught. The loop at tt_27C had locked
+  on it (19 periods, 2.67 ps, development run of the loop bench). Its
+  steps, kept on their own branch for the next attempt:
+
+  - The followers' falling edge first slewed at 100 uA into the base
+    sinks' drain capacitance, so a 20 ps pulse gave 3.6 ps of charge at
+    ss_125C. The sinks were put behind 3 kohm. Pre-amplifier loads of
+    3.46 um gave only 0.377 V at ff_m40C, and larger ones cost DN1 its
+    linearity.
+  - With the pre-amplifier's tail switched by ``pump_on``, the bleed was
+    4.3 % off 10 ns after ``pump_on`` at ff_m40C and DN1 lost its drive
+    while its tail could conduct.
+  - hv PMOS UP switches delivered only 150 uA at ss_125C with the 0.8 V
+    gate swing, and the transient failed. hv NMOS guards on the UP
+    driver's collectors saturated its on side, and so did lowering the UP
+    gates' off level to VCC - 0.65 V. Cascode bases from a diode under VCC
+    gave no operating point at tt_27C. A 50 mV offset in the UP shift with
+    speed capacitors made the out side's gate undershoot, and UP gave
+    +12 ps at 110 ps at ff_m40C.
+  - A fixed gate drive on the lv UP switches has about 0.1 V of room
+    between staying off at VCTRL 1.8 V and staying within 1.2 V at 0.8 V,
+    so TR-15 needs a gate drive that rides on the dump node.
 
 Bias and level shifters
 -----------------------
