@@ -104,7 +104,7 @@ Measured figures
 All figures are from the schematic (``circuits/`` with the kit's junction
 areas and estimated wire loads), measured by the blocks, release and loop
 benches in one ``signoff run signoff/mdll.toml`` on a clean clone of
-commit e5366e8, the run that ``.ci/run`` makes. None comes from an extracted
+commit 132af3a, the run that ``.ci/run`` makes. None comes from an extracted
 layout or from the model.
 
 .. list-table::
@@ -280,8 +280,7 @@ Run times
 
 CPU times are those that each ngspice run of the benches printed in the run
 above, with all nine bench corners running side by side on an 8-core machine
-that also ran the line bench's crossings and the drift run, so they are not
-idle-machine figures.
+and nothing else, so they are not idle-machine figures.
 
 .. list-table::
    :header-rows: 1
@@ -291,31 +290,31 @@ idle-machine figures.
      - ss_125C (s)
      - ff_m40C (s)
    * - blocks: line sweep, 96 points
-     - 613
-     - 500
-     - 712
+     - 633
+     - 529
+     - 736
    * - blocks: local gain, 4 points
-     - 20
-     - 26
-     - 29
+     - 25
+     - 22
+     - 22
    * - release: boost release
      - 37
-     - 33
-     - 43
+     - 31
+     - 44
    * - loop: band search, 5 line points
-     - 41
-     - 35
-     - 45
+     - 38
+     - 37
+     - 47
    * - loop: trim sweep, careful start
-     - 301
-     - 293
      - 330
+     - 319
+     - 353
    * - loop: closed loop, 56 periods
-     - 1220
-     - 1017
-     - 1616
+     - 981
+     - 831
+     - 1274
 
-The loop bench took 26 CPU minutes at tt_27C, 22 at ss_125C and 33 at ff_m40C (band search, trim sweep and closed loop). At ff_m40C that is over the 30 minutes a corner past which the specification asks for its two-run form, which is not built. A development run of the loop bench at ff_m40C on a less loaded machine, with the detector before its repairs and without the trim sweep's careful start, took 21 minutes. The whole ``.ci/run`` took 34 min 28 s of wall time. Each bench's ``minutes`` in ``signoff/mdll.toml`` is at least twice its longest corner (blocks 60, release 5, loop 120).
+The loop bench took 22.5 CPU minutes at tt_27C, 19.8 at ss_125C and 27.9 at ff_m40C (band search, trim sweep and closed loop), under the 30 minutes a corner past which the specification asks for its two-run form. On an otherwise idle machine the loop bench at ff_m40C took 29.6 CPU minutes (1777 s: band search 36, trim sweep 347, closed loop 1394), a development run of the same commit, so it stays within 30 minutes by 2 % only, and its closed loop took 9 % more than in the loaded CI run. The whole ``.ci/run`` took 28 min 47 s of wall time. An earlier clean-clone run of the same circuits, on a machine that also ran the crossings and the drift run, took 26, 22 and 33 CPU minutes for the loop bench and 34 min 28 s in all. Each bench's ``minutes`` in ``signoff/mdll.toml`` is at least twice its longest corner (blocks 60, release 5, loop 120).
 
 Outside the sign-off run: the pdc testbench's window sweep took 787 to
 948 s of CPU a corner, the pump testbench 402 to 471 s, the filter

@@ -253,7 +253,9 @@ datasheet names.
        the trim deck takes the same start. The divide-by-2 is pulled to a
        defined state while held. The 600 ns start outlasts the bandgap and
        the trim DAC's filtered feed.
-     - The loop bench at every corner in CI.
+     - The loop bench at every corner in CI. The deck starts and runs at
+       every corner, and holds lock only at tt_27C (at ss_125C and
+       ff_m40C the ring's injection over-corrects, failure notes).
    * - TR-2
      - Releasing boost dumped VCTRL by 0.27 to 0.84 V, because the
        detector's DN2 gate lost its tail at once while the pump's DN2 tail
@@ -348,10 +350,12 @@ datasheet names.
        the start only: the loop's transient is the deck's own ``.tran``,
        paused 2 ps in to relax chgtol to 1e-15, which cut its accepted
        steps by a third.
-     - The CPU times in the datasheet, from the clean-clone CI run: 26, 22
-       and 33 CPU minutes (tt_27C, ss_125C, ff_m40C) on a loaded machine,
-       so ff_m40C is still over 30 and the two-run form is not built (open
-       item ``loop_time``).
+     - The CPU times in the datasheet, from the clean-clone CI run on
+       132af3a: 22.5, 19.8 and 27.9 CPU minutes (tt_27C, ss_125C,
+       ff_m40C) with the nine bench corners side by side, and 29.6 CPU minutes at
+       ff_m40C on an otherwise idle machine (development run), within 30
+       by 2 % only, so the two-run form may still be needed (open item
+       ``loop_time``).
    * - TR-11
      - The isolation gate in series with the pump dips the pump's output
        during a boost pulse at ss_125C.

@@ -31,7 +31,7 @@ discharge path closes the loop from the fast side.
 ## Results
 
 The closed loop on transistors locks at the typical corner. At the slow and the fast corner a period-two oscillation grows near lock, so the loop does not hold lock there. Runs on copies of the loop deck trace this to the three-stage ring. Its near-sinusoidal stages still remember the ring's own last edge when the reference edge passes, so the injected cycle over-corrects the ring's error (a realignment factor near -1 at ss_125C), and the detector's kick on CLKOUT and the proportional kick through R1 take it past -1. The fix is a change to the ring, which is not made yet (failure notes). The figures below come from one `signoff run signoff/mdll.toml` on
-this tree (the run `.ci/run` makes, on a clean clone of commit e5366e8), on
+this tree (the run `.ci/run` makes, on a clean clone of commit 132af3a), on
 the schematic at the corners of the specification. Nothing is drawn or
 extracted yet, and no figure comes from the z-domain model, which is not
 built.
@@ -62,7 +62,7 @@ and runs 56 periods in all:
 | band from the binary search at VCTRL 1.3 V | 13 | 27 | 4 |
 | TRIM code that stops VCTRL's drift | 11 | 18 | 10 |
 | static offset of detector and pump before trim (ps) | 13.73 | 7.60 | 16.78 |
-| CPU time of the closed-loop run (s) | 1220 | 1017 | 1616 |
+| CPU time of the closed-loop run (s) | 981 | 831 | 1274 |
 
 At ss_125C the loop settles near -4 ps by period 30 and then breaks into a period-two oscillation that grows about 1.6 times every two periods, to -68 ps at the end of the run. At ff_m40C it settles near -2 ps and then alternates between about -5.6 and +1.9 ps. The failure notes give the attempts at ss_125C and the runs that found the cause. The untrimmed offset is scaled to ps with the nominal 0.6 pF and
 400 uA at every corner. The trim sweep clocks the detector with CLKOUT
