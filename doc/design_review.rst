@@ -406,8 +406,12 @@ datasheet names.
      - start_error fails without N output periods, the divider's check and
        the behavioural loop run from ``mdllclock`` and fail on missing,
        stale or short data, the line step testbench prints a bound where
-       the step is complete within one period, the stand-ins of the divider
-       and driver benches are one file, requirements are pinned and
-       ``.ci/run`` installs what it uses. Pending rows name committed
-       decks.
-     - The tests and a clean-clone CI.
+       the step is complete within one period, every bench's CML load
+       stand-ins come from one file (``benches/cml_stand_ins.sp``, the
+       loads as ``pair_load`` with their resistances), requirements are
+       pinned and ``.ci/run`` installs what it uses. Pending rows name
+       committed decks.
+     - The tests and a clean-clone CI. The stand-in merge was checked by
+       running the pdc, injection and enable testbenches and the release
+       bench at tt_27C before and after it, with every printed figure
+       equal.

@@ -30,7 +30,7 @@ discharge path closes the loop from the fast side.
 
 ## Results
 
-The closed loop on transistors locks at the typical corner. At the slow and the fast corner a period-two oscillation grows near lock, so the loop does not hold lock there. Runs on copies of the loop deck trace this to the three-stage ring. Its near-sinusoidal stages still remember the ring's own last edge when the reference edge passes, so the injected cycle over-corrects the ring's error (a realignment factor near -1 at ss_125C), and the detector's kick on CLKOUT and the proportional kick through R1 take it past -1. The fix is a change to the ring, which is not made yet (failure notes). The figures below come from one `signoff run signoff/mdll.toml` on
+The closed loop on transistors locks at the typical corner. At the slow and the fast corner a period-two oscillation grows near lock, so the loop does not hold lock there. Runs on modified copies of the sign-off run's ss_125C loop deck (schematic, development runs not kept in the repository) trace this to the three-stage ring. Its near-sinusoidal stages still remember the ring's own last edge when the reference edge passes, so the injected cycle over-corrects the ring's error (a realignment factor near -1 at ss_125C), and the detector's kick on CLKOUT and the proportional kick through R1 take it past -1. The fix is a change to the ring, which is not made yet (failure notes). The figures below come from one `signoff run signoff/mdll.toml` on
 this tree (the run `.ci/run` makes, on a clean clone of commit 132af3a), on
 the schematic at the corners of the specification. Nothing is drawn or
 extracted yet, and no figure comes from the z-domain model, which is not
