@@ -21,15 +21,23 @@ line: setup
 	$(PYTHON) -m mdllclock.plots tuning $(SIM).blocks/spec/blocks/tt_27C/tuning.csv $(PLOTS)/tuning_tt_27C.png
 
 # CLOSED LOOP AT THE TYPICAL CORNER
+# The plot is drawn whatever the rows say. The last lines say whether the loop locked and which rows
+# the sign-off command found met, and the exit status is that of the lock.
 loop: setup
-	signoff sim $(CONFIG) loop --corner tt_27C
-	$(PYTHON) -m mdllclock.plots lock $(SIM).loop/spec/loop/tt_27C/loop.txt $(PLOTS)/lock_tt_27C.png $(LOCK_OPTIONS)
+	mkdir -p build
+	signoff sim $(CONFIG) loop --corner tt_27C 2>&1 | tee build/loop_tt_27C.log
+	@status=0; \
+	$(PYTHON) -m mdllclock.plots lock $(SIM).loop/spec/loop/tt_27C/loop.txt $(PLOTS)/lock_tt_27C.png \
+		$(LOCK_OPTIONS) --require-lock || status=$$?; \
+	$(PYTHON) -m mdllclock.summary build/loop_tt_27C.log; \
+	exit $$status
 
 plots: line loop
 
 # LOCK TRANSIENT OF EVERY CORNER FROM THE LAST WHOLE SIGN-OFF RUN
 RUN := build/signoff/mdll/spec
-LOCK_OPTIONS := --n 8 --edge fall --lag 1.0417e-10 --start 9e-9
+# The step time is the loop bench's STEP.
+LOCK_OPTIONS := --n 8 --edge fall --lag 1.0417e-10 --start 9e-9 --step 1.10375e-07
 lock-plots: setup
 	for corner in tt_27C ss_125C ff_m40C; do \
 		$(PYTHON) -m mdllclock.plots lock $(RUN)/loop/$$corner/loop.txt $(PLOTS)/lock_$$corner.png $(LOCK_OPTIONS) || exit 1; \

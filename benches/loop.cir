@@ -1,11 +1,15 @@
 * CLOSED LOOP BODY
-* Times come from the runner: thold (divider released), tclose (pump on, preset off), tboost (boost off).
+* Times come from the runner: thold (divider released), tclose (pump on, preset off), tboost (boost off)
+* and tstep (reference phase step).
 * The pump stays off until the first injected edge after the divider's release has passed, because while
 * SEL is held the window opens on CLKOUT alone and DN1 would run for most of a reference period.
 
 * REFERENCE THROUGH 50 OHM, RISING EDGES AT 1 NS + K * 2.5 NS
-Vrefp refp_src vcc pulse(-0.3 0 {1n-12.5p} 25p 25p 1.225n 2.5n)
-Vrefn refn_src vcc pulse(0 -0.3 {1n-12.5p} 25p 25p 1.225n 2.5n)
+* Smooth edges of about 20 ps, because under trap a PWL corner can stop the ring with a timestep too
+* small. The phase steps by tstep_size at tstep, spread over 20 ps in the middle of a low half period.
+Bphase phase 0 v = {tstep_size}*(0.5+0.5*tanh((time-{tstep})/20p))
+Brefp refp_src vcc v = -0.15 + 0.15*tanh(32*sin(2*pi*400e6*(time - 1n - v(phase))))
+Brefn refn_src vcc v = -0.15 - 0.15*tanh(32*sin(2*pi*400e6*(time - 1n - v(phase))))
 Rrefp refp_src clkin_p 50
 Rrefn refn_src clkin_n 50
 

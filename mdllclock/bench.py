@@ -3,11 +3,14 @@
     python3 -m mdllclock.bench blocks    line sweep over every band, driver into its load
     python3 -m mdllclock.bench release   step of VCTRL when boost_on falls in lock
     python3 -m mdllclock.bench loop      band search, trim sweep and the closed loop on transistors
+    python3 -m mdllclock.bench inject    the ring open loop, injected by the divider: its residual r
 """
 
 import csv
 import math
 import sys
+
+import numpy as np
 
 from . import measure, waves
 from .ngspice import ABORTED, Corner, SimulationError, deck, run
@@ -25,7 +28,14 @@ FIRST_EDGE = 1e-9
 HOLD_RELEASE = FIRST_EDGE + 3 * T_REF - 0.6e-9
 CLOSE = FIRST_EDGE + 3 * T_REF + 0.5e-9
 BOOST_CYCLES = 16
-LOOP_CYCLES = 56
+# The reference's phase steps in the low half period before the STEP_CYCLE-th reference edge after the
+# loop closes. The periods before it show lock with 20 held periods for a lock within about 20 periods,
+# and the 30 after it the settling.
+STEP_CYCLE = 40
+STEP_SIZE = 20e-12
+LOOP_CYCLES = 70
+STEP = FIRST_EDGE + (4 + STEP_CYCLE) * T_REF - 0.625e-9
+LOOP_STEP = "4p"
 
 
 def bits(code, width):
@@ -303,7 +313,8 @@ def loop_run(corner, band, trim):
     stop = CLOSE + LOOP_CYCLES * T_REF
     params = ({f"band{bit}": level for bit, level in enumerate(bits(band, 5))}
               | {f"trim{bit}": level for bit, level in enumerate(bits(trim, 6))}
-              | {"thold": f"{HOLD_RELEASE:.4e}", "tclose": f"{CLOSE:.4e}", "tboost": f"{release_boost:.4e}"})
+              | {"thold": f"{HOLD_RELEASE:.4e}", "tclose": f"{CLOSE:.4e}", "tboost": f"{release_boost:.4e}",
+                 "tstep": f"{STEP:.4e}", "tstep_size": f"{STEP_SIZE:.4e}"})
     control = ["set wr_singlescale", "set wr_vecnames",
                "save v(out_p) v(out_n) v(clkin_p) v(clkin_n) v(xdut.vctrl) v(xdut.xpump.trim_gate) i(vvcc) i(vvdd)",
                "run",
@@ -316,7 +327,7 @@ def loop_run(corner, band, trim):
                "wrdata loop.txt out clkin vctrl trim_gate ivcc ivdd"]
     text = deck(f"* loop: closed loop at {corner.name}", corner, ["benches/supplies.cir", "benches/loop.cir"], params, control,
                 hierarchy=("circuits/ring.sp", "circuits/mdll.sp"), pseudo_transient=SETTLE, careful=True,
-                transient=f"2p {stop:.4e} 0 5p")
+                transient=f"2p {stop:.4e} 0 {LOOP_STEP}")
     run("loop", text, corner.folder)
     return waves.read(corner.folder / "loop.txt", ["time", "out", "clkin", "vctrl", "trim_gate", "ivcc", "ivdd"],
                       until=stop)
@@ -336,25 +347,45 @@ def loop(corner):
     reference = measure.crossings(data["time"], data["clkin"], "rise")
     reference = reference[reference > CLOSE]
     output = measure.crossings(data["time"], data["out"], "fall")
-    _, errors = measure.period_errors(output, reference, N, T_REF / N / 3)
+    times, errors = measure.period_errors(output, reference, N, T_REF / N / 3)
     for index, error in enumerate(errors):
-        print(f"reference period {index}: period error {error * 1e12:+.2f} ps", flush=True)
+        print(f"reference period {index}: period error {error * 1e12:+.2f} ps"
+              + (" (after the phase step)" if times[index] > STEP else ""), flush=True)
+    held, stepped = errors[times < STEP], errors[times > STEP]
 
     figure("start_error_ps", lambda: measure.start_error(errors) * 1e12)
-    if figure("lock_cycles", lambda: locked(errors)) is None:
+    cycles = figure("lock_cycles", lambda: locked(held))
+    if cycles is None:
         print("period_error_ps, spur_dbc and power_mw not measured: they are figures in lock", flush=True)
-        return
-    figure("period_error_ps", lambda: measure.locked_period_error(errors) * 1e12)
-    figure("spur_dbc", lambda: measure.spur_dbc(F_TARGET, measure.locked_period_error(errors)))
-    start, end = measure.last_periods(reference)
-    figure("power_mw", lambda: 1e3 * measure.supply_power(
-        data["time"], {"vcc": data["ivcc"], "vdd": data["ivdd"]}, {"vcc": corner.vcc, "vdd": corner.vdd}, start, end))
+    else:
+        figure("period_error_ps", lambda: measure.locked_period_error(held) * 1e12)
+        figure("peak_period_error_ps", lambda: measure.peak_error(held[int(cycles):]) * 1e12)
+        figure("spur_dbc", lambda: measure.spur_dbc(F_TARGET, measure.locked_period_error(held)))
+        start, end = measure.last_periods(reference[reference < STEP])
+        figure("power_mw", lambda: 1e3 * measure.supply_power(
+            data["time"], {"vcc": data["ivcc"], "vdd": data["ivdd"]}, {"vcc": corner.vcc, "vdd": corner.vdd}, start,
+            end))
+    figure("step_settle_cycles", lambda: settled(stepped))
 
 
 def locked(errors):
+    """The period from which the loop holds lock: every error within 5 ps, and no growing alternation."""
     cycles = measure.lock_cycles(errors)
     if cycles is None:
-        raise ValueError("the period error is outside 5 ps at the end of the run, so the loop never locked")
+        raise ValueError("the period error is outside 5 ps at the end of the held periods, so the loop never locked")
+    if measure.alternation_grows(errors[cycles:]):
+        raise ValueError(f"the period-two alternation grows over the periods held from {cycles}, so the loop "
+                         "does not hold lock")
+    return cycles
+
+
+def settled(errors, hold=5):
+    """Periods after the phase step until every error stays within 5 ps, with no slipped cycle."""
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("a reference period after the phase step does not hold N output periods, so a cycle slipped")
+    cycles = measure.lock_cycles(errors, hold=hold)
+    if cycles is None:
+        raise ValueError("the period error is outside 5 ps at the end of the run after the phase step")
     return cycles
 
 
@@ -370,7 +401,8 @@ def figure(name, compute):
 
 
 def main(argv):
-    benches = {"blocks": blocks, "release": release, "loop": loop}
+    from .inject import inject
+    benches = {"blocks": blocks, "release": release, "loop": loop, "inject": inject}
     if len(argv) != 2 or argv[1] not in benches:
         print(__doc__, file=sys.stderr)
         return 2

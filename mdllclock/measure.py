@@ -135,6 +135,36 @@ def lock_cycles(errors, tolerance=5e-12, hold=20):
     return first
 
 
+def alternation(errors):
+    """The period-two part of each period error after the first, half its change from the period before."""
+    errors = _errors(errors)
+    if len(errors) < 2 or not np.all(np.isfinite(errors)):
+        raise ValueError("the alternation needs at least two finite period errors")
+    return np.abs(np.diff(errors)) / 2
+
+
+def alternation_grows(errors, factor=1.5, floor=0.25e-12):
+    """Whether the period-two alternation grows over the errors given.
+
+    It grows when its mean magnitude over the last third of the periods is at least ``factor`` times that
+    over the first third, and above ``floor``, under which it is numerical noise.
+    """
+    swing = alternation(errors)
+    third = len(swing) // 3
+    if third < 2:
+        raise ValueError(f"{len(errors)} period errors are too few to tell a growing alternation")
+    first, last = swing[:third].mean(), swing[-third:].mean()
+    return bool(last >= floor and last >= factor * first)
+
+
+def peak_error(errors):
+    """Largest magnitude of the period errors given, which must all hold N output periods."""
+    errors = _errors(errors)
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("a reference period does not hold N output periods")
+    return float(np.abs(errors).max())
+
+
 def start_error(errors):
     """Magnitude of the period error of the first reference period, which must hold N output periods."""
     first = float(abs(_errors(errors)[0]))
@@ -290,3 +320,83 @@ def release_step(time, value, quiet, across):
         raise ValueError("interval ends lie outside the data")
     start, end, before, after = np.interp(samples, time, value)
     return float((after - before) - (end - start))
+
+
+# INJECTION
+
+def following(edges, times):
+    """The first edge at or after each time; every time must have one."""
+    edges = _edges(edges, "edges")
+    times = _edges(times, "times")
+    index = np.searchsorted(edges, times, side="left")
+    if np.any(index >= len(edges)):
+        raise ValueError("an edge is missing after the last time")
+    return edges[index]
+
+
+def ring_leads(out_rises, ref_rises, period):
+    """Lead of the ring's own rising output edge on each reference rising edge, out less reference.
+
+    The ring's own N-th edge is the output rising edge nearest the reference edge, and it must lie
+    within half an output period of it.
+    """
+    out_rises = _edges(out_rises, "output edges")
+    ref_rises = _edges(ref_rises, "reference edges")
+    if not (math.isfinite(period) and period > 0):
+        raise ValueError("the output period must be positive and finite")
+    if len(out_rises) < 2 or len(ref_rises) == 0:
+        raise ValueError("too few edges")
+    index = np.clip(np.searchsorted(out_rises, ref_rises), 1, len(out_rises) - 1)
+    before, after = out_rises[index - 1], out_rises[index]
+    nearest = np.where(ref_rises - before <= after - ref_rises, before, after)
+    leads = nearest - ref_rises
+    outside = np.flatnonzero(np.abs(leads) > period / 2)
+    if len(outside):
+        raise ValueError(f"no output edge within half a period of reference edge {outside[0]}")
+    return leads
+
+
+def injection_residual(leads, kicked, kick, least=2e-12):
+    """r of one reference kick, from the ring's leads on the reference edges around it.
+
+    The lead goes as x[k+1] = r x[k] + c - kick[k+1], where a kick delays the reference edge and so takes
+    its size off the ring's lead. ``kicked`` is the index of the first reference edge after the kick, and
+    ``kick`` its size, as measured on the reference. Then r = (x[k+1] - x[k] - kick) / (x[k] - x[k-1]),
+    which needs no settled lead before the kick. A change under ``least`` at the kicked edge can't be
+    told from the ring's own wander.
+    """
+    leads = np.asarray(leads, dtype=float)
+    if int(kicked) != kicked or not 1 <= kicked <= len(leads) - 2:
+        raise ValueError(f"kicked edge {kicked} needs a lead before it and one after it")
+    kicked = int(kicked)
+    before, at, after = leads[kicked - 1:kicked + 2]
+    if not all(math.isfinite(value) for value in (before, at, after, kick)):
+        raise ValueError("leads and kick must be finite")
+    if abs(at - before) < least:
+        raise ValueError(f"the kick moved the lead by only {abs(at - before):.3g} s")
+    return float((after - at - kick) / (at - before))
+
+
+def largest_magnitude(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) == 0 or not np.all(np.isfinite(values)):
+        raise ValueError("values must be a finite, non-empty 1-D array")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def side_shape(time, side, supply, t0, t1):
+    """One side of a CML clock over [t0, t1]: its high and low level under the supply, and the 0 to
+    100 % time of a straight edge with the side's steepest slope, as (high, low, edge)."""
+    time, side = _trace(time, side)
+    if not (math.isfinite(t0) and math.isfinite(t1) and time[0] <= t0 < t1 <= time[-1]):
+        raise ValueError("the window must lie inside the data")
+    inside = (time >= t0) & (time <= t1)
+    if np.count_nonzero(inside) < 3:
+        raise ValueError("too few samples in the window")
+    t, v = time[inside], side[inside]
+    high, low = float(v.max()), float(v.min())
+    if high - low <= 0:
+        raise ValueError("the clock does not swing in the window")
+    steepest = float(np.max(np.abs(np.diff(v) / np.diff(t))))
+    return supply - high, supply - low, (high - low) / steepest

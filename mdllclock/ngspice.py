@@ -18,8 +18,13 @@ FAILURE = re.compile(
 ABORTED = re.compile(r"simulation\(s\) aborted", re.IGNORECASE)
 
 
-# The careful chgtol ends with the pseudo-transient
-RELAXED_RUN = ["stop when time > 2p", "run", "delete all", "option chgtol=1e-15", "resume"]
+TRAP = "option method=trap xmu=0.5"
+
+
+def paused_run(careful):
+    """Run the deck's own analysis, pausing 2 ps in to leave Gear for plain trap and, after a careful start,
+    the careful chgtol. An option changed in a pause reaches only the deck's own analysis."""
+    return ["stop when time > 2p", "run", "delete all", *(["option chgtol=1e-15"] if careful else []), TRAP, "resume"]
 
 
 class SimulationError(RuntimeError):
@@ -77,7 +82,7 @@ def deck(title, corner, bodies, params, control, hierarchy=("circuits/ring.sp",)
              # The default reltol leaves about 2 ps of numerical jitter on the ring in every reference
              # period, half the period-error limit. The detector's latches find no operating point at the
              # default gmin; 1e-10 S moves at most 0.2 nA a junction, far below the pump's DC on VCTRL.
-             f".options method={'gear' if pseudo_transient else 'trap'} xmu=0.4 reltol=1e-4 gmin=1e-10",
+             f".options method={'gear' if pseudo_transient else 'trap'} xmu=0.5 reltol=1e-4 gmin=1e-10",
              # KLU takes about 40 % less CPU on the whole-IP deck, but its Newton operating point fails
              # on the line deck where Sparse 1.3 finds one, so only the pseudo-transient decks use it.
              *([".options klu"] if pseudo_transient else []),
@@ -86,11 +91,16 @@ def deck(title, corner, bodies, params, control, hierarchy=("circuits/ring.sp",)
              *([".options abstol=1e-13 chgtol=1e-16"] if careful else []),
              *([f".tran {transient}"] if transient else []),
              ".control",
-             # Trapezoidal integration stalls in the pseudo-transient, so these decks use Gear throughout.
-             # With the TR-6 line bias and the drain-switched pump the whole IP's pseudo-transient went to
-             # NaN at its first step in 100 ps steps at tt_27C, and got through in 50 ps steps.
+             # Every transient takes plain trap (xmu 0.5), because Gear and a damped trap both slow the ring
+             # and damp its memory of the last edge. Gear at 5 ps ran it 0.8 % slow, and trap with xmu 0.4
+             # 0.4 % slow at 1.5 ps, where plain trap is within 0.1 ps of its converged period at 3 ps.
+             # An option set before a tran command reaches its pseudo-transient too, which stalls under
+             # trap in the injection deck, so decks with their own analysis start in Gear and change at a
+             # pause. With the TR-6 line bias and the drain-switched pump the whole IP's pseudo-transient
+             # went to NaN at its first step in 100 ps steps at tt_27C, and got through in 50 ps steps.
              *([f"optran 0 0 0 {'50p' if careful else '1n'} {pseudo_transient} 0"] if pseudo_transient else []),
-             *(line for command in control for line in (RELAXED_RUN if careful and command == "run" else [command])),
+             *([TRAP] if pseudo_transient and not transient else []),
+             *(line for command in control for line in (paused_run(careful) if command == "run" else [command])),
              "quit",
              ".endc",
              ".end"]

@@ -31,7 +31,8 @@ Every VCTRL value in the table gets its own curve, for example:
 # LOCK TRANSIENT
 
 def plot_lock(waves_path, png_path, n, lag, out="out", clkin="clkin", vctrl="vctrl",
-              edge="rise", start=0.0, hysteresis=0.0, tolerance=5e-12):
+              edge="rise", start=0.0, hysteresis=0.0, tolerance=5e-12, step=None):
+    """Draw the lock transient and return the period errors and the reference times that end them."""
     data = waves.read(waves_path, [out, clkin, vctrl])
     time = data["time"]
     reference = measure.crossings(time, data[clkin], "rise", hysteresis=hysteresis)
@@ -50,6 +51,8 @@ def plot_lock(waves_path, png_path, n, lag, out="out", clkin="clkin", vctrl="vct
         upper.plot(times[~finite] * 1e9, np.full(np.count_nonzero(~finite), top), "x", color="tab:red",
                    label="not N cycles")
         upper.legend(loc="lower right", fontsize="small")
+    if step is not None:
+        upper.axvline(step * 1e9, color="0.5", lw=0.8, ls="--")
     upper.set_ylabel("period error (ps)")
     upper.grid(True, lw=0.3)
 
@@ -61,6 +64,18 @@ def plot_lock(waves_path, png_path, n, lag, out="out", clkin="clkin", vctrl="vct
     figure.align_ylabels()
     figure.tight_layout()
     _save(figure, png_path)
+    return times, errors
+
+
+def lock_verdict(times, errors, step):
+    """A line saying whether the periods before the phase step show lock, and whether they do."""
+    from .bench import locked
+
+    try:
+        cycles = locked(errors[times < step])
+    except ValueError as failure:
+        return f"loop not locked: {failure}", False
+    return f"loop locked from reference period {cycles}", True
 
 
 # TUNING CURVES
@@ -143,6 +158,9 @@ def main(argv=None):
                       help="output crossing that carries the injected edge (default rise)")
     lock.add_argument("--start", type=float, default=0.0, help="ignore reference edges before this time, in s")
     lock.add_argument("--hysteresis", type=float, default=0.0, help="crossing hysteresis, in V")
+    lock.add_argument("--step", type=float, help="time of the reference phase step, in s")
+    lock.add_argument("--require-lock", action="store_true",
+                      help="say whether the periods before the step show lock, and exit 1 if they do not")
 
     tuning = commands.add_parser("tuning", help="frequency against band code at each VCTRL",
                                  description="Tuning curves from a CSV table.", epilog=TUNING_HELP,
@@ -153,9 +171,15 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "lock":
-            plot_lock(arguments.waves, arguments.png, arguments.n, arguments.lag, out=arguments.out,
-                      clkin=arguments.clkin, vctrl=arguments.vctrl, edge=arguments.edge,
-                      start=arguments.start, hysteresis=arguments.hysteresis)
+            times, errors = plot_lock(arguments.waves, arguments.png, arguments.n, arguments.lag, out=arguments.out,
+                                      clkin=arguments.clkin, vctrl=arguments.vctrl, edge=arguments.edge,
+                                      start=arguments.start, hysteresis=arguments.hysteresis, step=arguments.step)
+            if arguments.require_lock:
+                if arguments.step is None:
+                    raise ValueError("--require-lock needs --step")
+                line, held = lock_verdict(times, errors, arguments.step)
+                print(line)
+                return 0 if held else 1
         else:
             plot_tuning(arguments.table, arguments.png)
     except (ValueError, OSError) as failure:

@@ -1,4 +1,7 @@
+import math
 from pathlib import Path
+
+import numpy as np
 
 import pytest
 
@@ -34,3 +37,47 @@ def test_aborted_log_with_as_many_short_points_passes():
 def test_aborted_log_without_a_short_point_fails():
     with pytest.raises(SimulationError, match="1 aborted"):
         check_aborts(ABORTED_LOG, 0)
+
+
+# LOCK JUDGEMENT
+
+PS = 1e-12
+
+
+def alternating(amplitudes, offset=1 * PS):
+    return offset + np.array([amplitude * (-1) ** index for index, amplitude in enumerate(amplitudes)])
+
+
+def test_growing_alternation_inside_5_ps_is_not_lock():
+    errors = np.concatenate((np.full(5, 30 * PS), alternating(np.linspace(0.9, 2.0, 22) * PS / 2)))
+    with pytest.raises(ValueError, match="alternation grows"):
+        bench.locked(errors)
+
+
+def test_decaying_or_steady_alternation_is_lock():
+    errors = np.concatenate((np.full(5, 30 * PS), alternating(np.linspace(2.0, 0.9, 22) * PS / 2)))
+    assert bench.locked(errors) == 5
+    errors = np.concatenate((np.full(3, -12 * PS), alternating(np.full(24, 0.4 * PS))))
+    assert bench.locked(errors) == 3
+
+
+def test_lock_needs_twenty_held_periods():
+    errors = np.concatenate((np.full(10, 30 * PS), np.full(15, 1 * PS)))
+    with pytest.raises(ValueError, match="fewer than 20"):
+        bench.locked(errors)
+
+
+def test_error_outside_5_ps_at_the_end_is_not_lock():
+    errors = np.concatenate((np.full(25, 1 * PS), [6 * PS]))
+    with pytest.raises(ValueError, match="never locked"):
+        bench.locked(errors)
+
+
+def test_step_settles_or_slips():
+    errors = np.concatenate(([21 * PS, -9 * PS, 4 * PS], np.full(27, 0.5 * PS)))
+    assert bench.settled(errors) == 2
+    errors[5] = math.inf
+    with pytest.raises(ValueError, match="slipped"):
+        bench.settled(errors)
+    with pytest.raises(ValueError, match="end of the run"):
+        bench.settled(np.concatenate((np.full(27, 0.5 * PS), [7 * PS])))

@@ -408,3 +408,26 @@ def test_release_step_needs_two_ordered_equal_intervals_inside_the_data():
         measure.release_step(time, value, (2e-9, 4e-9), (9e-9, 11e-9))
     with pytest.raises(ValueError):
         measure.release_step(time, np.full_like(time, np.nan), (2e-9, 4e-9), (6e-9, 8e-9))
+
+
+# ALTERNATION AND PEAK
+
+def test_alternation_under_the_noise_floor_does_not_grow():
+    errors = PS * 0.01 * np.array([(-1) ** k * (1 + k) for k in range(21)])
+    assert not measure.alternation_grows(errors)
+    assert measure.alternation_grows(errors * 100)
+
+
+def test_alternation_needs_enough_finite_errors():
+    with pytest.raises(ValueError, match="too few"):
+        measure.alternation_grows(PS * np.array([1.0, -1.0, 1.0, -1.0]))
+    with pytest.raises(ValueError, match="finite"):
+        measure.alternation_grows(PS * np.array([1.0, math.inf] * 5))
+
+
+def test_peak_error_in_either_order_and_no_slipped_period():
+    assert measure.peak_error(PS * np.array([1.0, -3.0, 2.0])) == pytest.approx(3 * PS)
+    assert measure.peak_error(PS * np.array([2.0, -3.0, 1.0])[::-1]) == pytest.approx(3 * PS)
+    assert measure.peak_error(PS * np.array([4.0, -3.0])) == pytest.approx(4 * PS)
+    with pytest.raises(ValueError, match="N output periods"):
+        measure.peak_error(np.array([1e-12, math.inf]))

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from mdllclock.ngspice import FAILURE, RELAXED_RUN, Corner, SimulationError, deck, run
+from mdllclock.ngspice import FAILURE, TRAP, Corner, SimulationError, deck, paused_run, run
 
 ENVIRONMENT = {"SIGNOFF_CORNER": "tt_27C", "SIGNOFF_VDD": "1.2", "SIGNOFF_VCC": "2.5", "SIGNOFF_TEMP": "27",
                "SIGNOFF_HEADER": "/models/header.spice", "SIGNOFF_NETLIST": "/cells/cells.spice",
@@ -41,7 +41,7 @@ def test_deck_orders_models_cells_and_body():
     assert lines[0] == "* title"
     assert lines.index(".include /models/header.spice") < lines.index(".include /cells/cells.spice")
     assert ".param vctrl=1.3" in lines
-    assert lines.index("optran 0 0 0 1n 600n 0") < lines.index("tran 1p 1n")
+    assert lines.index("optran 0 0 0 1n 600n 0") < lines.index(TRAP) < lines.index("tran 1p 1n")
     careful = deck("* title", corner, [], {}, ["tran 1p 1n"], pseudo_transient="600n", careful=True).splitlines()
     assert "optran 0 0 0 50p 600n 0" in careful
     assert ".options abstol=1e-13 chgtol=1e-16" in careful
@@ -49,17 +49,18 @@ def test_deck_orders_models_cells_and_body():
     assert "optran" not in deck("* title", corner, [], {}, [])
 
 
-def test_careful_deck_relaxes_its_own_transient():
+def test_deck_with_its_own_transient_changes_to_trap_at_a_pause():
     corner = Corner.from_environment(ENVIRONMENT)
     control = ["save v(out)", "run", "wrdata out.txt v(out)"]
     lines = deck("* title", corner, [], {}, control, pseudo_transient="600n", careful=True,
                  transient="2p 10n 0 5p").splitlines()
     assert lines.index(".tran 2p 10n 0 5p") < lines.index(".control")
     start = lines.index("save v(out)") + 1
-    assert lines[start:start + len(RELAXED_RUN)] == RELAXED_RUN
-    assert "option chgtol=1e-15" in lines
+    assert lines[start:start + len(paused_run(True))] == paused_run(True)
+    assert lines.index("option chgtol=1e-15") < lines.index(TRAP) < lines.index("resume")
+    assert any(line.startswith(".options method=gear") for line in lines)
     plain = deck("* title", corner, [], {}, control, pseudo_transient="600n", transient="2p 10n 0 5p").splitlines()
-    assert "resume" not in plain and "run" in plain
+    assert "resume" in plain and TRAP in plain and "option chgtol=1e-15" not in plain
     with pytest.raises(ValueError):
         deck("* title", corner, [], {}, control, careful=True)
 
@@ -78,7 +79,7 @@ def test_run_returns_the_log(tmp_path):
 
 def test_run_passes_a_paused_and_resumed_transient(tmp_path):
     paused = RC.replace("V1 in 0 2", "V1 in 0 pulse(0 2 1n 1n 1n 50n 100n)\nC1 out 0 1p\n.tran 10p 10n")
-    paused = paused.replace("op\nprint v(out)", "\n".join(RELAXED_RUN) + "\nprint v(out)[length(v(out)) - 1]")
+    paused = paused.replace("op\nprint v(out)", "\n".join(paused_run(True)) + "\nprint v(out)[length(v(out)) - 1]")
     log = run("paused", paused, tmp_path)
     assert "pause requested" in log
     final = re.search(r"\] = (\S+)", log)

@@ -1,0 +1,226 @@
+import math
+
+import numpy as np
+
+from . import measure, waves
+from .bench import (FIRST_EDGE, HOLD_RELEASE, N, T_REF, VCTRL_FAST, VCTRL_MID, VCTRL_SLOW, band_search, bits,
+                    figure, report)
+from .ngspice import deck, run
+
+T_OUT = T_REF / N
+FREE_BODIES = ["benches/supplies.cir", "benches/cml_stand_ins.sp", "benches/inject.cir", "benches/inject/free.cir"]
+INJECTED_BODIES = ["benches/supplies.cir", "benches/cml_stand_ins.sp", "benches/inject.cir",
+                   "benches/inject/injected.cir"]
+SETTLE = "100n"
+STEP = "2p"
+
+# FREE-RUNNING PERIOD
+FREE_START = 2.5e-9
+FREE_STOP = 5.5e-9
+PERIOD_TOLERANCE = 0.5e-12
+SEARCH_TOLERANCE = 0.2e-12
+SEARCH_TRIALS = 8
+
+# KICKS
+# Each kick moves the reference's phase in the middle of the low half period before edge k, counted
+# from the first edge. Three periods between kicks leave r^3 of each, under 3 % for |r| < 0.3.
+KICKS = ((8, 5e-12), (11, -10e-12), (14, 20e-12), (17, -20e-12), (20, 10e-12), (23, -5e-12))
+SETTLED = (5, 7)
+STOP_EDGE = 26
+RESIDUAL_LIMIT = 30e-12
+
+
+def no_kicks():
+    return {f"kick{index}": 0 for index in range(1, len(KICKS) + 1)} | {
+        f"tkick{index}": "1" for index in range(1, len(KICKS) + 1)}
+
+
+def kicks():
+    params = {}
+    for index, (edge, size) in enumerate(KICKS, start=1):
+        params[f"kick{index}"] = f"{size:.4e}"
+        params[f"tkick{index}"] = f"{FIRST_EDGE + edge * T_REF - 0.625e-9:.4e}"
+    return params
+
+
+def code_params(band, vctrl):
+    return {f"bit{bit}": level for bit, level in enumerate(bits(band, 5))} | {"vctrl": f"{vctrl:.4f}"}
+
+
+# FREE RING
+
+def free_period(corner, band, vctrl, name):
+    """The free-running period of the ring at a band and VCTRL, with every load of the injection deck."""
+    control = ["set wr_singlescale", "set wr_vecnames", "save v(clkout_p) v(clkout_n)", "run",
+               "let clkout = v(clkout_p) - v(clkout_n)",
+               f"wrdata {name}.txt clkout"]
+    params = code_params(band, vctrl) | no_kicks() | {"thold": "2n"}
+    run(name, deck(f"* {name}: free-running ring at {corner.name}", corner, FREE_BODIES, params, control,
+                   pseudo_transient=SETTLE, careful=True, transient=f"1p {FREE_STOP:.4e} 0 {STEP}"), corner.folder)
+    data = waves.read(corner.folder / f"{name}.txt", ["time", "clkout"], until=FREE_STOP)
+    period = 1 / measure.frequency(data["time"], data["clkout"], FREE_START, 8)
+    print(f"{name}: band {band} at {vctrl:.4f} V runs at {period * 1e12:.3f} ps", flush=True)
+    return period
+
+
+def find_vctrl(period_at, target, start=VCTRL_MID, low=VCTRL_SLOW, high=VCTRL_FAST, tolerance=SEARCH_TOLERANCE,
+               trials=SEARCH_TRIALS):
+    """VCTRL at which the period meets the target, by regula falsi from ``start`` towards the end of the fine
+    range that brackets the target.
+
+    The ring is faster at higher VCTRL. Returns (vctrl, period) of the closest trial.
+    """
+    first = (start, period_at(start))
+    other = (high, period_at(high)) if first[1] >= target else (low, period_at(low))
+    below, above = sorted([first, other])
+    if not above[1] <= target <= below[1]:
+        raise ValueError(f"{target * 1e12:.2f} ps lies outside the band's fine range "
+                         f"({min(above[1], below[1]) * 1e12:.2f} to {max(above[1], below[1]) * 1e12:.2f} ps "
+                         f"from {below[0]:.2f} to {above[0]:.2f} V)")
+    best = min(below, above, key=lambda trial: abs(trial[1] - target))
+    kept = None
+    for _ in range(trials):
+        if abs(best[1] - target) <= tolerance:
+            break
+        (v0, p0), (v1, p1) = below, above
+        weight0, weight1 = (0.5 if kept == "below" else 1.0), (0.5 if kept == "above" else 1.0)
+        vctrl = v0 + (v1 - v0) * weight0 * (p0 - target) / (weight0 * (p0 - target) - weight1 * (p1 - target))
+        trial = (vctrl, period_at(vctrl))
+        best = min(best, trial, key=lambda candidate: abs(candidate[1] - target))
+        if trial[1] > target:
+            below, kept = trial, "above"
+        else:
+            above, kept = trial, "below"
+    return best
+
+
+# INJECTED RING
+
+def injected_run(corner, band, vctrl):
+    stop = FIRST_EDGE + (STOP_EDGE + 0.5) * T_REF
+    vectors = ["clkout", "clkin", "out", "sel", "mux", "ckr", "cko", "clkout_p", "vcc"]
+    control = ["set wr_singlescale", "set wr_vecnames",
+               "save v(clkout_p) v(clkout_n) v(clkin_p) v(clkin_n) v(out_p) v(out_n) v(sel_p) v(sel_n) v(vcc)"
+               " v(xring.mux_p) v(xring.mux_n) v(xpdc.ckr_p) v(xpdc.ckr_n) v(xpdc.cko_p) v(xpdc.cko_n)",
+               "run",
+               "let clkout = v(clkout_p) - v(clkout_n)",
+               "let clkin = v(clkin_p) - v(clkin_n)",
+               "let out = v(out_p) - v(out_n)",
+               "let sel = v(sel_p) - v(sel_n)",
+               "let mux = v(xring.mux_p) - v(xring.mux_n)",
+               "let ckr = v(xpdc.ckr_p) - v(xpdc.ckr_n)",
+               "let cko = v(xpdc.cko_p) - v(xpdc.cko_n)",
+               "let clkout_p = v(clkout_p)",
+               "let vcc = v(vcc)",
+               "wrdata injected.txt " + " ".join(vectors[:-2]) + " clkout_p vcc"]
+    params = code_params(band, vctrl) | kicks() | {"thold": f"{HOLD_RELEASE:.4e}"}
+    run("injected", deck(f"* injected: ring injected by the divider at {corner.name}", corner, INJECTED_BODIES,
+                         params, control, pseudo_transient=SETTLE, careful=True, transient=f"1p {stop:.4e} 0 {STEP}"),
+        corner.folder)
+    return waves.read(corner.folder / "injected.txt", ["time", *vectors], until=stop)
+
+
+def reference_edges(data):
+    """CLKIN's rising edges, counted from the first at FIRST_EDGE."""
+    edges = measure.crossings(data["time"], data["clkin"], "rise")
+    edges = edges[edges > FIRST_EDGE - T_REF / 4]
+    if len(edges) < STOP_EDGE + 1 or abs(edges[0] - FIRST_EDGE) > T_REF / 4:
+        raise ValueError(f"CLKIN shows {len(edges)} rising edges from {FIRST_EDGE * 1e9:g} ns, "
+                         f"not the {STOP_EDGE + 1} of the run")
+    return edges[:STOP_EDGE + 1]
+
+
+def residuals(leads, reference):
+    """r of every kick, from the leads of the ring's own edges on reference edges 0 to STOP_EDGE."""
+    values = []
+    for edge, size in KICKS:
+        if abs(leads[edge]) > RESIDUAL_LIMIT:
+            raise ValueError(f"the ring's edge sits {leads[edge] * 1e12:+.1f} ps off CLKIN at kick {edge}, "
+                             f"outside the {RESIDUAL_LIMIT * 1e12:.0f} ps of lock")
+        kick = reference[edge] - reference[edge - 1] - T_REF
+        values.append(measure.injection_residual(leads, edge, kick))
+        print(f"kick {size * 1e12:+.0f} ps ({kick * 1e12:+.2f} ps on CLKIN) at reference edge {edge}: leads "
+              f"{leads[edge - 1] * 1e12:+.2f}, {leads[edge] * 1e12:+.2f}, {leads[edge + 1] * 1e12:+.2f} ps, "
+              f"r = {values[-1]:+.3f}", flush=True)
+    return values
+
+
+def inject(corner):
+    band = band_search(corner)
+    report("band", band)
+    trials = iter(range(SEARCH_TRIALS + 2))
+    vctrl, period = find_vctrl(lambda level: free_period(corner, band, level, f"free{next(trials)}"), T_OUT)
+    report("vctrl", vctrl)
+    report("free_period_ps", period * 1e12, 6)
+    if abs(period - T_OUT) > PERIOD_TOLERANCE:
+        raise ValueError(f"the free-running period is {period * 1e12:.3f} ps, more than "
+                         f"{PERIOD_TOLERANCE * 1e12:.1f} ps off {T_OUT * 1e12:.1f} ps")
+
+    data = injected_run(corner, band, vctrl)
+    reference = reference_edges(data)
+    rises = measure.crossings(data["time"], data["clkout"], "rise")
+    falls = measure.crossings(data["time"], data["clkout"], "fall")
+    injected = figure("ring_residual", lambda: ring_residual(reference, rises, falls)) is not None
+    clock_shape(data, reference)
+    if not injected:
+        print("mux_mismatch_ps and sel_shift_ps not measured: the ring did not stay injected", flush=True)
+        return
+    figure("mux_mismatch_ps", lambda: mux_mismatch(data, reference, rises) * 1e12)
+    figure("sel_shift_ps", lambda: sel_shift(reference, rises, falls) * 1e12)
+
+
+def ring_residual(reference, rises, falls):
+    """The kicks' r of largest magnitude, after checking that no cycle slipped from the settled periods on."""
+    first = SETTLED[0] - 1
+    _, errors = measure.period_errors(falls[falls > reference[first]], reference[first:], N, T_OUT / 3)
+    print("period errors from reference edge {}: {}".format(
+        SETTLED[0], " ".join(f"{error * 1e12:+.2f}" for error in errors)), flush=True)
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("a reference period does not hold N output periods, so an injection was missed")
+    leads = np.concatenate((np.full(first, math.nan), measure.ring_leads(rises, reference[first:], T_OUT)))
+    print("ring leads from reference edge {}: {}".format(
+        first, " ".join(f"{lead * 1e12:+.2f}" for lead in leads[first:])), flush=True)
+    return measure.largest_magnitude(residuals(leads, reference))
+
+
+def clock_shape(data, reference):
+    """CLKOUT's swing per side and its levels and edge, over the settled reference period before the kicks."""
+    t0, t1 = reference[SETTLED[1]] + 2 * T_OUT, reference[SETTLED[1]] + 6 * T_OUT
+    supply = float(np.mean(data["vcc"][(data["time"] >= t0) & (data["time"] <= t1)]))
+    high, low, edge = measure.side_shape(data["time"], data["clkout_p"], supply, t0, t1)
+    report("clkout_swing_mv", (low - high) * 1e3)
+    report("clkout_high_mv", high * 1e3)
+    report("clkout_low_mv", low * 1e3)
+    report("clkout_edge_ps", edge * 1e12)
+
+
+def settled_edges(reference, rises):
+    """CLKIN's settled edges before the kicks, with the ring's own N-th rising edge near each and the
+    ring's rising edge one output period before that."""
+    edges = reference[SETTLED[0]:SETTLED[1] + 1]
+    return edges, measure.following(rises, edges - T_OUT / 2), measure.following(rises, edges - 3 * T_OUT / 2)
+
+
+def mux_mismatch(data, reference, rises):
+    """The real MUX's CLKIN path less its ring path, against the same for the dummy MUX, mean over the
+    settled periods.
+
+    The real MUX's ring path is taken from the ring's edge one output period before its own N-th edge,
+    the last that passes it. The dummy MUX's paths run from CLKIN's edge and from the ring's own N-th edge.
+    """
+    edges, ring_now, ring_before = settled_edges(reference, rises)
+    mux_rises = measure.crossings(data["time"], data["mux"], "rise")
+    real_clkin = measure.following(mux_rises, edges) - edges
+    real_ring = measure.following(mux_rises, ring_before) - ring_before
+    dummy_clkin = measure.following(measure.crossings(data["time"], data["ckr"], "rise"), edges) - edges
+    dummy_ring = measure.following(measure.crossings(data["time"], data["cko"], "rise"), ring_now) - ring_now
+    return float(np.mean((real_clkin - real_ring) - (dummy_clkin - dummy_ring)))
+
+
+def sel_shift(reference, rises, falls):
+    """The low half period that ends on the ring's own N-th rising edge, in which SEL rises, less the one
+    before it, mean over the settled periods."""
+    _, ring_now, ring_before = settled_edges(reference, rises)
+    now = ring_now - measure.following(falls, ring_now - T_OUT)
+    before = ring_before - measure.following(falls, ring_before - T_OUT)
+    return float(np.mean(now - before))

@@ -1,0 +1,151 @@
+import math
+
+import numpy as np
+import pytest
+
+from mdllclock import inject, measure
+
+PS = 1e-12
+T_REF = 2.5e-9
+T_OUT = T_REF / 8
+
+
+def ring(r, offset, kicks, edges=30):
+    """Reference and output rising edges of a ring whose lead on the reference goes as x[k+1] = r x[k] + offset,
+    with the reference's phase kicked by size before the given edges."""
+    phase, lead, reference, output = 0.0, offset / (1 - r), [], []
+    for k in range(edges):
+        phase += kicks.get(k, 0.0)
+        edge = 1e-9 + k * T_REF + phase
+        if k in kicks:
+            lead -= kicks[k]
+        reference.append(edge)
+        output += [edge + lead - j * T_OUT for j in range(7, 0, -1)] + [edge + lead]
+        lead = r * lead + offset
+    return np.array(reference), np.array(sorted(output))
+
+
+# LEADS
+
+def test_leads_of_a_known_ring():
+    reference, output = ring(0.0, 3 * PS, {})
+    leads = measure.ring_leads(output, reference, T_OUT)
+    np.testing.assert_allclose(leads, 3 * PS, rtol=0, atol=1e-16)
+
+
+def test_a_late_ring_leads_by_a_positive_time():
+    reference, output = ring(0.0, -4 * PS, {})
+    assert np.all(measure.ring_leads(output, reference, T_OUT) < 0)
+    reference, output = ring(0.0, 4 * PS, {})
+    assert np.all(measure.ring_leads(output, reference, T_OUT) > 0)
+
+
+def test_a_missing_ring_edge_fails():
+    reference, output = ring(0.0, 0.0, {})
+    near = np.abs(output - reference[3]) < T_OUT / 2
+    with pytest.raises(ValueError, match="half a period of reference edge 3"):
+        measure.ring_leads(output[~near], reference, T_OUT)
+
+
+def test_leads_with_garbled_edges_fail():
+    reference, output = ring(0.0, 0.0, {})
+    with pytest.raises(ValueError):
+        measure.ring_leads(output[::-1], reference, T_OUT)
+    with pytest.raises(ValueError):
+        measure.ring_leads(np.array([math.nan, 1e-9]), reference, T_OUT)
+    with pytest.raises(ValueError):
+        measure.ring_leads(output, reference, -T_OUT)
+
+
+# RESIDUAL
+
+@pytest.mark.parametrize("r", [-0.9, -0.3, 0.25])
+def test_residual_of_a_known_ring(r):
+    reference, output = ring(r, 1 * PS, {10: 10 * PS, 20: -20 * PS})
+    leads = measure.ring_leads(output, reference, T_OUT)
+    assert measure.injection_residual(leads, 10, 10 * PS) == pytest.approx(r, abs=1e-6)
+    assert measure.injection_residual(leads, 20, -20 * PS) == pytest.approx(r, abs=1e-6)
+
+
+def test_residual_keeps_its_sign_whatever_the_kick():
+    for size in (5 * PS, -5 * PS):
+        reference, output = ring(-0.4, 0.0, {10: size})
+        leads = measure.ring_leads(output, reference, T_OUT)
+        assert measure.injection_residual(leads, 10, size) == pytest.approx(-0.4, abs=1e-6)
+        assert measure.injection_residual(leads, 10, -size) != pytest.approx(-0.4, abs=0.1)
+
+
+def test_residual_needs_a_kick_and_both_neighbours():
+    reference, output = ring(-0.4, 0.0, {10: 5 * PS})
+    leads = measure.ring_leads(output, reference, T_OUT)
+    with pytest.raises(ValueError, match="moved the lead"):
+        measure.injection_residual(leads, 5, 0.0)
+    with pytest.raises(ValueError, match="before it"):
+        measure.injection_residual(leads, 0, 5 * PS)
+    with pytest.raises(ValueError, match="after it"):
+        measure.injection_residual(leads, len(leads) - 1, 5 * PS)
+    with pytest.raises(ValueError, match="finite"):
+        measure.injection_residual(np.array([0.0, math.nan, 1.0]), 1, 5 * PS)
+
+
+def test_largest_magnitude_keeps_the_sign_in_either_order():
+    assert measure.largest_magnitude([-0.4, 0.3]) == -0.4
+    assert measure.largest_magnitude([0.3, -0.4]) == -0.4
+    assert measure.largest_magnitude([0.5, -0.4]) == 0.5
+    assert measure.largest_magnitude([-0.4, 0.5]) == 0.5
+    with pytest.raises(ValueError):
+        measure.largest_magnitude([])
+    with pytest.raises(ValueError):
+        measure.largest_magnitude([0.1, math.nan])
+
+
+def test_following_edges():
+    edges = np.array([1.0, 2.0, 3.0])
+    np.testing.assert_array_equal(measure.following(edges, [0.5, 2.0, 2.1]), [1.0, 2.0, 3.0])
+    with pytest.raises(ValueError, match="missing"):
+        measure.following(edges, [3.5])
+
+
+# CLOCK SHAPE
+
+def test_side_shape_of_a_trapezoid():
+    time = np.array([0, 100, 150, 300, 350, 500]) * PS
+    side = 2.5 - np.array([0.25, 0.25, 0.05, 0.05, 0.25, 0.25])
+    high, low, edge = measure.side_shape(time, side, 2.5, 0.0, 500 * PS)
+    assert high == pytest.approx(0.05)
+    assert low == pytest.approx(0.25)
+    assert edge == pytest.approx(50 * PS)
+
+
+def test_side_shape_needs_a_swing_inside_the_data():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(ValueError, match="swing"):
+        measure.side_shape(time, np.full(11, 2.3), 2.5, 0.0, 1e-9)
+    with pytest.raises(ValueError, match="inside"):
+        measure.side_shape(time, np.sin(time * 1e10), 2.5, 0.0, 2e-9)
+
+
+# VCTRL SEARCH
+
+def linear_ring(slope=-30 * PS, at_mid=318 * PS):
+    calls = []
+
+    def period_at(vctrl):
+        calls.append(vctrl)
+        return at_mid + slope * (vctrl - 1.3)
+    return period_at, calls
+
+
+def test_vctrl_search_meets_the_target_from_either_side():
+    for at_mid in (318 * PS, 305 * PS):
+        period_at, calls = linear_ring(at_mid=at_mid)
+        vctrl, period = inject.find_vctrl(period_at, T_OUT)
+        assert period == pytest.approx(T_OUT, abs=0.2 * PS)
+        assert vctrl == pytest.approx(1.3 + (T_OUT - at_mid) / (-30 * PS), abs=0.01)
+        assert len(calls) <= 2 + inject.SEARCH_TRIALS
+
+
+def test_vctrl_search_fails_outside_the_fine_range():
+    period_at, _ = linear_ring(at_mid=350 * PS)
+    with pytest.raises(ValueError, match="outside the band"):
+        inject.find_vctrl(period_at, T_OUT)
