@@ -29,11 +29,11 @@ HOLD_RELEASE = FIRST_EDGE + 3 * T_REF - 0.6e-9
 CLOSE = FIRST_EDGE + 3 * T_REF + 0.5e-9
 BOOST_CYCLES = 16
 # The reference's phase steps in the low half period before the STEP_CYCLE-th reference edge after the
-# loop closes. The periods before it show lock with 20 held periods for a lock within about 20 periods,
+# loop closes. The periods before it show a lock within 20 periods with 20 held periods after it,
 # and the 30 after it the settling.
-STEP_CYCLE = 40
+STEP_CYCLE = 42
 STEP_SIZE = 20e-12
-LOOP_CYCLES = 70
+LOOP_CYCLES = 72
 STEP = FIRST_EDGE + (4 + STEP_CYCLE) * T_REF - 0.625e-9
 LOOP_STEP = "4p"
 
