@@ -511,3 +511,36 @@ Benches and simulation
   falling transition short inside the MUX. The trim cannot see this. SEL
   rising about 50 ps after the N-th falling edge left about 4 ps at
   ss_125C. Not fixed yet.
+- Trap with xmu 0.4, which every deck ran after its start, is a damped
+  trap and converges only to first order in the step. On the line deck at
+  tt_27C (band 13, 1.3 V) the ring's period came out 313.2, 313.7 and
+  313.9 ps at a 1.5, 1 and 0.75 ps maximum step, against 314.55, 314.53
+  and 314.63 ps with plain trap (xmu 0.5) at 1.5, 0.75 and 3 ps. Gear at
+  1.5 ps gave 314.6 ps and at 5 ps 315.6 ps. Every transient after the
+  start now runs plain trap. The injection bench takes a 2 ps step.
+- An option set before a ``tran`` command also governs the
+  pseudo-transient that the command runs first. The injection deck's start
+  failed under trap with a timestep too small in D2 (tt_27C), where Gear
+  got through, so the decks that hold their own ``.tran`` start in Gear
+  and change to trap at the 2 ps pause. The line, trim and release decks
+  run several ``tran`` commands in one process and start under trap, which
+  they pass at tt_27C (development runs of the release and loop benches).
+- The first ring in the injection bench, with SEL from the real divider,
+  could not stay injected at any corner. At tt_27C the ring ran free at
+  312.44 ps (band 13, VCTRL 1.047 V), but the injected edge left CLKOUT
+  about 80 ps later than the ring's own edge would have, because the heavy
+  MUX's output starts from a settled low level. SEL then rose only 23 ps
+  before CLKIN, the MUX missed that reference edge, and the divider held
+  SEL for a whole period, so every second injection was missed at tt_27C
+  and ff_m40C (312.32 ps, band 4, 1.151 V), and the first ones at ss_125C
+  (312.49 ps, band 27, 1.247 V), where the ring then alternated between
+  about +40 and +70 ps of period error. The ring_residual row's first
+  figure is therefore "not measured" at every corner (development runs of
+  the injection bench on commit e2fa543). The ring of two-gate cells
+  under Ring and line bias replaces it.
+- The loop bench on the first ring under plain trap at tt_27C (development
+  run, 4 ps step) settled smoothly to -1.7 ps by period 19, but the 20 ps
+  reference phase step after 40 periods grew into an alternation of
+  +-29 to +-96 ps within 11 periods and then slipped cycles, as the review
+  of the loop at the corners found (CR-1). That run also showed only 19
+  held periods before the step, so the step now comes after 42 periods.
