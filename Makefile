@@ -3,7 +3,7 @@ CONFIG := signoff/mdll.toml
 SIM := build/signoff/mdll.sim
 PLOTS := doc/plots
 
-.PHONY: setup kit test line loop plots lock-plots crossings drift signoff clean
+.PHONY: setup kit test line loop plots lock-plots crossings drift tables signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -42,6 +42,10 @@ drift: setup kit
 # EACH BLOCK'S SHORTEST BENCH AT THE CROSSINGS, OUTSIDE CI
 crossings: setup kit
 	$(PYTHON) -m mdllclock.crossings --jobs 4
+
+# CML GATE DELAY AND HV MOS GM/ID TABLES, OUTSIDE CI
+tables: setup kit
+	$(PYTHON) -m mdllclock.tables --jobs 2
 
 signoff: setup
 	signoff run $(CONFIG)

@@ -1,0 +1,657 @@
+import argparse
+import csv
+import math
+import os
+import re
+import resource
+import sys
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from matplotlib.backends.backend_agg import FigureCanvasAgg
+from matplotlib.figure import Figure
+
+from . import measure, testbench, waves
+from .ngspice import ROOT, SimulationError, run
+
+CORNERS = testbench.CORNERS
+FOLDER = ROOT / "build/tables"
+DOC = ROOT / "doc/tables.rst"
+PLOTS = ROOT / "doc/plots"
+COMMAND = "make tables (python3 -m mdllclock.tables)"
+
+# CML GATE
+# Scale 1 is the replica's own gate (tail 12u ng=2, PMOS 8u ng=2, rppd 23.2 um) at 0.1 mA.
+UNIT_CURRENT = 0.1e-3  # A
+CURRENTS = (0.1e-3, 0.2e-3, 0.3e-3, 0.4e-3, 0.6e-3, 0.8e-3, 1.0e-3, 1.2e-3)  # A, whole multiples of the unit
+LATCH_SHARES = (0, 10, 20, 30)  # % of the tail
+FANOUTS = (1, 2, 3, 4, 5)
+SWING = 0.3  # V per side
+SOURCE_EDGES = (0.3e-9, 1.3e-9, 2.3e-9)  # s, rise, fall, rise
+STOP = 3.3e-9  # s
+GUARD = 0.1e-9  # s, a window opens this long before its source edge
+SETTLE_BAND = 0.05
+MAX_STEP = 2e-12  # s
+
+# HV MOS
+MOS_TYPES = ("nmos", "pmos")
+LENGTHS = (0.45, 0.6, 1.0)  # um
+MOS_WIDTH = 10.0  # um, ng=2
+DRAIN_VOLTS = (0.3, 1.0)
+DRAIN_STEP = 0.01  # V either side of each VDS for gds
+GATE_STEP = 0.002  # V
+GM_ID = (4, 6, 8, 10, 12, 14, 16, 18, 20)  # 1/V
+
+
+# MEASUREMENT
+
+def transition(time, vin, vout, start, stop, direction, band=SETTLE_BAND):
+    """Delay, 10 to 90 % edge and settling time of the one output transition that follows an input
+    zero crossing in ``direction`` inside (start, stop), as a dict in s and V.
+
+    The output's initial and final levels are its values at start and stop. Settling is counted from the
+    input's zero crossing to the last time the output is outside ``band`` of the step around its final level.
+    """
+    if not (math.isfinite(start) and math.isfinite(stop) and start < stop):
+        raise ValueError("the window must satisfy start < stop")
+    inputs = measure.crossings(time, vin, direction)
+    outputs = measure.crossings(time, vout, direction)
+    time = np.asarray(time, dtype=float)
+    vout = np.asarray(vout, dtype=float)
+    if start < time[0] or stop > time[-1]:
+        raise ValueError("the window lies outside the data")
+
+    inputs = inputs[(inputs > start) & (inputs < stop)]
+    if len(inputs) != 1:
+        raise ValueError(f"{len(inputs)} input crossings ({direction}) in the window, not one")
+    t_in = inputs[0]
+
+    # Levels
+    initial, final = np.interp([start, stop], time, vout)
+    step = final - initial
+    if (step > 0) != (direction == "rise") or step == 0:
+        raise ValueError(f"the output steps {step:+.3g} V on a {direction} of the input")
+    late = np.interp(stop - 0.1 * (stop - start), time, vout)
+    if abs(final - late) > 0.01 * abs(step):
+        raise ValueError("the output has not settled by the end of the window")
+
+    # Zero crossing
+    outputs = outputs[(outputs > t_in) & (outputs < stop)]
+    if len(outputs) == 0:
+        raise ValueError("no output crossing follows the input crossing")
+
+    # 10 to 90 %
+    low = measure.crossings(time, vout, direction, level=initial + 0.1 * step)
+    low = low[(low > start) & (low < stop)]
+    if len(low) == 0:
+        raise ValueError("the output never passes 10 % of its step")
+    high = measure.crossings(time, vout, direction, level=initial + 0.9 * step)
+    high = high[(high > low[0]) & (high < stop)]
+    if len(high) == 0:
+        raise ValueError("the output never passes 90 % of its step")
+
+    # Settling
+    inside = (time > t_in) & (time <= stop)
+    error = np.abs(vout[inside] - final) - band * abs(step)
+    outside = np.flatnonzero(error > 0)
+    if len(outside) == 0:
+        raise ValueError("the output was already settled at the input crossing")
+    times = time[inside]
+    last = outside[-1]
+    if last + 1 >= len(times):
+        raise ValueError("the output is outside the settling band at the end of the window")
+    fraction = error[last] / (error[last] - error[last + 1])
+    settled = times[last] + fraction * (times[last + 1] - times[last])
+
+    return {"delay": outputs[0] - t_in, "edge": high[0] - low[0], "settle": settled - t_in, "step": step}
+
+
+def gate_figures(time, vin, vout, out_p, out_n, windows):
+    """Figures of one gate over its (direction, start, stop) windows: mean delay, worst edge and settling,
+    and the smallest swing of either output side, in s and V."""
+    if {direction for direction, _, _ in windows} != {"rise", "fall"}:
+        raise ValueError("the windows must hold a rising and a falling transition")
+    delays, edges, settles, swings = [], [], [], []
+    for direction, start, stop in windows:
+        result = transition(time, vin, vout, start, stop, direction)
+        delays.append(result["delay"])
+        edges.append(result["edge"])
+        settles.append(result["settle"])
+        for side in (out_p, out_n):
+            initial, final = np.interp([start, stop], time, side)
+            swings.append(abs(final - initial))
+    return {"delay": float(np.mean(delays)), "edge": max(edges), "settle": max(settles), "swing": min(swings)}
+
+
+def read_sweep(path, names):
+    """Columns of a wrdata file of a DC sweep, whose first column is the swept source."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no such sweep file")
+    lines = [line.split() for line in path.read_text(encoding="ascii", errors="replace").splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise waves.WaveformError(f"{path}: fewer than two data rows")
+    header, rows = lines[0], lines[1:]
+    if any(len(row) != len(header) for row in rows):
+        raise waves.WaveformError(f"{path}: a row does not match the {len(header)} names of the header")
+    try:
+        values = np.array(rows, dtype=float)
+    except ValueError:
+        raise waves.WaveformError(f"{path}: a value is not a number") from None
+    if not np.all(np.isfinite(values)):
+        raise waves.WaveformError(f"{path}: non-finite value")
+    if np.any(np.diff(values[:, 0]) <= 0):
+        raise waves.WaveformError(f"{path}: the swept value does not increase")
+    columns = {name: values[:, index] for index, name in enumerate(header)}
+    return values[:, 0], {name: columns[waves.find_name(columns, name, path)] for name in names}
+
+
+def load_setting(vload, drop, target=SWING):
+    """The vload at which the full-current drop equals ``target``, interpolated on the first crossing."""
+    vload = np.asarray(vload, dtype=float)
+    drop = np.asarray(drop, dtype=float)
+    if vload.shape != drop.shape or len(vload) < 2:
+        raise ValueError("vload and drop must be equal arrays of two or more points")
+    above = np.flatnonzero((drop[:-1] < target) & (drop[1:] >= target))
+    if len(above) == 0:
+        raise ValueError(f"the drop spans {drop.min():.3f} to {drop.max():.3f} V and never rises through {target} V")
+    index = above[0]
+    fraction = (target - drop[index]) / (drop[index + 1] - drop[index])
+    return float(vload[index] + fraction * (vload[index + 1] - vload[index]))
+
+
+def mos_table(vgs, id_low, id_high, drain_step, gm_id=GM_ID):
+    """VGS, ID, gm/ID and gds/ID of one device at the given gm/ID, from ID against VGS at VDS -
+    drain_step and VDS + drain_step. Points are taken above the peak of gm/ID (moderate to strong
+    inversion), where gm/ID falls as VGS rises."""
+    vgs = np.asarray(vgs, dtype=float)
+    id_low = np.asarray(id_low, dtype=float)
+    id_high = np.asarray(id_high, dtype=float)
+    if not (vgs.shape == id_low.shape == id_high.shape) or len(vgs) < 5:
+        raise ValueError("VGS and the two currents must be equal arrays of five or more points")
+    if np.any(np.diff(vgs) <= 0):
+        raise ValueError("VGS does not increase")
+    current = (id_low + id_high) / 2
+    if np.any(current <= 0):
+        raise ValueError("the drain current must be positive (give magnitudes)")
+
+    gm = np.gradient(current, vgs)
+    gds = (id_high - id_low) / (2 * drain_step)
+    ratio = gm / current
+    peak = int(np.argmax(ratio))
+    falling = slice(peak, None)
+    # np.interp wants a rising abscissa, and gm/ID falls above the peak
+    along = ratio[falling][::-1]
+    if np.any(np.diff(along) <= 0):
+        raise ValueError("gm/ID does not fall steadily above its peak")
+    rows = []
+    for target in gm_id:
+        if not (along[0] <= target <= along[-1]):
+            rows.append(None)
+            continue
+        pick = lambda values: float(np.interp(target, along, values[falling][::-1]))
+        rows.append({"gm_id": target, "vgs": pick(vgs), "id": pick(current), "gds_id": pick(gds / current),
+                     "gain": pick(gm / gds)})
+    return rows
+
+
+# CML DECKS
+
+def gate_subckt(share):
+    """The gate at one latch share. Its tails take their gate voltages from masters of their own size."""
+    pair = 1 - share / 100
+    lines = [f".subckt gate_l{share} in_p in_n out_p out_n bias_pair bias_latch vload vcc vss",
+             "Xq1 out_n in_p tail vss npn13G2 Nx=1",
+             "Xq2 out_p in_n tail vss npn13G2 Nx=1",
+             f"Xt tail bias_pair vss vss sg13_hv_nmos w={{12u*scale*{pair:g}}} l=0.45u ng={{2*scale}}",
+             "Xm1 out_n vload vcc vcc sg13_hv_pmos w={8u*scale} l=0.45u ng={2*scale}",
+             "Xm2 out_p vload vcc vcc sg13_hv_pmos w={8u*scale} l=0.45u ng={2*scale}",
+             "Xr1 vcc out_n vss rppd w=1u l={23.2u/scale} b=0",
+             "Xr2 vcc out_p vss rppd w=1u l={23.2u/scale} b=0",
+             "Cw1 out_p vss 5f",
+             "Cw2 out_n vss 5f"]
+    if share:
+        lines += ["Xq3 out_n out_p latch vss npn13G2 Nx=1",
+                  "Xq4 out_p out_n latch vss npn13G2 Nx=1",
+                  f"Xl latch bias_latch vss vss sg13_hv_nmos w={{12u*scale*{share / 100:g}}} l=0.45u ng={{2*scale}}"]
+    lines.append(f".ends gate_l{share}")
+    return lines
+
+
+def masters(share):
+    pair = 1 - share / 100
+    lines = [f"Ipair_l{share} vcc bias_pair_l{share} {{{UNIT_CURRENT:g}*scale*trim*{pair:g}}}",
+             f"Xpair_l{share} bias_pair_l{share} bias_pair_l{share} 0 0 sg13_hv_nmos w={{12u*scale*{pair:g}}} "
+             "l=0.45u ng={2*scale}",
+             # Bench decoupling keeps the edges of one chain off the tails of the others
+             f"Cpair_l{share} bias_pair_l{share} 0 10p"]
+    if share:
+        lines += [f"Ilatch_l{share} vcc bias_latch_l{share} {{{UNIT_CURRENT:g}*scale*trim*{share / 100:g}}}",
+                  f"Xlatch_l{share} bias_latch_l{share} bias_latch_l{share} 0 0 sg13_hv_nmos "
+                  f"w={{12u*scale*{share / 100:g}}} l=0.45u ng={{2*scale}}",
+                  f"Clatch_l{share} bias_latch_l{share} 0 10p"]
+    else:
+        lines.append("Rlatch_l0 bias_latch_l0 0 1k")
+    return lines
+
+
+SUPPLY = ["Vcc vcc_source 0 {vcc}",
+          # The source impedance keeps the supply from jumping at the first step
+          "Rcc vcc_source vcc 0.1",
+          "Ccc vcc 0 100n"]
+
+
+def scale_of(current):
+    scale = current / UNIT_CURRENT
+    if abs(scale - round(scale)) > 1e-9 or round(scale) < 1:
+        raise ValueError(f"{current} A is not a whole multiple of {UNIT_CURRENT} A")
+    return round(scale)
+
+
+def corner_vcc(corner):
+    match = re.search(r"^\.param\s+vcc\s*=\s*([0-9.]+)\s*$", testbench.header(corner).read_text(), re.MULTILINE)
+    if not match:
+        raise SimulationError(f"the {corner} header sets no vcc")
+    return float(match.group(1))
+
+
+def bias_deck(corner, trims=None):
+    """DC sweep of vload for each current, with the input of one gate switched hard. A trim scales the
+    masters' currents at each current."""
+    vcc = corner_vcc(corner)
+    trims = trims or {current: 1.0 for current in CURRENTS}
+    lines = [f"* CML gate load setting at {corner}",
+             f".include {testbench.header(corner)}",
+             ".param scale=1 trim=1",
+             *gate_subckt(0),
+             *SUPPLY,
+             *masters(0),
+             "Vl vload 0 0",
+             "Vin_p vcc in_p 0",
+             "Vin_n vcc in_n 0.4",
+             "Vsense vcc gate_vcc 0",
+             "Xgate in_p in_n out_p out_n bias_pair_l0 bias_latch_l0 vload gate_vcc 0 gate_l0",
+             ".control",
+             "set wr_singlescale",
+             "set wr_vecnames"]
+    for current in CURRENTS:
+        scale = scale_of(current)
+        lines += [f"alterparam scale={scale}",
+                  f"alterparam trim={trims[current]:.5f}",
+                  "reset",
+                  f"dc vl 0 {vcc:g} 0.005",
+                  "let drop = v(gate_vcc) - v(out_n)",
+                  "let load = i(vsense)",
+                  f"wrdata bias_{scale}.txt drop load"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def chain(share, fanout):
+    return f"l{share}f{fanout}"
+
+
+def delay_deck(corner, settings):
+    """One transient per current of every latch share and fan-out, each in its own chain of a driver,
+    the gate under test and its loads."""
+    def edge(when):
+        return f"(1+tanh((time-{when:g})/10p))"
+
+    signs = "".join(f" {'+' if index % 2 == 0 else '-'} {edge(when)}" for index, when in enumerate(SOURCE_EDGES))
+    lines = [f"* CML gate delay at {corner}",
+             f".include {testbench.header(corner)}",
+             ".param scale=1 trim=1 vl=1",
+             *(line for share in LATCH_SHARES for line in gate_subckt(share)),
+             *SUPPLY,
+             "Vl vload 0 {vl}",
+             # Smooth source edges, because a PWL corner stops trap with timestep too small
+             f"Bsource_p source_p 0 V = v(vcc) - {SWING / 2:g} + {SWING / 2:g}*(-1{signs})",
+             f"Bsource_n source_n 0 V = 2*v(vcc) - {SWING:g} - v(source_p)"]
+    vectors = []
+    for share in LATCH_SHARES:
+        lines += masters(share)
+        bias = f"bias_pair_l{share} bias_latch_l{share} vload vcc 0 gate_l{share}"
+        for fanout in FANOUTS:
+            name = chain(share, fanout)
+            lines += [f"Rs_p_{name} source_p a_p_{name} 50",
+                      f"Rs_n_{name} source_n a_n_{name} 50",
+                      f"Xdrive_{name} a_p_{name} a_n_{name} b_p_{name} b_n_{name} {bias}",
+                      f"Xdut_{name} b_p_{name} b_n_{name} c_p_{name} c_n_{name} {bias}",
+                      *(f"Xload{index}_{name} c_p_{name} c_n_{name} d_p{index}_{name} d_n{index}_{name} {bias}"
+                        for index in range(1, fanout + 1))]
+            vectors.append(name)
+    lines += [".options method=trap reltol=1e-4",
+              ".control",
+              "set wr_singlescale",
+              "set wr_vecnames"]
+    for current in CURRENTS:
+        scale = scale_of(current)
+        lines += [f"alterparam scale={scale}",
+                  f"alterparam trim={settings[current]['trim']:.5f}",
+                  f"alterparam vl={settings[current]['vload']:.4f}",
+                  "reset",
+                  f"tran 0.5p {STOP:g} 0 {MAX_STEP:g}"]
+        saved = []
+        for name in vectors:
+            lines += [f"let in_{name} = v(b_p_{name}) - v(b_n_{name})",
+                      f"let out_{name} = v(c_p_{name}) - v(c_n_{name})",
+                      f"let p_{name} = v(c_p_{name})",
+                      f"let n_{name} = v(c_n_{name})"]
+            saved += [f"in_{name}", f"out_{name}", f"p_{name}", f"n_{name}"]
+        lines.append(f"wrdata delay_{scale}.txt {' '.join(saved)}")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+WINDOWS = (("fall", SOURCE_EDGES[1] - GUARD, SOURCE_EDGES[2] - GUARD),
+           ("rise", SOURCE_EDGES[2] - GUARD, STOP - GUARD))
+
+
+def cml_corner(corner, log=print):
+    folder = testbench.fresh_folder(FOLDER / corner, ["bias_*.txt", "delay_*.txt", "cml.csv"])
+
+    # Load setting
+    # The masters sit at VDS = VGS and the tails near 1.6 V, which gave 17 % more tail current than the
+    # masters' at tt_27C. A first sweep finds that ratio, and the second runs with the masters trimmed by it.
+    settings = {current: {"trim": 1.0} for current in CURRENTS}
+    for attempt in ("untrimmed", "trimmed"):
+        run(f"bias_{attempt}_{corner}", bias_deck(corner, {current: settings[current]["trim"] for current in CURRENTS}),
+            folder)
+        for current in CURRENTS:
+            vload, columns = read_sweep(folder / f"bias_{scale_of(current)}.txt", ["drop", "load"])
+            setting = load_setting(vload, columns["drop"])
+            load = float(np.interp(setting, vload, columns["load"]))
+            if attempt == "untrimmed":
+                settings[current]["trim"] = current / load
+            settings[current].update(vload=setting, load=load)
+
+    # Transients
+    run(f"delay_{corner}", delay_deck(corner, settings), folder)
+    rows = []
+    for current in CURRENTS:
+        data = waves.read(folder / f"delay_{scale_of(current)}.txt", until=STOP)
+        time = data["time"]
+        for share in LATCH_SHARES:
+            for fanout in FANOUTS:
+                name = chain(share, fanout)
+                row = {"corner": corner, "current": current, "share": share, "fanout": fanout,
+                       "vload": settings[current]["vload"], "load": settings[current]["load"]}
+                try:
+                    row.update(gate_figures(time, *(data[waves.find_name(data, f"{kind}_{name}")]
+                                                    for kind in ("in", "out", "p", "n")), WINDOWS))
+                except ValueError as failure:
+                    log(f"{corner} {current * 1e3:g} mA, latch {share} %, fan-out {fanout}: {failure}")
+                    row["failure"] = str(failure)
+                rows.append(row)
+
+    with open(folder / "cml.csv", "w", newline="") as stream:
+        columns = ["corner", "current", "share", "fanout", "vload", "load", "delay", "edge", "settle", "swing",
+                   "failure"]
+        writer = csv.DictWriter(stream, columns)
+        writer.writeheader()
+        writer.writerows(rows)
+    return rows
+
+
+# MOS DECK
+
+def mos_deck(corner):
+    """ID against VGS of each hv device at each VDS and VDS plus and minus a small step. The PMOS sources sit
+    at vcc, so one gate sweep serves both types (VSG = vcc - vg)."""
+    vcc = corner_vcc(corner)
+    lines = [f"* hv MOS gm/ID at {corner}",
+             f".include {testbench.header(corner)}",
+             f"Vtop top 0 {vcc:g}",
+             "Vg g 0 0"]
+    for length in LENGTHS:
+        tag = f"{round(length * 100)}"
+        lines += [f"Vdn{tag} dn{tag} 0 0.3",
+                  f"Xn{tag} dn{tag} g 0 0 sg13_hv_nmos w={MOS_WIDTH:g}u l={length:g}u ng=2",
+                  f"Vdp{tag} dp{tag} 0 {vcc - 0.3:g}",
+                  f"Xp{tag} dp{tag} g top top sg13_hv_pmos w={MOS_WIDTH:g}u l={length:g}u ng=2"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames"]
+    for volts in DRAIN_VOLTS:
+        for side, offset in (("low", -DRAIN_STEP), ("high", DRAIN_STEP)):
+            drain = volts + offset
+            saved = []
+            for length in LENGTHS:
+                tag = f"{round(length * 100)}"
+                lines += [f"alter vdn{tag} dc={drain:g}", f"alter vdp{tag} dc={vcc - drain:g}"]
+            lines.append(f"dc vg 0 {vcc:g} {GATE_STEP:g}")
+            for length in LENGTHS:
+                tag = f"{round(length * 100)}"
+                # ngspice gives the current into a source's positive node, so the NMOS drain current is -i
+                lines += [f"let nmos_{tag} = -i(vdn{tag})", f"let pmos_{tag} = i(vdp{tag})"]
+                saved += [f"nmos_{tag}", f"pmos_{tag}"]
+            lines.append(f"wrdata mos_{round(volts * 100)}_{side}.txt {' '.join(saved)}")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def mos_corner(corner):
+    folder = testbench.fresh_folder(FOLDER / corner, ["mos_*.txt"])
+    run(f"mos_{corner}", mos_deck(corner), folder)
+    vcc = corner_vcc(corner)
+    tables = {}
+    for volts in DRAIN_VOLTS:
+        sweeps = {}
+        for side in ("low", "high"):
+            names = [f"{kind}_{round(length * 100)}" for kind in MOS_TYPES for length in LENGTHS]
+            sweeps[side] = read_sweep(folder / f"mos_{round(volts * 100)}_{side}.txt", names)
+        gate = sweeps["low"][0]
+        for kind in MOS_TYPES:
+            for length in LENGTHS:
+                name = f"{kind}_{round(length * 100)}"
+                low, high = sweeps["low"][1][name], sweeps["high"][1][name]
+                if kind == "nmos":
+                    vgs = gate
+                else:
+                    # VSG falls as the gate rises, so flip the sweep
+                    vgs, low, high = (vcc - gate)[::-1], low[::-1], high[::-1]
+                # Leakage near zero bias can cross zero, and only the inversion branch is tabulated
+                on = vgs >= 0.2
+                tables[kind, length, volts] = mos_table(vgs[on], low[on], high[on], DRAIN_STEP)
+    return tables
+
+
+# DOCUMENT
+
+def _table(title, header, rows):
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def _figure(row, key, unit):
+    if "failure" in row:
+        return "n/a"
+    return f"{row[key] / unit:.1f}" if key != "swing" else f"{row[key] * 1e3:.0f}"
+
+
+def document(cml, mos, seconds):
+    lines = [f".. Generated by {COMMAND}. Do not edit.", "",
+             "Sizing tables", "=============", "",
+             "These tables are schematic figures from the kit's corner models, and every deck is written and "
+             f"run by {COMMAND}, which took {seconds / 60:.0f} minutes of wall time for this file.", ""]
+
+    lines += ["CML gate", "--------", "",
+              "The gate is one npn13G2 pair (Nx=1) with an hv NMOS tail (l=0.45u) and loads of a triode hv PMOS "
+              "in parallel with rppd, as in the load replica of the line bias. At 0.1 mA it has exactly the "
+              "replica's sizes (tail 12u ng=2, PMOS 8u ng=2, rppd w=1u l=23.2u). At other currents the tail and "
+              "PMOS widths and fingers are scaled with the current and the rppd length against it, so the npn "
+              "pair alone stays the same size.", "",
+              "Each point is a chain of a driver, the gate under test and its fan-out, all identical gates. "
+              "The driver takes a 300 mV per side input with 22 ps edges through 50 ohm. Every gate output "
+              "carries 5 fF of wire per side. The latch is a cross-coupled npn13G2 pair (Nx=1) on the outputs "
+              "that takes its share of the tail current, and every tail is mirrored from its own master. "
+              "vload is set in a DC sweep so that one side drops 300 mV with the input switched hard.", "",
+              "The figures are taken on one falling and one rising transition, each after 1 ns at rest:", "",
+              "- delay is the mean time from the input's differential zero crossing to the output's,",
+              "- edge is the slower 10 to 90 % time of the differential output,",
+              "- settling is the longer time from the input's zero crossing until the differential output "
+              "stays within 5 % of the step around its final level,",
+              "- swing is the smaller step of either output side.", ""]
+    for corner in CORNERS:
+        rows = [row for row in cml if row["corner"] == corner]
+        if not rows:
+            lines += [f"{corner} was not run.", ""]
+            continue
+        lines += [corner, "~" * len(corner), ""]
+        settings = {row["current"]: row for row in rows}
+        lines += _table(f"Load setting at {corner} (DC)", ["Tail (mA)", "vload (V)", "Load current (mA)"],
+                        [[f"{current * 1e3:g}", f"{settings[current]['vload']:.3f}",
+                          f"{settings[current]['load'] * 1e3:.3f}"] for current in CURRENTS])
+        for key, title, unit in (("delay", "Delay (ps)", 1e-12), ("settle", "Settling to 5 % (ps)", 1e-12),
+                                 ("edge", "Edge 10 to 90 % (ps)", 1e-12), ("swing", "Swing per side (mV)", 1e-3)):
+            table = []
+            for share in LATCH_SHARES:
+                for current in CURRENTS:
+                    points = {row["fanout"]: row for row in rows if row["share"] == share and row["current"] == current}
+                    table.append([f"{share}", f"{current * 1e3:g}",
+                                  *(_figure(points[fanout], key, unit) for fanout in FANOUTS)])
+            lines += _table(f"{title} at {corner}", ["Latch (%)", "Tail (mA)", *(f"F{fanout}" for fanout in FANOUTS)],
+                            table)
+        failed = [row for row in rows if "failure" in row]
+        if failed:
+            lines += ["The points marked n/a gave no figure:", ""]
+            lines += [f"- {row['current'] * 1e3:g} mA, latch {row['share']} %, fan-out {row['fanout']}: "
+                      f"{row['failure']}" for row in failed]
+            lines.append("")
+
+    lines += ["hv MOS", "------", "",
+              f"Each device is w={MOS_WIDTH:g}u ng=2 with its source and bulk tied. gm is the slope of ID against "
+              f"VGS in {GATE_STEP * 1e3:g} mV steps, and gds the change of ID over VDS plus and minus "
+              f"{DRAIN_STEP * 1e3:g} mV. ID/W is per um of total width. PMOS figures are magnitudes. Rows are "
+              "taken above the peak of gm/ID, and a gm/ID that the device does not reach there is left blank.", ""]
+    for corner in CORNERS:
+        if not any(key for key in mos if key[0] == corner):
+            lines += [f"The hv MOS were not run at {corner}.", ""]
+            continue
+        lines += [f"{corner} ", "~" * (len(corner) + 1), ""]
+        for kind in MOS_TYPES:
+            for length in LENGTHS:
+                header = ["gm/ID (1/V)"]
+                for volts in DRAIN_VOLTS:
+                    header += [f"ID/W (uA/um) {volts:g} V", f"VGS (V) {volts:g} V", f"gds/ID (1/V) {volts:g} V",
+                               f"gm/gds {volts:g} V"]
+                table = []
+                for index, target in enumerate(GM_ID):
+                    cells = [f"{target}"]
+                    for volts in DRAIN_VOLTS:
+                        point = mos[corner, kind, length, volts][index]
+                        if point is None:
+                            cells += ["", "", "", ""]
+                        else:
+                            cells += [f"{point['id'] / MOS_WIDTH * 1e6:.3g}", f"{point['vgs']:.3f}",
+                                      f"{point['gds_id']:.3f}", f"{point['gain']:.0f}"]
+                    table.append(cells)
+                lines += _table(f"sg13_hv_{kind} l={length:g}u at {corner}, VDS 0.3 V and 1.0 V", header, table)
+    return "\n".join(lines).rstrip() + "\n"
+
+
+# PLOTS
+
+def plot_cml(cml, path, corner="tt_27C"):
+    rows = [row for row in cml if row["corner"] == corner and row["share"] == 0 and "failure" not in row]
+    if not rows:
+        raise ValueError(f"no CML figures at {corner} to plot")
+    figure = Figure(figsize=(6.0, 3.5))
+    FigureCanvasAgg(figure)
+    axes = figure.add_subplot()
+    for fanout in (1, 3, 5):
+        points = sorted((row["current"], row["delay"], row["settle"]) for row in rows if row["fanout"] == fanout)
+        current, delay, settle = (np.array(values) for values in zip(*points))
+        line, = axes.plot(current * 1e3, delay * 1e12, marker="o", label=f"delay, fan-out {fanout}")
+        axes.plot(current * 1e3, settle * 1e12, marker="s", linestyle="--", color=line.get_color(),
+                  label=f"settling, fan-out {fanout}")
+    axes.set_xlabel("tail current (mA)")
+    axes.set_ylabel("time (ps)")
+    axes.set_yscale("log")
+    axes.set_title(f"CML gate without latch, {corner}, schematic")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+
+
+def plot_mos(mos, path, corner="tt_27C", volts=1.0):
+    figure = Figure(figsize=(6.0, 3.5))
+    FigureCanvasAgg(figure)
+    density, gain = figure.subplots(1, 2)
+    for kind, style in (("nmos", "-"), ("pmos", "--")):
+        for length in LENGTHS:
+            points = [point for point in mos[corner, kind, length, volts] if point is not None]
+            if not points:
+                raise ValueError(f"no gm/ID points for {kind} l={length}u at {corner}")
+            ratio = [point["gm_id"] for point in points]
+            density.plot(ratio, [point["id"] / MOS_WIDTH * 1e6 for point in points], style, marker=".",
+                         label=f"{kind} {length:g}u")
+            gain.plot(ratio, [point["gain"] for point in points], style, marker=".", label=f"{kind} {length:g}u")
+    density.set_yscale("log")
+    density.set_xlabel("gm/ID (1/V)")
+    density.set_ylabel("ID/W (uA/um)")
+    gain.set_xlabel("gm/ID (1/V)")
+    gain.set_ylabel("gm/gds")
+    for axes in (density, gain):
+        axes.grid(True, which="both", alpha=0.3)
+    gain.legend(fontsize=7)
+    figure.suptitle(f"hv MOS at VDS {volts:g} V, {corner}, schematic", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+
+
+# MAIN
+
+def corner_job(corner, parts):
+    cml = cml_corner(corner) if "cml" in parts else []
+    mos = mos_corner(corner) if "mos" in parts else {}
+    return cml, {(corner, *key): value for key, value in mos.items()}
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description="CML gate delay and hv MOS gm/ID tables")
+    parser.add_argument("--corners", nargs="+", choices=CORNERS, default=list(CORNERS))
+    parser.add_argument("--parts", nargs="+", choices=("cml", "mos"), default=["cml", "mos"])
+    parser.add_argument("--jobs", type=int, choices=(1, 2), default=2)
+    options = parser.parse_args(argv[1:])
+    os.environ["SPICE_USERINIT_DIR"] = str(ROOT / "build/spice")
+    started = clock.monotonic()
+
+    try:
+        for corner in options.corners:
+            testbench.header(corner)
+        with ThreadPoolExecutor(max_workers=options.jobs) as pool:
+            results = list(pool.map(lambda corner: corner_job(corner, options.parts), options.corners))
+    except (SimulationError, ValueError, OSError) as failure:
+        print(f"tables failed: {failure}", file=sys.stderr)
+        return 1
+    cml = [row for rows, _ in results for row in rows]
+    mos = {key: value for _, tables in results for key, value in tables.items()}
+
+    seconds = clock.monotonic() - started
+    DOC.write_text(document(cml, mos, seconds))
+    PLOTS.mkdir(parents=True, exist_ok=True)
+    try:
+        if "cml" in options.parts and "tt_27C" in options.corners:
+            plot_cml(cml, PLOTS / "cml_delay_tt_27C.png")
+        if "mos" in options.parts and "tt_27C" in options.corners:
+            plot_mos(mos, PLOTS / "hv_mos_gm_id_tt_27C.png")
+    except ValueError as failure:
+        print(f"tables failed: {failure}", file=sys.stderr)
+        return 1
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"wrote {DOC.relative_to(ROOT)} in {seconds:.0f} s wall, "
+          f"{usage.ru_utime + usage.ru_stime:.0f} s CPU of ngspice")
+    failed = [row for row in cml if "failure" in row]
+    if failed:
+        print(f"{len(failed)} CML points gave no figure", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
