@@ -42,7 +42,7 @@ MOS_WIDTH = 10.0  # um, ng=2
 DRAIN_VOLTS = (0.3, 1.0)
 DRAIN_STEP = 0.01  # V either side of each VDS for gds
 GATE_STEP = 0.002  # V
-GM_ID = (4, 6, 8, 10, 12, 14, 16, 18, 20)  # 1/V
+GM_ID = (2, 3, 4, 6, 8, 10, 12, 15, 20, 25)  # 1/V
 
 
 # MEASUREMENT
@@ -148,18 +148,19 @@ def read_sweep(path, names):
     return values[:, 0], {name: columns[waves.find_name(columns, name, path)] for name in names}
 
 
-def load_setting(vload, drop, target=SWING):
-    """The vload at which the full-current drop equals ``target``, interpolated on the first crossing."""
-    vload = np.asarray(vload, dtype=float)
+def load_setting(drive, drop, target=SWING):
+    """The PMOS drive at which the full-current drop equals ``target``, interpolated on the first crossing."""
+    drive = np.asarray(drive, dtype=float)
     drop = np.asarray(drop, dtype=float)
-    if vload.shape != drop.shape or len(vload) < 2:
-        raise ValueError("vload and drop must be equal arrays of two or more points")
-    above = np.flatnonzero((drop[:-1] < target) & (drop[1:] >= target))
-    if len(above) == 0:
-        raise ValueError(f"the drop spans {drop.min():.3f} to {drop.max():.3f} V and never rises through {target} V")
-    index = above[0]
+    if drive.shape != drop.shape or len(drive) < 2:
+        raise ValueError("drive and drop must be equal arrays of two or more points")
+    above = drop >= target
+    changes = np.flatnonzero(above[:-1] != above[1:])
+    if len(changes) == 0:
+        raise ValueError(f"the drop spans {drop.min():.3f} to {drop.max():.3f} V and never passes {target} V")
+    index = changes[0]
     fraction = (target - drop[index]) / (drop[index + 1] - drop[index])
-    return float(vload[index] + fraction * (vload[index + 1] - vload[index]))
+    return float(drive[index] + fraction * (drive[index + 1] - drive[index]))
 
 
 def mos_table(vgs, id_low, id_high, drain_step, gm_id=GM_ID):
@@ -181,17 +182,20 @@ def mos_table(vgs, id_low, id_high, drain_step, gm_id=GM_ID):
     gds = (id_high - id_low) / (2 * drain_step)
     ratio = gm / current
     peak = int(np.argmax(ratio))
-    falling = slice(peak, None)
-    # np.interp wants a rising abscissa, and gm/ID falls above the peak
-    along = ratio[falling][::-1]
-    if np.any(np.diff(along) <= 0):
-        raise ValueError("gm/ID does not fall steadily above its peak")
     rows = []
     for target in gm_id:
-        if not (along[0] <= target <= along[-1]):
+        # The first sample above the peak at or below the target, so that a small step in the model's
+        # curve cannot pick a second crossing
+        below = np.flatnonzero(ratio[peak:] <= target)
+        if target > ratio[peak] or len(below) == 0:
             rows.append(None)
             continue
-        pick = lambda values: float(np.interp(target, along, values[falling][::-1]))
+        index = peak + below[0]
+        fraction = (ratio[index - 1] - target) / (ratio[index - 1] - ratio[index])
+
+        def pick(values):
+            return float(values[index - 1] + fraction * (values[index] - values[index - 1]))
+
         rows.append({"gm_id": target, "vgs": pick(vgs), "id": pick(current), "gds_id": pick(gds / current),
                      "gain": pick(gm / gds)})
     return rows
@@ -258,8 +262,8 @@ def corner_vcc(corner):
 
 
 def bias_deck(corner, trims=None):
-    """DC sweep of vload for each current, with the input of one gate switched hard. A trim scales the
-    masters' currents at each current."""
+    """DC sweep of the load PMOS drive (VCC less vload) for each current, with the input of one gate
+    switched hard. A trim scales the masters' currents at each current."""
     vcc = corner_vcc(corner)
     trims = trims or {current: 1.0 for current in CURRENTS}
     lines = [f"* CML gate load setting at {corner}",
@@ -268,7 +272,7 @@ def bias_deck(corner, trims=None):
              *gate_subckt(0),
              *SUPPLY,
              *masters(0),
-             "Vl vload 0 0",
+             "Vdrive vcc vload 0",
              "Vin_p vcc in_p 0",
              "Vin_n vcc in_n 0.4",
              "Vsense vcc gate_vcc 0",
@@ -281,7 +285,7 @@ def bias_deck(corner, trims=None):
         lines += [f"alterparam scale={scale}",
                   f"alterparam trim={trims[current]:.5f}",
                   "reset",
-                  f"dc vl 0 {vcc:g} 0.005",
+                  f"dc vdrive 0 {vcc:g} 0.005",
                   "let drop = v(gate_vcc) - v(out_n)",
                   "let load = i(vsense)",
                   f"wrdata bias_{scale}.txt drop load"]
@@ -302,10 +306,11 @@ def delay_deck(corner, settings):
     signs = "".join(f" {'+' if index % 2 == 0 else '-'} {edge(when)}" for index, when in enumerate(SOURCE_EDGES))
     lines = [f"* CML gate delay at {corner}",
              f".include {testbench.header(corner)}",
-             ".param scale=1 trim=1 vl=1",
+             ".param scale=1 trim=1 drive=1",
              *(line for share in LATCH_SHARES for line in gate_subckt(share)),
              *SUPPLY,
-             "Vl vload 0 {vl}",
+             # vload hangs from VCC, so the drop of VCC across the supply's source resistance leaves the loads alone
+             "Vdrive vcc vload {drive}",
              # Smooth source edges, because a PWL corner stops trap with timestep too small
              f"Bsource_p source_p 0 V = v(vcc) - {SWING / 2:g} + {SWING / 2:g}*(-1{signs})",
              f"Bsource_n source_n 0 V = 2*v(vcc) - {SWING:g} - v(source_p)"]
@@ -330,7 +335,7 @@ def delay_deck(corner, settings):
         scale = scale_of(current)
         lines += [f"alterparam scale={scale}",
                   f"alterparam trim={settings[current]['trim']:.5f}",
-                  f"alterparam vl={settings[current]['vload']:.4f}",
+                  f"alterparam drive={settings[current]['drive']:.4f}",
                   "reset",
                   f"tran 0.5p {STOP:g} 0 {MAX_STEP:g}"]
         saved = []
@@ -360,12 +365,12 @@ def cml_corner(corner, log=print):
         run(f"bias_{attempt}_{corner}", bias_deck(corner, {current: settings[current]["trim"] for current in CURRENTS}),
             folder)
         for current in CURRENTS:
-            vload, columns = read_sweep(folder / f"bias_{scale_of(current)}.txt", ["drop", "load"])
-            setting = load_setting(vload, columns["drop"])
-            load = float(np.interp(setting, vload, columns["load"]))
+            drive, columns = read_sweep(folder / f"bias_{scale_of(current)}.txt", ["drop", "load"])
+            setting = load_setting(drive, columns["drop"])
+            load = float(np.interp(setting, drive, columns["load"]))
             if attempt == "untrimmed":
                 settings[current]["trim"] = current / load
-            settings[current].update(vload=setting, load=load)
+            settings[current].update(drive=setting, load=load)
 
     # Transients
     run(f"delay_{corner}", delay_deck(corner, settings), folder)
@@ -377,7 +382,7 @@ def cml_corner(corner, log=print):
             for fanout in FANOUTS:
                 name = chain(share, fanout)
                 row = {"corner": corner, "current": current, "share": share, "fanout": fanout,
-                       "vload": settings[current]["vload"], "load": settings[current]["load"]}
+                       "drive": settings[current]["drive"], "load": settings[current]["load"]}
                 try:
                     row.update(gate_figures(time, *(data[waves.find_name(data, f"{kind}_{name}")]
                                                     for kind in ("in", "out", "p", "n")), WINDOWS))
@@ -387,7 +392,7 @@ def cml_corner(corner, log=print):
                 rows.append(row)
 
     with open(folder / "cml.csv", "w", newline="") as stream:
-        columns = ["corner", "current", "share", "fanout", "vload", "load", "delay", "edge", "settle", "swing",
+        columns = ["corner", "current", "share", "fanout", "drive", "load", "delay", "edge", "settle", "swing",
                    "failure"]
         writer = csv.DictWriter(stream, columns)
         writer.writeheader()
@@ -502,8 +507,8 @@ def document(cml, mos, seconds):
             continue
         lines += [corner, "~" * len(corner), ""]
         settings = {row["current"]: row for row in rows}
-        lines += _table(f"Load setting at {corner} (DC)", ["Tail (mA)", "vload (V)", "Load current (mA)"],
-                        [[f"{current * 1e3:g}", f"{settings[current]['vload']:.3f}",
+        lines += _table(f"Load setting at {corner} (DC)", ["Tail (mA)", "VCC - vload (V)", "Load current (mA)"],
+                        [[f"{current * 1e3:g}", f"{settings[current]['drive']:.3f}",
                           f"{settings[current]['load'] * 1e3:.3f}"] for current in CURRENTS])
         for key, title, unit in (("delay", "Delay (ps)", 1e-12), ("settle", "Settling to 5 % (ps)", 1e-12),
                                  ("edge", "Edge 10 to 90 % (ps)", 1e-12), ("swing", "Swing per side (mV)", 1e-3)):
@@ -531,7 +536,7 @@ def document(cml, mos, seconds):
         if not any(key for key in mos if key[0] == corner):
             lines += [f"The hv MOS were not run at {corner}.", ""]
             continue
-        lines += [f"{corner} ", "~" * (len(corner) + 1), ""]
+        lines += [f"{corner}", "~" * len(corner), ""]
         for kind in MOS_TYPES:
             for length in LENGTHS:
                 header = ["gm/ID (1/V)"]

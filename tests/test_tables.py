@@ -111,18 +111,18 @@ def test_gate_needs_both_edges():
 # LOAD SETTING
 
 def test_load_setting_on_a_known_line():
-    vload = np.linspace(0, 2.5, 251)
-    drop = 0.1 + 0.2 * vload
-    assert tables.load_setting(vload, drop, 0.3) == pytest.approx(1.0, abs=1e-9)
-    assert tables.load_setting(vload, drop, 0.4) == pytest.approx(1.5, abs=1e-9)
+    drive = np.linspace(0, 2.5, 251)
+    assert tables.load_setting(drive, 0.1 + 0.2 * drive, 0.3) == pytest.approx(1.0, abs=1e-9)
+    assert tables.load_setting(drive, 0.1 + 0.2 * drive, 0.4) == pytest.approx(1.5, abs=1e-9)
+    assert tables.load_setting(drive, 0.6 - 0.2 * drive, 0.3) == pytest.approx(1.5, abs=1e-9)
 
 
 def test_load_setting_out_of_reach_fails():
-    vload = np.linspace(0, 2.5, 251)
-    with pytest.raises(ValueError, match="never rises"):
-        tables.load_setting(vload, 0.35 + 0.1 * vload, 0.3)
-    with pytest.raises(ValueError, match="never rises"):
-        tables.load_setting(vload, 0.6 - 0.2 * vload, 0.3)
+    drive = np.linspace(0, 2.5, 251)
+    with pytest.raises(ValueError, match="never passes"):
+        tables.load_setting(drive, 0.35 + 0.1 * drive, 0.3)
+    with pytest.raises(ValueError, match="never passes"):
+        tables.load_setting(drive, 0.25 - 0.1 * drive, 0.3)
 
 
 def test_sweep_file():
@@ -202,3 +202,10 @@ def test_chain_sizes_follow_the_current():
     latch = "\n".join(tables.gate_subckt(30))
     assert "w={12u*scale*0.7}" in latch and "w={12u*scale*0.3}" in latch
     assert "Xq3" not in "\n".join(tables.gate_subckt(0))
+
+
+def test_gm_id_takes_the_first_crossing_past_a_kink():
+    vgs = np.arange(0.0, 2.5, 0.002)
+    kink = 1 + 0.002 * (vgs > 0.8)
+    rows = tables.mos_table(vgs, square_law(vgs, 0.99) * kink, square_law(vgs, 1.01) * kink, 0.01, gm_id=(4,))
+    assert rows[0]["vgs"] == pytest.approx(1.0, abs=0.01)

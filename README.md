@@ -115,6 +115,7 @@ first on the command line). Some testbenches have their own runner:
     python3 -m mdllclock.behavioural build/beh tt_27C  # loop with behavioural stand-ins
     make crossings                                    # each block at the crossings, npn VCE
     make drift                                        # offset over temperature, TRIM frozen
+    make tables                                       # CML gate delay and hv MOS gm/ID tables
 
 CI runs `.ci/run`, which installs what it uses,
 runs `make test`, runs `signoff run` on every configuration in `signoff/` and
@@ -129,4 +130,4 @@ prints the open items.
 | `mdllclock/` | the bench runner and the measurement code |
 | `signoff/` | the configuration, the locked limits and the open items |
 | `tests/` | tests of the measurement code, with their cases |
-| `doc/` | datasheet, block ports, design review, logic rules, failures, crossings |
+| `doc/` | datasheet, block ports, design review, logic rules, failures, crossings, sizing tables |
