@@ -317,12 +317,13 @@ def delay_deck(corner, settings):
         bias = f"bias_pair_l{share} bias_latch_l{share} vload vcc 0 gate_l{share}"
         for fanout in FANOUTS:
             name = chain(share, fanout)
+            gates = {f"drive_{name}": (f"a_p_{name}", f"a_n_{name}", f"b_p_{name}", f"b_n_{name}"),
+                     f"dut_{name}": (f"b_p_{name}", f"b_n_{name}", f"c_p_{name}", f"c_n_{name}"),
+                     **{f"load{index}_{name}": (f"c_p_{name}", f"c_n_{name}", f"d_p{index}_{name}",
+                                                 f"d_n{index}_{name}") for index in range(1, fanout + 1)}}
             lines += [f"Rs_p_{name} source_p a_p_{name} 50",
                       f"Rs_n_{name} source_n a_n_{name} 50",
-                      f"Xdrive_{name} a_p_{name} a_n_{name} b_p_{name} b_n_{name} {bias}",
-                      f"Xdut_{name} b_p_{name} b_n_{name} c_p_{name} c_n_{name} {bias}",
-                      *(f"Xload{index}_{name} c_p_{name} c_n_{name} d_p{index}_{name} d_n{index}_{name} {bias}"
-                        for index in range(1, fanout + 1))]
+                      *(f"X{gate} {' '.join(nodes)} {bias}" for gate, nodes in gates.items())]
             vectors.append(name)
     lines += [".options method=trap reltol=1e-4",
               ".control",
@@ -334,6 +335,9 @@ def delay_deck(corner, settings):
                   f"alterparam trim={settings[current]['trim']:.5f}",
                   f"alterparam drive={settings[current]['drive']:.4f}",
                   "reset",
+                  # Newton, gmin stepping and source stepping all ended in NaN at some currents, with and
+                  # without node guesses, so the operating point comes from a pseudo-transient
+                  "optran 0 0 0 1n 200n 0",
                   f"tran 0.5p {STOP:g} 0 {MAX_STEP:g}"]
         saved = []
         for name in vectors:
@@ -493,7 +497,8 @@ def document(cml, mos, seconds):
               "driver takes 300 mV per side with 22 ps edges through 50 ohm. A latch, where present, is a "
               "cross-coupled npn13G2 pair (Nx=1) on the outputs that takes its share of the tail current, so "
               "the total current stays at the tail current of the table. Every tail is mirrored from a master "
-              "of its own size.", "",
+              "of its own size, and the master lines carry 10 pF so that the chains leave each other's tails "
+              "alone.", "",
               "The load is set in a DC run of one gate with its input switched hard (bias_trimmed_<corner>.sp). "
               "VCC - vload is chosen so that the conducting side drops 300 mV. The masters sit at VDS = VGS "
               "while the tails sit near 1.6 V, so a first run finds the ratio of the two currents and the "
