@@ -34,6 +34,7 @@ STOP = 3.3e-9  # s
 GUARD = 0.1e-9  # s, a window opens this long before its source edge
 SETTLE_BAND = 0.05
 MAX_STEP = 2e-12  # s
+PSEUDO_STEP = "50p"
 
 # HV MOS
 MOS_TYPES = ("nmos", "pmos")
@@ -325,7 +326,8 @@ def delay_deck(corner, settings):
                       f"Rs_n_{name} source_n a_n_{name} 50",
                       *(f"X{gate} {' '.join(nodes)} {bias}" for gate, nodes in gates.items())]
             vectors.append(name)
-    lines += [".options method=trap reltol=1e-4",
+    # The latches find no operating point at the default gmin, as in the detector's decks
+    lines += [".options method=trap reltol=1e-4 gmin=1e-10",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames"]
@@ -337,7 +339,7 @@ def delay_deck(corner, settings):
                   "reset",
                   # Newton, gmin stepping and source stepping all ended in NaN at some currents, with and
                   # without node guesses, so the operating point comes from a pseudo-transient
-                  "optran 0 0 0 1n 200n 0",
+                  f"optran 0 0 0 {PSEUDO_STEP} 200n 0",
                   f"tran 0.5p {STOP:g} 0 {MAX_STEP:g}"]
         saved = []
         for name in vectors:
@@ -519,7 +521,7 @@ def document(cml, mos, seconds):
             continue
         lines += [corner, "~" * len(corner), ""]
         settings = {row["current"]: row for row in rows}
-        lines += _table(f"Load setting at {corner} (DC)", ["Tail (mA)", "VCC - vload (V)", "Load current (mA)"],
+        lines += _table(f"Load setting at {corner} (bias_trimmed_{corner}.sp, schematic)", ["Tail (mA)", "VCC - vload (V)", "Load current (mA)"],
                         [[f"{current * 1e3:g}", f"{settings[current]['drive']:.3f}",
                           f"{settings[current]['load'] * 1e3:.3f}"] for current in CURRENTS])
         for key, title, unit in (("delay", "Delay (ps)", 1e-12), ("settle", "Settling to 5 % (ps)", 1e-12),
@@ -530,7 +532,7 @@ def document(cml, mos, seconds):
                     points = {row["fanout"]: row for row in rows if row["share"] == share and row["current"] == current}
                     table.append([f"{share}", f"{current * 1e3:g}",
                                   *(_figure(points[fanout], key, unit) for fanout in FANOUTS)])
-            lines += _table(f"{title} at {corner}", ["Latch (%)", "Tail (mA)", *(f"F{fanout}" for fanout in FANOUTS)],
+            lines += _table(f"{title} at {corner} (delay_{corner}.sp, schematic)", ["Latch (%)", "Tail (mA)", *(f"F{fanout}" for fanout in FANOUTS)],
                             table)
         failed = [row for row in rows if "failure" in row]
         if failed:
@@ -569,7 +571,7 @@ def document(cml, mos, seconds):
                             cells += [f"{point['id'] / MOS_WIDTH * 1e6:.3g}", f"{point['vgs']:.3f}",
                                       f"{point['gds_id']:.3f}", f"{point['gain']:.0f}"]
                     table.append(cells)
-                lines += _table(f"sg13_hv_{kind} l={length:g}u at {corner}, VDS 0.3 V and 1.0 V", header, table)
+                lines += _table(f"sg13_hv_{kind} l={length:g}u at {corner} (mos_{corner}.sp, schematic)", header, table)
     return "\n".join(lines).rstrip() + "\n"
 
 
