@@ -209,3 +209,41 @@ def test_gm_id_takes_the_first_crossing_past_a_kink():
     kink = 1 + 0.002 * (vgs > 0.8)
     rows = tables.mos_table(vgs, square_law(vgs, 0.99) * kink, square_law(vgs, 1.01) * kink, 0.01, gm_id=(4,))
     assert rows[0]["vgs"] == pytest.approx(1.0, abs=0.01)
+
+
+# STORED CML FIGURES
+
+def write_cml(folder, corner="tt_27C", skip=0, garble=False):
+    (folder / corner).mkdir(parents=True)
+    with open(folder / corner / "cml.csv", "w") as stream:
+        stream.write("corner,current,share,fanout,drive,load,delay,edge,settle,swing,failure\n")
+        grid = [(c, s, f) for c in tables.CURRENTS for s in tables.LATCH_SHARES for f in tables.FANOUTS]
+        for current, share, fanout in grid[skip:]:
+            delay = "2.5e-11x" if garble and fanout == 3 else "2.5e-11"
+            if share == 30 and fanout == 5:
+                stream.write(f"{corner},{current},{share},{fanout},1.05,{current},,,,,not settled\n")
+            else:
+                stream.write(f"{corner},{current},{share},{fanout},1.05,{current},{delay},8e-11,1.2e-10,0.3,\n")
+
+
+def test_stored_cml_figures(tmp_path, monkeypatch):
+    monkeypatch.setattr(tables, "FOLDER", tmp_path)
+    write_cml(tmp_path)
+    rows = tables.read_cml("tt_27C")
+    assert len(rows) == len(tables.CURRENTS) * len(tables.LATCH_SHARES) * len(tables.FANOUTS)
+    assert rows[0]["delay"] == pytest.approx(25e-12)
+    assert sum("failure" in row for row in rows) == len(tables.CURRENTS)
+
+
+@pytest.mark.parametrize("skip, garble", [(1, False), (0, True)])
+def test_incomplete_or_garbled_cml_figures_fail(tmp_path, monkeypatch, skip, garble):
+    monkeypatch.setattr(tables, "FOLDER", tmp_path)
+    write_cml(tmp_path, skip=skip, garble=garble)
+    with pytest.raises(ValueError):
+        tables.read_cml("tt_27C")
+
+
+def test_missing_cml_figures_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(tables, "FOLDER", tmp_path)
+    with pytest.raises(FileNotFoundError):
+        tables.read_cml("tt_27C")
