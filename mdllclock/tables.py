@@ -127,7 +127,7 @@ def gate_figures(time, vin, vout, out_p, out_n, windows):
 
 
 def read_sweep(path, names):
-    """Columns of a wrdata file of a DC sweep, whose first column is the swept source."""
+    """Columns of a wrdata file of a DC sweep, whose first column is the swept source, in rising order."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path}: no such sweep file")
@@ -143,8 +143,10 @@ def read_sweep(path, names):
         raise waves.WaveformError(f"{path}: a value is not a number") from None
     if not np.all(np.isfinite(values)):
         raise waves.WaveformError(f"{path}: non-finite value")
+    if np.all(np.diff(values[:, 0]) < 0):
+        values = values[::-1]
     if np.any(np.diff(values[:, 0]) <= 0):
-        raise waves.WaveformError(f"{path}: the swept value does not increase")
+        raise waves.WaveformError(f"{path}: the swept value neither rises nor falls steadily")
     columns = {name: values[:, index] for index, name in enumerate(header)}
     return values[:, 0], {name: columns[waves.find_name(columns, name, path)] for name in names}
 
@@ -284,7 +286,9 @@ def bias_deck(corner, trims=None):
         lines += [f"alterparam scale={scale}",
                   f"alterparam trim={trims[current]:.5f}",
                   "reset",
-                  f"dc vdrive 0 {vcc:g} 0.005",
+                  # Sweep down from full drive, because the op with the PMOS off saturates the npn
+                  # and found no solution at ss_125C
+                  f"dc vdrive {vcc:g} 0.4 -0.005",
                   "let drop = v(gate_vcc) - v(out_n)",
                   "let load = i(vsense)",
                   f"wrdata bias_{scale}.txt drop load"]

@@ -247,3 +247,14 @@ def test_missing_cml_figures_fail(tmp_path, monkeypatch):
     monkeypatch.setattr(tables, "FOLDER", tmp_path)
     with pytest.raises(FileNotFoundError):
         tables.read_cml("tt_27C")
+
+
+def test_falling_sweep_is_turned_round():
+    vload, columns = tables.read_sweep(CASES / "tables_sweep_falling.txt", ["drop"])
+    np.testing.assert_allclose(vload, [0.0, 0.5, 1.0, 1.5])
+    assert tables.load_setting(vload, columns["drop"]) == pytest.approx(1.25)
+
+
+def test_unsorted_sweep_fails():
+    with pytest.raises(waves.WaveformError, match="steadily"):
+        tables.read_sweep(CASES / "tables_sweep_unsorted.txt", ["drop"])
