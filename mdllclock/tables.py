@@ -550,11 +550,13 @@ def document(cml, mos):
     for corner in CORNERS:
         rows = [row for row in cml if row["corner"] == corner]
         if not rows:
-            lines += [f"{corner} was not run.", ""]
+            lines += [f"The CML gate was not run at {corner}.", ""]
             continue
-        lines += [corner, "~" * len(corner), ""]
+        heading = f"CML gate at {corner}"
+        lines += [heading, "~" * len(heading), ""]
         settings = {row["current"]: row for row in rows}
-        lines += _table(f"Load setting at {corner} (bias_trimmed_{corner}.sp, schematic)", ["Tail (mA)", "VCC - vload (V)", "Load current (mA)"],
+        lines += _table(f"Load setting at {corner} (bias_trimmed_{corner}.sp, schematic)",
+                        ["Tail (mA)", "VCC - vload (V)", "Load current (mA)"],
                         [[f"{current * 1e3:g}", f"{settings[current]['drive']:.3f}",
                           f"{settings[current]['load'] * 1e3:.3f}"] for current in CURRENTS])
         for key, title, unit in (("delay", "Delay (ps)", 1e-12), ("settle", "Settling to 5 % (ps)", 1e-12),
@@ -562,11 +564,12 @@ def document(cml, mos):
             table = []
             for share in LATCH_SHARES:
                 for current in CURRENTS:
-                    points = {row["fanout"]: row for row in rows if row["share"] == share and row["current"] == current}
+                    points = {row["fanout"]: row for row in rows
+                              if row["share"] == share and row["current"] == current}
                     table.append([f"{share}", f"{current * 1e3:g}",
                                   *(_figure(points[fanout], key, unit) for fanout in FANOUTS)])
-            lines += _table(f"{title} at {corner} (delay_{corner}.sp, schematic)", ["Latch (%)", "Tail (mA)", *(f"F{fanout}" for fanout in FANOUTS)],
-                            table)
+            lines += _table(f"{title} at {corner} (delay_{corner}.sp, schematic)",
+                            ["Latch (%)", "Tail (mA)", *(f"F{fanout}" for fanout in FANOUTS)], table)
         failed = [row for row in rows if "failure" in row]
         if failed:
             lines += [f"The points marked n/a at {corner}:", ""]
@@ -586,7 +589,8 @@ def document(cml, mos):
         if not any(key for key in mos if key[0] == corner):
             lines += [f"The hv MOS were not run at {corner}.", ""]
             continue
-        lines += [f"{corner}", "~" * len(corner), ""]
+        heading = f"hv MOS at {corner}"
+        lines += [heading, "~" * len(heading), ""]
         for kind in MOS_TYPES:
             for length in LENGTHS:
                 header = ["gm/ID (1/V)"]
@@ -604,7 +608,8 @@ def document(cml, mos):
                             cells += [f"{point['id'] / MOS_WIDTH * 1e6:.3g}", f"{point['vgs']:.3f}",
                                       f"{point['gds_id']:.3f}", f"{point['gain']:.0f}"]
                     table.append(cells)
-                lines += _table(f"sg13_hv_{kind} l={length:g}u at {corner} (mos_{corner}.sp, schematic)", header, table)
+                lines += _table(f"sg13_hv_{kind} l={length:g}u at {corner} (mos_{corner}.sp, schematic)",
+                                header, table)
     return "\n".join(lines).rstrip() + "\n"
 
 
@@ -680,10 +685,11 @@ def main(argv):
     started = clock.monotonic()
 
     def job(corner):
-        if options.document:
-            return (read_cml(corner) if "cml" in options.parts else [],
-                    {(corner, *key): value for key, value in read_mos(corner).items()} if "mos" in options.parts else {})
-        return corner_job(corner, options.parts)
+        if not options.document:
+            return corner_job(corner, options.parts)
+        mos = read_mos(corner) if "mos" in options.parts else {}
+        return (read_cml(corner) if "cml" in options.parts else [],
+                {(corner, *key): value for key, value in mos.items()})
 
     try:
         for corner in options.corners:
