@@ -266,7 +266,6 @@ def bias_deck(corner, trims=None):
              "Vin_n vcc in_n 0.4",
              "Vsense vcc gate_vcc 0",
              "Xgate in_p in_n out_p out_n vload gate_vcc 0 gate_l0",
-             ".options gmin=1e-10",
              ".control",
              "set wr_singlescale",
              "set wr_vecnames"]
@@ -275,8 +274,6 @@ def bias_deck(corner, trims=None):
         lines += [f"alterparam scale={scale}",
                   f"alterparam trim={trims[current]:.5f}",
                   "reset",
-                  # Newton's method missed the operating point at ss_125C and 0.4 mA
-                  f"optran 0 0 0 {PSEUDO_STEP} 200n 0",
                   # Sweep down from full drive, because the op with the PMOS off saturates the npn
                   # and found no solution at ss_125C
                   f"dc vdrive {vcc:g} 0.4 -0.005",
