@@ -392,6 +392,19 @@ Driver and converter
 Benches and simulation
 ----------------------
 
+- The gate decks of the sizing tables (20 chains of CML gates in one
+  netlist) found no operating point by Newton's method, gmin stepping or
+  source stepping at most tail currents, with or without node guesses, and
+  a pseudo-transient in 1 ns steps died as well. A pseudo-transient over
+  200 ns in 50 ps steps ran at every current at tt_27C (delay_tt_27C.sp).
+  Because its last state is the operating point, the 10 pF master lines
+  that carried less than about 80 uA had not charged, and those rows came
+  out 1 to 43 % short of the 300 mV swing. The tables mark every point with
+  a master line under 80 uA as n/a.
+- At ss_125C the load sweep of one gate (bias_untrimmed_ss_125C.sp) missed
+  its operating point at 0.4 mA. A copy with a master of its own in every
+  gate instead of the shared 10 pF lines failed its pseudo-transient at 0.1
+  mA at tt_27C and at three currents at ff_m40C, so it was dropped.
 - Newton's method found no operating point for the whole IP, nor for the
   detector or the converter alone, once two or more latches sat together
   (the HBT thermal nodes went to NaN). Gmin and source stepping fail too.

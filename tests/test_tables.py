@@ -232,7 +232,8 @@ def test_stored_cml_figures(tmp_path, monkeypatch):
     rows = tables.read_cml("tt_27C")
     assert len(rows) == len(tables.CURRENTS) * len(tables.LATCH_SHARES) * len(tables.FANOUTS)
     assert rows[0]["delay"] == pytest.approx(25e-12)
-    assert sum("failure" in row for row in rows) == len(tables.CURRENTS)
+    assert sum(row.get("failure") == "not settled" for row in rows) == len(tables.CURRENTS)
+    assert all("delay" in row for row in rows if row["current"] >= 0.8e-3 and row["fanout"] < 5)
 
 
 @pytest.mark.parametrize("skip, garble", [(1, False), (0, True)])
@@ -258,3 +259,18 @@ def test_falling_sweep_is_turned_round():
 def test_unsorted_sweep_fails():
     with pytest.raises(waves.WaveformError, match="steadily"):
         tables.read_sweep(CASES / "tables_sweep_unsorted.txt", ["drop"])
+
+
+@pytest.mark.parametrize("swing, kept", [(0.3, True), (0.325, True), (0.275, True), (0.34, False), (0.26, False)])
+def test_swing_off_the_setting_gives_no_figure(swing, kept):
+    row = {"current": 1e-4, "share": 0, "delay": 30e-12, "edge": 80e-12, "settle": 120e-12, "swing": swing}
+    checked = tables.point_check(row)
+    assert ("failure" not in checked) == kept
+    assert ("delay" in checked) == kept
+
+
+@pytest.mark.parametrize("current, share, kept", [(1e-4, 0, True), (1e-4, 30, False), (0.3e-3, 30, True),
+                                                  (0.6e-3, 10, False), (0.8e-3, 10, True), (0.1e-3, 30, False)])
+def test_thin_master_line_gives_no_figure(current, share, kept):
+    row = {"current": current, "share": share, "delay": 30e-12, "edge": 80e-12, "settle": 120e-12, "swing": 0.3}
+    assert ("failure" not in tables.point_check(row)) == kept
