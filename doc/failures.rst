@@ -401,10 +401,13 @@ Benches and simulation
   that carried less than about 80 uA had not charged, and those rows came
   out 1 to 43 % short of the 300 mV swing. The tables mark every point with
   a master line under 80 uA as n/a.
-- At ss_125C the load sweep of one gate (bias_untrimmed_ss_125C.sp) missed
-  its operating point at 0.4 mA. A copy with a master of its own in every
-  gate instead of the shared 10 pF lines failed its pseudo-transient at 0.1
-  mA at tt_27C and at three currents at ff_m40C, so it was dropped.
+- At ss_125C the load sweep of one gate (bias_untrimmed_ss_125C.sp and
+  bias_trimmed_ss_125C.sp) missed its operating point at 0.4 mA in one run
+  and at 0.1 mA in others, with gmin 1e-10 and with a pseudo-transient start
+  as well, so the tables have no CML gate at ss_125C yet. A copy of the gate
+  decks with a master of its own in every gate instead of the shared 10 pF
+  lines failed its pseudo-transient at 0.1 mA at tt_27C and at 0.1 to 0.4 mA
+  at ff_m40C, so it was dropped.
 - Newton's method found no operating point for the whole IP, nor for the
   detector or the converter alone, once two or more latches sat together
   (the HBT thermal nodes went to NaN). Gmin and source stepping fail too.
