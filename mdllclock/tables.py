@@ -401,19 +401,26 @@ def cml_corner(corner, log=print):
             settings[current].update(drive=setting, load=load)
 
     # Transients
-    run(f"delay_{corner}", delay_deck(corner, settings), folder)
+    # A current whose transient found no operating point writes no data and gives no figures, while the
+    # others still run, so the log is judged per current through its data
+    run(f"delay_{corner}", delay_deck(corner, settings), folder, strict=False)
     rows = []
     for current in CURRENTS:
-        data = waves.read(folder / f"delay_{scale_of(current)}.txt", until=STOP)
-        time = data["time"]
+        path = folder / f"delay_{scale_of(current)}.txt"
+        try:
+            data = waves.read(path, until=STOP)
+        except (OSError, waves.WaveformError):
+            data = None
         for share in LATCH_SHARES:
             for fanout in FANOUTS:
                 name = chain(share, fanout)
                 row = {"corner": corner, "current": current, "share": share, "fanout": fanout,
                        "drive": settings[current]["drive"], "load": settings[current]["load"]}
                 try:
-                    row.update(gate_figures(time, *(data[waves.find_name(data, f"{kind}_{name}")]
-                                                    for kind in ("in", "out", "p", "n")), WINDOWS))
+                    if data is None:
+                        raise ValueError(f"the transient wrote no whole waveform (delay_{corner}.log)")
+                    row.update(gate_figures(data["time"], *(data[waves.find_name(data, f"{kind}_{name}")]
+                                                            for kind in ("in", "out", "p", "n")), WINDOWS))
                 except ValueError as failure:
                     row["failure"] = str(failure)
                 row = point_check(row)
