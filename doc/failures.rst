@@ -404,7 +404,9 @@ Benches and simulation
 - At ss_125C the load sweep of one gate (bias_untrimmed_ss_125C.sp and
   bias_trimmed_ss_125C.sp) missed its operating point at 0.4 mA in one run
   and at 0.1 mA in others, with gmin 1e-10 and with a pseudo-transient start
-  as well, so the tables have no CML gate at ss_125C yet. A copy of the gate
+  as well, so the tables have no CML gate at ss_125C yet. At ff_m40C the
+  gate deck's pseudo-transient died with "timestep too small" at 0.1 to 0.4
+  mA (delay_ff_m40C.sp), and those rows are marked n/a. A copy of the gate
   decks with a master of its own in every gate instead of the shared 10 pF
   lines failed its pseudo-transient at 0.1 mA at tt_27C and at 0.1 to 0.4 mA
   at ff_m40C, so it was dropped.
