@@ -1,7 +1,7 @@
 * Boost pulse into the loop filter (run with a corner header first on the command line)
 .include circuits/pump.sp
 .include circuits/filter.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * SUPPLIES AND BIAS
 Vcc vcc 0 {vcc}
@@ -98,7 +98,7 @@ foreach vo 0.8 1.8
   let vce_follow_dn1_p = v(vcc) - v(xreal.dn1_emit_p)
   let vce_follow_dn1_n = v(vcc) - v(xreal.dn1_emit_n)
   let vce_dn1_out = v(out) - v(xreal.dn1_tail)
-  let vce_dn1_dump = v(xreal.dump) - v(xreal.dn1_tail)
+  let vce_dn1_dump = v(xreal.dn1_guard) - v(xreal.dn1_tail)
   let vce_follow_dn2_p = v(vcc) - v(xreal.dn2_emit_p)
   let vce_follow_dn2_n = v(vcc) - v(xreal.dn2_emit_n)
   let vce_dn2_out = v(out) - v(xreal.dn2_tail)

@@ -1,5 +1,5 @@
 * Charge pump and loop filter testbench (run with a corner header first on the command line)
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include circuits/pump.sp
 .include circuits/filter.sp
 

@@ -10,6 +10,13 @@ Xdiode_lv nbias nbias vss vss sg13_lv_nmos w=8u l=1u m=4 ; 25 uA a unit
 Xbuf_on pump_en pump_on vdd vss sg13g2_buf_2
 Xand_boost boost_en boost_on pump_on vdd vss sg13g2_and2_2
 
+* GUARD GATE
+* The guards on the dump and idle collectors take their gate 0.3 V under VCC. With the gate on VCC
+* an off collector crept up to VCC less an hv threshold and its npn saw 1.6 V at ff_m40C.
+Xguard_drop vcc guard vss rppd w=0.5u l=23u b=0 ; 0.3 V at 25 uA
+Xguard_sink guard nbias vss vss sg13_lv_nmos w=8u l=1u ; 25 uA
+Xguard_hold vcc guard cap_cmim w=12u l=12u
+
 * UP SOURCE
 Xfeed_hv pgate iref feed vss sg13_hv_nmos w=8u l=0.5u ng=2
 Xfeed_sw feed pump_en feed_tail vss sg13_lv_nmos w=8u l=0.13u ng=2
@@ -51,14 +58,17 @@ Xspeed_dn1_p dn1_emit_p dn1_base_p cap_cmim w=10u l=10u
 Xspeed_dn1_n dn1_emit_n dn1_base_n cap_cmim w=10u l=10u
 Xsink_dn1_p dn1_base_p nbias vss vss sg13_lv_nmos w=8u l=1u m=4 ; 100 uA
 Xsink_dn1_n dn1_base_n nbias vss vss sg13_lv_nmos w=8u l=1u m=4
-Xdn1_out out dn1_base_p dn1_tail vss npn13G2 Nx=1
-Xdn1_dump dump dn1_base_n dn1_tail vss npn13G2 Nx=1
+* Two emitters lower VBE so that the tail sits higher and the out side stays under 1.4 V at
+* VCTRL = 1.8 V cold. The dump side's collector is guarded, because dump rises while DN1 fires.
+Xdn1_out out dn1_base_p dn1_tail vss npn13G2 Nx=2
+Xdn1_dump dn1_guard dn1_base_n dn1_tail vss npn13G2 Nx=2
+Xguard_dn1 dump guard dn1_guard vss sg13_hv_nmos w=40u l=0.45u ng=8
 Xdn1_sw dn1_tail pump_en dn1_sink vss sg13_lv_nmos w=16u l=0.13u ng=4
 Xdn1_tail dn1_sink nbias vss vss sg13_lv_nmos w=8u l=1u m=16 ; 400 uA
 
 * DN2 SWITCH
-* The idle side returns to vcc through a resistor, so the dump follower never sources the 1.6 mA
-* and the idle collector stays about 1 V under VCC for the hot ceiling.
+* The idle side returns to vcc through a guard, so the dump follower never sources the 1.6 mA. Through
+* a resistor the idle collector rose to VCC while DN2 fired, and the idle side saw 2.3 V at ff_m40C.
 * The conducting side's base current drops across its shift resistor. With 7 kohm it took 73 mV of
 * the 0.29 V swing at ss_125C, and the out side leaked about 6 uA into VCTRL all through boost.
 * The shift now runs at 200 uA, and the out side takes 60 mV more of it to stay off when idle.
@@ -70,9 +80,9 @@ Xspeed_dn2_p dn2_emit_p dn2_base_p cap_cmim w=10u l=10u
 Xspeed_dn2_n dn2_emit_n dn2_base_n cap_cmim w=10u l=10u
 Xsink_dn2_p dn2_base_p nbias vss vss sg13_lv_nmos w=8u l=1u m=8 ; 200 uA
 Xsink_dn2_n dn2_base_n nbias vss vss sg13_lv_nmos w=8u l=1u m=8
-Xdn2_out out dn2_base_p dn2_tail vss npn13G2 Nx=2
-Xdn2_idle dn2_drop dn2_base_n dn2_tail vss npn13G2 Nx=2
-Xdn2_load vcc dn2_drop vss rppd w=2u l=4.1u b=0 ; 0.9 V at 1.6 mA
+Xdn2_out out dn2_base_p dn2_tail vss npn13G2 Nx=4
+Xdn2_idle dn2_drop dn2_base_n dn2_tail vss npn13G2 Nx=4
+Xdn2_load vcc guard dn2_drop vss sg13_hv_nmos w=60u l=0.45u ng=12
 Xdn2_sw dn2_tail boost_en dn2_sink vss sg13_lv_nmos w=64u l=0.13u ng=16
 Xdn2_tail dn2_sink nbias vss vss sg13_lv_nmos w=8u l=1u m=64 ; 1.6 mA
 
