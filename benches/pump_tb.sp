@@ -105,6 +105,7 @@ alter vd1p_dc dc = $vcv
 alter vd1n_dc dc = $vclv
 dc vforce 0.8 1.8 0.05
 let idn1 = dc1.iup - i(vforce)*1e6
+let dn1_on = v(xpump_dc.dn1_base_p) - v(xpump_dc.dn1_base_n)
 alter vupp_dc dc = $vclv
 alter vupn_dc dc = $vcv
 alter vd1p_dc dc = $vclv
@@ -119,6 +120,7 @@ alter vd2n_dc dc = $vcv
 alter vboost_dc dc = 0
 dc vforce 0.8 1.8 0.05
 let idle = i(vforce)*1e9
+let dn1_off = v(xpump_dc.dn1_base_n) - v(xpump_dc.dn1_base_p)
 foreach k 0 10 20
   let vo = dc4.out_dc[$k]
   let a1 = dc1.iup[$k]
@@ -132,6 +134,9 @@ foreach k 0 10 20
   set idle_v = $&a4
   echo "out $vo_v V: up_ua = $iup_v dn1_ua = $idn1_v dn2_ua = $idn2_v idle_na = $idle_v"
 end
+let swing = (dc2.dn1_on[10] + dn1_off[10])*500
+set swing_v = $&swing
+echo "dn1 base swing at out 1.3 V: swing_mv = $swing_v"
 let a1 = dc1.iup[10]
 set icp_v = $&a1
 let a2 = dc2.idn1[10]
