@@ -95,7 +95,11 @@ Xdn2_out out dn2_base_p dn2_tail vss npn13G2 Nx=4
 Xdn2_idle dn2_drop dn2_base_n dn2_tail vss npn13G2 Nx=4
 Xdn2_load vcc guard dn2_drop vss sg13_hv_nmos w=60u l=0.45u ng=12
 Xdn2_sw dn2_tail boost_en dn2_sink vss sg13_lv_nmos w=64u l=0.13u ng=16
-Xdn2_tail dn2_sink nbias vss vss sg13_lv_nmos w=8u l=1u m=64 ; 1.6 mA
+* The tail's gate hangs on nbias through 5 kohm. When boost_on fell, its switch pulled nbias down by
+* 22 mV for about 2 ns, the follower sinks let the out-side bases rise by 130 mV, and their
+* collector-base capacitance put 4 mV on VCTRL at ff_m40C. The 4 pF of gate now takes the kick alone.
+Xdn2_tail dn2_sink dn2_bias vss vss sg13_lv_nmos w=8u l=1u m=64 ; 1.6 mA
+Xdn2_isolate nbias dn2_bias vss rppd w=1u l=19.2u b=0 ; 5 kohm
 
 * DUMP FOLLOWER
 * Wide PMOS loads keep the pair drains near VCC - 0.8 V, so the input range reaches 1.8 V at VCC = 2.375 V.
