@@ -50,10 +50,6 @@ Xload_top vcc top vss rppd w=2u l=3.6u b=0 ; off level 0.4 V under VCC
 * DN1 SWITCH
 * The follower sinks stay on in standby, so the switch bases never rise over out and
 * forward-bias a collector while the tails are off.
-* A small PMOS pair steered by the opposite follower returns 50 uA of the sink current to the side
-* that is high. The low base then sits 170 mV lower, for a swing near 0.45 V, while the high level
-* stays where it was. With the 264 mV swing alone the out side leaked 0.4 uA into VCTRL at ss_125C.
-* The extra swing settles through the shift resistors in about 0.5 ns, which serves the idle state.
 Xfollow_dn1_p vcc dn1_p dn1_emit_p vss npn13G2 Nx=1
 Xfollow_dn1_n vcc dn1_n dn1_emit_n vss npn13G2 Nx=1
 Xshift_dn1_p dn1_emit_p dn1_base_p vss rppd w=1u l=13.4u b=0 ; bases high near 1.25 V
@@ -62,13 +58,6 @@ Xspeed_dn1_p dn1_emit_p dn1_base_p cap_cmim w=10u l=10u
 Xspeed_dn1_n dn1_emit_n dn1_base_n cap_cmim w=10u l=10u
 Xsink_dn1_p dn1_base_p nbias vss vss sg13_lv_nmos w=8u l=1u m=4 ; 100 uA
 Xsink_dn1_n dn1_base_n nbias vss vss sg13_lv_nmos w=8u l=1u m=4
-Xextra_dn1_p dn1_base_p pump_en extra_tail_p vss sg13_lv_nmos w=4u l=0.13u
-Xextra_dn1_n dn1_base_n pump_en extra_tail_n vss sg13_lv_nmos w=4u l=0.13u
-Xextra_tail_p extra_tail_p nbias vss vss sg13_lv_nmos w=8u l=1u m=2 ; 50 uA while the pump is on
-Xextra_tail_n extra_tail_n nbias vss vss sg13_lv_nmos w=8u l=1u m=2
-Xlift_tail lift pgate vcc vcc sg13_hv_pmos w=7.5u l=0.5u ; 50 uA from the UP source's mirror
-Xlift_p dn1_base_p dn1_emit_n lift lift sg13_hv_pmos w=40u l=0.45u ng=4 ; wide, so 0.3 V steers it fully
-Xlift_n dn1_base_n dn1_emit_p lift lift sg13_hv_pmos w=40u l=0.45u ng=4
 * Two emitters lower VBE so that the tail sits higher and the out side stays under 1.4 V at
 * VCTRL = 1.8 V cold. The dump side's collector is guarded, because dump rises while DN1 fires.
 Xdn1_out out dn1_base_p dn1_tail vss npn13G2 Nx=2
@@ -96,8 +85,8 @@ Xdn2_idle dn2_drop dn2_base_n dn2_tail vss npn13G2 Nx=4
 Xdn2_load vcc guard dn2_drop vss sg13_hv_nmos w=60u l=0.45u ng=12
 Xdn2_sw dn2_tail boost_en dn2_sink vss sg13_lv_nmos w=64u l=0.13u ng=16
 * The tail's gate hangs on nbias through 5 kohm. When boost_on fell, its switch pulled nbias down by
-* 22 mV for about 2 ns, the follower sinks let the out-side bases rise by 130 mV, and their
-* collector-base capacitance put 4 mV on VCTRL at ff_m40C. The 4 pF of gate now takes the kick alone.
+* 22 mV for about 2 ns, the follower sinks let the out-side bases rise by about 0.1 V, and their
+* collector-base capacitance put 3 mV on VCTRL at ff_m40C. The 4 pF of gate now takes the kick alone.
 Xdn2_tail dn2_sink dn2_bias vss vss sg13_lv_nmos w=8u l=1u m=64 ; 1.6 mA
 Xdn2_isolate nbias dn2_bias vss rppd w=1u l=19.2u b=0 ; 5 kohm
 
