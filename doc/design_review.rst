@@ -271,7 +271,9 @@ datasheet names.
        in the first period at tt_27C). ``line_on`` and ``divider_on`` leave
        the MUX select, the dummy CLKOUT pair and the divider's followers
        undriven with their tails on, so the logic must keep ``divider_on``
-       high whenever ``line_on`` or ``pump_on`` is.
+       high whenever ``line_on`` or ``pump_on`` is. The DN2 tail's gate
+       hangs on that bias through 5 kohm, so its switch no longer pulls the
+       bias down when boost falls.
      - The release bench (``boost_release``, a row of our own, at most
        5 mV) at every corner, and its fault ``dn2_shift_sink``.
        ``benches/enable_tb.sp`` and ``benches/enable_ring_tb.sp``. The enable
@@ -370,7 +372,10 @@ datasheet names.
        temperature.
      - moderate
      - Not fixed. The DN1 off side leaks with its 264 mV base swing, and
-       400 mV needs gain in the DN1 drive.
+       400 mV needs gain in the DN1 drive. An 80 mV offset between the DN1
+       shifts and a PMOS pair that added DC swing both met the idle limit
+       but cost DN1 its short pulses, so both were taken out (failure
+       notes).
      - The pump testbench's idle current at every corner, and ``make drift``
        (offset over -40 to 125 C with TRIM frozen at its 27 C code, typical
        process): -0.63 to +0.28 ps, a spread of 0.92 ps. The slow process

@@ -355,6 +355,69 @@ Pump and filter
   - A fixed gate drive on the lv UP switches has about 0.1 V of room
     between staying off at VCTRL 1.8 V and staying within 1.2 V at 0.8 V,
     so TR-15 needs a gate drive that rides on the dump node.
+- A second repair of TR-8 and TR-12 left the UP driver and the DN1 drive
+  as they were and guarded the collectors instead. DN2's idle side returns
+  to VCC through an hv NMOS whose gate sits 0.3 V under VCC (a resistor
+  from VCC and one 25 uA sink), and DN1's dump side passes a second one on
+  the same gate. With that gate 0.45 V under VCC and 20 um on DN2, the
+  idle side saturated at ss_125C, its base current pulled its base down,
+  and the out side conducted while idle: the boost pulse delivered 495 fC
+  into the filter at 1.8 V against 244 fC before (filter testbench,
+  ss_125C, schematic). 60 um and the higher gate cured it.
+- With VCTRL at 1.8 V the out sides of DN1 and DN2 then reached 1.401 and
+  1.406 V at ff_m40C (filter testbench, schematic). Doubling the emitters
+  (DN1 Nx = 2, DN2 Nx = 4) lowers VBE by about 15 mV and brings them to
+  1.383 and 1.388 V. A higher base level was not taken, because at
+  ss_125C and 0.8 V the out sides already sit at 0.22 to 0.25 V of VCE.
+- The UP driver's off side still reaches 1.65 V at ff_m40C. Its VCE is
+  VCC - 0.4 V less two VBE and the shift, so cold it needs a cascode or a
+  base level that does not hang two VBE under VCC. Three attempts were
+  made, all judged on the filter and pump testbenches (schematic), and
+  none was kept:
+
+  - npn cascodes with their bases 0.75 V under VCC (a resistor and a
+    100 uA sink) and 0.4 V shifts with speed capacitors. At ss_125C the
+    cascode bases sat 1.0 V under VCC from their base current, the pair
+    saturated (peak VCE 0.1 V), and the boost pulse delivered 138 fC
+    instead of 231 fC at 1.3 V. The off cascode saw 1.55 V at ff_m40C.
+  - hv NMOS cascodes (24 um) with their gates on VCC, in triode on the on
+    side. The peak fell to 1.26 V at ff_m40C, but a 30 ps UP pulse gave
+    2.9 ps of equivalent charge instead of 17.6 ps at tt_27C, and the
+    pump testbench's transient stopped with a timestep too small in the
+    driver at ss_125C.
+  - The bases' DC level taken from the inputs through rppd at 25 uA, with
+    only the edges coming from the followers through capacitors. The bias
+    current is flat over temperature and rppd is not, so the drop ran
+    from 0.74 V at ff_m40C to 1.34 V at ss_125C (operating points), while
+    the base level has a window of about 70 mV cold. It was dropped before
+    a transient was run.
+
+- Two attempts at TR-12 were taken out again, so the idle current at
+  ss_125C is as in the note above:
+
+  - 80 mV less shift on DN1's dump side brought the idle current at
+    ss_125C to -136 nA, but a 20 ps DN1 pulse then gave 0.6 ps of
+    equivalent charge instead of 10 ps (pump testbench, tt_27C).
+  - A PMOS pair on the UP source's mirror, steered by the opposite
+    follower, returned 50 uA of the sink current to the high side. It gave
+    a DC swing of 412 mV at tt_27C and ss_125C and an idle current of
+    -124 nA at ss_125C (pump testbench). Its extra swing settles through
+    the shift resistors in about 0.5 ns, so every pulse starts with the
+    out side's base up to 170 mV short, and the boost pulse delivered
+    187 fC instead of 240 fC at 1.3 V (filter testbench, tt_27C). With
+    4 um devices the pair steered only part of its current, and DN1's DC
+    current fell by 4 %.
+
+- The guards, the extra emitters and the PMOS pair together raised the
+  VCTRL step at boost release to 1.46, 3.27 and 4.36 mV at tt_27C, ss_125C
+  and ff_m40C (development runs of the release bench), against 1.54 mV at
+  ff_m40C for the previous pump with the same detector. When ``boost_on``
+  fell, the DN2 tail's drain switch pulled nbias down by 22 mV for about
+  2 ns, every follower sink lost current, the out-side bases rose by about
+  0.1 V, and their collector-base capacitance lifted VCTRL. A 60 ns filter
+  on the sinks' bias alone gave 4.19 mV at ff_m40C. The DN2 tail's gate
+  now hangs on nbias through 5 kohm, so its 4 pF of gate takes the kick
+  alone. Without the PMOS pair the step is 0.01, 0.87 and 0.75 mV.
 
 Bias and level shifters
 -----------------------
