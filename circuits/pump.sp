@@ -63,10 +63,6 @@ Xsink_dn1_n dn1_base_n nbias vss vss sg13_lv_nmos w=8u l=1u m=4
 Xdn1_out out dn1_base_p dn1_tail vss npn13G2 Nx=2
 Xdn1_dump dn1_guard dn1_base_n dn1_tail vss npn13G2 Nx=2
 Xguard_dn1 dump guard dn1_guard vss sg13_hv_nmos w=40u l=0.45u ng=8
-* Keepers hold the guarded collectors while their tails are off. Left floating, they stopped the
-* pump testbench's pump_on step at ss_125C with a timestep too small.
-Xkeep_dn1_hv dn1_guard iref keep_dn1 vss sg13_hv_nmos w=1u l=0.5u
-Xkeep_dn1_lv keep_dn1 nbias vss vss sg13_lv_nmos w=2u l=1u ; 6 uA
 Xdn1_sw dn1_tail pump_en dn1_sink vss sg13_lv_nmos w=16u l=0.13u ng=4
 Xdn1_tail dn1_sink nbias vss vss sg13_lv_nmos w=8u l=1u m=16 ; 400 uA
 
@@ -87,8 +83,6 @@ Xsink_dn2_n dn2_base_n nbias vss vss sg13_lv_nmos w=8u l=1u m=8
 Xdn2_out out dn2_base_p dn2_tail vss npn13G2 Nx=4
 Xdn2_idle dn2_drop dn2_base_n dn2_tail vss npn13G2 Nx=4
 Xdn2_load vcc guard dn2_drop vss sg13_hv_nmos w=60u l=0.45u ng=12
-Xkeep_dn2_hv dn2_drop iref keep_dn2 vss sg13_hv_nmos w=1u l=0.5u
-Xkeep_dn2_lv keep_dn2 nbias vss vss sg13_lv_nmos w=2u l=1u ; 6 uA
 Xdn2_sw dn2_tail boost_en dn2_sink vss sg13_lv_nmos w=64u l=0.13u ng=16
 * The tail's gate hangs on nbias through 5 kohm. When boost_on fell, its switch pulled nbias down by
 * 22 mV for about 2 ns, the follower sinks let the out-side bases rise by about 0.1 V, and their
