@@ -81,7 +81,9 @@ Vg5 gate_fast_h 0 0
 Vg6 gate_fast_hb 0 {vcc}
 
 .ic v(vctrl)=1.3 v(xfilter.zero)=1.3
-.options method=trap
+* gmin as in the sign-off decks. Without it the pump_on step stopped at ss_125C with a timestep too
+* small in the pump held in standby, whose guarded DN1 collector floats.
+.options method=trap gmin=1e-10
 
 .control
 set noaskquit

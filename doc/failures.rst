@@ -418,6 +418,18 @@ Pump and filter
   on the sinks' bias alone gave 4.19 mV at ff_m40C. The DN2 tail's gate
   now hangs on nbias through 5 kohm, so its 4 pF of gate takes the kick
   alone. Without the PMOS pair the step is 0.01, 0.87 and 0.75 mV.
+- With the guards in, the pump testbench's step of ``pump_on`` with boost
+  set stopped at ss_125C with a timestep too small 0.3 ns after the edge,
+  naming the DN1 dump side of the pump held in standby, whose guarded
+  collector floats while its tail is off. The whole IP's deck at ss_125C,
+  where ``pump_on`` rises the same way, ran through. A 6 uA keeper on
+  each guarded collector let the step run, but then the release bench
+  with the ``dn2_shift_sink`` fault stopped at ff_m40C with a timestep too
+  small in the same device. 50 kohm from each guarded collector to dump
+  fixed the fault's run but not the step, and a 4 x 4 um MIM capacitor
+  did not help either. The keepers are out, and the pump testbench takes
+  gmin = 1e-10 as the sign-off decks do, with which the step runs through
+  (development runs of that case alone at ss_125C).
 
 Bias and level shifters
 -----------------------
