@@ -237,33 +237,53 @@ the committed testbenches, not part of CI):
      -
      - ``pdc_tb.sp`` quick cases
    * - TRIM bleed 10 ns after ``pump_on``, against settled (%)
-     - -0.02
-     - -0.15
-     - -0.01
+     - +0.05
+     - -0.10
+     - +0.10
      - ``pump_tb.sp``
    * - pump idle current into VCTRL at 1.3 V (nA, at most 200)
-     - -54
-     - -413
-     - +7
+     - -76
+     - -423
+     - +11
+     - ``pump_tb.sp``
+   * - DN1 base swing at 1.3 V (mV)
+     - 268
+     - 265
+     - 270
+     - ``pump_tb.sp``
+   * - UP charge of a 20 / 30 / 40 ps pulse, as a width at DC current (ps)
+     - 5.6 / 17.6 / 30.4
+     - 2.2 / 12.2 / 24.9
+     - 8.6 / 22.7 / 36.6
+     - ``pump_tb.sp``
+   * - DN1 charge of a 20 / 30 / 40 ps pulse, as a width at DC current (ps)
+     - 7.9 / 15.6 / 23.8
+     - 9.3 / 17.4 / 25.9
+     - 8.0 / 16.1 / 24.7
      - ``pump_tb.sp``
    * - pump current in lock / boosting / standby (mA)
-     - 2.67 / 4.24 / 0.82
-     -
-     -
+     - 2.72 / 4.30 / 0.86
+     - 2.48 / 4.04 / 0.81
+     - 2.98 / 4.62 / 0.92
      - ``pump_tb.sp``
    * - filter capacitance (pF)
-     - 0.709
+     - 0.708
      - 0.738
      - 0.679
      - ``pump_tb.sp``
    * - DN2 charge into a following source at 0.8 / 1.3 / 1.8 V (%)
-     - 84 / 99.4 / 99.0
-     - 80 / 98.4 / 97.7
-     - 85 / 99.5 / 99.6
+     - 84 / 98.8 / 97.8
+     - 80 / 97.2 / 95.4
+     - 84 / 99.4 / 99.1
+     - ``filter_tb.sp``
+   * - peak npn VCE in the pump at VCC 2.625 V and VCTRL 0.8 and 1.8 V, UP driver / every other npn (V)
+     - 1.48 / 1.32
+     - 1.21 / 1.21
+     - 1.64 / 1.39
      - ``filter_tb.sp``
 
-These block figures come from runs on the circuits of this tree except the
-TRIM step, which was 62.5 nA in those pump testbench runs.
+The pump and filter rows come from runs of the present pump and of the
+committed pump and filter testbenches.
 
 Plots
 -----
@@ -317,8 +337,8 @@ and nothing else, so they are not idle-machine figures.
 The loop bench took 22.5 CPU minutes at tt_27C, 19.8 at ss_125C and 27.9 at ff_m40C (band search, trim sweep and closed loop), under the 30 minutes a corner past which the specification asks for its two-run form. On an otherwise idle machine the loop bench at ff_m40C took 29.6 CPU minutes (1777 s: band search 36, trim sweep 347, closed loop 1394), a development run of the same commit, so it stays within 30 minutes by 2 % only, and its closed loop took 9 % more than in the loaded CI run. The whole ``.ci/run`` took 28 min 47 s of wall time. An earlier clean-clone run of the same circuits, on a machine that also ran the crossings and the drift run, took 26, 22 and 33 CPU minutes for the loop bench and 34 min 28 s in all. Each bench's ``minutes`` in ``signoff/mdll.toml`` is at least twice its longest corner (blocks 60, release 5, loop 120).
 
 Outside the sign-off run: the pdc testbench's window sweep took 787 to
-948 s of CPU a corner, the pump testbench 402 to 471 s, the filter
-testbench 48 to 67 s, the divider check (``mdllclock.divider``) 617 to
+948 s of CPU a corner, the pump testbench 386 to 437 s, the filter
+testbench 38 to 40 s, the divider check (``mdllclock.divider``) 617 to
 697 s, the enable testbench 153 to 179 s, the injection testbench 144 to
 174 s, the line step testbench 184 s at tt_27C, the behavioural loop
 40 s at tt_27C, and ``make drift`` about 140 to 175 s a temperature. The

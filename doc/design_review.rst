@@ -331,10 +331,16 @@ datasheet names.
      - npn VCE exceeds 1.4 V in normal operation in the detector and pump.
      - serious
      - The detector's output-pulling level-2 devices are cascoded and its
-       window and CLKIN followers carry 2 kohm collector resistors. The
-       pump's DN2 idle side, DN1 dump side and UP driver are not fixed.
-     - The crossings run (``make crossings``, table in doc/crossings.rst)
-       and the pdc and filter testbenches; open item ``pump_vce``.
+       window and CLKIN followers carry 2 kohm collector resistors. In the
+       pump, DN2's idle side and DN1's dump side are guarded by hv NMOS
+       with their gate 0.3 V under VCC, and the DN switches have twice the
+       emitters, so with VCTRL at 0.8 and 1.8 V and VCC at 2.625 V every
+       pump npn but the UP driver stays at or under 1.39 V. The UP
+       driver's off side still reaches 1.64 V at ff_m40C after three
+       attempts (failure notes).
+     - The crossings run (``make crossings``, table in doc/crossings.rst,
+       not rerun on the guarded pump) and the pdc and filter testbenches;
+       open item ``pump_vce``.
    * - TR-9
      - A figure could come from an aborted run, because ngspice exits 0
        after "timestep too small" and wrdata writes the waveform up to the
