@@ -11,8 +11,8 @@ Xbuf_on pump_en pump_on vdd vss sg13g2_buf_2
 Xand_boost boost_en boost_on pump_on vdd vss sg13g2_and2_2
 
 * GUARD GATE
-* The guards on the dump and idle collectors take their gate 0.3 V under VCC. With the gate on VCC
-* an off collector crept up to VCC less an hv threshold and its npn saw 1.6 V at ff_m40C.
+* The guards on the dump and idle collectors take their gate 0.3 V under VCC, since an off collector
+* creeps up to the gate less an hv threshold. At 0.45 V under VCC the DN2 idle side saturated hot.
 Xguard_drop vcc guard vss rppd w=0.5u l=23u b=0 ; 0.3 V at 25 uA
 Xguard_sink guard nbias vss vss sg13_lv_nmos w=8u l=1u ; 25 uA
 Xguard_hold vcc guard cap_cmim w=12u l=12u

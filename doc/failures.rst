@@ -369,7 +369,7 @@ Pump and filter
   (DN1 Nx = 2, DN2 Nx = 4) lowers VBE by about 15 mV and brings them to
   1.383 and 1.388 V. A higher base level was not taken, because at
   ss_125C and 0.8 V the out sides already sit at 0.22 to 0.25 V of VCE.
-- The UP driver's off side still reaches 1.65 V at ff_m40C. Its VCE is
+- The UP driver's off side still reaches 1.64 V at ff_m40C. Its VCE is
   VCC - 0.4 V less two VBE and the shift, so cold it needs a cascode or a
   base level that does not hang two VBE under VCC. Three attempts were
   made, all judged on the filter and pump testbenches (schematic), and
