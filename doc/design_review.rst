@@ -271,7 +271,9 @@ datasheet names.
        in the first period at tt_27C). ``line_on`` and ``divider_on`` leave
        the MUX select, the dummy CLKOUT pair and the divider's followers
        undriven with their tails on, so the logic must keep ``divider_on``
-       high whenever ``line_on`` or ``pump_on`` is.
+       high whenever ``line_on`` or ``pump_on`` is. The DN2 tail's gate
+       hangs on that bias through 5 kohm, so its switch no longer pulls the
+       bias down when boost falls.
      - The release bench (``boost_release``, a row of our own, at most
        5 mV) at every corner, and its fault ``dn2_shift_sink``.
        ``benches/enable_tb.sp`` and ``benches/enable_ring_tb.sp``. The enable
@@ -329,10 +331,16 @@ datasheet names.
      - npn VCE exceeds 1.4 V in normal operation in the detector and pump.
      - serious
      - The detector's output-pulling level-2 devices are cascoded and its
-       window and CLKIN followers carry 2 kohm collector resistors. The
-       pump's DN2 idle side, DN1 dump side and UP driver are not fixed.
-     - The crossings run (``make crossings``, table in doc/crossings.rst)
-       and the pdc and filter testbenches; open item ``pump_vce``.
+       window and CLKIN followers carry 2 kohm collector resistors. In the
+       pump, DN2's idle side and DN1's dump side are guarded by hv NMOS
+       with their gate 0.3 V under VCC, and the DN switches have twice the
+       emitters, so with VCTRL at 0.8 and 1.8 V and VCC at 2.625 V every
+       pump npn but the UP driver stays at or under 1.39 V. The UP
+       driver's off side still reaches 1.64 V at ff_m40C after three
+       attempts (failure notes).
+     - The crossings run (``make crossings``, table in doc/crossings.rst,
+       not rerun on the guarded pump) and the pdc and filter testbenches;
+       open item ``pump_vce``.
    * - TR-9
      - A figure could come from an aborted run, because ngspice exits 0
        after "timestep too small" and wrdata writes the waveform up to the
@@ -370,7 +378,10 @@ datasheet names.
        temperature.
      - moderate
      - Not fixed. The DN1 off side leaks with its 264 mV base swing, and
-       400 mV needs gain in the DN1 drive.
+       400 mV needs gain in the DN1 drive. An 80 mV offset between the DN1
+       shifts and a PMOS pair that added DC swing both met the idle limit
+       but cost DN1 its short pulses, so both were taken out (failure
+       notes).
      - The pump testbench's idle current at every corner, and ``make drift``
        (offset over -40 to 125 C with TRIM frozen at its 27 C code, typical
        process): -0.63 to +0.28 ps, a spread of 0.92 ps. The slow process
