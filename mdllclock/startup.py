@@ -1,0 +1,116 @@
+"""Start-up of the bias, line bias and ring from a supply ramp.
+
+    python3 -m mdllclock.startup                     run by the sign-off command as the startup bench
+    python3 -m mdllclock.startup --crossing NAME     at a crossing of the specification's ranges, outside CI
+"""
+
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+from . import measure, meters, waves
+from .bench import bits, report
+from .ngspice import ROOT, Corner, SimulationError, deck, run
+
+RAMP = 1e-6
+START = RAMP + 0.4e-6      # SEL falls and the ring runs free
+STOP = START + 10e-9
+FINAL = (START - 20e-9, START)
+ERROR_AT = RAMP + 100e-9
+SETTLE_BAND = 0.01
+BAND = 13
+VCTRL = 1.3
+RING_FROM = START + 3e-9
+VECTORS = ["iref_line", "iref_pump", "vbg", "clkout"]
+CELLS = ["bias", "line_bias", "mux", "delay", "driver"]
+
+
+def startup_deck(corner):
+    params = ({f"bit{bit}": level for bit, level in enumerate(bits(BAND, 5))}
+              | {"vctrl": VCTRL, "ramp": f"{RAMP:.4e}", "tstart": f"{START:.4e}"})
+    control = ["set wr_singlescale", "set wr_vecnames",
+               "save i(viref_line) i(viref_pump) v(xbias.vbg) v(clkout_p) v(clkout_n)",
+               f"tran 1n {STOP:.4e} 0 1n uic",
+               "let iref_line = i(viref_line)",
+               "let iref_pump = i(viref_pump)",
+               "let vbg = v(xbias.vbg)",
+               "let clkout = v(clkout_p) - v(clkout_n)",
+               "wrdata startup.txt " + " ".join(VECTORS)]
+    return deck(f"* startup: bias, line bias and ring from a supply ramp at {corner.name}", corner,
+                ["benches/cml_stand_ins.sp", "benches/startup.cir"], params, control)
+
+
+def settle_time(time, value, final, band, after):
+    """Time from `after` until the waveform stays within a relative band of its final value, 0 if it
+    already does."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if not (math.isfinite(final) and final != 0 and band > 0):
+        raise ValueError("the final value must be finite and non-zero, and the band positive")
+    if len(time) < 2 or not time[0] <= after < time[-1]:
+        raise ValueError(f"the data do not cover {after:.4g} s")
+    outside = np.abs(value / final - 1) > band
+    if outside[-1]:
+        raise ValueError("the waveform is outside the band at its end")
+    if not outside.any():
+        return 0.0
+    last = int(np.flatnonzero(outside)[-1])
+    return max(0.0, float(time[last + 1]) - after)
+
+
+def startup(corner):
+    (corner.folder / "startup.txt").unlink(missing_ok=True)
+    run("startup", startup_deck(corner), corner.folder)
+    data = waves.read(corner.folder / "startup.txt", VECTORS, until=STOP)
+    time = data["time"]
+
+    # BIAS
+    before = time <= START
+    for name in ("iref_line", "iref_pump"):
+        final = meters.mean(time, data[name], *FINAL)
+        report(f"{name}_ua", final * 1e6)
+        settle = settle_time(time[before], data[name][before], final, SETTLE_BAND, RAMP)
+        report(f"{name}_settle_ns", settle * 1e9)
+        error = float(np.interp(ERROR_AT, time, data[name])) / final - 1
+        report(f"{name}_error_pct", 100 * abs(error))
+    report("vbg_v", meters.mean(time, data["vbg"], *FINAL))
+
+    # RING
+    report("ring_ghz", measure.frequency(time, data["clkout"], RING_FROM, 4) / 1e9)
+
+
+def crossing_corner(name):
+    """A development corner at one of the crossings, with its own header and the bench's cells."""
+    from .crossings import CROSSINGS
+
+    crossing = next((item for item in CROSSINGS if item.name == name), None)
+    if crossing is None:
+        raise SimulationError(f"no crossing {name!r}")
+    folder = ROOT / "build/startup" / name
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "corner.spice"
+    header.write_text(crossing.header())
+    cells = folder / "cells.spice"
+    cells.write_text("".join(f".include {ROOT / 'circuits' / cell}.sp\n" for cell in CELLS))
+    os.environ["SPICE_USERINIT_DIR"] = str(ROOT / "build/spice")
+    return Corner(crossing.name, crossing.vdd, crossing.vcc, crossing.temp, header, cells, folder)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--crossing")
+    options = parser.parse_args(argv[1:])
+    try:
+        corner = crossing_corner(options.crossing) if options.crossing else Corner.from_environment()
+        startup(corner)
+    except (SimulationError, ValueError, OSError) as failure:
+        print(f"startup failed: {failure}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
