@@ -1,4 +1,4 @@
-.subckt bias iref_line iref_div2 iref_div34 iref_pdc iref_pump iref_drv iref_conv vmid vfast vcc vdd vss
+.subckt bias iref_line iref_div2 iref_div34 iref_pdc iref_pump iref_drv iref_conv vmid vfast standby vcc vdd vss
 
 * BANDGAP AND V-TO-I
 * Brokaw pair at 20 uA a side. Its bases (vbg) also carry rref, so the current
@@ -20,11 +20,12 @@ Xrref vbg vss vss rppd w=1u l=42.4u b=0   ; 100 uA at tt
 Xcc vcc c1 cap_cmim w=20u l=20u          ; dominant pole, tied to vcc so supply steps hold vsg
 
 * START-UP
-* xsn copies the core current into xsd, and xsu1 pulls su down once that copy
-* passes the xsu2 pull-up (about a fifth of the target at tt), so xsu3 pulls c1
-* only while the core is nearly off. Sensing vbg instead is unsafe, because
-* the drain-well diode of xcl charges vbg while c1 sits near vcc.
-Xsn sn c1 vcc vcc sg13_hv_pmos w=8u l=2u ng=1     ; 10 uA copy of the core
+* xsn copies Q2's collector current from c2 into xsd, and xsu1 pulls su down once that copy passes
+* the xsu2 pull-up (about a third of the core current at tt), so xsu3 pulls c1 only while the npn
+* core is nearly off. A copy of the output current released the start-up too early at -40 C and
+* 2.375 V (slow corner), where 45 uA into rref left vbg at 0.55 V with the npn still off. Sensing
+* vbg is unsafe, because the drain-well diode of xcl charges vbg while c1 sits near vcc.
+Xsn sn c2 vcc vcc sg13_hv_pmos w=16u l=2u ng=2    ; 8 uA copy of Q2
 Xsd sn sn vss vss sg13_hv_nmos w=1u l=1u ng=1
 Xsu1 su sn vss vss sg13_hv_nmos w=4u l=1u ng=1
 Xsu2 su vss vcc vcc sg13_hv_pmos w=1u l=6u ng=1   ; 5 to 11 uA over the corners, fast su
@@ -38,6 +39,12 @@ Xpdc iref_pdc c1 vcc vcc sg13_hv_pmos w=80u l=2u ng=8
 Xpump iref_pump c1 vcc vcc sg13_hv_pmos w=80u l=2u ng=8
 Xdrv iref_drv c1 vcc vcc sg13_hv_pmos w=80u l=2u ng=8
 Xconv iref_conv c1 vcc vcc sg13_hv_pmos w=80u l=2u ng=8
+
+* STANDBY SHUNTS
+* In standby the detector's and the driver's references are shorted to ground, which turns off every
+* tail mirrored from them. The mirrors keep running, so the core and c1 see no step.
+Xspdc iref_pdc standby vss vss sg13_hv_nmos w=20u l=0.45u ng=2 ; under 0.1 V at 100 uA, slow cold
+Xsdrv iref_drv standby vss vss sg13_hv_nmos w=20u l=0.45u ng=2
 
 * PRESET REFERENCES
 Xstr tfast c1 vcc vcc sg13_hv_pmos w=80u l=2u ng=8   ; 100 uA copy, taps at 1.75 V and 1.3 V

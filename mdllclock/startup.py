@@ -31,7 +31,7 @@ CELLS = ["bias", "line_bias", "mux", "delay", "driver"]
 def startup_deck(corner):
     params = ({f"bit{bit}": level for bit, level in enumerate(bits(BAND, 5))}
               | {"vctrl": VCTRL, "ramp": f"{RAMP:.4e}", "tstart": f"{START:.4e}"})
-    control = ["set wr_singlescale", "set wr_vecnames",
+    control = ["set wr_singlescale", "set wr_vecnames", "set numdgt=16",
                "save i(viref_line) i(viref_pump) v(xbias.vbg) v(clkout_p) v(clkout_n)",
                f"tran 1n {STOP:.4e} 0 1n uic",
                "let iref_line = i(viref_line)",
