@@ -8,7 +8,7 @@ Vdd vdd 0 pwl(0 {vdd} 1 {vdd})
 * BIAS WITH ITS RECEIVERS
 * Six pins sink in hv NMOS diodes as in the blocks, the seventh in an npn
 * diode to cover the lowest pin voltage.
-Xbias a1 a2 a3 a4 a5 a6 a7 vmid vfast vcc vdd 0 bias
+Xbias a1 a2 a3 a4 a5 a6 a7 vmid vfast 0 vcc vdd 0 bias
 Va1 a1 d1 0
 Va7 a7 d7 0
 Xd1 d1 d1 0 0 sg13_hv_nmos w=6u l=0.45u ng=1

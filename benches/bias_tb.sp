@@ -7,7 +7,7 @@ Vdd vdd 0 {vdd}
 Vtg vtg 0 {vcc}
 
 * DIODE LOADS
-Xa a1 a2 a3 a4 a5 a6 a7 vmid vfast vcca vdd 0 bias
+Xa a1 a2 a3 a4 a5 a6 a7 vmid vfast 0 vcca vdd 0 bias
 Va1 a1 d1 0
 Va2 a2 d2 0
 Va3 a3 d3 0

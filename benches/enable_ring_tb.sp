@@ -56,7 +56,7 @@ Vdiv div_src 0 pwl(0 {vdd} {tdiv_off} {vdd} {tdiv_off+100p} 0 {tdiv_on} 0 {tdiv_
 Rdiv div_src divider_on 500
 
 * BLOCKS
-Xbias iref_line iref_div2 iref_div34 iref_pdc spare_pump spare_drv spare_conv vmid vfast vcc vdd vss bias
+Xbias iref_line iref_div2 iref_div34 iref_pdc spare_pump spare_drv spare_conv vmid vfast 0 vcc vdd vss bias
 Xspare1 spare_pump spare_pump vss vss npn13G2 Nx=1
 Xspare2 spare_drv spare_drv vss vss npn13G2 Nx=1
 Xspare3 spare_conv spare_conv vss vss npn13G2 Nx=1

@@ -55,7 +55,7 @@ Vboost boost_src 0 pwl(0 {vdd*boost0} {tboost_on} {vdd*boost0} {tboost_on+100p} 
 Rboost boost_src boost_on 500
 
 * BLOCKS
-Xbias spare_line spare_div2 spare_div34 iref_pdc iref_pump spare_drv spare_conv vmid vfast vcc vdd vss bias
+Xbias spare_line spare_div2 spare_div34 iref_pdc iref_pump spare_drv spare_conv vmid vfast 0 vcc vdd vss bias
 Xspare1 spare_line spare_line vss vss npn13G2 Nx=1
 Xspare2 spare_div2 spare_div2 vss vss npn13G2 Nx=1
 Xspare3 spare_div34 spare_div34 vss vss npn13G2 Nx=1

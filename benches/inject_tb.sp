@@ -53,7 +53,7 @@ Vswap_h swap_h 0 0
 Vswap_hb swap_hb 0 {vcc}
 
 * BIAS
-Xbias iref_line spare_div2 spare_div34 iref_pdc spare_pump iref_drv spare_conv vmid vfast vcc vdd vss bias
+Xbias iref_line spare_div2 spare_div34 iref_pdc spare_pump iref_drv spare_conv vmid vfast 0 vcc vdd vss bias
 Xspare1 spare_div2 spare_div2 vss vss npn13G2 Nx=1
 Xspare2 spare_div34 spare_div34 vss vss npn13G2 Nx=1
 Xspare3 spare_pump spare_pump vss vss npn13G2 Nx=1

@@ -23,7 +23,7 @@ Vvctrl vctrl 0 {vctrl}
 Vline_on line_on 0 {vdd}
 
 * BIAS, SPARE OUTPUTS INTO DIODE LOADS
-Xbias iref_line spare_div2 spare_div34 spare_pdc spare_pump iref_drv spare_conv vmid vfast vcc vdd vss bias
+Xbias iref_line spare_div2 spare_div34 spare_pdc spare_pump iref_drv spare_conv vmid vfast 0 vcc vdd vss bias
 Xspare1 spare_div2 spare_div2 vss vss npn13G2 Nx=1
 Xspare2 spare_div34 spare_div34 vss vss npn13G2 Nx=1
 Xspare3 spare_pdc spare_pdc vss vss npn13G2 Nx=1

@@ -32,7 +32,7 @@ Vline_on line_on 0 pwl(0 0 {ramp} {vdd})
 
 * BIAS, SPARE OUTPUTS INTO DIODE LOADS
 * A zero-volt meter sits in the line's reference, and another in the pump's, which relock needs.
-Xbias iref_line spare_div2 spare_div34 spare_pdc iref_pump iref_drv spare_conv vmid vfast vcc vdd vss bias
+Xbias iref_line spare_div2 spare_div34 spare_pdc iref_pump iref_drv spare_conv vmid vfast 0 vcc vdd vss bias
 Viref_line iref_line iref_ring 0
 Viref_pump iref_pump spare_pump 0
 Xspare1 spare_div2 spare_div2 vss vss npn13G2 Nx=1

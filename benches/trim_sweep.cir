@@ -43,7 +43,7 @@ Vmid mid_src 0 pwl(0 {vdd} 3n {vdd} 3.1n 0)
 Rmid mid_src preset_mid 500
 
 * BLOCKS
-Xbias spare_line spare_div2 spare_div34 iref_pdc iref_pump spare_drv spare_conv vmid vfast vcc vdd vss bias
+Xbias spare_line spare_div2 spare_div34 iref_pdc iref_pump spare_drv spare_conv vmid vfast 0 vcc vdd vss bias
 Xspare1 spare_line spare_line vss vss npn13G2 Nx=1
 Xspare2 spare_div2 spare_div2 vss vss npn13G2 Nx=1
 Xspare3 spare_div34 spare_div34 vss vss npn13G2 Nx=1

@@ -37,12 +37,14 @@ Xsrn vcc out_n vss rppd w=1u l=1.65u b=0
 Xst stail bias vss vss sg13_hv_nmos w=5u l=0.5u ng=1 m=6
 
 * POWER-UP STATE
-* With the clock static, as in standby and at power-up, one latch always holds, and a perfectly
-* balanced start leaves it metastable. While hold is high about 50 uA pulls out_n 25 mV down, so that
-* the divider comes up in one state. Running, the latches resolve far faster than this offset acts.
-* Without it the whole IP's careful start failed at tt_27C.
+* With the clock static, as at power-up, one latch always holds, and a perfectly balanced start
+* leaves it metastable. While hold and divider_on are both high about 50 uA pulls out_n 25 mV down,
+* so that the divider comes up in one state. Running, the latches resolve far faster than this
+* offset acts. Without it the whole IP's careful start failed at tt_27C. divider_on cuts it in
+* standby, where the tails are off and there is no state to keep.
 Xset_r out_n set vss rhigh w=0.5u l=15u b=0 ; 40 kohm
-Xset set hold vss vss sg13_hv_nmos w=1u l=0.45u ng=1
+Xset set hold set_on vss sg13_hv_nmos w=1u l=0.45u ng=1
+Xset_on set_on divider_on vss vss sg13_hv_nmos w=2u l=0.45u ng=1
 
 * WIRE
 Cwm_p m_p vss 3f ; master to slave

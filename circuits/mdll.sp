@@ -5,7 +5,7 @@
 + rst_n clk early_q inwin_q vcc vdd vss
 
 * BIAS AND CONTROLS
-Xbias iref_line iref_div2 iref_div34 iref_pdc iref_pump iref_drv iref_conv vmid vfast vcc vdd vss bias
+Xbias iref_line iref_div2 iref_div34 iref_pdc iref_pump iref_drv iref_conv vmid vfast isolate vcc vdd vss bias
 Xlevel swap n8 isolate preset_mid preset_fast swap_h swap_hb n8_h n8_hb isolate_h isolate_hb
 + preset_mid_h preset_mid_hb preset_fast_h preset_fast_hb vcc vdd vss level
 

@@ -1,4 +1,4 @@
-.subckt bias iref_line iref_div2 iref_div34 iref_pdc iref_pump iref_drv iref_conv vmid vfast vcc vdd vss
+.subckt bias iref_line iref_div2 iref_div34 iref_pdc iref_pump iref_drv iref_conv vmid vfast standby vcc vdd vss
 
 * REFERENCE CURRENTS
 Iline vcc iref_line 100u
