@@ -1,5 +1,6 @@
 * STANDBY BODY
 * Line, divider and pump off, filter isolated, SEL held high, codes kept, CLKIN running.
+* isolate falls at twake, which powers the detector, the driver and the preset buffers again.
 
 * REFERENCE THROUGH 50 OHM
 Vrefp refp_src vcc pulse(-0.3 0 {1n-12.5p} 25p 25p 1.225n 2.5n)
@@ -29,7 +30,8 @@ Vpump_on pump_on 0 0
 Vline_on line_on 0 0
 Vdivider_on divider_on 0 0
 Vhold hold 0 {vdd}
-Visolate isolate 0 {vdd}
+Visolate isolate_src 0 pwl(0 {vdd} {twake} {vdd} {twake+100p} 0)
+Risolate isolate_src isolate 500
 Vpreset_mid preset_mid 0 0
 Vpreset_fast preset_fast 0 0
 Vrst_n rst_n 0 {vdd}

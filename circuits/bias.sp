@@ -40,12 +40,6 @@ Xpump iref_pump c1 vcc vcc sg13_hv_pmos w=80u l=2u ng=8
 Xdrv iref_drv c1 vcc vcc sg13_hv_pmos w=80u l=2u ng=8
 Xconv iref_conv c1 vcc vcc sg13_hv_pmos w=80u l=2u ng=8
 
-* STANDBY SHUNTS
-* In standby the detector's and the driver's references are shorted to ground, which turns off every
-* tail mirrored from them. The mirrors keep running, so the core and c1 see no step.
-Xspdc iref_pdc standby vss vss sg13_hv_nmos w=20u l=0.45u ng=2 ; under 0.1 V at 100 uA, slow cold
-Xsdrv iref_drv standby vss vss sg13_hv_nmos w=20u l=0.45u ng=2
-
 * PRESET REFERENCES
 Xstr tfast c1 vcc vcc sg13_hv_pmos w=80u l=2u ng=8   ; 100 uA copy, taps at 1.75 V and 1.3 V
 Xra tfast tmid vss rppd w=1u l=17.6u b=0
@@ -54,6 +48,14 @@ Xrb tmid vss vss rppd w=1u l=50.4u b=0
 * TAIL BIAS
 Xnb nb c1 vcc vcc sg13_hv_pmos w=40u l=2u ng=4   ; 50 uA
 Xnd nb nb vss vss sg13_hv_nmos w=10u l=2u ng=2
+
+* STANDBY SHUNTS
+* In standby the detector's and the driver's references and the preset buffers' tail line are
+* shorted to ground, which turns off every tail mirrored from them. The mirrors keep running, so
+* the core and c1 see no step.
+Xspdc iref_pdc standby vss vss sg13_hv_nmos w=20u l=0.45u ng=2 ; under 0.1 V at 100 uA, slow cold
+Xsdrv iref_drv standby vss vss sg13_hv_nmos w=20u l=0.45u ng=2
+Xsnb nb standby vss vss sg13_hv_nmos w=20u l=0.45u ng=2
 
 * FAST BUFFER
 * Unity-gain OTA. An nmos input pair keeps 1.75 V inside the common-mode range.

@@ -53,7 +53,7 @@ Subcircuits
    * - filter
      - in vctrl isolate_h isolate_hb preset_mid_h preset_mid_hb preset_fast_h preset_fast_hb vmid vfast vcc vdd vss
    * - bias
-     - iref_line iref_div2 iref_div34 iref_pdc iref_pump iref_drv iref_conv vmid vfast vcc vdd vss
+     - iref_line iref_div2 iref_div34 iref_pdc iref_pump iref_drv iref_conv vmid vfast standby vcc vdd vss
    * - level
      - swap n8 isolate preset_mid preset_fast swap_h swap_hb n8_h n8_hb isolate_h isolate_hb preset_mid_h preset_mid_hb preset_fast_h preset_fast_hb vcc vdd vss
    * - driver
@@ -80,3 +80,10 @@ Behaviour at the pins
 - ``trim`` is an offset-binary code. Code 32 bleeds nothing, and each
   step moves 125 nA, positive into VCTRL for codes above 32.
 - ``band`` is binary, ``band4`` the MSB. A higher code is faster.
+- The bias's ``standby`` (1.2 V, driven by ``isolate`` in the top level)
+  grounds ``iref_pdc``, ``iref_drv`` and the preset buffers' tail line
+  while high, so the detector and the driver draw nothing and ``vmid`` and
+  ``vfast`` are not driven. The other outputs run on. The detector must be
+  powered again before ``pump_on`` rises.
+- The divide-by-2's power-up pull acts only while ``hold`` and
+  ``divider_on`` are both high.

@@ -81,10 +81,14 @@ Ports
      - in
      - 1.2 V
      - holds the divider with SEL high, so the MUX passes CLKIN
-   * - isolate, preset_mid, preset_fast
+   * - isolate
      - in
      - 1.2 V
-     - filter isolation and VCTRL presets to vmid and vfast
+     - standby: isolates the filter and powers down the detector, the driver and the preset buffers
+   * - preset_mid, preset_fast
+     - in
+     - 1.2 V
+     - VCTRL presets to vmid and vfast
    * - rst_n
      - in
      - 1.2 V

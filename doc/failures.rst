@@ -94,6 +94,10 @@ Divider
   it draws about 50 uA all through standby. Taken out again after the start
   had been cured, the whole IP's start failed at tt_27C in a clean-clone
   sign-off run, so it stays.
+- That pull drew 43 uA from VCC in standby at tt_27C (standby bench). A
+  switch gated by ``divider_on`` in series with it now cuts it in standby,
+  where the tails are off, and keeps it at power-up, where ``divider_on``
+  is high with ``hold``.
 - The divider testbench's check printed PASS with no data, could not fail
   the run, and measured DIV_N's lead against the CLKIN edge one reference
   period late (2761.1 ps where the figure is 261.1 ps). It is now
@@ -372,6 +376,19 @@ Bias and level shifters
   the core current. From a pseudo-transient operating point the bandgap
   still needs about 60 ns to settle, because its core node carries about
   6 pF of gates.
+- At -40 C with VCC at 2.375 V (crossing slow_cold_low) the startup bench
+  left V_BG at 0.548 V and the output at 45.7 uA, still drifting 295 ns
+  after the supply ramp. The start-up's copy was taken from c1, so it
+  copied the output current, which passed the release point at a fifth of
+  its target while the cold npn core did not yet conduct. It now copies
+  Q2's collector current from c2 (16 um, 8 uA at tt), and the same run
+  gives V_BG 1.087 V, 91.1 uA, settled by the end of the ramp.
+- Standby drew 39.8 mW at tt_27C in the first standby bench run. The
+  detector (7.21 mA) and the driver (4.60 mA) kept every tail running,
+  since only the line, the divider and the pump have a standby gate. While
+  ``isolate`` is high the bias now shorts the detector's and the driver's
+  references and the preset buffers' tail line to ground. That run gave
+  10.17 mW with the first two shunts.
 
 Driver and converter
 --------------------

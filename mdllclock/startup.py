@@ -15,31 +15,37 @@ from . import measure, meters, waves
 from .bench import bits, report
 from .ngspice import ROOT, Corner, SimulationError, deck, run
 
-RAMP = 1e-6
-START = RAMP + 0.4e-6      # SEL falls and the ring runs free
-STOP = START + 10e-9
-FINAL = (START - 20e-9, START)
-ERROR_AT = RAMP + 100e-9
+RAMPS = {"": 1e-6, "fast_": 20e-9}   # figure prefix, supply ramp from 0 V
+RUN_FREE = 0.4e-6      # from the end of the ramp until SEL falls and the ring runs free
+RING_TIME = 10e-9
+ERROR_AFTER = 100e-9
 SETTLE_BAND = 0.01
 BAND = 13
 VCTRL = 1.3
-RING_FROM = START + 3e-9
 VECTORS = ["iref_line", "iref_pump", "vbg", "clkout"]
 CELLS = ["bias", "line_bias", "mux", "delay", "driver"]
 
 
-def startup_deck(corner):
+def timing(ramp):
+    """SEL's fall and the end of the run for a ramp."""
+    start = ramp + RUN_FREE
+    return start, start + RING_TIME
+
+
+def startup_deck(corner, ramp, name):
+    start, stop = timing(ramp)
     params = ({f"bit{bit}": level for bit, level in enumerate(bits(BAND, 5))}
-              | {"vctrl": VCTRL, "ramp": f"{RAMP:.4e}", "tstart": f"{START:.4e}"})
+              | {"vctrl": VCTRL, "ramp": f"{ramp:.4e}", "tstart": f"{start:.4e}"})
+    step = f"{min(1e-9, ramp / 50):.4e}"
     control = ["set wr_singlescale", "set wr_vecnames", "set numdgt=16",
                "save i(viref_line) i(viref_pump) v(xbias.vbg) v(clkout_p) v(clkout_n)",
-               f"tran 1n {STOP:.4e} 0 1n uic",
+               f"tran {step} {stop:.4e} 0 {step} uic",
                "let iref_line = i(viref_line)",
                "let iref_pump = i(viref_pump)",
                "let vbg = v(xbias.vbg)",
                "let clkout = v(clkout_p) - v(clkout_n)",
-               "wrdata startup.txt " + " ".join(VECTORS)]
-    return deck(f"* startup: bias, line bias and ring from a supply ramp at {corner.name}", corner,
+               f"wrdata {name}.txt " + " ".join(VECTORS)]
+    return deck(f"* {name}: bias, line bias and ring from a {ramp * 1e9:g} ns supply ramp at {corner.name}", corner,
                 ["benches/cml_stand_ins.sp", "benches/startup.cir"], params, control)
 
 
@@ -62,24 +68,27 @@ def settle_time(time, value, final, band, after):
 
 
 def startup(corner):
-    (corner.folder / "startup.txt").unlink(missing_ok=True)
-    run("startup", startup_deck(corner), corner.folder)
-    data = waves.read(corner.folder / "startup.txt", VECTORS, until=STOP)
-    time = data["time"]
+    for prefix, ramp in RAMPS.items():
+        name = prefix + "startup"
+        start, stop = timing(ramp)
+        (corner.folder / f"{name}.txt").unlink(missing_ok=True)
+        run(name, startup_deck(corner, ramp, name), corner.folder)
+        data = waves.read(corner.folder / f"{name}.txt", VECTORS, until=stop)
+        time = data["time"]
 
-    # BIAS
-    before = time <= START
-    for name in ("iref_line", "iref_pump"):
-        final = meters.mean(time, data[name], *FINAL)
-        report(f"{name}_ua", final * 1e6)
-        settle = settle_time(time[before], data[name][before], final, SETTLE_BAND, RAMP)
-        report(f"{name}_settle_ns", settle * 1e9)
-        error = float(np.interp(ERROR_AT, time, data[name])) / final - 1
-        report(f"{name}_error_pct", 100 * abs(error))
-    report("vbg_v", meters.mean(time, data["vbg"], *FINAL))
+        # BIAS
+        before = time <= start
+        for vector in ("iref_line", "iref_pump"):
+            final = meters.mean(time, data[vector], start - 20e-9, start)
+            report(f"{prefix}{vector}_ua", final * 1e6)
+            settle = settle_time(time[before], data[vector][before], final, SETTLE_BAND, ramp)
+            report(f"{prefix}{vector}_settle_ns", settle * 1e9)
+            error = float(np.interp(ramp + ERROR_AFTER, time, data[vector])) / final - 1
+            report(f"{prefix}{vector}_error_pct", 100 * abs(error))
+        report(f"{prefix}vbg_v", meters.mean(time, data["vbg"], start - 20e-9, start))
 
-    # RING
-    report("ring_ghz", measure.frequency(time, data["clkout"], RING_FROM, 4) / 1e9)
+        # RING
+        report(f"{prefix}ring_ghz", measure.frequency(time, data["clkout"], start + 3e-9, 4) / 1e9)
 
 
 def crossing_corner(name):

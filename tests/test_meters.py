@@ -114,3 +114,30 @@ def test_table_text_puts_the_largest_draw_first():
     for order in (rows, rows[::-1]):
         lines = meters.format_table(order).splitlines()
         assert lines[1].startswith("xb") and lines[2].startswith("xa")
+
+
+def test_metered_ip_meters_every_leaf_of_the_project(tmp_path):
+    paths, meter_list = meters.metered_ip(tmp_path)
+    assert [path.name for path in paths] == ["ring_metered.sp", "mdll_metered.sp"]
+    blocks = {meter.block for meter in meter_list}
+    assert {"xbias", "xpump", "xring.xbias", "xring.xmux", "xring.xd1", "xring.xd2", "xconverter"} <= blocks
+    assert "xring" not in blocks
+    assert "i(v.xdut.xring.vvcc_xmux)" in {meter.vector for meter in meter_list}
+
+
+def test_running_mean_removes_a_ripple_and_keeps_a_step():
+    time = np.linspace(0, 100e-9, 20001)
+    ripple = 1e-3 * np.sign(np.sin(2 * np.pi * time / 2.5e-9))
+    step = np.where(time > 50e-9, 2e-3, 1e-3)
+    grid, averaged = meters.running_mean(time, step + ripple, 2.5e-9, 5e-12)
+    assert grid[0] == pytest.approx(2.5e-9)
+    before, after = averaged[grid < 49e-9], averaged[grid > 53e-9]
+    assert np.abs(before - 1e-3).max() < 2e-5
+    assert np.abs(after - 2e-3).max() < 2e-5
+    assert np.interp(51.25e-9, grid, averaged) == pytest.approx(1.5e-3, rel=0.02)
+
+
+def test_running_mean_needs_two_windows():
+    time = np.linspace(0, 4e-9, 101)
+    with pytest.raises(ValueError, match="two windows"):
+        meters.running_mean(time, time, 2.5e-9, 5e-12)
