@@ -32,7 +32,7 @@ Rinwinn inwinn_src inwin_n 100
 * RESET RELEASED AT 6 NS
 Vrst rst_n 0 pwl(0 0 6n 0 6.05n {vdd})
 
-Xdut clkin_p clkin_n early_p early_n inwin_p inwin_n rst_n clk early_q inwin_q iref vcc vdd vss converter
+Xdut clkin_p clkin_n early_p early_n inwin_p inwin_n rst_n clk early_q inwin_q iref 0 vcc vdd vss converter
 
 * LOGIC STAND-IN: FLIP-FLOPS READING THE BITS ON CLK
 Xread_early early_read early_read_n clk early_q rst_n vdd_logic vss sg13g2_dfrbp_1

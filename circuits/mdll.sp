@@ -26,6 +26,6 @@ Xfilter pump_out vctrl isolate_h isolate_hb preset_mid_h preset_mid_hb preset_fa
 
 * OUTPUT AND LOGIC INTERFACE
 Xdriver clkout_p clkout_n out_p out_n iref_drv vcc vdd vss driver
-Xconverter clkin_p clkin_n early_p early_n inwin_p inwin_n rst_n clk early_q inwin_q iref_conv
+Xconverter clkin_p clkin_n early_p early_n inwin_p inwin_n rst_n clk early_q inwin_q iref_conv isolate
 + vcc vdd vss converter
 .ends mdll

@@ -1,4 +1,4 @@
-.subckt converter clkin_p clkin_n early_p early_n inwin_p inwin_n rst_n clk early_q inwin_q iref vcc vdd vss
+.subckt converter clkin_p clkin_n early_p early_n inwin_p inwin_n rst_n clk early_q inwin_q iref standby vcc vdd vss
 * EARLY and INWIN are retimed on the falling edge of CLKIN
 
 * REFERENCE SINK
