@@ -59,7 +59,7 @@ Subcircuits
    * - driver
      - in_p in_n out_p out_n iref vcc vdd vss
    * - converter
-     - clkin_p clkin_n early_p early_n inwin_p inwin_n rst_n clk early_q inwin_q iref vcc vdd vss
+     - clkin_p clkin_n early_p early_n inwin_p inwin_n rst_n clk early_q inwin_q iref standby vcc vdd vss
 
 Behaviour at the pins
 ---------------------
@@ -85,5 +85,8 @@ Behaviour at the pins
   while high, so the detector and the driver draw nothing and ``vmid`` and
   ``vfast`` are not driven. The other outputs run on. The detector must be
   powered again before ``pump_on`` rises.
+- The converter's ``standby`` (1.2 V, also driven by ``isolate``) turns off
+  the EARLY and INWIN paths while high, and ``early_q`` and ``inwin_q``
+  then stay low. ``clk`` keeps running from CLKIN.
 - The divide-by-2's power-up pull acts only while ``hold`` and
   ``divider_on`` are both high.

@@ -269,6 +269,139 @@ the committed testbenches, not part of CI):
 These block figures come from runs on the circuits of this tree except the
 TRIM step, which was 62.5 nA in those pump testbench runs.
 
+Standby
+-------
+
+In standby the logic lowers ``line_on``, ``divider_on`` and ``pump_on`` and
+raises ``hold`` and ``isolate``. ``isolate`` also grounds the references of
+the detector and the driver and the tail line of the preset buffers in the
+bias, and turns off the converter's EARLY and INWIN paths. The bandgap, the
+mirrors, the pump's trim reference, the divider hold and the converter's
+CLKIN path stay on, so relock starts from a settled bias and the logic
+keeps its clock.
+
+The standby bench (``python3 -m mdllclock.standby``, bench ``standby``)
+holds the whole IP in standby with CLKIN running, after the careful
+pseudo-transient start. Each block's draw comes from zero-volt meters in
+the supply pins of metered copies of ``circuits/mdll.sp`` and
+``circuits/ring.sp``, averaged over the last four reference periods. At
+tt_27C (schematic) the IP draws 6.52 mW in standby (2.572 mA from VCC and
+0.072 mA from VDD), against 1 mW in the specification's stretch row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - VCC (mA)
+     - VDD (mA)
+     - Power (mW)
+     - Why it still draws
+   * - bias
+     - 1.008
+     - 0
+     - 2.520
+     - bandgap core, output buffer and start-up, and seven 100 uA outputs,
+       two of them into the standby shunts
+   * - pump
+     - 0.833
+     - 0
+     - 2.082
+     - the trim reference and the DN1 pre-amplifier stay on
+   * - converter
+     - 0.374
+     - 0.095
+     - 1.048
+     - the CLKIN path and the divide-by-4 make the logic clock
+   * - div34
+     - 0.338
+     - 0
+     - 0.845
+     - holds SEL high so that the MUX sits on CLKIN
+   * - line_bias
+     - 0.028
+     - 0
+     - 0.069
+     - reference diode and load replica
+   * - pdc, driver, div2, mux, delay, filter, level
+     - 0.001
+     - 0
+     - 0.003
+     - off
+
+The first standby bench run drew 39.8 mW, and the failure notes give each
+step. The 1 mW row is out of reach while the bias, the pump's trim
+reference and the logic clock stay on. The shunted mirrors still carry
+0.25 mA, which series switches driven from ``isolate_hb`` would save.
+
+When ``isolate`` falls, the same run gives the times until each powered-down
+block is within 5 % of its running draw (mean over a reference period) and
+``vfast`` within 0.5 %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Running draw (mA)
+     - Wake (ns)
+   * - pdc
+     - 7.156
+     - 23.7
+   * - driver
+     - 4.568
+     - 7.6
+   * - vfast (preset buffer)
+     - 1.7378 V
+     - 30.4
+
+The logic must therefore lower ``isolate`` at least 30 ns (three logic
+cycles) before it raises ``pump_on``, ``preset_mid`` or ``preset_fast``.
+
+Start-up from a supply ramp
+---------------------------
+
+The startup bench (``python3 -m mdllclock.startup``, bench ``startup``)
+ramps VCC and VDD from 0 V through 0.1 ohm and 100 nF, with the bias, the
+line bias, the ring and the driver, CLKIN held low and SEL high. SEL falls
+400 ns after the end of the ramp and the ring then runs free at band 13
+and VCTRL 1.3 V. Settling is the time from the end of the ramp until the
+bias output into the line stays within 1 % of its value just before SEL
+falls, and 0 means that it was settled when the ramp ended. The bench
+runs a 1 us and a 20 ns ramp. All figures are schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Line reference (uA)
+     - V_BG (V)
+     - Settling after 1 us ramp (ns)
+     - Settling after 20 ns ramp (ns)
+     - Ring (GHz)
+   * - tt_27C
+     - 99.99
+     - 1.095
+     - 0
+     - 107.6
+     - 3.292
+   * - ss_125C
+     - 91.54
+     - 1.122
+     - 0
+     - 125.2
+     - 2.480
+   * - ff_m40C
+     - 110.1
+     - 1.077
+     - 0
+     - 90.2
+     - 4.560
+   * - slow_cold_low (crossing)
+     - 91.09
+     - 1.087
+     - 0
+     - 107.5
+     - 2.810
+
 Plots
 -----
 
@@ -333,7 +466,8 @@ Not measured yet
 ----------------
 
 The z-domain model, the logic, the offset bench and the drawn ring core are
-not built. Jitter, relock, cold lock, bandwidth, agreement, the trimmed
-offset with mismatch and the standby power have no figure yet, and each
-stands in ``signoff/pending``. The reference is taken as noiseless wherever
+not built. Jitter, relock, cold lock, bandwidth, agreement and the trimmed
+offset with mismatch have no figure yet, and each stands in
+``signoff/pending``. The standby power is measured by the standby bench at
+tt_27C only, and the blocks bench does not print it yet. The reference is taken as noiseless wherever
 jitter is estimated.

@@ -387,8 +387,19 @@ Bias and level shifters
   detector (7.21 mA) and the driver (4.60 mA) kept every tail running,
   since only the line, the divider and the pump have a standby gate. While
   ``isolate`` is high the bias now shorts the detector's and the driver's
-  references and the preset buffers' tail line to ground. That run gave
-  10.17 mW with the first two shunts.
+  references and the preset buffers' tail line to ground. The two
+  references alone gave 10.17 mW, and with the tail line 9.19 mW.
+- With the new start-up, a 20 ns supply ramp in the startup bench settles
+  the bias in 107.6 ns at tt_27C and 90.2 ns at ff_m40C, where the old
+  start-up took 76.9 and 58.3 ns in the same bench (development copies).
+  The start-up now holds c1 down until the npn core conducts, so the output
+  overshoots to about 420 uA with V_BG near 2 V, and the clamp xcl then
+  brings it back. Three variants were run at tt_27C with the 20 ns ramp.
+  A weaker pull (xsu3 at 1/1 um and 0.5/2 um) gave 99.5 and 104.5 ns,
+  because the start itself slowed as the overshoot fell. A release at a
+  quarter of the present copy (xsu1 at twice and four times its width) gave
+  107.0 and 106.9 ns. The present sizes are kept, and the 1 us ramp
+  settles before its end at every corner.
 
 Driver and converter
 --------------------
@@ -401,6 +412,14 @@ Driver and converter
 - An off converter npn reached VCE = 1.78 V at ff_m40C, because its
   collector floated to VCC. Unused collectors now go to a node one VBE below
   VCC.
+- The converter drew 1.44 mA from VCC in standby at tt_27C (standby
+  bench), 1.0 mA of it in the EARLY and INWIN paths, which the logic does
+  not read in standby. Their tail gates now come from their own line,
+  which a transmission gate connects to iref and standby grounds. The
+  converter testbench gives the same EARLY delay as before at tt_27C
+  (492.7 against 492.9 ps) and no bit error at tt_27C, ss_125C, ff_m40C
+  and slow_cold_low, and the standby bench gives 0.374 mA and 6.52 mW in
+  all.
 - The dump-side npn of the CML-to-CMOS stages saturated by about 60 mV,
   because their 25 uA followers put the bases above a dump node that a
   one-emitter diode held one VBE (at up to 300 uA) below VCC. The followers
