@@ -95,8 +95,14 @@ Every block but the bias ran at every crossing. The findings:
   1.32 V. The converter makes no bit error, VCE at most 1.22 V. The level
   shifters switch at every crossing.
 - The bias start-up testbench finds no operating point at -40 C
-  (slow_cold_low and typical_cold_high), so the bandgap's start there is
-  not shown by a block bench (open item ``crossing_bias_cold``). At the
+  (slow_cold_low and typical_cold_high), and with the present bias its
+  pseudo-transient still stops with "timestep too small" at slow_cold_low.
+  The startup bench (``python3 -m mdllclock.startup --crossing NAME``)
+  starts the bias, line bias and ring from a 1 us supply ramp there
+  instead. V_BG comes to 1.087 V and 1.081 V and the line reference to 91.1
+  and 99.6 uA, settled before the end of the ramp, and the ring runs at 2.81
+  and 3.59 GHz at band 13 and VCTRL 1.3 V. Before the start-up was changed,
+  the same run at slow_cold_low left V_BG at 0.548 V (failure notes). At the
   other crossings its Q2 reaches 1.74 to 2.32 V VCE during the 1 us supply
   ramp, outside normal operation; in the release decks, in operation, it
   stays at 1.36 V or less (open item ``bias_ramp_vce``).

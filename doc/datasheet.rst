@@ -401,6 +401,16 @@ runs a 1 us and a 20 ns ramp. All figures are schematic.
      - 0
      - 107.5
      - 2.810
+   * - typical_cold_high (crossing)
+     - 99.58
+     - 1.081
+     - 0
+     - 98.4
+     - 3.586
+
+The crossings are development runs outside CI. The startup bench took 4 to
+81 s of CPU a ramp at the three corners and 5 to 36 s at the crossings, and
+the standby bench 294 s at tt_27C, on a machine shared with other runs.
 
 Plots
 -----

@@ -396,9 +396,8 @@ Bias and level shifters
   overshoots to about 420 uA with V_BG near 2 V, and the clamp xcl then
   brings it back. Three variants were run at tt_27C with the 20 ns ramp.
   A weaker pull (xsu3 at 1/1 um and 0.5/2 um) gave 99.5 and 104.5 ns,
-  because the start itself slowed as the overshoot fell. A release at a
-  quarter of the present copy (xsu1 at twice and four times its width) gave
-  107.0 and 106.9 ns. The present sizes are kept, and the 1 us ramp
+  because the start itself slowed as the overshoot fell. An earlier release
+  (xsu1 at twice and four times its width) gave 107.0 and 106.9 ns. The present sizes are kept, and the 1 us ramp
   settles before its end at every corner.
 
 Driver and converter
