@@ -63,7 +63,7 @@ def metered(text, cells, supplies=SUPPLIES):
         if not current or not keyword.startswith("x"):
             output.append(line)
             continue
-        name, nodes, cell, rest = instance_parts(line)
+        name, nodes, cell, rest = instance_parts(line.split(";")[0])
         name = name.lower()
         pins = [supply for supply in supplies if supply in (node.lower() for node in nodes)]
         if not pins:

@@ -41,6 +41,12 @@ def test_parameters_stay_after_the_cell():
     assert "x1 a vcc_x1 vss leaf r=2k" in text
 
 
+def test_inline_comment_is_not_the_cell():
+    text, found = meters.metered(".subckt top a vcc vss\nX1 a vcc vss leaf ; the only block\n.ends\n", ["top"])
+    assert found["top"] == [("x1", "leaf", ("vcc",))]
+    assert "x1 a vcc_x1 vss leaf" in text
+
+
 def test_missing_cell_fails():
     with pytest.raises(ValueError, match="no subcircuit pump"):
         meters.metered(NETLIST, ["top", "pump"])
