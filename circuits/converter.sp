@@ -13,10 +13,10 @@ Xndump dump iref vss vss sg13_hv_nmos w=2u l=0.5u ng=1 ; 10 uA keeps dump biased
 * because the diode holds it under 1 V. A transmission gate passes it at -40 C too, where the NMOS
 * alone would see under 0.2 V of gate drive.
 Xsbinv_p standby_b standby vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-Xsbinv_n standby_b standby vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
-Xbits_n bits standby_b iref vss sg13_lv_nmos w=2u l=0.13u ng=1
-Xbits_p bits standby iref vdd sg13_lv_pmos w=4u l=0.13u ng=1
-Xbits_off bits standby vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+Xsbinv_n standby_b standby vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; static, minimum size
+Xbits_n bits standby_b iref vss sg13_lv_nmos w=2u l=0.13u ng=1 ; gates only, settles the line in a few ns
+Xbits_p bits standby iref vdd sg13_lv_pmos w=4u l=0.13u ng=1 ; twice the NMOS for the weaker hole mobility
+Xbits_off bits standby vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; holds the line at 0 V, no DC
 
 * CLOCK FOLLOWERS
 Xqck1 vcc clkin_p ck_p vss npn13G2 Nx=1

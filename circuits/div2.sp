@@ -44,7 +44,7 @@ Xst stail bias vss vss sg13_hv_nmos w=5u l=0.5u ng=1 m=6
 * standby, where the tails are off and there is no state to keep.
 Xset_r out_n set vss rhigh w=0.5u l=15u b=0 ; 40 kohm
 Xset set hold set_on vss sg13_hv_nmos w=1u l=0.45u ng=1
-Xset_on set_on divider_on vss vss sg13_hv_nmos w=2u l=0.45u ng=1
+Xset_on set_on divider_on vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ; twice Xset, so the pull stays near 50 uA
 
 * WIRE
 Cwm_p m_p vss 3f ; master to slave
