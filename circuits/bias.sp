@@ -20,16 +20,23 @@ Xrref vbg vss vss rppd w=1u l=42.4u b=0   ; 100 uA at tt
 Xcc vcc c1 cap_cmim w=20u l=20u          ; dominant pole, tied to vcc so supply steps hold vsg
 
 * START-UP
-* xsn copies Q2's collector current from c2 into xsd, and xsu1 pulls su down once that copy passes
-* the xsu2 pull-up (about a third of the core current at tt), so xsu3 pulls c1 only while the npn
-* core is nearly off. A copy of the output current released the start-up too early at -40 C and
-* 2.375 V (slow corner), where 45 uA into rref left vbg at 0.55 V with the npn still off. Sensing
-* vbg is unsafe, because the drain-well diode of xcl charges vbg while c1 sits near vcc.
-Xsn sn c2 vcc vcc sg13_hv_pmos w=16u l=2u ng=2    ; 8 uA copy of Q2
+* xsn copies the output current into xsd, and xsu1 pulls su down once that copy passes the xsu2
+* pull-up (about a fifth of the target at tt), so xsu3 pulls c1 hard only at the start. At -40 C
+* and 2.375 V (slow corner) that release came with vbg at 0.55 V and the npn still off, and c1
+* then floated. The slow path therefore copies Q2's collector current from c2 and keeps a weak
+* pull on c1 until the npn core itself conducts. Holding the hard pull until then overshot the
+* output to about 4 times its value, and the whole IP's start failed at ff_m40C. Sensing vbg is
+* unsafe, because the drain-well diode of xcl charges vbg while c1 sits near vcc.
+Xsn sn c1 vcc vcc sg13_hv_pmos w=8u l=2u ng=1     ; 10 uA copy of the output
 Xsd sn sn vss vss sg13_hv_nmos w=1u l=1u ng=1
 Xsu1 su sn vss vss sg13_hv_nmos w=4u l=1u ng=1
 Xsu2 su vss vcc vcc sg13_hv_pmos w=1u l=6u ng=1   ; 5 to 11 uA over the corners, fast su
 Xsu3 c1 su vss vss sg13_hv_nmos w=2u l=0.5u ng=1  ; slews c1 in a few ns
+Xsc sc c2 vcc vcc sg13_hv_pmos w=16u l=2u ng=2    ; 8 uA copy of Q2
+Xscd sc sc vss vss sg13_hv_nmos w=1u l=1u ng=1
+Xsw1 sw sc vss vss sg13_hv_nmos w=4u l=1u ng=1
+Xsw2 sw vss vcc vcc sg13_hv_pmos w=1u l=6u ng=1   ; releases at about a third of the core current
+Xsw3 c1 sw vss vss sg13_hv_nmos w=0.5u l=2u ng=1  ; weak, walks c1 down in tens of ns
 
 * OUTPUT MIRRORS
 Xline iref_line c1 vcc vcc sg13_hv_pmos w=80u l=2u ng=8
