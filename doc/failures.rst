@@ -380,25 +380,28 @@ Bias and level shifters
   left V_BG at 0.548 V and the output at 45.7 uA, still drifting 295 ns
   after the supply ramp. The start-up's copy was taken from c1, so it
   copied the output current, which passed the release point at a fifth of
-  its target while the cold npn core did not yet conduct. It now copies
-  Q2's collector current from c2 (16 um, 8 uA at tt), and the same run
-  gives V_BG 1.087 V, 91.1 uA, settled by the end of the ramp.
+  its target while the cold npn core did not yet conduct, and c1 then
+  floated. A weak second pull on c1 now stays on until a copy of Q2's
+  collector current (from c2) shows that the core conducts, and the same
+  run gives V_BG 1.087 V and 91.1 uA, settled by the end of the ramp.
+- The first fix moved the whole start-up to the copy of Q2, so the hard
+  pull held c1 down until the core conducted. The output overshot to about
+  420 uA with V_BG near 2 V, a 20 ns ramp settled in 107.6 ns at tt_27C
+  against 76.9 ns before, and the whole IP's careful start at ff_m40C
+  stopped with "timestep too small" in the bandgap's Q1 (the loop bench's
+  deck cut to two periods, development run). Weaker hard pulls (xsu3 at
+  1/1 um and 0.5/2 um) gave 99.5 and 104.5 ns at tt_27C, and an earlier
+  release (xsu1 at twice and four times its width) 107.0 and 106.9 ns, all
+  in development copies of the startup bench. The hard pull is now
+  released by the output copy again, and only the weak pull waits for the
+  core. A 20 ns ramp then settles in 76.5 ns at tt_27C and 55.9 ns at
+  ff_m40C.
 - Standby drew 39.8 mW at tt_27C in the first standby bench run. The
   detector (7.21 mA) and the driver (4.60 mA) kept every tail running,
   since only the line, the divider and the pump have a standby gate. While
   ``isolate`` is high the bias now shorts the detector's and the driver's
   references and the preset buffers' tail line to ground. The two
   references alone gave 10.17 mW, and with the tail line 9.19 mW.
-- With the new start-up, a 20 ns supply ramp in the startup bench settles
-  the bias in 107.6 ns at tt_27C and 90.2 ns at ff_m40C, where the old
-  start-up took 76.9 and 58.3 ns in the same bench (development copies).
-  The start-up now holds c1 down until the npn core conducts, so the output
-  overshoots to about 420 uA with V_BG near 2 V, and the clamp xcl then
-  brings it back. Three variants were run at tt_27C with the 20 ns ramp.
-  A weaker pull (xsu3 at 1/1 um and 0.5/2 um) gave 99.5 and 104.5 ns,
-  because the start itself slowed as the overshoot fell. An earlier release
-  (xsu1 at twice and four times its width) gave 107.0 and 106.9 ns. The present sizes are kept, and the 1 us ramp
-  settles before its end at every corner.
 
 Driver and converter
 --------------------
