@@ -381,36 +381,39 @@ runs a 1 us and a 20 ns ramp. All figures are schematic.
      - 99.99
      - 1.095
      - 0
-     - 107.6
-     - 3.292
+     - 76.5
+     - 3.293
    * - ss_125C
      - 91.54
      - 1.122
      - 0
-     - 125.2
+     - 99.1
      - 2.480
    * - ff_m40C
      - 110.1
      - 1.077
      - 0
-     - 90.2
-     - 4.560
+     - 55.9
+     - 4.561
    * - slow_cold_low (crossing)
      - 91.09
      - 1.087
      - 0
-     - 107.5
-     - 2.810
+     - 72.2
+     - 2.811
    * - typical_cold_high (crossing)
      - 99.58
      - 1.081
      - 0
-     - 98.4
-     - 3.586
+     - 60.9
+     - 3.587
 
 The crossings are development runs outside CI. The startup bench took 4 to
-81 s of CPU a ramp at the three corners and 5 to 36 s at the crossings, and
-the standby bench 294 s at tt_27C, on a machine shared with other runs.
+85 s of CPU a ramp at the three corners (166 s in all at ff_m40C) and 6 to
+54 s at the crossings, on a machine shared with other runs. The whole IP's
+careful start was also run at each corner on the loop bench's deck cut to
+two periods (development runs, 255, 211 and 334 s of CPU at tt_27C,
+ss_125C and ff_m40C), and it started at all three.
 
 Plots
 -----
