@@ -52,9 +52,3 @@ Xload_div34 clkout_p clkout_n vcc vss pair_load rload=600 rtail=1.6k
 Xdriver clkout_p clkout_n out_p out_n iref_drv vcc vdd vss driver
 Cload_p out_p 0 200f
 Cload_n out_n 0 200f
-
-* STEP LIMIT WHILE THE RING RUNS
-* A tran's largest step can't change within a run, so a breakpoint every 5 ps from tstart keeps the
-* ring at 60 or more steps a cycle while the ramp before it takes 1 ns steps.
-Vtick tick 0 pulse(0 1 {tstart} 5p 5p 0 10p)
-Rtick tick 0 1k

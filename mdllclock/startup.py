@@ -15,9 +15,13 @@ from . import measure, meters, waves
 from .bench import bits, report
 from .ngspice import ROOT, Corner, SimulationError, deck, run
 
-RAMPS = {"": 1e-6, "fast_": 20e-9}   # figure prefix, supply ramp from 0 V
-RUN_FREE = 0.4e-6      # from the end of the ramp until SEL falls and the ring runs free
+# Each case: figure prefix, supply ramp from 0 V, time from the end of the ramp until SEL falls and the
+# ring runs free, and the largest step. A tran's largest step can't change within a run, and the ring's
+# frequency came out 2.2 % high at the 1 ns limit (3.293 against 3.221 GHz at 5 ps, tt_27C), so the
+# frequency is taken from the short ramp only, at 5 ps throughout.
+CASES = [("", 1e-6, 0.4e-6, 1e-9), ("fast_", 20e-9, 0.15e-6, 5e-12)]
 RING_TIME = 10e-9
+RING_FROM = 3e-9
 ERROR_AFTER = 100e-9
 SETTLE_BAND = 0.01
 BAND = 13
@@ -26,20 +30,12 @@ VECTORS = ["iref_line", "iref_pump", "vbg", "clkout"]
 CELLS = ["bias", "line_bias", "mux", "delay", "driver"]
 
 
-def timing(ramp):
-    """SEL's fall and the end of the run for a ramp."""
-    start = ramp + RUN_FREE
-    return start, start + RING_TIME
-
-
-def startup_deck(corner, ramp, name):
-    start, stop = timing(ramp)
+def startup_deck(corner, name, ramp, start, step):
     params = ({f"bit{bit}": level for bit, level in enumerate(bits(BAND, 5))}
               | {"vctrl": VCTRL, "ramp": f"{ramp:.4e}", "tstart": f"{start:.4e}"})
-    step = f"{min(1e-9, ramp / 50):.4e}"
     control = ["set wr_singlescale", "set wr_vecnames", "set numdgt=16",
                "save i(viref_line) i(viref_pump) v(xbias.vbg) v(clkout_p) v(clkout_n)",
-               f"tran {step} {stop:.4e} 0 {step} uic",
+               f"tran {step:.4e} {start + RING_TIME:.4e} 0 {step:.4e} uic",
                "let iref_line = i(viref_line)",
                "let iref_pump = i(viref_pump)",
                "let vbg = v(xbias.vbg)",
@@ -68,11 +64,12 @@ def settle_time(time, value, final, band, after):
 
 
 def startup(corner):
-    for prefix, ramp in RAMPS.items():
+    for prefix, ramp, run_free, step in CASES:
         name = prefix + "startup"
-        start, stop = timing(ramp)
+        start = ramp + run_free
+        stop = start + RING_TIME
         (corner.folder / f"{name}.txt").unlink(missing_ok=True)
-        run(name, startup_deck(corner, ramp, name), corner.folder)
+        run(name, startup_deck(corner, name, ramp, start, step), corner.folder)
         data = waves.read(corner.folder / f"{name}.txt", VECTORS, until=stop)
         time = data["time"]
 
@@ -88,7 +85,10 @@ def startup(corner):
         report(f"{prefix}vbg_v", meters.mean(time, data["vbg"], start - 20e-9, start))
 
         # RING
-        report(f"{prefix}ring_ghz", measure.frequency(time, data["clkout"], start + 3e-9, 4) / 1e9)
+        running = time > start + RING_FROM
+        report(f"{prefix}ring_swing_mv", 1e3 * np.ptp(data["clkout"][running]))
+        if step <= 5e-12:
+            report("ring_ghz", measure.frequency(time, data["clkout"], start + RING_FROM, 4) / 1e9)
 
 
 def crossing_corner(name):
