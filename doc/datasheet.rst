@@ -285,7 +285,7 @@ holds the whole IP in standby with CLKIN running, after the careful
 pseudo-transient start. Each block's draw comes from zero-volt meters in
 the supply pins of metered copies of ``circuits/mdll.sp`` and
 ``circuits/ring.sp``, averaged over the last four reference periods. At
-tt_27C (schematic) the IP draws 6.52 mW in standby (2.572 mA from VCC and
+tt_27C (schematic) the IP draws 6.56 mW in standby (2.589 mA from VCC and
 0.072 mA from VDD), against 1 mW in the specification's stretch row.
 
 .. list-table::
@@ -297,11 +297,11 @@ tt_27C (schematic) the IP draws 6.52 mW in standby (2.572 mA from VCC and
      - Power (mW)
      - Why it still draws
    * - bias
-     - 1.008
+     - 1.025
      - 0
-     - 2.520
-     - bandgap core, output buffer and start-up, and seven 100 uA outputs,
-       two of them into the standby shunts
+     - 2.563
+     - bandgap core, output device, start-up copies and ladder, and seven
+       100 uA outputs, two of them into the standby shunts
    * - pump
      - 0.833
      - 0
@@ -329,7 +329,7 @@ tt_27C (schematic) the IP draws 6.52 mW in standby (2.572 mA from VCC and
      - off
 
 The first standby bench run drew 39.8 mW, and the failure notes give each
-step. The 1 mW row is out of reach while the bias, the pump's trim
+step. The bench took 261 s of CPU at tt_27C. The 1 mW row is out of reach while the bias, the pump's trim
 reference and the logic clock stay on. The shunted mirrors still carry
 0.25 mA, which series switches driven from ``isolate_hb`` would save.
 
@@ -347,11 +347,11 @@ block is within 5 % of its running draw (mean over a reference period) and
      - 7.156
      - 23.7
    * - driver
-     - 4.568
+     - 4.567
      - 7.6
    * - vfast (preset buffer)
-     - 1.7378 V
-     - 30.4
+     - 1.7377 V
+     - 30.3
 
 The logic must therefore lower ``isolate`` at least 30 ns (three logic
 cycles) before it raises ``pump_on``, ``preset_mid`` or ``preset_fast``.
