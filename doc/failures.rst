@@ -420,8 +420,8 @@ Driver and converter
   which a transmission gate connects to iref and standby grounds. The
   converter testbench gives the same EARLY delay as before at tt_27C
   (492.7 against 492.9 ps) and no bit error at tt_27C, ss_125C, ff_m40C
-  and slow_cold_low, and the standby bench gives 0.374 mA and 6.52 mW in
-  all.
+  and slow_cold_low, and the standby bench gives 0.374 mA for the converter
+  in standby.
 - The dump-side npn of the CML-to-CMOS stages saturated by about 60 mV,
   because their 25 uA followers put the bases above a dump node that a
   one-emitter diode held one VBE (at up to 300 uA) below VCC. The followers
