@@ -35,7 +35,7 @@ def startup_deck(corner, name, ramp, start, step):
               | {"vctrl": VCTRL, "ramp": f"{ramp:.4e}", "tstart": f"{start:.4e}"})
     control = ["set wr_singlescale", "set wr_vecnames", "set numdgt=16",
                "save i(viref_line) i(viref_pump) v(xbias.vbg) v(clkout_p) v(clkout_n)",
-               f"tran {step:.4e} {start + RING_TIME:.4e} 0 {step:.4e} uic",
+               f"tran {max(step, 4e-10):.4e} {start + RING_TIME:.4e} 0 {step:.4e} uic",
                "let iref_line = i(viref_line)",
                "let iref_pump = i(viref_pump)",
                "let vbg = v(xbias.vbg)",
