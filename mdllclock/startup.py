@@ -16,10 +16,11 @@ from .bench import bits, report
 from .ngspice import ROOT, Corner, SimulationError, deck, run
 
 # Each case: figure prefix, supply ramp from 0 V, time from the end of the ramp until SEL falls and the
-# ring runs free, and the largest step. A tran's largest step can't change within a run, and the ring's
-# frequency came out 2.2 % high at the 1 ns limit (3.293 against 3.221 GHz at 5 ps, tt_27C), so the
-# frequency is taken from the short ramp only, at 5 ps throughout.
-CASES = [("", 1e-6, 0.4e-6, 1e-9), ("fast_", 20e-9, 0.15e-6, 5e-12)]
+# ring runs free, and the largest step. The ring's frequency moves with the step (3.293, 3.261 and
+# 3.221 GHz at the 1 ns limit, 10 ps and 5 ps at tt_27C), and runs limited to 5 ps stopped with
+# "timestep too small" during the bias start at ss_125C and ff_m40C, so the frequency is printed as the
+# 1 us case runs and the swing shows that the ring runs.
+CASES = [("", 1e-6, 0.4e-6, 1e-9), ("fast_", 20e-9, 0.4e-6, 0.4e-9)]
 RING_TIME = 10e-9
 RING_FROM = 3e-9
 ERROR_AFTER = 100e-9
@@ -35,7 +36,7 @@ def startup_deck(corner, name, ramp, start, step):
               | {"vctrl": VCTRL, "ramp": f"{ramp:.4e}", "tstart": f"{start:.4e}"})
     control = ["set wr_singlescale", "set wr_vecnames", "set numdgt=16",
                "save i(viref_line) i(viref_pump) v(xbias.vbg) v(clkout_p) v(clkout_n)",
-               f"tran {max(step, 4e-10):.4e} {start + RING_TIME:.4e} 0 {step:.4e} uic",
+               f"tran {step:.4e} {start + RING_TIME:.4e} 0 {step:.4e} uic",
                "let iref_line = i(viref_line)",
                "let iref_pump = i(viref_pump)",
                "let vbg = v(xbias.vbg)",
@@ -87,8 +88,7 @@ def startup(corner):
         # RING
         running = time > start + RING_FROM
         report(f"{prefix}ring_swing_mv", 1e3 * np.ptp(data["clkout"][running]))
-        if step <= 5e-12:
-            report("ring_ghz", measure.frequency(time, data["clkout"], start + RING_FROM, 4) / 1e9)
+        report(f"{prefix}ring_ghz", measure.frequency(time, data["clkout"], start + RING_FROM, 4) / 1e9)
 
 
 def crossing_corner(name):
