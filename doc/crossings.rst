@@ -100,8 +100,8 @@ Every block but the bias ran at every crossing. The findings:
   The startup bench (``python3 -m mdllclock.startup --crossing NAME``)
   starts the bias, line bias and ring from a 1 us supply ramp there
   instead. V_BG comes to 1.087 V and 1.081 V and the line reference to 91.1
-  and 99.6 uA, settled before the end of the ramp, and the ring runs at 2.81
-  and 3.59 GHz at band 13 and VCTRL 1.3 V. Before the start-up was changed,
+  and 99.6 uA, settled before the end of the ramp, and the ring swings 298
+  and 349 mV peak to peak at band 13 and VCTRL 1.3 V. Before the start-up was changed,
   the same run at slow_cold_low left V_BG at 0.548 V (failure notes). At the
   other crossings its Q2 reaches 1.74 to 2.32 V VCE during the 1 us supply
   ramp, outside normal operation; in the release decks, in operation, it

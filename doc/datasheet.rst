@@ -366,11 +366,18 @@ Start-up from a supply ramp
 The startup bench (``python3 -m mdllclock.startup``, bench ``startup``)
 ramps VCC and VDD from 0 V through 0.1 ohm and 100 nF, with the bias, the
 line bias, the ring and the driver, CLKIN held low and SEL high. SEL falls
-400 ns after the end of the ramp and the ring then runs free at band 13
-and VCTRL 1.3 V. Settling is the time from the end of the ramp until the
-bias output into the line stays within 1 % of its value just before SEL
-falls, and 0 means that it was settled when the ramp ended. The bench
-runs a 1 us and a 20 ns ramp. All figures are schematic.
+400 ns after the end of the ramp, and the ring then runs free at band 13
+and VCTRL 1.3 V. The bench runs a 1 us ramp in steps of up to 1 ns and a
+20 ns ramp in steps of up to 0.4 ns. Settling is the time from the end of
+the ramp until the bias output into the line stays within 1 % of its value
+just before SEL falls, and 0 means that it was settled when the ramp
+ended. The ring's swing is the peak-to-peak differential CLKOUT from 3 to
+10 ns after SEL falls. Its frequency is taken at the run's own steps and
+moves with them: at tt_27C a development copy of the 20 ns case gave
+3.293, 3.261 and 3.221 GHz with the step limited to 0.4 ns, 10 ps and 5 ps.
+At 5 ps the same copy stopped with "timestep too small" during the bias
+start at ss_125C and ff_m40C, so the blocks bench's line sweep stays the
+reference for frequencies. All figures are schematic.
 
 .. list-table::
    :header-rows: 1
@@ -380,41 +387,47 @@ runs a 1 us and a 20 ns ramp. All figures are schematic.
      - V_BG (V)
      - Settling after 1 us ramp (ns)
      - Settling after 20 ns ramp (ns)
+     - Ring swing (mV)
      - Ring (GHz)
    * - tt_27C
      - 99.99
      - 1.095
      - 0
      - 76.5
-     - 3.293
+     - 335
+     - 3.292
    * - ss_125C
      - 91.54
      - 1.122
      - 0
      - 99.1
+     - 278
      - 2.480
    * - ff_m40C
      - 110.1
      - 1.077
      - 0
      - 55.9
-     - 4.561
+     - 359
+     - 4.563
    * - slow_cold_low (crossing)
      - 91.09
      - 1.087
      - 0
      - 72.2
+     - 298
      - 2.811
    * - typical_cold_high (crossing)
      - 99.58
      - 1.081
      - 0
      - 60.9
-     - 3.587
+     - 349
+     - 3.588
 
-The crossings are development runs outside CI. The startup bench took 4 to
-85 s of CPU a ramp at the three corners (166 s in all at ff_m40C) and 6 to
-54 s at the crossings, on a machine shared with other runs. The whole IP's
+The crossings are development runs outside CI. The startup bench took 5 to
+102 s of CPU a ramp at the three corners (175 s in all at ff_m40C) and 5 to
+53 s at the crossings, on a machine shared with other runs. The whole IP's
 careful start was also run at each corner on the loop bench's deck cut to
 two periods (development runs, 255, 211 and 334 s of CPU at tt_27C,
 ss_125C and ff_m40C), and it started at all three.

@@ -17,7 +17,7 @@ from .ngspice import ROOT, Corner, SimulationError, deck, run
 
 # Each case: figure prefix, supply ramp from 0 V, time from the end of the ramp until SEL falls and the
 # ring runs free, and the largest step. The ring's frequency moves with the step (3.293, 3.261 and
-# 3.221 GHz at the 1 ns limit, 10 ps and 5 ps at tt_27C), and runs limited to 5 ps stopped with
+# 3.221 GHz at the 0.4 ns limit, 10 ps and 5 ps at tt_27C), and runs limited to 5 ps stopped with
 # "timestep too small" during the bias start at ss_125C and ff_m40C, so the frequency is printed as the
 # 1 us case runs and the swing shows that the ring runs.
 CASES = [("", 1e-6, 0.4e-6, 1e-9), ("fast_", 20e-9, 0.4e-6, 0.4e-9)]
