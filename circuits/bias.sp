@@ -1,4 +1,4 @@
-.subckt bias iref_line iref_div2 iref_div34 iref_pdc iref_pump iref_drv iref_conv vmid vfast vcc vdd vss
+.subckt bias iref_line iref_div2 iref_div34 iref_pdc iref_pump iref_drv iref_conv vmid vfast standby vcc vdd vss
 
 * BANDGAP AND V-TO-I
 * Brokaw pair at 20 uA a side. Its bases (vbg) also carry rref, so the current
@@ -20,15 +20,23 @@ Xrref vbg vss vss rppd w=1u l=42.4u b=0   ; 100 uA at tt
 Xcc vcc c1 cap_cmim w=20u l=20u          ; dominant pole, tied to vcc so supply steps hold vsg
 
 * START-UP
-* xsn copies the core current into xsd, and xsu1 pulls su down once that copy
-* passes the xsu2 pull-up (about a fifth of the target at tt), so xsu3 pulls c1
-* only while the core is nearly off. Sensing vbg instead is unsafe, because
-* the drain-well diode of xcl charges vbg while c1 sits near vcc.
-Xsn sn c1 vcc vcc sg13_hv_pmos w=8u l=2u ng=1     ; 10 uA copy of the core
+* xsn copies the output current into xsd, and xsu1 pulls su down once that copy passes the xsu2
+* pull-up (about a fifth of the target at tt), so xsu3 pulls c1 hard only at the start. At -40 C
+* and 2.375 V (slow corner) that release came with vbg at 0.55 V and the npn still off, and c1
+* then floated. The slow path therefore copies Q2's collector current from c2 and keeps a weak
+* pull on c1 until the npn core itself conducts. Holding the hard pull until then overshot the
+* output to about 4 times its value, and the whole IP's start failed at ff_m40C. Sensing vbg is
+* unsafe, because the drain-well diode of xcl charges vbg while c1 sits near vcc.
+Xsn sn c1 vcc vcc sg13_hv_pmos w=8u l=2u ng=1     ; 10 uA copy of the output
 Xsd sn sn vss vss sg13_hv_nmos w=1u l=1u ng=1
 Xsu1 su sn vss vss sg13_hv_nmos w=4u l=1u ng=1
 Xsu2 su vss vcc vcc sg13_hv_pmos w=1u l=6u ng=1   ; 5 to 11 uA over the corners, fast su
 Xsu3 c1 su vss vss sg13_hv_nmos w=2u l=0.5u ng=1  ; slews c1 in a few ns
+Xsc sc c2 vcc vcc sg13_hv_pmos w=16u l=2u ng=2    ; 8 uA copy of Q2
+Xscd sc sc vss vss sg13_hv_nmos w=1u l=1u ng=1
+Xsw1 sw sc vss vss sg13_hv_nmos w=4u l=1u ng=1
+Xsw2 sw vss vcc vcc sg13_hv_pmos w=1u l=6u ng=1   ; releases at about a third of the core current
+Xsw3 c1 sw vss vss sg13_hv_nmos w=0.5u l=2u ng=1  ; weak, walks c1 down in tens of ns
 
 * OUTPUT MIRRORS
 Xline iref_line c1 vcc vcc sg13_hv_pmos w=80u l=2u ng=8
@@ -47,6 +55,14 @@ Xrb tmid vss vss rppd w=1u l=50.4u b=0
 * TAIL BIAS
 Xnb nb c1 vcc vcc sg13_hv_pmos w=40u l=2u ng=4   ; 50 uA
 Xnd nb nb vss vss sg13_hv_nmos w=10u l=2u ng=2
+
+* STANDBY SHUNTS
+* In standby the detector's and the driver's references and the preset buffers' tail line are
+* shorted to ground, which turns off every tail mirrored from them. The mirrors keep running, so
+* the core and c1 see no step.
+Xspdc iref_pdc standby vss vss sg13_hv_nmos w=20u l=0.45u ng=2 ; under 0.1 V at 100 uA, slow cold
+Xsdrv iref_drv standby vss vss sg13_hv_nmos w=20u l=0.45u ng=2
+Xsnb nb standby vss vss sg13_hv_nmos w=20u l=0.45u ng=2
 
 * FAST BUFFER
 * Unity-gain OTA. An nmos input pair keeps 1.75 V inside the common-mode range.

@@ -5,7 +5,7 @@
 + rst_n clk early_q inwin_q vcc vdd vss
 
 * BIAS AND CONTROLS
-Xbias iref_line iref_div2 iref_div34 iref_pdc iref_pump iref_drv iref_conv vmid vfast vcc vdd vss bias
+Xbias iref_line iref_div2 iref_div34 iref_pdc iref_pump iref_drv iref_conv vmid vfast isolate vcc vdd vss bias
 Xlevel swap n8 isolate preset_mid preset_fast swap_h swap_hb n8_h n8_hb isolate_h isolate_hb
 + preset_mid_h preset_mid_hb preset_fast_h preset_fast_hb vcc vdd vss level
 
@@ -26,6 +26,6 @@ Xfilter pump_out vctrl isolate_h isolate_hb preset_mid_h preset_mid_hb preset_fa
 
 * OUTPUT AND LOGIC INTERFACE
 Xdriver clkout_p clkout_n out_p out_n iref_drv vcc vdd vss driver
-Xconverter clkin_p clkin_n early_p early_n inwin_p inwin_n rst_n clk early_q inwin_q iref_conv
+Xconverter clkin_p clkin_n early_p early_n inwin_p inwin_n rst_n clk early_q inwin_q iref_conv isolate
 + vcc vdd vss converter
 .ends mdll

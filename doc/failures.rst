@@ -94,6 +94,10 @@ Divider
   it draws about 50 uA all through standby. Taken out again after the start
   had been cured, the whole IP's start failed at tt_27C in a clean-clone
   sign-off run, so it stays.
+- That pull drew 43 uA from VCC in standby at tt_27C (standby bench). A
+  switch gated by ``divider_on`` in series with it now cuts it in standby,
+  where the tails are off, and keeps it at power-up, where ``divider_on``
+  is high with ``hold``.
 - The divider testbench's check printed PASS with no data, could not fail
   the run, and measured DIV_N's lead against the CLKIN edge one reference
   period late (2761.1 ps where the figure is 261.1 ps). It is now
@@ -447,6 +451,32 @@ Bias and level shifters
   the core current. From a pseudo-transient operating point the bandgap
   still needs about 60 ns to settle, because its core node carries about
   6 pF of gates.
+- At -40 C with VCC at 2.375 V (crossing slow_cold_low) the startup bench
+  left V_BG at 0.548 V and the output at 45.7 uA, still drifting 295 ns
+  after the supply ramp. The start-up's copy was taken from c1, so it
+  copied the output current, which passed the release point at a fifth of
+  its target while the cold npn core did not yet conduct, and c1 then
+  floated. A weak second pull on c1 now stays on until a copy of Q2's
+  collector current (from c2) shows that the core conducts, and the same
+  run gives V_BG 1.087 V and 91.1 uA, settled by the end of the ramp.
+- The first fix moved the whole start-up to the copy of Q2, so the hard
+  pull held c1 down until the core conducted. The output overshot to about
+  420 uA with V_BG near 2 V, a 20 ns ramp settled in 107.6 ns at tt_27C
+  against 76.9 ns before, and the whole IP's careful start at ff_m40C
+  stopped with "timestep too small" in the bandgap's Q1 (the loop bench's
+  deck cut to two periods, development run). Weaker hard pulls (xsu3 at
+  1/1 um and 0.5/2 um) gave 99.5 and 104.5 ns at tt_27C, and an earlier
+  release (xsu1 at twice and four times its width) 107.0 and 106.9 ns, all
+  in development copies of the startup bench. The hard pull is now
+  released by the output copy again, and only the weak pull waits for the
+  core. A 20 ns ramp then settles in 76.5 ns at tt_27C and 55.9 ns at
+  ff_m40C.
+- Standby drew 39.8 mW at tt_27C in the first standby bench run. The
+  detector (7.21 mA) and the driver (4.60 mA) kept every tail running,
+  since only the line, the divider and the pump have a standby gate. While
+  ``isolate`` is high the bias now shorts the detector's and the driver's
+  references and the preset buffers' tail line to ground. The two
+  references alone gave 10.17 mW, and with the tail line 9.19 mW.
 
 Driver and converter
 --------------------
@@ -459,6 +489,14 @@ Driver and converter
 - An off converter npn reached VCE = 1.78 V at ff_m40C, because its
   collector floated to VCC. Unused collectors now go to a node one VBE below
   VCC.
+- The converter drew 1.44 mA from VCC in standby at tt_27C (standby
+  bench), 1.0 mA of it in the EARLY and INWIN paths, which the logic does
+  not read in standby. Their tail gates now come from their own line,
+  which a transmission gate connects to iref and standby grounds. The
+  converter testbench gives the same EARLY delay as before at tt_27C
+  (492.7 against 492.9 ps) and no bit error at tt_27C, ss_125C, ff_m40C
+  and slow_cold_low, and the standby bench gives 0.374 mA for the converter
+  in standby.
 - The dump-side npn of the CML-to-CMOS stages saturated by about 60 mV,
   because their 25 uA followers put the bases above a dump node that a
   one-emitter diode held one VBE (at up to 300 uA) below VCC. The followers
