@@ -160,6 +160,13 @@ def blocks(corner):
         below, above = (local[(band, vctrl + side * GAIN_STEP)][0] for side in (-1, 1))
         figure(name, lambda: 1e12 * local_gain(below, above, GAIN_STEP))
 
+    # STANDBY
+    from .standby import standby_power
+    try:
+        report("standby_power_mw", standby_power(corner))
+    except (SimulationError, ValueError, OSError) as failure:
+        print(f"standby_power_mw not measured: {failure}", flush=True)
+
 
 def bands_holding(f_min, f_max, frequency):
     """Bands whose fine range, from f_min at the slow end to f_max at the fast end, holds the frequency."""

@@ -1,13 +1,6 @@
-"""Standby draw of the whole IP on both supplies, and each block's share of it.
-
-    python3 -m mdllclock.standby     run by the sign-off command as the standby bench
-"""
-
-import sys
-
 from . import measure, meters, waves
 from .bench import bits, figure, report
-from .ngspice import Corner, SimulationError, deck, run
+from .ngspice import deck, run
 from .startup import settle_time
 
 T_REF = 2.5e-9
@@ -74,20 +67,3 @@ def standby_power(corner):
     print(f"vfast {final:.4f} V after isolate falls", flush=True)
     figure("wake_vfast_ns", lambda: 1e9 * settle_time(time, data["vfast"], final, 0.005, WAKE))
     return total * 1e3
-
-
-def main(argv):
-    if len(argv) != 1:
-        print(__doc__, file=sys.stderr)
-        return 2
-    corner = Corner.from_environment()
-    try:
-        report("standby_power_mw", standby_power(corner))
-    except (SimulationError, ValueError, OSError) as failure:
-        print(f"standby failed at {corner.name}: {failure}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))
