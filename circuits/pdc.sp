@@ -45,9 +45,9 @@ Xqr3 ckr_n vbb mr_a vss npn13G2 Nx=1
 Xqr4 ckr_p vbb mr_a vss npn13G2 Nx=1
 Xqr5 mr_b vbb2 mr_t vss npn13G2 Nx=1
 Xqr6 mr_a vbb3 mr_t vss npn13G2 Nx=1
-Xmr mr_t iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=5  ; 0.5 mA
-Xrr1 vcc ckr_p vss rppd w=0.5u l=1.2u b=0  ; 750
-Xrr2 vcc ckr_n vss rppd w=0.5u l=1.2u b=0
+Xmr mr_t iref vss vss sg13_hv_nmos w=15u l=0.45u ng=1 m=1  ; 0.25 mA
+Xrr1 vcc ckr_p vss rppd w=0.5u l=2.7u b=0  ; 1.5k
+Xrr2 vcc ckr_n vss rppd w=0.5u l=2.7u b=0
 
 * DUMMY MUX, CLKOUT ON THE A SIDE
 Xqo1 cko_n vbb mo_b vss npn13G2 Nx=1
@@ -56,9 +56,9 @@ Xqo3 cko_n clkout_p mo_a vss npn13G2 Nx=1
 Xqo4 cko_p clkout_n mo_a vss npn13G2 Nx=1
 Xqo5 mo_b vbb3 mo_t vss npn13G2 Nx=1
 Xqo6 mo_a vbb2 mo_t vss npn13G2 Nx=1
-Xmo mo_t iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=5
-Xro1 vcc cko_p vss rppd w=0.5u l=1.2u b=0
-Xro2 vcc cko_n vss rppd w=0.5u l=1.2u b=0
+Xmo mo_t iref vss vss sg13_hv_nmos w=15u l=0.45u ng=1 m=1
+Xro1 vcc cko_p vss rppd w=0.5u l=2.7u b=0
+Xro2 vcc cko_n vss rppd w=0.5u l=2.7u b=0
 
 * WINDOW
 * Normal group: open while CLKIN, CLKOUT and DIV_N are all low.
@@ -72,9 +72,9 @@ Xqw6 win_p sel_n wm vss npn13G2 Nx=1
 Xqw7 win_n vbb wm vss npn13G2 Nx=1
 Xqw8 wn missn2 wt vss npn13G2 Nx=1
 Xqw9 wm vbb2 wt vss npn13G2 Nx=1
-Xmw wt iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3  ; 0.3 mA
-Xrw1 vcc win_p vss rppd w=0.5u l=1.7u b=0  ; 1k
-Xrw2 vcc win_n vss rppd w=0.5u l=1.7u b=0
+Xmw wt iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=2  ; 0.2 mA
+Xrw1 vcc win_p vss rppd w=0.5u l=2.7u b=0  ; 1.5k
+Xrw2 vcc win_n vss rppd w=0.5u l=2.7u b=0
 
 * RESET AND ARM LATCH
 * RST is UP AND DN1, so both orders of arrival take the same path. The window sets the arm latch
@@ -108,9 +108,9 @@ Xmf8 arm2n iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1
 Xqf3 vcc missed_n missn2 vss npn13G2 Nx=1
 Xmf3 missn2 iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1
 Xqf4 vcc sel_p sel2 vss npn13G2 Nx=1
-Xmf4 sel2 iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1
+Xmf4 sel2 iref vss vss sg13_hv_nmos w=3u l=0.45u ng=1 m=1
 Xqf7 vcc divn_n divb2 vss npn13G2 Nx=1
-Xmf7 divb2 iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1
+Xmf7 divb2 iref vss vss sg13_hv_nmos w=3u l=0.45u ng=1 m=1
 Xqf6 kcol ckr_p ckr2 vss npn13G2 Nx=1
 Xrf6 vcc kcol vss rppd w=0.5u l=3.6u b=0
 Xmf6 ckr2 iref smis vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1
@@ -123,33 +123,33 @@ Xqu3 up_p vbb uh vss npn13G2 Nx=1
 Xqu4 uh arm2p ut vss npn13G2 Nx=1
 Xqu5 up_c arm2n ut vss npn13G2 Nx=1
 Xqu6 up_p vcc up_c vss npn13G2 Nx=1  ; cascode
-Xmu ut iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=5  ; 0.5 mA
-Xru1 vcc up_p vss rppd w=0.5u l=1.2u b=0
-Xru2 vcc up_n vss rppd w=0.5u l=1.2u b=0
+Xmu ut iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=4  ; 0.4 mA
+Xru1 vcc up_p vss rppd w=0.5u l=1.55u b=0
+Xru2 vcc up_n vss rppd w=0.5u l=1.55u b=0
 Xqd1 dn1_n cko_p dh vss npn13G2 Nx=1
 Xqd2 dn1_n dn1_p dh vss npn13G2 Nx=1
 Xqd3 dn1_p vbb dh vss npn13G2 Nx=1
 Xqd4 dh arm2p dt vss npn13G2 Nx=1
 Xqd5 dn1_c arm2n dt vss npn13G2 Nx=1
 Xqd6 dn1_p vcc dn1_c vss npn13G2 Nx=1  ; cascode
-Xmd dt iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=5
-Xrd1 vcc dn1_p vss rppd w=0.5u l=1.2u b=0
-Xrd2 vcc dn1_n vss rppd w=0.5u l=1.2u b=0
+Xmd dt iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=4
+Xrd1 vcc dn1_p vss rppd w=0.5u l=1.55u b=0
+Xrd2 vcc dn1_n vss rppd w=0.5u l=1.55u b=0
 
 * DN2
 * DN2 is DN1 AND a delayed copy of it, so it carries only the part of DN1 past the dead zone.
 Xqy1 dl_n dn1_p yt vss npn13G2 Nx=1
 Xqy2 dl_p dn1_n yt vss npn13G2 Nx=1
-Xmy yt iref spump vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3  ; 0.3 mA
-Xry1 vcc dl_p vss rppd w=0.5u l=1.7u b=0
-Xry2 vcc dl_n vss rppd w=0.5u l=1.7u b=0
-Xcy dl_p dl_n cap_cmim w=5.5u l=5.5u  ; sets the delay
+Xmy yt iref spump vss sg13_hv_nmos w=6u l=0.45u ng=1 m=2  ; 0.2 mA
+Xry1 vcc dl_p vss rppd w=0.5u l=2.7u b=0
+Xry2 vcc dl_n vss rppd w=0.5u l=2.7u b=0
+Xcy dl_p dl_n cap_cmim w=4.5u l=4.5u  ; sets the delay
 Xqz1 dn2_p dn1_n zt vss npn13G2 Nx=1
 Xqz2 dn2_p dl_n zt vss npn13G2 Nx=1
 Xqz3 dn2_n vbb zt vss npn13G2 Nx=1
-Xmz zt iref spump vss sg13_hv_nmos w=6u l=0.45u ng=1 m=5  ; 0.5 mA
-Xrz1 vcc dn2_p vss rppd w=0.5u l=0.9u b=0
-Xrz2 vcc dn2_n vss rppd w=0.5u l=0.9u b=0
+Xmz zt iref spump vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3  ; 0.3 mA
+Xrz1 vcc dn2_p vss rppd w=0.5u l=1.7u b=0
+Xrz2 vcc dn2_n vss rppd w=0.5u l=1.7u b=0
 
 * SAMPLER GATES WITH SWAP
 * Gate 1 feeds the samplers' data and gate 2 their clock. Each group is a latch armed while SEL is
@@ -163,7 +163,7 @@ Xqs3 ds_p vbb s1a vss npn13G2 Nx=1
 Xqs4 s1a sel2 s1at vss npn13G2 Nx=1
 Xqs5 s1a divb2 s1at vss npn13G2 Nx=1
 Xqs6 ds_c vbb2 s1at vss npn13G2 Nx=1
-Xms1a s1at iref ssw0 vss sg13_hv_nmos w=6u l=0.45u ng=1 m=4
+Xms1a s1at iref ssw0 vss sg13_hv_nmos w=15u l=0.45u ng=1 m=1
 Xqs7 ds_n ckr_p s1b vss npn13G2 Nx=1
 Xqs13 ds_n missed_p s1b vss npn13G2 Nx=1
 Xqs8 ds_n ds_p s1b vss npn13G2 Nx=1
@@ -172,16 +172,16 @@ Xqs10 s1b sel2 s1bt vss npn13G2 Nx=1
 Xqs11 s1b divb2 s1bt vss npn13G2 Nx=1
 Xqs12 ds_c vbb2 s1bt vss npn13G2 Nx=1
 Xqs14 ds_p vcc ds_c vss npn13G2 Nx=1  ; cascode for both disarm devices
-Xms1b s1bt iref ssw1 vss sg13_hv_nmos w=6u l=0.45u ng=1 m=4
-Xrs1 vcc ds_p vss rppd w=0.5u l=1.6u b=0
-Xrs2 vcc ds_n vss rppd w=0.5u l=1.6u b=0
+Xms1b s1bt iref ssw1 vss sg13_hv_nmos w=15u l=0.45u ng=1 m=1
+Xrs1 vcc ds_p vss rppd w=0.5u l=2.7u b=0
+Xrs2 vcc ds_n vss rppd w=0.5u l=2.7u b=0
 Xqc1 cs_n cko_p s2a vss npn13G2 Nx=1
 Xqc2 cs_n cs_p s2a vss npn13G2 Nx=1
 Xqc3 cs_p vbb s2a vss npn13G2 Nx=1
 Xqc4 s2a sel2 s2at vss npn13G2 Nx=1
 Xqc5 s2a divb2 s2at vss npn13G2 Nx=1
 Xqc6 cs_c vbb2 s2at vss npn13G2 Nx=1
-Xms2a s2at iref ssw1 vss sg13_hv_nmos w=6u l=0.45u ng=1 m=4
+Xms2a s2at iref ssw1 vss sg13_hv_nmos w=15u l=0.45u ng=1 m=1
 Xqc7 cs_n ckr_p s2b vss npn13G2 Nx=1
 Xqc13 cs_n missed_p s2b vss npn13G2 Nx=1
 Xqc8 cs_n cs_p s2b vss npn13G2 Nx=1
@@ -190,9 +190,9 @@ Xqc10 s2b sel2 s2bt vss npn13G2 Nx=1
 Xqc11 s2b divb2 s2bt vss npn13G2 Nx=1
 Xqc12 cs_c vbb2 s2bt vss npn13G2 Nx=1
 Xqc14 cs_p vcc cs_c vss npn13G2 Nx=1
-Xms2b s2bt iref ssw0 vss sg13_hv_nmos w=6u l=0.45u ng=1 m=4
-Xrc1 vcc cs_p vss rppd w=0.5u l=1.6u b=0
-Xrc2 vcc cs_n vss rppd w=0.5u l=1.6u b=0
+Xms2b s2bt iref ssw0 vss sg13_hv_nmos w=15u l=0.45u ng=1 m=1
+Xrc1 vcc cs_p vss rppd w=0.5u l=2.7u b=0
+Xrc2 vcc cs_n vss rppd w=0.5u l=2.7u b=0
 Xcc cs_p cs_n cap_cmim w=1.7u l=1.7u
 
 * CLOCK BUFFER AND FOLLOWERS
@@ -201,14 +201,14 @@ Xcc cs_p cs_n cap_cmim w=1.7u l=1.7u
 * through equal delays. One clock net serves all three masters and both slaves.
 Xqb7 c0_n cs_p b0t vss npn13G2 Nx=1
 Xqb8 c0_p cs_n b0t vss npn13G2 Nx=1
-Xmb0 b0t iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3
-Xrb5 vcc c0_p vss rppd w=0.5u l=1.7u b=0
-Xrb6 vcc c0_n vss rppd w=0.5u l=1.7u b=0
-Xcb0 c0_p c0_n cap_cmim w=2.9u l=2.9u
+Xmb0 b0t iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=2
+Xrb5 vcc c0_p vss rppd w=0.5u l=2.7u b=0
+Xrb6 vcc c0_n vss rppd w=0.5u l=2.7u b=0
+Xcb0 c0_p c0_n cap_cmim w=2.4u l=2.4u
 Xqf5 vcc c0_p clk2p vss npn13G2 Nx=1
-Xmf5 clk2p iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3  ; 0.3 mA, the falling side sets the crossing
+Xmf5 clk2p iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=2  ; 0.2 mA, the falling side sets the crossing
 Xqf9 vcc c0_n clk2n vss npn13G2 Nx=1
-Xmf9 clk2n iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3
+Xmf9 clk2n iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=2
 
 * DATA DELAY CHAIN
 * Two matched buffers give the three samplers' data 0, 1 and 2 buffer delays, so EARLY sits in
@@ -216,19 +216,19 @@ Xmf9 clk2n iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3
 * the same load as the first.
 Xqb1 d1_n ds_p b1t vss npn13G2 Nx=1
 Xqb2 d1_p ds_n b1t vss npn13G2 Nx=1
-Xmb1 b1t iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3
-Xrb1 vcc d1_p vss rppd w=0.5u l=1.7u b=0
-Xrb2 vcc d1_n vss rppd w=0.5u l=1.7u b=0
-Xcb1 d1_p d1_n cap_cmim w=2.4u l=2.4u  ; sets the 20 ps step
+Xmb1 b1t iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=2
+Xrb1 vcc d1_p vss rppd w=0.5u l=2.7u b=0
+Xrb2 vcc d1_n vss rppd w=0.5u l=2.7u b=0
+Xcb1 d1_p d1_n cap_cmim w=2u l=2u  ; sets the 20 ps step
 Xqb3 d2_n d1_p b2t vss npn13G2 Nx=1
 Xqb4 d2_p d1_n b2t vss npn13G2 Nx=1
-Xmb2 b2t iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3
-Xrb3 vcc d2_p vss rppd w=0.5u l=1.7u b=0
-Xrb4 vcc d2_n vss rppd w=0.5u l=1.7u b=0
-Xcb2 d2_p d2_n cap_cmim w=2.4u l=2.4u
+Xmb2 b2t iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=2
+Xrb3 vcc d2_p vss rppd w=0.5u l=2.7u b=0
+Xrb4 vcc d2_n vss rppd w=0.5u l=2.7u b=0
+Xcb2 d2_p d2_n cap_cmim w=2u l=2u
 Xqb5 vcc d2_p b3t vss npn13G2 Nx=1
 Xqb6 vcc d2_n b3t vss npn13G2 Nx=1
-Xmb3 b3t iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3
+Xmb3 b3t iref scal vss sg13_hv_nmos w=6u l=0.45u ng=1 m=2
 
 * SAMPLER MASTERS
 * Three identical masters track while the clock is low. The late master takes undelayed data,
@@ -239,27 +239,27 @@ Xqp3 pm_n pm_p pmh vss npn13G2 Nx=1
 Xqp4 pm_p pm_n pmh vss npn13G2 Nx=1
 Xqp5 pmh clk2p pt vss npn13G2 Nx=1
 Xqp6 pmt clk2n pt vss npn13G2 Nx=1
-Xmp pt iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3
-Xrp1 vcc pm_p vss rppd w=0.5u l=1.7u b=0
-Xrp2 vcc pm_n vss rppd w=0.5u l=1.7u b=0
+Xmp pt iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=2
+Xrp1 vcc pm_p vss rppd w=0.5u l=2.7u b=0
+Xrp2 vcc pm_n vss rppd w=0.5u l=2.7u b=0
 Xqe1 em_n d1_p emt vss npn13G2 Nx=1
 Xqe2 em_p d1_n emt vss npn13G2 Nx=1
 Xqe3 em_n em_p emh vss npn13G2 Nx=1
 Xqe4 em_p em_n emh vss npn13G2 Nx=1
 Xqe5 emh clk2p et vss npn13G2 Nx=1
 Xqe6 emt clk2n et vss npn13G2 Nx=1
-Xme et iref scal vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3
-Xre1 vcc em_p vss rppd w=0.5u l=1.7u b=0
-Xre2 vcc em_n vss rppd w=0.5u l=1.7u b=0
+Xme et iref scal vss sg13_hv_nmos w=6u l=0.45u ng=1 m=2
+Xre1 vcc em_p vss rppd w=0.5u l=2.7u b=0
+Xre2 vcc em_n vss rppd w=0.5u l=2.7u b=0
 Xqn1 nm_n d2_p nmt vss npn13G2 Nx=1
 Xqn2 nm_p d2_n nmt vss npn13G2 Nx=1
 Xqn3 nm_n nm_p nmh vss npn13G2 Nx=1
 Xqn4 nm_p nm_n nmh vss npn13G2 Nx=1
 Xqn5 nmh clk2p nt vss npn13G2 Nx=1
 Xqn6 nmt clk2n nt vss npn13G2 Nx=1
-Xmn nt iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3
-Xrn1 vcc nm_p vss rppd w=0.5u l=1.7u b=0
-Xrn2 vcc nm_n vss rppd w=0.5u l=1.7u b=0
+Xmn nt iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=2
+Xrn1 vcc nm_p vss rppd w=0.5u l=2.7u b=0
+Xrn2 vcc nm_n vss rppd w=0.5u l=2.7u b=0
 
 * SLAVES
 * INWIN takes late AND NOT early.
@@ -270,18 +270,18 @@ Xqi4 inwin_n inwin_p ih vss npn13G2 Nx=1
 Xqi5 inwin_p inwin_n ih vss npn13G2 Nx=1
 Xqi6 it clk2p iq vss npn13G2 Nx=1
 Xqi7 ih clk2n iq vss npn13G2 Nx=1
-Xmi iq iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3
-Xri1 vcc inwin_p vss rppd w=0.5u l=1.7u b=0
-Xri2 vcc inwin_n vss rppd w=0.5u l=1.7u b=0
+Xmi iq iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=2
+Xri1 vcc inwin_p vss rppd w=0.5u l=2.7u b=0
+Xri2 vcc inwin_n vss rppd w=0.5u l=2.7u b=0
 Xqg1 early_n em_p egt vss npn13G2 Nx=1
 Xqg2 early_p em_n egt vss npn13G2 Nx=1
 Xqg3 early_n early_p egh vss npn13G2 Nx=1
 Xqg4 early_p early_n egh vss npn13G2 Nx=1
 Xqg5 egt clk2p gt vss npn13G2 Nx=1
 Xqg6 egh clk2n gt vss npn13G2 Nx=1
-Xmg gt iref scal vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3
-Xrg1 vcc early_p vss rppd w=0.5u l=1.7u b=0
-Xrg2 vcc early_n vss rppd w=0.5u l=1.7u b=0
+Xmg gt iref scal vss sg13_hv_nmos w=6u l=0.45u ng=1 m=2
+Xrg1 vcc early_p vss rppd w=0.5u l=2.7u b=0
+Xrg2 vcc early_n vss rppd w=0.5u l=2.7u b=0
 
 * MISSED
 * Flip-flop on CLKIN's rising edge that stores the arm latch low. This covers both a CLKIN edge
@@ -293,18 +293,18 @@ Xqm3 mq_n mq_p mqh vss npn13G2 Nx=1
 Xqm4 mq_p mq_n mqh vss npn13G2 Nx=1
 Xqm5 mqh ckr2 mt vss npn13G2 Nx=1
 Xqm6 mqt vbb2 mt vss npn13G2 Nx=1
-Xmm mt iref smis vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3
-Xrm1 vcc mq_p vss rppd w=0.5u l=1.7u b=0
-Xrm2 vcc mq_n vss rppd w=0.5u l=1.7u b=0
+Xmm mt iref smis vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1
+Xrm1 vcc mq_p vss rppd w=0.5u l=5.6u b=0
+Xrm2 vcc mq_n vss rppd w=0.5u l=5.6u b=0
 Xqv1 missed_n mq_p mvt vss npn13G2 Nx=1
 Xqv2 missed_p mq_n mvt vss npn13G2 Nx=1
 Xqv3 missed_n missed_p mvh vss npn13G2 Nx=1
 Xqv4 missed_p missed_n mvh vss npn13G2 Nx=1
 Xqv5 mvt ckr2 vt vss npn13G2 Nx=1
 Xqv6 mvh vbb2 vt vss npn13G2 Nx=1
-Xmv vt iref smis vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3
-Xrv1 vcc missed_p vss rppd w=0.5u l=1.7u b=0
-Xrv2 vcc missed_n vss rppd w=0.5u l=1.7u b=0
+Xmv vt iref smis vss sg13_hv_nmos w=6u l=0.45u ng=1 m=2
+Xrv1 vcc missed_p vss rppd w=0.5u l=2.7u b=0
+Xrv2 vcc missed_n vss rppd w=0.5u l=2.7u b=0
 
 * WIRE LOADS
 Cwup1 up_p vss 5f  ; route to the pump
