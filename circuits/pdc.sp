@@ -2,7 +2,8 @@
 + up_p up_n dn1_p dn1_n dn2_p dn2_n early_p early_n inwin_p inwin_n iref vcc vdd vss
 
 * BIAS
-* Every tail is a multiple of the 100 uA unit below. MOS junction areas are left to the kit (pre_layout).
+* Every tail mirrors the 100 uA diode below at 50 uA per 3 um of width. MOS junction areas are left
+* to the kit (pre_layout).
 Xmref iref iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1
 Xrbb vcc vbb vss rppd w=0.5u l=2.7u b=0  ; 1.5k at 0.1 mA, 0.16 to 0.18 V below VCC
 Xqbb vbb vbb vbb2 vss npn13G2 Nx=1  ; level-2 reference, one VBE down
@@ -98,6 +99,8 @@ Xra2 vcc arm_n vss rppd w=0.5u l=1.7u b=0
 * FOLLOWERS TO LEVEL 2
 * The followers on the window and the CLKIN copy take a collector resistor, because their inputs
 * swing 0.35 V or more and their VCE would reach 1.43 V cold.
+* The SEL and DIV_N followers run at 50 uA. Their rising edge, which the follower drives, arms the
+* sampler gates ahead of CLKIN, and the slow falling edge only disarms them.
 Xqf1 wcol win_p win2 vss npn13G2 Nx=1
 Xrf1 vcc wcol vss rppd w=0.5u l=3.6u b=0  ; 2k
 Xmf1 win2 iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1
@@ -213,19 +216,20 @@ Xmf9 clk2n iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=2
 * DATA DELAY CHAIN
 * Two matched buffers give the three samplers' data 0, 1 and 2 buffer delays, so EARLY sits in
 * the middle of INWIN by construction. The dummy input on the last tap gives the second buffer
-* the same load as the first.
+* the same load as the first. It runs on cal_on like EARLY's master on the first tap, so the two
+* buffers stay matched in lock as well.
 Xqb1 d1_n ds_p b1t vss npn13G2 Nx=1
 Xqb2 d1_p ds_n b1t vss npn13G2 Nx=1
 Xmb1 b1t iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=2
 Xrb1 vcc d1_p vss rppd w=0.5u l=2.7u b=0
 Xrb2 vcc d1_n vss rppd w=0.5u l=2.7u b=0
-Xcb1 d1_p d1_n cap_cmim w=2u l=2u  ; sets the 20 ps step
+Xcb1 d1_p d1_n cap_cmim w=1.5u l=1.5u  ; sets the 20 ps step
 Xqb3 d2_n d1_p b2t vss npn13G2 Nx=1
 Xqb4 d2_p d1_n b2t vss npn13G2 Nx=1
 Xmb2 b2t iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=2
 Xrb3 vcc d2_p vss rppd w=0.5u l=2.7u b=0
 Xrb4 vcc d2_n vss rppd w=0.5u l=2.7u b=0
-Xcb2 d2_p d2_n cap_cmim w=2u l=2u
+Xcb2 d2_p d2_n cap_cmim w=1.5u l=1.5u
 Xqb5 vcc d2_p b3t vss npn13G2 Nx=1
 Xqb6 vcc d2_n b3t vss npn13G2 Nx=1
 Xmb3 b3t iref scal vss sg13_hv_nmos w=6u l=0.45u ng=1 m=2
@@ -287,6 +291,8 @@ Xrg2 vcc early_n vss rppd w=0.5u l=2.7u b=0
 * Flip-flop on CLKIN's rising edge that stores the arm latch low. This covers both a CLKIN edge
 * before SEL and one in a window too short to arm. Unpowered, both outputs sit at VCC, which reads
 * as not missed at the window.
+* The master only follows the arm latch between CLKIN edges and runs at 0.1 mA. The slave keeps
+* 0.2 mA and missn2 its 0.1 mA, because at half those currents UP ran 40 ps short after a miss.
 Xqm1 mq_n arm_n mqt vss npn13G2 Nx=1
 Xqm2 mq_p arm_p mqt vss npn13G2 Nx=1
 Xqm3 mq_n mq_p mqh vss npn13G2 Nx=1
