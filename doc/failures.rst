@@ -247,6 +247,23 @@ Detector
   offset at ss_125C moved from -4.95 ps to +9.02 ps (the sign-off runs
   before and after), and TRIM from 48 to 3. The cause was not isolated,
   because a trim deck with the old detector did not start at ss_125C.
+- The detector drew 8.57 mA in lock at tt_27C against its 5.9 mA budget
+  (pdc testbench, quick cases). Every gate ran at 0.3 to 0.5 mA, sized for
+  edge speed, and the DN2 gate and MISSED draw whenever the pump runs. The
+  DN2 gate can't follow ``boost_on``, which the detector does not receive,
+  so it stays on ``pump_on`` (TR-2). The tails now run at 0.05 to 0.4 mA
+  with each load raised to keep its swing, and the dummy input on the last
+  data tap runs on ``cal_on`` with EARLY's master. The lock current came to
+  5.75 mA at tt_27C.
+- In that change MISSED's slave at 0.1 mA and a 50 uA follower on
+  ``missed_n`` cut UP after a missed injection at +130 ps from 114 to
+  73 ps at tt_27C (intermediate circuit). With the slave at 0.2 mA and the
+  follower at 0.1 mA, UP came back to 105 ps.
+- The data taps' capacitors scaled only with the load resistance left the
+  taps about 28 ps apart and EARLY's flip at -6 ps at tt_27C (window sweep
+  in 4 ps steps, intermediate circuit), because the devices' own
+  capacitance does not fall with their current. Capacitors of 1.5 um
+  brought INWIN back to -21 and +23 ps around a flip at -1 ps.
 
 Pump and filter
 ---------------
