@@ -111,7 +111,7 @@ Xmf8 arm2n iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1
 Xqf3 vcc missed_n missn2 vss npn13G2 Nx=1
 Xmf3 missn2 iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1
 Xqf4 vcc sel_p sel2 vss npn13G2 Nx=1
-Xmf4 sel2 iref vss vss sg13_hv_nmos w=3u l=0.45u ng=1 m=1
+Xmf4 sel2 iref vss vss sg13_hv_nmos w=3u l=0.45u ng=1 m=1  ; 50 uA
 Xqf7 vcc divn_n divb2 vss npn13G2 Nx=1
 Xmf7 divb2 iref vss vss sg13_hv_nmos w=3u l=0.45u ng=1 m=1
 Xqf6 kcol ckr_p ckr2 vss npn13G2 Nx=1
@@ -151,7 +151,7 @@ Xqz1 dn2_p dn1_n zt vss npn13G2 Nx=1
 Xqz2 dn2_p dl_n zt vss npn13G2 Nx=1
 Xqz3 dn2_n vbb zt vss npn13G2 Nx=1
 Xmz zt iref spump vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3  ; 0.3 mA
-Xrz1 vcc dn2_p vss rppd w=0.5u l=1.7u b=0
+Xrz1 vcc dn2_p vss rppd w=0.5u l=1.7u b=0  ; 1k, 0.3 V into the pump's followers
 Xrz2 vcc dn2_n vss rppd w=0.5u l=1.7u b=0
 
 * SAMPLER GATES WITH SWAP
@@ -166,7 +166,7 @@ Xqs3 ds_p vbb s1a vss npn13G2 Nx=1
 Xqs4 s1a sel2 s1at vss npn13G2 Nx=1
 Xqs5 s1a divb2 s1at vss npn13G2 Nx=1
 Xqs6 ds_c vbb2 s1at vss npn13G2 Nx=1
-Xms1a s1at iref ssw0 vss sg13_hv_nmos w=15u l=0.45u ng=1 m=1
+Xms1a s1at iref ssw0 vss sg13_hv_nmos w=15u l=0.45u ng=1 m=1  ; 0.25 mA, 0.37 V on 1.5k
 Xqs7 ds_n ckr_p s1b vss npn13G2 Nx=1
 Xqs13 ds_n missed_p s1b vss npn13G2 Nx=1
 Xqs8 ds_n ds_p s1b vss npn13G2 Nx=1
@@ -204,7 +204,7 @@ Xcc cs_p cs_n cap_cmim w=1.7u l=1.7u
 * through equal delays. One clock net serves all three masters and both slaves.
 Xqb7 c0_n cs_p b0t vss npn13G2 Nx=1
 Xqb8 c0_p cs_n b0t vss npn13G2 Nx=1
-Xmb0 b0t iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=2
+Xmb0 b0t iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=2  ; 0.2 mA as the data buffers
 Xrb5 vcc c0_p vss rppd w=0.5u l=2.7u b=0
 Xrb6 vcc c0_n vss rppd w=0.5u l=2.7u b=0
 Xcb0 c0_p c0_n cap_cmim w=2.4u l=2.4u
@@ -299,7 +299,7 @@ Xqm3 mq_n mq_p mqh vss npn13G2 Nx=1
 Xqm4 mq_p mq_n mqh vss npn13G2 Nx=1
 Xqm5 mqh ckr2 mt vss npn13G2 Nx=1
 Xqm6 mqt vbb2 mt vss npn13G2 Nx=1
-Xmm mt iref smis vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1
+Xmm mt iref smis vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1  ; 0.1 mA, 0.3 V on 3k
 Xrm1 vcc mq_p vss rppd w=0.5u l=5.6u b=0
 Xrm2 vcc mq_n vss rppd w=0.5u l=5.6u b=0
 Xqv1 missed_n mq_p mvt vss npn13G2 Nx=1
