@@ -46,9 +46,9 @@ Xqr3 ckr_n vbb mr_a vss npn13G2 Nx=1
 Xqr4 ckr_p vbb mr_a vss npn13G2 Nx=1
 Xqr5 mr_b vbb2 mr_t vss npn13G2 Nx=1
 Xqr6 mr_a vbb3 mr_t vss npn13G2 Nx=1
-Xmr mr_t iref vss vss sg13_hv_nmos w=15u l=0.45u ng=1 m=1  ; 0.25 mA
-Xrr1 vcc ckr_p vss rppd w=0.5u l=2.7u b=0  ; 1.5k
-Xrr2 vcc ckr_n vss rppd w=0.5u l=2.7u b=0
+Xmr mr_t iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3  ; 0.3 mA
+Xrr1 vcc ckr_p vss rppd w=0.5u l=2.2u b=0  ; 1.27k
+Xrr2 vcc ckr_n vss rppd w=0.5u l=2.2u b=0
 
 * DUMMY MUX, CLKOUT ON THE A SIDE
 Xqo1 cko_n vbb mo_b vss npn13G2 Nx=1
@@ -57,9 +57,9 @@ Xqo3 cko_n clkout_p mo_a vss npn13G2 Nx=1
 Xqo4 cko_p clkout_n mo_a vss npn13G2 Nx=1
 Xqo5 mo_b vbb3 mo_t vss npn13G2 Nx=1
 Xqo6 mo_a vbb2 mo_t vss npn13G2 Nx=1
-Xmo mo_t iref vss vss sg13_hv_nmos w=15u l=0.45u ng=1 m=1
-Xro1 vcc cko_p vss rppd w=0.5u l=2.7u b=0
-Xro2 vcc cko_n vss rppd w=0.5u l=2.7u b=0
+Xmo mo_t iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3
+Xro1 vcc cko_p vss rppd w=0.5u l=2.2u b=0
+Xro2 vcc cko_n vss rppd w=0.5u l=2.2u b=0
 
 * WINDOW
 * Normal group: open while CLKIN, CLKOUT and DIV_N are all low.

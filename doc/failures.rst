@@ -264,11 +264,12 @@ Detector
   in 4 ps steps, intermediate circuit), because the devices' own
   capacitance does not fall with their current. Capacitors of 1.5 um
   brought INWIN back to -21 and +23 ps around a flip at -1 ps.
-- With the scaled detector the release deck's pseudo-transient start in
-  1 ns steps went to NaN at ff_m40C (``signoff sim`` release), and so did
-  the start of its planted-fault copy at ss_125C. The release bench now
-  takes the careful start in 50 ps steps, as the trim sweep and the
-  crossings do.
+- With the dummy MUX at 0.25 mA the release deck's pseudo-transient start
+  in 1 ns steps went to NaN at ff_m40C (``signoff sim`` release), and its
+  planted-fault copy stopped at ss_125C with a timestep too small at the
+  first step, in the dummy MUX, with the careful start in 50 ps steps as
+  well. With the dummy MUX at 0.3 mA both decks ran at every corner with
+  the bench's own start.
 
 Pump and filter
 ---------------

@@ -232,9 +232,7 @@ ACROSS = (RELEASE - 0.1e-9, RELEASE + 1.5e-9)
 
 def release(corner):
     """Step of VCTRL when boost_on falls in lock."""
-    # With the detector at its lock budget the start in 1 ns steps went to NaN at ff_m40C, so the release
-    # deck takes the careful start, as the trim sweep and the crossings do.
-    run("release", release_deck(corner, careful=True), corner.folder)
+    run("release", release_deck(corner), corner.folder)
     step = release_step(corner.folder)
     print(f"boost release: VCTRL steps {step * 1e3:+.3f} mV", flush=True)
     report("boost_release_mv", abs(step) * 1e3)
