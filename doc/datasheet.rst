@@ -227,23 +227,23 @@ the committed testbenches, not part of CI):
      - ff_m40C
      - Testbench
    * - EARLY's flip point, INWIN's edges (ps)
-     - -1; -21, +23
-     - +1; -25, +35
+     - -3; -23, +23
+     - +1; -27, +35
      - -3; -19, +15
      - ``pdc_tb.sp -D window``
    * - detector current in lock / calibrating / standby (mA, budget 5.9 in lock)
-     - 5.75 / 6.28 / 4.89
-     - 5.68 / 6.20 / 4.84
-     - 5.88 / 6.44 / 5.00
+     - 5.87 / 6.40 / 5.03
+     - 5.79 / 6.30 / 4.95
+     - 6.04 / 6.60 / 5.16
      - ``pdc_tb.sp`` quick cases
    * - t_rst, and DN2's dead zone less t_rst, at -100 ps (ps)
-     - 38, 15
+     - 37, 15
      - 55, 25
-     - 27, 14
+     - 28, 13
      - ``pdc_tb.sp`` quick cases
    * - UP less DN1 after a missed injection at +130 / +200 ps, ``cal_on`` low (ps)
-     - 67 / 121
-     - 47 / 96
+     - 65 / 119
+     - 36 / 91
      - 84 / 127
      - ``pdc_tb.sp`` quick cases
    * - TRIM bleed 10 ns after ``pump_on``, against settled (%)
@@ -326,8 +326,8 @@ and nothing else, so they are not idle-machine figures.
 
 The loop bench took 22.5 CPU minutes at tt_27C, 19.8 at ss_125C and 27.9 at ff_m40C (band search, trim sweep and closed loop), under the 30 minutes a corner past which the specification asks for its two-run form. On an otherwise idle machine the loop bench at ff_m40C took 29.6 CPU minutes (1777 s: band search 36, trim sweep 347, closed loop 1394), a development run of the same commit, so it stays within 30 minutes by 2 % only, and its closed loop took 9 % more than in the loaded CI run. The whole ``.ci/run`` took 28 min 47 s of wall time. An earlier clean-clone run of the same circuits, on a machine that also ran the crossings and the drift run, took 26, 22 and 33 CPU minutes for the loop bench and 34 min 28 s in all. Each bench's ``minutes`` in ``signoff/mdll.toml`` is at least twice its longest corner (blocks 60, release 5, loop 120).
 
-Outside the sign-off run: the pdc testbench's window sweep took 711 to
-742 s of CPU a corner and its quick cases 240 to 315 s, the pump
+Outside the sign-off run: the pdc testbench's window sweep took 734 to
+808 s of CPU a corner and its quick cases 260 to 319 s, the pump
 testbench 402 to 471 s, the filter testbench 48 to 67 s, the divider
 check (``mdllclock.divider``) 617 to 697 s, the enable testbench 153 to
 179 s, the injection testbench 144 to 174 s, the line step testbench

@@ -307,7 +307,7 @@ datasheet names.
        the clock side stand in for the data side's extra sampler inputs, a
        match sized at tt_27C.
      - The pdc testbench's window sweep (-40 to +40 ps in 2 ps steps):
-       EARLY flips 16 to 26 ps inside INWIN at every corner.
+       EARLY flips 16 to 28 ps inside INWIN at every corner.
    * - TR-6
      - Band 0 ran above 2.3 GHz at ff_m40C, so N = 6 could not calibrate
        there, and band 31 had little margin at ss_125C.

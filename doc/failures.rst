@@ -254,16 +254,16 @@ Detector
   so it stays on ``pump_on`` (TR-2). The tails now run at 0.05 to 0.4 mA
   with each load raised to keep its swing, and the dummy input on the last
   data tap runs on ``cal_on`` with EARLY's master. The lock current came to
-  5.75 mA at tt_27C.
+  5.87 mA at tt_27C.
 - In that change MISSED's slave at 0.1 mA and a 50 uA follower on
   ``missed_n`` cut UP after a missed injection at +130 ps from 114 to
   73 ps at tt_27C (intermediate circuit). With the slave at 0.2 mA and the
-  follower at 0.1 mA, UP came back to 105 ps.
+  follower at 0.1 mA, UP is 103 ps there.
 - The data taps' capacitors scaled only with the load resistance left the
   taps about 28 ps apart and EARLY's flip at -6 ps at tt_27C (window sweep
   in 4 ps steps, intermediate circuit), because the devices' own
   capacitance does not fall with their current. Capacitors of 1.5 um
-  brought INWIN back to -21 and +23 ps around a flip at -1 ps.
+  brought INWIN back to -23 and +23 ps around a flip at -3 ps.
 - With the dummy MUX at 0.25 mA the release deck's pseudo-transient start
   in 1 ns steps went to NaN at ff_m40C (``signoff sim`` release), and its
   planted-fault copy stopped at ss_125C with a timestep too small at the
