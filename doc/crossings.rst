@@ -81,8 +81,14 @@ Every block but the bias ran at every crossing. The findings:
   ring-shaped clocks went in. The pump's DN2 idle side reaches 1.76 to
   2.12 V VCE at every crossing, and with DN1's dump side and the UP driver
   1 to 4 pump npn are over 1.4 V (open item ``pump_vce``). The detector's
-  highest VCE is 1.404 V (``xpdc.xqp5``, typical_cold_high), 1.39 V or
-  less elsewhere (open item ``pdc_vce``), from the same runs.
+  highest VCE was 1.404 V (``xpdc.xqp5``, typical_cold_high) in the same
+  runs. After its currents were scaled to the lock budget, the release
+  deck ran again at the six crossings
+  (``python3 -m mdllclock.crossings --jobs 1 --block "pdc, pump and
+  filter"``, ring-shaped CLKOUT). The detector's highest VCE is then
+  1.364 V (``xpdc.xqp5``, typical_cold_high) and 1.35 V or less
+  elsewhere, and the release step is 0.51 to 3.66 mV. The table below
+  still holds the earlier run.
 - The dividers' highest VCE is 1.409 V (``xdiv34.xb1c1``,
   typical_cold_high), 1.39 V or less elsewhere (open item ``div_vce``).
   The divider testbench's own checks are made by ``mdllclock.divider`` at
