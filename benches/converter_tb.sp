@@ -1,7 +1,7 @@
 * CML-to-CMOS converter testbench (run with a corner header first on the command line)
 .include circuits/converter.sp
 .include benches/drvconv/iref_source.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .options method=trap xmu=0.4
 
 * SUPPLIES

@@ -1,5 +1,5 @@
 * Enable testbench for the detector and pump: pump_on and cal_on toggled in lock (run with a corner header first on the command line)
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include circuits/bias.sp
 .include circuits/level.sp
 .include circuits/pdc.sp

@@ -177,9 +177,10 @@ def ring_residual(reference, rises, falls):
         SETTLED[0], " ".join(f"{error * 1e12:+.2f}" for error in errors)), flush=True)
     if not np.all(np.isfinite(errors)):
         raise ValueError("a reference period does not hold N output periods, so an injection was missed")
-    leads = np.concatenate((np.full(first, math.nan), measure.ring_leads(rises, reference[first:], T_OUT)))
+    # The first injection after the divider's release comes with no ring edge of its own near it.
+    leads = np.concatenate((np.full(SETTLED[0], math.nan), measure.ring_leads(rises, reference[SETTLED[0]:], T_OUT)))
     print("ring leads from reference edge {}: {}".format(
-        first, " ".join(f"{lead * 1e12:+.2f}" for lead in leads[first:])), flush=True)
+        SETTLED[0], " ".join(f"{lead * 1e12:+.2f}" for lead in leads[SETTLED[0]:])), flush=True)
     return measure.largest_magnitude(residuals(leads, reference))
 
 
