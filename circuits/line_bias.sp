@@ -28,15 +28,15 @@ Xcopy dacref sum vcc vcc sg13_hv_pmos w=3.6u l=0.45u m=1 ; half of unit plus fin
 * and the drains keep the headroom of the tail line diode.
 * The mirrors are kept at 0.6 um. At 0.45 um their output conductance lets band 0 rise with dacout
 * at ff -40C, and band 0 then spreads too far between corners to fit the 2.3 GHz limit.
-Xdacref dacref dacref sref vss sg13_hv_nmos w=1.2u l=0.6u m=17 ; unit 1/17, band 31 over 3.3 GHz at ss 125C
-Xbase dacout dacref sbase vss sg13_hv_nmos w=1.2u l=0.6u m=10 ; floor, band 0 under 2.3 GHz at ff -40C
+Xdacref dacref dacref sref vss sg13_hv_nmos w=1.2u l=0.6u m=22 ; unit 1/22, band 31 over 3.3 GHz at ss 125C
+Xbase dacout dacref sbase vss sg13_hv_nmos w=1.2u l=0.6u m=9 ; floor, band 0 under 2.3 GHz at ff -40C
 Xb0 dacout dacref s0 vss sg13_hv_nmos w=1.2u l=0.6u m=1
 Xb1 dacout dacref s1 vss sg13_hv_nmos w=1.2u l=0.6u m=2
 Xb2 dacout dacref s2 vss sg13_hv_nmos w=1.2u l=0.6u m=4
 Xb3 dacout dacref s3 vss sg13_hv_nmos w=1.2u l=0.6u m=8
 Xb4 dacout dacref s4 vss sg13_hv_nmos w=1.2u l=0.6u m=16
-Xsref sref vdd vss vss sg13_hv_nmos w=2u l=0.45u m=17
-Xsbase sbase vdd vss vss sg13_hv_nmos w=2u l=0.45u m=10
+Xsref sref vdd vss vss sg13_hv_nmos w=2u l=0.45u m=22
+Xsbase sbase vdd vss vss sg13_hv_nmos w=2u l=0.45u m=9
 Xs0 s0 band0 vss vss sg13_hv_nmos w=2u l=0.45u m=1
 Xs1 s1 band1 vss vss sg13_hv_nmos w=2u l=0.45u m=2
 Xs2 s2 band2 vss vss sg13_hv_nmos w=2u l=0.45u m=4
@@ -62,7 +62,7 @@ Xrepp rep vload vcc vcc sg13_hv_pmos w=8u l=0.45u ng=2 ; two fingers of a load
 Xrepr vcc rep vss rppd w=1u l=23.2u b=0 ; 8x the load resistor
 * The load drop is a fixed share of VCC, which offsets part of the supply's effect on speed.
 * The tap sits 20 mV below the 450 mV target to take up the amplifier's systematic offset.
-Xtop vcc swing vss rhigh w=1u l=11.6u b=0 ; 0.19 of VCC
+Xtop vcc swing vss rhigh w=1u l=10u b=0 ; 0.17 of VCC
 Xbottom swing vss vss rhigh w=1u l=50u b=0
 
 * LOAD AMPLIFIER
