@@ -37,7 +37,7 @@ Subcircuits
    * - mux
      - a_p a_n b_p b_n sel_p sel_n out_p out_n itail vload vcc vdd vss
    * - delay
-     - in_p in_n out_p out_n itail vload vcc vdd vss
+     - in_p in_n out_p out_n itail vload vcc vdd vss (parameter ``out_scale``, default 1)
    * - line_bias
      - band0 band1 band2 band3 band4 vctrl iref line_on itail vload vcc vdd vss
    * - ring
@@ -80,3 +80,83 @@ Behaviour at the pins
 - ``trim`` is an offset-binary code. Code 32 bleeds nothing, and each
   step moves 125 nA, positive into VCTRL for codes above 32.
 - ``band`` is binary, ``band4`` the MSB. A higher code is faster.
+
+Ring and line bias
+------------------
+
+The ring has three elements (MUX, D1, D2) and five light CML gates. Each
+delay cell is two gates in series, and the MUX is one two-level gate. A
+light gate is the line bias replica's own copy: an npn13G2 pair at
+Nx = 1, a 12 um hv NMOS tail, and per side an 8 um triode PMOS in
+parallel with a 23.2 um rppd. No capacitor loads a gate beyond 5 fF of
+wire per side and the next gate, so every gate settles well before the
+reference edge arrives. The second gate of D2 drives CLKOUT, which carries
+the MUX, the dividers, the detector and the driver, so D2 is placed with
+``out_scale=3`` (three times the tail and load, the same swing). The one
+crossed pair sits between the MUX and D1.
+
+The tail line carries the band current to every gate. The band DAC sets
+9 + BAND units of 1/22 of the reference, and VCTRL adds a fine share of
+the same current through a follower into rppd, so a higher VCTRL gives a
+faster ring. The follower's gate sits behind an 11 kOhm rhigh and a
+cap_cmim to vss, a pole that keeps R1's proportional kick (about 0.2 V
+for 65 ps) out of the ring within the reference period. The replica
+holds the load drop at 0.17 VCC, about 300 mV per side at CLKOUT.
+
+The fine share is the same in every band. N·dT/dV in the searched band
+spreads from 243 to 309 ps/V over the corners. Its highest figure is at
+tt_27C in band 13, between ss_125C (band 27) and ff_m40C (band 5), so a
+share that moved with the band code would not level it.
+
+We take the line figures from the blocks bench and the other figures from
+development copies of the line and injection decks, all on the
+schematic. The ring current is the ring's own supply current (gates,
+line bias and replica) with the ring in the band that the search picks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_27C
+     - ss_125C
+     - ff_m40C
+   * - band 0 at 0.8 V (GHz)
+     - 1.566
+     - 1.195
+     - 2.083
+   * - band 31 at 1.8 V (GHz)
+     - 4.846
+     - 3.573
+     - 6.415
+   * - least band overlap (%)
+     - 38.4
+     - 42.1
+     - 35.6
+   * - bands holding 3.2 GHz
+     - 13 to 15
+     - 25 to 30
+     - 5 to 7
+   * - bands holding 2.4 GHz
+     - 6 to 7
+     - 14 to 16
+     - 1 to 2
+   * - band of the search
+     - 13
+     - 27
+     - 5
+   * - fine range in that band (%)
+     - 10.98
+     - 10.06
+     - 11.55
+   * - N·dT/dV at 0.8 V and 1.8 V (ps/V)
+     - 309 / 287
+     - 254 / 243
+     - 283 / 255
+   * - pole at the fine input (MHz)
+     - 46.0
+     - 42.4
+     - 58.0
+   * - peak npn VCE in the line deck (V)
+     - 1.10
+     - 1.01
+     - 1.16

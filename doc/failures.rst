@@ -64,6 +64,35 @@ Ring and line bias
   corner and band in development DC sweeps of the line bias), so the spread
   comes from the ring's frequency-to-current law at each corner's band. A
   fine share that grows with the band code would level it and is not built.
+- The three slow RC stages (300 fF of MIM per side) left the ring's error
+  after an injection at -1.0 to -1.4 times its error before it within
+  30 ps of lock, a period-two orbit at ss_125C and ff_m40C (the review of
+  the loop at the corners, CR-1). Each stage was still mid-swing from the
+  ring's last edge when the reference edge passed. The stages were
+  replaced by five light gates with no load capacitors (two in each delay
+  cell, one in the MUX), with D2's output gate three times as wide.
+- Under trap the pseudo-transient start stopped with "timestep too small"
+  in development line and injection decks. The start now runs under Gear
+  and the transient after it under trap.
+- The new ring ran at 279.6 ps with the real divider and detector on
+  CLKOUT (tt_27C, band 13 at 1.3 V, development injection deck with SEL
+  held low), but at 312.5 ps in the line bench, whose three 0.9 mA pair
+  loads stood in for them. The light gates feel the input capacitance of
+  every load, so the band search of the blocks bench would have picked a
+  band whose real fine range missed 3.2 GHz. One pair load at 0.5 mA now
+  stands in for the detector and both dividers and gave 282.5 ps in the
+  same deck.
+- With the lighter load band 0 at 0.8 V ran at 2.37 GHz at ff_m40C
+  (development line deck), over the 2.3 GHz row. The band unit went from
+  1/17 to 1/22 of the reference and the floor from 11 to 9 units, which
+  gave 2.083 GHz there and 3.573 GHz for band 31 at 1.8 V at ss_125C
+  (blocks bench). The load drop went from 0.19 to 0.17 VCC at the same
+  time, because the settled gates swung 335 to 370 mV per side.
+- The fine input's pole came out at 37.8, 46.4 and 57.3 MHz (ss_125C,
+  tt_27C, ff_m40C, AC run of the line bias) with an rppd, because rppd and
+  cap_cmim together spread 1.53 to 1 over the corners against the 1.5 to
+  1 of the 40 to 60 MHz window. An rhigh, which spreads 1.11 to 1 where
+  rppd spreads 1.25 to 1, gave 42.4, 46.0 and 58.0 MHz.
 
 Divider
 -------
