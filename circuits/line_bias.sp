@@ -28,14 +28,14 @@ Xcopy dacref sum vcc vcc sg13_hv_pmos w=3.6u l=0.45u m=1 ; half of unit plus fin
 * and the drains keep the headroom of the tail line diode.
 * The mirrors are kept at 0.6 um. At 0.45 um their output conductance lets band 0 rise with dacout
 * at ff -40C, and band 0 then spreads too far between corners to fit the 2.3 GHz limit.
-Xdacref dacref dacref sref vss sg13_hv_nmos w=1.2u l=0.6u m=22 ; unit 1/22, band 31 over 3.3 GHz at ss 125C
+Xdacref dacref dacref sref vss sg13_hv_nmos w=1.2u l=0.6u m=24 ; unit 1/24, band 31 over 3.3 GHz at ss 125C
 Xbase dacout dacref sbase vss sg13_hv_nmos w=1.2u l=0.6u m=9 ; floor, band 0 under 2.3 GHz at ff -40C
 Xb0 dacout dacref s0 vss sg13_hv_nmos w=1.2u l=0.6u m=1
 Xb1 dacout dacref s1 vss sg13_hv_nmos w=1.2u l=0.6u m=2
 Xb2 dacout dacref s2 vss sg13_hv_nmos w=1.2u l=0.6u m=4
 Xb3 dacout dacref s3 vss sg13_hv_nmos w=1.2u l=0.6u m=8
 Xb4 dacout dacref s4 vss sg13_hv_nmos w=1.2u l=0.6u m=16
-Xsref sref vdd vss vss sg13_hv_nmos w=2u l=0.45u m=22
+Xsref sref vdd vss vss sg13_hv_nmos w=2u l=0.45u m=24
 Xsbase sbase vdd vss vss sg13_hv_nmos w=2u l=0.45u m=9
 Xs0 s0 band0 vss vss sg13_hv_nmos w=2u l=0.45u m=1
 Xs1 s1 band1 vss vss sg13_hv_nmos w=2u l=0.45u m=2

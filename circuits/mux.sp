@@ -3,7 +3,7 @@
 * SELECT SHIFT
 Xe1 vcc sel_p shift_p vss npn13G2 Nx=1
 Xe2 vcc sel_n shift_n vss npn13G2 Nx=1
-Xs1 shift_p itail vss vss sg13_hv_nmos w=6u l=0.45u ng=1 ; half the MUX tail
+Xs1 shift_p itail vss vss sg13_hv_nmos w=6u l=0.45u ng=1 ; a quarter of the MUX tail
 Xs2 shift_n itail vss vss sg13_hv_nmos w=6u l=0.45u ng=1
 
 * SELECT PAIR
@@ -17,12 +17,15 @@ Xq3 out_n b_p emit_b vss npn13G2 Nx=1
 Xq4 out_p b_n emit_b vss npn13G2 Nx=1
 
 * LOADS AND TAIL
-* One light gate, with the same load and tail as a delay cell's first gate.
-Xm1 out_n vload vcc vcc sg13_hv_pmos w=8u l=0.45u ng=2
-Xm2 out_p vload vcc vcc sg13_hv_pmos w=8u l=0.45u ng=2
-Xr1 vcc out_n vss rppd w=1u l=23.2u b=0
-Xr2 vcc out_p vss rppd w=1u l=23.2u b=0
-Xt tail itail vss vss sg13_hv_nmos w=12u l=0.45u ng=2
+* Twice a light gate. SEL falls about 30 ps after the later of CLKIN and the ring's own edge, and
+* the select pair's return to the ring path dents the output while it is still rising. At one light
+* gate the dent moved the injected edge by half the ring's error (r near -0.7 at tt_27C), and at
+* twice the current the output has risen before SEL falls.
+Xm1 out_n vload vcc vcc sg13_hv_pmos w=16u l=0.45u ng=4
+Xm2 out_p vload vcc vcc sg13_hv_pmos w=16u l=0.45u ng=4
+Xr1 vcc out_n vss rppd w=2u l=23.2u b=0
+Xr2 vcc out_p vss rppd w=2u l=23.2u b=0
+Xt tail itail vss vss sg13_hv_nmos w=24u l=0.45u ng=4
 
 Cw1 out_p vss 5f ; wire to D1
 Cw2 out_n vss 5f
