@@ -84,19 +84,21 @@ Behaviour at the pins
 Ring and line bias
 ------------------
 
-The ring has three elements (MUX, D1, D2) and five light CML gates. Each
-delay cell is two gates in series, and the MUX is one two-level gate. A
-light gate is the line bias replica's own copy: an npn13G2 pair at
+The ring has three elements (MUX, D1, D2) and five CML gates. Each delay
+cell is two gates in series, and the MUX is one two-level gate. A light
+gate is the line bias replica's own copy: an npn13G2 pair at
 Nx = 1, a 12 um hv NMOS tail, and per side an 8 um triode PMOS in
 parallel with a 23.2 um rppd. No capacitor loads a gate beyond 5 fF of
 wire per side and the next gate, so every gate settles well before the
 reference edge arrives. The second gate of D2 drives CLKOUT, which carries
 the MUX, the dividers, the detector and the driver, so D2 is placed with
-``out_scale=3`` (three times the tail and load, the same swing). The one
-crossed pair sits between the MUX and D1.
+``out_scale=3`` (three times the tail and load, the same swing). The MUX
+is twice a light gate, so that its output has finished rising before SEL
+falls (SEL falls about 30 ps after the later of CLKIN and the ring's own
+edge). The one crossed pair sits between the MUX and D1.
 
 The tail line carries the band current to every gate. The band DAC sets
-9 + BAND units of 1/22 of the reference, and VCTRL adds a fine share of
+9 + BAND units of 1/24 of the reference, and VCTRL adds a fine share of
 the same current through a follower into rppd, so a higher VCTRL gives a
 faster ring. The follower's gate sits behind an 11 kOhm rhigh and a
 cap_cmim to vss, a pole that keeps R1's proportional kick (about 0.2 V

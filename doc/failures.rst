@@ -93,6 +93,21 @@ Ring and line bias
   cap_cmim together spread 1.53 to 1 over the corners against the 1.5 to
   1 of the 40 to 60 MHz window. An rhigh, which spreads 1.11 to 1 where
   rppd spreads 1.25 to 1, gave 42.4, 46.0 and 58.0 MHz.
+- With the MUX at one light gate the ring's error after an injection was
+  -0.6 to -0.7 times its error before it at tt_27C (development injection
+  deck with the real divider, detector and driver, band 13 near 312.5 ps).
+  The ring's own gates kept almost nothing of the error (slopes under
+  0.04), but the MUX's delay from CLKIN fell by half of any lag. SEL falls
+  about 30 ps after the later of CLKIN and the ring's own edge, and the
+  select pair's return to the ring path dented the MUX output while it
+  was still rising, so a later ring edge gave an earlier injected edge.
+  Four times the select follower current changed nothing (-0.74), and a
+  neutralizing pair on the ring input made it worse (-0.99). A MUX at
+  twice the current finishes its rise before SEL falls. It gave -0.07 at
+  tt_27C with the stronger followers, and -0.10 and -0.09 at ss_125C and
+  ff_m40C with the followers as before (fits over five kicks, with the
+  ring 20 to 30 ps early). Its speed moved band 0 at
+  0.8 V at ff_m40C to 2.16 GHz, so the band unit went to 1/24.
 
 Divider
 -------
