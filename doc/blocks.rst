@@ -106,14 +106,17 @@ for 65 ps) out of the ring within the reference period. The replica
 holds the load drop at 0.17 VCC, about 300 mV per side at CLKOUT.
 
 The fine share is the same in every band. N·dT/dV in the searched band
-spreads from 243 to 309 ps/V over the corners. Its highest figure is at
-tt_27C in band 13, between ss_125C (band 27) and ff_m40C (band 5), so a
-share that moved with the band code would not level it.
+spreads from 240 to 320 ps/V over the corners, against 217 to 358 ps/V
+for the first ring. A share that falls with the band code would raise
+the low bands that ff_m40C picks, which already have the highest gain,
+so it is not built.
 
 We take the line figures from the blocks bench and the other figures from
 development copies of the line and injection decks, all on the
 schematic. The ring current is the ring's own supply current (gates,
-line bias and replica) with the ring in the band that the search picks.
+line bias and replica) with the ring near 3.2 GHz in the band that the
+search picks. Peak VCE covers every npn of the ring in the line deck at
+band 0 and band 31, and at ss_125C it was taken with VCC at 2.625 V.
 
 .. list-table::
    :header-rows: 1
@@ -123,42 +126,66 @@ line bias and replica) with the ring in the band that the search picks.
      - ss_125C
      - ff_m40C
    * - band 0 at 0.8 V (GHz)
-     - 1.566
-     - 1.195
-     - 2.083
+     - TT_LOW
+     - 1.275
+     - 2.164
    * - band 31 at 1.8 V (GHz)
-     - 4.846
-     - 3.573
-     - 6.415
+     - TT_HIGH
+     - 3.649
+     - 6.627
    * - least band overlap (%)
-     - 38.4
-     - 42.1
+     - TT_OVERLAP
+     - 43.7
      - 35.6
    * - bands holding 3.2 GHz
-     - 13 to 15
-     - 25 to 30
-     - 5 to 7
+     - TT_32
+     - 24 to 29
+     - 5 to 6
    * - bands holding 2.4 GHz
-     - 6 to 7
-     - 14 to 16
-     - 1 to 2
+     - TT_24
+     - 13 to 16
+     - 1
    * - band of the search
-     - 13
-     - 27
+     - TT_BAND
+     - 26
      - 5
    * - fine range in that band (%)
-     - 10.98
-     - 10.06
-     - 11.55
+     - TT_FINE
+     - 10.2
+     - 11.67
    * - N·dT/dV at 0.8 V and 1.8 V (ps/V)
-     - 309 / 287
-     - 254 / 243
-     - 283 / 255
+     - TT_GAIN
+     - 266 / 240
+     - 320 / 285
    * - pole at the fine input (MHz)
      - 46.0
      - 42.4
      - 58.0
-   * - peak npn VCE in the line deck (V)
-     - 1.10
-     - 1.01
+   * - ring current near 3.2 GHz (mA)
+     - 2.36
+     - 2.61
+     - 2.37
+   * - CLKOUT swing per side (mV)
+     - 284
+     - 290
+     - 291
+   * - peak npn VCE (V)
+     - 1.08
+     - 1.00
      - 1.16
+   * - injection residual r, per kick
+     - -0.45 to -0.74
+     - not run
+     - -0.38 to -0.92
+
+The injection residual comes from the injection bench's waveforms (ring
+and real divider, ideal VCTRL, free-running period within 0.5 ps of
+312.5 ps) and is the change of the ring's next own edge lead on CLKIN per
+unit change of this one, for each of six reference kicks. It misses the
+0.3 limit. The ring's own gates keep almost none of the error, and what
+is left comes from the MUX at SEL's fall (see the failure notes). At
+tt_27C the bench printed no figure, because the ring's edge was still
+more than half a period from CLKIN at the first counted reference edge,
+and the figures here are taken from its kept waveforms from the next
+edge on. At ff_m40C the bench stopped at the fourth kick, where the
+lead reached +38.8 ps.

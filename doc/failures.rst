@@ -108,6 +108,20 @@ Ring and line bias
   ff_m40C with the followers as before (fits over five kicks, with the
   ring 20 to 30 ps early). Its speed moved band 0 at
   0.8 V at ff_m40C to 2.16 GHz, so the band unit went to 1/24.
+- The twice-wide MUX still missed the 0.3 limit once the ring's own edge
+  lagged CLKIN, as it does with the free-running period at 312.5 ps. The
+  injection bench gave r = -0.45 to -0.74 over six kicks at tt_27C (band
+  13, 1.300 V, leads -9 to +39 ps) and -0.38 to -0.92 at ff_m40C (band 5,
+  1.486 V) before its lead left the 30 ps of lock. The MUX crossed zero
+  24 ps after CLKIN when SEL fell late, and 35 ps when SEL fell 22 ps
+  after CLKIN, and D1 and D2 followed the dented MUX output with another
+  quarter of the lag. A bleed of 10 % of the MUX tail on each idle
+  emitter node, so that the select pair's return finds it near its
+  working level, gave -0.48 at tt_27C (development injection deck, fit
+  over five kicks). These are the three attempts on r (one light gate,
+  twice a light gate, the bleed), and the twice-wide MUX without the
+  bleed is kept. SEL's fall about 30 ps after the later of CLKIN and the
+  ring's own edge is set by the divider and is the next thing to move.
 
 Divider
 -------
