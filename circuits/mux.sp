@@ -25,7 +25,7 @@ Xm1 out_n vload vcc vcc sg13_hv_pmos w=16u l=0.45u ng=4
 Xm2 out_p vload vcc vcc sg13_hv_pmos w=16u l=0.45u ng=4
 Xr1 vcc out_n vss rppd w=2u l=23.2u b=0
 Xr2 vcc out_p vss rppd w=2u l=23.2u b=0
-Xt tail itail vss vss sg13_hv_nmos w=24u l=0.45u ng=4
+Xt tail itail vss vss sg13_hv_nmos w=24u l=0.45u ng=4 ; about 0.2 mA: 27 ps into one gate, tables
 
 Cw1 out_p vss 5f ; wire to D1
 Cw2 out_n vss 5f
