@@ -93,9 +93,8 @@ wire per side and the next gate, so every gate settles well before the
 reference edge arrives. The second gate of D2 drives CLKOUT, which carries
 the MUX, the dividers, the detector and the driver, so D2 is placed with
 ``out_scale=3`` (three times the tail and load, the same swing). The MUX
-is twice a light gate, so that its output has finished rising before SEL
-falls (SEL falls about 30 ps after the later of CLKIN and the ring's own
-edge). The one crossed pair sits between the MUX and D1.
+is twice a light gate, to shorten its rise before SEL falls (SEL falls
+about 30 ps after the later of CLKIN and the ring's own edge). The one crossed pair sits between the MUX and D1.
 
 The tail line carries the band current to every gate. The band DAC sets
 9 + BAND units of 1/24 of the reference, and VCTRL adds a fine share of
@@ -111,12 +110,14 @@ for the first ring. A share that falls with the band code would raise
 the low bands that ff_m40C picks, which already have the highest gain,
 so it is not built.
 
-We take the line figures from the blocks bench and the other figures from
-development copies of the line and injection decks, all on the
-schematic. The ring current is the ring's own supply current (gates,
+We take the line figures from the blocks bench, the CLKOUT swing at
+tt_27C and ff_m40C and the injection residual from the injection bench,
+and the other figures from development copies of the line and injection
+decks, all on the schematic. The ring current is the ring's own supply current (gates,
 line bias and replica) with the ring near 3.2 GHz in the band that the
-search picks. Peak VCE covers every npn of the ring in the line deck at
-band 0 and band 31, and at ss_125C it was taken with VCC at 2.625 V.
+search picks. Peak VCE covers every npn of the ring in the line deck (band 13 at
+tt_27C, bands 0 and 31 and the searched band at the other corners), and
+at ss_125C it was taken with VCC at 2.625 V.
 
 .. list-table::
    :header-rows: 1
@@ -126,35 +127,35 @@ band 0 and band 31, and at ss_125C it was taken with VCC at 2.625 V.
      - ss_125C
      - ff_m40C
    * - band 0 at 0.8 V (GHz)
-     - TT_LOW
+     - 1.669
      - 1.275
      - 2.164
    * - band 31 at 1.8 V (GHz)
-     - TT_HIGH
+     - 4.964
      - 3.649
      - 6.627
    * - least band overlap (%)
-     - TT_OVERLAP
+     - 38.2
      - 43.7
      - 35.6
    * - bands holding 3.2 GHz
-     - TT_32
+     - 12 to 15
      - 24 to 29
      - 5 to 6
    * - bands holding 2.4 GHz
-     - TT_24
+     - 5 to 7
      - 13 to 16
      - 1
    * - band of the search
-     - TT_BAND
+     - 13
      - 26
      - 5
    * - fine range in that band (%)
-     - TT_FINE
+     - 10.94
      - 10.2
      - 11.67
    * - N·dT/dV at 0.8 V and 1.8 V (ps/V)
-     - TT_GAIN
+     - 290 / 274
      - 266 / 240
      - 320 / 285
    * - pole at the fine input (MHz)
