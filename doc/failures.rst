@@ -64,6 +64,64 @@ Ring and line bias
   corner and band in development DC sweeps of the line bias), so the spread
   comes from the ring's frequency-to-current law at each corner's band. A
   fine share that grows with the band code would level it and is not built.
+- The three slow RC stages (300 fF of MIM per side) left the ring's error
+  after an injection at -1.0 to -1.4 times its error before it within
+  30 ps of lock, a period-two orbit at ss_125C and ff_m40C (the review of
+  the loop at the corners, CR-1). Each stage was still mid-swing from the
+  ring's last edge when the reference edge passed. The stages were
+  replaced by five light gates with no load capacitors (two in each delay
+  cell, one in the MUX), with D2's output gate three times as wide.
+- Under trap the pseudo-transient start stopped with "timestep too small"
+  in development line and injection decks. The start now runs under Gear
+  and the transient after it under trap.
+- The new ring ran at 279.6 ps with the real divider and detector on
+  CLKOUT (tt_27C, band 13 at 1.3 V, development injection deck with SEL
+  held low), but at 312.5 ps in the line bench, whose three 0.9 mA pair
+  loads stood in for them. The light gates feel the input capacitance of
+  every load, so the band search of the blocks bench would have picked a
+  band whose real fine range missed 3.2 GHz. One pair load at 0.5 mA now
+  stands in for the detector and both dividers and gave 282.5 ps in the
+  same deck.
+- With the lighter load band 0 at 0.8 V ran at 2.37 GHz at ff_m40C
+  (development line deck), over the 2.3 GHz row. The band unit went from
+  1/17 to 1/22 of the reference and the floor from 11 to 9 units, which
+  gave 2.083 GHz there and 3.573 GHz for band 31 at 1.8 V at ss_125C
+  (blocks bench). The load drop went from 0.19 to 0.17 VCC at the same
+  time, because the settled gates swung 335 to 370 mV per side.
+- The fine input's pole came out at 37.8, 46.4 and 57.3 MHz (ss_125C,
+  tt_27C, ff_m40C, AC run of the line bias) with an rppd, because rppd and
+  cap_cmim together spread 1.53 to 1 over the corners against the 1.5 to
+  1 of the 40 to 60 MHz window. An rhigh, which spreads 1.11 to 1 where
+  rppd spreads 1.25 to 1, gave 42.4, 46.0 and 58.0 MHz.
+- With the MUX at one light gate the ring's error after an injection was
+  -0.6 to -0.7 times its error before it at tt_27C (development injection
+  deck with the real divider, detector and driver, band 13 near 312.5 ps).
+  The ring's own gates kept almost nothing of the error (slopes under
+  0.04), but the MUX's delay from CLKIN fell by half of any lag. SEL falls
+  about 30 ps after the later of CLKIN and the ring's own edge, and the
+  select pair's return to the ring path dented the MUX output while it
+  was still rising, so a later ring edge gave an earlier injected edge.
+  Four times the select follower current changed nothing (-0.74), and a
+  neutralizing pair on the ring input made it worse (-0.99). A MUX at
+  twice the current finishes its rise before SEL falls. It gave -0.07 at
+  tt_27C with the stronger followers, and -0.10 and -0.09 at ss_125C and
+  ff_m40C with the followers as before (fits over five kicks, with the
+  ring 20 to 30 ps early). Its speed moved band 0 at
+  0.8 V at ff_m40C to 2.16 GHz, so the band unit went to 1/24.
+- The twice-wide MUX still missed the 0.3 limit once the ring's own edge
+  lagged CLKIN, as it does with the free-running period at 312.5 ps. The
+  injection bench gave r = -0.45 to -0.74 over six kicks at tt_27C (band
+  13, 1.300 V, leads -9 to +39 ps) and -0.38 to -0.92 at ff_m40C (band 5,
+  1.486 V) before its lead left the 30 ps of lock. The MUX crossed zero
+  24 ps after CLKIN when SEL fell late, and 35 ps when SEL fell 22 ps
+  after CLKIN, and D1 and D2 followed the dented MUX output with another
+  quarter of the lag. A bleed of 10 % of the MUX tail on each idle
+  emitter node, so that the select pair's return finds it near its
+  working level, gave -0.48 at tt_27C (development injection deck, fit
+  over five kicks). These are the three attempts on r (one light gate,
+  twice a light gate, the bleed), and the twice-wide MUX without the
+  bleed is kept. SEL's fall about 30 ps after the later of CLKIN and the
+  ring's own edge is set by the divider and is the next thing to move.
 
 Divider
 -------
