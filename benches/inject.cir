@@ -35,7 +35,7 @@ Bhold hold_src 0 v = {vdd}*(0.5-0.5*tanh((time-{thold})/20p))
 Rhold hold_src hold 500
 
 * BIAS AND LEVEL SHIFTERS
-Xbias iref_line iref_div2 iref_div34 iref_pdc spare_pump iref_drv spare_conv vmid vfast vcc vdd vss bias
+Xbias iref_line iref_div2 iref_div34 iref_pdc spare_pump iref_drv spare_conv vmid vfast 0 vcc vdd vss bias
 Xspare_pump spare_pump spare_pump vss vss npn13G2 Nx=1
 Xspare_conv spare_conv spare_conv vss vss npn13G2 Nx=1
 Xlevel swap n8 isolate preset_mid preset_fast swap_h swap_hb n8_h n8_hb isolate_h isolate_hb
