@@ -717,7 +717,8 @@ Benches and simulation
   divider's hold is released, with the 100 ps and with a 50 ps
   pseudo-transient step. Its figures above can no longer be reproduced.
   Not mended.
-- In the injection testbench (``benches/inject_tb.sp``) the injected cycle
+- In the first injection testbench (``benches/inject_tb.sp``, since replaced
+  by the injection bench) the injected cycle
   came out short by 18 ps at ss_125C with the bench's SEL timing and by
   8.4 ps with the divider's, because SEL's rise cuts the ring's N-th
   falling transition short inside the MUX. The trim cannot see this. SEL
