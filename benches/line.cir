@@ -34,11 +34,10 @@ Xspare5 spare_conv spare_conv vss vss npn13G2 Nx=1
 Xring clkin_p clkin_n sel_p sel_n clkout_p clkout_n band0 band1 band2 band3 band4 vctrl iref_line line_on
 + vcc vdd vss ring
 
-* CLKOUT LOADS: DETECTOR AND DIVIDERS, DRIVER INTO THE CLOCK LOAD
-* One pair stands in for the detector's dummy MUX and both dividers' clock followers. The light ring
-* gates feel every femtofarad here. At tt_27C this pair ran the ring 1 % slower than the real divider
-* and detector did, where three 0.9 mA pairs had run it 12 % slower.
-Xload clkout_p clkout_n vcc vss pair_load rload=750 rtail=3k
+* CLKOUT LOADS: DETECTOR, DIVIDERS, DRIVER INTO THE CLOCK LOAD
+Xload_pdc clkout_p clkout_n vcc vss pair_load rload=600 rtail=1.6k
+Xload_div2 clkout_p clkout_n vcc vss pair_load rload=600 rtail=1.6k
+Xload_div34 clkout_p clkout_n vcc vss pair_load rload=600 rtail=1.6k
 Xdriver clkout_p clkout_n out_p out_n iref_drv vcc vdd vss driver
 Cload_p out_p 0 200f
 Cload_n out_n 0 200f

@@ -12,12 +12,7 @@ Xunit_on sum line_on unit vss sg13_hv_nmos w=40u l=0.45u ng=4 ; standby cuts the
 * A follower into rppd, with no current sink, keeps headroom at VCTRL = 0.8 V.
 * Its current joins the unit current before the DAC, so the fine step is a fixed share of every band.
 * The follower is kept narrow because its gate-drain charge kicks sum the wrong way on a VCTRL step.
-Xfine sum vfine fine vss sg13_hv_nmos w=20u l=0.45u ng=2
-
-* FINE INPUT POLE
-* About 50 MHz, so that R1's kick of 0.2 V for 65 ps reaches the ring only as its mean.
-Xrpole vctrl vfine vss rhigh w=1u l=7.4u b=0 ; 11 kOhm, rhigh because rppd and cmim together spread 1.53 to 1 over the corners
-Xcpole vfine vss cap_cmim w=14u l=14u ; 0.30 pF with the follower gate
+Xfine sum vctrl fine vss sg13_hv_nmos w=20u l=0.45u ng=2
 Xrf fine fine_on vss rppd w=0.5u l=80.8u b=0 ; 42 kOhm, about 20 uA over the fine range
 Xfine_on fine_on line_on vss vss sg13_hv_nmos w=10u l=0.45u ng=1
 Xsum sum sum vcc vcc sg13_hv_pmos w=3.6u l=0.45u m=2
@@ -28,15 +23,15 @@ Xcopy dacref sum vcc vcc sg13_hv_pmos w=3.6u l=0.45u m=1 ; half of unit plus fin
 * and the drains keep the headroom of the tail line diode.
 * The mirrors are kept at 0.6 um. At 0.45 um their output conductance lets band 0 rise with dacout
 * at ff -40C, and band 0 then spreads too far between corners to fit the 2.3 GHz limit.
-Xdacref dacref dacref sref vss sg13_hv_nmos w=1.2u l=0.6u m=24 ; unit 1/24, band 31 over 3.3 GHz at ss 125C
-Xbase dacout dacref sbase vss sg13_hv_nmos w=1.2u l=0.6u m=9 ; floor, band 0 under 2.3 GHz at ff -40C
+Xdacref dacref dacref sref vss sg13_hv_nmos w=1.2u l=0.6u m=17 ; unit 1/17, band 31 over 3.3 GHz at ss 125C
+Xbase dacout dacref sbase vss sg13_hv_nmos w=1.2u l=0.6u m=11 ; floor, band 0 under 2.3 GHz at ff -40C
 Xb0 dacout dacref s0 vss sg13_hv_nmos w=1.2u l=0.6u m=1
 Xb1 dacout dacref s1 vss sg13_hv_nmos w=1.2u l=0.6u m=2
 Xb2 dacout dacref s2 vss sg13_hv_nmos w=1.2u l=0.6u m=4
 Xb3 dacout dacref s3 vss sg13_hv_nmos w=1.2u l=0.6u m=8
 Xb4 dacout dacref s4 vss sg13_hv_nmos w=1.2u l=0.6u m=16
-Xsref sref vdd vss vss sg13_hv_nmos w=2u l=0.45u m=24
-Xsbase sbase vdd vss vss sg13_hv_nmos w=2u l=0.45u m=9
+Xsref sref vdd vss vss sg13_hv_nmos w=2u l=0.45u m=17
+Xsbase sbase vdd vss vss sg13_hv_nmos w=2u l=0.45u m=11
 Xs0 s0 band0 vss vss sg13_hv_nmos w=2u l=0.45u m=1
 Xs1 s1 band1 vss vss sg13_hv_nmos w=2u l=0.45u m=2
 Xs2 s2 band2 vss vss sg13_hv_nmos w=2u l=0.45u m=4
@@ -62,7 +57,7 @@ Xrepp rep vload vcc vcc sg13_hv_pmos w=8u l=0.45u ng=2 ; two fingers of a load
 Xrepr vcc rep vss rppd w=1u l=23.2u b=0 ; 8x the load resistor
 * The load drop is a fixed share of VCC, which offsets part of the supply's effect on speed.
 * The tap sits 20 mV below the 450 mV target to take up the amplifier's systematic offset.
-Xtop vcc swing vss rhigh w=1u l=10u b=0 ; 0.17 of VCC
+Xtop vcc swing vss rhigh w=1u l=11.6u b=0 ; 0.19 of VCC
 Xbottom swing vss vss rhigh w=1u l=50u b=0
 
 * LOAD AMPLIFIER

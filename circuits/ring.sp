@@ -6,5 +6,5 @@ Xmux clkout_p clkout_n clkin_p clkin_n sel_p sel_n mux_p mux_n itail vload vcc v
 
 * The only crossing of the ring sits between the MUX and D1.
 Xd1 mux_n mux_p d1_p d1_n itail vload vcc vdd vss delay
-Xd2 d1_p d1_n clkout_p clkout_n itail vload vcc vdd vss delay out_scale=3 ; drives CLKOUT's five bases
+Xd2 d1_p d1_n clkout_p clkout_n itail vload vcc vdd vss delay
 .ends ring

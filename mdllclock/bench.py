@@ -35,7 +35,7 @@ STEP_CYCLE = 42
 STEP_SIZE = 20e-12
 LOOP_CYCLES = 72
 STEP = FIRST_EDGE + (4 + STEP_CYCLE) * T_REF - 0.625e-9
-LOOP_STEP = "4p"
+LOOP_STEP = "5p"
 
 
 def bits(code, width):
