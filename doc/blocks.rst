@@ -1,5 +1,6 @@
 Block ports
-====
+===========
+
 Every analog block is one subcircuit in ``circuits/``, named as its file.
 The pin order below is binding, because the top level ``circuits/mdll.sp``
 and the benches instantiate the blocks by position. Every subcircuit ends
@@ -36,7 +37,7 @@ Subcircuits
    * - mux
      - a_p a_n b_p b_n sel_p sel_n out_p out_n itail vload vcc vdd vss
    * - delay
-     - in_p in_n out_p out_n itail vload vcc vdd vss (parameter ``out_scale``, default 1)
+     - in_p in_n out_p out_n itail vload vcc vdd vss
    * - line_bias
      - band0 band1 band2 band3 band4 vctrl iref line_on itail vload vcc vdd vss
    * - ring
@@ -89,113 +90,3 @@ Behaviour at the pins
   then stay low. ``clk`` keeps running from CLKIN.
 - The divide-by-2's power-up pull acts only while ``hold`` and
   ``divider_on`` are both high.
-
-Ring and line bias
-------------------
-
-The ring has three elements (MUX, D1, D2) and five CML gates. Each delay
-cell is two gates in series, and the MUX is one two-level gate. A light
-gate is the line bias replica's own copy: an npn13G2 pair at
-Nx = 1, a 12 um hv NMOS tail, and per side an 8 um triode PMOS in
-parallel with a 23.2 um rppd. No capacitor loads a gate beyond 5 fF of
-wire per side and the next gate, so every gate settles well before the
-reference edge arrives. The second gate of D2 drives CLKOUT, which carries
-the MUX, the dividers, the detector and the driver, so D2 is placed with
-``out_scale=3`` (three times the tail and load, the same swing). The MUX
-is twice a light gate, to shorten its rise before SEL falls (SEL falls
-about 30 ps after the later of CLKIN and the ring's own edge). The one crossed pair sits between the MUX and D1.
-
-The tail line carries the band current to every gate. The band DAC sets
-9 + BAND units of 1/24 of the reference, and VCTRL adds a fine share of
-the same current through a follower into rppd, so a higher VCTRL gives a
-faster ring. The follower's gate sits behind an 11 kOhm rhigh and a
-cap_cmim to vss, a pole that keeps R1's proportional kick (about 0.2 V
-for 65 ps) out of the ring within the reference period. The replica
-holds the load drop at 0.17 VCC, about 300 mV per side at CLKOUT.
-
-The fine share is the same in every band. N·dT/dV in the searched band
-spreads from 240 to 320 ps/V over the corners, against 217 to 358 ps/V
-for the first ring. A share that falls with the band code would raise
-the low bands that ff_m40C picks, which already have the highest gain,
-so it is not built.
-
-We take the line figures from the blocks bench, the CLKOUT swing at
-tt_27C and ff_m40C and the injection residual from the injection bench,
-and the other figures from development copies of the line and injection
-decks, all on the schematic. The ring current is the ring's own supply current (gates,
-line bias and replica) with the ring near 3.2 GHz in the band that the
-search picks. Peak VCE covers every npn of the ring in the line deck (band 13 at
-tt_27C, bands 0 and 31 and the searched band at the other corners), and
-at ss_125C it was taken with VCC at 2.625 V.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - tt_27C
-     - ss_125C
-     - ff_m40C
-   * - band 0 at 0.8 V (GHz)
-     - 1.669
-     - 1.275
-     - 2.164
-   * - band 31 at 1.8 V (GHz)
-     - 4.964
-     - 3.649
-     - 6.627
-   * - least band overlap (%)
-     - 38.2
-     - 43.7
-     - 35.6
-   * - bands holding 3.2 GHz
-     - 12 to 15
-     - 24 to 29
-     - 5 to 6
-   * - bands holding 2.4 GHz
-     - 5 to 7
-     - 13 to 16
-     - 1
-   * - band of the search
-     - 13
-     - 26
-     - 5
-   * - fine range in that band (%)
-     - 10.94
-     - 10.2
-     - 11.67
-   * - N·dT/dV at 0.8 V and 1.8 V (ps/V)
-     - 290 / 274
-     - 266 / 240
-     - 320 / 285
-   * - pole at the fine input (MHz)
-     - 46.0
-     - 42.4
-     - 58.0
-   * - ring current near 3.2 GHz (mA)
-     - 2.36
-     - 2.61
-     - 2.37
-   * - CLKOUT swing per side (mV)
-     - 284
-     - 290
-     - 291
-   * - peak npn VCE (V)
-     - 1.08
-     - 1.00
-     - 1.16
-   * - injection residual r, per kick
-     - -0.45 to -0.74
-     - not run
-     - -0.38 to -0.92
-
-The injection residual comes from the injection bench's waveforms (ring
-and real divider, ideal VCTRL, free-running period within 0.5 ps of
-312.5 ps) and is the change of the ring's next own edge lead on CLKIN per
-unit change of this one, for each of six reference kicks. It misses the
-0.3 limit. The ring's own gates keep almost none of the error, and what
-is left comes from the MUX at SEL's fall (see the failure notes). At
-tt_27C the bench printed no figure, because the ring's edge was still
-more than half a period from CLKIN at the first counted reference edge,
-and the figures here are taken from its kept waveforms from the next
-edge on. At ff_m40C the bench stopped at the fourth kick, where the
-lead reached +38.8 ps.

@@ -70,7 +70,8 @@ Ring and line bias
   the loop at the corners, CR-1). Each stage was still mid-swing from the
   ring's last edge when the reference edge passed. The stages were
   replaced by five light gates with no load capacitors (two in each delay
-  cell, one in the MUX), with D2's output gate three times as wide.
+  cell, one in the MUX), with D2's output gate three times as wide. That
+  ring was taken out again, for the static period error below.
 - Under trap the pseudo-transient start stopped with "timestep too small"
   in development line and injection decks. The start now runs under Gear
   and the transient after it under trap.
@@ -122,6 +123,37 @@ Ring and line bias
   twice a light gate, the bleed), and the twice-wide MUX without the
   bleed is kept. SEL's fall about 30 ps after the later of CLKIN and the
   ring's own edge is set by the divider and is the next thing to move.
+- SEL taken to the select pair through one more light gate, about 40 ps
+  later, moved the ring's open-loop lead on CLKIN from about +13 to about
+  +3 ps at tt_27C and from about +18 to +11 ps at ss_125C, but left r
+  where it was: -0.90, -0.42 and -0.38 for the first three kicks at
+  ss_125C. At tt_27C the bench gave no figure, because the ring still
+  alternated by about 8 ps when the first kick came. Development runs of
+  the injection bench on the merged tree, with and without the buffer,
+  at tt_27C and ss_125C. Not kept.
+- In the closed loop the two-gate ring settled smoothly, and the 20 ps
+  reference phase step settled within one period, but at a static period
+  error of +21.9 ps at tt_27C, +12 ps at ss_125C and +23.3 ps at ff_m40C
+  (development runs of the loop bench on the two-gate ring with the
+  detector and pump before their repairs; +19.6 ps at ff_m40C when the
+  trim sweep still took the first ring's CLKOUT shape). The loop aligns
+  the ring's own N-th edge with CLKIN as the detector's dummy MUX sees
+  them, and the light MUX's CLKIN path then ran about 20 ps slower than
+  its ring path, so the injected cycle was that much long. Lock needs the
+  period error within 5 ps, and lock_typical, met with the first ring,
+  would have failed, so the first ring stays in the IP. The two-gate ring
+  for the next attempt: the MUX twice a light gate (tail 24 um ng=4, PMOS
+  16 um ng=4, rppd 2 x 23.2 um), D1 two light gates (tail 12 um ng=2, PMOS
+  8 um ng=2, rppd 1 x 23.2 um, 5 fF of wire per side), D2 a light gate and
+  one at three times its width, the band unit at 1/24 of the reference
+  over a floor of 9 units, the load drop at 0.17 VCC, and the fine input
+  behind 11 kOhm of rhigh and a 14 x 14 um cap_cmim (46 MHz at tt_27C).
+  It gave band 0 at 0.8 V at 1.669, 1.275 and 2.164 GHz, band 31 at 1.8 V
+  at 4.964, 3.649 and 6.627 GHz and an overlap of 38.2, 43.7 and 35.6 %
+  (tt_27C, ss_125C, ff_m40C, blocks bench), and drew 2.36 to 2.61 mA
+  against 5.95 mA. It needs a dummy MUX in the detector that copies the
+  light MUX at the ring's own band current, or an injection path whose
+  delay matches the ring path at lock.
 
 Divider
 -------
