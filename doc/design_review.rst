@@ -426,3 +426,144 @@ datasheet names.
        running the pdc, injection and enable testbenches and the release
        bench at tt_27C before and after it, with every printed figure
        equal.
+
+Review of the loop at the corners
+---------------------------------
+
+The tree that locked at tt_27C only was read again with the loop at the
+corners in mind, and the ring was run open loop on copies of its decks.
+Each finding below is in our own words. Figures are from the schematic,
+from the bench or run named in the last column; the sign-off figures come
+from the run that the datasheet names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR-1
+     - Within about 30 ps of lock the injection leaves -1.0 to -1.4 of the
+       ring's own error behind, with an ideal VCTRL, because the three RC
+       stages (300 fF of MIM per side) still carry the ring's last edge
+       when the reference edge passes. A 20 ps reference phase step after
+       lock grew into an alternation and slipped cycles.
+     - serious
+     - Not fixed. A ring of five light gates with no load capacitors was
+       built and measured (failure notes, Ring and line bias): in the
+       closed loop it settled smoothly and took the 20 ps step within one
+       period, but with the real divider open loop it left r at -0.4 to
+       -0.9 at a free-running period of 312.5 ps, and the closed loop held
+       a static period error of 12 to 23 ps, because the light MUX's CLKIN
+       path ran about 20 ps slower than its ring path and the detector's
+       dummy MUX does not copy it. The first ring stays in the IP.
+     - The injection bench (``inject``) at every corner with the project
+       row ring_residual; the loop bench's phase step and
+       step_settle_cycles. Open item ``ring_residual`` in
+       ``signoff/pending``.
+   * - CR-2
+     - The first injection testbench ran the ring 50 to 132 ps off its
+       lock, where r looks benign, and the CLKOUT shape, the MUX mismatch
+       and the SEL figure came from it.
+     - serious
+     - The injection bench takes its band from the corner's band search
+       and its VCTRL from a search that puts the free-running period within
+       0.5 ps of 312.5 ps, with SEL from the real divider, and fails
+       otherwise. The first testbench is removed. On the first ring the
+       bench found every second injection missed at tt_27C and ff_m40C,
+       because the heavy MUX's injected edge came about 80 ps late and SEL
+       rose too close to CLKIN, so its r, CLKOUT shape and MUX figures are
+       not measured there.
+     - The injection bench at every corner.
+   * - CR-3
+     - The IP drew 76.86 mW at tt_27C, the detector 8.7 mA against 5.9 mA
+       and the pump 2.67 mA against 1.8 mA.
+     - serious
+     - The detector runs at 5.87 mA in lock at tt_27C (tails at 0.05 to
+       0.4 mA with their loads raised, EARLY's dummy data tap on
+       ``cal_on``). The pump is at 2.72 mA, not repaired. The two-gate
+       ring would have saved about 3.5 mA.
+     - The loop bench's power at tt_27C, the detector and pump
+       testbenches; open item ``pump_budget``.
+   * - CR-4
+     - R1's kick reaches the ring within the reference period, K spreads
+       from 0.118 to 0.211, and UP's small-pulse gain takes ff_m40C to
+       about 19 MHz.
+     - serious
+     - Not fixed in the IP. The two-gate ring carried a 40 to 60 MHz pole
+       on the fine input (42 to 58 MHz over the corners); the fine share
+       that falls with band code and UP's linearity are not built.
+     - The blocks bench's local gain at both ends of the fine range; open
+       items ``fine_share`` and ``pump_budget``.
+   * - CR-5
+     - The loop deck ran Gear at 5 ps, which damps the ring, and the loop
+       bench took 31.7 CPU minutes at ff_m40C.
+     - serious
+     - Every transient after the start runs plain trap (xmu 0.5). Trap
+       with xmu 0.4 had run the ring 0.4 % slow. Decks with their own
+       ``.tran`` start in Gear and change to trap at a 2 ps pause, and the
+       loop runs at a 5 ps step. The loop bench now runs 72 periods with
+       the phase step, and its CPU time is in the datasheet.
+     - The CPU time of every bench at every corner in the datasheet; open
+       item ``loop_time``.
+   * - CR-6
+     - Standby drew at least about 4 mW.
+     - moderate
+     - The bias grounds the detector's and the driver's references and the
+       preset buffers' tail line while ``isolate`` is high, the converter
+       turns off its EARLY and INWIN paths, and the divide-by-2's power-up
+       pull needs ``divider_on``. Standby draws 6.56 mW at tt_27C: the
+       bias 2.56, the pump 2.08, the converter's clock path 1.05 and the
+       divider holding SEL 0.84 mW.
+     - The blocks bench's standby_power_mw (stretch row), with each
+       block's share.
+   * - CR-7
+     - line_low at ff_m40C had only 6 % of margin, and a faster ring cell
+       would take it over.
+     - moderate
+     - The first ring stays, with line_low at 2.168 GHz at ff_m40C. The
+       two-gate ring lowered the band DAC's floor to 9 units of 1/24 and
+       gave 2.164 GHz there.
+     - The blocks bench at every corner.
+   * - CR-8
+     - No run started the bias from a supply ramp, and the bias start-up
+       testbench found no operating point at -40 C.
+     - moderate
+     - A weak second start-up pull stays on until a copy of Q2's current
+       shows the core conducting, which starts the bandgap at -40 C and
+       2.375 V.
+     - The start-up bench (``startup``) at every corner with the project
+       rows startup_settle and startup_ring, and at both cold crossings
+       outside CI.
+   * - CR-9
+     - npn VCE over 1.4 V in the pump (DN2's idle side 2.32 V, DN1's dump
+       side 1.69 V, the UP driver 1.65 V at ff_m40C), and the idle current
+       at ss_125C at -0.41 uA.
+     - moderate
+     - hv NMOS guards on DN2's idle side and DN1's dump side, and DN1 and
+       DN2 with two and four emitters, bring every pump npn but the UP
+       driver to 1.39 V or less. The UP driver (1.64 V) and the idle
+       current (-0.42 uA) are not fixed after three attempts each.
+     - The pump and filter testbenches; open items ``pump_vce`` and
+       ``pump_dc_ss``.
+   * - CR-10
+     - A growing alternation within 5 ps read as lock.
+     - serious
+     - The loop bench judges lock over the periods before the phase step
+       and calls a growing period-two alternation over the held periods
+       not locked. It prints the peak error beside the mean, and after
+       the step the periods until the error stays within 5 ps, failing on
+       a slipped cycle.
+     - ``tests/test_bench.py`` (a growing alternation inside 5 ps is not
+       lock); the loop bench at every corner.
+   * - CR-11
+     - ``make loop`` ended with make's error and no plot when a row was
+       open.
+     - moderate
+     - ``make loop`` draws the plot whatever the rows say, prints whether
+       the loop locked and which rows the sign-off command found met and
+       open, and exits by the lock.
+     - ``tests/test_summary.py``; the README's command.
