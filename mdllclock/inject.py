@@ -11,7 +11,8 @@ T_OUT = T_REF / N
 FREE_BODIES = ["benches/supplies.cir", "benches/cml_stand_ins.sp", "benches/inject.cir", "benches/inject/free.cir"]
 INJECTED_BODIES = ["benches/supplies.cir", "benches/cml_stand_ins.sp", "benches/inject.cir",
                    "benches/inject/injected.cir"]
-SETTLE = "100n"
+# The injected deck's 100 ns start failed at ff_m40C with the bias of the supply-ramp repair.
+SETTLE = "200n"
 STEP = "2p"
 
 # FREE-RUNNING PERIOD
