@@ -30,43 +30,69 @@ discharge path closes the loop from the fast side.
 
 ## Results
 
-The closed loop on transistors locks at the typical corner. At the slow and the fast corner a period-two oscillation grows near lock, so the loop does not hold lock there. Runs on modified copies of the sign-off run's ss_125C loop deck (schematic, development runs not kept in the repository) trace this to the three-stage ring. Its near-sinusoidal stages still remember the ring's own last edge when the reference edge passes, so the injected cycle over-corrects the ring's error (a realignment factor near -1 at ss_125C), and the detector's kick on CLKOUT and the proportional kick through R1 take it past -1. The fix is a change to the ring, which is not made yet (failure notes). The figures below come from one `signoff run signoff/mdll.toml` on
-this tree (the run `.ci/run` makes, on a clean clone of commit 132af3a), on
-the schematic at the corners of the specification. Nothing is drawn or
-extracted yet, and no figure comes from the z-domain model, which is not
-built.
+The closed loop on transistors locks at the typical corner, in 19 reference
+periods to a period error of 2.87 ps, at 69.9 mW. At the slow and the fast
+corner it does not hold lock: the three-stage ring's slow RC stages still
+remember its last edge when the reference edge passes, so the injection
+over-corrects (CR-1 of the review of the loop at the corners), and at
+ss_125C the error drifts out of 5 ps while at ff_m40C a period-two
+alternation grows. A 20 ps reference phase step after 42 periods slips a
+cycle at tt_27C and ff_m40C and leaves a period-two orbit of about +-90 ps
+at ss_125C. The injection bench, which runs the ring and the real divider
+open loop at a free-running period within 0.5 ps of 312.5 ps, finds this
+ring missing every second injection, so its residual r is not measured. A
+ring of five light gates settled the phase step within one period in the
+closed loop, but held a static period error of 12 to 23 ps, because the
+detector's dummy MUX does not copy its light MUX, and it was not kept
+(``doc/failures.rst``).
+
+The figures below come from one `signoff run signoff/mdll.toml` on this tree
+(commit e7ff462, a development run of the same benches that `.ci/run` runs,
+with every bench corner side by side on 8 cores), on the schematic at the
+corners of the specification. Nothing is drawn or extracted yet, and no
+figure comes from the z-domain model, which is not built.
 
 | Row | Limit | tt_27C | ss_125C | ff_m40C | Bench | Status |
 |---|---|---|---|---|---|---|
-| line_low | at most 2.3 GHz | 1.521 | 1.122 | 2.168 | blocks | met |
-| line_high | at least 3.3 GHz | 4.744 | 3.551 | 6.472 | blocks | met |
-| band_overlap | at least 15 % | 45.9 | 42.4 | 45.2 | blocks | met |
-| driver_delay (stretch) | at most 40 ps | 17.3 | 21.3 | 13.9 | blocks | met |
-| boost_release (project) | at most 5 mV | 1.20 | 2.29 | 1.54 | release | met |
+| line_low | at most 2.3 GHz | 1.522 | 1.125 | 2.170 | blocks | met |
+| line_high | at least 3.3 GHz | 4.759 | 3.563 | 6.512 | blocks | met |
+| band_overlap | at least 15 % | 45.9 | 42.3 | 45.2 | blocks | met |
+| driver_delay (stretch) | at most 40 ps | 17.2 | 21.2 | 13.8 | blocks | met |
+| standby_power (stretch) | at most 1 mW | 6.66 | 5.62 | 7.95 | blocks | missed |
+| boost_release (project) | at most 5 mV | 0.001 | 0.76 | 0.73 | release | met |
+| startup_settle (project) | at most 100 ns | 0 | 0 | 0 | startup | met |
+| startup_ring (project) | at least 100 mV | 374 | 329 | 361 | startup | met |
+| ring_residual (project) | -0.3 to 0.3 | not measured | not measured | not measured | inject | missed, injections missed |
 | lock_typical | at most 40 cycles | 19 | | | loop | met |
 | lock_corners | at most 40 cycles | 19 | not locked | not locked | loop | missed at ss_125C and ff_m40C |
-| lock_start | at least 20 ps | 158.0 | 141.5 | 99.8 | loop | met |
-| period_error | at most 4 ps | 1.95 | not measured | not measured | loop | met at tt_27C on the schematic, not measured elsewhere |
-| spur | at most -35 dBc | -44.1 | not measured | not measured | loop | met at tt_27C, not measured elsewhere |
-| power | at most 80 mW | 76.9 | | | loop | met |
+| lock_start | at least 20 ps | 163.2 | 146.6 | 113.6 | loop | met |
+| period_error | at most 4 ps | 2.87 | not measured | not measured | loop | met at tt_27C on the schematic |
+| spur | at most -35 dBc | -40.8 | not measured | not measured | loop | met at tt_27C |
+| power | at most 80 mW | 69.9 | | | loop | met |
 | jitter, relock, cold_lock, cold_lock_2g4, bandwidth, agreement | see the specification | no figure | no figure | no figure | model | not built |
 | trim_mismatch | at most 2 ps | no figure | | | offset | not built |
 | logic and flow rows | see the specification | no figure | | | logic, flow | not built |
 
 The loop bench picks its codes from its own block runs at each corner, closes
-the loop from VCTRL preset to vfast, releases boost after 16 reference periods
-and runs 56 periods in all:
+the loop from VCTRL preset to vfast, releases boost after 16 reference periods,
+steps the reference's phase by 20 ps after 42 periods and runs 72 periods in
+all, under trap at a 5 ps step. It judges lock over the periods before the
+step and calls a growing period-two alternation not locked:
 
 | Loop bench step | tt_27C | ss_125C | ff_m40C |
 |---|---|---|---|
 | band from the binary search at VCTRL 1.3 V | 13 | 27 | 4 |
-| TRIM code that stops VCTRL's drift | 11 | 18 | 10 |
-| static offset of detector and pump before trim (ps) | 13.73 | 7.60 | 16.78 |
-| CPU time of the closed-loop run (s) | 981 | 831 | 1274 |
+| TRIM code that stops VCTRL's drift | 3 | 9 | 4 |
+| static offset of detector and pump before trim (ps) | 18.52 | 12.71 | 21.13 |
+| peak period error over the held periods (ps) | 4.10 | not locked | not locked |
+| CPU time of the closed-loop run (s) | 1127 | 1025 | 1441 |
 
-At ss_125C the loop settles near -4 ps by period 30 and then breaks into a period-two oscillation that grows about 1.6 times every two periods, to -68 ps at the end of the run. At ff_m40C it settles near -2 ps and then alternates between about -5.6 and +1.9 ps. The failure notes give the attempts at ss_125C and the runs that found the cause. The untrimmed offset is scaled to ps with the nominal 0.6 pF and
-400 uA at every corner. The trim sweep clocks the detector with CLKOUT
-shaped as the ring's own at each corner.
+At ss_125C the error passes through zero by period 25 and drifts to -6.5 ps
+with a growing alternation by period 41. At ff_m40C it settles to about -1
+to -4 ps from period 14, alternating with a growing amplitude. The untrimmed
+offset is scaled to ps with the nominal 0.6 pF and 400 uA at every corner.
+The trim sweep clocks the detector with CLKOUT shaped as the first ring's at
+each corner.
 
 The lock transients (`doc/plots/lock_tt_27C.png`, `lock_ss_125C.png`,
 `lock_ff_m40C.png`) and the tuning curves at tt_27C
@@ -102,8 +128,12 @@ its limit. Only a run whose last line reads `SIGNOFF PASS` is signed off.
     make loop     # closed loop at tt_27C on transistors, and its lock plot
     make test     # the measurement code's tests
 
-`make loop` runs the loop bench at tt_27C (about half an hour of CPU) and
-draws `doc/plots/lock_tt_27C.png` from it. `make lock-plots` draws the lock
+`make loop` runs the loop bench at tt_27C (about 25 minutes of CPU) and
+draws `doc/plots/lock_tt_27C.png` from it whatever the rows say. Its last
+lines say whether the loop locked and which rows the sign-off command found
+met and open, and it exits non-zero when the loop did not lock.
+`signoff sim signoff/mdll.toml inject --corner tt_27C` runs the injection
+bench alone. `make lock-plots` draws the lock
 transient of every corner from the last whole sign-off run. `make line` sweeps the line at
 tt_27C and plots its tuning curves, and `make signoff` runs the whole
 sign-off. The block testbenches in `benches/` run from the repository root
