@@ -106,10 +106,13 @@ Measured figures
 ----------------
 
 All figures are from the schematic (``circuits/`` with the kit's junction
-areas and estimated wire loads), measured by the blocks, release and loop
-benches in one ``signoff run signoff/mdll.toml`` on a clean clone of
-commit 132af3a, the run that ``.ci/run`` makes. None comes from an extracted
-layout or from the model.
+areas and estimated wire loads), measured by the blocks, release,
+injection, start-up and loop benches in one ``signoff run
+signoff/mdll.toml`` on commit e7ff462, a development run of the benches
+that ``.ci/run`` runs. There the injected deck's start failed at ff_m40C,
+and the ff_m40C injection figures come from a development run of the
+bench with the 200 ns start that it now takes. None comes from an
+extracted layout or from the model.
 
 .. list-table::
    :header-rows: 1
@@ -121,18 +124,18 @@ layout or from the model.
      - ff_m40C
    * - lowest frequency, band 0, VCTRL 0.8 V (GHz)
      - at most 2.3
-     - 1.521
-     - 1.122
-     - 2.168
+     - 1.522
+     - 1.125
+     - 2.170
    * - highest frequency, band 31, VCTRL 1.8 V (GHz)
      - at least 3.3
-     - 4.744
-     - 3.551
-     - 6.472
+     - 4.759
+     - 3.563
+     - 6.512
    * - least band overlap (%)
      - at least 15
      - 45.9
-     - 42.4
+     - 42.3
      - 45.2
    * - bands whose fine range holds 3.2 GHz
      -
@@ -142,7 +145,7 @@ layout or from the model.
    * - bands whose fine range holds 2.4 GHz
      -
      - 5 to 6
-     - 13 to 15
+     - 12 to 15
      - 0 to 1
    * - band that the search picks at VCTRL 1.3 V
      -
@@ -153,22 +156,52 @@ layout or from the model.
      -
      - 10.9
      - 9.7
-     - 13.0
+     - 13.1
    * - N times dT/dV over 100 mV at 0.8 V / 1.8 V in that band (ps/V)
      - near 250
-     - 292 / 246
-     - 248 / 217
+     - 293 / 245
+     - 245 / 215
      - 358 / 292
    * - driver delay into 200 fF per side (ps)
      - at most 40 (stretch)
-     - 17.3
-     - 21.3
-     - 13.9
+     - 17.2
+     - 21.2
+     - 13.8
+   * - power of both supplies in standby (mW)
+     - at most 1 (stretch)
+     - 6.66
+     - 5.62
+     - 7.95
    * - VCTRL step when boost_on falls in lock (mV)
      - at most 5 (project row)
-     - 1.20
-     - 2.29
-     - 1.54
+     - 0.001
+     - 0.76
+     - 0.73
+   * - bias output settled after a 1 us supply ramp / after a 20 ns ramp (ns)
+     - at most 100 (project row, 1 us ramp)
+     - 0 / 75.8
+     - 0 / 98.8
+     - 0 / 55.6
+   * - CLKOUT swing of the free ring after a 1 us supply ramp (mV, peak to peak differential)
+     - at least 100 (project row)
+     - 374
+     - 329
+     - 361
+   * - injection residual r (ring and divider open loop, free period within 0.5 ps of 312.5 ps)
+     - -0.3 to 0.3 (project row)
+     - not measured
+     - not measured
+     - not measured
+   * - free-running period in the injection bench (ps), band / VCTRL
+     - within 0.5 of 312.5
+     - 312.44, 13 / 1.043 V
+     - 312.51, 27 / 0.940 V
+     - 312.32, 4 / 1.146 V
+   * - CLKOUT swing per side in the injection bench (mV)
+     -
+     - 190
+     - 171
+     - 198
    * - band chosen by the loop bench's search
      -
      - 13
@@ -176,48 +209,71 @@ layout or from the model.
      - 4
    * - TRIM code from the loop bench's static-offset sweep
      -
-     - 11
-     - 18
-     - 10
+     - 3
+     - 9
+     - 4
    * - static offset of detector and pump at TRIM 32 (ps, nominal 0.6 pF and 400 uA)
      -
-     - 13.73
-     - 7.60
-     - 16.78
+     - 18.52
+     - 12.71
+     - 21.13
    * - period error of the first reference period (ps)
      - at least 20
-     - 158.0
-     - 141.5
-     - 99.8
+     - 163.2
+     - 146.6
+     - 113.6
    * - reference periods to lock
      - at most 40
      - 19
      - not locked
      - not locked
-   * - period error in lock, mean of the last 10 periods (ps)
+   * - period error in lock, mean of the last 10 periods before the step (ps)
      - at most 4 (extracted)
-     - 1.95
+     - 2.87
+     - not measured
+     - not measured
+   * - peak period error over the held periods (ps)
+     -
+     - 4.10
      - not measured
      - not measured
    * - reference spur from that period error (dBc)
      - at most -35
-     - -44.1
+     - -40.8
      - not measured
      - not measured
    * - power of both supplies in lock (mW)
      - at most 80 at tt_27C
-     - 76.9
+     - 69.9
      - not measured
      - not measured
+   * - periods to settle within 5 ps after a 20 ps reference phase step
+     -
+     - cycle slipped
+     - not settled
+     - cycle slipped
 
-At ss_125C the loop settles near -4 ps by period 30 and then breaks into a period-two oscillation that grows about 1.6 times every two periods, to -68 ps at the end of the run. At ff_m40C it settles near -2 ps and then alternates between about -5.6 and +1.9 ps. Runs on modified copies of the sign-off run's ss_125C loop deck (schematic, development runs not kept in the repository) trace this to the three-stage ring. Its near-sinusoidal stages still remember the ring's own last edge when the reference edge passes, so the injected cycle over-corrects the ring's error (a realignment factor near -1 at ss_125C), and the detector's kick on CLKOUT and the proportional kick through R1 take it past -1. The fix is a change to the ring, which is not made yet. The failure notes give the attempts at ss_125C and the runs that found the cause.
+The loop at ss_125C passes zero error by period 25 and drifts to -6.5 ps with
+a growing alternation by period 41, and at ff_m40C it settles to -1 to -4 ps
+from period 14 with an alternation that grows, which the loop bench counts as
+not locked. The first ring's slow RC stages still remember its last edge when
+the reference edge passes (the review of the loop at the corners, CR-1). In
+the injection bench the same ring's injected edge leaves the MUX about 80 ps
+late, and SEL from the real divider then rises too close to CLKIN, so every
+second injection is missed and r can't be measured. The failure notes give
+the runs and the two-gate ring that was tried.
 
 The trim sweep and the release deck clock the detector with CLKOUT shaped
-as the ring gives it at each corner (levels and edges from
-``benches/inject_tb.sp``). The static offset is scaled to ps with the
-nominal 0.6 pF and 400 uA at every corner, while the filter now comes to
-0.71 pF at tt_27C (pump testbench), so the scaled figures are about 15 %
-low. The TRIM bleed spans +-4 uA in 64 steps.
+as the first ring gives it at each corner (levels and edges from the first
+injection testbench, since removed; the injection bench's run of the same
+ring gives 58, 85 and 49 mV high and 248, 256 and 247 mV low under VCC with
+101, 103 and 98 ps edges at tt_27C, ss_125C and ff_m40C, ff_m40C from a
+development run with the 200 ns start, against 61, 92
+and 51 mV, 243, 253 and 238 mV and 112, 106 and 121 ps in the bench). The
+static offset is scaled to ps with the nominal 0.6 pF and 400 uA at every
+corner, while the filter now comes to 0.71 pF at tt_27C (pump testbench),
+so the scaled figures are about 15 % low. The TRIM bleed spans +-4 uA in
+64 steps, and at tt_27C the sweep's code 3 sits 3 codes off the rail.
 
 Block figures from the block testbenches (schematic, development runs of
 the committed testbenches, not part of CI):
@@ -310,13 +366,13 @@ mirrors, the pump's trim reference, the divider hold and the converter's
 CLKIN path stay on, so relock starts from a settled bias and the logic
 keeps its clock.
 
-The standby bench (``python3 -m mdllclock.standby``, bench ``standby``)
-holds the whole IP in standby with CLKIN running, after the careful
-pseudo-transient start. Each block's draw comes from zero-volt meters in
-the supply pins of metered copies of ``circuits/mdll.sp`` and
-``circuits/ring.sp``, averaged over the last four reference periods. At
-tt_27C (schematic) the IP draws 6.56 mW in standby (2.589 mA from VCC and
-0.072 mA from VDD), against 1 mW in the specification's stretch row.
+The blocks bench's standby run (``mdllclock/standby.py``) holds the whole
+IP in standby with CLKIN running, after the careful pseudo-transient start.
+Each block's draw comes from zero-volt meters in the supply pins of metered
+copies of ``circuits/mdll.sp`` and ``circuits/ring.sp``, averaged over the
+last four reference periods. At tt_27C (schematic, the sign-off run above)
+the IP draws 6.66 mW in standby (2.629 mA from VCC and 0.072 mA from VDD),
+against 1 mW in the specification's stretch row.
 
 .. list-table::
    :header-rows: 1
@@ -333,10 +389,10 @@ tt_27C (schematic) the IP draws 6.56 mW in standby (2.589 mA from VCC and
      - bandgap core, output device, start-up copies and ladder, and seven
        100 uA outputs, two of them into the standby shunts
    * - pump
-     - 0.833
+     - 0.872
      - 0
-     - 2.082
-     - the trim reference and the DN1 pre-amplifier stay on
+     - 2.181
+     - the trim reference and the DN followers stay on
    * - converter
      - 0.374
      - 0.095
@@ -358,10 +414,10 @@ tt_27C (schematic) the IP draws 6.56 mW in standby (2.589 mA from VCC and
      - 0.003
      - off
 
-The first standby bench run drew 39.8 mW, and the failure notes give each
-step. At ss_125C and ff_m40C the same bench gives 5.54 and 7.82 mW, with
-the same blocks drawing in the same order. It took 261, 306 and 333 s of
-CPU at tt_27C, ss_125C and ff_m40C. The 1 mW row is out of reach while the bias, the pump's trim
+The first standby run drew 39.8 mW, and the failure notes give each
+step. At ss_125C and ff_m40C the same run gives 5.62 and 7.95 mW, with
+the same blocks drawing in the same order. The other blocks' rows come from
+the standby bench's run before the pump's repair (6.56 mW in all). The 1 mW row is out of reach while the bias, the pump's trim
 reference and the logic clock stay on. The shunted mirrors still carry
 0.25 mA, which series switches driven from ``isolate_hb`` would save.
 
@@ -476,8 +532,8 @@ Run times
 ---------
 
 CPU times are those that each ngspice run of the benches printed in the run
-above, with all nine bench corners running side by side on an 8-core machine
-and nothing else, so they are not idle-machine figures.
+above, with all fifteen bench corners running side by side on an 8-core
+machine, so they are not idle-machine figures.
 
 .. list-table::
    :header-rows: 1
@@ -487,37 +543,66 @@ and nothing else, so they are not idle-machine figures.
      - ss_125C (s)
      - ff_m40C (s)
    * - blocks: line sweep, 96 points
-     - 633
-     - 529
-     - 736
+     - 565
+     - 474
+     - 688
    * - blocks: local gain, 4 points
+     - 22
+     - 23
      - 25
-     - 22
-     - 22
+   * - blocks: standby, whole IP
+     - 286
+     - 268
+     - 306
    * - release: boost release
-     - 37
-     - 31
-     - 44
-   * - loop: band search, 5 line points
+     - 25
+     - 25
      - 38
+   * - startup: 1 us and 20 ns supply ramps
+     - 23
+     - 9
+     - 182
+   * - inject: band search, 5 line points
+     - 34
+     - 33
+     - 36
+   * - inject: VCTRL search, 3 free runs
+     - 180
+     - 163
+     - 201
+   * - inject: injected run, 26 periods with six kicks
+     - 333
+     - 314
+     - failed at its start, 33
+   * - loop: band search, 5 line points
+     - 36
+     - 25
      - 37
-     - 47
    * - loop: trim sweep, careful start
-     - 330
-     - 319
-     - 353
-   * - loop: closed loop, 56 periods
-     - 981
-     - 831
-     - 1274
+     - 308
+     - 300
+     - 323
+   * - loop: closed loop, 72 periods
+     - 1127
+     - 1025
+     - 1441
 
-The loop bench took 22.5 CPU minutes at tt_27C, 19.8 at ss_125C and 27.9 at ff_m40C (band search, trim sweep and closed loop), under the 30 minutes a corner past which the specification asks for its two-run form. On an otherwise idle machine the loop bench at ff_m40C took 29.6 CPU minutes (1777 s: band search 36, trim sweep 347, closed loop 1394), a development run of the same commit, so it stays within 30 minutes by 2 % only, and its closed loop took 9 % more than in the loaded CI run. The whole ``.ci/run`` took 28 min 47 s of wall time. An earlier clean-clone run of the same circuits, on a machine that also ran the crossings and the drift run, took 26, 22 and 33 CPU minutes for the loop bench and 34 min 28 s in all. Each bench's ``minutes`` in ``signoff/mdll.toml`` is at least twice its longest corner (blocks 60, release 5, loop 120).
+The loop bench took 24.5 CPU minutes at tt_27C, 22.1 at ss_125C and 30.0 at
+ff_m40C (band search, trim sweep and closed loop), over the 25 minutes a
+corner that the review of the loop at the corners asks at ff_m40C, and not
+measured on an idle machine (open item ``loop_time``). The closed loop now
+runs 72 periods under trap at a 5 ps step, where it ran 56 under Gear. The
+injection bench took 9.1 CPU minutes at tt_27C and 8.5 at ss_125C, and its
+200 ns start adds about 30 s a free run. The whole ``signoff run`` took
+about 32 minutes of wall time. Each bench's ``minutes`` in
+``signoff/mdll.toml`` is at least twice its longest corner (blocks 60,
+release 5, inject 30, loop 120, startup 8).
 
 Outside the sign-off run: the pdc testbench's window sweep took 734 to
 808 s of CPU a corner and its quick cases 260 to 319 s, the pump
 testbench 386 to 437 s, the filter testbench 38 to 40 s, the divider
 check (``mdllclock.divider``) 617 to 697 s, the enable testbench 153 to
-179 s, the injection testbench 144 to 174 s, the line step testbench
+179 s, the first injection testbench 144 to 174 s, the line step testbench
 184 s at tt_27C, the behavioural loop 40 s at tt_27C, and ``make drift``
 about 140 to 175 s a temperature. The
 crossings' CPU is not recorded per run, because their runs share one
@@ -529,6 +614,7 @@ Not measured yet
 The z-domain model, the logic, the offset bench and the drawn ring core are
 not built. Jitter, relock, cold lock, bandwidth, agreement and the trimmed
 offset with mismatch have no figure yet, and each stands in
-``signoff/pending``. The standby power is measured by the standby bench,
-and the blocks bench, which the stretch row names, does not print it yet. The reference is taken as noiseless wherever
+``signoff/pending``. The supply current of each block in lock is not
+measured in the loop bench yet; the detector and pump figures above come
+from their testbenches. The reference is taken as noiseless wherever
 jitter is estimated.
