@@ -416,8 +416,7 @@ against 1 mW in the specification's stretch row.
 
 The first standby run drew 39.8 mW, and the failure notes give each
 step. At ss_125C and ff_m40C the same run gives 5.62 and 7.95 mW, with
-the same blocks drawing in the same order. The other blocks' rows come from
-the standby bench's run before the pump's repair (6.56 mW in all). The 1 mW row is out of reach while the bias, the pump's trim
+the same blocks drawing in the same order. The 1 mW row is out of reach while the bias, the pump's trim
 reference and the logic clock stay on. The shunted mirrors still carry
 0.25 mA, which series switches driven from ``isolate_hb`` would save.
 
