@@ -107,12 +107,13 @@ Measured figures
 
 All figures are from the schematic (``circuits/`` with the kit's junction
 areas and estimated wire loads), measured by the blocks, release,
-injection, start-up and loop benches in one ``signoff run
-signoff/mdll.toml`` on commit e7ff462, a development run of the benches
-that ``.ci/run`` runs. There the injected deck's start failed at ff_m40C,
-and the ff_m40C injection figures come from a development run of the
-bench with the 200 ns start that it now takes. None comes from an
-extracted layout or from the model.
+injection, start-up and loop benches in the ``signoff run
+signoff/mdll.toml`` that ``.ci/run`` made on a clean clone of commit
+cd74b05 (empty HOME, ``CI=true``, a read-only copy of the shared files
+beside it). A development run of the same benches on commit e7ff462 gave
+the same figures except in the injection bench, whose injected deck then
+failed its 100 ns start at ff_m40C. None comes from an extracted layout or
+from the model.
 
 .. list-table::
    :header-rows: 1
@@ -194,9 +195,9 @@ extracted layout or from the model.
      - not measured
    * - free-running period in the injection bench (ps), band / VCTRL
      - within 0.5 of 312.5
-     - 312.44, 13 / 1.043 V
-     - 312.51, 27 / 0.940 V
-     - 312.32, 4 / 1.146 V
+     - 312.44, 13 / 1.055 V
+     - 312.51, 27 / 1.033 V
+     - 312.32, 4 / 1.145 V
    * - CLKOUT swing per side in the injection bench (mV)
      -
      - 190
@@ -266,9 +267,8 @@ the runs and the two-gate ring that was tried.
 The trim sweep and the release deck clock the detector with CLKOUT shaped
 as the first ring gives it at each corner (levels and edges from the first
 injection testbench, since removed; the injection bench's run of the same
-ring gives 58, 85 and 49 mV high and 248, 256 and 247 mV low under VCC with
-101, 103 and 98 ps edges at tt_27C, ss_125C and ff_m40C, ff_m40C from a
-development run with the 200 ns start, against 61, 92
+ring gives 58, 86 and 49 mV high and 248, 256 and 247 mV low under VCC with
+101, 102 and 98 ps edges at tt_27C, ss_125C and ff_m40C, against 61, 92
 and 51 mV, 243, 253 and 238 mV and 112, 106 and 121 ps in the bench). The
 static offset is scaled to ps with the nominal 0.6 pF and 400 uA at every
 corner, while the filter now comes to 0.71 pF at tt_27C (pump testbench),
@@ -524,15 +524,17 @@ Plots
 show the period error of each reference period and VCTRL through the loop
 bench's run at each corner, and ``doc/plots/tuning_tt_27C.png`` the line's
 frequency against band code at VCTRL 0.8, 1.3 and 1.8 V. All are schematic,
-from the run above, drawn by ``mdllclock/plots.py`` (``make lock-plots`` and
-the tuning plot of ``make line``, from that run's waveforms and table).
+drawn by ``mdllclock/plots.py`` (``make lock-plots`` and the tuning plot of
+``make line``) from the waveforms and table of the development run on
+e7ff462, whose loop and line figures equal the CI run's. The dashed line
+marks the reference phase step.
 
 Run times
 ---------
 
-CPU times are those that each ngspice run of the benches printed in the run
-above, with all fifteen bench corners running side by side on an 8-core
-machine, so they are not idle-machine figures.
+CPU times are those that each ngspice run of the benches printed in the CI
+run above, with all fifteen bench corners running side by side on an
+8-core machine, so they are not idle-machine figures.
 
 .. list-table::
    :header-rows: 1
@@ -542,58 +544,58 @@ machine, so they are not idle-machine figures.
      - ss_125C (s)
      - ff_m40C (s)
    * - blocks: line sweep, 96 points
-     - 565
-     - 474
-     - 688
+     - 542
+     - 467
+     - 621
    * - blocks: local gain, 4 points
-     - 22
-     - 23
-     - 25
+     - 18
+     - 18
+     - 24
    * - blocks: standby, whole IP
-     - 286
-     - 268
-     - 306
+     - 230
+     - 226
+     - 236
    * - release: boost release
-     - 25
-     - 25
-     - 38
+     - 24
+     - 24
+     - 27
    * - startup: 1 us and 20 ns supply ramps
-     - 23
-     - 9
-     - 182
-   * - inject: band search, 5 line points
-     - 34
-     - 33
-     - 36
-   * - inject: VCTRL search, 3 free runs
-     - 180
+     - 18
+     - 8
      - 163
-     - 201
+   * - inject: band search, 5 line points
+     - 30
+     - 30
+     - 30
+   * - inject: VCTRL search, 3 free runs
+     - 202
+     - 184
+     - 183
    * - inject: injected run, 26 periods with six kicks
-     - 333
-     - 314
-     - failed at its start, 33
+     - 327
+     - 322
+     - 402
    * - loop: band search, 5 line points
-     - 36
+     - 30
      - 25
-     - 37
+     - 35
    * - loop: trim sweep, careful start
-     - 308
-     - 300
-     - 323
+     - 273
+     - 257
+     - 285
    * - loop: closed loop, 72 periods
-     - 1127
-     - 1025
-     - 1441
+     - 1031
+     - 903
+     - 1412
 
-The loop bench took 24.5 CPU minutes at tt_27C, 22.1 at ss_125C and 30.0 at
+The loop bench took 22.2 CPU minutes at tt_27C, 19.8 at ss_125C and 28.9 at
 ff_m40C (band search, trim sweep and closed loop), over the 25 minutes a
 corner that the review of the loop at the corners asks at ff_m40C, and not
-measured on an idle machine (open item ``loop_time``). The closed loop now
+measured on an idle machine (open item ``loop_time``). In the development
+run on e7ff462 it took 24.5, 22.1 and 30.0 CPU minutes. The closed loop now
 runs 72 periods under trap at a 5 ps step, where it ran 56 under Gear. The
-injection bench took 9.1 CPU minutes at tt_27C and 8.5 at ss_125C, and its
-200 ns start adds about 30 s a free run. The whole ``signoff run`` took
-about 32 minutes of wall time. Each bench's ``minutes`` in
+injection bench took 9.3, 8.9 and 10.3 CPU minutes. The whole ``.ci/run``
+took 29 min 40 s of wall time (145 CPU minutes). Each bench's ``minutes`` in
 ``signoff/mdll.toml`` is at least twice its longest corner (blocks 60,
 release 5, inject 30, loop 120, startup 8).
 

@@ -46,10 +46,10 @@ closed loop, but held a static period error of 12 to 23 ps, because the
 detector's dummy MUX does not copy its light MUX, and it was not kept
 (``doc/failures.rst``).
 
-The figures below come from one `signoff run signoff/mdll.toml` on this tree
-(commit e7ff462, a development run of the same benches that `.ci/run` runs,
-with every bench corner side by side on 8 cores), on the schematic at the
-corners of the specification. Nothing is drawn or extracted yet, and no
+The figures below come from the `signoff run signoff/mdll.toml` that
+`.ci/run` made on a clean clone of commit cd74b05 (29 min 40 s of wall time
+on 8 cores, SIGNOFF OPEN), on the schematic at the corners of the
+specification. Nothing is drawn or extracted yet, and no
 figure comes from the z-domain model, which is not built.
 
 | Row | Limit | tt_27C | ss_125C | ff_m40C | Bench | Status |
@@ -85,7 +85,7 @@ step and calls a growing period-two alternation not locked:
 | TRIM code that stops VCTRL's drift | 3 | 9 | 4 |
 | static offset of detector and pump before trim (ps) | 18.52 | 12.71 | 21.13 |
 | peak period error over the held periods (ps) | 4.10 | not locked | not locked |
-| CPU time of the closed-loop run (s) | 1127 | 1025 | 1441 |
+| CPU time of the closed-loop run (s) | 1031 | 903 | 1412 |
 
 At ss_125C the error passes through zero by period 25 and drifts to -6.5 ps
 with a growing alternation by period 41. At ff_m40C it settles to about -1
@@ -97,7 +97,9 @@ each corner.
 The lock transients (`doc/plots/lock_tt_27C.png`, `lock_ss_125C.png`,
 `lock_ff_m40C.png`) and the tuning curves at tt_27C
 (`doc/plots/tuning_tt_27C.png`), all schematic, were drawn by
-`mdllclock/plots.py` from the waveforms and the tuning table of that run.
+`mdllclock/plots.py` from the waveforms and the tuning table of the
+development sign-off run on commit e7ff462, whose loop and line figures are
+those of the CI run to the digit.
 
 ![Lock transient at tt_27C](doc/plots/lock_tt_27C.png)
 
@@ -128,7 +130,7 @@ its limit. Only a run whose last line reads `SIGNOFF PASS` is signed off.
     make loop     # closed loop at tt_27C on transistors, and its lock plot
     make test     # the measurement code's tests
 
-`make loop` runs the loop bench at tt_27C (about 25 minutes of CPU) and
+`make loop` runs the loop bench at tt_27C (about 22 minutes of CPU) and
 draws `doc/plots/lock_tt_27C.png` from it whatever the rows say. Its last
 lines say whether the loop locked and which rows the sign-off command found
 met and open, and it exits non-zero when the loop did not lock.
