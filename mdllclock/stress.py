@@ -1,5 +1,6 @@
 """Peak VCE and VBC of every npn in a deck, through one .meas pair per device."""
 
+import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -104,6 +105,10 @@ def read_deck(path, root):
 
 
 def resolve(name, folder, root):
+    """An include's file, its environment variables (the kit's $PDK_ROOT) expanded, from the root or the folder."""
+    name = os.path.expandvars(name)
+    if "$" in name:
+        raise FileNotFoundError(f"{name} names an unset environment variable")
     for base in (Path(root), Path(folder)):
         candidate = (base / name).resolve()
         if candidate.is_file():

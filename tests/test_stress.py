@@ -59,3 +59,12 @@ def test_a_failed_or_garbled_measure_fails():
         stress.peaks(" .meas tran vce_0000 max v(stress_vce_0000) failed!\n", devices)
     with pytest.raises(ValueError):
         stress.peaks("vce_0000 = 1.2x\nvbc_0000 = 0.1\n", devices)
+
+
+def test_include_through_an_environment_variable(tmp_path, monkeypatch):
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    monkeypatch.setenv("KIT_FOR_TEST", str(tmp_path))
+    assert stress.resolve("$KIT_FOR_TEST/cells.spice", tmp_path, tmp_path) == (tmp_path / "cells.spice").resolve()
+    monkeypatch.delenv("KIT_FOR_TEST")
+    with pytest.raises(FileNotFoundError, match="unset"):
+        stress.resolve("$KIT_FOR_TEST/cells.spice", tmp_path, tmp_path)
