@@ -62,57 +62,49 @@ the careful start). The commands are:
 ::
 
     make kit
-    python3 -m mdllclock.crossings --jobs 3
-    python3 -m mdllclock.crossings --jobs 3 --block "mux, delay and line_bias"
+    python3 -m mdllclock.crossings --jobs 7
+    python3 -m mdllclock.crossings --jobs 6 --block converter
     python3 -m mdllclock.crossings --table
-
-The second command ran the line step bench again after its crossing scan
-was changed to stop at the last crossing, because its last, failing
-measurement had voided every first run of it.
 
 Results
 -------
 
-Every block but the bias ran at every crossing. The findings:
+The table below is the run of every block at every crossing on the tree
+of the clean-clone CI run on cd74b05 (the first ring, the detector at its
+lock budget, the guarded pump, the bias with its second start-up pull),
+made by ``python3 -m mdllclock.crossings --jobs 7`` and, after the
+converter's testbench reached the kit through ``$PDK_ROOT``, which the
+runner then resolved, ``--block converter``. Every block but the bias ran
+at every crossing. The findings:
 
 - The detector, pump and filter hold lock-like operation at every
-  crossing, with a boost release step of 0.38 to 3.83 mV (at most 5 mV).
-  These release decks still had square CLKOUT, because they ran before the
-  ring-shaped clocks went in. The pump's DN2 idle side reaches 1.76 to
-  2.12 V VCE at every crossing, and with DN1's dump side and the UP driver
-  1 to 4 pump npn are over 1.4 V (open item ``pump_vce``). The detector's
-  highest VCE was 1.404 V (``xpdc.xqp5``, typical_cold_high) in the same
-  runs. After its currents were scaled to the lock budget, the release
-  deck ran again at the six crossings
-  (``python3 -m mdllclock.crossings --jobs 1 --block "pdc, pump and
-  filter"``, ring-shaped CLKOUT). The detector's highest VCE is then
-  1.364 V (``xpdc.xqp5``, typical_cold_high) and 1.35 V or less
-  elsewhere, and the release step is 0.51 to 3.66 mV. The table below
-  still holds the earlier run.
+  crossing, with a boost release step of 0.06 to 0.74 mV (at most 5 mV).
+  The pump's UP driver (``xpump.xdrive_p``) reaches 1.50 to 1.67 V VCE at
+  the cold and the passive crossings, and 1.27 to 1.30 V hot (open item
+  ``pump_vce``). Every other npn of the three blocks stays at 1.4 V or
+  less, the detector's highest at 1.364 V (typical_cold_high) in the
+  detector's own crossings run before this one.
 - The dividers' highest VCE is 1.409 V (``xdiv34.xb1c1``,
   typical_cold_high), 1.39 V or less elsewhere (open item ``div_vce``).
   The divider testbench's own checks are made by ``mdllclock.divider`` at
   the three corners of the specification, not at the crossings, so only
   the peaks are read here.
 - The ring (MUX, delay cells, line bias) runs at every crossing, with its
-  highest VCE 1.17 V. Its period settles in 1.0 to 3.7 ns (10 to 90 %)
-  after a VCTRL step, slowest at fast_hot_low (open item ``line_step``).
+  highest VCE 1.17 V.
 - The driver's delay is 15.1 to 19.2 ps at 3.2 GHz, its VCE at most
-  1.32 V. The converter makes no bit error, VCE at most 1.22 V. The level
-  shifters switch at every crossing.
-- The bias start-up testbench finds no operating point at -40 C
-  (slow_cold_low and typical_cold_high), and with the present bias its
-  pseudo-transient still stops with "timestep too small" at slow_cold_low.
-  The startup bench (``python3 -m mdllclock.startup --crossing NAME``)
-  starts the bias, line bias and ring from a 1 us supply ramp there
-  instead. V_BG comes to 1.087 V and 1.081 V and the line reference to 91.1
-  and 99.6 uA, settled before the end of the ramp, and the ring swings 298
-  and 349 mV peak to peak at band 13 and VCTRL 1.3 V. Before the start-up was changed,
-  the same run at slow_cold_low left V_BG at 0.548 V (failure notes). At the
-  other crossings its Q2 reaches 1.74 to 2.32 V VCE during the 1 us supply
-  ramp, outside normal operation; in the release decks, in operation, it
-  stays at 1.36 V or less (open item ``bias_ramp_vce``).
-- VBC stays under 0.66 V everywhere. The highest values are on the bench's
-  own CML load stand-in on INWIN.
+  1.32 V. The converter's VCE is at most 1.21 V. The level shifters switch
+  at every crossing.
+- The bias start-up testbench's own pseudo-transient still finds no
+  operating point at -40 C (slow_cold_low and typical_cold_high). The
+  startup bench (``python3 -m mdllclock.startup --crossing NAME``) starts
+  the bias, line bias and ring from a 1 us supply ramp there instead.
+  V_BG comes to 1.087 V and 1.081 V and the line reference to 91.1 and
+  99.6 uA, settled before the end of the ramp, and the ring swings 298
+  and 349 mV peak to peak at band 13 and VCTRL 1.3 V. At the other
+  crossings the bandgap's Q2 reaches 1.54 to 2.28 V VCE during the
+  testbench's 1 us supply ramp, outside normal operation (open item
+  ``bias_ramp_vce``).
+- VBC stays under 0.66 V everywhere except the bias's Q2 during the ramp
+  at the passive crossings (0.75 and 0.80 V).
 
 .. include:: crossings_table.rst

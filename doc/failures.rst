@@ -789,3 +789,8 @@ Benches and simulation
   +-29 to +-96 ps within 11 periods and then slipped cycles, as the review
   of the loop at the corners found (CR-1). That run also showed only 19
   held periods before the step, so the step now comes after 42 periods.
+- Once the converter's testbench reached the kit's standard cells through
+  ``$PDK_ROOT``, the crossings runner failed it at every crossing, because
+  it resolved every include as a path under the repository. The runner
+  now expands environment variables in an include first, and an unset
+  one fails the run.
