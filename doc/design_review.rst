@@ -402,8 +402,9 @@ datasheet names.
        tt_27C, and with the ring's shape the offset needed a trim range of
        +-4 uA instead of +-2 uA. The other block benches still run square,
        and the dummy MUX is not matched to the real one.
-     - ``benches/inject_tb.sp`` (per-cycle periods, real against dummy
-       MUX); open item ``review_ring_clocks``.
+     - The injection bench (``inject``), which measures the real against the
+       dummy MUX and SEL's effect once the ring stays injected; on the first
+       ring it does not. Open item ``review_ring_clocks``.
    * - TR-15
      - The lv PMOS UP switches see up to 1.8 V, and switched PDC tails float
        while off.
