@@ -36,8 +36,7 @@ plots: line loop
 
 # LOCK TRANSIENT OF EVERY CORNER FROM THE LAST WHOLE SIGN-OFF RUN
 RUN := build/signoff/mdll/spec
-# The step time is the loop bench's STEP.
-LOCK_OPTIONS := --n 8 --edge fall --lag 1.0417e-10 --start 9e-9 --step 1.15375e-07
+LOCK_OPTIONS := --n 8 --edge fall --lag 1.0417e-10 --start 9e-9
 lock-plots: setup
 	for corner in tt_27C ss_125C ff_m40C; do \
 		$(PYTHON) -m mdllclock.plots lock $(RUN)/loop/$$corner/loop.txt $(PLOTS)/lock_$$corner.png $(LOCK_OPTIONS) || exit 1; \

@@ -10,6 +10,7 @@ from matplotlib.figure import Figure
 from matplotlib.ticker import MaxNLocator
 
 from . import measure, waves
+from .bench import STEP as LOOP_STEP, locked
 
 FIGURE_SIZE = (6.0, 3.5)  # in
 DPI = 100
@@ -69,8 +70,6 @@ def plot_lock(waves_path, png_path, n, lag, out="out", clkin="clkin", vctrl="vct
 
 def lock_verdict(times, errors, step):
     """A line saying whether the periods before the phase step show lock, and whether they do."""
-    from .bench import locked
-
     try:
         cycles = locked(errors[times < step])
     except ValueError as failure:
@@ -158,7 +157,8 @@ def main(argv=None):
                       help="output crossing that carries the injected edge (default rise)")
     lock.add_argument("--start", type=float, default=0.0, help="ignore reference edges before this time, in s")
     lock.add_argument("--hysteresis", type=float, default=0.0, help="crossing hysteresis, in V")
-    lock.add_argument("--step", type=float, help="time of the reference phase step, in s")
+    lock.add_argument("--step", type=float, default=LOOP_STEP,
+                      help=f"time of the reference phase step, in s (default the loop bench's, {LOOP_STEP:g})")
     lock.add_argument("--require-lock", action="store_true",
                       help="say whether the periods before the step show lock, and exit 1 if they do not")
 
@@ -175,8 +175,6 @@ def main(argv=None):
                                       clkin=arguments.clkin, vctrl=arguments.vctrl, edge=arguments.edge,
                                       start=arguments.start, hysteresis=arguments.hysteresis, step=arguments.step)
             if arguments.require_lock:
-                if arguments.step is None:
-                    raise ValueError("--require-lock needs --step")
                 line, held = lock_verdict(times, errors, arguments.step)
                 print(line)
                 return 0 if held else 1
