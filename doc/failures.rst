@@ -794,3 +794,8 @@ Benches and simulation
   it resolved every include as a path under the repository. The runner
   now expands environment variables in an include first, and an unset
   one fails the run.
+- With the bias of the supply-ramp repair, the injection bench's injected
+  deck failed its careful 100 ns start at ff_m40C ("timestep too small" in
+  D2 and then in the bandgap's Q1) in the development sign-off run on
+  e7ff462, while its free-running decks started. A 200 ns start got it
+  through (development run), and the bench now takes it.
