@@ -1,6 +1,7 @@
 * Enable testbench for the ring and divider: line_on and divider_on toggled in lock (run with a corner header first on the command line)
 .include circuits/mux.sp
 .include circuits/delay.sp
+.include circuits/gate.sp
 .include circuits/line_bias.sp
 .include circuits/ring.sp
 .include circuits/bias.sp
@@ -63,12 +64,12 @@ Xspare3 spare_conv spare_conv vss vss npn13G2 Nx=1
 Xlevel swap n8 isolate preset_mid preset_fast swap_h swap_hb n8_h n8_hb isolate_h isolate_hb
 + preset_mid_h preset_mid_hb preset_fast_h preset_fast_hb vcc vdd vss level
 Xring clkin_p clkin_n sel_p sel_n clkout_p clkout_n band0 band1 band2 band3 band4 vctrl iref_line line_on
-+ vcc vdd vss ring
++ itail vload vcc vdd vss ring
 Xdiv2 clkout_p clkout_n half_p half_n hold iref_div2 divider_on vcc vdd vss div2
 Xdiv34 clkout_p clkout_n half_p half_n clkin_p clkin_n n8_h n8_hb hold sel_p sel_n divn_p divn_n
 + iref_div34 divider_on vcc vdd vss div34
 Xpdc clkin_p clkin_n clkout_p clkout_n sel_p sel_n divn_p divn_n swap_h swap_hb cal_on pump_on
-+ up_p up_n dn1_p dn1_n dn2_p dn2_n early_p early_n inwin_p inwin_n iref_pdc vcc vdd vss pdc
++ up_p up_n dn1_p dn1_n dn2_p dn2_n early_p early_n inwin_p inwin_n iref_pdc itail vload vcc vdd vss pdc
 Xfilter pump_out vctrl isolate_h isolate_hb preset_mid_h preset_mid_hb preset_fast_h preset_fast_hb
 + vmid vfast vcc vdd vss filter
 

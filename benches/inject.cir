@@ -48,7 +48,7 @@ Xdiv34 clkout_p clkout_n half_p half_n clkin_p clkin_n n8_h n8_hb hold sel_p sel
 
 * DETECTOR, ITS OUTPUTS INTO THE PUMP'S AND CONVERTER'S INPUT PAIRS
 Xpdc clkin_p clkin_n clkout_p clkout_n sel_p sel_n divn_p divn_n swap_h swap_hb cal_on pump_on
-+ up_p up_n dn1_p dn1_n dn2_p dn2_n early_p early_n inwin_p inwin_n iref_pdc vcc vdd vss pdc
++ up_p up_n dn1_p dn1_n dn2_p dn2_n early_p early_n inwin_p inwin_n iref_pdc itail vload vcc vdd vss pdc
 Xload_up up_p up_n vcc vss pair_load rload=600 rtail=1.6k
 Xload_dn1 dn1_p dn1_n vcc vss pair_load rload=600 rtail=1.6k
 Xload_dn2 dn2_p dn2_n vcc vss pair_load rload=600 rtail=1.6k

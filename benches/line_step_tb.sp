@@ -2,6 +2,7 @@
 .include build/corners/tt_27C.spice
 .include ../circuits/mux.sp
 .include ../circuits/delay.sp
+.include ../circuits/gate.sp
 .include ../circuits/line_bias.sp
 .include ../circuits/ring.sp
 
@@ -36,7 +37,7 @@ Rselp selp_src sel_p 50
 Rseln seln_src sel_n 50
 
 Xdut clkin_p clkin_n sel_p sel_n clkout_p clkout_n band0 band1 band2 band3 band4 vctrl iref line_on
-+ vcc vdd 0 ring
++ itail vload vcc vdd 0 ring
 
 * CLKOUT LOAD: FOUR CML INPUTS AND WIRE
 Xl1 l1_n clkout_p le1 0 npn13G2 Nx=1

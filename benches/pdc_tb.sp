@@ -2,6 +2,9 @@
 * The corner is the first include. Other corners run from a copy with that line changed.
 .include build/corners/tt_27C.spice
 .include circuits/pdc.sp
+.include circuits/mux.sp
+.include circuits/gate.sp
+.include circuits/line_bias.sp
 .include benches/cml_stand_ins.sp
 
 .param err=0 tself=30p cal=1 pump=1 swap=0
@@ -54,6 +57,17 @@ Rseln seln sel_n 100
 Rdivp divp divn_p 100
 Rdivn divn divn_n 100
 
+* LINE BIAS FOR THE DUMMY MUX, BAND 13 AT 1.3 V
+Iline vcc iref_line 100u
+Vband0 band0 0 {vdd}
+Vband1 band1 0 0
+Vband2 band2 0 {vdd}
+Vband3 band3 0 {vdd}
+Vband4 band4 0 0
+Vvctrl vctrl 0 1.3
+Vline_on line_on 0 {vdd}
+Xline band0 band1 band2 band3 band4 vctrl iref_line line_on itail vload vccd vdd vss line_bias
+
 * CONTROLS
 Vcal cal_on 0 {vdd*cal}
 Vpump pump_on 0 {vdd*pump}
@@ -62,7 +76,7 @@ Vswhb swap_hb 0 {vcc*(1-swap)}
 
 * DETECTOR AND ITS LOADS
 Xdut clkin_p clkin_n clkout_p clkout_n sel_p sel_n divn_p divn_n swap_h swap_hb cal_on pump_on
-+ up_p up_n dn1_p dn1_n dn2_p dn2_n early_p early_n inwin_p inwin_n iref vccd vdd vss pdc
++ up_p up_n dn1_p dn1_n dn2_p dn2_n early_p early_n inwin_p inwin_n iref itail vload vccd vdd vss pdc
 Xlup up_p up_n vcc vss pair_load rload=600 rtail=2k
 Xldn1 dn1_p dn1_n vcc vss pair_load rload=600 rtail=2k
 Xldn2 dn2_p dn2_n vcc vss pair_load rload=600 rtail=2k

@@ -43,7 +43,7 @@ Xspare5 spare_conv spare_conv vss vss npn13G2 Nx=1
 
 * RING
 Xring clkin_p clkin_n sel_p sel_n clkout_p clkout_n band0 band1 band2 band3 band4 vctrl iref_ring line_on
-+ vcc vdd vss ring
++ itail vload vcc vdd vss ring
 
 * CLKOUT LOADS: DETECTOR, DIVIDERS, DRIVER INTO THE CLOCK LOAD
 Xload_pdc clkout_p clkout_n vcc vss pair_load rload=600 rtail=1.6k

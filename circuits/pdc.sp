@@ -1,5 +1,5 @@
 .subckt pdc clkin_p clkin_n clkout_p clkout_n sel_p sel_n divn_p divn_n swap_h swap_hb cal_on pump_on
-+ up_p up_n dn1_p dn1_n dn2_p dn2_n early_p early_n inwin_p inwin_n iref vcc vdd vss
++ up_p up_n dn1_p dn1_n dn2_p dn2_n early_p early_n inwin_p inwin_n iref itail vload vcc vdd vss
 
 * BIAS
 * Every tail mirrors the 100 uA diode below at 50 uA per 3 um of width. MOS junction areas are left
@@ -39,32 +39,39 @@ Xkmis1 kmis cal_on vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
 Xkmis2 smis pump_on kmis vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
 Xkpump spump pump_on vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
 
-* DUMMY MUX, CLKIN ON THE B (SELECTED) SIDE
-Xqr1 ckr_n clkin_p mr_b vss npn13G2 Nx=1
-Xqr2 ckr_p clkin_n mr_b vss npn13G2 Nx=1
-Xqr3 ckr_n vbb mr_a vss npn13G2 Nx=1
-Xqr4 ckr_p vbb mr_a vss npn13G2 Nx=1
+* DUMMY MUX
+* Two copies of the ring's MUX and of D1's first gate, on the ring's own tail and load lines, so
+* that both paths move with the band and the corner as the ring does. The CLKIN copy is wired
+* exactly as the ring's MUX, SEL included, so the detector sees the injected edge with the select
+* pair's own switching. Its output follows CLKOUT again once SEL falls, which only the PD and the
+* samplers see, and only while they are disarmed. The CLKOUT copy sits on its ring input, as the
+* ring's MUX does between injections. A fixed dummy of 0.3 mA left the two-gate ring's injected edge
+* about 20 ps late at every corner, because the light MUX's CLKIN path runs slower than its ring
+* path just after SEL rises.
+Xrlow vcc vlow vss rppd w=0.5u l=5.6u b=0 ; 3k at 0.1 mA, a CML low level
+Xmlow vlow iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1
+Xclow vlow vcc cap_cmim w=10u l=10u
+Xmux_in clkout_p clkout_n clkin_p clkin_n sel_p sel_n mi_p mi_n itail vload vcc vdd vss mux
+Xgate_in mi_p mi_n ckr_p ckr_n itail vload vcc vss gate
+Xmux_out clkout_p clkout_n clkin_p clkin_n vlow vcc mo_p mo_n itail vload vcc vdd vss mux
+Xgate_out mo_p mo_n cko_p cko_n itail vload vcc vss gate
+
+* CLKIN FOR THE WINDOW AND MISSED
+* The window and MISSED must see every CLKIN edge, SEL or not, so they keep a fixed copy.
+Xqr1 ckw_n clkin_p mr_b vss npn13G2 Nx=1
+Xqr2 ckw_p clkin_n mr_b vss npn13G2 Nx=1
+Xqr3 ckw_n vbb mr_a vss npn13G2 Nx=1
+Xqr4 ckw_p vbb mr_a vss npn13G2 Nx=1
 Xqr5 mr_b vbb2 mr_t vss npn13G2 Nx=1
 Xqr6 mr_a vbb3 mr_t vss npn13G2 Nx=1
 Xmr mr_t iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3  ; 0.3 mA
-Xrr1 vcc ckr_p vss rppd w=0.5u l=2.2u b=0  ; 1.27k
-Xrr2 vcc ckr_n vss rppd w=0.5u l=2.2u b=0
-
-* DUMMY MUX, CLKOUT ON THE A SIDE
-Xqo1 cko_n vbb mo_b vss npn13G2 Nx=1
-Xqo2 cko_p vbb mo_b vss npn13G2 Nx=1
-Xqo3 cko_n clkout_p mo_a vss npn13G2 Nx=1
-Xqo4 cko_p clkout_n mo_a vss npn13G2 Nx=1
-Xqo5 mo_b vbb3 mo_t vss npn13G2 Nx=1
-Xqo6 mo_a vbb2 mo_t vss npn13G2 Nx=1
-Xmo mo_t iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3
-Xro1 vcc cko_p vss rppd w=0.5u l=2.2u b=0
-Xro2 vcc cko_n vss rppd w=0.5u l=2.2u b=0
+Xrr1 vcc ckw_p vss rppd w=0.5u l=2.2u b=0  ; 1.27k
+Xrr2 vcc ckw_n vss rppd w=0.5u l=2.2u b=0
 
 * WINDOW
 * Normal group: open while CLKIN, CLKOUT and DIV_N are all low.
 * After a missed injection CLKIN is already high, so the window is SEL high and CLKOUT low instead.
-Xqw1 win_p ckr_p wn vss npn13G2 Nx=1
+Xqw1 win_p ckw_p wn vss npn13G2 Nx=1
 Xqw2 win_p cko_p wn vss npn13G2 Nx=1
 Xqw3 win_p divn_p wn vss npn13G2 Nx=1
 Xqw4 win_n vbb wn vss npn13G2 Nx=1
@@ -114,9 +121,9 @@ Xqf4 vcc sel_p sel2 vss npn13G2 Nx=1
 Xmf4 sel2 iref vss vss sg13_hv_nmos w=3u l=0.45u ng=1 m=1  ; 50 uA
 Xqf7 vcc divn_n divb2 vss npn13G2 Nx=1
 Xmf7 divb2 iref vss vss sg13_hv_nmos w=3u l=0.45u ng=1 m=1
-Xqf6 kcol ckr_p ckr2 vss npn13G2 Nx=1
+Xqf6 kcol ckw_p ckw2 vss npn13G2 Nx=1
 Xrf6 vcc kcol vss rppd w=0.5u l=3.6u b=0
-Xmf6 ckr2 iref smis vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1
+Xmf6 ckw2 iref smis vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1
 
 * UP AND DN1
 * Armed: set by the clock edge, then held by the output. Disarmed: forced low.
@@ -297,7 +304,7 @@ Xqm1 mq_n arm_n mqt vss npn13G2 Nx=1
 Xqm2 mq_p arm_p mqt vss npn13G2 Nx=1
 Xqm3 mq_n mq_p mqh vss npn13G2 Nx=1
 Xqm4 mq_p mq_n mqh vss npn13G2 Nx=1
-Xqm5 mqh ckr2 mt vss npn13G2 Nx=1
+Xqm5 mqh ckw2 mt vss npn13G2 Nx=1
 Xqm6 mqt vbb2 mt vss npn13G2 Nx=1
 Xmm mt iref smis vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1  ; 0.1 mA, 0.3 V on 3k
 Xrm1 vcc mq_p vss rppd w=0.5u l=5.6u b=0
@@ -306,7 +313,7 @@ Xqv1 missed_n mq_p mvt vss npn13G2 Nx=1
 Xqv2 missed_p mq_n mvt vss npn13G2 Nx=1
 Xqv3 missed_n missed_p mvh vss npn13G2 Nx=1
 Xqv4 missed_p missed_n mvh vss npn13G2 Nx=1
-Xqv5 mvt ckr2 vt vss npn13G2 Nx=1
+Xqv5 mvt ckw2 vt vss npn13G2 Nx=1
 Xqv6 mvh vbb2 vt vss npn13G2 Nx=1
 Xmv vt iref smis vss sg13_hv_nmos w=6u l=0.45u ng=1 m=2
 Xrv1 vcc missed_p vss rppd w=0.5u l=2.7u b=0

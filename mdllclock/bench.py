@@ -238,6 +238,13 @@ def ring_clock(corner):
 
 
 LOCKED_BODIES = ["benches/supplies.cir", "benches/cml_stand_ins.sp", "benches/trim_sweep.cir"]
+# The detector's dummy MUX runs on the ring's own tail and load lines, so the locked decks hold a line
+# bias. The release deck and the drift runs take a band near the middle of the range.
+LOCKED_BAND = 13
+
+
+def line_bias(band, vctrl=VCTRL_MID):
+    return {f"bit{bit}": level for bit, level in enumerate(bits(band, 5))} | {"vctrl_line": vctrl}
 
 # BOOST RELEASE
 # boost_on falls 0.5 ns after a reference edge, in the quiet part of the period, and VCTRL is compared
@@ -262,7 +269,8 @@ def release_deck(corner, careful=False):
     control = ["set wr_singlescale", "set wr_vecnames", "save v(vctrl)",
                f"tran 2p {RELEASE_STOP:.4e} 0 5p", "wrdata release.txt v(vctrl)"]
     return deck(f"* release: boost_on falls in lock at {corner.name}", corner, LOCKED_BODIES,
-                {"skew": 0, "boost": 1, "trelease": f"{RELEASE:.4e}"} | ring_clock(corner), control, hierarchy=(),
+                {"skew": 0, "boost": 1, "trelease": f"{RELEASE:.4e}"} | ring_clock(corner) | line_bias(LOCKED_BAND),
+                control, hierarchy=(),
                 pseudo_transient=SETTLE, careful=careful)
 
 
@@ -271,14 +279,15 @@ def release_step(folder):
     return measure.release_step(data["time"], data["v(vctrl)"], QUIET, ACROSS)
 
 
-def trim_sweep(corner):
-    """Drift of VCTRL with the detector and pump in lock at two TRIM codes, and the code that stops it."""
+def trim_sweep(corner, band=LOCKED_BAND):
+    """The detector and pump's static offset at two TRIM codes, the code that cancels it, and the offset at
+    the middle code."""
     # The trim deck's first start went to NaN at ss_125C in 1 ns steps once the detector and pump of the
     # first transistor review's repairs were in, so it takes the careful start as the loop does.
-    slopes = drifts(corner, TRIM_CODES, careful=True)
-    (low, high), (slope_low, slope_high) = TRIM_CODES, slopes
-    untrimmed = slope_low + (slope_high - slope_low) * (TRIM_ZERO - low) / (high - low)
-    return measure.trim_zero(TRIM_CODES, slopes), offset_seconds(untrimmed)
+    offsets = drifts(corner, TRIM_CODES, band=band, careful=True)
+    (low, high), (offset_low, offset_high) = TRIM_CODES, offsets
+    untrimmed = offset_low + (offset_high - offset_low) * (TRIM_ZERO - low) / (high - low)
+    return measure.trim_zero(TRIM_CODES, offsets), untrimmed
 
 
 def offset_seconds(slope):
@@ -286,31 +295,44 @@ def offset_seconds(slope):
     return slope * T_REF * C_FILTER / I_CP
 
 
-def drifts(corner, codes, name="trim", careful=False):
-    """Drift of VCTRL in V/s with the detector and pump in lock, at each TRIM code, from one run."""
-    control = ["set wr_singlescale", "set wr_vecnames", "save v(vctrl) v(clkin_p) v(clkin_n)"]
+def drifts(corner, codes, band=LOCKED_BAND, name="trim", careful=False):
+    """The static offset in seconds that the detector and pump would lock to, at each TRIM code, from one run.
+
+    The offset counts from the two dummy MUX outputs aligned. The bench's clocks align CLKIN and CLKOUT at
+    the detector's inputs, where the dummy MUX's CLKIN path, switched by SEL, runs later than its CLKOUT
+    path, so the skew of the dummy outputs in the same run is taken off the drift's offset.
+    """
+    control = ["set wr_singlescale", "set wr_vecnames",
+               "save v(vctrl) v(clkin_p) v(clkin_n) v(xpdc.ckr_p) v(xpdc.cko_p) v(xpdc.vbb)"]
     stop = FIRST_EDGE + (TRIM_CYCLES + 2) * T_REF
     for code in codes:
         control += [f"alter vtrim{bit} dc = {corner.vdd * level}" for bit, level in enumerate(bits(code, 6))]
         control += [f"tran 2p {stop:.4e} 0 5p",
                     "let clkin = v(clkin_p) - v(clkin_n)",
-                    f"wrdata {name}_{code}.txt v(vctrl) clkin",
+                    "let ckr = v(xpdc.ckr_p) - v(xpdc.vbb)",
+                    "let cko = v(xpdc.cko_p) - v(xpdc.vbb)",
+                    f"wrdata {name}_{code}.txt v(vctrl) clkin ckr cko",
                     "destroy all"]
     text = deck(f"* {name}: static offset of detector and pump at {corner.name}", corner, LOCKED_BODIES,
-                {"skew": 0, "boost": 0, "trelease": 0} | ring_clock(corner), control, hierarchy=(), pseudo_transient=SETTLE,
+                {"skew": 0, "boost": 0, "trelease": 0} | ring_clock(corner) | line_bias(band), control, hierarchy=(),
+                pseudo_transient=SETTLE,
                 careful=careful)
     run(name, text, corner.folder)
 
-    slopes = []
+    offsets = []
     for code in codes:
-        data = waves.read(corner.folder / f"{name}_{code}.txt", ["time", "v(vctrl)", "clkin"], until=stop)
+        data = waves.read(corner.folder / f"{name}_{code}.txt", ["time", "v(vctrl)", "clkin", "ckr", "cko"], until=stop)
         edges = measure.crossings(data["time"], data["clkin"], "rise")
         samples = edges[edges > TRIM_PRESET_END + T_REF] - 0.2e-9
         if len(samples) < 4:
             raise ValueError(f"{name} run at code {code} holds only {len(samples)} reference periods after the preset")
-        slopes.append(measure.drift(data["time"], data["v(vctrl)"], samples))
-        print(f"{name} code {code}: VCTRL drifts {slopes[-1] * 1e-6:+.4f} mV/ns", flush=True)
-    return slopes
+        slope = measure.drift(data["time"], data["v(vctrl)"], samples)
+        skew = measure.dummy_skew(data["time"], data["ckr"], data["cko"], edges[edges > TRIM_PRESET_END + T_REF],
+                                  T_REF / N / 2)
+        offsets.append(offset_seconds(slope) - skew)
+        print(f"{name} code {code}: VCTRL drifts {slope * 1e-6:+.4f} mV/ns, dummy CLKOUT path {skew * 1e12:+.2f} ps "
+              f"after the CLKIN path, offset {offsets[-1] * 1e12:+.2f} ps", flush=True)
+    return offsets
 
 
 # CLOSED LOOP
@@ -343,7 +365,7 @@ def loop_run(corner, band, trim):
 def loop(corner):
     band = band_search(corner)
     report("band", band)
-    trim, offset = trim_sweep(corner)
+    trim, offset = trim_sweep(corner, band)
     report("trim", trim)
     report("untrimmed_offset_ps", offset * 1e12)
 

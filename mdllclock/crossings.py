@@ -68,7 +68,7 @@ TESTBENCHES = {
     "div2 and div34": "benches/div_tb.sp",
     "mux, delay and line_bias": "benches/line_step_tb.sp",
 }
-RELEASE_CELLS = ["bias", "level", "pdc", "pump", "filter"]
+RELEASE_CELLS = ["bias", "level", "line_bias", "mux", "gate", "pdc", "pump", "filter"]
 RELEASE_NAME = "pdc, pump and filter"
 
 

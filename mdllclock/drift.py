@@ -7,7 +7,7 @@ import argparse
 import os
 import sys
 
-from .bench import TRIM_CODES, drifts, offset_seconds, trim_sweep
+from .bench import TRIM_CODES, drifts, trim_sweep
 from .crossings import Crossing, lock_corner
 from .ngspice import ROOT, SimulationError
 
@@ -33,8 +33,8 @@ def main(argv):
         print(f"TRIM at 27 C: {code} (untrimmed offset {untrimmed * 1e12:+.2f} ps)", flush=True)
         rows = []
         for temp in TEMPERATURES:
-            slope, = drifts(corner(temp), [code], name="frozen", careful=True)
-            rows.append((temp, offset_seconds(slope)))
+            offset, = drifts(corner(temp), [code], name="frozen", careful=True)
+            rows.append((temp, offset))
     except (SimulationError, ValueError, OSError) as failure:
         print(f"drift failed: {failure}", file=sys.stderr)
         return 1

@@ -356,6 +356,34 @@ def ring_leads(out_rises, ref_rises, period):
     return leads
 
 
+def dummy_skew(time, clkin_copy, clkout_copy, ref_rises, window):
+    """Mean time of the dummy MUX's CLKOUT path less its CLKIN path, at the CLKIN path's first rising
+    crossing after each reference edge, against the CLKOUT path's nearest rising crossing.
+
+    Both copies are given against the detector's threshold, so that zero is the crossing. The CLKOUT
+    crossing must lie within ``window`` of the CLKIN one.
+    """
+    rises_in = crossings(time, clkin_copy, "rise")
+    rises_out = crossings(time, clkout_copy, "rise")
+    ref_rises = _edges(ref_rises, "reference edges")
+    if not (math.isfinite(window) and window > 0):
+        raise ValueError("the window must be positive and finite")
+    if len(rises_in) == 0 or len(rises_out) < 2 or len(ref_rises) < 2:
+        raise ValueError("too few edges on the dummy MUX outputs")
+    skews = []
+    for edge in ref_rises:
+        after = rises_in[rises_in >= edge]
+        if len(after) == 0:
+            continue
+        nearest = rises_out[np.argmin(np.abs(rises_out - after[0]))]
+        if abs(nearest - after[0]) > window:
+            raise ValueError(f"no CLKOUT-path edge within {window:.3g} s of the CLKIN path's edge at {after[0]:.4g} s")
+        skews.append(nearest - after[0])
+    if len(skews) < 2:
+        raise ValueError("fewer than two reference edges have a CLKIN-path edge after them")
+    return float(np.mean(skews))
+
+
 def injection_residual(leads, kicked, kick, least=2e-12):
     """r of one reference kick, from the ring's leads on the reference edges around it.
 

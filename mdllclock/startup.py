@@ -28,7 +28,7 @@ SETTLE_BAND = 0.01
 BAND = 13
 VCTRL = 1.3
 VECTORS = ["iref_line", "iref_pump", "vbg", "clkout"]
-CELLS = ["bias", "line_bias", "mux", "delay", "driver"]
+CELLS = ["bias", "line_bias", "mux", "delay", "gate", "driver"]
 
 
 def startup_deck(corner, name, ramp, start, step):

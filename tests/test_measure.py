@@ -431,3 +431,42 @@ def test_peak_error_in_either_order_and_no_slipped_period():
     assert measure.peak_error(PS * np.array([4.0, -3.0])) == pytest.approx(4 * PS)
     with pytest.raises(ValueError, match="N output periods"):
         measure.peak_error(np.array([1e-12, math.inf]))
+
+
+# DUMMY MUX SKEW
+
+def _dummy_waves(delay_in, delay_out, cycles=4):
+    """CLKIN path rising once a reference period, CLKOUT path at eight times the rate, both as tanh edges
+    about the detector's threshold."""
+    time = np.arange(0, cycles * 2.5e-9, 1e-12)
+    ref = 1e-9 + 2.5e-9 * np.arange(cycles)
+    clkin_copy = -0.1 * np.ones_like(time)
+    for edge in ref:
+        high = (time > edge) & (time < edge + 1.2e-9)
+        clkin_copy[high] = 0.1 * np.tanh((time[high] - edge - delay_in) / 5e-12)
+    phase = np.mod(time - 1e-9 - delay_out, 312.5e-12)
+    clkout_copy = np.where(phase < 156.25e-12, 0.1, -0.1)
+    return time, clkin_copy, clkout_copy, ref
+
+
+def test_dummy_skew_known_delays():
+    time, clkin_copy, clkout_copy, ref = _dummy_waves(60e-12, 40e-12)
+    assert measure.dummy_skew(time, clkin_copy, clkout_copy, ref, 156e-12) == pytest.approx(-20e-12, abs=1e-12)
+
+
+def test_dummy_skew_sign_follows_the_later_path():
+    time, clkin_copy, clkout_copy, ref = _dummy_waves(40e-12, 70e-12)
+    assert measure.dummy_skew(time, clkin_copy, clkout_copy, ref, 156e-12) == pytest.approx(30e-12, abs=1e-12)
+
+
+def test_dummy_skew_fails_without_edges():
+    time = np.arange(0, 10e-9, 1e-12)
+    flat = -0.1 * np.ones_like(time)
+    with pytest.raises(ValueError):
+        measure.dummy_skew(time, flat, flat, [1e-9, 3.5e-9], 156e-12)
+
+
+def test_dummy_skew_fails_outside_the_window():
+    time, clkin_copy, clkout_copy, ref = _dummy_waves(60e-12, 40e-12)
+    with pytest.raises(ValueError):
+        measure.dummy_skew(time, clkin_copy, clkout_copy, ref, 5e-12)

@@ -1,5 +1,5 @@
 .subckt pdc clkin_p clkin_n clkout_p clkout_n sel_p sel_n divn_p divn_n swap_h swap_hb cal_on boost_on
-+ up_p up_n dn1_p dn1_n dn2_p dn2_n early_p early_n inwin_p inwin_n iref vcc vdd vss
++ up_p up_n dn1_p dn1_n dn2_p dn2_n early_p early_n inwin_p inwin_n iref itail vload vcc vdd vss
 * no dummy MUX delay and no MISSED flag, the samplers are ideal
 
 * REFERENCE SINK
