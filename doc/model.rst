@@ -1,0 +1,226 @@
+The z-domain loop model
+=======================
+
+We model the loop once per reference period, as the architecture's Model
+section sets out. ``model/loop.py`` runs it (``Params`` at one corner and
+one N, ``Controls`` for one reference period, ``Loop.step``), and
+``model/fit.py`` builds ``Params`` from a corner's block-run files. The
+typical sets ``model/typical.json`` (N = 8) and ``model/typical_n6.json``
+(N = 6) are for the logic bench. The model is not yet wired into any bench
+or into the sign-off configuration, and no row of the specification takes
+a figure from it yet.
+
+Equations as implemented
+------------------------
+
+One step is one reference period k under the logic's controls of that
+period. Times are in seconds, e > 0 when the ring's own N-th rising edge
+comes after CLKIN, and a positive charge raises VCTRL.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - As implemented
+   * - ring period
+     - T[k] = T(band, v_ring[k]) + wake offset. T(band, v) is a
+       shape-preserving cubic (Fritsch-Carlson) through every line point of
+       the band, continued along its end tangents beyond the outer points.
+   * - detector error
+     - e[k] = r·e[k-1] + N·T[k] - Tref after an injected period, with
+       e[k-1] held within ±30 ps in the residual (the span over which the
+       inject bench measures r). After a missed period, or with ``inject``
+       low, the ring is not retimed and e[k] = e[k-1] + N·T[k] - Tref.
+   * - charge
+     - q[k] = Q_pd(e[k]) + (I_trim(TRIM) + I_leak)·Tref, with Q_pd linear
+       between the table's errors and taken from the boost column while
+       ``boost_on`` is set
+   * - filter
+     - v[k+1] = v[k] + q[k]/(C1 + C2)
+   * - ring's control
+     - v_ring[k+1] = v_ring[k] + a·(v[k+1] + R1·q_p[k]/Tref - v_ring[k]),
+       a = 1 - exp(-Tref/tau_p), q_p = kick_share·Q_pd(e[k])
+   * - samplers
+     - EARLY = s·e[k] < -o_s and INWIN = \|e[k] + s·o_s\| < 20 ps, with
+       s = -1 while SWAP = 1. EARLY is the bit as the PDC puts it out (the
+       logic inverts it under SWAP), and it is None while ``cal_on`` is low.
+   * - period error
+     - -e[k] - (residual of e[k-1])/(N - 1). The ring's own N-th period is
+       T[k], so the cycle ending on the injected edge is short by e[k], and
+       the other N - 1 share the residual of the last injection. A period
+       without an injected edge gives inf, as the loop bench's measurement
+       does.
+
+The model goes beyond these equations in a few places.
+
+- The residual's hold at 30 ps keeps a loop with r below -1 in a bounded
+  period-two orbit of about \|r\|·30 ps. It also keeps a ring that waited
+  a whole nanosecond for CLKIN, whose stages have settled, from being
+  thrown back by r times that wait. The first ring of the review of the
+  loop at the corners left 25 ps at 50 ps early and 37 ps at 132 ps early,
+  so the hold understates large residuals. A residual table from the
+  inject bench would replace it.
+- From ``missed_limit_s`` on the injection is missed. EARLY reads slow and
+  the error carries on whole into the next period. In that period MISSED
+  forces EARLY slow again and holds UP on, so the detector's charge is at
+  least the table's charge at the missed limit. An edge later than
+  Tref/2 + Tref/(2N) is compared with the next CLKIN edge instead, Tref
+  earlier in error. A band search from a band far too slow therefore reads
+  slow on every decision, with SWAP or without.
+- Errors earlier than Tref/2 + Tref/(2N) - Tref (a ring about twice too
+  fast) are held at that limit, because the architecture does not define
+  the detector there.
+- ``divider_on`` low holds SEL high, which leaves no window, no detector
+  charge, no EARLY decision and no period error. ``line_on`` low stops the
+  ring. When the ring runs again it restarts in phase from CLKIN, and its
+  period carries the wake table's offset from the time ``line_on`` rose.
+- ``pump_on`` low lets no charge reach VCTRL, TRIM included. ``isolate``
+  takes VCTRL off the pump, and VCTRL then moves by
+  standby_leak·Tref/(C1 + C2) a period. ``preset_mid`` and ``preset_fast``
+  hold VCTRL at vmid and vfast. The pole node follows VCTRL in every mode,
+  and VCTRL is held between 0 and 2.5 V.
+
+Loop runs
+---------
+
+``run_lock`` runs the loop bench's start (boost for 16 periods, then off),
+and ``lock_point`` gives the loop in lock at a band and TRIM.
+``step_response`` steps the reference's phase from a given loop and
+returns 30 period errors. ``agreement`` divides the largest
+model-to-transistor difference over those periods by the step and by the
+model's peak response, and returns the larger share. ``relock_cycles``
+droops VCTRL over the standby, wakes the ring with the wake table and
+counts periods until the period error stays within 5 ps.
+
+``bandwidth_hz`` linearises the loop at an operating point, with
+Ki = N·\|dT/dV\|·g/(C1 + C2) and Kp = N·\|dT/dV\|·R1·kick_share·g/Tref. Here
+g is the detector table's slope over ±5 ps and dT/dV the line curve's
+slope. The closed loop from the reference's phase to the ring's own phase
+is H = G/(1 - r/z + G) with G = a/(1 - (1 - a)/z)·(Ki/(z - 1) + Kp/z), and
+the function returns its -3 dB point on the unit circle up to fref/2. It
+refuses a loop whose characteristic polynomial
+(z - r)(z - 1 + a)(z - 1) + a(Ki + Kp)z² - a·Kp·z has a root on or outside
+the unit circle. Without the pole (a = 1) that polynomial is z times the
+architecture's z² + (Ki + Kp - r - 1)z - (Kp - r).
+
+The sampled loop's -3 dB point lies above the hand figure K·fref/2π. For
+K = 1/6, r = 0 and no proportional path it is 11.6 MHz against 10.6 MHz.
+The architecture's Verification table defines the bandwidth row on the
+high-pass from ring phase noise to output phase instead, whose corner in
+that case is 9.8 MHz. Which of the two the row takes is still to be
+settled.
+
+Parameters and where they come from
+-----------------------------------
+
+``model/fit.py`` reads the files below from one corner's blocks run
+folder, and its docstring defines each format. A missing file, a garbled
+line or a missing key raises ``FitError``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - File
+     - Model figures
+     - Made by
+   * - ``tuning.csv``, ``gain.csv``
+     - T(band, v)
+     - the blocks bench's line and gain sweeps (``gain.csv`` is not written
+       yet)
+   * - ``pd_transfer.csv``
+     - Q_pd without and with boost, the missed limit
+     - PDC and pump over ±1 ns, not built yet
+   * - ``trim.csv``
+     - I_trim(TRIM)
+     - pump, not built yet
+   * - ``wake.csv``
+     - the ring's period offset after ``line_on``
+     - line bias, ring and pump wake run, not built yet
+   * - ``loop_scalars.txt``
+     - r, C1, C2, R1, tau_p, kick_share, leakage, standby leakage, o_s,
+       vmid, vfast
+     - inject bench (r), pump, filter and PDC benches, not built yet
+
+The typical sets
+----------------
+
+``model/typical.json`` was generated by
+``python3 -m model.fit typical build/signoff/mdll.sim.blocks/spec/blocks/tt_27C model/typical.json``,
+and ``model/typical_n6.json`` by the same command with ``--n 6``, from a
+blocks run at tt_27C of this tree (schematic). Only the line comes from
+that run, as ``tuning.csv`` and the four gain sweep points that the bench
+prints in its log. Every other figure is typed in from the design, and
+each file's ``generated`` entry lists it with its source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typed in
+   * - detector and pump
+     - UP and DN1 linear through zero at I_CP = 400 µA, and DN2 at 4·I_CP
+       past t_rst + 20 ps while boosting
+   * - missed limit
+     - half an output period less a 30 ps SEL gate (126.25 ps at N = 8,
+       178.33 ps at N = 6), with the charge going on as I_CP·e beyond it
+   * - filter
+     - C1 = 0.5 pF, C2 = 0.1 pF, R1 = 0.5 kΩ, pole at 50 MHz
+   * - kick_share
+     - (C1/(C1 + C2))², which makes the kick the architecture's 8 % of the
+       integral gain
+   * - r
+     - -0.5, the weak end of the latch-cell experiments in the
+       architecture's Tuning section
+   * - TRIM
+     - 125 nA a step, code 32 bleeding nothing (Block ports)
+   * - leakage
+     - none with the pump on, -1 nA in standby (the architecture's relock
+       budget figure at 125 °C)
+   * - samplers and presets
+     - no offset, vmid 1.3 V, vfast 1.75 V
+   * - wake
+     - no offset (a settled line), because the wake run does not exist
+
+These typed figures are placeholders. Each is to be replaced by the
+blocks bench's own runs through ``python3 -m model.fit run``.
+
+What the typical sets give
+--------------------------
+
+The figures below are model figures on the typical sets, from the
+functions of ``model/loop.py``. The line comes from the schematic blocks
+run above at tt_27C (570 s CPU for the line sweep, 27 s for the gain sweep
+and 328 s for the standby run), and everything else is typed in. They are
+not rows of the specification.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - N = 8
+     - N = 6
+   * - band that the logic's search ends on, from the model's EARLY
+     - 13 (the blocks bench's search on the line also gives 13)
+     - 5
+   * - VCTRL in lock at TRIM 32 (V)
+     - 1.365
+     - 1.492
+   * - Ki, Kp, a near lock
+     - 0.181, 0.015, 0.544
+     - 0.214, 0.018, 0.544
+   * - bandwidth (MHz)
+     - 8.6
+     - 10.3
+   * - start error from vfast and lock_cycles of ``run_lock``
+     - 83.7 ps, 5
+     - 62.0 ps, 4
+   * - period errors after a 20 ps reference phase step (ps)
+     - +20.0, -13.6, +5.3, -4.5, then under 2
+     - +20.0, -14.5, +5.6, -4.9, then under 2
+   * - relock after 10 µs of standby at -1 nA, settled line (periods)
+     - 0
+     - 1
+
+The relock figure holds only the droop (16.7 mV, about 4.6 ps at N = 8).
+The switch charge at the isolation gates and the line's wake transient are
+not in it.
