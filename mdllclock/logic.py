@@ -130,7 +130,8 @@ def bench_results(path, expected):
         problems = [child for child in testcase if child.tag in ("failure", "error")]
         skipped = [child for child in testcase if child.tag == "skipped"]
         if problems:
-            outcomes[name] = problems[0].get("message") or problems[0].text or "failed with no message"
+            message = problems[0].get("message") or problems[0].text or "failed with no message"
+            outcomes[name] = message.strip().splitlines()[0]
         elif skipped:
             outcomes[name] = "skipped"
         else:
@@ -173,27 +174,31 @@ def bench(params=MODEL_PARAMS, folder=BUILD / "bench", rtl=RTL, cases=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m mdllclock.logic")
-    parser.add_argument("action", choices=["reset", "synth", "bench"])
+    parser.add_argument("action", choices=["reset", "bench", "all", "synth"])
     parser.add_argument("--rtl", type=Path, default=RTL)
     parser.add_argument("--folder", type=Path)
     parser.add_argument("--params", type=Path, default=MODEL_PARAMS)
     parser.add_argument("--case", action="append", dest="cases")
     options = parser.parse_args(argv)
-    folder = options.folder or BUILD / options.action
+    if options.action == "all":
+        base = options.folder or BUILD
+        folders = {"reset": base / "reset", "bench": base / "bench"}
+    else:
+        folders = {options.action: options.folder or BUILD / options.action}
     try:
-        if options.action == "reset":
-            count, ports = reset(options.rtl, folder)
+        if "reset" in folders:
+            count, ports = reset(options.rtl, folders["reset"])
             for port in ports:
                 print(f"unknown after reset: {port}", flush=True)
             print(f"reset_unknowns = {count}", flush=True)
-        elif options.action == "bench":
-            outcomes = bench(options.params, folder, options.rtl, options.cases)
+        if "bench" in folders:
+            outcomes = bench(options.params, folders["bench"], options.rtl, options.cases)
             for name, message in outcomes.items():
                 print(f"case {name}: " + ("passed" if message is None else f"FAILED: {message}"), flush=True)
             print(f"failures = {sum(message is not None for message in outcomes.values())}", flush=True)
             print(f"cases = {sum(message != 'did not run' for message in outcomes.values())}", flush=True)
-        else:
-            cells = synthesise(options.rtl, folder)
+        if "synth" in folders:
+            cells = synthesise(options.rtl, folders["synth"])
             flops = sum(number for name, number in cells.items() if "DFF" in name)
             print(f"synthesis: {sum(cells.values())} cells, {flops} flip-flops, no latches", flush=True)
     except (LogicError, OSError) as failure:

@@ -91,3 +91,20 @@ def test_yosys_log_without_statistics_fails():
         logic.synthesis_cells("End of script.\n")
     with pytest.raises(LogicError, match="no cells"):
         logic.synthesis_cells("2.25. Printing statistics.\n\n=== mdll_logic ===\n")
+
+
+# COCOTB RESULTS
+
+def test_bench_results_name_each_case_with_its_outcome():
+    outcomes = logic.bench_results(CASES / "logic_results.xml", ["cold_lock_n8", "band_rail", "wake_release", "trim_rail"])
+    assert outcomes == {"cold_lock_n8": None, "band_rail": "fail never rose",
+                        "wake_release": "ZeroDivisionError: division by zero", "trim_rail": "did not run"}
+
+
+def test_bench_results_refuse_unknown_cases_and_garbled_files(tmp_path):
+    with pytest.raises(LogicError, match="band_rail, cold_lock_n8, wake_release"):
+        logic.bench_results(CASES / "logic_results.xml", ["trim_rail"])
+    with pytest.raises(LogicError, match="no readable results"):
+        logic.bench_results(CASES / "logic_results_truncated.xml", ["cold_lock_n8"])
+    with pytest.raises(LogicError, match="no readable results"):
+        logic.bench_results(tmp_path / "results.xml", ["cold_lock_n8"])

@@ -1,0 +1,34 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from mdllclock import logic
+from mdllclock.logic import LogicError
+from mdllclock.logic_bench import CASES
+
+FAULTS = Path(__file__).parent / "faults"
+COLD_LOCKS = ["cold_lock_n8", "cold_lock_n6", "band_search_from_16"]
+
+
+def test_clean_rtl_passes_every_case(tmp_path):
+    outcomes = logic.bench(logic.MODEL_PARAMS, tmp_path / "bench")
+    assert list(outcomes) == list(CASES)
+    assert len(outcomes) >= 8
+    assert {name: message for name, message in outcomes.items() if message is not None} == {}
+
+
+def test_band_search_without_cal_on_fails_the_cold_locks(tmp_path):
+    shutil.copytree(logic.RTL, tmp_path / "rtl")
+    subprocess.run(["patch", "-p1", "-s", "-i", str(FAULTS / "cal_on_trim_only.patch")], cwd=tmp_path, check=True)
+    outcomes = logic.bench(logic.MODEL_PARAMS, tmp_path / "bench", tmp_path / "rtl", COLD_LOCKS)
+    for name in COLD_LOCKS:
+        assert outcomes[name] is not None and outcomes[name].startswith("cal_on low during a search at cycle")
+
+
+def test_missing_parameters_or_unknown_case_fail(tmp_path):
+    with pytest.raises(LogicError, match="no model parameters"):
+        logic.bench(tmp_path / "typical.json", tmp_path / "bench")
+    with pytest.raises(LogicError, match="no such case: nocase"):
+        logic.bench(logic.MODEL_PARAMS, tmp_path / "bench", cases=["nocase"])
