@@ -84,6 +84,8 @@ class Bench:
         self.trace = []
         self.pins = {"rst_n": 0, "enable": 0, "standby": 0, "n8": int(n8)}
         self.last = None
+        self.inwin = 0
+        self.forced_inwin = []
 
     async def start(self):
         cocotb.start_soon(Clock(self.dut.clk, CLOCK_NS, unit="ns").start())
@@ -130,7 +132,8 @@ class Bench:
         cycle = Cycle(outputs, status, injected=any(math.isfinite(sample.period_error_s) for sample in samples),
                       missed=any(sample.missed for sample in samples),
                       period_errors_s=tuple(sample.period_error_s for sample in samples),
-                      unknown=tuple(unknown), pins=dict(self.pins), status_read=status_read)
+                      unknown=tuple(unknown), pins=dict(self.pins), status_read=status_read,
+                      inwin_in=None if self.inwin is None else bool(self.inwin))
         self.trace.append(cycle)
         self.last = samples[-1]
 
@@ -139,10 +142,13 @@ class Bench:
         if outputs["isolate"]:
             early, inwin = 0, 0
         else:
-            early = Logic("X") if self.last.early is None else int(self.last.early)
-            inwin = Logic("X") if self.last.inwin is None else int(self.last.inwin)
-        dut.early.value = early
-        dut.inwin.value = inwin
+            early = None if self.last.early is None else int(self.last.early)
+            inwin = None if self.last.inwin is None else int(self.last.inwin)
+        if self.forced_inwin:
+            inwin = self.forced_inwin.pop(0)
+        dut.early.value = Logic("X") if early is None else early
+        dut.inwin.value = Logic("X") if inwin is None else inwin
+        self.inwin = inwin
         dut.reg_write.value = 0
         dut.reg_addr.value = STATUS
         self._drive_pins()
@@ -636,10 +642,37 @@ async def lock_timeout(dut):
     return bench, failures
 
 
+async def lock_loss(dut):
+    bench, failures, locked = await locked_bench(dut)
+    if locked is None:
+        return bench, failures
+    trace = bench.trace
+
+    # Three samples outside the window keep lock, and a fourth loses it.
+    bench.forced_inwin = [0, 0, 0]
+    await bench.run(20)
+    expect(failures, all(cycle["lock"] for cycle in trace[locked:]), "lock fell after three samples outside")
+    bench.forced_inwin = [0, 0, 0, 0]
+    start = len(trace)
+    await bench.run(6)
+    lost = first(trace, lambda cycle: not cycle["lock"], start)
+    expect(failures, lost == start + 4, f"lock fell at cycle {lost}, not at the fourth sample outside ({start + 4})")
+    if lost is None:
+        return bench, failures
+    expect(failures, trace[lost].state == "band_search" and trace[lost]["band"] == 16,
+           f"{trace[lost].state} at band {trace[lost]['band']} after the loss, not a band search from 16")
+    await bench.run(COLD_LOCK_CYCLES)
+    relocked = settled_lock(trace, lost)
+    expect(failures, relocked is not None, "no lock after the loss")
+    if relocked is not None:
+        check_calibration(trace, failures, lost, relocked)
+    return bench, failures
+
+
 CASES = {case.__name__: case for case in (
     cold_lock_n8, cold_lock_n6, band_rail, trim_rail, sampler_offset, band_search_from_16, wake_release,
     reset_in_search, standby_in_calibration, n_change_in_lock, n_change_in_standby, enable_drop_in_search,
-    register_access, override_in_calibration, lock_timeout)}
+    register_access, override_in_calibration, lock_loss, lock_timeout)}
 
 
 def _register(name, body):

@@ -11,6 +11,7 @@ LOCK_BIT, FAIL_BIT, AWAKE_BIT, VALID_BIT, N8_BIT = 0, 1, 5, 6, 7
 
 # Cycles by which isolate must fall before pump_on or a preset rises (30 ns at 100 MHz).
 ISOLATE_LEAD = 3
+LOCK_SAMPLES = 16
 LOCK_TOLERANCE_S = 5e-12
 SHOWN = 3
 
@@ -26,6 +27,7 @@ class Cycle:
     unknown: tuple = ()
     pins: dict = field(default_factory=dict)
     status_read: bool = True
+    inwin_in: object = None  # the INWIN that the logic took at this edge, None for X
 
     def __getitem__(self, name):
         return self.outputs[name]
@@ -121,6 +123,8 @@ def sequence_violations(trace):
     found += _limited([index for index, cycle in enumerate(trace)
                        if cycle["lock"] and (cycle["cal_on"] or cycle["boost_on"])],
                       "cal_on or boost_on high in lock")
+    found += _limited([index for index in rises(trace, "lock") if not lock_earned(trace, index)],
+                      f"lock rose without {LOCK_SAMPLES} samples in a row with INWIN high while acquiring")
     found += _limited([index for index, cycle in enumerate(trace) if cycle["lock"] and cycle["fail"]],
                       "lock and fail both high")
     found += _limited([index for index, cycle in enumerate(trace) if cycle.status_read
@@ -128,6 +132,16 @@ def sequence_violations(trace):
                        or cycle["fail"] != bool(cycle.status >> FAIL_BIT & 1)],
                       "STATUS disagrees with the lock or fail pin")
     return found
+
+
+def lock_earned(trace, index):
+    """Whether the lock rise at index follows LOCK_SAMPLES samples in a row with INWIN high, each taken at an
+    edge with the sequencer acquiring and awake before it."""
+    if index < LOCK_SAMPLES:
+        return False
+    samples = range(index - LOCK_SAMPLES + 1, index + 1)
+    return all(trace[edge].inwin_in is True and trace[edge - 1].state == "acquire" and trace[edge - 1].awake
+               for edge in samples)
 
 
 # OUTCOMES

@@ -44,11 +44,9 @@ module mdll_logic (
     localparam logic [7:0] LOCK_LIMIT = 8'd255;  // cycles from the loop closing to lock
 
     // POWER LEVELS
-    // Rising, the divider comes up first, then the line, then the filter joins the loop, then the
-    // divider's hold is released. The pump and presets wait for AWAKE, 40 ns after isolate fell and
-    // three injected reference cycles after the release. Falling takes the same levels in reverse, so
-    // the pump is off and the filter isolated before the line falls, and the divider is on whenever
-    // the line or the pump is.
+    // The levels rise in the enable order and fall in reverse, so the divider is on whenever the line
+    // or the pump is, and the pump is off and the filter isolated before the line falls. AWAKE, which
+    // lets the pump and presets on, comes 40 ns after isolate falls and 30 ns after the hold is released.
     localparam logic [2:0] DIVIDER_UP = 3'd1;
     localparam logic [2:0] LINE_UP = 3'd2;
     localparam logic [2:0] FILTER_JOINED = 3'd3;
@@ -140,7 +138,7 @@ module mdll_logic (
     assign trim_written = reg_wdata[5:0];
     assign status = {n8_used, n8_used ? valid8 : valid6, awake, state, fail, lock};
 
-    registers registers (
+    registers register_block (
         .clk(clk),
         .rst_n(reset_n),
         .reg_addr(reg_addr),
@@ -187,7 +185,6 @@ module mdll_logic (
 
     // SEARCHES AND LOCK DETECTOR
     logic       band_start;
-    logic [4:0] band_search_code;
     logic [4:0] band_search_next;
     logic [4:0] band_result;
     logic       band_done;
@@ -206,7 +203,7 @@ module mdll_logic (
         .start(band_start),
         .run(running && state == BAND_SEARCH),
         .early(early),
-        .code(band_search_code),
+        .code(),
         .code_next(band_search_next),
         .result(band_result),
         .done(band_done),

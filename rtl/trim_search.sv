@@ -16,7 +16,6 @@ module trim_search (
     logic       swap;
     logic       second;
     logic [4:0] first_result;
-    logic [4:0] search_code;
     logic [4:0] search_next;
     logic [4:0] search_result;
     logic       search_start;
@@ -31,7 +30,7 @@ module trim_search (
         .start(search_start),
         .run(run),
         .early(early ^ swap),
-        .code(search_code),
+        .code(),
         .code_next(search_next),
         .result(search_result),
         .done(search_done),

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from mdllclock.logic_checks import (OUTPUTS, Cycle, mean_error, rises, sequence_violations, settled_lock,
+from mdllclock.logic_checks import (OUTPUTS, Cycle, lock_earned, mean_error, rises, sequence_violations, settled_lock,
                                     states_visited)
 
 BASE = {name: 0 for name in OUTPUTS} | {"band": 16, "trim": 32, "isolate": 1}
@@ -85,8 +85,14 @@ def test_presets_unknowns_and_lock_rules():
     unknown = cycle()
     unknown.unknown = ("band",)
     assert rules([unknown]) == {"an output is X or Z"}
-    assert rules([cycle(status(6, lock=True), lock=1, boost_on=1, isolate=0)]) == {"cal_on or boost_on high in lock"}
-    assert rules([cycle(status(6), lock=1, isolate=0)]) == {"STATUS disagrees with the lock or fail pin"}
+    boosted = acquiring([0] + [1] * 16, lock_at=16)
+    boosted[-1].outputs["boost_on"] = 1
+    assert rules(boosted) == {"cal_on or boost_on high in lock"}
+    disagreeing = acquiring([0] + [1] * 16, lock_at=16)
+    disagreeing[-1].status &= ~1
+    assert rules(disagreeing) == {"STATUS disagrees with the lock or fail pin"}
+    disagreeing[-1].status_read = False
+    assert rules(disagreeing) == set()
 
 
 def test_long_breaches_are_shortened():
@@ -137,3 +143,25 @@ def test_states_and_rises():
     assert states_visited(trace, 2, 5) == ["band_search", "close", "settle"]
     trace = [cycle(pump_on=value) for value in (1, 0, 1, 1, 0, 1)]
     assert rises(trace, "pump_on") == [0, 2, 5]
+
+
+def acquiring(samples, lock_at):
+    """Acquire from cycle 0, INWIN as given at each edge, lock high from lock_at on."""
+    return [Cycle(BASE | {"isolate": 0, "lock": int(index >= lock_at)},
+                  status(6 if index >= lock_at else 5, lock=index >= lock_at), inwin_in=bool(sample))
+            for index, sample in enumerate(samples)]
+
+
+def test_lock_needs_sixteen_samples_in_window_while_acquiring():
+    assert lock_earned(acquiring([0] + [1] * 16, lock_at=16), 16)
+    assert sequence_violations(acquiring([0] + [1] * 16 + [1], lock_at=16)) == []
+    assert not lock_earned(acquiring([0] + [1] * 15, lock_at=15), 15)
+    gap = acquiring([0] + [1] * 8 + [0] + [1] * 7, lock_at=16)
+    assert not lock_earned(gap, 16)
+    assert rules(gap) == {"lock rose without 16 samples in a row with INWIN high while acquiring"}
+    asleep = acquiring([0] + [1] * 16, lock_at=16)
+    asleep[5].status &= ~AWAKE
+    assert not lock_earned(asleep, 16)
+    unknown = acquiring([0] + [1] * 16, lock_at=16)
+    unknown[9].inwin_in = None
+    assert not lock_earned(unknown, 16)
