@@ -14,7 +14,7 @@ TOP = "mdll_logic"
 RESET_TOP = "reset_tb"
 RESET_TESTBENCH = Path("tb") / "reset_tb.sv"
 RUN_LIMIT = 300
-MODEL_PARAMS = ROOT / "model" / "typical.json"
+MODEL_PARAMS = {8: ROOT / "model" / "typical.json", 6: ROOT / "model" / "typical_n6.json"}
 BENCH_MODULE = "mdllclock.logic_bench"
 BENCH_SEED = 20240
 
@@ -142,14 +142,18 @@ def bench_results(path, expected):
     return {name: outcomes.get(name, "did not run") for name in expected}
 
 
-def bench(params=MODEL_PARAMS, folder=BUILD / "bench", rtl=RTL, cases=None):
+def bench(params=None, folder=BUILD / "bench", rtl=RTL, cases=None):
+    """Runs the cocotb cases around the model, params mapping N to its parameter file."""
     from cocotb_tools.runner import get_runner
 
-    from .logic_bench import CASES
+    from .logic_bench import CASES, PARAMS_ENV
 
-    params = Path(params).resolve()
-    if not params.is_file():
-        raise LogicError(f"no model parameters at {params}")
+    params = {n: Path(path).resolve() for n, path in (params or MODEL_PARAMS).items()}
+    if set(params) != set(PARAMS_ENV):
+        raise LogicError("model parameters are needed for N = 8 and N = 6")
+    for path in params.values():
+        if not path.is_file():
+            raise LogicError(f"no model parameters at {path}")
     expected = list(cases or CASES)
     missing = sorted(set(expected) - set(CASES))
     if missing:
@@ -158,15 +162,22 @@ def bench(params=MODEL_PARAMS, folder=BUILD / "bench", rtl=RTL, cases=None):
     tool("iverilog")
     path = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
     runner = get_runner("icarus")
+    # Under pytest the runner exits at the first failed case, so the bench hides pytest from it and reads
+    # the results itself, as it does from the command line.
+    hidden = os.environ.pop("PYTEST_CURRENT_TEST", None)
     try:
         runner.build(sources=sources(Path(rtl).resolve()), hdl_toplevel=TOP, build_dir=folder / "sim",
                      timescale=("1ns", "1ps"), always=True, log_file=folder / "build.log")
         runner.test(test_module=BENCH_MODULE, hdl_toplevel=TOP, build_dir=folder / "sim", test_dir=folder,
-                    results_xml="results.xml", seed=BENCH_SEED, log_file=folder / "bench.log",
+                    results_xml=str(folder / "results.xml"), seed=BENCH_SEED, log_file=folder / "bench.log",
                     testcase=expected if cases else None,
-                    extra_env={"PYTHONPATH": path, "MDLL_LOGIC_PARAMS": str(params), "MDLL_LOGIC_TRACES": str(folder)})
+                    extra_env={"PYTHONPATH": path, "MDLL_LOGIC_TRACES": str(folder)}
+                    | {PARAMS_ENV[n]: str(params[n]) for n in params})
     except (subprocess.CalledProcessError, SystemExit) as failure:
         raise LogicError(f"the cocotb run failed: {failure}") from failure
+    finally:
+        if hidden is not None:
+            os.environ["PYTEST_CURRENT_TEST"] = hidden
     return bench_results(folder / "results.xml", expected)
 
 
@@ -177,7 +188,8 @@ def main(argv=None):
     parser.add_argument("action", choices=["reset", "bench", "all", "synth"])
     parser.add_argument("--rtl", type=Path, default=RTL)
     parser.add_argument("--folder", type=Path)
-    parser.add_argument("--params", type=Path, default=MODEL_PARAMS)
+    parser.add_argument("--params", type=Path, default=MODEL_PARAMS[8], help="model parameters at N = 8")
+    parser.add_argument("--params-n6", type=Path, default=MODEL_PARAMS[6], help="model parameters at N = 6")
     parser.add_argument("--case", action="append", dest="cases")
     options = parser.parse_args(argv)
     if options.action == "all":
@@ -192,7 +204,7 @@ def main(argv=None):
                 print(f"unknown after reset: {port}", flush=True)
             print(f"reset_unknowns = {count}", flush=True)
         if "bench" in folders:
-            outcomes = bench(options.params, folders["bench"], options.rtl, options.cases)
+            outcomes = bench({8: options.params, 6: options.params_n6}, folders["bench"], options.rtl, options.cases)
             for name, message in outcomes.items():
                 print(f"case {name}: " + ("passed" if message is None else f"FAILED: {message}"), flush=True)
             print(f"failures = {sum(message is not None for message in outcomes.values())}", flush=True)

@@ -8,12 +8,12 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.types import Logic
 
-from model import fit, loop
+from model import loop
 
 from .logic_checks import (OUTPUTS, Cycle, first, mean_error, rises, sequence_violations, settled_lock,
                            states_visited)
 
-PARAMS_ENV = "MDLL_LOGIC_PARAMS"
+PARAMS_ENV = {8: "MDLL_LOGIC_PARAMS", 6: "MDLL_LOGIC_PARAMS_N6"}
 TRACE_ENV = "MDLL_LOGIC_TRACES"
 CLOCK_NS = 10
 PERIODS_PER_CYCLE = 4
@@ -38,49 +38,49 @@ TRIM_ZERO = 32
 
 # PLANT
 
-def load_params(path=None):
-    return fit.load(Path(path or os.environ[PARAMS_ENV]))
+def parameter_sets(vary=None):
+    """The model's parameters for N = 8 and N = 6, each changed by vary if given."""
+    sets = {n: loop.Params.from_json(Path(os.environ[name])) for n, name in PARAMS_ENV.items()}
+    if vary:
+        sets = {n: vary(params) for n, params in sets.items()}
+    return sets
 
 
 def scaled_line(params, factor):
     """The same parameters with every band's frequency times factor."""
-    line = {band: loop.LineCurve(curve.vctrl, curve.f_hz * factor) for band, curve in params.line.items()}
+    line = {band: [(v, period / factor) for v, period in points] for band, points in params.line.items()}
     return replace(params, line=line)
 
 
 class Plant:
-    """The loop model under the logic's outputs, powered off and with VCTRL at mid range to begin with."""
+    """The loop model under the logic's outputs, powered off with VCTRL at mid range to begin with. The
+    divider takes the n8 pin directly, so the pin picks the parameter set of each period."""
 
-    def __init__(self, params):
-        state = loop.State(error_s=0.0, vctrl=params.vmid_v, v_ring=params.vmid_v, injected=False, running=False,
-                           line_on=False)
-        self.model = loop.Model(params, state)
+    def __init__(self, sets):
+        self.sets = sets
+        self.loop = loop.Loop(sets[8], 16, loop.TRIM_ZERO, sets[8].vmid_v)
+        self.loop.stop()
 
-    @property
-    def params(self):
-        return self.model.params
-
-    @params.setter
-    def params(self, params):
-        self.model.params = params
+    def vary(self, change):
+        self.sets = {n: change(params) for n, params in self.sets.items()}
 
     def step(self, outputs, n8):
-        controls = loop.Controls(band=outputs["band"], trim=outputs["trim"], swap=bool(outputs["swap"]), n8=bool(n8),
-                                 inject=bool(outputs["inject"]), pump_on=bool(outputs["pump_on"]),
-                                 boost_on=bool(outputs["boost_on"]), cal_on=bool(outputs["cal_on"]),
-                                 preset_mid=bool(outputs["preset_mid"]),
+        self.loop.params = self.sets[8 if n8 else 6]
+        controls = loop.Controls(band=outputs["band"], trim=outputs["trim"], swap=bool(outputs["swap"]),
+                                 cal_on=bool(outputs["cal_on"]), pump_on=bool(outputs["pump_on"]),
+                                 boost_on=bool(outputs["boost_on"]), preset_mid=bool(outputs["preset_mid"]),
                                  preset_fast=bool(outputs["preset_fast"]) and not outputs["preset_mid"],
                                  isolate=bool(outputs["isolate"]), line_on=bool(outputs["line_on"]),
-                                 divider_on=bool(outputs["divider_on"]))
-        return self.model.step(controls)
+                                 divider_on=bool(outputs["divider_on"]), inject=bool(outputs["inject"]))
+        return self.loop.step(controls)
 
 
 # BENCH
 
 class Bench:
-    def __init__(self, dut, params, n8=True):
+    def __init__(self, dut, sets=None, n8=True):
         self.dut = dut
-        self.plant = Plant(params)
+        self.plant = Plant(sets or parameter_sets())
         self.trace = []
         self.pins = {"rst_n": 0, "enable": 0, "standby": 0, "n8": int(n8)}
         self.last = None
@@ -269,9 +269,9 @@ def check_calibration(trace, failures, start, locked):
     expect(failures, not trace[locked]["swap"], "swap high in lock")
 
 
-async def locked_bench(dut, params=None, n8=True):
+async def locked_bench(dut, sets=None, n8=True):
     """A bench brought to a settled lock, and the failures on the way."""
-    bench = Bench(dut, params or load_params(), n8)
+    bench = Bench(dut, sets, n8)
     await bench.start()
     failures = []
     locked = await lock_from_enable(bench, failures, n8)
@@ -305,7 +305,9 @@ async def cold_lock_n6(dut):
 
 
 async def band_search_from_16(dut):
-    bench, failures, locked = await locked_bench(dut, n8=True)
+    # The typical line puts band 16 near 3.44 GHz at vmid. Slowed to 2.9 GHz there, as in DR-6, the ring
+    # runs past the slow capture limit at N = 8 and misses its injections.
+    bench, failures, locked = await locked_bench(dut, parameter_sets(lambda params: scaled_line(params, 0.843)))
     trace = bench.trace
     band = span(trace, "band_search")
     if band is None:
@@ -320,7 +322,7 @@ async def band_search_from_16(dut):
 
 
 async def band_rail(dut):
-    bench = Bench(dut, scaled_line(load_params(), 0.5))
+    bench = Bench(dut, parameter_sets(lambda params: scaled_line(params, 0.5)))
     await bench.start()
     failures = []
     start = len(bench.trace)
@@ -344,8 +346,7 @@ async def band_rail(dut):
 
 
 async def trim_rail(dut):
-    params = load_params()
-    bench = Bench(dut, replace(params, leak_a=10e-6))
+    bench = Bench(dut, parameter_sets(lambda params: replace(params, leak_a=10e-6)))
     await bench.start()
     failures = []
     start = len(bench.trace)
@@ -366,13 +367,27 @@ async def trim_rail(dut):
 
 async def sampler_offset(dut):
     offset = 6e-12
-    bench, failures, locked = await locked_bench(dut, replace(load_params(), sampler_offset_s=offset))
+    bench, failures, locked = await locked_bench(dut, parameter_sets(lambda params: replace(params, sampler_offset_s=offset)))
     if locked is not None:
         await bench.run(40)
         error = mean_error(bench.trace)
         bench.dut._log.info(f"period error in lock with a {offset * 1e12:.0f} ps sampler offset: {error * 1e12:.2f} ps")
         expect(failures, abs(error) <= offset / 4,
                f"period error {error * 1e12:.2f} ps in lock with a {offset * 1e12:.0f} ps sampler offset")
+    return bench, failures
+
+
+async def pump_offset(dut):
+    # 1 uA into VCTRL besides TRIM, which eight TRIM steps of 125 nA take up.
+    leak = 1e-6
+    bench, failures, locked = await locked_bench(dut, parameter_sets(lambda params: replace(params, leak_a=leak)))
+    if locked is not None:
+        await bench.run(40)
+        trim = bench.trace[-1]["trim"]
+        error = mean_error(bench.trace)
+        bench.dut._log.info(f"TRIM {trim} and period error {error * 1e12:.2f} ps in lock with {leak * 1e6:.0f} uA of leak")
+        expect(failures, abs(trim - 24) <= 1, f"TRIM {trim} in lock, not 24 to take up {leak * 1e6:.0f} uA")
+        expect(failures, abs(error) <= 1e-12, f"period error {error * 1e12:.2f} ps in lock with {leak * 1e6:.0f} uA")
     return bench, failures
 
 
@@ -418,7 +433,7 @@ async def wake_release(dut):
 
 
 async def reset_in_search(dut):
-    bench = Bench(dut, load_params())
+    bench = Bench(dut)
     await bench.start()
     failures = []
     bench.set(enable=1)
@@ -441,7 +456,7 @@ async def reset_in_search(dut):
 
 
 async def standby_in_calibration(dut):
-    bench = Bench(dut, load_params())
+    bench = Bench(dut)
     await bench.start()
     failures = []
     trace = bench.trace
@@ -523,7 +538,7 @@ async def n_change_in_standby(dut):
 
 
 async def enable_drop_in_search(dut):
-    bench = Bench(dut, load_params())
+    bench = Bench(dut)
     await bench.start()
     failures = []
     trace = bench.trace
@@ -584,7 +599,7 @@ async def register_access(dut):
 
 
 async def override_in_calibration(dut):
-    bench = Bench(dut, load_params())
+    bench = Bench(dut)
     await bench.start()
     failures = []
     trace = bench.trace
@@ -625,7 +640,7 @@ async def lock_timeout(dut):
     bench.set(standby=1)
     await bench.run(30)
     # The ring comes back 30 % faster, past what VCTRL can take up, so the stored band is stale.
-    bench.plant.params = scaled_line(bench.plant.params, 1.3)
+    bench.plant.vary(lambda params: scaled_line(params, 1.3))
     bench.set(standby=0)
     wake = len(trace)
     await bench.run(LOCK_LIMIT_CYCLES + COLD_LOCK_CYCLES)
@@ -670,7 +685,7 @@ async def lock_loss(dut):
 
 
 CASES = {case.__name__: case for case in (
-    cold_lock_n8, cold_lock_n6, band_rail, trim_rail, sampler_offset, band_search_from_16, wake_release,
+    cold_lock_n8, cold_lock_n6, band_rail, trim_rail, sampler_offset, pump_offset, band_search_from_16, wake_release,
     reset_in_search, standby_in_calibration, n_change_in_lock, n_change_in_standby, enable_drop_in_search,
     register_access, override_in_calibration, lock_loss, lock_timeout)}
 

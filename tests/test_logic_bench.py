@@ -28,7 +28,9 @@ def test_band_search_without_cal_on_fails_the_cold_locks(tmp_path):
 
 
 def test_missing_parameters_or_unknown_case_fail(tmp_path):
-    with pytest.raises(LogicError, match="no model parameters"):
-        logic.bench(tmp_path / "typical.json", tmp_path / "bench")
+    with pytest.raises(LogicError, match="no model parameters at .*missing.json"):
+        logic.bench({8: logic.MODEL_PARAMS[8], 6: tmp_path / "missing.json"}, tmp_path / "bench")
+    with pytest.raises(LogicError, match="N = 8 and N = 6"):
+        logic.bench({8: logic.MODEL_PARAMS[8]}, tmp_path / "bench")
     with pytest.raises(LogicError, match="no such case: nocase"):
         logic.bench(logic.MODEL_PARAMS, tmp_path / "bench", cases=["nocase"])
