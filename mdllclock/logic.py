@@ -205,6 +205,9 @@ def main(argv=None):
             print(f"reset_unknowns = {count}", flush=True)
         if "bench" in folders:
             outcomes = bench({8: options.params, 6: options.params_n6}, folders["bench"], options.rtl, options.cases)
+            notes = folders["bench"] / "notes.txt"
+            if notes.is_file():
+                print(notes.read_text(), end="", flush=True)
             for name, message in outcomes.items():
                 print(f"case {name}: " + ("passed" if message is None else f"FAILED: {message}"), flush=True)
             print(f"failures = {sum(message is not None for message in outcomes.values())}", flush=True)

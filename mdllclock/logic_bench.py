@@ -15,6 +15,7 @@ from .logic_checks import (OUTPUTS, Cycle, first, mean_error, rises, sequence_vi
 
 PARAMS_ENV = {8: "MDLL_LOGIC_PARAMS", 6: "MDLL_LOGIC_PARAMS_N6"}
 TRACE_ENV = "MDLL_LOGIC_TRACES"
+NOTES = "notes.txt"
 CLOCK_NS = 10
 PERIODS_PER_CYCLE = 4
 RESET_CYCLES = 4
@@ -33,6 +34,7 @@ LOCK_SAMPLES = 16
 LOCK_LIMIT_CYCLES = 256
 SYNC_CYCLES = 2
 WAKE_CYCLES = SYNC_CYCLES + 7 + LOCK_SAMPLES + 2
+RELOCK_PERIODS = 20
 TRIM_ZERO = 32
 
 
@@ -86,6 +88,12 @@ class Bench:
         self.last = None
         self.inwin = 0
         self.forced_inwin = []
+        self.notes = []
+
+    def note(self, text):
+        """A figure worth printing with the case's outcome."""
+        self.notes.append(text)
+        self.dut._log.info(text)
 
     async def start(self):
         cocotb.start_soon(Clock(self.dut.clk, CLOCK_NS, unit="ns").start())
@@ -212,7 +220,7 @@ def span(trace, state, start=0):
     return begin, end
 
 
-async def lock_from_enable(bench, failures, n8=True, limit=COLD_LOCK_CYCLES + 40):
+async def lock_from_enable(bench, failures, n8=True, limit=COLD_LOCK_CYCLES + 40, report=False):
     """Raises enable and runs to a settled lock; checks the cold lock's sequence. The lock cycle or None."""
     start = len(bench.trace)
     bench.set(n8=int(n8))
@@ -224,7 +232,11 @@ async def lock_from_enable(bench, failures, n8=True, limit=COLD_LOCK_CYCLES + 40
     if locked is None:
         return None
     cold_lock_us = (locked - start) * CLOCK_NS / 1000
-    bench.dut._log.info(f"cold lock at N = {8 if n8 else 6}: {cold_lock_us:.2f} us")
+    text = f"cold lock at N = {8 if n8 else 6}: {cold_lock_us:.2f} us"
+    if report:
+        bench.note(text)
+    else:
+        bench.dut._log.info(text)
     expect(failures, locked - start <= COLD_LOCK_CYCLES, f"cold lock took {cold_lock_us:.2f} us")
     check_calibration(trace, failures, start, locked)
     return locked
@@ -269,12 +281,12 @@ def check_calibration(trace, failures, start, locked):
     expect(failures, not trace[locked]["swap"], "swap high in lock")
 
 
-async def locked_bench(dut, sets=None, n8=True):
+async def locked_bench(dut, sets=None, n8=True, report=False):
     """A bench brought to a settled lock, and the failures on the way."""
     bench = Bench(dut, sets, n8)
     await bench.start()
     failures = []
-    locked = await lock_from_enable(bench, failures, n8)
+    locked = await lock_from_enable(bench, failures, n8, report=report)
     return bench, failures, locked
 
 
@@ -286,7 +298,7 @@ def off_during(trace, start, stop, failures, what):
 # CASES
 
 async def cold_lock_n8(dut):
-    bench, failures, locked = await locked_bench(dut, n8=True)
+    bench, failures, locked = await locked_bench(dut, n8=True, report=True)
     if locked is not None:
         trace = bench.trace
         expect(failures, await bench.read(BAND8) == trace[-1]["band"], "BAND8 does not read the band in use")
@@ -297,7 +309,7 @@ async def cold_lock_n8(dut):
 
 
 async def cold_lock_n6(dut):
-    bench, failures, locked = await locked_bench(dut, n8=False)
+    bench, failures, locked = await locked_bench(dut, n8=False, report=True)
     if locked is not None:
         expect(failures, await bench.read(BAND6) == bench.trace[-1]["band"], "BAND6 does not read the band in use")
         expect(failures, await bench.read(BAND8) == 16, "BAND8 changed while N = 6 calibrated")
@@ -371,7 +383,7 @@ async def sampler_offset(dut):
     if locked is not None:
         await bench.run(40)
         error = mean_error(bench.trace)
-        bench.dut._log.info(f"period error in lock with a {offset * 1e12:.0f} ps sampler offset: {error * 1e12:.2f} ps")
+        bench.note(f"period error in lock with a {offset * 1e12:.0f} ps sampler offset: {error * 1e12:.2f} ps")
         expect(failures, abs(error) <= offset / 4,
                f"period error {error * 1e12:.2f} ps in lock with a {offset * 1e12:.0f} ps sampler offset")
     return bench, failures
@@ -385,7 +397,7 @@ async def pump_offset(dut):
         await bench.run(40)
         trim = bench.trace[-1]["trim"]
         error = mean_error(bench.trace)
-        bench.dut._log.info(f"TRIM {trim} and period error {error * 1e12:.2f} ps in lock with {leak * 1e6:.0f} uA of leak")
+        bench.note(f"TRIM {trim} and period error {error * 1e12:.2f} ps in lock with {leak * 1e6:.0f} uA of leak")
         expect(failures, abs(trim - 24) <= 1, f"TRIM {trim} in lock, not 24 to take up {leak * 1e6:.0f} uA")
         expect(failures, abs(error) <= 1e-12, f"period error {error * 1e12:.2f} ps in lock with {leak * 1e6:.0f} uA")
     return bench, failures
@@ -427,8 +439,11 @@ async def wake_release(dut):
             failures.append("the period error did not settle within 5 ps after wake")
         else:
             pin = (settled - wake) * PERIODS_PER_CYCLE
-            bench.dut._log.info(f"relock: within 5 ps {pin} reference periods after the standby pin fell, "
-                                f"{(settled - released) * PERIODS_PER_CYCLE} after the divider's release")
+            release = (settled - released) * PERIODS_PER_CYCLE
+            bench.note(f"relock: within 5 ps {pin} reference periods after the standby pin fell, "
+                       f"{release} after the divider's release")
+            expect(failures, release <= RELOCK_PERIODS,
+                   f"period error within 5 ps {release} reference periods after the divider's release")
     return bench, failures
 
 
@@ -697,6 +712,8 @@ def _register(name, body):
         folder = os.environ.get(TRACE_ENV)
         if folder:
             bench.save(Path(folder) / f"{name}.csv")
+            with open(Path(folder) / NOTES, "a") as notes:
+                notes.writelines(f"{name}: {text}\n" for text in bench.notes)
         if failures:
             raise AssertionError("; ".join(failures))
 
