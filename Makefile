@@ -3,7 +3,7 @@ CONFIG := signoff/mdll.toml
 SIM := build/signoff/mdll.sim
 PLOTS := doc/plots
 
-.PHONY: setup kit test line loop plots lock-plots crossings drift tables signoff clean
+.PHONY: setup kit test line loop logic plots lock-plots crossings drift tables signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -31,6 +31,10 @@ loop: setup
 		$(LOCK_OPTIONS) --require-lock || status=$$?; \
 	$(PYTHON) -m mdllclock.summary build/loop_tt_27C.log; \
 	exit $$status
+
+# LOGIC: RESET TEST IN ICARUS AND THE COCOTB BENCH AROUND THE TYPICAL MODEL
+logic: setup
+	$(PYTHON) -m mdllclock.logic all
 
 plots: line loop
 

@@ -1,10 +1,9 @@
 Logic and model rules
 =====================
 
-The logic and the z-domain model are not built yet. The rules below bind
-them when they are, because each closes a failing case found in the plan.
-Each rule also stands as an open item in ``signoff/pending`` until its test
-exists.
+The rules below bind the logic and the z-domain model, because each closes
+a failing case found in the plan. The logic's side of them is described in
+the sequencer note, with the logic bench's cases that check it.
 
 Calibration
 -----------

@@ -155,3 +155,137 @@ Defined behaviour of bad sequences
      - ``fail`` high, band kept at 0 or 31
    * - trim pass ending on a rail
      - ``fail`` high, TRIM kept at the code the pass ended on (0 or 62)
+
+Verification
+------------
+
+Every run below was made with ``python3 -m mdllclock.logic`` on this tree.
+The bench's figures come from the z-domain model with its typical parameter
+sets for N = 8 and N = 6 (the tt_27C line from the blocks bench on the
+schematic, the other figures typed in), not from transistors.
+
+- The reset test (``reset``) compiles the RTL and its reset testbench in
+  Icarus 13. It drives every input, holds ``rst_n`` low for 4 cycles and
+  watches every output for X or Z from the first cycle of reset to 400
+  cycles after it, with enable high and EARLY from an LFSR so that both
+  searches run. It gave ``reset_unknowns = 0``. A copy with the reset of
+  ``boost_on`` removed gives 1.
+- Yosys (``read_slang`` and ``synth -top mdll_logic``) maps the RTL to 831
+  cells, 125 of them flip-flops, with no latch.
+- The cocotb bench (``bench``) closes the logic's loops around the model.
+  Each logic cycle steps the model four reference periods under that
+  cycle's outputs, and the logic takes EARLY and INWIN of the last. EARLY
+  is driven X where the model gives no decision (``cal_on`` low), and both
+  bits are driven low while ``isolate`` is high, as the converter holds
+  them. The ``n8`` pin picks the parameter set, since the divider takes it
+  directly. All 17 cases passed (``failures = 0``, ``cases = 17``).
+
+Besides its own outcome, every case holds these rules at every cycle:
+
+- no output is X or Z, and STATUS agrees with ``lock`` and ``fail``
+- ``divider_on`` is high whenever ``line_on`` or ``pump_on`` is, ``line_on``
+  rises a cycle or more after ``divider_on``, and ``inject`` a cycle or
+  more after ``line_on``
+- neither the pump nor a preset is on while isolated, and ``isolate`` has
+  been low for 3 cycles when one of them rises
+- ``pump_on`` rises only after an injected edge since the hold's release
+- ``line_on`` falls only after the pump is off and the filter isolated, and
+  ``divider_on`` only after ``line_on``, except under reset
+- ``cal_on`` is high in every cycle of a search, and ``cal_on`` and
+  ``boost_on`` are low in lock
+- lock rises only after 16 samples in a row with INWIN high, each taken
+  while acquiring and awake
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 60 15
+
+   * - Case
+     - What it checks
+     - Result
+   * - cold_lock_n8
+     - lock from enable at N = 8 within 3 us with the period error within
+       5 ps, the states in order, 50 band search cycles from code 16, the
+       close and settle timing, boost from the close to the end of trim,
+       130 trim cycles with SWAP high in the second half, the registers
+     - passed, 2.17 us
+   * - cold_lock_n6
+     - the same at N = 6, with the N = 8 pair untouched
+     - passed, 2.17 us
+   * - band_rail
+     - a line at half speed, so every band is slow: ``fail`` high and
+       ``lock`` low from the end of the band search on, band 31 kept, pump
+       off, cleared by enable
+     - passed
+   * - trim_rail
+     - 10 uA of leak, beyond the trim range: ``fail`` from the trim search,
+       TRIM 0 kept, band kept
+     - passed
+   * - sampler_offset
+     - a 6 ps sampler offset, which the SWAP mean must remove: period error
+       within 1.5 ps in lock (DR-3)
+     - passed, 0.00 ps
+   * - pump_offset
+     - 1 uA of leak, which TRIM 24 takes up: TRIM within a code of 24 and
+       the period error within 1 ps
+     - passed, TRIM 25, 0.73 ps
+   * - band_search_from_16
+     - the line slowed to put band 16 at 2.9 GHz at vmid: missed injections
+       in the first step, which reads slow (band 24 next), then lock (DR-6)
+     - passed
+   * - wake_release
+     - standby in lock for 2 us: lock falls with ``pump_on``, codes kept,
+       LOCK_COUNT 0, then on wake no calibration or preset, lock back
+       within 27 cycles and the period error within 5 ps within 20
+       reference periods of the hold's release (R2-2, DR-10)
+     - passed, 4 periods after the release, 24 after the pin
+   * - reset_in_search
+     - reset in the band search: reset values at once, then a full cold
+       lock
+     - passed
+   * - standby_in_calibration
+     - standby in the band search and in the trim search: the state held,
+       the pump and ``cal_on`` off, the trim search resumed, one band
+       search only, lock
+     - passed
+   * - n_change_in_lock
+     - N changed in lock: lock cleared, N = 6 calibrated, N = 8's pair
+       kept, and back at N = 8 a run from that pair with no search
+     - passed
+   * - n_change_in_standby
+     - N changed in standby: N = 6 calibrated at wake, no lock before
+     - passed
+   * - enable_drop_in_search
+     - enable dropped in the band search: idle, powered down, then a new
+       cold lock
+     - passed
+   * - register_access
+     - writes to STATUS, LOCK_COUNT, addresses 0x7 to 0xF and a code
+       without override ignored, unused addresses read zero, the
+       register's enable and standby act as the pins do
+     - passed
+   * - override_in_calibration
+     - overrides set in the band search: writes to N = 8 dropped, writes to
+       N = 6 taken, N = 6 then run from the written codes with no search
+     - passed
+   * - lock_loss
+     - three samples outside the window keep lock, four lose it at the
+       fourth, then a band search from 16 and lock
+     - passed
+   * - lock_timeout
+     - the line 30 % faster during standby, so the stored band is stale:
+       the band search starts 256 cycles after the pump came on, and lock
+       comes at a lower band (R2-3)
+     - passed
+
+The pytest tests run the bench on copies with planted bugs: ``cal_on`` for
+the trim alone fails the cold lock cases on the ``cal_on`` rule (R2-1), a
+trim that keeps its first pass fails sampler_offset, an inverted trim
+decision fails pump_offset, lock kept in standby fails wake_release, and
+lock after 12 samples fails cold_lock_n8.
+
+The model lets VCTRL run past the line's fine range down to 0 V, where
+band 13 still reaches the reference with the line 15 % faster. The
+lock_timeout case therefore makes the line 30 % faster to leave the stored
+band stale. The bench does not cover a wake transient of the line, since the
+typical set has none yet.

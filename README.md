@@ -25,7 +25,7 @@ discharge path closes the loop from the fast side.
    │ samplers  │ TRIM[5:0] ──────►        └── filter (R1, C1, C2, isolation, presets)
    └─────┬─────┘
          ▼ EARLY, INWIN
-   CML-to-CMOS ─► logic at 100 MHz (not built yet)
+   CML-to-CMOS ─► logic at 100 MHz
 ```
 
 ## Results
@@ -71,7 +71,8 @@ figure comes from the z-domain model, which is not built.
 | power | at most 80 mW | 69.9 | | | loop | met |
 | jitter, relock, cold_lock, cold_lock_2g4, bandwidth, agreement | see the specification | no figure | no figure | no figure | model | not built |
 | trim_mismatch | at most 2 ps | no figure | | | offset | not built |
-| logic and flow rows | see the specification | no figure | | | logic, flow | not built |
+| logic_bench, logic_cases, logic_reset | see the specification | no figure | | | logic | built, not yet a bench of the sign-off configuration; `make logic` gives 0 failures in 17 cases and 0 unknown outputs around the model |
+| route_violations, setup and hold slack | see the specification | no figure | | | flow | not built |
 
 The loop bench picks its codes from its own block runs at each corner, closes
 the loop from VCTRL preset to vfast, releases boost after 16 reference periods,
@@ -143,6 +144,8 @@ after `make kit`, as `SPICE_USERINIT_DIR=build/spice ngspice -b
 benches/line_step_tb.sp` (some take a corner header from `build/corners/`
 first on the command line). Some testbenches have their own runner:
 
+    make logic                                        # logic reset test and cocotb bench around the model
+    python3 -m mdllclock.logic synth                  # logic through Yosys, refused on any latch
     python3 -m mdllclock.divider tt_27C               # divider lock timing and rate limits
     python3 -m mdllclock.behavioural build/beh tt_27C  # loop with behavioural stand-ins
     make crossings                                    # each block at the crossings, npn VCE
@@ -158,6 +161,7 @@ prints the open items.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, the ring and the top level `mdll` |
+| `rtl/` | the logic in SystemVerilog (top `mdll_logic`) and its reset testbench |
 | `benches/` | ngspice bench bodies, bench-only loads and behavioural stand-ins |
 | `mdllclock/` | the bench runner and the measurement code |
 | `signoff/` | the configuration, the locked limits and the open items |
