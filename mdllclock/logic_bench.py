@@ -276,7 +276,7 @@ def check_calibration(trace, failures, start, locked):
         expect(failures, all(trace[index]["boost_on"] for index in range(closed, trim[1] + 1)),
                "boost_on not high from the loop closing to the end of trim")
     swapped = [index for index in range(trim[0], trim[1] + 1) if trace[index]["swap"]]
-    expect(failures, len(swapped) == TRIM_SEARCH_CYCLES // 2 and swapped[-1] == trim[1],
+    expect(failures, len(swapped) == TRIM_SEARCH_CYCLES // 2 and bool(swapped) and swapped[-1] == trim[1],
            f"swap high for {len(swapped)} cycles of the trim search, not its second half")
     expect(failures, not trace[locked]["swap"], "swap high in lock")
 
@@ -379,7 +379,8 @@ async def trim_rail(dut):
 
 async def sampler_offset(dut):
     offset = 6e-12
-    bench, failures, locked = await locked_bench(dut, parameter_sets(lambda params: replace(params, sampler_offset_s=offset)))
+    sets = parameter_sets(lambda params: replace(params, sampler_offset_s=offset))
+    bench, failures, locked = await locked_bench(dut, sets)
     if locked is not None:
         await bench.run(40)
         error = mean_error(bench.trace)

@@ -96,7 +96,8 @@ def test_yosys_log_without_statistics_fails():
 # COCOTB RESULTS
 
 def test_bench_results_name_each_case_with_its_outcome():
-    outcomes = logic.bench_results(CASES / "logic_results.xml", ["cold_lock_n8", "band_rail", "wake_release", "trim_rail"])
+    names = ["cold_lock_n8", "band_rail", "wake_release", "trim_rail"]
+    outcomes = logic.bench_results(CASES / "logic_results.xml", names)
     assert outcomes == {"cold_lock_n8": None, "band_rail": "fail never rose",
                         "wake_release": "ZeroDivisionError: division by zero", "trim_rail": "did not run"}
 
