@@ -193,7 +193,8 @@ def main(argv=None):
     parser.add_argument("--case", action="append", dest="cases")
     options = parser.parse_args(argv)
     if options.action == "all":
-        base = options.folder or BUILD
+        # Under the sign-off command the runs go in the bench's own folder.
+        base = options.folder or Path(os.environ.get("SIGNOFF_DIR") or BUILD)
         folders = {"reset": base / "reset", "bench": base / "bench"}
     else:
         folders = {options.action: options.folder or BUILD / options.action}
