@@ -3,7 +3,7 @@ CONFIG := signoff/mdll.toml
 SIM := build/signoff/mdll.sim
 PLOTS := doc/plots
 
-.PHONY: setup kit test line loop plots lock-plots crossings drift tables signoff clean
+.PHONY: setup kit test line loop plots lock-plots jitter crossings drift tables signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -41,6 +41,11 @@ lock-plots: setup
 	for corner in tt_27C ss_125C ff_m40C; do \
 		$(PYTHON) -m mdllclock.plots lock $(RUN)/loop/$$corner/loop.txt $(PLOTS)/lock_$$corner.png $(LOCK_OPTIONS) || exit 1; \
 	done
+
+# JITTER ESTIMATE AND PHASE NOISE BY SOURCE AT THE TYPICAL CORNER, OUTSIDE CI
+jitter: setup kit
+	$(PYTHON) -m mdllclock.jitter run --corner tt_27C
+	$(PYTHON) -m mdllclock.jitter plot build/jitter/tt_27C $(PLOTS)/phase_noise_tt_27C.png
 
 # DETECTOR AND PUMP OFFSET OVER TEMPERATURE WITH TRIM FROZEN, OUTSIDE CI
 drift: setup kit

@@ -1,0 +1,31 @@
+* ONE COPY OF THE LINE DECK
+* The ring with its line bias and bandgap, and the line deck's loads on CLKOUT, behind the bench's own
+* source resistors, so that two copies can share the ideal sources without coupling.
+.subckt line_copy refp_src refn_src selp_src seln_src band0 band1 band2 band3 band4 vctrl line_on vcc vdd vss
+
+* REFERENCE AND SELECT THROUGH THEIR SOURCE RESISTORS
+Rrefp refp_src clkin_p 50
+Rrefn refn_src clkin_n 50
+Rselp selp_src sel_p 100
+Rseln seln_src sel_n 100
+
+* BIAS, SPARE OUTPUTS INTO DIODE LOADS
+Xbias iref_line spare_div2 spare_div34 spare_pdc spare_pump iref_drv spare_conv vmid vfast 0 vcc vdd vss bias
+Xspare1 spare_div2 spare_div2 vss vss npn13G2 Nx=1
+Xspare2 spare_div34 spare_div34 vss vss npn13G2 Nx=1
+Xspare3 spare_pdc spare_pdc vss vss npn13G2 Nx=1
+Xspare4 spare_pump spare_pump vss vss npn13G2 Nx=1
+Xspare5 spare_conv spare_conv vss vss npn13G2 Nx=1
+
+* RING
+Xring clkin_p clkin_n sel_p sel_n clkout_p clkout_n band0 band1 band2 band3 band4 vctrl iref_line line_on
++ vcc vdd vss ring
+
+* CLKOUT LOADS: DETECTOR, DIVIDERS, DRIVER INTO THE CLOCK LOAD
+Xload_pdc clkout_p clkout_n vcc vss pair_load rload=600 rtail=1.6k
+Xload_div2 clkout_p clkout_n vcc vss pair_load rload=600 rtail=1.6k
+Xload_div34 clkout_p clkout_n vcc vss pair_load rload=600 rtail=1.6k
+Xdriver clkout_p clkout_n out_p out_n iref_drv vcc vdd vss driver
+Cload_p out_p 0 200f
+Cload_n out_n 0 200f
+.ends line_copy

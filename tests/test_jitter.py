@@ -1,0 +1,376 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from mdllclock import jitter
+
+CASES = Path(__file__).parent / "cases"
+PERIOD = 312.5e-12
+CHARGE = 2e-15
+
+
+# IMPULSE SENSITIVITY
+
+def shifts_for(sensitivity, phases):
+    """Crossing shifts that a ring with the given sensitivity (rad/C over the cycle) shows after each kick."""
+    return -sensitivity(phases) * CHARGE * PERIOD / (2 * math.pi)
+
+
+def known(phase):
+    return 3e12 + 40e12 * np.cos(2 * math.pi * phase) - 25e12 * np.sin(4 * math.pi * phase)
+
+
+def test_sensitivity_of_a_known_table():
+    phases = (np.arange(16) / 16 + 0.013 * np.sin(np.arange(16))) % 1
+    fit = jitter.fit_sensitivity(phases, shifts_for(known, phases), CHARGE, PERIOD)
+    assert fit.mean == pytest.approx(3e12, rel=1e-9)
+    assert fit.rms == pytest.approx(math.sqrt(3e12 ** 2 + (40e12 ** 2 + 25e12 ** 2) / 2), rel=1e-9)
+    grid = np.linspace(0, 1, 50, endpoint=False)
+    np.testing.assert_allclose(fit.at(grid), known(grid), rtol=0, atol=1e3)
+
+
+def test_a_later_crossing_is_a_negative_sensitivity():
+    phases = np.arange(16) / 16
+    later = jitter.fit_sensitivity(phases, np.full(16, 0.5e-12), CHARGE, PERIOD)
+    earlier = jitter.fit_sensitivity(phases, np.full(16, -0.5e-12), CHARGE, PERIOD)
+    assert later.mean == pytest.approx(-2 * math.pi * 0.5e-12 / PERIOD / CHARGE, rel=1e-9)
+    assert earlier.mean == pytest.approx(-later.mean, rel=1e-9)
+
+
+def test_sensitivity_takes_the_period_and_charge_at_face_value():
+    phases = np.arange(16) / 16
+    shifts = shifts_for(known, phases)
+    single = jitter.fit_sensitivity(phases, shifts, CHARGE, PERIOD)
+    double = jitter.fit_sensitivity(phases, shifts, 2 * CHARGE, PERIOD)
+    assert double.rms == pytest.approx(single.rms / 2, rel=1e-9)
+
+
+@pytest.mark.parametrize("phases, shifts, message", [
+    (np.arange(16) / 16, np.zeros(15), "one length"),
+    (np.arange(6) / 6, np.zeros(6), "too few"),
+    (np.arange(16) / 32, np.zeros(16), "quarter of the cycle"),
+    (np.arange(16) / 16 + 0.5, np.zeros(16), r"\[0, 1\)"),
+    (np.arange(16) / 16, np.full(16, math.nan), "non-finite"),
+])
+def test_a_garbled_kick_table_fails(phases, shifts, message):
+    with pytest.raises(ValueError, match=message):
+        jitter.fit_sensitivity(phases, shifts, CHARGE, PERIOD)
+
+
+# KICK SHIFTS FROM THE CROSSINGS
+
+def rings(steps, stop=30e-9, step=0.05e-12):
+    """A quiet sine ring and a kicked one whose lag steps by each (time, shift) pair, with a decaying wobble
+    in the first period after each step."""
+    time = np.arange(0, stop, step)
+    lag = np.zeros_like(time)
+    for start, shift in steps:
+        after = time >= start
+        lag[after] += shift * (1 + 2 * np.exp(-(time[after] - start) / (0.2 * PERIOD)))
+    return time, np.sin(2 * math.pi * (time - lag) / PERIOD), np.sin(2 * math.pi * time / PERIOD)
+
+
+def test_shifts_of_known_kicks():
+    kicks = [5e-9, 6e-9, 7.1e-9, 8.05e-9]
+    sizes = [0.4e-12, -0.3e-12, 0.25e-12, 0.0]
+    time, kicked, quiet = rings(list(zip(kicks, sizes)))
+    times, offsets = jitter.crossing_offsets(time, kicked, quiet, PERIOD)
+    shifts = jitter.kick_shifts(times, offsets, kicks, PERIOD)
+    np.testing.assert_allclose(shifts, sizes, rtol=0, atol=2e-15)
+
+
+def test_a_later_kicked_ring_has_a_positive_offset():
+    time, kicked, quiet = rings([(5e-9, 1e-12)])
+    times, offsets = jitter.crossing_offsets(time, kicked, quiet, PERIOD)
+    assert np.all(offsets[times > 6e-9] > 0.99e-12)
+    assert np.all(np.abs(offsets[times < 5e-9]) < 1e-16)
+
+
+def test_shifts_need_crossings_in_every_window():
+    time, kicked, quiet = rings([(5e-9, 0.1e-12)])
+    times, offsets = jitter.crossing_offsets(time, kicked, quiet, PERIOD)
+    with pytest.raises(ValueError, match="fewer than two crossings"):
+        jitter.kick_shifts(times, offsets, [5e-9, 40e-9], PERIOD, spacing=3)
+    with pytest.raises(ValueError, match="before the next kick"):
+        jitter.kick_shifts(times, offsets, [5e-9, 5.2e-9], PERIOD)
+    with pytest.raises(ValueError, match="rising"):
+        jitter.kick_shifts(times, offsets, [6e-9, 5e-9], PERIOD)
+
+
+def test_a_slipped_ring_fails():
+    time, kicked, quiet = rings([(5e-9, 0.4 * PERIOD)])
+    with pytest.raises(ValueError, match="quarter period"):
+        jitter.crossing_offsets(time, kicked, quiet, PERIOD)
+
+
+def test_kick_phases():
+    rises = np.array([1e-9, 1.3e-9, 1.6e-9, 1.9e-9])
+    np.testing.assert_allclose(jitter.kick_phases([1.075e-9, 1.6e-9, 1.82e-9], rises), [0.25, 0.0, 0.7333333333])
+    with pytest.raises(ValueError, match="no full cycle"):
+        jitter.kick_phases([0.9e-9], rises)
+    with pytest.raises(ValueError, match="no full cycle"):
+        jitter.kick_phases([2e-9], rises)
+
+
+def test_kick_schedule_walks_the_cycle():
+    schedule = jitter.kick_schedule(gates=2, per_gate=4, spacing=3, period=PERIOD, start=1e-9)
+    assert [gate for gate, _ in schedule] == [0] * 4 + [1] * 4
+    times = np.array([time for _, time in schedule])
+    np.testing.assert_allclose(np.diff(times), 3.25 * PERIOD, rtol=1e-12)
+    np.testing.assert_allclose(times[4], 1e-9 + 13 * PERIOD, rtol=1e-12)
+
+
+# LINE SENSITIVITY
+
+def probed_rings(tail, load, stop=12e-9, step=0.05e-12):
+    """A quiet ring and a kicked one whose period follows the two line voltages as T (1 - tail v1 - load v2)."""
+    time = np.arange(0, stop, step)
+    first = 1e-3 * (time > 3e-9) * (1 + 0.5 * np.sin(time / 0.7e-9))
+    second = -2e-3 * (time > 7e-9) * (1 + 0.3 * np.cos(time / 0.5e-9))
+    period = PERIOD * (1 - tail * first - load * second)
+    phase = np.concatenate(([0], np.cumsum(np.diff(time) / period[:-1])))
+    return time, np.sin(2 * math.pi * phase), np.sin(2 * math.pi * time / PERIOD), first, second
+
+
+def test_line_sensitivity_of_a_known_ring():
+    time, kicked, quiet, first, second = probed_rings(4.0, -1.5)
+    found, residual = jitter.line_sensitivity(time, quiet, kicked, {"itail": first, "vload": second}, 2e-9, 12e-9)
+    assert found["itail"] == pytest.approx(4.0, rel=0.02)
+    assert found["vload"] == pytest.approx(-1.5, rel=0.02)
+    swapped, _ = jitter.line_sensitivity(time, quiet, kicked, {"vload": second, "itail": first}, 2e-9, 12e-9)
+    assert swapped["itail"] == pytest.approx(found["itail"], rel=1e-9)
+
+
+def test_lines_that_move_together_fail():
+    time, kicked, quiet, first, _ = probed_rings(4.0, 0.0)
+    with pytest.raises(ValueError, match="independently"):
+        jitter.line_sensitivity(time, quiet, kicked, {"itail": first, "vload": 2 * first}, 2e-9, 12e-9)
+
+
+# VCTRL
+
+def test_secant_reaches_the_target():
+    curve = lambda vctrl: 2.9e9 + 0.35e9 * vctrl - 0.02e9 * vctrl ** 2
+    calls = []
+    vctrl, frequency, slope = jitter.secant_vctrl(lambda v: calls.append(v) or curve(v),
+                                                  {0.8: curve(0.8), 1.3: curve(1.3), 1.8: curve(1.8)}, 3.2e9)
+    assert abs(frequency - 3.2e9) <= 1e-3 * 3.2e9
+    assert curve(vctrl) == frequency
+    assert slope == pytest.approx(0.35e9 - 0.04e9 * vctrl, rel=0.02)
+    assert len(calls) <= jitter.TUNE_STEPS
+
+
+def test_secant_fails_outside_the_range_or_on_a_falling_curve():
+    with pytest.raises(ValueError, match="outside"):
+        jitter.secant_vctrl(lambda v: 3e9, {0.8: 3.0e9, 1.8: 3.1e9}, 3.2e9)
+    with pytest.raises(ValueError, match="no faster"):
+        jitter.secant_vctrl(lambda v: 3e9, {0.8: 3.3e9, 1.8: 3.1e9}, 3.2e9)
+    with pytest.raises(ValueError, match="finite"):
+        jitter.secant_vctrl(lambda v: 3e9, {0.8: math.nan, 1.8: 3.3e9}, 3.2e9)
+
+
+# DEVICE NOISE AT A GATE
+
+GRID = np.arange(64) / 64
+S0, S1 = 2e12, 30e12
+
+
+def amplitudes(p, n, states=3):
+    """Amplitudes (states by one generator by one frequency) that are the same in every state."""
+    return np.full((states, 1, 1), p), np.full((states, 1, 1), n)
+
+
+def test_a_generator_on_one_node():
+    sensitivity = S0 + S1 * np.cos(2 * math.pi * GRID)
+    rate = jitter.gate_phase_noise(sensitivity, np.zeros(64), *amplitudes(1e-11, 0.0), 0)
+    assert rate[0] == pytest.approx((S0 ** 2 + S1 ** 2 / 2) * 1e-22, rel=1e-9)
+
+
+def test_a_generator_on_both_nodes_in_phase_and_in_antiphase():
+    sensitivity = S0 + S1 * np.cos(2 * math.pi * GRID)
+    common = jitter.gate_phase_noise(sensitivity, np.zeros(64), *amplitudes(1e-11, 1e-11), 0)
+    differential = jitter.gate_phase_noise(sensitivity, np.zeros(64), *amplitudes(1e-11, -1e-11), 0)
+    assert common[0] == pytest.approx(4 * S0 ** 2 * 1e-22, rel=1e-9)
+    assert differential[0] == pytest.approx(2 * S1 ** 2 * 1e-22, rel=1e-9)
+
+
+def test_states_follow_the_pull():
+    sensitivity = S0 + S1 * np.sin(2 * math.pi * GRID)
+    pull = np.where(GRID < 0.5, 1.0, -1.0)
+    on_when_pulled = np.array([1e-11, 0, 0]).reshape(3, 1, 1), np.zeros((3, 1, 1))
+    on_when_released = np.array([0, 0, 1e-11]).reshape(3, 1, 1), np.zeros((3, 1, 1))
+    pulled = jitter.gate_phase_noise(sensitivity, pull, *on_when_pulled, 0)
+    released = jitter.gate_phase_noise(sensitivity, pull, *on_when_released, 0)
+    for found, half in ((pulled, GRID < 0.5), (released, GRID >= 0.5)):
+        response = np.where(half, sensitivity, 0) * 1e-11
+        assert found[0] == pytest.approx(np.mean(response) ** 2 + np.var(response), rel=1e-9)
+    assert pulled[0] > 1.3 * released[0]
+
+
+def test_signs_from_the_difference_output():
+    p = np.full((3, 2, 1), 1.0)
+    n = np.full((3, 2, 1), 1.0)
+    dm = np.array([0.0, 4.0]).reshape(1, 2, 1).repeat(3, axis=0)
+    amplitude_p, amplitude_n = jitter.signed_amplitudes(p, n, dm)
+    np.testing.assert_allclose(amplitude_p[:, :, 0], 1.0)
+    np.testing.assert_allclose(amplitude_n[:, :, 0], [[1.0, -1.0]] * 3)
+
+
+def test_a_gate_with_a_bad_grid_fails():
+    with pytest.raises(ValueError, match="even-length"):
+        jitter.gate_phase_noise(np.zeros(63), np.zeros(63), *amplitudes(1.0, 0.0), 0)
+    with pytest.raises(ValueError, match="within -1 and 1"):
+        jitter.gate_phase_noise(np.zeros(64), np.full(64, 1.5), *amplitudes(1.0, 0.0), 0)
+
+
+# SPECTRA
+
+def test_white_and_flicker_of_a_known_spectrum():
+    frequency = np.geomspace(1e3, 1e9, 31)
+    white, flicker = jitter.white_and_flicker(frequency, 4e-22 + 3e-16 / frequency)
+    assert white == pytest.approx(4e-22, rel=1e-6)
+    assert flicker == pytest.approx(3e-16, rel=1e-6)
+    white, flicker = jitter.white_and_flicker(frequency, np.full(31, 4e-22))
+    assert (white, flicker) == (pytest.approx(4e-22, rel=1e-9), 0.0)
+
+
+def test_gated_pump_noise():
+    frequency = np.geomspace(1e3, 1e9, 31)
+    on, off = np.full(31, 1e-22), np.full(31, 1e-26)
+    density = jitter.gated_charge_noise(frequency, on, off, pulse=65e-12, period=2.5e-9, current=400e-6)
+    duty = 65e-12 / 2.5e-9
+    expected = (2.5e-9 / 400e-6) ** 2 * (duty * 1e-22 + (1 - duty) * 1e-26) / 2
+    np.testing.assert_allclose(density, expected, rtol=1e-6)
+    flicker = jitter.gated_charge_noise(frequency, 1e-22 + 1e-16 / frequency, off)
+    assert flicker[0] == pytest.approx(expected + (2.5e-9 / 400e-6) ** 2 * duty ** 2 * 1e-16 / 1e3 / 2, rel=1e-3)
+
+
+# LOOP AND INTEGRATION
+
+@pytest.mark.parametrize("residual", [-0.5, 0.3])
+def test_injection_transfer_at_the_band_edges(residual):
+    low = jitter.injection_transfer(1e3, 400e6, residual)
+    assert abs(low) == pytest.approx(2 * math.pi * 1e3 / 400e6 / (1 - residual), rel=1e-4)
+    assert abs(jitter.injection_transfer(200e6, 400e6, residual)) == pytest.approx(2 / (1 + residual), rel=1e-12)
+
+
+def test_loop_transfers():
+    loop = jitter.Loop(-0.5, 0.167, 0.0134)
+    ring, detector = jitter.loop_transfers(np.array([1e3, 200e6]), 400e6, loop)
+    assert abs(detector[0]) == pytest.approx(1, rel=1e-3)
+    assert abs(ring[0]) == pytest.approx((2 * math.pi * 1e3 / 400e6) ** 2 / 0.167, rel=1e-3)
+    assert abs(ring[1]) == pytest.approx(4 / (2 + 2 * -0.5 - 0.167 - 2 * 0.0134), rel=1e-9)
+    open_ring, open_detector = jitter.loop_transfers(np.array([1e6]), 400e6, jitter.Loop(-0.5, 0.0, 0.0))
+    assert open_ring[0] == pytest.approx(jitter.injection_transfer(1e6, 400e6, -0.5), rel=1e-12)
+    assert open_detector[0] == 0
+
+
+def test_an_unstable_loop_fails():
+    with pytest.raises(ValueError, match="not stable"):
+        jitter.loop_transfers(np.array([1e6]), 400e6, jitter.Loop(-0.9, 0.5, 0.0))
+
+
+def flat(name, kind, level):
+    return jitter.Source(name, kind, [1e3, 1e10], [level, level])
+
+
+def test_white_edge_noise_integrates_to_its_rms():
+    result = jitter.integrate([flat("edge", "edge", 1e-30)], jitter.Loop())
+    assert result.total == pytest.approx(math.sqrt(2 * 1e-30 * (200e6 - 10e3)), rel=1e-4)
+
+
+def test_white_ring_noise_accumulates_over_one_reference_period():
+    rate = 1e6  # rad^2/s^2/Hz, single-sided
+    result = jitter.integrate([flat("ring", "ring", rate)], jitter.Loop(0.0, 0.0, 0.0), f_ring=3.2e9)
+    variance = rate * 2.5e-9 / (2 * (2 * math.pi * 3.2e9) ** 2)
+    assert result.total == pytest.approx(math.sqrt(variance * (200e6 - 10e3) / 200e6), rel=5e-3)
+
+
+def test_shares_add_up_and_order_does_not_matter():
+    sources = [flat("small", "edge", 1e-30), flat("large", "edge", 4e-30), flat("detector", "detector", 4e-30)]
+    forward = jitter.integrate(sources, jitter.Loop())
+    backward = jitter.integrate(sources[::-1], jitter.Loop())
+    assert forward.total == pytest.approx(math.sqrt(sum(value ** 2 for value in forward.rms.values())), rel=1e-12)
+    assert forward.rms == backward.rms
+    assert forward.rms["large"] == pytest.approx(2 * forward.rms["small"], rel=1e-12)
+    assert forward.rms["detector"] < forward.rms["large"]
+
+
+def test_a_bad_source_fails():
+    with pytest.raises(ValueError, match="unknown kind"):
+        jitter.integrate([flat("x", "reference", 1e-30)], jitter.Loop())
+    with pytest.raises(ValueError, match="asked at"):
+        jitter.integrate([jitter.Source("late", "edge", [1e5, 1e9], [1e-30, 1e-30])], jitter.Loop())
+    with pytest.raises(ValueError, match="do not pair"):
+        jitter.integrate([jitter.Source("short", "edge", [1e3, 1e9], [1e-30])], jitter.Loop())
+    with pytest.raises(ValueError, match="no noise sources"):
+        jitter.integrate([], jitter.Loop())
+
+
+# FILES
+
+def test_raw_file_of_a_known_run():
+    names, values = jitter.read_raw(CASES / "jitter_noise.txt")
+    assert names[:2] == ["frequency", "inoise_spectrum"]
+    np.testing.assert_allclose(values[:, 0], [1e3, 1e6])
+    spectra = jitter.read_spectra(CASES / "jitter_noise.txt")
+    assert spectra.names == ["onoise_n.xline.xring.xmux.xt.nsg13_hv_nmos_idid",
+                             "onoise_n.xline.xring.xmux.xt.nsg13_hv_nmos_flicker", "onoise_rvcc"]
+    np.testing.assert_allclose(spectra.referred[:, 1], np.array([2e-16, 1e-18, 1e-20]) / 4e6, rtol=1e-12)
+    assert spectra.select(("xring.xmux.",), "xline.") == [0, 1]
+    assert spectra.select(("xring.xd1.",), "xline.") == []
+
+
+@pytest.mark.parametrize("case, error", [
+    ("jitter_noise_truncated.txt", ValueError),
+    ("jitter_noise_complex.txt", ValueError),
+    ("jitter_noise_bad_number.txt", ValueError),
+    ("jitter_noise_unbalanced.txt", ValueError),
+    ("jitter_noise_negative.txt", ValueError),
+    ("empty.txt", ValueError),
+    ("no_such_file.raw", FileNotFoundError),
+])
+def test_a_garbled_or_missing_raw_file_fails(case, error):
+    with pytest.raises(error):
+        jitter.read_spectra(CASES / case)
+
+
+def test_generators_skip_device_totals():
+    names = ["frequency", "onoise_q.x1.q", "onoise_q.x1.q_ic", "onoise_q.x1.q_rb", "onoise_rload",
+             "onoise_spectrum"]
+    assert jitter.generators(names) == [2, 3, 4]
+
+
+def test_operating_points_and_states():
+    log = "\n".join(["state plus", "v(xline.a_p) = 2.16e+00", "v(xline.a_n) = 2.50e+00",
+                     "state balanced", "v(xline.a_p) = 2.33e+00", "v(xline.a_n) = 2.33e+00",
+                     "state minus", "v(xline.a_p) = 2.50e+00", "v(xline.a_n) = 2.16e+00"])
+    gate = jitter.Gate("a", "a_p", "a_n", ("b_n", "b_p"), ("xa.",))
+    values = jitter.op_values(log)
+    assert jitter.static_states(gate, values) == ("plus", "minus")
+    flipped = {"plus": values["minus"], "balanced": values["balanced"], "minus": values["plus"]}
+    assert jitter.static_states(gate, flipped) == ("minus", "plus")
+    stuck = {"plus": values["plus"], "balanced": values["balanced"], "minus": values["plus"]}
+    with pytest.raises(ValueError, match="does not switch"):
+        jitter.static_states(gate, stuck)
+    with pytest.raises(ValueError, match="no operating point"):
+        jitter.static_states(gate, {"plus": values["plus"]})
+
+
+def test_missing_or_garbled_results_fail(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        jitter.load(tmp_path)
+    (tmp_path / jitter.RESULTS).write_text(json.dumps({"sources": [{"name": "x"}]}))
+    with pytest.raises(ValueError, match="garbled"):
+        jitter.load(tmp_path)
+    (tmp_path / jitter.RESULTS).write_text("{")
+    with pytest.raises(ValueError, match="garbled"):
+        jitter.load(tmp_path)
+
+
+def test_a_negative_noise_density_fails():
+    with pytest.raises(ValueError, match="flicker has a negative density"):
+        jitter.read_spectra(CASES / "jitter_noise_negative.txt")
