@@ -54,7 +54,7 @@ class Corner:
 
 
 def deck(title, corner, bodies, params, control, hierarchy=("circuits/ring.sp",), pseudo_transient=None,
-         careful=False, transient=None):
+         careful=False, transient=None, start_step=None):
     """A plain deck: models and cells from the corner, the upper levels, the bench body and its control block.
 
     With pseudo_transient (its length, as "600n") the operating point comes from a pseudo-transient straight
@@ -62,7 +62,7 @@ def deck(title, corner, bodies, params, control, hierarchy=("circuits/ring.sp",)
     one netlist, nor for the line deck at ss_125C and ff_m40C once its supplies have a source impedance.
     The bandgap needs about 60 ns to settle from it, and the gate line of the pump's trim DAC about 500 ns.
     A careful start takes 50 ps steps at tight tolerances, which the whole IP needs and which costs the
-    smaller decks twice the CPU.
+    smaller decks twice the CPU. start_step (as "250p") overrides the start's step alone.
 
     With transient (the arguments of a tran command) the deck holds that analysis as its own .tran, and
     a "run" line in control starts it. In a careful deck that run pauses 2 ps in and goes on at chgtol
@@ -98,7 +98,8 @@ def deck(title, corner, bodies, params, control, hierarchy=("circuits/ring.sp",)
              # trap in the injection deck, so decks with their own analysis start in Gear and change at a
              # pause. With the TR-6 line bias and the drain-switched pump the whole IP's pseudo-transient
              # went to NaN at its first step in 100 ps steps at tt_27C, and got through in 50 ps steps.
-             *([f"optran 0 0 0 {'50p' if careful else '1n'} {pseudo_transient} 0"] if pseudo_transient else []),
+             *([f"optran 0 0 0 {start_step or ('50p' if careful else '1n')} {pseudo_transient} 0"]
+               if pseudo_transient else []),
              *([TRAP] if pseudo_transient and not transient else []),
              *(line for command in control for line in (paused_run(careful) if command == "run" else [command])),
              "quit",
