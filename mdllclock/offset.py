@@ -24,10 +24,13 @@ TRIM_STEPS = loop.TRIM_CODES
 # cal_on high, since the npn's self-heating (about 5 ns) moved EARLY's flip by 2 ps or more for tens of
 # ns after cal_on rose. The 600 ns start for the trim DAC's gate line takes 1 ns steps instead of 50 ps.
 START_STEP = "1n"
-# The aim run takes the dummy MUX's skew on the second CLKIN edge. The first is not read in any run,
-# because the dummy MUX's CLKIN path starts about 9 ps late on it.
-AIM_EDGE = FIRST_EDGE + T_REF
-AIM_STOP = AIM_EDGE + 0.5e-9
+# The aim run reads the error at the dummy outputs on the second, third and fourth CLKIN edges, with CLKIN
+# 0, 8 and 16 ps late at the detector's inputs, since the dummy MUX's skew spread from -3 to +20 ps over
+# the mismatch samples and the outputs' error is not a straight line in the inputs' over that span. The
+# first edge is not read in any run, because the dummy MUX's CLKIN path starts about 9 ps late on it.
+AIM_INPUTS = (0.0, -8e-12, -16e-12)
+AIM_START = FIRST_EDGE + T_REF
+AIM_STOP = AIM_START + (len(AIM_INPUTS) - 1) * T_REF + 0.5e-9
 # The ramp run holds one transient for each TRIM code, SWAP = 0 with the first and 1 with the second.
 # From the second edge on, each CLKIN edge comes about 1 ps later against CLKOUT's at the dummy
 # outputs, over 4 ps either side of their alignment. The drift is then taken near the error at which
@@ -38,9 +41,6 @@ RAMP_CENTRE = 0.0
 RAMP_SPAN = 4e-12
 RAMP_STEP = 1e-12
 RAMP_ERRORS = 9
-# The error at the dummy outputs moved about 1.2 ps for each ps at the detector's inputs near zero
-# (a mismatch sample at tt_27C).
-RAMP_GAIN = 1.2
 RAMP_START = FIRST_EDGE + T_REF
 # EARLY is read 0.75 ns after each CLKIN edge, once the disarmed sampler holds it. VCTRL is sampled
 # 0.2 ns before each CLKIN edge after the preset, as the trim sweep takes it.
@@ -62,12 +62,36 @@ def reference_pulses(first_edge, period):
     return {"vrefp": f"[ {-REFERENCE_SWING} 0 {timing} ]", "vrefn": f"[ 0 {-REFERENCE_SWING} {timing} ]"}
 
 
-def ramp_pulses(skew):
-    """The reference for a ramp aimed at dummy-output errors from RAMP_CENTRE - RAMP_SPAN in RAMP_STEP steps on
-    the edges from RAMP_START. CLKIN's edge k leads CLKOUT's at FIRST_EDGE + k·T_REF by
-    (RAMP_CENTRE - RAMP_SPAN + (k - 1)·RAMP_STEP - skew)/RAMP_GAIN."""
-    first = (RAMP_CENTRE - RAMP_SPAN - RAMP_STEP - skew) / RAMP_GAIN
-    return reference_pulses(FIRST_EDGE - first, T_REF - RAMP_STEP / RAMP_GAIN)
+def input_pulses(inputs):
+    """The reference for CLKIN edges that lead CLKOUT's at the detector's inputs by ``inputs`` from the second
+    edge on, evenly stepped; the first edge keeps the same step."""
+    inputs = np.asarray(inputs, dtype=float)
+    step = inputs[1] - inputs[0]
+    if not np.allclose(np.diff(inputs), step, rtol=0, atol=1e-16):
+        raise ValueError("the inputs of a pulse train must step evenly")
+    return reference_pulses(FIRST_EDGE - (inputs[0] - step), T_REF - step)
+
+
+def aim(inputs, errors, target):
+    """The error at the detector's inputs that gives ``target`` at the dummy outputs, and the outputs' gain
+    there, from the piece of the aim run's line that holds the target or is nearest to it."""
+    inputs, errors = np.asarray(inputs, dtype=float), np.asarray(errors, dtype=float)
+    if inputs.shape != errors.shape or len(inputs) < 2 or not np.all(np.isfinite(errors)):
+        raise ValueError("the aim needs two or more finite errors, one for each input")
+    order = np.argsort(inputs)
+    inputs, errors = inputs[order], errors[order]
+    gains = np.diff(errors) / np.diff(inputs)
+    if np.any(gains <= 0):
+        raise ValueError("the error at the dummy outputs does not rise with the error at the inputs: "
+                         + ", ".join(f"{error * 1e12:+.2f}" for error in errors) + " ps")
+    piece = int(np.clip(np.searchsorted(errors, target) - 1, 0, len(gains) - 1))
+    return inputs[piece] + (target - errors[piece]) / gains[piece], float(gains[piece])
+
+
+def ramp_inputs(centre_input, gain):
+    """Errors at the detector's inputs for the ramp's read edges, RAMP_STEP apart at the dummy outputs and
+    RAMP_SPAN either side of the centre."""
+    return centre_input + (RAMP_STEP * np.arange(RAMP_ERRORS) - RAMP_SPAN) / gain
 
 
 # DECKS
@@ -85,15 +109,16 @@ def sources(corner, code, swap):
 
 
 def aim_control(corner, codes=TRIM_CODES):
-    return (["set wr_singlescale", "set wr_vecnames", SAVED, *sources(corner, codes[0], 0), f"tran 2p {AIM_STOP:.4e} 0 5p",
-             *VECTORS, "wrdata aim.txt clkin ckr cko"])
+    return (["set wr_singlescale", "set wr_vecnames", SAVED, *sources(corner, codes[0], 0)]
+            + [f"alter @{source}[pulse] = {vector}" for source, vector in input_pulses(AIM_INPUTS).items()]
+            + [f"tran 2p {AIM_STOP:.4e} 0 5p", *VECTORS, "wrdata aim.txt clkin ckr cko"])
 
 
-def ramp_control(corner, skew, codes=TRIM_CODES):
+def ramp_control(corner, inputs, codes=TRIM_CODES):
     lines = ["set wr_singlescale", "set wr_vecnames", SAVED]
     for swap, code in enumerate(codes):
         lines += sources(corner, code, swap)
-        lines += [f"alter @{source}[pulse] = {vector}" for source, vector in ramp_pulses(skew).items()]
+        lines += [f"alter @{source}[pulse] = {vector}" for source, vector in input_pulses(inputs).items()]
         lines += [f"tran 2p {STOP:.4e} 0 5p", *VECTORS, f"wrdata ramp_{code}.txt v(vctrl) clkin ckr cko early",
                   "destroy all"]
     return lines
@@ -314,14 +339,18 @@ def sample_cpu():
 
 
 def offset(corner, codes=TRIM_CODES):
-    aim_log = run("aim", locked_deck(corner, "aim: the dummy MUX's skew with mismatch", aim_control(corner, codes)),
+    aim_log = run("aim", locked_deck(corner, "aim: the dummy outputs' error with mismatch", aim_control(corner, codes)),
                   corner.folder)
     data = waves.read(corner.folder / "aim.txt", ["time", "clkin", "ckr", "cko"], until=AIM_STOP)
-    skew = edge_errors(data["time"], data["ckr"], data["cko"], window_edges(data["time"], data["clkin"], AIM_EDGE, 1))[0]
-    print(f"dummy CLKOUT path {skew * 1e12:+.2f} ps after the CLKIN path on the second edge", flush=True)
+    errors = edge_errors(data["time"], data["ckr"], data["cko"],
+                         window_edges(data["time"], data["clkin"], AIM_START, len(AIM_INPUTS)))
+    print("aim, error at the dummy outputs against the inputs: " + ", ".join(
+        f"{error * 1e12:+.2f} ps at {input_error * 1e12:+.0f} ps" for input_error, error in zip(AIM_INPUTS, errors)),
+        flush=True)
+    centre, gain = aim(AIM_INPUTS, errors, RAMP_CENTRE)
 
     ramp_log = run("ramp", locked_deck(corner, "ramp: detector, pump and samplers with mismatch",
-                                       ramp_control(corner, skew, codes)), corner.folder)
+                                       ramp_control(corner, ramp_inputs(centre, gain), codes)), corner.folder)
     print(f"the aim and ramp runs start alike at all {same_start(aim_log, ramp_log)} nodes", flush=True)
 
     offsets, reads = [], []

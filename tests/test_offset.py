@@ -110,29 +110,65 @@ def test_edge_errors_sign_and_missing_edge():
 
 # SAMPLER RAMPS
 
-@pytest.mark.parametrize("skew", [1.4 * PS, 14.6 * PS])
-def test_ramp_pulses_aim_at_the_dummy_errors(skew):
-    clkout = FIRST_EDGE + T_REF * np.arange(offset.RAMP_ERRORS + 1)
-    pulses = offset.ramp_pulses(skew)
+def test_input_pulses_lead_clkout_by_the_inputs():
+    inputs = np.array([0, -8, -16]) * PS
+    clkout = FIRST_EDGE + T_REF * np.arange(4)
+    pulses = offset.input_pulses(inputs)
     for vector in pulses.values():
         clkin = pulse_edges(vector, clkout[-1] + T_REF / 2)
-        assert len(clkin) == offset.RAMP_ERRORS + 1
-        assert skew + offset.RAMP_GAIN * (clkout - clkin)[1:] == pytest.approx(ramp_errors(), abs=1e-3 * PS)
+        assert clkout - clkin == pytest.approx(np.concatenate(([8 * PS], inputs)), abs=1e-3 * PS)
     assert pulses["vrefp"].split()[1:3] == ["-0.3", "0"] and pulses["vrefn"].split()[1:3] == ["0", "-0.3"]
     aligned = pulse_edges(offset.reference_pulses(FIRST_EDGE, T_REF)["vrefp"], 5e-9)
     assert aligned == pytest.approx([FIRST_EDGE, FIRST_EDGE + T_REF], abs=1e-3 * PS)
+    with pytest.raises(ValueError, match="step evenly"):
+        offset.input_pulses(np.array([0, -8, -15]) * PS)
+
+
+def test_aim_inverts_the_piece_that_holds_the_target():
+    inputs = np.array([0, -8, -16]) * PS
+    # 1.2 ps a ps near zero, 1.5 ps a ps further out, 14 ps of skew
+    errors = np.array([14.0, 4.4, -7.6]) * PS
+    centre, gain = offset.aim(inputs, errors, 0.0)
+    assert gain == pytest.approx(1.5)
+    assert centre == pytest.approx(-8 * PS - 4.4 * PS / 1.5)
+    assert offset.aim(inputs[::-1], errors[::-1], 0.0) == pytest.approx((centre, gain))
+    centre, gain = offset.aim(inputs, errors, 10 * PS)
+    assert gain == pytest.approx(1.2) and centre == pytest.approx(-4 * PS / 1.2)
+    # A target past the line takes the nearest piece.
+    centre, gain = offset.aim(inputs, np.array([-2.0, -11.6, -23.6]) * PS, 0.0)
+    assert gain == pytest.approx(1.2) and centre == pytest.approx(2 * PS / 1.2)
+
+
+def test_aim_refuses_a_falling_line_or_missing_errors():
+    inputs = np.array([0, -8, -16]) * PS
+    with pytest.raises(ValueError, match="does not rise"):
+        offset.aim(inputs, np.array([14.0, 15.0, -7.6]) * PS, 0.0)
+    with pytest.raises(ValueError, match="one for each input"):
+        offset.aim(inputs, np.array([14.0, 4.4]) * PS, 0.0)
+    with pytest.raises(ValueError, match="finite"):
+        offset.aim(inputs, np.array([14.0, np.nan, -7.6]) * PS, 0.0)
+
+
+def test_ramp_inputs_step_the_outputs_by_the_ramp_step():
+    inputs = offset.ramp_inputs(-12 * PS, 1.5)
+    assert len(inputs) == offset.RAMP_ERRORS
+    assert 1.5 * (inputs - -12 * PS) == pytest.approx(ramp_errors() - offset.RAMP_CENTRE, abs=1e-6 * PS)
 
 
 def test_aim_and_ramp_runs_start_from_the_same_sources():
     corner = Corner("tt_27C", 1.2, 2.5, 27, Path("h"), Path("c"), Path("."))
+
+    def before_first_tran(lines):
+        first = next(index for index, line in enumerate(lines) if line.startswith("tran "))
+        return [line for line in lines[:first] if not line.startswith("alter @vref")]
+
     aim = offset.aim_control(corner)
-    lines = offset.ramp_control(corner, 1.4 * PS)
+    lines = offset.ramp_control(corner, offset.ramp_inputs(-1 * PS, 1.2))
+    assert before_first_tran(lines) == before_first_tran(aim)
+    assert {"alter vtrim4 dc = 1.2", "alter vtrim5 dc = 0.0", "alter vswap dc = 0.0", "alter vcal_on dc = 1.2"} <= set(
+        before_first_tran(aim))
     trans = [index for index, line in enumerate(lines) if line.startswith("tran ")]
     assert len(trans) == 2
-    first = [line for line in lines[:trans[0]] if not line.startswith("alter @vref")]
-    assert first == aim[:aim.index(next(line for line in aim if line.startswith("tran ")))]
-    assert {"alter vtrim4 dc = 1.2", "alter vtrim5 dc = 0.0", "alter vswap dc = 0.0", "alter vcal_on dc = 1.2"} <= set(
-        first)
     assert {"alter vtrim5 dc = 1.2", "alter vswap dc = 1.2", "alter vcal_on dc = 1.2"} <= set(lines[trans[0]:trans[1]])
     assert [line for line in lines if line.startswith("wrdata")] == [
         "wrdata ramp_16.txt v(vctrl) clkin ckr cko early", "wrdata ramp_48.txt v(vctrl) clkin ckr cko early"]
