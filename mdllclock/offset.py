@@ -20,9 +20,9 @@ MODEL_PARAMS = ROOT / "model" / "typical.json"
 TRIM_STEPS = loop.TRIM_CODES
 
 # RUNS
-# Every run holds the trim sweep's netlist unchanged, so it draws the same mismatch, and starts with
-# cal_on high, since the npn's self-heating (about 5 ns) moved EARLY's flip by 2 ps or more for tens of
-# ns after cal_on rose. The 600 ns start for the trim DAC's gate line takes 1 ns steps instead of 50 ps.
+# Every run holds the trim sweep's netlist unchanged, so it draws the same mismatch. It starts with
+# cal_on high, as in the trim search, because EARLY read 2 ps or more apart in the first tens of ns
+# after cal_on rose. The 600 ns start for the trim DAC's gate line takes 1 ns steps instead of 50 ps.
 START_STEP = "1n"
 # The aim run reads the error at the dummy outputs on the second, third and fourth CLKIN edges, with CLKIN
 # 0, 8 and 16 ps late at the detector's inputs, since the dummy MUX's skew spread from -3 to +20 ps over
@@ -32,7 +32,7 @@ AIM_INPUTS = (0.0, -8e-12, -16e-12)
 AIM_START = FIRST_EDGE + T_REF
 AIM_STOP = AIM_START + (len(AIM_INPUTS) - 1) * T_REF + 0.5e-9
 # The ramp run holds one transient for each TRIM code, SWAP = 0 with the first and 1 with the second.
-# From the second edge on, each CLKIN edge comes about 1 ps later against CLKOUT's at the dummy
+# From the second edge on, each CLKIN edge comes about 1 ps earlier against CLKOUT's at the dummy
 # outputs, over 4 ps either side of their alignment. The drift is then taken near the error at which
 # the trimmed loop locks, because the pump's charge per ps of error was 1.1 to 1.2 times the nominal
 # current that turns the drift into seconds (two mismatch samples, against the trim sweep's drift at
