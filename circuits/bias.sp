@@ -48,8 +48,10 @@ Xdrv iref_drv c1 vcc vcc sg13_hv_pmos w=80u l=2u ng=8
 Xconv iref_conv c1 vcc vcc sg13_hv_pmos w=80u l=2u ng=8
 
 * PRESET REFERENCES
-Xstr tfast c1 vcc vcc sg13_hv_pmos w=80u l=2u ng=8   ; 100 uA copy, taps at 1.75 V and 1.3 V
-Xra tfast tmid vss rppd w=1u l=17.6u b=0
+* vfast sits at 1.85 V, past the fine range's end. At 1.75 V it fell to 1.716 V at ff_m40C, under the
+* 1.724 V at which the two-gate ring locked in band 5 there, so the loop closed from the slow side.
+Xstr tfast c1 vcc vcc sg13_hv_pmos w=80u l=2u ng=8   ; 100 uA copy, taps at 1.85 V and 1.3 V
+Xra tfast tmid vss rppd w=1u l=21.5u b=0
 Xrb tmid vss vss rppd w=1u l=50.4u b=0
 
 * TAIL BIAS
@@ -65,7 +67,7 @@ Xsdrv iref_drv standby vss vss sg13_hv_nmos w=20u l=0.45u ng=2
 Xsnb nb standby vss vss sg13_hv_nmos w=20u l=0.45u ng=2
 
 * FAST BUFFER
-* Unity-gain OTA. An nmos input pair keeps 1.75 V inside the common-mode range.
+* Unity-gain OTA. An nmos input pair keeps 1.85 V inside the common-mode range.
 Xft ft nb vss vss sg13_hv_nmos w=40u l=2u ng=4   ; 200 uA tail, slews 0.6 pF in a few ns
 Xfi1 fd tfast ft vss sg13_hv_nmos w=40u l=1u ng=2
 Xfi2 vfast vfast ft vss sg13_hv_nmos w=40u l=1u ng=2

@@ -1,8 +1,15 @@
 .subckt mux a_p a_n b_p b_n sel_p sel_n out_p out_n itail vload vcc vdd vss
 
+* SELECT BUFFER
+* SEL comes from the divider about 30 ps after CLKOUT's N-th fall and after the later rising edge,
+* which put both of its edges into the middle of a MUX transition. The dent slowed the ring's
+* N-th edge and the injected edge by about 4 ps each at tt_27C, so the injected cycle ran long.
+* One light gate moves both edges past the MUX's own settling.
+Xbuf sel_p sel_n seld_p seld_n itail vload vcc vss gate
+
 * SELECT SHIFT
-Xe1 vcc sel_p shift_p vss npn13G2 Nx=1
-Xe2 vcc sel_n shift_n vss npn13G2 Nx=1
+Xe1 vcc seld_p shift_p vss npn13G2 Nx=1
+Xe2 vcc seld_n shift_n vss npn13G2 Nx=1
 Xs1 shift_p itail vss vss sg13_hv_nmos w=6u l=0.45u ng=1 ; a quarter of the tail
 Xs2 shift_n itail vss vss sg13_hv_nmos w=6u l=0.45u ng=1
 

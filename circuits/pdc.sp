@@ -45,7 +45,9 @@ Xkpump spump pump_on vdd vdd sg13_lv_pmos w=0.3u l=0.5u ng=1 m=1
 * exactly as the ring's MUX, SEL included, so the detector sees the injected edge with the select
 * pair's own switching. Its output follows CLKOUT again once SEL falls, which only the PD and the
 * samplers see, and only while they are disarmed. The CLKOUT copy sits on its ring input, as the
-* ring's MUX does between injections. A fixed dummy of 0.3 mA left the two-gate ring's injected edge
+* ring's MUX does between injections. Its CLKIN input is held low, because CLKIN's rising edge on
+* the idle pair delayed the copy by about 5 ps, where the ring's own cycles see no CLKIN edge.
+* A fixed dummy of 0.3 mA left the two-gate ring's injected edge
 * about 20 ps late at every corner, because the light MUX's CLKIN path runs slower than its ring
 * path just after SEL rises.
 Xrlow vcc vlow vss rppd w=0.5u l=5.6u b=0 ; 3k at 0.1 mA, a CML low level
@@ -53,7 +55,7 @@ Xmlow vlow iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1
 Xclow vlow vcc cap_cmim w=10u l=10u
 Xmux_in clkout_p clkout_n clkin_p clkin_n sel_p sel_n mi_p mi_n itail vload vcc vdd vss mux
 Xgate_in mi_p mi_n ckr_p ckr_n itail vload vcc vss gate
-Xmux_out clkout_p clkout_n clkin_p clkin_n vlow vcc mo_p mo_n itail vload vcc vdd vss mux
+Xmux_out clkout_p clkout_n vlow vcc vlow vcc mo_p mo_n itail vload vcc vdd vss mux
 Xgate_out mo_p mo_n cko_p cko_n itail vload vcc vss gate
 
 * CLKIN FOR THE WINDOW AND MISSED

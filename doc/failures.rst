@@ -154,6 +154,22 @@ Ring and line bias
   against 5.95 mA. It needs a dummy MUX in the detector that copies the
   light MUX at the ring's own band current, or an injection path whose
   delay matches the ring path at lock.
+- The two-gate ring went into the IP with a detector dummy MUX that
+  copies the ring's MUX and D1's first gate on the ring's own tail and load
+  lines (see Detector). With that alone the loop settled smoothly at a
+  static period error of +7.0, +7.5 and +17.5 ps (tt_27C, ss_125C,
+  ff_m40C, development runs of the loop bench on e758701). A copy of the
+  tt_27C loop deck with the MUX, copy and D1 nodes saved (34 periods,
+  development run) showed the CLKIN copy within 0.01 ps of the ring's
+  MUX, but SEL rose 5 ps after the MUX output's crossing on CLKOUT's N-th
+  fall and fell 3.5 ps after its crossing on the injected edge. Both edges
+  of SEL thus landed in the middle of a MUX transition. The N-th fall left
+  the MUX 3.6 ps late, and D1 and D2 passed the two dented edges 4.6 and
+  3.4 ps slower than a clean one, so the injected cycle ran 6.5 ps long.
+  SEL now reaches the select pair through one light gate in the MUX
+  (copied in the dummy MUX with the rest of it). The loop then locked in
+  14 and 16 periods at tt_27C and ss_125C with a period error of 0.14 and
+  0.05 ps (development runs of the loop bench).
 
 Divider
 -------
@@ -254,6 +270,23 @@ Detector
 - In ngspice a one-element vector can't be indexed, and the failed ``let``
   keeps its old value, so one quick-mode case ran at the wrong error. The
   testbench's case lists hold at least two values.
+- The first dummy MUX of the two-gate ring held the CLKIN copy's ring
+  input low. When SEL fell 55 to 75 ps after CLKIN in the trim deck, the
+  copy switched back to that low input before its CLKIN edge had reached
+  the detector's threshold, UP was never set, DN1 ran unreset, and VCTRL
+  fell to 0.2 V within 5 ns (development run of the loop bench's trim
+  sweep at tt_27C). The CLKIN copy is now wired exactly as the ring's MUX,
+  with CLKOUT on its ring input. The window and MISSED keep a fixed CLKIN
+  copy of their own, because they must see CLKIN's edge with SEL low.
+- The CLKOUT copy first took CLKIN on its idle input, as the ring's MUX
+  does. CLKIN's rising edge then delayed that copy's N-th edge by 4.8 ps
+  against its other edges (the same development copy of the loop deck),
+  where the ring's own cycles see no CLKIN edge. Its idle input is now
+  held low.
+- The trim sweep's clocks align CLKIN and CLKOUT at the detector's inputs,
+  where the dummy MUX's CLKIN path runs a few ps apart from its CLKOUT
+  path. The sweep now measures that skew on the dummy outputs in the same
+  run and takes it off the offset that the drift gives.
 - With the repaired detector the loop settled about 5 ps off lock at
   tt_27C (+4.5 to +4.9 ps over its last periods, development run of the
   loop bench on the whole repaired tree), with the TRIM code from the trim

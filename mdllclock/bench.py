@@ -226,10 +226,10 @@ I_CP = 400e-6
 
 
 # CLKOUT IN THE LOCKED DECKS
-# The ring's levels under VCC (high, low) and its 0 to 100 % edge in lock at each corner, from the
-# injection testbench. Other corners (crossings, drift) take the typical shape.
-RING_SHAPE = {"tt_27C": (0.061, 0.243, 112e-12), "ss_125C": (0.092, 0.253, 106e-12),
-              "ff_m40C": (0.051, 0.238, 121e-12)}
+# The ring's levels under VCC (high, low) and its 0 to 100 % edge at each corner, from development runs
+# of the injection bench on the ring of light gates. Other corners (crossings, drift) take the typical shape.
+RING_SHAPE = {"tt_27C": (0.008, 0.283, 57e-12), "ss_125C": (0.016, 0.300, 60e-12),
+              "ff_m40C": (0.005, 0.288, 56e-12)}
 
 
 def ring_clock(corner):
