@@ -36,12 +36,17 @@ class Gate:
 
 GATES = (
     Gate("mux", "xring.mux_p", "xring.mux_n", ("clkout_n", "clkout_p"), ("xring.xmux.",)),
-    Gate("d1", "xring.d1_p", "xring.d1_n", ("xring.mux_p", "xring.mux_n"), ("xring.xd1.",)),
-    Gate("d2", "clkout_p", "clkout_n", ("xring.d1_n", "xring.d1_p"), ("xring.xd2.", "xload_", "xdriver.")),
+    Gate("d1_g1", "xring.xd1.mid_p", "xring.xd1.mid_n", ("xring.mux_p", "xring.mux_n"), ("xring.xd1.xg1.",)),
+    Gate("d1_g2", "xring.d1_p", "xring.d1_n", ("xring.xd1.mid_n", "xring.xd1.mid_p"), ("xring.xd1.xg2.",)),
+    Gate("d2_g1", "xring.xd2.mid_p", "xring.xd2.mid_n", ("xring.d1_n", "xring.d1_p"), ("xring.xd2.xg1.",)),
+    Gate("d2_g2", "clkout_p", "clkout_n", ("xring.xd2.mid_n", "xring.xd2.mid_p"),
+         ("xring.xd2.xg2.", "xload.", "xdriver.")),
 )
 # The line bias and the bandgap move every gate at once through the tail and load lines.
 SHARED = ("xring.xbias.", "xbias.")
-LINES = ("xring.itail", "xring.vload")
+LINES = ("itail", "vload")
+# The detector's dummy path copies the ring's MUX and D1's first gate on the same lines.
+DUMMY_PATH = ("mux", "d1_g1")
 CLKOUT = ("clkout_p", "clkout_n")
 
 
@@ -49,7 +54,7 @@ CLKOUT = ("clkout_p", "clkout_n")
 START = 4e-9
 KICKS_PER_GATE = 16
 KICK_SPACING = 3  # output periods from one kick to the next
-KICK_CHARGE = 2e-15
+KICK_CHARGE = 0.5e-15
 KICK_HALF_WIDTH = 4e-12
 # The first period and a half after a kick still carries its amplitude disturbance.
 WINDOW_SKIP = 1.5
@@ -67,15 +72,22 @@ TUNE_TOLERANCE = 1e-3  # of the target frequency
 # NOISE DECKS
 NOISE_SWEEP = "dec 5 1k 10g"
 STATES = {"plus": 1, "balanced": 0, "minus": -1}
+LINE_TOLERANCE = 5e-3
+LINE_PARTS = 8  # largest generators of the line bias to print
 PHASES = 256
 HARMONICS = 4
 PUMP_SETTLE = "600n"
+# At the default gmin of the noise decks, the pump's off state at VCTRL 1.46417 V (tt_27C) read about
+# 7000 times the noise of 1 mV either side, with the same operating point. 1e-12 S reads it as its
+# neighbours do.
+PUMP_GMIN = 1e-12
 
 # LOOP AND DETECTOR
-# UP and DN1 both reach VCTRL for 60 to 70 ps of every reference period in lock. The detector's two
-# timing paths pass a dummy MUX gate and a flip-flop each, taken as four gates like the ring's D1.
+# UP and DN1 both reach VCTRL for 60 to 70 ps of every reference period in lock. Each of the detector's
+# two timing paths passes a copy of the ring's MUX, a copy of D1's first gate and a latch, and the latch
+# is taken as one more such gate.
 PUMP_PULSE = 65e-12
-DETECTOR_GATES = 4
+DETECTOR_PATH = {"mux": 1, "d1_g1": 2}  # gates of one path, by the ring gate each is sized as
 BAND = (1e4, 2e8)
 BAND_POINTS = 800
 ALIASES = 200
@@ -321,6 +333,39 @@ def cycle_profile(time, value, rises, grid, start, stop):
     return np.mean(samples, axis=0)
 
 
+def cycle_crossing(values, direction):
+    """Phase (0 to 1) of a cycle profile's only zero crossing in the direction, the profile wrapping round."""
+    values = np.asarray(values, dtype=float)
+    following = np.roll(values, -1)
+    if direction == "rise":
+        found = np.flatnonzero((values < 0) & (following >= 0))
+    else:
+        found = np.flatnonzero((values > 0) & (following <= 0))
+    if len(found) != 1:
+        raise ValueError(f"a profile crosses zero {len(found)} times in the {direction} direction, not once")
+    index = found[0]
+    return float((index + values[index] / (values[index] - following[index])) / len(values)) % 1
+
+
+def gate_delays(profiles, period, gates=GATES):
+    """Each gate's delay from its pull's zero crossing to its output's, the mean of both edges.
+
+    The gates must make up the whole ring, whose delays then add up to half a period, which checks the
+    table's nodes and pull pairs.
+    """
+    delays = {}
+    for gate in gates:
+        pull = profiles[gate.pull[0]] - profiles[gate.pull[1]]
+        output = profiles[gate.node] - profiles[gate.complement]
+        falling = (cycle_crossing(output, "fall") - cycle_crossing(pull, "rise")) % 1
+        rising = (cycle_crossing(output, "rise") - cycle_crossing(pull, "fall")) % 1
+        delays[gate.name] = period * (falling + rising) / 2
+    total = sum(delays.values())
+    if abs(total - period / 2) > 0.02 * period:
+        raise ValueError(f"the gate delays add up to {total / period:.3f} of a period, not a half")
+    return delays
+
+
 def line_sensitivity(time, quiet, kicked, lines, start, stop):
     """Fractional frequency change per volt on each line, from the kicked ring's period against the quiet
     ring's, cycle by cycle, while probe currents move the kicked ring's lines (lines: name to the kicked
@@ -422,7 +467,7 @@ def kick_run(corner, band, vctrl):
         sources.append(f"Bprobe{index} 0 xkicked.{line} i = {current:.4e}*(0.5+0.5*tanh((time-{on:.4e})/{PROBE_RAMP:.1e}))")
     (corner.folder / "jitter_kicks.cir").write_text("\n".join(sources) + "\n")
 
-    nodes = sorted({node for gate in GATES for node in (gate.node, gate.complement, *gate.pull)})
+    nodes = kicked_nodes()
     saved = ([f"v(x{copy}.{node})" for copy in ("quiet", "kicked") for node in CLKOUT]
              + [f"v(xquiet.{node})" for node in nodes] + [f"v(xkicked.{gate.node})" for gate in GATES]
              + [f"v(x{copy}.{line})" for copy in ("quiet", "kicked") for line in LINES])
@@ -433,17 +478,28 @@ def kick_run(corner, band, vctrl):
     control += [f"let node{index} = v(xquiet.{node})" for index, node in enumerate(nodes)]
     control += [f"let kick{index} = v(xkicked.{gate.node}) - v(xquiet.{gate.node})" for index, gate in enumerate(GATES)]
     control += [f"let line{index} = v(xkicked.{line}) - v(xquiet.{line})" for index, line in enumerate(LINES)]
-    vectors = (["quiet", "kicked"] + [f"node{index}" for index in range(len(nodes))]
-               + [f"kick{index}" for index in range(len(GATES))] + [f"line{index}" for index in range(len(LINES))])
-    control.append("wrdata jitter_kicks.txt " + " ".join(vectors))
+    control.append("wrdata jitter_kicks.txt " + " ".join(kick_vectors()))
     (corner.folder / "jitter_kicks.txt").unlink(missing_ok=True)
     bodies = ["benches/supplies.cir", "benches/cml_stand_ins.sp", "benches/jitter/copy.cir", "benches/jitter/kicks.cir",
               str(corner.folder / "jitter_kicks.cir")]
     # KLU here, because Sparse 1.3 took ten times the CPU on this deck and lost the two-ring start.
     run("jitter_kicks", deck(f"* jitter_kicks: kicked and quiet ring at {corner.name}", corner, bodies,
                              code_params(band, vctrl), control, pseudo_transient=RING_SETTLE), corner.folder)
-    data = waves.read(corner.folder / "jitter_kicks.txt", vectors, until=stop)
-    data["nodes"] = {node: data.pop(f"node{index}") for index, node in enumerate(nodes)}
+    return read_kicks(corner.folder)
+
+
+def kicked_nodes():
+    return sorted({node for gate in GATES for node in (gate.node, gate.complement, *gate.pull)})
+
+
+def kick_vectors():
+    return (["quiet", "kicked"] + [f"node{index}" for index in range(len(kicked_nodes()))]
+            + [f"kick{index}" for index in range(len(GATES))] + [f"line{index}" for index in range(len(LINES))])
+
+
+def read_kicks(folder):
+    data = waves.read(Path(folder) / "jitter_kicks.txt", kick_vectors(), until=kick_timing()[2])
+    data["nodes"] = {node: data.pop(f"node{index}") for index, node in enumerate(kicked_nodes())}
     return data
 
 
@@ -459,6 +515,8 @@ class Kicks:
     lines: dict
     line_residual: float
     unsettled: float
+    delays: dict = field(default_factory=dict)
+    line_steps: dict = field(default_factory=dict)
 
 
 def analyse_kicks(data):
@@ -487,28 +545,35 @@ def analyse_kicks(data):
         result.phases[gate.name] = phases[chosen]
         result.shifts[gate.name] = shifts[chosen]
         result.sensitivity[gate.name] = fit_sensitivity(phases[chosen], shifts[chosen], KICK_CHARGE, period)
-        steps = np.interp([kick_times[number] + KICK_HALF_WIDTH for number in chosen], time, data[f"kick{index}"])
-        if np.any(steps <= 0):
-            raise ValueError(f"a kick on {gate.node} did not raise it")
-        result.capacitance[gate.name] = float(KICK_CHARGE / np.mean(steps))
+        # The kicked ring lags the quiet one by the earlier kicks' shifts, which the difference carries
+        # on every edge, so each step is taken across its own kick. A kick on an edge sees the edge's
+        # curvature too, hence the median.
+        moments = np.array([kick_times[number] for number in chosen])
+        steps = (np.interp(moments + KICK_HALF_WIDTH, time, data[f"kick{index}"])
+                 - np.interp(moments - KICK_HALF_WIDTH, time, data[f"kick{index}"]))
+        if np.median(steps) <= 0:
+            raise ValueError(f"the kicks on {gate.node} did not raise it")
+        result.capacitance[gate.name] = float(KICK_CHARGE / np.median(steps))
         result.swing[gate.name] = float(np.ptp(profiles[gate.node]))
     result.profiles = profiles
+    result.delays = gate_delays(profiles, period)
     lines = {line: data[f"line{index}"] for index, line in enumerate(LINES)}
     result.lines, result.line_residual = line_sensitivity(time, data["quiet"], data["kicked"], lines,
                                                           probe - 1e-9, stop)
+    result.line_steps = {name: float(np.max(np.abs(value[time >= probe]))) for name, value in lines.items()}
     return result
 
 
 # RING NOISE
 
-def noise_deck(title, corner, bodies, params, control, settle, hierarchy=("circuits/ring.sp",)):
+def noise_deck(title, corner, bodies, params, control, settle, hierarchy=("circuits/ring.sp",), gmin=1e-10):
     """A deck for .noise: the corner, the cells and bodies, a pseudo-transient start and no KLU, which
     breaks .noise."""
     lines = [title, f".include {corner.header}", f".include {corner.netlist}",
              *(f".include {ROOT / path}" for path in hierarchy),
              *(f".param {name}={value}" for name, value in params.items()),
              *(f".include {ROOT / body}" for body in bodies),
-             ".options method=gear reltol=1e-4 gmin=1e-10",
+             f".options method=gear reltol=1e-4 gmin={gmin:.0e}",
              ".control", "set sqrnoise", "set filetype=ascii", f"optran 0 0 0 1n {settle} 0",
              *control, "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -538,11 +603,15 @@ def ring_noise(corner, band, vctrl, lines):
     probes.append(f"Bfm fm 0 v = {weights}")
     (corner.folder / "jitter_probes.cir").write_text("\n".join(probes) + "\n")
 
-    nodes = sorted({node for gate in GATES for node in (gate.node, gate.complement, *gate.pull)})
+    nodes = kicked_nodes() + list(LINES)
     control = []
     files = {}
     for state, level in STATES.items():
-        control += [f"alter vrefp dc = {-0.15 + 0.15 * level}", f"alter vrefn dc = {-0.15 - 0.15 * level}", "op",
+        # The balanced ring sits on an unstable point of five gates in a row, which the pseudo-transient
+        # never reaches (it ended in NaN at tt_27C). Newton with gmin stepping finds it.
+        start = "1 1 1" if state == "balanced" else "0 0 0"
+        control += [f"optran {start} 1n {RING_SETTLE} 0",
+                    f"alter vrefp dc = {-0.15 + 0.15 * level}", f"alter vrefn dc = {-0.15 - 0.15 * level}", "op",
                     f"echo state {state}", "print " + " ".join(f"v(xline.{node})" for node in nodes), "destroy all"]
         for gate in GATES:
             for output, (node, probe) in {"p": (f"v(xline.{gate.node})", "p"),
@@ -563,6 +632,18 @@ def ring_noise(corner, band, vctrl, lines):
                                                code_params(band, vctrl) | {"state": 0}, control, RING_SETTLE),
               corner.folder)
     return op_values(log), {key: read_spectra(corner.folder / name) for key, name in files.items()}
+
+
+def check_lines(values, tolerance=LINE_TOLERANCE):
+    """The tail and load lines must sit at one level in every state, or a start has found another
+    operating point of the bias."""
+    for line in LINES:
+        try:
+            levels = {state: values[state][f"xline.{line}"] for state in STATES}
+        except KeyError as missing:
+            raise ValueError(f"the static deck printed no operating point for {missing}") from None
+        if max(levels.values()) - min(levels.values()) > tolerance:
+            raise ValueError(f"the {line} line moves between the static states ({levels})")
 
 
 def static_states(gate, values):
@@ -633,7 +714,8 @@ def pump_noise(corner, vctrl):
     probe.write_text("* NOISE PROBE\nIprobe 0 vctrl dc 0 ac 1\n")
     run("jitter_pump_noise", noise_deck(f"* jitter_pump_noise: pump and filter at {corner.name}", corner,
                                          ["benches/supplies.cir", "benches/jitter/pump.cir", str(probe)],
-                                         {"state": 0, "vctrl": f"{vctrl:.5f}"}, control, PUMP_SETTLE, hierarchy=()),
+                                         {"state": 0, "vctrl": f"{vctrl:.5f}"}, control, PUMP_SETTLE, hierarchy=(),
+                                         gmin=PUMP_GMIN),
         corner.folder)
     return {key: read_spectra(corner.folder / name, probed=False) for key, name in files.items()}
 
@@ -713,7 +795,8 @@ def interpolate(frequency, density, at):
 @dataclass
 class Source:
     name: str
-    kind: str  # ring: phase-rate PSD of the free ring; detector: timing PSD at the detector; edge: at the output
+    kind: str  # ring: phase-rate PSD of the free ring; detector: timing PSD at the detector; sampled: the
+    # same before the detector samples it once a reference period; edge: timing PSD at the output
     frequency: list
     density: list
 
@@ -748,6 +831,12 @@ def integrate(sources, loop, f_ring=F_TARGET, f_ref=F_REF, band=BAND, points=BAN
             result.free_ring += interpolate(frequency, density, grid) / (2 * (2 * math.pi * grid) ** 2)
         elif source.kind == "detector":
             output = np.abs(detector) ** 2 * interpolate(frequency, density, grid)
+        elif source.kind == "sampled":
+            # Nothing is known above the last frequency, so no alias is taken from there.
+            shifted = np.abs(grid[:, None] - offsets[None, :])
+            inside = shifted <= frequency[-1]
+            folded = np.where(inside, interpolate(frequency, density, np.minimum(shifted, frequency[-1])), 0)
+            output = np.abs(detector) ** 2 * np.sum(folded, axis=1)
         elif source.kind == "edge":
             output = interpolate(frequency, density, grid)
         else:
@@ -797,8 +886,11 @@ def ring_sources(kicks, ops, spectra, f_ring, temperature):
         edge_variance[gate.name] = rate[white] * kicks.period / (2 * (2 * math.pi * f_ring) ** 2) / 2
     lines = spectra["lines"]
     shared = lines.select(SHARED, "xline.")
+    if not shared:
+        raise ValueError(f"no noise generator matches {SHARED}")
     rate = (2 * math.pi * f_ring) ** 2 * np.sum(lines.output[shared], axis=0)
     sources.append(Source("line bias", "ring", frequency.tolist(), rate.tolist()))
+    sources.append(dummy_line_source(lines, kicks.delays))
     return sources, edge_variance
 
 
@@ -806,6 +898,12 @@ def loop_sources(pump, slope, f_ring):
     frequency = pump["on"].frequency
     current = {state: np.sum(pump[state].output[pump[state].select(("xpump.", "xbias."))], axis=0)
                for state in ("on", "off")}
+    # With UP and DN1 in the dump only the trim bleed reaches VCTRL, so more noise there is a failed solve.
+    if np.any(current["off"] > current["on"]):
+        worst = int(np.argmax(current["off"] / current["on"]))
+        raise ValueError(f"the pump reads more noise with UP and DN1 in the dump than on VCTRL, "
+                         f"{current['off'][worst]:.3g} against {current['on'][worst]:.3g} A^2/Hz at "
+                         f"{frequency[worst]:.3g} Hz")
     filtered = pump["filter"]
     voltage = np.sum(filtered.output[filtered.select(("xfilter.", "xlevel."))], axis=0)
     return [Source("pump", "detector", frequency.tolist(), gated_charge_noise(frequency, current["on"],
@@ -814,13 +912,46 @@ def loop_sources(pump, slope, f_ring):
 
 
 def edge_sources(edge_variance, frequency):
-    """The MUX's own edge noise on every injected edge, and the detector's gates sized as the ring's
-    delay gates. The MUX is the first gate of the table."""
+    """The MUX's own edge noise on every injected edge, and the detector's two paths with their gates
+    sized as the ring's."""
     flat = np.ones(len(frequency))
-    mux, *delays = (edge_variance[gate.name] for gate in GATES)
-    return [Source("injected edge", "edge", list(frequency), (mux * T_REF * flat).tolist()),
-            Source("detector gates", "detector", list(frequency),
-                   (DETECTOR_GATES * float(np.mean(delays)) * T_REF * flat).tolist())]
+    detector = 2 * sum(count * edge_variance[name] for name, count in DETECTOR_PATH.items())
+    return [Source("injected edge", "edge", list(frequency), (edge_variance["mux"] * T_REF * flat).tolist()),
+            Source("detector gates", "detector", list(frequency), (detector * T_REF * flat).tolist())]
+
+
+def line_parts(lines, f_ring):
+    """The line bias's phase-rate spectrum by generator, named by its instance path, leaving out silent ones."""
+    parts = {}
+    for index in lines.select(SHARED, "xline."):
+        rate = (2 * math.pi * f_ring) ** 2 * lines.output[index]
+        if np.max(rate) > 0:
+            parts[instance_path(lines.names[index], "xline.")] = np.maximum(rate, 1e-300 * np.max(rate)).tolist()
+    return parts
+
+
+def line_shares(facts, loop, count=LINE_PARTS):
+    """The largest generators of the line bias, each with its rms jitter alone, largest first."""
+    parts = facts.get("line_parts")
+    if not parts:
+        return []
+    sources = [Source(name, "ring", parts["frequency"], rate) for name, rate in parts["rates"].items()]
+    result = integrate(sources, loop, f_ring=facts["f_ring"])
+    return sorted(result.rms.items(), key=lambda item: -item[1])[:count]
+
+
+def dummy_line_source(lines, delays):
+    """The line bias's noise on the detector's dummy path, as if the CLKOUT path took none of it.
+
+    lines is the .noise run of the lines' frequency sum. The path's delay takes the ring's fractional
+    frequency noise with the opposite sign, and the detector samples it once a reference period.
+    """
+    shared = lines.select(SHARED, "xline.")
+    if not shared:
+        raise ValueError(f"no noise generator matches {SHARED}")
+    path = sum(delays[name] for name in DUMMY_PATH)
+    density = path ** 2 * np.sum(lines.output[shared], axis=0) / 2
+    return Source("line bias at the detector", "sampled", lines.frequency.tolist(), density.tolist())
 
 
 # RUN
@@ -836,24 +967,28 @@ def measure_sources(corner, band, known=None):
         charge = kicks.capacitance[gate.name] * kicks.swing[gate.name]
         print(f"jitter: {gate.node} {kicks.capacitance[gate.name] * 1e15:.0f} fF, swing "
               f"{kicks.swing[gate.name] * 1e3:.0f} mV, ISF rms {sensitivity.rms * charge:.3f}, "
-              f"dc {sensitivity.mean * charge:+.4f}", flush=True)
+              f"dc {sensitivity.mean * charge:+.4f}, delay {kicks.delays[gate.name] * 1e12:.2f} ps", flush=True)
     total = sum(np.sum(np.abs(shifts)) for shifts in kicks.shifts.values())
     print(f"jitter: the kick windows leave {kicks.unsettled * 1e12:+.4f} ps of the settled shift out, against "
           f"{total * 1e12:.3f} ps of kicked shifts in all", flush=True)
     print("jitter: fractional frequency per volt " + ", ".join(f"{line} {value:+.4f}/V"
                                                               for line, value in kicks.lines.items())
-          + f", period residual {kicks.line_residual * 1e15:.1f} fs", flush=True)
+          + f", period residual {kicks.line_residual * 1e15:.1f} fs, probes moved the lines by "
+          + ", ".join(f"{value * 1e3:.2f} mV" for value in kicks.line_steps.values()), flush=True)
 
     ops, spectra = ring_noise(corner, band, vctrl, kicks.lines)
+    check_lines(ops)
+    parts = {"frequency": spectra["lines"].frequency.tolist(), "rates": line_parts(spectra["lines"], frequency)}
     sources, edge_variance = ring_sources(kicks, ops, spectra, frequency, corner.temp)
     sources += loop_sources(pump_noise(corner, vctrl), slope, frequency)
     sources += edge_sources(edge_variance, spectra["lines"].frequency)
     return {"corner": corner.name, "folder": str(corner.folder), "band": band, "vctrl": vctrl, "f_ring": frequency,
             "slope": slope, "period": kicks.period,
             "kicks": {gate.name: {"phases": kicks.phases[gate.name].tolist(), "shifts": kicks.shifts[gate.name].tolist(),
-                                  "capacitance": kicks.capacitance[gate.name], "swing": kicks.swing[gate.name]}
+                                  "capacitance": kicks.capacitance[gate.name], "swing": kicks.swing[gate.name],
+                                  "delay": kicks.delays[gate.name]}
                       for gate in GATES},
-            "lines": kicks.lines, "sources": [asdict(source) for source in sources]}
+            "lines": kicks.lines, "line_parts": parts, "sources": [asdict(source) for source in sources]}
 
 
 def load(folder):
@@ -880,6 +1015,10 @@ def summary(facts, sources, loop):
     for name, value in sorted(result.rms.items(), key=lambda item: -item[1]):
         print(f"jitter: {name} {value * 1e12:.4f} ps rms ({100 * value ** 2 / result.total ** 2:.1f} % of the "
               "variance)", flush=True)
+    line = result.rms.get("line bias")
+    for name, value in line_shares(facts, loop):
+        print(f"jitter: line bias from {name} {value * 1e12:.4f} ps rms ({100 * value ** 2 / line ** 2:.1f} % of "
+              "its variance)", flush=True)
     report("jitter_ps", result.total * 1e12)
     return result
 
@@ -906,8 +1045,9 @@ def _child_cpu():
 
 # PLOT
 
-COLOURS = {"mux": "tab:blue", "d1": "tab:orange", "d2": "tab:green", "line bias": "tab:red", "pump": "tab:purple",
-           "filter": "tab:brown", "injected edge": "tab:pink", "detector gates": "tab:olive"}
+COLOURS = {"mux": "tab:blue", "d1_g1": "tab:orange", "d1_g2": "gold", "d2_g1": "tab:green", "d2_g2": "tab:cyan",
+           "line bias": "tab:red", "line bias at the detector": "salmon", "pump": "tab:purple", "filter": "tab:brown",
+           "injected edge": "tab:pink", "detector gates": "tab:olive"}
 
 
 def plot(folder, png, loop=None):
@@ -950,7 +1090,7 @@ def development_corner(name):
     cells = folder / "cells.spice"
     cells.write_text(f".include {STDCELLS}\n" + "".join(
         f".include {ROOT / 'circuits' / cell}.sp\n"
-        for cell in ("mux", "delay", "line_bias", "bias", "driver", "pump", "filter", "level")))
+        for cell in ("mux", "delay", "gate", "line_bias", "bias", "driver", "pump", "filter", "level")))
     os.environ["SPICE_USERINIT_DIR"] = str(ROOT / "build/spice")
     levels = {"tt_27C": (1.2, 2.5, 27), "ss_125C": (1.14, 2.375, 125), "ff_m40C": (1.26, 2.625, -40)}
     vdd, vcc, temp = levels[name]

@@ -123,6 +123,70 @@ def test_kick_schedule_walks_the_cycle():
     np.testing.assert_allclose(times[4], 1e-9 + 13 * PERIOD, rtol=1e-12)
 
 
+# GATE DELAYS
+
+def test_crossings_of_a_cycle_profile():
+    grid = np.arange(256) / 256
+    profile = np.cos(2 * math.pi * (grid - 0.3))
+    assert jitter.cycle_crossing(profile, "rise") == pytest.approx(0.05, abs=1e-5)
+    assert jitter.cycle_crossing(profile, "fall") == pytest.approx(0.55, abs=1e-5)
+    with pytest.raises(ValueError, match="2 times"):
+        jitter.cycle_crossing(np.cos(4 * math.pi * grid), "rise")
+
+
+def two_gate_ring(delay_a, delay_b):
+    """Profiles of a ring of two gates: a follows b after delay_a, and b is a inverted after delay_b."""
+    grid = np.arange(256) / 256
+    b = np.sin(2 * math.pi * grid)
+    a = np.sin(2 * math.pi * (grid - delay_a))
+    assert delay_a + delay_b == pytest.approx(0.5)
+    return {"a_p": a / 2, "a_n": -a / 2, "b_p": b / 2, "b_n": -b / 2}
+
+
+GATE_A = jitter.Gate("a", "a_p", "a_n", ("b_n", "b_p"), ("xa.",))
+GATE_B = jitter.Gate("b", "b_p", "b_n", ("a_p", "a_n"), ("xb.",))
+
+
+def test_delays_of_a_known_ring():
+    delays = jitter.gate_delays(two_gate_ring(0.1, 0.4), PERIOD, (GATE_A, GATE_B))
+    assert delays["a"] == pytest.approx(0.1 * PERIOD, rel=1e-4)
+    assert delays["b"] == pytest.approx(0.4 * PERIOD, rel=1e-4)
+    other = jitter.gate_delays(two_gate_ring(0.35, 0.15), PERIOD, (GATE_B, GATE_A))
+    assert (other["a"], other["b"]) == (pytest.approx(0.35 * PERIOD, rel=1e-4), pytest.approx(0.15 * PERIOD, rel=1e-4))
+
+
+def test_a_swapped_pull_fails_the_half_period():
+    swapped = jitter.Gate("a", "a_p", "a_n", ("b_p", "b_n"), ("xa.",))
+    with pytest.raises(ValueError, match="not a half"):
+        jitter.gate_delays(two_gate_ring(0.1, 0.4), PERIOD, (swapped, GATE_B))
+
+
+def gate_instances():
+    """Instance paths of every gate of the ring, read from the circuits."""
+    circuits = Path(__file__).parent.parent / "circuits"
+
+    def instances(cell, subcircuit):
+        found = []
+        for line in (circuits / f"{cell}.sp").read_text().splitlines():
+            words = [word for word in line.split() if "=" not in word]
+            if words and words[0].lower().startswith("x") and words[-1] == subcircuit:
+                found.append(words[0].lower())
+        return found
+
+    gates = [f"xring.{mux}." for mux in instances("ring", "mux")]
+    for delay in instances("ring", "delay"):
+        gates += [f"xring.{delay}.{gate}." for gate in instances("delay", "gate")]
+    return gates
+
+
+def test_the_table_holds_every_gate_of_the_ring():
+    expected = gate_instances()
+    assert len(expected) == 5
+    assert sorted(gate.devices[0] for gate in jitter.GATES) == sorted(expected)
+    assert set(jitter.DUMMY_PATH) <= {gate.name for gate in jitter.GATES}
+    assert set(jitter.DETECTOR_PATH) <= {gate.name for gate in jitter.GATES}
+
+
 # LINE SENSITIVITY
 
 def probed_rings(tail, load, stop=12e-9, step=0.05e-12):
@@ -248,6 +312,84 @@ def test_gated_pump_noise():
     assert flicker[0] == pytest.approx(expected + (2.5e-9 / 400e-6) ** 2 * duty ** 2 * 1e-16 / 1e3 / 2, rel=1e-3)
 
 
+# DETECTOR
+
+def line_spectra(shared, other):
+    frequency = np.array([1e3, 1e6, 1e9])
+    names = ["onoise_n.xline.xring.xbias.xrepn.nsg13_hv_nmos_idid", "onoise_n.xline.xbias.xq1.q_ic",
+             "onoise_n.xline.xmux_in.xt.nsg13_hv_nmos_idid"]
+    output = np.array([np.full(3, shared), np.full(3, 2 * shared), np.full(3, other)])
+    return jitter.Spectra(frequency, names, output, None)
+
+
+def test_line_noise_on_the_dummy_path():
+    source = jitter.dummy_line_source(line_spectra(1e-16, 5e-15), {"mux": 40e-12, "d1_g1": 25e-12, "d2_g2": 1e-9})
+    assert source.kind == "sampled"
+    np.testing.assert_allclose(source.density, (65e-12) ** 2 * 3e-16 / 2, rtol=1e-12)
+    with pytest.raises(ValueError, match="no noise generator"):
+        jitter.dummy_line_source(jitter.Spectra(np.array([1e3]), ["onoise_r1"], np.ones((1, 1)), None),
+                                 {"mux": 40e-12, "d1_g1": 25e-12})
+
+
+def test_line_bias_by_generator():
+    lines = line_spectra(1e-16, 5e-15)
+    lines.output[0] = 0.0
+    parts = jitter.line_parts(lines, 3.2e9)
+    assert list(parts) == ["xbias.xq1.q_ic"]
+    lines = line_spectra(4e-16, 5e-15)
+    parts = jitter.line_parts(lines, 3.2e9)
+    assert sorted(parts) == ["xbias.xq1.q_ic", "xring.xbias.xrepn.nsg13_hv_nmos_idid"]
+    np.testing.assert_allclose(parts["xbias.xq1.q_ic"], (2 * math.pi * 3.2e9) ** 2 * 8e-16, rtol=1e-12)
+    facts = {"f_ring": 3.2e9, "line_parts": {"frequency": lines.frequency.tolist(), "rates": parts}}
+    shares = jitter.line_shares(facts, jitter.Loop())
+    assert [name for name, _ in shares] == ["xbias.xq1.q_ic", "xring.xbias.xrepn.nsg13_hv_nmos_idid"]
+    assert shares[0][1] == pytest.approx(math.sqrt(2) * shares[1][1], rel=1e-9)
+    assert jitter.line_shares({"f_ring": 3.2e9}, jitter.Loop()) == []
+
+
+def test_detector_edges_take_the_mux_and_the_first_gate():
+    variance = {"mux": 4e-26, "d1_g1": 1e-26, "d1_g2": 1e-24, "d2_g1": 1e-24, "d2_g2": 1e-24}
+    injected, detector = jitter.edge_sources(variance, [1e3, 1e9])
+    np.testing.assert_allclose(injected.density, 4e-26 * 2.5e-9, rtol=1e-12)
+    np.testing.assert_allclose(detector.density, 2 * (4e-26 + 2 * 1e-26) * 2.5e-9, rtol=1e-12)
+
+
+def test_a_sampled_source_folds_its_aliases():
+    loop = jitter.Loop()
+    wide = jitter.integrate([jitter.Source("wide", "sampled", [1e3, 1.2e9], [1e-30, 1e-30])], loop)
+    same = jitter.integrate([flat("plain", "detector", 1e-30)], loop)
+    # |f - k 400 MHz| stays within 1.2 GHz for k = -2 to 3 at the lowest offset
+    assert wide.output["wide"][0] == pytest.approx(6 * same.output["plain"][0], rel=1e-9)
+    narrow = jitter.integrate([jitter.Source("narrow", "sampled", [1e3, 1e8], [1e-30, 1e-30])], loop)
+    below = same.frequency <= 0.99e8
+    np.testing.assert_allclose(narrow.output["narrow"][below], same.output["plain"][below], rtol=1e-9)
+    assert np.all(narrow.output["narrow"][same.frequency > 1.01e8] == 0)
+
+
+def pump_spectra(on, off):
+    frequency = np.array([1e3, 1e6, 1e9])
+    names = ["onoise_n.xpump.xsource.nsg13_hv_pmos_idid", "onoise_n.xfilter.xr1.nr1_body"]
+
+    def spectra(level):
+        return jitter.Spectra(frequency, names, np.array([np.full(3, level), np.full(3, 1e-18)]), None)
+
+    return {"on": spectra(on), "off": spectra(off), "filter": spectra(0.0)}
+
+
+def test_pump_noise_by_state():
+    pump, filtered = jitter.loop_sources(pump_spectra(1e-22, 1e-24), 0.35e9, 3.2e9)
+    assert pump.name == "pump" and pump.kind == "detector"
+    duty = 65e-12 / 2.5e-9
+    expected = (2.5e-9 / 400e-6) ** 2 * (duty * 1e-22 + (1 - duty) * 1e-24) / 2
+    np.testing.assert_allclose(pump.density, expected, rtol=1e-6)
+    np.testing.assert_allclose(filtered.density, (2 * math.pi * 0.35e9) ** 2 * 1e-18, rtol=1e-12)
+
+
+def test_a_pump_noisier_in_the_dump_fails():
+    with pytest.raises(ValueError, match="more noise with UP and DN1 in the dump"):
+        jitter.loop_sources(pump_spectra(1e-24, 1e-22), 0.35e9, 3.2e9)
+
+
 # LOOP AND INTEGRATION
 
 @pytest.mark.parametrize("residual", [-0.5, 0.3])
@@ -358,6 +500,18 @@ def test_operating_points_and_states():
         jitter.static_states(gate, stuck)
     with pytest.raises(ValueError, match="no operating point"):
         jitter.static_states(gate, {"plus": values["plus"]})
+
+
+def test_lines_must_hold_in_every_state():
+    held = {state: {"xline.itail": 0.8726, "xline.vload": 1.3338} for state in jitter.STATES}
+    jitter.check_lines(held)
+    for state in jitter.STATES:
+        moved = {name: dict(levels) for name, levels in held.items()}
+        moved[state]["xline.vload"] += 0.02
+        with pytest.raises(ValueError, match="vload line moves"):
+            jitter.check_lines(moved)
+    with pytest.raises(ValueError, match="no operating point"):
+        jitter.check_lines({state: {"xline.itail": 0.8726} for state in jitter.STATES})
 
 
 def test_missing_or_garbled_results_fail(tmp_path):

@@ -19,13 +19,20 @@ Xspare5 spare_conv spare_conv vss vss npn13G2 Nx=1
 
 * RING
 Xring clkin_p clkin_n sel_p sel_n clkout_p clkout_n band0 band1 band2 band3 band4 vctrl iref_line line_on
-+ vcc vdd vss ring
++ itail vload vcc vdd vss ring
 
 * CLKOUT LOADS: DETECTOR, DIVIDERS, DRIVER INTO THE CLOCK LOAD
-Xload_pdc clkout_p clkout_n vcc vss pair_load rload=600 rtail=1.6k
-Xload_div2 clkout_p clkout_n vcc vss pair_load rload=600 rtail=1.6k
-Xload_div34 clkout_p clkout_n vcc vss pair_load rload=600 rtail=1.6k
+Xload clkout_p clkout_n vcc vss pair_load rload=600 rtail=3k
 Xdriver clkout_p clkout_n out_p out_n iref_drv vcc vdd vss driver
 Cload_p out_p 0 200f
 Cload_n out_n 0 200f
+
+* DETECTOR'S DUMMY MUX ON THE TAIL AND LOAD LINES
+* Both copies of the MUX and of D1's first gate hang on the ring's lines, whose noise they share. Their
+* inputs sit at fixed CML levels, because the pair load above already stands in for them on CLKOUT.
+Vlow dummy_low vcc -0.3
+Xmux_in vcc dummy_low dummy_low vcc dummy_low vcc mi_p mi_n itail vload vcc vdd vss mux
+Xgate_in mi_p mi_n ckr_p ckr_n itail vload vcc vss gate
+Xmux_out vcc dummy_low dummy_low vcc dummy_low vcc mo_p mo_n itail vload vcc vdd vss mux
+Xgate_out mo_p mo_n cko_p cko_n itail vload vcc vss gate
 .ends line_copy
