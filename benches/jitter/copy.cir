@@ -30,9 +30,11 @@ Cload_n out_n 0 200f
 * DETECTOR'S DUMMY MUX ON THE TAIL AND LOAD LINES
 * Both copies of the MUX and of D1's first gate hang on the ring's lines, whose noise they share. Their
 * inputs sit at fixed CML levels, because the pair load above already stands in for them on CLKOUT.
+* With the high inputs at VCC itself the kick deck's start failed at ff_m40C.
+Vhigh dummy_high vcc -0.06
 Vlow dummy_low vcc -0.3
-Xmux_in vcc dummy_low dummy_low vcc dummy_low vcc mi_p mi_n itail vload vcc vdd vss mux
+Xmux_in dummy_high dummy_low dummy_low dummy_high dummy_low dummy_high mi_p mi_n itail vload vcc vdd vss mux
 Xgate_in mi_p mi_n ckr_p ckr_n itail vload vcc vss gate
-Xmux_out vcc dummy_low dummy_low vcc dummy_low vcc mo_p mo_n itail vload vcc vdd vss mux
+Xmux_out dummy_high dummy_low dummy_low dummy_high dummy_low dummy_high mo_p mo_n itail vload vcc vdd vss mux
 Xgate_out mo_p mo_n cko_p cko_n itail vload vcc vss gate
 .ends line_copy
