@@ -73,6 +73,8 @@ TUNE_TOLERANCE = 1e-3  # of the target frequency
 NOISE_SWEEP = "dec 5 1k 10g"
 STATES = {"plus": 1, "balanced": 0, "minus": -1}
 LINE_TOLERANCE = 5e-3
+BALANCE_SHORT = 1.0  # ohm across the driving gate's outputs
+BALANCE_PUSH = 30e-6  # A out of the following gate's kicked node
 LINE_PARTS = 8  # largest generators of the line bias to print
 PHASES = 256
 HARMONICS = 4
@@ -602,36 +604,73 @@ def ring_noise(corner, band, vctrl, lines):
     weights = " + ".join(f"{lines[line]:.6e}*v(xline.{line})" for line in LINES)
     probes.append(f"Bfm fm 0 v = {weights}")
     (corner.folder / "jitter_probes.cir").write_text("\n".join(probes) + "\n")
+    bodies = ["benches/supplies.cir", "benches/cml_stand_ins.sp", "benches/jitter/copy.cir",
+              "benches/jitter/static.cir", str(corner.folder / "jitter_probes.cir")]
+    params = code_params(band, vctrl) | {"state": 0}
 
-    nodes = kicked_nodes() + list(LINES)
-    control = []
-    files = {}
-    for state, level in STATES.items():
-        # The balanced ring sits on an unstable point of five gates in a row, which the pseudo-transient
-        # never reaches (it ended in NaN at tt_27C). Newton with gmin stepping finds it.
-        start = "1 1 1" if state == "balanced" else "0 0 0"
-        control += [f"optran {start} 1n {RING_SETTLE} 0",
-                    f"alter vrefp dc = {-0.15 + 0.15 * level}", f"alter vrefn dc = {-0.15 - 0.15 * level}", "op",
-                    f"echo state {state}", "print " + " ".join(f"v(xline.{node})" for node in nodes), "destroy all"]
-        for gate in GATES:
-            for output, (node, probe) in {"p": (f"v(xline.{gate.node})", "p"),
-                                          "n": (f"v(xline.{gate.complement})", "n"),
-                                          "dm": (f"v(xline.{gate.node},xline.{gate.complement})", "p")}.items():
-                name = f"jitter_{state}_{gate.name}_{output}.raw"
-                files[(state, gate.name, output)] = name
-                control += [f"noise {node} iprobe_{gate.name}_{probe} {NOISE_SWEEP} 1", "setplot noise1",
-                            f"write {name}", "destroy all"]
+    # SWITCHED STATES AND THE LINES
+    files, control = {}, []
+    for state in ("plus", "minus"):
+        control += state_control(state, files)
     files["lines"] = "jitter_lines.raw"
     control += [f"noise v(fm) iprobe_{GATES[0].name}_p {NOISE_SWEEP} 1", "setplot noise1",
                 "write jitter_lines.raw", "destroy all"]
     for name in files.values():
         (corner.folder / name).unlink(missing_ok=True)
-    bodies = ["benches/supplies.cir", "benches/cml_stand_ins.sp", "benches/jitter/copy.cir",
-              "benches/jitter/static.cir", str(corner.folder / "jitter_probes.cir")]
     log = run("jitter_ring_noise", noise_deck(f"* jitter_ring_noise: static ring at {corner.name}", corner, bodies,
-                                               code_params(band, vctrl) | {"state": 0}, control, RING_SETTLE),
-              corner.folder)
+                                               params, control, RING_SETTLE), corner.folder)
+
+    # BALANCED STATES
+    # A pseudo-transient never settles the whole ring balanced, because five gates in a row blow its slow
+    # drift up into a full swing, and it ended latched or in NaN. Newton's method found no operating point
+    # at ff_m40C even from the mean of the two switched states. So each gate is balanced on its own: the
+    # gates before it are switched and the one that drives it has its outputs shorted by 1 ohm, and a
+    # current into the output of the gate after it switches the rest of the ring.
+    balancing = ["* BALANCING SHORTS AND PUSHES"]
+    for gate in GATES:
+        balancing += [f"Rshort_{gate.name} xline.{gate.node} xline.{gate.complement} 1e12 noisy=0",
+                      f"Ipush_{gate.name} xline.{gate.node} 0 dc 0"]
+    (corner.folder / "jitter_balancing.cir").write_text("\n".join(balancing) + "\n")
+    balanced, control = {}, []
+    for index, gate in enumerate(GATES):
+        driver = GATES[index - 1] if index > 0 else None
+        follower = GATES[index + 1] if index + 1 < len(GATES) else None
+        control += ([f"alter rshort_{driver.name} = {BALANCE_SHORT}"] if driver else []) \
+            + ([f"alter ipush_{follower.name} dc = {BALANCE_PUSH}"] if follower else [])
+        control += state_control("balanced", balanced, gate, level=1 if driver else 0)
+        control += ([f"alter rshort_{driver.name} = 1e12"] if driver else []) \
+            + ([f"alter ipush_{follower.name} dc = 0"] if follower else [])
+    for name in balanced.values():
+        (corner.folder / name).unlink(missing_ok=True)
+    log += run("jitter_ring_balanced", noise_deck(f"* jitter_ring_balanced: each gate balanced at {corner.name}",
+                                                   corner, [*bodies, str(corner.folder / "jitter_balancing.cir")],
+                                                   params, control, RING_SETTLE), corner.folder)
+    files |= balanced
     return op_values(log), {key: read_spectra(corner.folder / name) for key, name in files.items()}
+
+
+def state_control(state, files, gate=None, level=None):
+    """The control lines of one static state: its operating point, and .noise on the node, the complement
+    and their difference of every gate, or of one gate only, whose operating point is then printed under
+    its own name. The rawfiles go into files by (state, gate, output)."""
+    nodes = kicked_nodes() + list(LINES)
+    level = STATES[state] if level is None else level
+    control = [f"alter vrefp dc = {-0.15 + 0.15 * level}", f"alter vrefn dc = {-0.15 - 0.15 * level}", "op",
+               f"echo state {state}{'_' + gate.name if gate else ''}",
+               "print " + " ".join(f"v(xline.{node})" for node in nodes), "destroy all"]
+    for each in ([gate] if gate else GATES):
+        for output, (node, probe) in {"p": (f"v(xline.{each.node})", "p"),
+                                      "n": (f"v(xline.{each.complement})", "n"),
+                                      "dm": (f"v(xline.{each.node},xline.{each.complement})", "p")}.items():
+            name = f"jitter_{state}_{each.name}_{output}.raw"
+            files[(state, each.name, output)] = name
+            control += [f"noise {node} iprobe_{each.name}_{probe} {NOISE_SWEEP} 1", "setplot noise1",
+                        f"write {name}", "destroy all"]
+    return control
+
+
+def static_names():
+    return ["plus", "minus", *(f"balanced_{gate.name}" for gate in GATES)]
 
 
 def check_lines(values, tolerance=LINE_TOLERANCE):
@@ -639,7 +678,7 @@ def check_lines(values, tolerance=LINE_TOLERANCE):
     operating point of the bias."""
     for line in LINES:
         try:
-            levels = {state: values[state][f"xline.{line}"] for state in STATES}
+            levels = {state: values[state][f"xline.{line}"] for state in static_names()}
         except KeyError as missing:
             raise ValueError(f"the static deck printed no operating point for {missing}") from None
         if max(levels.values()) - min(levels.values()) > tolerance:
@@ -648,10 +687,10 @@ def check_lines(values, tolerance=LINE_TOLERANCE):
 
 def static_states(gate, values):
     """The states (plus, minus) in which the gate's kicked node is pulled low and released, checked
-    against the balanced state."""
+    against the gate's own balanced state."""
     try:
-        split = {state: values[state][f"xline.{gate.node}"] - values[state][f"xline.{gate.complement}"]
-                 for state in STATES}
+        split = {state: values[key][f"xline.{gate.node}"] - values[key][f"xline.{gate.complement}"]
+                 for state, key in (("plus", "plus"), ("balanced", f"balanced_{gate.name}"), ("minus", "minus"))}
     except KeyError as missing:
         raise ValueError(f"the static deck printed no operating point for {missing}") from None
     if abs(split["balanced"]) > 0.01 or min(abs(split["plus"]), abs(split["minus"])) < 0.1 \

@@ -488,30 +488,48 @@ def test_generators_skip_device_totals():
 
 def test_operating_points_and_states():
     log = "\n".join(["state plus", "v(xline.a_p) = 2.16e+00", "v(xline.a_n) = 2.50e+00",
-                     "state balanced", "v(xline.a_p) = 2.33e+00", "v(xline.a_n) = 2.33e+00",
+                     "state balanced_a", "v(xline.a_p) = 2.33e+00", "v(xline.a_n) = 2.33e+00",
                      "state minus", "v(xline.a_p) = 2.50e+00", "v(xline.a_n) = 2.16e+00"])
     gate = jitter.Gate("a", "a_p", "a_n", ("b_n", "b_p"), ("xa.",))
     values = jitter.op_values(log)
     assert jitter.static_states(gate, values) == ("plus", "minus")
-    flipped = {"plus": values["minus"], "balanced": values["balanced"], "minus": values["plus"]}
+    flipped = {"plus": values["minus"], "balanced_a": values["balanced_a"], "minus": values["plus"]}
     assert jitter.static_states(gate, flipped) == ("minus", "plus")
-    stuck = {"plus": values["plus"], "balanced": values["balanced"], "minus": values["plus"]}
+    stuck = {"plus": values["plus"], "balanced_a": values["balanced_a"], "minus": values["plus"]}
     with pytest.raises(ValueError, match="does not switch"):
         jitter.static_states(gate, stuck)
+    unbalanced = {"plus": values["plus"], "balanced_a": values["plus"], "minus": values["minus"]}
+    with pytest.raises(ValueError, match="does not switch"):
+        jitter.static_states(gate, unbalanced)
     with pytest.raises(ValueError, match="no operating point"):
-        jitter.static_states(gate, {"plus": values["plus"]})
+        jitter.static_states(gate, {"plus": values["plus"], "minus": values["minus"]})
+
+
+def test_balanced_gates_one_at_a_time():
+    files = {}
+    control = jitter.state_control("balanced", files, jitter.GATES[2], level=1)
+    assert control[:3] == ["alter vrefp dc = 0.0", "alter vrefn dc = -0.3", "op"]
+    assert "echo state balanced_d1_g2" in control
+    assert sorted(files) == [("balanced", "d1_g2", output) for output in ("dm", "n", "p")]
+    assert sum(line.startswith("noise ") for line in control) == 3
+    everything = {}
+    jitter.state_control("minus", everything)
+    assert len(everything) == 3 * len(jitter.GATES)
 
 
 def test_lines_must_hold_in_every_state():
-    held = {state: {"xline.itail": 0.8726, "xline.vload": 1.3338} for state in jitter.STATES}
+    held = {state: {"xline.itail": 0.8726, "xline.vload": 1.3338} for state in jitter.static_names()}
     jitter.check_lines(held)
-    for state in jitter.STATES:
+    assert len(held) == 2 + len(jitter.GATES)
+    for state in held:
         moved = {name: dict(levels) for name, levels in held.items()}
         moved[state]["xline.vload"] += 0.02
         with pytest.raises(ValueError, match="vload line moves"):
             jitter.check_lines(moved)
+    missing = dict(held)
+    del missing["balanced_d2_g1"]
     with pytest.raises(ValueError, match="no operating point"):
-        jitter.check_lines({state: {"xline.itail": 0.8726} for state in jitter.STATES})
+        jitter.check_lines(missing)
 
 
 def test_missing_or_garbled_results_fail(tmp_path):
