@@ -18,6 +18,11 @@ vol. 33, no. 2, 1998, with the ISF measured on the free-running ring and the
 noise sources taken from ``.noise`` at the bias points of the cycle. The
 transfers come from the Model section of the architecture.
 
+The ring has five gates: the MUX (twice a light gate), D1's two light gates
+and D2's two gates, of which the second is three light gates wide and drives
+CLKOUT. Every gate hangs on the line bias's tail and load lines, and so do
+the detector's two copies of the MUX and of D1's first gate.
+
 Sources
 -------
 
@@ -27,12 +32,15 @@ Sources
    * - Source
      - Enters as
      - Transfer to the output
-   * - ring gates (MUX, D1, D2 with the loads on CLKOUT)
+   * - ring gates (MUX, D1's two gates, D2's two gates with the loads on CLKOUT)
      - device noise current on each gate's output nodes, weighted by the ISF
      - ring phase, H_ring
    * - line bias (line_bias and the bandgap)
      - noise on the tail and load lines, common to every gate
      - ring frequency, H_ring
+   * - line bias at the detector
+     - the same noise on the delay of the detector's dummy path (MUX and D1's first gate), as if the other path did not share it
+     - timing at the detector, sampled once a reference period, H_det
    * - filter (R1, the isolation gate and its level shifter)
      - voltage noise on VCTRL
      - ring frequency, H_ring
@@ -40,7 +48,7 @@ Sources
      - current noise into VCTRL, for 65 ps a period while UP and DN1 overlap, leakage and the TRIM bleed otherwise
      - charge at the detector, H_det
    * - detector gates
-     - four gate edges (dummy MUX and flip-flop on each input), sized as the ring's delay gates
+     - on each input a dummy MUX, a copy of D1's first gate and a latch, the latch sized as that gate
      - timing at the detector, H_det
    * - injected edge
      - the MUX's own noise on the edge that it passes from CLKIN
@@ -52,26 +60,44 @@ Sources
      - noiseless
      -
 
+The line noise on the detector is counted as its own source. The dummy
+paths for CLKIN and CLKOUT are copies of the same gates on the same lines,
+so in the circuit most of it cancels, and taking one path in full makes the
+figure an upper bound. It is added in power to the other sources, although it
+comes from the same devices as the line bias's share in the ring. Even with
+the worst correlation between the two the total moves by less than 0.04 ps at
+every corner.
+
 Impulse sensitivity
 -------------------
 
 The kick deck holds two copies of the line deck, each with its own bandgap,
-line bias and the loads on CLKOUT, behind their own source resistors. One
-copy takes the kicks and the other runs quiet. Both are started by the same
-CLKIN edge and both share the time steps, so the lag of the kicked ring's
-CLKOUT crossings behind the quiet ring's reads zero until the first kick. The
-ring is set to the band of the search and to the VCTRL at which it runs at
-3.2 GHz, found by secant steps on line points.
+line bias, the loads on CLKOUT and the detector's dummy MUX copies on the
+lines, behind their own source resistors. The dummy copies take fixed CML
+levels on their inputs, because the line deck's pair load already stands in
+for them on CLKOUT. One copy takes the kicks and the other runs quiet. Both
+are started by the same CLKIN edge and both share the time steps, so the lag
+of the kicked ring's CLKOUT crossings behind the quiet ring's reads zero
+until the first kick. The ring is set to the band of the search and to the
+VCTRL at which it runs at 3.2 GHz, found by secant steps on line points.
 
 - Each gate's kicked node (one side of its output) takes 16 triangular
-  current pulses of 2 fC and 8 ps base, about 4 % of the node's swing charge.
-  The kicks are three periods apart, each 1/16 of a period further along the
-  cycle, and the next gate starts one period later.
+  current pulses of 0.5 fC and 8 ps base, about 8 % of a light gate's swing
+  charge and 3 % of D2's second gate. The kicks are three periods apart,
+  each 1/16 of a period further along the cycle, and the next gate starts
+  one period later.
 - The shift of a kick is the change of the mean lag over all CLKOUT
   crossings from 1.5 periods after the kick to the next kick. The kick's
   phase is counted from the quiet ring's last rising crossing.
 - The ISF of a node is fitted as a Fourier series to the fourth harmonic.
   The complement node's ISF is the same half a period on.
+- A node's capacitance is the kick's charge over the median step that it
+  makes across its own 8 ps, since the kicked ring lags the quiet one by the
+  earlier kicks' shifts.
+- Each gate's delay runs from its input pair's zero crossing to its
+  output's, the mean of both edges, on the quiet ring's mean cycle. The five
+  delays must add up to half a period, which checks every node and input
+  pair of the table.
 - The slow part of each kick's shift, through the load line's recovery, is
   checked once the last kick has settled.
 - Two probe currents at the end of the run, 1 uA into the tail line and then
@@ -81,18 +107,31 @@ ring is set to the band of the search and to the VCTRL at which it runs at
 The kicked nodes, the input pairs that switch each gate and the instances
 whose noise lands on each gate are kept in one table (``GATES`` in
 ``mdllclock/jitter.py``), which is the only place to change when the ring's
-cells change.
+cells change. Its node names follow the subcircuit hierarchy, so D1's first
+gate is kicked at ``xring.xd1.mid_p``. A test reads the ring and delay cells
+and fails when a gate of the ring is missing from the table.
 
 Device noise
 ------------
 
 The noise deck holds one copy of the ring with SEL high, so the MUX takes
-CLKIN and the ring opens. A DC of +0.3 V, 0 V or -0.3 V on CLKIN through its
-50 ohm source puts every gate in one of its states or holds all of them
-balanced. In each state ``.noise`` runs without KLU on each gate's node, its
-complement and their difference, with a current probe on the node, so every
-noise generator is read as a current into the node.
+CLKIN and the ring opens. A DC of +0.3 V or -0.3 V on CLKIN through its
+50 ohm source puts every gate in one of its two states. In each state
+``.noise`` runs without KLU on each gate's node, its complement and their
+difference, with a current probe on the node, so every noise generator is
+read as a current into the node.
 
+- The third state has the gate balanced. The whole ring cannot be held so,
+  because five gates in a row blow the slow drift of a pseudo-transient
+  start up into a full swing, which ended latched or in NaN, and Newton's
+  method found no operating point at ff_m40C. Each gate is therefore
+  balanced in an operating point of its own. CLKIN holds
+  the gates before it switched, the gate that drives it has its outputs
+  shorted by 1 ohm (the MUX takes 0 V on CLKIN instead), and 30 uA drawn
+  from the output of the gate after it switches the rest of the ring. The
+  gate's own outputs must then lie within 10 mV of each other, and the tail
+  and load lines within 5 mV of one level in all seven operating points, or
+  the run fails.
 - Only the generators of the gate's own instances count at a gate. The
   difference output gives the correlation of a generator between the two
   nodes, so a tail's noise (same sign on both sides) and a base resistance's
@@ -107,14 +146,20 @@ noise generator is read as a current into the node.
 - The line bias's generators are read at a noiseless sum of the tail and load
   line voltages, weighted by the ring's measured sensitivity to each line, so
   the output is the ring's fractional frequency noise with the correlation
-  between the two lines kept.
+  between the two lines kept. The same sum, times the dummy path's delay,
+  gives the line's share at the detector, with its aliases folded at the
+  reference rate.
 
 The pump deck holds the bias, the level shifters, the pump and the filter.
 The pump drives an ideal source at the lock value of VCTRL, and its
 short-circuit current noise is read through a current-controlled source,
 with UP and DN1 both on VCTRL and both on the dump. The filter sits apart with
 VCTRL held by a noiseless 1 Tohm resistor, and its voltage noise on VCTRL
-moves the ring's frequency through the measured df/dV.
+moves the ring's frequency through the measured df/dV. The pump deck runs at
+a gmin of 1e-12 S. At the noise decks' 1e-10 S the dump state at tt_27C read
+about 7000 times the noise found 1 mV either side of that VCTRL, on the same
+operating point. A dump state that reads more noise than the VCTRL state
+fails the run.
 
 Loop
 ----
@@ -132,52 +177,118 @@ With no loop gain H_ring falls back to (1 - 1/z) / (1 - r/z). The rms jitter
 is the square root of twice the integral of the two-sided timing spectrum
 from 10 kHz to 200 MHz, which is the whole band of the sampled model.
 
-The loop's parameters are inputs of the integration. Until the model
-supplies them we take r = -0.5, K = 0.167 and Kp = 0.08 K, the hand figures
-of the architecture, and every printed figure says so.
+The loop's parameters are inputs of the integration. Until the blocks bench
+supplies r and K at each corner we take r = -0.5, K = 0.167 and Kp = 0.08 K,
+the hand figures of the architecture, and every printed figure says so. The
+injection bench measured r = -0.53 on this ring at ss_125C (development
+run), and that corner is also given with it below.
 
-Results at tt_27C
------------------
+Results
+-------
 
-The development run of ``make jitter`` on 4eb7ee0 (run folder
-``build/jitter/tt_27C``, schematic) found band 13 and VCTRL 1.365 V for
-3.2002 GHz, with a free-running period of 312.56 ps in the kick deck. The
-jitter is 3.08 ps rms against the specification's 6 ps and its stretch of
-4.5 ps, as a model estimate. The other corners were not run.
+The development runs of ``python3 -m mdllclock.jitter run --corner NAME``
+on 805ea32 (run folders ``build/jitter/NAME``, schematic) give the
+figures below, as model estimates from ``.noise`` and the impulse
+sensitivity, against the specification's 6 ps and its stretch of 4.5 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - band
+     - VCTRL (V)
+     - ring (GHz)
+     - tail line (1/V)
+     - load line (1/V)
+     - free ring L(1 MHz) (dBc/Hz)
+   * - tt_27C
+     - 13
+     - 1.464
+     - 3.1996
+     - -0.378
+     - -1.591
+     - -69.7
+   * - ss_125C
+     - 26
+     - 1.391
+     - 3.1993
+     - +0.242
+     - -0.854
+     - -70.6
+   * - ff_m40C
+     - 5
+     - 1.682
+     - 3.2009
+     - -0.927
+     - -2.120
+     - -69.2
+
+The line columns give the ring's fractional frequency change per volt on
+each line. The rms jitter by source, in ps, with r = -0.5, K = 0.167 and
+Kp = 0.08 K, is:
 
 .. list-table::
    :header-rows: 1
 
    * - Source
-     - rms jitter (ps)
-     - share of the variance (%)
+     - tt_27C
+     - ss_125C
+     - ff_m40C
    * - line bias
-     - 2.878
-     - 87.2
-   * - MUX gate
-     - 0.673
-     - 4.8
-   * - D1 gate
-     - 0.627
-     - 4.1
-   * - D2 gate with the loads on CLKOUT
+     - 3.402
+     - 2.453
+     - 3.508
+   * - D1, first gate
+     - 0.971
+     - 0.846
+     - 1.003
+   * - D1, second gate
+     - 0.935
+     - 0.834
+     - 0.963
+   * - D2, first gate
+     - 0.931
+     - 0.845
+     - 0.968
+   * - MUX
+     - 0.743
+     - 0.650
+     - 0.774
+   * - D2, second gate with the loads on CLKOUT
+     - 0.566
+     - 0.526
      - 0.588
-     - 3.6
    * - injected edge
-     - 0.131
-     - 0.2
+     - 0.145
+     - 0.127
+     - 0.151
+   * - detector gates
+     - 0.114
+     - 0.100
+     - 0.119
    * - pump
      - 0.076
-     - 0.1
-   * - detector gates
-     - 0.063
-     - below 0.1
+     - 0.074
+     - 0.077
+   * - line bias at the detector
+     - 0.033
+     - 0.023
+     - 0.045
    * - filter
-     - 0.012
-     - below 0.1
+     - 0.011
+     - 0.013
+     - 0.010
    * - total
-     - 3.082
-     -
+     - 3.895
+     - 2.979
+     - 4.021
+
+Every corner lies under the 6 ps limit and under the 4.5 ps stretch. With
+the injection bench's r = -0.53 the ss_125C total is 3.050 ps, of which the
+line bias gives 2.505 ps.
+
+At tt_27C the kicked nodes read as follows. The ISF is normalised to the
+node's swing charge, the capacitance times the swing per side.
 
 .. list-table::
    :header-rows: 1
@@ -187,71 +298,148 @@ jitter is 3.08 ps rms against the specification's 6 ps and its stretch of
      - swing per side (mV)
      - ISF rms
      - ISF mean
+     - delay (ps)
    * - MUX output (mux_p)
-     - 266
-     - 172
-     - 0.605
-     - +0.037
-   * - D1 output (d1_p)
-     - 241
-     - 194
-     - 0.560
-     - +0.038
-   * - D2 output (clkout_p)
-     - 267
-     - 180
-     - 0.555
-     - +0.037
+     - 37
+     - 245
+     - 0.316
+     - +0.012
+     - 26.8
+   * - D1, first gate (xd1.mid_p)
+     - 23
+     - 273
+     - 0.396
+     - +0.013
+     - 32.4
+   * - D1, second gate (d1_p)
+     - 23
+     - 274
+     - 0.381
+     - +0.011
+     - 32.4
+   * - D2, first gate (xd2.mid_p)
+     - 23
+     - 270
+     - 0.393
+     - +0.007
+     - 32.9
+   * - D2, second gate (clkout_p)
+     - 58
+     - 285
+     - 0.349
+     - +0.030
+     - 31.8
 
-The ISF is normalised to the node's swing charge, the capacitance times the
-swing. The kick windows missed -0.016 ps of the settled shift, against
-53.1 ps of shifts in all. The ring's frequency moves by -1.05 per volt of
-its tail line and by -1.49 per volt of its load line (fractions of the
-frequency), with a period residual of 59 fs in the fit.
+At the other corners capacitance and swing differ from these by up to
+13 %, and the ISF rms lies between 0.29 and 0.44. The kick windows missed at
+most 0.010 ps of the settled shift, against 64 to 94 ps of shifts in all, and the
+line fits left 28 to 67 fs of period residual.
 
-The line bias sets the free-running ring's phase noise, -70.8 dBc/Hz at
-1 MHz, where the gates' own devices give -85.3 dBc/Hz. Most of its share of
-the jitter lies above 10 MHz, where the noise is mainly the channel noise of
-the band DAC's reference diode and mirrors, the thermal noise of the swing
-tap's resistor and that of the load replica. Below 1 MHz the flicker of the
-replica's NMOS and of the DAC reference leads. Because the whole line moves
-every gate at once, this noise acts as frequency noise and is cleared only
-by the injection. A low-pass on the tail and load lines, or a DAC reference
-at more current, would cut it. With r = 0 the same sources give 2.53 ps,
-since r = -0.5 raises the transfer near 200 MHz to 2 / (1 + r) = 4.
+The line bias dominates at every corner, with 76 % of the variance at tt_27C and ff_m40C and 68 % at ss_125C.
+Without it the total would be 1.90, 1.69 and 1.97 ps. Nearly all of its
+share (99 % of the variance) lies above 10 MHz, beyond the loop, where it
+acts as frequency noise of every gate at once and only the injection clears
+it. It is white noise, mostly MOS channel noise. By part of the line bias,
+as shares of its variance:
 
-The CPU times of the run, each as its ngspice run printed it on a machine
-shared with other runs, were:
+.. list-table::
+   :header-rows: 1
+
+   * - Part of the line bias
+     - tt_27C (%)
+     - ss_125C (%)
+     - ff_m40C (%)
+   * - band DAC mirrors, DAC diode and the tail line's output mirror
+     - 53
+     - 47
+     - 56
+   * - load replica
+     - 17
+     - 12
+     - 20
+   * - reference mirror and the fine V-to-I
+     - 14
+     - 18
+     - 10
+   * - swing tap resistors
+     - 9
+     - 11
+     - 8
+   * - load amplifier
+     - 7
+     - 12
+     - 6
+   * - bandgap
+     - 1
+     - 1
+     - 1
+
+The largest single generators are the channel noise of the DAC's reference
+diode (xdacref), of the replica's tail (xrepn), of the DAC floor (xbase) and
+the DAC diode (xdac), and the thermal noise of the swing tap's upper
+resistor (xtop). A low-pass on the tail and load lines, or a band DAC at
+more current, would cut this share, and a low-pass on the load line must be
+weighed against the speed at which the ring follows VCTRL. ss_125C, where
+the ring is least sensitive to both lines, sees the least of it.
+
+The CPU times of the runs, each as its ngspice run printed it on a machine
+shared with other runs, were (s):
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - CPU (s)
+     - tt_27C
+     - ss_125C
+     - ff_m40C
    * - band search, 5 line points
-     - 40
-   * - line points at 0.8, 1.3 and 1.8 V, one secant step
-     - 34
-   * - kick deck, 48 kicks and two line probes, 61 ns at 1.56 ps steps
-     - 200
-   * - ring ``.noise``, 27 runs and the line sum
-     - 37
+     - 42
+     - 29
+     - 56
+   * - line points at 0.8, 1.3 and 1.8 V
+     - 29
+     - 17
+     - 32
+   * - one secant step (at tt_27C run again on its own)
+     - 26
+     - 6
+     - 10
+   * - kick deck, 80 kicks and two line probes, 92.5 ns at 1.56 ps steps
+     - 546
+     - 483
+     - 592
+   * - ring ``.noise``, switched states and the line sum, 31 runs
+     - 49
+     - 59
+     - 47
+   * - ring ``.noise``, each gate balanced, 15 runs
+     - 28
+     - 31
+     - 32
    * - pump and filter ``.noise``
-     - 14
+     - 10
+     - 11
+     - 28
    * - all
-     - 326
+     - 730
+     - 637
+     - 796
 
 Called from the blocks bench, which already has the band and the line
 points, the estimate needs one secant step, the kick deck and the two noise
-decks, about 260 s.
+decks, 590 to 710 s a corner. The bench passes its line sweep and the
+loop's figures at the corner, as
+``jitter(corner, band, line=results, loop=Loop(r, K, Kp, origin))``, and
+the estimate prints ``jitter_ps``.
 
 .. image:: plots/phase_noise_tt_27C.png
 
 The plot shows the output phase noise by source at tt_27C, a model
 estimate from ``.noise`` and the impulse sensitivity, not a transient run.
-It is drawn by ``mdllclock/jitter.py`` (``make jitter``) from the run above.
-The dashed line is the free-running ring with its gates, line bias and filter,
-before the injection and the loop.
+It is drawn by ``mdllclock/jitter.py`` (``make jitter``) from the tt_27C run
+above, with the five gates summed into one curve. The dashed line is the
+free-running ring with its gates, line bias and filter, before the injection
+and the loop.
 
 What is an estimate
 -------------------
@@ -263,7 +451,12 @@ What is an estimate
   accumulated noise, so the figure is on the high side for the other edges.
 - The pump's on-time of 65 ps is the architecture's figure for UP and DN1 in
   lock, not measured here. The detector's gates are sized as the ring's
-  delay gates, not taken from ``.noise`` of the detector.
+  MUX and D1's first gate, not taken from ``.noise`` of the detector.
+- The line's share at the detector is a bound with one dummy path
+  uncancelled, sized by the ring's own sensitivity to the lines.
+- In its balanced state a gate sees its driver's outputs shorted, which
+  leaves out the base current noise that the driver's output impedance
+  would turn into a voltage at the pair.
 - The MUX's noise on the injected edge is counted at the output in full,
   though the loop takes out part of its slow share.
 - The line bias's share assumes that the ring's frequency follows the tail
@@ -275,7 +468,9 @@ Running it
 ----------
 
 ``make jitter`` runs the estimate at tt_27C on its own and draws the plot.
-Started by the sign-off command, ``python3 -m mdllclock.jitter run`` takes
-the corner from the environment. ``python3 -m mdllclock.jitter integrate
-FOLDER --r R --gain K --proportional KP`` integrates the sources of an
-earlier run with other loop parameters, and ``plot FOLDER PNG`` draws them.
+``python3 -m mdllclock.jitter run --corner NAME`` runs it at another corner
+from ``make kit``, and started by the sign-off command without a corner it
+takes the corner from the environment. ``python3 -m mdllclock.jitter
+integrate FOLDER --r R --gain K --proportional KP`` integrates the sources of
+an earlier run with other loop parameters and lists the largest generators
+of the line bias, and ``plot FOLDER PNG`` draws them.

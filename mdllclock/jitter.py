@@ -886,12 +886,22 @@ def integrate(sources, loop, f_ring=F_TARGET, f_ref=F_REF, band=BAND, points=BAN
     return result
 
 
-def phase_noise(result, f_out=F_TARGET):
-    """L(f) in dBc/Hz at the output for every source and their sum."""
+def phase_noise(outputs, f_out=F_TARGET):
+    """L(f) in dBc/Hz at the output for every source (name to timing PSD) and their sum."""
     scale = (2 * math.pi * f_out) ** 2
-    curves = {name: 10 * np.log10(scale * output) for name, output in result.output.items()}
-    curves["total"] = 10 * np.log10(scale * sum(result.output.values()))
+    curves = {name: 10 * np.log10(scale * output) for name, output in outputs.items()}
+    curves["total"] = 10 * np.log10(scale * sum(outputs.values()))
     return curves
+
+
+def ring_gates_together(result):
+    """The integration's outputs and rms figures with the ring's gates summed into one source."""
+    gates = [gate.name for gate in GATES]
+    outputs = {name: output for name, output in result.output.items() if name not in gates}
+    rms = {name: value for name, value in result.rms.items() if name not in gates}
+    outputs["ring gates"] = sum(result.output[name] for name in gates)
+    rms["ring gates"] = math.sqrt(sum(result.rms[name] ** 2 for name in gates))
+    return outputs, rms
 
 
 # SOURCES FROM THE RUNS
@@ -1084,8 +1094,7 @@ def _child_cpu():
 
 # PLOT
 
-COLOURS = {"mux": "tab:blue", "d1_g1": "tab:orange", "d1_g2": "gold", "d2_g1": "tab:green", "d2_g2": "tab:cyan",
-           "line bias": "tab:red", "line bias at the detector": "salmon", "pump": "tab:purple", "filter": "tab:brown",
+COLOURS = {"ring gates": "tab:blue", "line bias": "tab:red", "line bias at the detector": "salmon", "pump": "tab:purple", "filter": "tab:brown",
            "injected edge": "tab:pink", "detector gates": "tab:olive"}
 
 
@@ -1095,7 +1104,8 @@ def plot(folder, png, loop=None):
 
     facts, sources = load(folder)
     result = integrate(sources, loop or Loop(), f_ring=facts["f_ring"])
-    curves = phase_noise(result)
+    outputs, rms = ring_gates_together(result)
+    curves = phase_noise(outputs)
     figure = Figure(figsize=(7.5, 3.8), dpi=100)
     FigureCanvasAgg(figure)
     axes = figure.subplots()
@@ -1104,7 +1114,7 @@ def plot(folder, png, loop=None):
     for name, curve in curves.items():
         if name != "total":
             axes.semilogx(result.frequency, curve, lw=0.9, color=COLOURS.get(name),
-                          label=f"{name}, {result.rms[name] * 1e12:.3f} ps")
+                          label=f"{name}, {rms[name] * 1e12:.3f} ps")
     axes.semilogx(result.frequency, curves["total"], color="k", lw=1.4, label=f"total, {result.total * 1e12:.3f} ps")
     axes.set_xlabel("offset from 3.2 GHz (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")

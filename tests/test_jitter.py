@@ -441,6 +441,17 @@ def test_shares_add_up_and_order_does_not_matter():
     assert forward.rms["detector"] < forward.rms["large"]
 
 
+def test_ring_gates_sum_for_the_plot():
+    sources = [flat(gate.name, "edge", (index + 1) * 1e-30) for index, gate in enumerate(jitter.GATES)]
+    result = jitter.integrate(sources + [flat("pump", "edge", 4e-30)], jitter.Loop())
+    outputs, rms = jitter.ring_gates_together(result)
+    assert sorted(outputs) == ["pump", "ring gates"]
+    np.testing.assert_allclose(outputs["ring gates"], 15e-30, rtol=1e-12)
+    assert rms["ring gates"] == pytest.approx(math.sqrt(15 / 4) * rms["pump"], rel=1e-9)
+    curves = jitter.phase_noise(outputs)
+    assert curves["total"][0] == pytest.approx(10 * math.log10((2 * math.pi * 3.2e9) ** 2 * 19e-30), rel=1e-9)
+
+
 def test_a_bad_source_fails():
     with pytest.raises(ValueError, match="unknown kind"):
         jitter.integrate([flat("x", "reference", 1e-30)], jitter.Loop())
