@@ -625,7 +625,7 @@ def ring_noise(corner, band, vctrl, lines):
     # drift up into a full swing, and it ended latched or in NaN. Newton's method found no operating point
     # at ff_m40C even from the mean of the two switched states. So each gate is balanced on its own: the
     # gates before it are switched and the one that drives it has its outputs shorted by 1 ohm, and a
-    # current into the output of the gate after it switches the rest of the ring.
+    # current drawn from the output of the gate after it switches the rest of the ring.
     balancing = ["* BALANCING SHORTS AND PUSHES"]
     for gate in GATES:
         balancing += [f"Rshort_{gate.name} xline.{gate.node} xline.{gate.complement} 1e12 noisy=0",
