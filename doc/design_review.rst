@@ -453,14 +453,16 @@ from the run that the datasheet names.
        when the reference edge passes. A 20 ps reference phase step after
        lock grew into an alternation and slipped cycles.
      - serious
-     - Not fixed. A ring of five light gates with no load capacitors was
-       built and measured (failure notes, Ring and line bias): in the
-       closed loop it settled smoothly and took the 20 ps step within one
-       period, but with the real divider open loop it left r at -0.4 to
-       -0.9 at a free-running period of 312.5 ps, and the closed loop held
-       a static period error of 12 to 23 ps, because the light MUX's CLKIN
-       path ran about 20 ps slower than its ring path and the detector's
-       dummy MUX does not copy it. The first ring stays in the IP.
+     - The ring is now five light gates with no load capacitors (the MUX
+       twice a light gate, two in each delay cell, the CLKOUT gate three
+       times as wide), SEL reaches the MUX's select pair through one light
+       gate, and the detector's dummy MUX copies the ring's MUX and D1's
+       first gate on the ring's own tail and load lines. The loop settles
+       without alternation and takes the 20 ps step in two periods at
+       tt_27C and ss_125C (development loop runs). Open loop with the real
+       divider r is still -0.44 at ss_125C and -0.72 at ff_m40C, and at
+       ff_m40C the loop holds a static period error of +11.4 ps (failure
+       notes, Ring and line bias).
      - The injection bench (``inject``) at every corner with the project
        row ring_residual; the loop bench's phase step and
        step_settle_cycles. Open item ``ring_residual`` in

@@ -170,6 +170,22 @@ Ring and line bias
   (copied in the dummy MUX with the rest of it). The loop then locked in
   14 and 16 periods at tt_27C and ss_125C with a period error of 0.14 and
   0.05 ps (development runs of the loop bench).
+- At ff_m40C the same tree settled to a static period error of +11.5 ps,
+  and the first reference period's error came to 19.2 ps, under the 20 ps
+  of lock_start, because vfast (1.716 V there) sat below the 1.724 V at
+  which band 5 locked: the loop closed from the slow side. vfast now sits
+  at 1.85 V nominal, which gave 20.4 ps at ff_m40C and 73.7 and 84.9 ps at
+  tt_27C and ss_125C (development runs of the loop bench on 79a9397). The
+  static error at ff_m40C stayed at +11.4 ps. A copy of the ff_m40C loop
+  deck with the detector's nodes saved (34 periods, development run) showed
+  the detector locked with its CLKIN copy 6.5 ps late on its CLKOUT copy at
+  the threshold, and the CLKOUT copy 2 ps slower than the ring's MUX. The
+  trim sweep measures the offset with VCTRL near 1.3 V, while the loop locks
+  at 1.72 V at ff_m40C, near the fine range's end, because band 5's step
+  there (about 5 %) is larger than the fine range above 1.3 V. These are
+  the three attempts at ff_m40C (a fixed dummy MUX, the copying dummy MUX,
+  the select buffer). Trimming at the lock voltage and a fine share that
+  falls with band code are the next steps.
 
 Divider
 -------
