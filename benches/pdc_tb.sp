@@ -66,7 +66,7 @@ Vband3 band3 0 {vdd}
 Vband4 band4 0 0
 Vvctrl vctrl 0 1.3
 Vline_on line_on 0 {vdd}
-Xline band0 band1 band2 band3 band4 vctrl iref_line line_on itail vload vccd vdd vss line_bias
+Xline band0 band1 band2 band3 band4 vctrl iref_line line_on itail vload vcc vdd vss line_bias
 
 * CONTROLS
 Vcal cal_on 0 {vdd*cal}
