@@ -106,14 +106,12 @@ Measured figures
 ----------------
 
 All figures are from the schematic (``circuits/`` with the kit's junction
-areas and estimated wire loads), measured by the blocks, release,
-injection, start-up and loop benches in the ``signoff run
-signoff/mdll.toml`` that ``.ci/run`` made on a clean clone of commit
-cd74b05 (empty HOME, ``CI=true``, a read-only copy of the shared files
-beside it). A development run of the same benches on commit e7ff462 gave
-the same figures except in the injection bench, whose injected deck then
-failed its 100 ns start at ff_m40C. None comes from an extracted layout or
-from the model.
+areas and estimated wire loads). The line, driver and standby figures come
+from the blocks bench in the ``signoff run signoff/mdll.toml`` that
+``.ci/run`` made on a clean clone of commit 36ef052 (empty HOME). The loop
+and injection figures come from development runs of the loop and injection
+benches (``signoff sim``) on commit 79a9397, whose circuits are those of
+36ef052. None comes from an extracted layout or from the model.
 
 .. list-table::
    :header-rows: 1
@@ -125,155 +123,108 @@ from the model.
      - ff_m40C
    * - lowest frequency, band 0, VCTRL 0.8 V (GHz)
      - at most 2.3
-     - 1.522
-     - 1.125
-     - 2.170
+     - 1.682
+     - 1.285
+     - 2.159
    * - highest frequency, band 31, VCTRL 1.8 V (GHz)
      - at least 3.3
-     - 4.759
-     - 3.563
-     - 6.512
+     - 4.934
+     - 3.635
+     - 6.583
    * - least band overlap (%)
      - at least 15
-     - 45.9
-     - 42.3
-     - 45.2
-   * - bands whose fine range holds 3.2 GHz
-     -
-     - 12 to 15
-     - 25 to 30
-     - 4 to 5
-   * - bands whose fine range holds 2.4 GHz
-     -
-     - 5 to 6
-     - 12 to 15
-     - 0 to 1
+     - 43.7
+     - 44.5
+     - 37.5
    * - band that the search picks at VCTRL 1.3 V
      -
      - 13
-     - 27
-     - 4
+     - 26
+     - 5
    * - fine range in that band (% of frequency)
      -
-     - 10.9
-     - 9.7
-     - 13.1
+     - 11.1
+     - 10.1
+     - 11.6
    * - N times dT/dV over 100 mV at 0.8 V / 1.8 V in that band (ps/V)
      - near 250
-     - 293 / 245
-     - 245 / 215
-     - 358 / 292
+     - 311 / 242
+     - 248 / 210
+     - 292 / 262
    * - driver delay into 200 fF per side (ps)
      - at most 40 (stretch)
-     - 17.2
-     - 21.2
-     - 13.8
-   * - power of both supplies in standby (mW)
-     - at most 1 (stretch)
-     - 6.66
-     - 5.62
-     - 7.95
-   * - VCTRL step when boost_on falls in lock (mV)
-     - at most 5 (project row)
-     - 0.001
-     - 0.76
-     - 0.73
-   * - bias output settled after a 1 us supply ramp / after a 20 ns ramp (ns)
-     - at most 100 (project row, 1 us ramp)
-     - 0 / 75.8
-     - 0 / 98.8
-     - 0 / 55.6
-   * - CLKOUT swing of the free ring after a 1 us supply ramp (mV, peak to peak differential)
-     - at least 100 (project row)
-     - 374
-     - 329
-     - 361
+     - 18.1
+     - 22.3
+     - 14.8
    * - injection residual r (ring and divider open loop, free period within 0.5 ps of 312.5 ps)
      - -0.3 to 0.3 (project row)
      - not measured
-     - not measured
-     - not measured
-   * - free-running period in the injection bench (ps), band / VCTRL
+     - -0.44
+     - -0.72
+   * - free-running period in the injection bench (ps), VCTRL
      - within 0.5 of 312.5
-     - 312.44, 13 / 1.055 V
-     - 312.51, 27 / 1.033 V
-     - 312.32, 4 / 1.145 V
+     - 312.31, 1.511 V
+     - 312.32, 1.511 V
+     - 312.40, 1.674 V
    * - CLKOUT swing per side in the injection bench (mV)
-     -
-     - 190
-     - 171
-     - 198
-   * - band chosen by the loop bench's search
-     -
-     - 13
-     - 27
-     - 4
+     - near 300
+     - 275
+     - 284
+     - 283
    * - TRIM code from the loop bench's static-offset sweep
      -
-     - 3
-     - 9
-     - 4
+     - 14
+     - 16
+     - 18
    * - static offset of detector and pump at TRIM 32 (ps, nominal 0.6 pF and 400 uA)
      -
-     - 18.52
-     - 12.71
-     - 21.13
+     - 11.5
+     - 8.9
+     - 10.6
    * - period error of the first reference period (ps)
      - at least 20
-     - 163.2
-     - 146.6
-     - 113.6
+     - 73.7
+     - 84.9
+     - 20.4
    * - reference periods to lock
      - at most 40
-     - 19
-     - not locked
+     - 16
+     - 18
      - not locked
    * - period error in lock, mean of the last 10 periods before the step (ps)
      - at most 4 (extracted)
-     - 2.87
-     - not measured
-     - not measured
-   * - peak period error over the held periods (ps)
-     -
-     - 4.10
-     - not measured
-     - not measured
+     - 0.14
+     - 0.08
+     - not measured (static +11.4)
    * - reference spur from that period error (dBc)
      - at most -35
-     - -40.8
-     - not measured
+     - -66.8
+     - -72.4
      - not measured
    * - power of both supplies in lock (mW)
      - at most 80 at tt_27C
-     - 69.9
-     - not measured
+     - 64.8
+     - 58.3
      - not measured
    * - periods to settle within 5 ps after a 20 ps reference phase step
      -
-     - cycle slipped
-     - not settled
-     - cycle slipped
+     - 2
+     - 2
+     - not locked
 
-The loop at ss_125C passes zero error by period 25 and drifts to -6.5 ps with
-a growing alternation by period 41, and at ff_m40C it settles to -1 to -4 ps
-from period 14 with an alternation that grows, which the loop bench counts as
-not locked. The first ring's slow RC stages still remember its last edge when
-the reference edge passes (the review of the loop at the corners, CR-1). In
-the injection bench the same ring's injected edge leaves the MUX about 80 ps
-late, and SEL from the real divider then rises too close to CLKIN, so every
-second injection is missed and r can't be measured. The failure notes give
-the runs and the two-gate ring that was tried.
+The ring of light gates settles without alternation at every corner. At
+ff_m40C the loop holds a static period error of +11.4 ps: a copy of the loop
+deck with the detector's nodes saved showed the detector locked with its
+CLKIN copy 6.5 ps late on its CLKOUT copy, because the loop bench's trim
+sweep measures the detector's offset at VCTRL near 1.3 V while band 5 locks
+at 1.72 V there. The injection bench's fit gives no r at tt_27C, because one
+kick moved the ring's lead by only 1.3 ps, under the 2 ps that the fit needs.
 
-The trim sweep and the release deck clock the detector with CLKOUT shaped
-as the first ring gives it at each corner (levels and edges from the first
-injection testbench, since removed; the injection bench's run of the same
-ring gives 58, 86 and 49 mV high and 248, 256 and 247 mV low under VCC with
-101, 102 and 98 ps edges at tt_27C, ss_125C and ff_m40C, against 61, 92
-and 51 mV, 243, 253 and 238 mV and 112, 106 and 121 ps in the bench). The
-static offset is scaled to ps with the nominal 0.6 pF and 400 uA at every
-corner, while the filter now comes to 0.71 pF at tt_27C (pump testbench),
-so the scaled figures are about 15 % low. The TRIM bleed spans +-4 uA in
-64 steps, and at tt_27C the sweep's code 3 sits 3 codes off the rail.
+The trim sweep and the release deck clock the detector with CLKOUT shaped as
+the ring of light gates gives it (8, 16 and 5 mV high and 283, 300 and 288 mV
+low under VCC, with 57, 60 and 56 ps edges at tt_27C, ss_125C and ff_m40C,
+from development runs of the injection bench). The sweep measures the skew
+of the dummy MUX's two outputs in the same run and takes it off the offset.
 
 Block figures from the block testbenches (schematic, development runs of
 the committed testbenches, not part of CI):

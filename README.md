@@ -30,77 +30,81 @@ discharge path closes the loop from the fast side.
 
 ## Results
 
-The closed loop on transistors locks at the typical corner, in 19 reference
-periods to a period error of 2.87 ps, at 69.9 mW. At the slow and the fast
-corner it does not hold lock: the three-stage ring's slow RC stages still
-remember its last edge when the reference edge passes, so the injection
-over-corrects (CR-1 of the review of the loop at the corners), and at
-ss_125C the error drifts out of 5 ps while at ff_m40C a period-two
-alternation grows. A 20 ps reference phase step after 42 periods slips a
-cycle at tt_27C and ff_m40C and leaves a period-two orbit of about +-90 ps
-at ss_125C. The injection bench, which runs the ring and the real divider
-open loop at a free-running period within 0.5 ps of 312.5 ps, finds this
-ring missing every second injection, so its residual r is not measured. A
-ring of five light gates settled the phase step within one period in the
-closed loop, but held a static period error of 12 to 23 ps, because the
-detector's dummy MUX does not copy its light MUX, and it was not kept
-(``doc/failures.rst``).
+The ring is three elements of light npn13G2 CML gates with no load
+capacitors: the injection MUX (twice a light gate, its select taken through
+one light gate) and two delay cells of two light gates each. Each gate
+settles long before the reference edge comes round, so the injection leaves
+little of the ring's last edge behind. The detector's dummy MUX is a copy of
+the ring's MUX and of D1's first gate on the ring's own tail and load lines,
+so the detector sees the injected edge and the ring's own edge through the
+same paths as the ring.
 
-The figures below come from the `signoff run signoff/mdll.toml` that
-`.ci/run` made on a clean clone of commit cd74b05 (29 min 40 s of wall time
-on 8 cores, SIGNOFF OPEN), on the schematic at the corners of the
-specification. Nothing is drawn or extracted yet, and no
-figure comes from the z-domain model, which is not built.
+On transistors the closed loop locks at tt_27C in 16 reference periods to a
+period error of 0.14 ps, and at ss_125C in 18 periods to 0.08 ps, and it takes
+a 20 ps reference phase step in two periods without alternating. At ff_m40C
+it settles as smoothly but to a static period error of +11.4 ps, outside the
+5 ps of lock: there the detector locks 6.5 ps off its dummy outputs'
+alignment, because the trim sweep measures the offset at VCTRL near 1.3 V
+while band 5 locks at 1.72 V, near the fine range's end. The injection
+residual r is -0.44 at ss_125C and -0.72 at ff_m40C against the project
+row's +-0.3, and at tt_27C the bench's fit gives no figure.
+
+The blocks bench's figures below come from the `signoff run` that `.ci/run`
+made on a clean clone of commit 36ef052, and the loop and injection figures
+from development runs of the same benches (`signoff sim`) on commit 79a9397,
+whose circuits are those of 36ef052. All are on the schematic at the corners
+of the specification. Nothing
+is drawn or extracted yet. The z-domain model is built but not yet fitted by
+the blocks bench, so no row takes a model figure.
 
 | Row | Limit | tt_27C | ss_125C | ff_m40C | Bench | Status |
 |---|---|---|---|---|---|---|
-| line_low | at most 2.3 GHz | 1.522 | 1.125 | 2.170 | blocks | met |
-| line_high | at least 3.3 GHz | 4.759 | 3.563 | 6.512 | blocks | met |
-| band_overlap | at least 15 % | 45.9 | 42.3 | 45.2 | blocks | met |
-| driver_delay (stretch) | at most 40 ps | 17.2 | 21.2 | 13.8 | blocks | met |
+| line_low | at most 2.3 GHz | 1.682 | 1.285 | 2.159 | blocks | met |
+| line_high | at least 3.3 GHz | 4.934 | 3.635 | 6.583 | blocks | met |
+| band_overlap | at least 15 % | 43.7 | 44.5 | 37.5 | blocks | met |
+| driver_delay (stretch) | at most 40 ps | 18.1 | 22.3 | 14.8 | blocks | met |
 | standby_power (stretch) | at most 1 mW | 6.66 | 5.62 | 7.95 | blocks | missed |
-| boost_release (project) | at most 5 mV | 0.001 | 0.76 | 0.73 | release | met |
-| startup_settle (project) | at most 100 ns | 0 | 0 | 0 | startup | met |
-| startup_ring (project) | at least 100 mV | 374 | 329 | 361 | startup | met |
-| ring_residual (project) | -0.3 to 0.3 | not measured | not measured | not measured | inject | missed, injections missed |
-| lock_typical | at most 40 cycles | 19 | | | loop | met |
-| lock_corners | at most 40 cycles | 19 | not locked | not locked | loop | missed at ss_125C and ff_m40C |
-| lock_start | at least 20 ps | 163.2 | 146.6 | 113.6 | loop | met |
-| period_error | at most 4 ps | 2.87 | not measured | not measured | loop | met at tt_27C on the schematic |
-| spur | at most -35 dBc | -40.8 | not measured | not measured | loop | met at tt_27C |
-| power | at most 80 mW | 69.9 | | | loop | met |
-| jitter, relock, cold_lock, cold_lock_2g4, bandwidth, agreement | see the specification | no figure | no figure | no figure | model | not built |
-| trim_mismatch | at most 2 ps | no figure | | | offset | not built |
-| logic_bench, logic_cases, logic_reset | see the specification | no figure | | | logic | built, not yet a bench of the sign-off configuration; `make logic` gives 0 failures in 17 cases and 0 unknown outputs around the model |
+| ring_residual (project) | -0.3 to 0.3 | not measured | -0.44 | -0.72 | inject | missed |
+| lock_typical | at most 40 cycles | 16 | | | loop | met |
+| lock_corners | at most 40 cycles | 16 | 18 | not locked | loop | missed at ff_m40C |
+| lock_start | at least 20 ps | 73.7 | 84.9 | 20.4 | loop | met |
+| period_error | at most 4 ps | 0.14 | 0.08 | not measured | loop | met at tt_27C and ss_125C on the schematic |
+| spur | at most -35 dBc | -66.8 | -72.4 | not measured | loop | met at tt_27C and ss_125C |
+| power | at most 80 mW | 64.8 | | | loop | met |
+| logic_bench, logic_cases, logic_reset | see the specification | 0 failures in 17 cases, 0 unknown outputs | | | logic | met |
+| trim_mismatch | at most 2 ps | not measured | | | offset | missed, the EARLY sampler misreads |
+| jitter, relock, cold_lock, cold_lock_2g4, bandwidth, agreement | see the specification | no figure | no figure | no figure | model | not fitted by the blocks bench |
 | route_violations, setup and hold slack | see the specification | no figure | | | flow | not built |
 
 The loop bench picks its codes from its own block runs at each corner, closes
-the loop from VCTRL preset to vfast, releases boost after 16 reference periods,
-steps the reference's phase by 20 ps after 42 periods and runs 72 periods in
-all, under trap at a 5 ps step. It judges lock over the periods before the
-step and calls a growing period-two alternation not locked:
+the loop from VCTRL preset to vfast (1.85 V), releases boost after 16
+reference periods, steps the reference's phase by 20 ps after 42 periods and
+runs 72 periods in all, under trap at a 5 ps step. It judges lock over the
+periods before the step and calls a growing period-two alternation not
+locked:
 
 | Loop bench step | tt_27C | ss_125C | ff_m40C |
 |---|---|---|---|
-| band from the binary search at VCTRL 1.3 V | 13 | 27 | 4 |
-| TRIM code that stops VCTRL's drift | 3 | 9 | 4 |
-| static offset of detector and pump before trim (ps) | 18.52 | 12.71 | 21.13 |
-| peak period error over the held periods (ps) | 4.10 | not locked | not locked |
-| CPU time of the closed-loop run (s) | 1031 | 903 | 1412 |
+| band from the binary search at VCTRL 1.3 V | 13 | 26 | 5 |
+| TRIM code from the static-offset sweep | 14 | 16 | 18 |
+| static offset of detector and pump at TRIM 32 (ps) | 11.5 | 8.9 | 10.6 |
+| peak period error over the held periods (ps) | 4.8 | 4.5 | not locked |
+| periods to settle within 5 ps after the phase step | 2 | 2 | not locked |
 
-At ss_125C the error passes through zero by period 25 and drifts to -6.5 ps
-with a growing alternation by period 41. At ff_m40C it settles to about -1
-to -4 ps from period 14, alternating with a growing amplitude. The untrimmed
-offset is scaled to ps with the nominal 0.6 pF and 400 uA at every corner.
-The trim sweep clocks the detector with CLKOUT shaped as the first ring's at
-each corner.
+The jitter estimate from .noise and the ring's impulse sensitivity
+(`make jitter`, outside the sign-off run, with the architecture's hand
+figures for r and the loop gain) gives 3.90, 2.98 and 4.02 ps rms from 10 kHz
+to 200 MHz at tt_27C, ss_125C and ff_m40C, three quarters of it from the line
+bias. It is a model estimate, not a transient figure, and the reference is
+taken as noiseless.
 
 The lock transients (`doc/plots/lock_tt_27C.png`, `lock_ss_125C.png`,
-`lock_ff_m40C.png`) and the tuning curves at tt_27C
-(`doc/plots/tuning_tt_27C.png`), all schematic, were drawn by
-`mdllclock/plots.py` from the waveforms and the tuning table of the
-development sign-off run on commit e7ff462, whose loop and line figures are
-those of the CI run to the digit.
+`lock_ff_m40C.png`) were drawn by `mdllclock/plots.py` from the waveforms of
+the development loop runs on 79a9397, and the tuning curves at tt_27C
+(`doc/plots/tuning_tt_27C.png`) from the tuning table of the CI run on
+36ef052, all schematic. The phase noise by source
+(`doc/plots/phase_noise_tt_27C.png`) is the jitter estimate's, drawn by
+`make jitter`.
 
 ![Lock transient at tt_27C](doc/plots/lock_tt_27C.png)
 
@@ -109,6 +113,8 @@ those of the CI run to the digit.
 ![Lock transient at ff_m40C](doc/plots/lock_ff_m40C.png)
 
 ![Tuning curves at tt_27C](doc/plots/tuning_tt_27C.png)
+
+![Phase noise by source at tt_27C](doc/plots/phase_noise_tt_27C.png)
 
 "Schematic" means the transistor netlist of `circuits/` with the kit's
 junction areas and estimated wire loads. Each block's shortest bench was
@@ -119,7 +125,8 @@ also run at six crossings of process, passives, supply and temperature
 ## Running it
 
 The set-up comes first. The machine needs `signoff`, ngspice 45, the IHP
-SG13G2 PDK under `$PDK_ROOT`, Python 3 with pip, and make. The Python
+SG13G2 PDK under `$PDK_ROOT`, Icarus Verilog 13 and Yosys with `read_slang`
+for the logic, Python 3 with pip, and make. The Python
 packages, pinned in `requirements.txt`, are installed by the make targets
 themselves.
 
@@ -131,7 +138,7 @@ its limit. Only a run whose last line reads `SIGNOFF PASS` is signed off.
     make loop     # closed loop at tt_27C on transistors, and its lock plot
     make test     # the measurement code's tests
 
-`make loop` runs the loop bench at tt_27C (about 22 minutes of CPU) and
+`make loop` runs the loop bench at tt_27C (about 33 minutes of CPU) and
 draws `doc/plots/lock_tt_27C.png` from it whatever the rows say. Its last
 lines say whether the loop locked and which rows the sign-off command found
 met and open, and it exits non-zero when the loop did not lock.
