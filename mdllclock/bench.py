@@ -154,6 +154,7 @@ def blocks(corner):
 
     local = line_sweep(corner, [(band, vctrl + side * GAIN_STEP) for vctrl in (VCTRL_SLOW, VCTRL_FAST)
                                 for side in (-1, 1)], "gain")
+    write_tuning(corner.folder / "gain.csv", local)
     for (_, vctrl), (frequency, _) in sorted(local.items()):
         print(f"band {band} at {vctrl:.2f} V: {frequency / 1e9:.5f} GHz", flush=True)
     for name, vctrl in (("gain_slow_ps_per_v", VCTRL_SLOW), ("gain_fast_ps_per_v", VCTRL_FAST)):
@@ -166,6 +167,10 @@ def blocks(corner):
         report("standby_power_mw", standby_power(corner))
     except (SimulationError, ValueError, OSError) as failure:
         print(f"standby_power_mw not measured: {failure}", flush=True)
+
+    # MODEL
+    from .blockruns import model_runs
+    model_runs(corner, {point: frequency for point, (frequency, _) in (results | local).items()}, band)
 
 
 def bands_holding(f_min, f_max, frequency):

@@ -8,11 +8,11 @@ class WaveformError(ValueError):
     """A wrdata file that cannot give the requested waveforms."""
 
 
-def read(path, names=None, until=None):
+def read(path, names=None, until=None, scale="time"):
     """Return the columns of a wrdata file as a dict of float arrays by vector name.
 
-    With ``names``, only those vectors and ``time`` are returned, and each must be
-    present. Names are matched exactly, or else case-insensitively, as ngspice does.
+    With ``names``, only those vectors and the scale (``time``, or ``frequency`` for an AC run) are
+    returned, and each must be present. Names are matched exactly, or else case-insensitively, as ngspice does.
     With ``until``, the data must reach that time. ngspice writes the waveform of an
     aborted transient up to the abort, so a short file is a failed run.
     """
@@ -44,11 +44,11 @@ def read(path, names=None, until=None):
 
     # HEADER
     header_line = lines[0][1]
-    if header_line.split()[0] != "time":
-        raise WaveformError(f"{path}: the header does not start with time (set wr_singlescale and wr_vecnames)")
-    header = _split_header(header_line, width, path)
-    if "time" in header[1:]:
-        raise WaveformError(f"{path}: time appears beside a vector, so wr_singlescale was not set")
+    if header_line.split()[0] != scale:
+        raise WaveformError(f"{path}: the header does not start with {scale} (set wr_singlescale and wr_vecnames)")
+    header = _split_header(header_line, width, path, scale)
+    if scale in header[1:]:
+        raise WaveformError(f"{path}: {scale} appears beside a vector, so wr_singlescale was not set")
     if len(set(header)) != len(header):
         raise WaveformError(f"{path}: a vector name appears twice in the header")
 
@@ -63,7 +63,7 @@ def read(path, names=None, until=None):
     columns = {name: rows[:, index].copy() for index, name in enumerate(header)}
     if names is None:
         return columns
-    return {"time": columns["time"], **{name: columns[find_name(columns, name, path)] for name in names}}
+    return {scale: columns[scale], **{name: columns[find_name(columns, name, path)] for name in names}}
 
 
 def find_name(columns, name, source="waveforms"):
@@ -77,12 +77,12 @@ def find_name(columns, name, source="waveforms"):
     raise WaveformError(f"{source}: no vector {name!r} (has {available})")
 
 
-def _split_header(line, count, path):
+def _split_header(line, count, path, scale="time"):
     # Plain form: each name is printed as " %-Ws", and a longer name overruns its field.
     if line.startswith(" "):
         tokens = line.split()
         if len(tokens) >= 2:
-            width = line.index(tokens[1], len(" time")) - 2
+            width = line.index(tokens[1], len(" " + scale)) - 2
             splits = _fixed_splits(line.rstrip(), count, width)
             if len(splits) == 1:
                 return splits[0]

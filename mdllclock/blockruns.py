@@ -1,0 +1,712 @@
+"""Block runs that give the z-domain model its parameters at the bench's corner, and the model's figures."""
+
+import math
+
+import numpy as np
+
+from . import measure, waves
+from .bench import (BANDS, F_TARGET, N, T_REF, TRIM_ZERO, VCTRL_FAST, VCTRL_SLOW, bits, figure, report,
+                    ring_clock)
+from .ngspice import SimulationError, deck, run
+
+PS, FC, NA = 1e-12, 1e-15, 1e-9
+
+
+# RING CLOCK OF A DETECTOR BENCH
+
+# SEL rises 30 ps after the N-th falling edge of CLKOUT and falls 63.75 ps after the later of the
+# rising edges of CLKIN and CLKOUT, and DIV_N is low from SEL's rise to 30 ps after the next falling
+# edge, as the trim sweep's sources place them in lock (edge centres, 20 ps edges).
+SEL_DELAY = 30e-12
+SEL_RELEASE = 63.75e-12
+SELECT_EDGE = 20e-12
+
+
+def ring_edges(errors, n=N, start=4e-9, t_ref=T_REF):
+    """The bench ring's edges for a detector error in each reference period.
+
+    The ring restarts from CLKIN's edge start, and period k ends on CLKIN's edge start + (k + 1)·Tref with
+    the ring's own N-th rising edge ``errors[k]`` after it. The ring runs N equal periods from its last
+    restart to that edge. The restart is CLKIN's edge where SEL rose before it (injected), and else the
+    ring's own N-th rising edge (missed). Returns a dict of arrays: rises, falls (every edge of CLKOUT),
+    edges (CLKIN), own (the N-th rising edges), injected, and sel_rise, sel_fall, div_fall, div_rise.
+    """
+    errors = np.asarray(errors, dtype=float)
+    if errors.ndim != 1 or len(errors) == 0 or not np.all(np.isfinite(errors)):
+        raise ValueError("the errors must be a finite, non-empty 1-D array")
+    restart = start
+    rises, falls, injected, sel_rise, sel_fall, div_fall = [], [], [], [], [], []
+    edges = start + t_ref * np.arange(1, len(errors) + 1)
+    for edge, error in zip(edges, errors):
+        own = edge + error
+        period = (own - restart) / n
+        if period <= 0:
+            raise ValueError(f"an error of {error * 1e12:.1f} ps leaves the ring no time after its last restart")
+        falls += [restart + (j + 0.5) * period for j in range(n)]
+        rises += [restart + j * period for j in range(1, n + 1)]
+        sel_rise.append(falls[-1] + SEL_DELAY)
+        div_fall.append(falls[-1] + SEL_DELAY)
+        sel_fall.append(max(edge, own) + SEL_RELEASE)
+        injected.append(sel_rise[-1] < edge)
+        restart = edge if injected[-1] else own
+    # DIV_N rises after the first falling edge past the restart, which the next period would place.
+    last = (edges[-1] + t_ref + errors[-1] - restart) / n
+    div_rise = [following + SEL_DELAY for following in falls[n::n]] + [restart + last / 2 + SEL_DELAY]
+    rises, falls = np.array(rises), np.array(falls)
+    order = np.sort(np.concatenate((rises, falls)))
+    if not np.all(np.isin(order[::2], falls)) or not np.all(np.isin(order[1::2], rises)):
+        raise ValueError("the ring's edges do not alternate, so an error is too large for its neighbours")
+    return {"rises": rises, "falls": falls, "edges": edges, "own": edges + errors,
+            "injected": np.array(injected), "sel_rise": np.array(sel_rise), "sel_fall": np.array(sel_fall),
+            "div_fall": np.array(div_fall), "div_rise": np.array(div_rise)}
+
+
+def toggles(rises, falls, initial):
+    """The times at which a two-level signal changes, from its rising and falling edges and its level
+    before the first (0 or 1); the edges must alternate."""
+    rises, falls = np.asarray(rises, dtype=float), np.asarray(falls, dtype=float)
+    changes = np.concatenate((rises, falls))
+    order = np.argsort(changes, kind="stable")
+    rising = np.concatenate((np.ones(len(rises), bool), np.zeros(len(falls), bool)))[order]
+    expected = np.arange(len(changes)) % 2 == (1 if initial else 0)
+    if len(changes) == 0 or not np.all(np.isfinite(changes)) or np.any(rising != expected):
+        raise ValueError("rising and falling edges do not alternate")
+    changes = changes[order]
+    if np.any(np.diff(changes) <= 0):
+        raise ValueError("two edges fall at the same time")
+    return changes
+
+
+def smoothed(changes, initial, width, until):
+    """A two-level signal (0 and 1) that starts at ``initial`` and changes at each time of ``changes``,
+    averaged over a sliding window of ``width``, as PWL corners (times, levels) from 0 to ``until``.
+
+    Each change becomes a straight ramp of ``width``, and a pulse shorter than ``width`` a triangle of less
+    than full swing, as a slewing gate gives.
+    """
+    changes = np.asarray(changes, dtype=float)
+    if not (math.isfinite(width) and width > 0):
+        raise ValueError("the edge must be positive and finite")
+    bounds = np.concatenate(([-math.inf] if initial else [], changes))
+    if len(bounds) % 2:
+        bounds = np.concatenate((bounds, [math.inf]))
+    starts, ends = bounds[0::2], bounds[1::2]
+
+    def high_time(t):
+        t = np.asarray(t)[:, None]
+        begin = np.maximum(starts, -1.0)
+        return np.sum(np.clip(t, begin, ends) - begin, axis=1)
+
+    corners = np.unique(np.concatenate(([0.0, until], changes - width / 2, changes + width / 2)))
+    corners = corners[(corners >= 0) & (corners <= until)]
+    levels = (high_time(corners + width / 2) - high_time(corners - width / 2)) / width
+    return corners, np.clip(levels, 0.0, 1.0)
+
+
+def pwl_source(name, plus, minus, times, levels, low, high):
+    """A PWL voltage source between low and high for levels 0 to 1, in continuation lines."""
+    values = low + (high - low) * np.asarray(levels)
+    pairs = [f"{t:.6e} {v:.6f}" for t, v in zip(times, values)]
+    lines = [f"{name} {plus} {minus} pwl("]
+    for index in range(0, len(pairs), 6):
+        lines.append("+ " + " ".join(pairs[index:index + 6]))
+    lines[-1] += ")"
+    return "\n".join(lines)
+
+
+
+def clock_file(path, ring, shape, boost_rises, until, vdd):
+    """Write the bench's CLKOUT, SEL, DIV_N and boost_on sources for the edges of ``ring_edges``, with the
+    ring's levels and edge (``shape``: high and low under VCC, 0 to 100 % edge).
+
+    CLKOUT, SEL and DIV_N are high until the clocks start, as in standby, and SEL falls after the first
+    CLKIN edge. boost_on steps up in 100 ps at each time of boost_rises and down at the next.
+    """
+    high, low, edge = shape
+    start = ring["edges"][0] - T_REF
+    out = toggles(ring["rises"], ring["falls"], 1)
+    sel = toggles(ring["sel_rise"], np.concatenate(([start + SEL_RELEASE], ring["sel_fall"])), 1)
+    div = toggles(ring["div_rise"], ring["div_fall"], 1)
+    lines = ["* BENCH RING, SELECT AND BOOST",
+             pwl_source("Voutp", "outp_src", "vcc", *smoothed(out, 1, edge, until), -low, -high),
+             pwl_source("Voutn", "outn_src", "vcc", *smoothed(out, 1, edge, until), -high, -low)]
+    for name, changes in (("sel", sel), ("div", div)):
+        corners = smoothed(changes, 1, SELECT_EDGE, until)
+        lines += [pwl_source(f"V{name}p", f"{name}p_src", "vcc", *corners, -0.3, 0.0),
+                  pwl_source(f"V{name}n", f"{name}n_src", "vcc", *corners, 0.0, -0.3)]
+    boost = np.asarray(boost_rises, dtype=float)
+    times, levels = [0.0], [0.0]
+    for index, time in enumerate(boost):
+        times += [time, time + 100e-12]
+        levels += [index % 2, 1 - index % 2]
+    times.append(until)
+    levels.append(levels[-1])
+    lines.append(pwl_source("Vboost", "boost_src", "0", times, levels, 0.0, vdd))
+    path.write_text("\n".join(lines) + "\n")
+
+
+# DETECTOR AND PUMP TRANSFER
+
+PD_ERRORS_PS = (-1000, -700, -500, -300, -200, -150, -100, -70, -40, -20, -10, -5, 0, 5, 10, 20, 40, 70, 100,
+                115, 130, 150, 200, 300, 500, 700, 1000)
+# An error takes one period, its charge measured in it, since the detector and pump start every period
+# afresh. From REPEAT_FROM on, where the injection can be missed, it takes two and the second is
+# measured, because MISSED's UP acts in the period after a missed one.
+REPEAT_FROM = 100e-12
+PD_LEAD = 2       # extra periods at the first error once the clocks start
+PD_BETWEEN = 4    # periods at zero error between the passes, in which boost_on rises
+PD_START = 1e-9
+PD_SETTLE = "600n"
+PD_STEP = "5p"
+
+
+def pd_schedule(errors_ps=PD_ERRORS_PS):
+    """Per reference period the error and whether boost_on is set, and the periods measured as
+    (period, error, boost), over the errors with boost_on low and then high."""
+    errors, boost, measured = [], [], []
+    for high in (False, True):
+        if high:
+            errors += [0.0] * PD_BETWEEN
+            boost += [True] * PD_BETWEEN
+        for index, error_ps in enumerate(errors_ps):
+            count = (2 if error_ps * PS >= REPEAT_FROM else 1) + (PD_LEAD if index == 0 and not high else 0)
+            errors += [error_ps * PS] * count
+            boost += [high] * count
+            measured.append((len(errors) - 1, error_ps * PS, high))
+    return np.array(errors), np.array(boost), measured
+
+
+def check_edges(time, clkin, edges, tolerance=5e-12):
+    """CLKIN's rising edges in a run must be the schedule's, one each within ``tolerance``."""
+    found = measure.crossings(time, clkin, "rise")
+    found = found[found > edges[0] - T_REF / 2]
+    if len(found) != len(edges) or np.max(np.abs(found - edges)) > tolerance:
+        raise ValueError(f"CLKIN shows {len(found)} rising edges from {edges[0] * 1e9:.2f} ns that do not match "
+                         f"the {len(edges)} of the schedule")
+
+
+def charge(time, current, t0, t1):
+    """The integral of ``current`` over [t0, t1], with the ends interpolated."""
+    time, current = measure._trace(time, current)
+    if not (math.isfinite(t0) and math.isfinite(t1) and time[0] <= t0 < t1 <= time[-1]):
+        raise ValueError("the window must lie inside the data")
+    inside = (time > t0) & (time < t1)
+    window = np.concatenate(([t0], time[inside], [t1]))
+    return float(np.trapezoid(np.interp(window, time, current), window))
+
+
+def pd_windows(edges, errors):
+    """Each period's charge window, one reference period centred between CLKIN's edge and the ring's own
+    N-th edge, so that the pulses of the periods before and after stay outside it up to errors of 1 ns."""
+    centres = np.asarray(edges) + np.asarray(errors) / 2
+    return np.stack((centres - T_REF / 2, centres + T_REF / 2), axis=1)
+
+
+def pd_table(data, schedule, edges):
+    """The charge into VCTRL and MISSED at each measured period, as rows of (error, charge, boost, missed).
+    CLKIN's rising edges in the data must match the schedule's."""
+    time = data["time"]
+    check_edges(time, data["clkin"], edges)
+    errors = np.array([error for _, error, _ in schedule])
+    windows = pd_windows(edges[[period for period, _, _ in schedule]], errors)
+    rows = []
+    for (period, error, boost), (t0, t1) in zip(schedule, windows):
+        flag = np.interp(edges[period] + 0.4 * T_REF, time, data["missed"]) > 0
+        rows.append((error, charge(time, data["ivctrl"], t0, t1), boost, bool(flag)))
+    return rows
+
+
+def pd_columns(rows):
+    """(errors, charge, charge with boost, missed) from pd_table's rows; each error needs both boost
+    states, and MISSED counts as set where either pass set it."""
+    low = {error: (net, missed) for error, net, boost, missed in rows if not boost}
+    high = {error: (net, missed) for error, net, boost, missed in rows if boost}
+    if set(low) != set(high) or not low:
+        raise ValueError("every error needs a period with boost_on low and one with it high")
+    errors = np.array(sorted(low))
+    return (errors, np.array([low[e][0] for e in errors]), np.array([high[e][0] for e in errors]),
+            np.array([low[e][1] or high[e][1] for e in errors]))
+
+
+def pd_transfer(corner, band, vlock, n=N, errors_ps=PD_ERRORS_PS, name="pd_transfer"):
+    """The detector and pump's charge into VCTRL per reference period over the errors, boost_on low and
+    high, from one run in which the bench ring's edges step from one error to the next."""
+    errors, boost, schedule = pd_schedule(errors_ps)
+    ring = ring_edges(errors, n, PD_START)
+    stop = ring["edges"][-1] + 0.8 * T_REF
+    boost_rises = [ring["edges"][schedule[len(errors_ps) - 1][0]] + 0.72 * T_REF]
+    clocks = corner.folder / f"{name}_clocks.cir"
+    clock_file(clocks, ring, ring_shape(corner), boost_rises, stop, corner.vdd)
+
+    control = ["set wr_singlescale", "set wr_vecnames",
+               "save i(vhold) v(xpdc.missed_p) v(xpdc.missed_n) v(clkin_p) v(clkin_n)",
+               f"tran 2p {stop:.4e} 0 {PD_STEP}",
+               "let ivctrl = i(vhold)",
+               "let missed = v(xpdc.missed_p) - v(xpdc.missed_n)",
+               "let clkin = v(clkin_p) - v(clkin_n)",
+               f"wrdata {name}.txt ivctrl missed clkin"]
+    params = line_bits(band) | {"vlock": f"{vlock:.4f}", "tstart": f"{PD_START:.4e}", "n8": int(n == 8), "cal": 0}
+    text = deck(f"* {name}: detector and pump transfer at {corner.name}", corner,
+                ["benches/supplies.cir", "benches/cml_stand_ins.sp", "benches/pd_transfer.cir", str(clocks.resolve())],
+                params, control, hierarchy=(), pseudo_transient=PD_SETTLE, careful=True)
+    run(name, text, corner.folder)
+    data = waves.read(corner.folder / f"{name}.txt", ["ivctrl", "missed", "clkin"], until=stop)
+    rows = pd_table(data, schedule, ring["edges"])
+    for (period, error, high), (_, net, _, missed) in zip(schedule, rows):
+        rule = "injected" if ring["injected"][period] else "missed"
+        print(f"{name}: error {error * 1e12:+7.1f} ps, boost {int(high)}: {net / FC:+9.3f} fC, "
+              f"MISSED {int(missed)} (bench ring {rule})", flush=True)
+    return pd_columns(rows)
+
+
+def ring_shape(corner):
+    clock = ring_clock(corner)
+    return clock["ring_high"], clock["ring_low"], float(clock["ring_edge"])
+
+
+def line_bits(band):
+    return {f"bit{bit}": level for bit, level in enumerate(bits(band, 5))}
+
+
+# TRIM, LEAKAGE AND FILTER
+
+# Each DC comes from a transient after the pseudo-transient start, because the start's own operating
+# point carried tens of uA of capacitor current into VCTRL at tt_27C, and Newton's method finds none.
+TRIM_POINTS = (0, 16, 32, 48, 63)
+PUMP_SETTLE = "600n"
+DC_WINDOW = (20e-9, 30e-9)
+STEP_TIME = 30e-9
+STEP_SIZE = 10e-3
+STEP_STOP = 36e-9
+FILTER_SETTLE = (1.2e-9, STEP_STOP - STEP_TIME)
+# The pole settles with about 4 ns, so its run goes on for 30 ns after the step.
+POLE_STOP = STEP_TIME + 30e-9
+POLE_SETTLED = (POLE_STOP - 2e-9, POLE_STOP)
+
+
+def pump_dc(corner, vlock, codes=TRIM_POINTS, name="pump_dc"):
+    """DC into VCTRL at each TRIM code with the pump idle, and in standby (pump off, filter isolated), with
+    the preset voltages and the charge after a step of VCTRL at the middle code.
+
+    Returns ({code: current}, {"vmid": v, "vfast": v, "standby": current}, step data at the middle code).
+    """
+    control = ["set wr_singlescale", "set wr_vecnames", "save i(vhold) v(vmid) v(vfast)"]
+    cases = [(code, []) for code in codes] + [("standby", ["alter vpump_on dc = 0", f"alter visolate dc = {corner.vdd}",
+                                                            "option gmin=1e-15"])]
+    for case, changes in cases:
+        code = TRIM_ZERO if case == "standby" else case
+        control += [f"alter vtrim{bit} dc = {corner.vdd * level}" for bit, level in enumerate(bits(code, 6))]
+        # The deck's gmin of 0.1 nS across every junction would outweigh the leakage in standby, and this
+        # deck has no latch that needs it.
+        control += changes
+        # Only the middle code's run needs the step's detail.
+        control += [f"tran 2p {STEP_STOP:.4e} 0 {'10p' if case == TRIM_ZERO else '100p'}", "let ivctrl = i(vhold)",
+                    "let vmid = v(vmid)",
+                    "let vfast = v(vfast)", f"wrdata {name}_{case}.txt ivctrl vmid vfast", "destroy all"]
+    params = {"vlock": f"{vlock:.4f}", "tstep": f"{STEP_TIME:.4e}", "vstep": f"{STEP_SIZE:.4e}"}
+    text = deck(f"* {name}: pump and filter on a held VCTRL at {corner.name}", corner,
+                ["benches/supplies.cir", "benches/pump_dc.cir"], params, control, hierarchy=(),
+                pseudo_transient=PUMP_SETTLE)
+    for case, _ in cases:
+        (corner.folder / f"{name}_{case}.txt").unlink(missing_ok=True)
+    run(name, text, corner.folder)
+
+    runs = {case: waves.read(corner.folder / f"{name}_{case}.txt", ["ivctrl", "vmid", "vfast"], until=STEP_STOP)
+            for case, _ in cases}
+    currents = {code: mean(runs[code]["time"], runs[code]["ivctrl"], *DC_WINDOW) for code in codes}
+    middle = runs[TRIM_ZERO]
+    extra = {"vmid": mean(middle["time"], middle["vmid"], *DC_WINDOW),
+             "vfast": mean(middle["time"], middle["vfast"], *DC_WINDOW),
+             "standby": mean(runs["standby"]["time"], runs["standby"]["ivctrl"], *DC_WINDOW)}
+    return currents, extra, middle
+
+
+def trim_table(currents, codes=64):
+    """The bleed at every code from the DC at a few codes, linear between them and relative to the middle
+    code, with the DC at the middle code as the pump's own leakage: (bleed per code, leakage)."""
+    if TRIM_ZERO not in currents or 0 not in currents or codes - 1 not in currents:
+        raise ValueError(f"the DC must be known at codes 0, {TRIM_ZERO} and {codes - 1}")
+    points = sorted(currents)
+    values = np.array([currents[code] for code in points])
+    if not np.all(np.isfinite(values)):
+        raise ValueError("the DC holds non-finite values")
+    if np.any(np.diff(values) <= 0):
+        raise ValueError("the bleed does not rise with the TRIM code")
+    leak = currents[TRIM_ZERO]
+    return np.interp(np.arange(codes), points, values) - leak, leak
+
+
+def mean(time, value, t0, t1):
+    return charge(time, value, t0, t1) / (t1 - t0)
+
+
+def step_charge(time, current, step_time=STEP_TIME, window=DC_WINDOW):
+    """The charge that a held node takes after its source steps, against time from the step: the source's
+    current (ngspice's sign, positive out of the node into the source) less its DC before the step,
+    integrated and turned so that charge into the node is positive."""
+    time, current = measure._trace(time, current)
+    dc = mean(time, current, *window)
+    after = time >= step_time
+    if np.count_nonzero(after) < 10:
+        raise ValueError("fewer than 10 samples after the step")
+    excess = current - dc
+    charges = np.concatenate(([0.0], np.cumsum(np.diff(time) * (excess[1:] + excess[:-1]) / 2)))
+    start = np.interp(step_time, time, charges)
+    return time[after] - step_time, start - charges[after]
+
+
+def exponential_tail(time, value, final, low=0.05, high=0.6):
+    """Amplitude at zero time and time constant of value → final, from a straight fit of log(final - value)
+    where it lies between low and high of its largest magnitude after the first sample."""
+    time, value = measure._trace(time, value)
+    left = final - value
+    if not math.isfinite(final) or abs(left[1]) == 0:
+        raise ValueError("the response does not move")
+    sign = math.copysign(1.0, left[1])
+    share = sign * left / np.max(sign * left[1:])
+    used = (share > low) & (share < high) & (np.arange(len(time)) > 0)
+    if np.count_nonzero(used) < 5:
+        raise ValueError("fewer than 5 samples in the decay's fit range")
+    slope, intercept = np.polyfit(time[used], np.log(sign * left[used]), 1)
+    if slope >= 0:
+        raise ValueError("the response does not settle")
+    return sign * math.exp(intercept), -1 / slope
+
+
+def filter_step(time, charge_in, step=STEP_SIZE, settle=FILTER_SETTLE):
+    """C1, C2 and R1 of a series R1 and C1 with C2 across them, from the charge into VCTRL after a step.
+
+    C2 takes its charge at once and C1 with R1·C1, so the charge still to come decays from step·C1. A
+    straight fit of its logarithm gives both. The pump's output behind the isolation gate charges a few
+    times faster than C1 and mostly lands in C1. The final charge is the mean over ``settle``, because the
+    pump's dump follower rings by about 1 % after the step.
+    """
+    time, charge_in = measure._trace(time, charge_in)
+    settled = (time >= settle[0]) & (time <= settle[1])
+    if np.count_nonzero(settled) < 2 or time[-1] < settle[1]:
+        raise ValueError("no samples in the settled window")
+    total = float(np.mean(charge_in[settled]))
+    if not total > 0:
+        raise ValueError(f"a step of {step * 1e3:.0f} mV drew {total:.3g} C into VCTRL")
+    early = time < settle[0]
+    remaining, tau = exponential_tail(time[early], charge_in[early], total)
+    c1 = remaining / step
+    c2 = total / step - c1
+    if not (c1 > 0 and c2 > 0):
+        raise ValueError(f"the step does not fit R1 and C1 with C2 across them (C1 {c1:.3g} F, C2 {c2:.3g} F)")
+    return c1, c2, tau / c1
+
+
+# POLE BETWEEN VCTRL AND THE LINE BIAS
+
+def pole_step(corner, band, vlock, name="pole_step"):
+    """The line bias's fine input after a step of VCTRL: (time constant of the pole, its capacitance on
+    VCTRL)."""
+    control = ["set wr_singlescale", "set wr_vecnames", "save i(vvctrl) v(xline.vfine)",
+               f"tran 2p {POLE_STOP:.4e} 0 20p", "let ivctrl = i(vvctrl)", "let vfine = v(xline.vfine)",
+               f"wrdata {name}.txt ivctrl vfine"]
+    params = line_bits(band) | {"vlock": f"{vlock:.4f}", "tstep": f"{STEP_TIME:.4e}", "vstep": f"{STEP_SIZE:.4e}"}
+    text = deck(f"* {name}: the line bias's fine pole at {corner.name}", corner,
+                ["benches/supplies.cir", "benches/line_bias_step.cir"], params, control, hierarchy=(),
+                pseudo_transient=PUMP_SETTLE)
+    (corner.folder / f"{name}.txt").unlink(missing_ok=True)
+    run(name, text, corner.folder)
+    data = waves.read(corner.folder / f"{name}.txt", ["ivctrl", "vfine"], until=POLE_STOP)
+    return pole_figures(data["time"], data["ivctrl"], data["vfine"])
+
+
+def pole_figures(time, current, vfine, step=STEP_SIZE, settled_window=POLE_SETTLED):
+    """The pole's time constant from vfine's rise, and the capacitance from the charge that followed."""
+    after, charges = step_charge(time, current)
+    settled = (after >= settled_window[0] - STEP_TIME) & (after <= settled_window[1] - STEP_TIME)
+    if np.count_nonzero(settled) < 2:
+        raise ValueError("no samples in the settled window")
+    level = np.interp(after + STEP_TIME, time, vfine)
+    final = float(np.mean(level[settled]))
+    before = mean(time, vfine, *DC_WINDOW)
+    if not 0.5 * step < final - before < 1.5 * step:
+        raise ValueError(f"vfine moved {1e3 * (final - before):.2f} mV for a {1e3 * step:.0f} mV step of VCTRL")
+    _, tau = exponential_tail(after, level, final)
+    return tau, float(np.mean(charges[settled])) / step
+
+
+# SAMPLER OFFSET
+
+OFFSET_ERRORS_PS = tuple(range(-20, 21))
+
+
+def sampler_offset(corner, band, vlock, n=N, errors_ps=OFFSET_ERRORS_PS, name="sampler"):
+    """EARLY's offset o_s with SWAP = 0 (EARLY reads early while the error is under -o_s), from EARLY read
+    once a reference period over errors one period each."""
+    errors = np.concatenate(([errors_ps[0] * PS] * PD_LEAD, np.array(errors_ps) * PS))
+    ring = ring_edges(errors, n, PD_START)
+    stop = ring["edges"][-1] + 0.8 * T_REF
+    clocks = corner.folder / f"{name}_clocks.cir"
+    clock_file(clocks, ring, ring_shape(corner), [], stop, corner.vdd)
+    control = ["set wr_singlescale", "set wr_vecnames",
+               "save v(early_p) v(early_n) v(clkin_p) v(clkin_n)",
+               f"tran 2p {stop:.4e} 0 5p",
+               "let early = v(early_p) - v(early_n)",
+               "let clkin = v(clkin_p) - v(clkin_n)",
+               f"wrdata {name}.txt early clkin"]
+    params = line_bits(band) | {"vlock": f"{vlock:.4f}", "tstart": f"{PD_START:.4e}", "n8": int(n == 8), "cal": 1}
+    text = deck(f"* {name}: EARLY's flip point at {corner.name}", corner,
+                ["benches/supplies.cir", "benches/cml_stand_ins.sp", "benches/pd_transfer.cir", str(clocks.resolve())],
+                params, control, hierarchy=(), pseudo_transient=PD_SETTLE, careful=True)
+    run(name, text, corner.folder)
+    data = waves.read(corner.folder / f"{name}.txt", ["early", "clkin"], until=stop)
+    edges = ring["edges"]
+    check_edges(data["time"], data["clkin"], edges)
+    early = np.interp(edges[PD_LEAD:] + 0.4 * T_REF, data["time"], data["early"]) > 0
+    print(f"{name}: EARLY from {errors_ps[0]:+d} to {errors_ps[-1]:+d} ps: "
+          + "".join(str(int(bit)) for bit in early), flush=True)
+    return flip_offset(np.array(errors_ps) * PS, early)
+
+
+def flip_offset(errors, early):
+    """o_s from EARLY at increasing errors: EARLY must read early up to one error and late from the next,
+    and the flip point is taken halfway between them."""
+    errors, early = np.asarray(errors, dtype=float), np.asarray(early, dtype=bool)
+    if errors.shape != early.shape or len(errors) < 2 or np.any(np.diff(errors) <= 0):
+        raise ValueError("EARLY needs increasing errors, one bit each")
+    flips = np.flatnonzero(early[:-1] != early[1:])
+    if len(flips) != 1 or not early[0] or early[-1]:
+        raise ValueError("EARLY does not go from early to late exactly once over the errors")
+    k = flips[0]
+    return -(errors[k] + errors[k + 1]) / 2
+
+
+# WAKE FROM STANDBY
+
+WAKE = 3.75e-9
+WAKE_STOP = WAKE + 50e-9
+WAKE_SETTLED = 10e-9
+WAKE_SETTLE = "150n"
+
+
+def wake(corner, band, vlock, name="wake"):
+    """The ring's period less its settled period over the time since line_on rose: (times, offsets)."""
+    release = FIRST_CLKIN + math.ceil((WAKE - FIRST_CLKIN) / T_REF) * T_REF + 60e-12
+    control = ["set wr_singlescale", "set wr_vecnames", "save v(clkout_p) v(clkout_n)",
+               f"tran 2p {WAKE_STOP:.4e} 0 4p",
+               "let clkout = v(clkout_p) - v(clkout_n)",
+               f"wrdata {name}.txt clkout"]
+    params = line_bits(band) | {"vctrl": f"{vlock:.4f}", "twake": f"{WAKE:.4e}", "trelease": f"{release:.4e}"}
+    text = deck(f"* {name}: the line's wake from standby at {corner.name}", corner,
+                ["benches/supplies.cir", "benches/cml_stand_ins.sp", "benches/wake.cir"], params, control,
+                pseudo_transient=WAKE_SETTLE)
+    run(name, text, corner.folder)
+    data = waves.read(corner.folder / f"{name}.txt", ["clkout"], until=WAKE_STOP)
+    rises = measure.crossings(data["time"], data["clkout"], "rise", hysteresis=0.05)
+    return wake_offsets(rises[rises > release], WAKE, WAKE_STOP - WAKE_SETTLED)
+
+
+FIRST_CLKIN = 0.5e-9 + 12.5e-12
+
+
+def wake_offsets(rises, woken, settled_from):
+    """Each ring period less the mean period after settled_from, at the period's middle counted from woken."""
+    rises = measure._edges(rises, "ring edges")
+    late = rises[rises >= settled_from]
+    if len(late) < 5:
+        raise ValueError(f"{len(late)} ring edges after {settled_from * 1e9:.1f} ns, fewer than 5")
+    settled = (late[-1] - late[0]) / (len(late) - 1)
+    periods = np.diff(rises)
+    if np.any(periods > 3 * settled):
+        raise ValueError("the ring stops for more than two periods after it woke")
+    return (rises[:-1] + rises[1:]) / 2 - woken, periods - settled
+
+
+# INJECTION RESIDUAL
+
+def residual(corner, band, vstart, slope):
+    """r at this corner by the inject bench's own runs, from VCTRL vstart that the line sweep gives for the
+    output period, so that no band search is run. The free-running ring of the inject deck carries
+    other loads than the line deck's, so a regula falsi about vstart (slope: the line's dT/dV) finds the
+    VCTRL at which it runs at the output period first."""
+    from . import inject
+
+    trials = {}
+
+    def period_at(level):
+        key = round(level, 4)
+        if key not in trials:
+            trials[key] = inject.free_period(corner, band, key, f"free{len(trials)}")
+        return trials[key]
+
+    first = period_at(vstart)
+    span = max(0.05, 1.5 * abs((first - inject.T_OUT) / slope))
+    vctrl, period = inject.find_vctrl(period_at, inject.T_OUT, start=vstart, low=vstart - span, high=vstart + span)
+    if abs(period - inject.T_OUT) > inject.PERIOD_TOLERANCE:
+        raise ValueError(f"the free-running period is {period * 1e12:.3f} ps at {vctrl:.4f} V, more than "
+                         f"{inject.PERIOD_TOLERANCE * 1e12:.1f} ps off {inject.T_OUT * 1e12:.1f} ps")
+    print(f"injection: band {band} runs free at {period * 1e12:.3f} ps at {vctrl:.4f} V", flush=True)
+    data = inject.injected_run(corner, band, vctrl)
+    reference = inject.reference_edges(data)
+    rises = measure.crossings(data["time"], data["clkout"], "rise")
+    falls = measure.crossings(data["time"], data["clkout"], "fall")
+    return inject.ring_residual(reference, rises, falls)
+
+
+# MODEL
+
+MODEL_PERIODS = 72
+BANDWIDTH_ENDS = (VCTRL_SLOW, VCTRL_FAST)
+
+
+def lock_voltage(line, band):
+    """VCTRL at which the band's line points put the ring at the output period."""
+    from model.loop import LineCurve
+    points = sorted((vctrl, 1 / frequency) for (code, vctrl), frequency in line.items() if code == band)
+    curve = LineCurve(points)
+    return curve.vctrl_for(1 / F_TARGET), curve.slope(curve.vctrl_for(1 / F_TARGET))
+
+
+def model_trim(params, band):
+    """The TRIM code whose lock point lies nearest zero error, as the trim search leaves it, with that error."""
+    from model.loop import TRIM_CODES, lock_point
+    errors = {}
+    for code in range(TRIM_CODES):
+        try:
+            errors[code] = lock_point(params, band, code).e
+        except ValueError:
+            continue
+    if not errors:
+        raise ValueError("no TRIM code gives the model a lock point")
+    code = min(errors, key=lambda code: abs(errors[code]))
+    return code, errors[code]
+
+
+def model_figures(folder, band, n=N):
+    """Fit the model from the run folder and print its figures at the band of the search."""
+    from model import fit, loop
+
+    params = fit.params_from_run(folder, n)
+    for vctrl in BANDWIDTH_ENDS:
+        value = figure("bandwidth_mhz", lambda: loop.bandwidth_hz(params, band, vctrl) / 1e6)
+        if value is not None:
+            print(f"model bandwidth at {vctrl} V in band {band}: {value:.3f} MHz", flush=True)
+
+    def relock():
+        trim, error = model_trim(params, band)
+        locked = loop.lock_point(params, band, trim)
+        print(f"model at N = {n}: TRIM {trim} locks {error * 1e12:+.2f} ps off zero at VCTRL {locked.v:.4f} V",
+              flush=True)
+        return loop.relock_cycles(params, band, trim, locked.v)
+
+    figure("relock_cycles", relock)
+    try:
+        trim, _ = model_trim(params, band)
+        start = n * params.ring_period(band, params.vfast_v) - T_REF
+        errors = loop.run_lock(params, band, trim, params.vfast_v, start, MODEL_PERIODS).period_errors_s
+        cycles = measure.lock_cycles(errors)
+        if cycles is None:
+            raise ValueError(f"the period error is outside 5 ps after {MODEL_PERIODS} periods")
+        print(f"model at N = {n} from preset codes (band {band}, TRIM {trim}, VCTRL at vfast, start error "
+              f"{start * 1e12:+.1f} ps): lock after {cycles} periods, period error "
+              f"{measure.locked_period_error(errors) * 1e12:.3f} ps (information, no row)", flush=True)
+    except ValueError as failure:
+        print(f"model at N = {n} from preset codes: no lock figure ({failure})", flush=True)
+    return params
+
+
+# ALL RUNS OF THE MODEL
+
+def model_runs(corner, line, band):
+    """Measure every parameter of the model at the corner, write the fit's files into the corner's folder,
+    fit the model and print its figures. A run that fails leaves its file unwritten, and the model
+    unfitted, with the reason printed."""
+    from model import fit
+
+    folder = corner.folder
+    for stale in (fit.PD_TRANSFER, fit.TRIM, fit.WAKE, fit.SCALARS):
+        (folder / stale).unlink(missing_ok=True)
+    vlock, slope = lock_voltage(line, band)
+    print(f"model runs at band {band}, VCTRL {vlock:.4f} V for {1e12 / F_TARGET:.2f} ps on the line", flush=True)
+    scalars, missing = {}, []
+
+    def attempt(what, action):
+        try:
+            return action()
+        except (SimulationError, ValueError, OSError) as failure:
+            print(f"{what} not measured: {failure}", flush=True)
+            missing.append(what)
+            return None
+
+    # DETECTOR AND PUMP
+    pd_columns_ = attempt("detector and pump transfer", lambda: pd_transfer(corner, band, vlock))
+
+    # TRIM, LEAKAGE AND FILTER
+    def pump():
+        currents, extra, middle = pump_dc(corner, vlock)
+        for code in sorted(currents):
+            print(f"pump DC into VCTRL at TRIM {code}: {currents[code] / NA:+.3f} nA", flush=True)
+        bleed, leak = trim_table(currents)
+        fit.write_trim(folder / fit.TRIM, bleed)
+        print(f"trim.csv holds the bleed less the DC at code {TRIM_ZERO}, taken at codes "
+              f"{', '.join(map(str, sorted(currents)))} and linear between them", flush=True)
+        c1, c2, r1 = filter_step(*step_charge(middle["time"], middle["ivctrl"]))
+        print(f"filter with the isolation gate and the pump's output: C1 {c1 * 1e15:.1f} fF, C2 {c2 * 1e15:.1f} fF, "
+              f"R1 {r1:.1f} ohm", flush=True)
+        scalars.update(leak_a=leak, standby_leak_a=extra["standby"], vmid_v=extra["vmid"], vfast_v=extra["vfast"])
+        print(f"standby leakage into VCTRL {extra['standby'] / NA:+.4f} nA, vmid {extra['vmid']:.4f} V, "
+              f"vfast {extra['vfast']:.4f} V", flush=True)
+        return c1, c2, r1
+
+    filter_figures = attempt("trim, leakage and filter", pump)
+    if pd_columns_ is not None and "leak_a" in scalars:
+        errors, charge_low, charge_boost, missed = pd_columns_
+        offset = scalars["leak_a"] * T_REF
+        fit.write_pd_transfer(folder / fit.PD_TRANSFER, errors, charge_low - offset, charge_boost - offset, missed)
+        print(f"pd_transfer.csv holds the detector's charge less {offset / FC:+.3f} fC a period of the pump's own DC",
+              flush=True)
+
+    # POLE
+    def pole():
+        tau, capacitance = pole_step(corner, band, vlock)
+        print(f"line bias pole {tau * 1e9:.3f} ns ({1e-6 / (2 * math.pi * tau):.1f} MHz), "
+              f"{capacitance * 1e15:.1f} fF on VCTRL", flush=True)
+        return tau, capacitance
+
+    pole_figures_ = attempt("line bias pole", pole)
+    if filter_figures and pole_figures_:
+        (c1, c2, r1), (tau, capacitance) = filter_figures, pole_figures_
+        c2_model = c2 + capacitance
+        scalars.update(c1_f=c1, c2_f=c2_model, r1_ohm=r1, pole_s=tau, kick_share=(c1 / (c1 + c2_model)) ** 2)
+        print(f"model filter: C1 {c1 * 1e15:.1f} fF, C2 {c2_model * 1e15:.1f} fF with the line bias's pole "
+              f"capacitor, R1 {r1:.1f} ohm, kick_share {scalars['kick_share']:.4f}", flush=True)
+
+    # SAMPLER
+    offset = attempt("sampler offset", lambda: sampler_offset(corner, band, vlock))
+    if offset is not None:
+        scalars["sampler_offset_ps"] = offset / PS
+        print(f"EARLY's offset o_s {offset / PS:+.2f} ps with SWAP = 0", flush=True)
+
+    # WAKE
+    def woken():
+        times, offsets = wake(corner, band, vlock)
+        fit.write_wake(folder / fit.WAKE, times, offsets)
+        early = offsets[times < 20e-9]
+        print(f"wake: {len(times)} ring periods, offset {offsets[0] / PS:+.2f} ps at first, "
+              f"largest {np.max(np.abs(early)) / PS:.2f} ps in the first 20 ns, {offsets[-1] / PS:+.2f} ps at the end",
+              flush=True)
+
+    attempt("wake", woken)
+
+    # INJECTION RESIDUAL
+    r = attempt("injection residual r", lambda: residual(corner, band, vlock, slope))
+    if r is not None:
+        scalars["r"] = r
+        print(f"injection residual r is {r:+.3f} at band {band}, by the inject bench's measurement", flush=True)
+
+    # MODEL
+    if missing or set(scalars) != set(fit.SCALAR_KEYS):
+        print("bandwidth_mhz and relock_cycles not measured: the model can't be fitted without "
+              + ", ".join(missing or sorted(set(fit.SCALAR_KEYS) - set(scalars))), flush=True)
+        return None
+    fit.write_scalars(folder / fit.SCALARS, scalars)
+    try:
+        return model_figures(folder, band)
+    except ValueError as failure:
+        print(f"bandwidth_mhz and relock_cycles not measured: {failure}", flush=True)
+        return None

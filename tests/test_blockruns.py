@@ -1,0 +1,297 @@
+import math
+
+import numpy as np
+import pytest
+
+from mdllclock import blockruns
+from model import fit, loop
+
+PS, FC = 1e-12, 1e-15
+T_REF = 2.5e-9
+T_OUT = T_REF / 8
+
+
+# BENCH RING
+
+def test_a_locked_ring_runs_at_the_output_period_with_its_own_edge_on_clkin():
+    ring = blockruns.ring_edges(np.zeros(3), start=1e-9)
+    np.testing.assert_allclose(np.diff(ring["rises"]), T_OUT, rtol=0, atol=1e-18)
+    np.testing.assert_allclose(ring["rises"][7::8], ring["edges"], rtol=0, atol=1e-18)
+    np.testing.assert_allclose(ring["edges"], [3.5e-9, 6e-9, 8.5e-9])
+    assert ring["injected"].all()
+
+
+def test_a_late_ring_puts_its_own_edge_after_clkin_and_a_fast_one_before():
+    ring = blockruns.ring_edges(np.array([20 * PS, -40 * PS]), start=1e-9)
+    np.testing.assert_allclose(ring["rises"][7::8] - ring["edges"], [20 * PS, -40 * PS], atol=1e-18)
+    # The first period's ring is 20 ps slow over eight periods.
+    assert np.diff(ring["rises"][:8]).mean() == pytest.approx((T_REF + 20 * PS) / 8)
+    # The injected edge restarts the ring from CLKIN, not from its own late edge.
+    assert ring["falls"][8] == pytest.approx(ring["edges"][0] + (T_REF - 40 * PS) / 16)
+
+
+def test_a_ring_past_the_capture_range_misses_and_runs_on_from_its_own_edge():
+    ring = blockruns.ring_edges(np.array([300 * PS, 300 * PS, 0.0]), start=1e-9)
+    assert list(ring["injected"]) == [False, False, True]
+    # After a miss the next period starts from the ring's own edge, so a steady error keeps Tref/N.
+    np.testing.assert_allclose(np.diff(ring["rises"][8:16]), T_OUT, atol=1e-18)
+    assert ring["sel_rise"][0] > ring["edges"][0]
+
+
+def test_sel_and_div_n_follow_the_ring():
+    ring = blockruns.ring_edges(np.zeros(2), start=1e-9)
+    np.testing.assert_allclose(ring["sel_rise"], ring["edges"] - T_OUT / 2 + 30 * PS)
+    np.testing.assert_allclose(ring["sel_fall"], ring["edges"] + 63.75 * PS)
+    np.testing.assert_allclose(ring["div_rise"], ring["edges"] + T_OUT / 2 + 30 * PS)
+
+
+@pytest.mark.parametrize("errors", [[], [math.nan], [-3e-9]])
+def test_a_bad_error_list_fails(errors):
+    with pytest.raises(ValueError):
+        blockruns.ring_edges(np.array(errors))
+
+
+# PWL CLOCKS
+
+def test_edges_must_alternate_from_the_initial_level():
+    np.testing.assert_allclose(blockruns.toggles([1.0, 3.0], [2.0], 0), [1.0, 2.0, 3.0])
+    np.testing.assert_allclose(blockruns.toggles([2.0], [1.0], 1), [1.0, 2.0])
+    with pytest.raises(ValueError, match="alternate"):
+        blockruns.toggles([1.0, 2.0], [3.0], 0)
+    with pytest.raises(ValueError, match="alternate"):
+        blockruns.toggles([1.0], [2.0], 1)
+
+
+def test_a_smoothed_edge_is_a_ramp_of_the_window_centred_on_the_edge():
+    times, levels = blockruns.smoothed([1e-9, 2e-9], 0, 100 * PS, 3e-9)
+    level = lambda t: np.interp(t, times, levels)
+    assert level(0.9e-9) == 0 and level(0.95e-9) == pytest.approx(0) and level(1e-9) == pytest.approx(0.5)
+    assert level(1.05e-9) == pytest.approx(1) and level(1.5e-9) == 1 and level(2.025e-9) == pytest.approx(0.25)
+    # A high level first gives the mirror image.
+    times, levels = blockruns.smoothed([1e-9], 1, 100 * PS, 3e-9)
+    assert np.interp(0.5e-9, times, levels) == 1 and levels[-1] == 0
+
+
+def test_a_pulse_shorter_than_the_window_peaks_under_full_swing():
+    times, levels = blockruns.smoothed([1e-9, 1.04e-9], 0, 100 * PS, 2e-9)
+    assert levels.max() == pytest.approx(0.4)
+
+
+def test_a_pwl_source_maps_levels_between_its_values():
+    text = blockruns.pwl_source("Vx", "a", "b", [0.0, 1e-9], [0.0, 1.0], -0.3, 0.0)
+    assert text.startswith("Vx a b pwl(") and text.endswith(")")
+    assert "0.000000e+00 -0.300000 1.000000e-09 0.000000" in text
+
+
+# DETECTOR TRANSFER
+
+def test_schedule_measures_each_error_with_boost_low_then_high():
+    errors, boost, measured = blockruns.pd_schedule((-10, 0, 150))
+    assert [(error / PS, high) for _, error, high in measured] == [
+        (-10, False), (0, False), (150, False), (-10, True), (0, True), (150, True)]
+    for period, error, high in measured:
+        assert errors[period] == error and boost[period] == high
+    # 150 ps can be missed, so it is measured in its second period.
+    index = measured[2][0]
+    assert errors[index - 1] == errors[index] and errors[index - 2] != errors[index]
+    assert boost.sum() == blockruns.PD_BETWEEN + 4
+
+
+def test_charge_integrates_over_the_window_with_interpolated_ends():
+    time = np.linspace(0, 10e-9, 1001)
+    assert blockruns.charge(time, np.full_like(time, 2e-6), 1.005e-9, 3.005e-9) == pytest.approx(4e-15)
+    assert blockruns.charge(time, time * 1e3, 0, 2e-9) == pytest.approx(2e-15)
+    with pytest.raises(ValueError):
+        blockruns.charge(time, time, 5e-9, 11e-9)
+
+
+def test_windows_are_centred_between_clkin_and_the_ring():
+    windows = blockruns.pd_windows(np.array([10e-9, 20e-9]), np.array([-1e-9, 0.4e-9]))
+    np.testing.assert_allclose(windows, [[8.25e-9, 10.75e-9], [18.95e-9, 21.45e-9]])
+
+
+def synthetic_run(schedule_errors, charges, missed_periods=(), shift=0.0):
+    """Data of a detector run: CLKIN's edges, a 100 ps current pulse after each own edge carrying
+    the period's charge, and MISSED high through the given periods."""
+    ring = blockruns.ring_edges(np.asarray(schedule_errors), start=1e-9)
+    time = np.arange(0, ring["edges"][-1] + 2e-9, 1e-12)
+    clkin = np.where(((time - 1e-9) % T_REF) < T_REF / 2, 0.3, -0.3)
+    clkin[time < 1e-9] = -0.3
+    current = np.zeros_like(time)
+    missed = np.full_like(time, -0.3)
+    for period, (edge, error, q) in enumerate(zip(ring["edges"], schedule_errors, charges)):
+        start = edge + max(error, 0.0) + shift
+        current[(time >= start) & (time < start + 100 * PS)] += q / (100 * PS)
+        if period in missed_periods:
+            missed[(time > edge) & (time < edge + T_REF)] = 0.3
+    return {"time": time, "clkin": clkin, "ivctrl": current, "missed": missed}, ring
+
+
+def test_detector_table_gives_each_period_its_own_charge_and_missed():
+    errors = [-500 * PS, 20 * PS, 300 * PS]
+    charges = [-200 * FC, 8 * FC, 120 * FC]
+    data, ring = synthetic_run(errors, charges, missed_periods=(2,))
+    schedule = [(k, e, False) for k, e in enumerate(errors)]
+    rows = blockruns.pd_table(data, schedule, ring["edges"])
+    np.testing.assert_allclose([row[1] for row in rows], charges, rtol=0.015)
+    assert [row[3] for row in rows] == [False, False, True]
+
+
+def test_detector_table_fails_on_a_missing_clkin_edge():
+    data, ring = synthetic_run([0.0, 0.0, 0.0], [0.0] * 3)
+    data["clkin"][data["time"] > ring["edges"][1] - 0.5e-9] = -0.3
+    with pytest.raises(ValueError, match="rising edges"):
+        blockruns.pd_table(data, [(0, 0.0, False)], ring["edges"])
+
+
+def test_columns_pair_the_boost_states_in_error_order():
+    rows = [(10 * PS, 4 * FC, False, False), (-10 * PS, -4 * FC, False, False),
+            (-10 * PS, -9 * FC, True, False), (10 * PS, 4.5 * FC, True, True)]
+    errors, low, high, missed = blockruns.pd_columns(rows)
+    np.testing.assert_allclose(errors, [-10 * PS, 10 * PS])
+    np.testing.assert_allclose(low, [-4 * FC, 4 * FC])
+    np.testing.assert_allclose(high, [-9 * FC, 4.5 * FC])
+    assert list(missed) == [False, True]
+    with pytest.raises(ValueError, match="boost"):
+        blockruns.pd_columns(rows[:3])
+
+
+# TRIM AND LEAKAGE
+
+def test_trim_table_interpolates_the_bleed_about_the_middle_code():
+    currents = {0: -4.0e-6, 16: -2.1e-6, 32: -0.1e-6, 48: 1.9e-6, 63: 3.9e-6}
+    bleed, leak = blockruns.trim_table(currents)
+    assert leak == pytest.approx(-0.1e-6)
+    assert bleed[32] == 0 and bleed[0] == pytest.approx(-3.9e-6) and bleed[63] == pytest.approx(4.0e-6)
+    assert bleed[8] == pytest.approx((-3.9e-6 - 2.0e-6) / 2)
+    assert len(bleed) == 64
+
+
+def test_trim_table_fails_on_a_reversed_or_incomplete_sweep():
+    with pytest.raises(ValueError, match="rise"):
+        blockruns.trim_table({0: 4e-6, 32: 0.0, 63: -4e-6})
+    with pytest.raises(ValueError, match="codes"):
+        blockruns.trim_table({0: -4e-6, 63: 4e-6})
+
+
+# FILTER AND POLE
+
+def held_step(c1, c2, r1, dc=-80e-9, step=10e-3, edge=2e-12):
+    """The current of a source holding R1 and C1 with C2 across them, stepped by ``step`` at 30 ns, in
+    ngspice's sign (into the source), with a DC load."""
+    time = np.concatenate((np.linspace(0, 30e-9, 3001), 30e-9 + np.linspace(0, edge, 21)[1:],
+                           30e-9 + edge + np.linspace(0, 6e-9, 6001)[1:]))
+    into = np.zeros_like(time)
+    ramp = (time > 30e-9) & (time <= 30e-9 + edge)
+    into[ramp] = c2 * step / edge
+    after = time > 30e-9
+    into[after] += step / r1 * np.exp(-(time[after] - 30e-9) / (r1 * c1))
+    return time, -(into - dc)
+
+
+def test_filter_step_gives_r1_c1_and_c2():
+    time, current = held_step(0.45e-12, 0.1e-12, 500.0)
+    c1, c2, r1 = blockruns.filter_step(*blockruns.step_charge(time, current))
+    assert c1 == pytest.approx(0.45e-12, rel=0.02)
+    assert c2 == pytest.approx(0.1e-12, rel=0.05)
+    assert r1 == pytest.approx(500.0, rel=0.02)
+    # C1 and C2 swapped in size are told apart.
+    time, current = held_step(0.1e-12, 0.45e-12, 500.0)
+    c1, c2, _ = blockruns.filter_step(*blockruns.step_charge(time, current))
+    assert c1 == pytest.approx(0.1e-12, rel=0.03) and c2 == pytest.approx(0.45e-12, rel=0.02)
+
+
+def test_filter_step_fails_on_a_current_of_the_wrong_sign():
+    time, current = held_step(0.45e-12, 0.1e-12, 500.0)
+    with pytest.raises(ValueError):
+        blockruns.filter_step(*blockruns.step_charge(time, -current))
+
+
+def test_exponential_tail_of_a_known_decay():
+    time = np.linspace(0, 5e-9, 501)
+    amplitude, tau = blockruns.exponential_tail(time, 3.0 - 2.0 * np.exp(-time / 0.8e-9), 3.0)
+    assert amplitude == pytest.approx(2.0, rel=1e-6) and tau == pytest.approx(0.8e-9, rel=1e-6)
+    with pytest.raises(ValueError, match="move"):
+        blockruns.exponential_tail(time, np.full_like(time, 3.0), 3.0)
+
+
+def test_pole_figures_of_a_known_rc():
+    rp, cp, step = 11e3, 0.3e-12, 10e-3
+    time = np.concatenate((np.linspace(0, 30e-9, 301), 30e-9 + np.linspace(0, 30e-9, 30001)[1:]))
+    after = np.clip(time - 30e-9, 0, None)
+    vfine = 1.35 + step * (1 - np.exp(-after / (rp * cp)))
+    current = -(step / rp) * np.exp(-after / (rp * cp)) * (time > 30e-9)
+    tau, capacitance = blockruns.pole_figures(time, current, vfine)
+    assert tau == pytest.approx(rp * cp, rel=0.01)
+    assert capacitance == pytest.approx(cp, rel=0.01)
+    with pytest.raises(ValueError, match="vfine moved"):
+        blockruns.pole_figures(time, current, np.full_like(time, 1.35))
+
+
+# SAMPLER
+
+def test_flip_offset_sign_follows_the_flip_point():
+    errors = np.arange(-10, 11) * PS
+    assert blockruns.flip_offset(errors, errors < -3.5 * PS) == pytest.approx(3.5 * PS)
+    assert blockruns.flip_offset(errors, errors < 4.5 * PS) == pytest.approx(-4.5 * PS)
+
+
+@pytest.mark.parametrize("bits", [[1, 0, 1, 0], [1, 1, 1, 1], [0, 0, 1, 1]])
+def test_flip_offset_needs_exactly_one_flip_from_early_to_late(bits):
+    with pytest.raises(ValueError, match="exactly once"):
+        blockruns.flip_offset(np.arange(4) * PS, np.array(bits, dtype=bool))
+
+
+# WAKE
+
+def test_wake_offsets_against_the_settled_period():
+    periods = T_OUT + 30 * PS * np.exp(-np.arange(200) / 20)
+    rises = 5e-9 + np.concatenate(([0.0], np.cumsum(periods)))
+    times, offsets = blockruns.wake_offsets(rises, 4e-9, rises[-1] - 10e-9)
+    assert offsets[0] == pytest.approx(30 * PS, abs=0.01 * PS)
+    assert times[0] == pytest.approx(1e-9 + periods[0] / 2)
+    assert abs(offsets[-1]) < 0.01 * PS
+    assert np.all(np.diff(times) > 0)
+
+
+def test_wake_fails_when_the_ring_stops_or_ends_early():
+    rises = 5e-9 + T_OUT * np.arange(100)
+    stopped = np.concatenate((rises[:10], rises[30:]))
+    with pytest.raises(ValueError, match="stops"):
+        blockruns.wake_offsets(stopped, 4e-9, stopped[-1] - 5e-9)
+    with pytest.raises(ValueError, match="fewer than 5"):
+        blockruns.wake_offsets(rises, 4e-9, rises[-1] - 0.5e-9)
+
+
+# MODEL
+
+def test_lock_voltage_from_the_band_points():
+    line = {(13, v): 3.0e9 * (1 + 0.1 * (v - 0.8)) for v in (0.8, 1.3, 1.8)}
+    line |= {(12, v): 2.9e9 for v in (0.8, 1.8)}
+    vctrl, slope = blockruns.lock_voltage(line, 13)
+    assert vctrl == pytest.approx(0.8 + (3.2 / 3.0 - 1) / 0.1, abs=2e-3)
+    assert slope < 0
+
+
+def test_model_trim_picks_the_code_nearest_zero_error():
+    params = loop.Params.from_json("model/typical.json")
+    code, error = blockruns.model_trim(params, 13)
+    for other in (code - 1, code + 1):
+        assert abs(loop.lock_point(params, 13, other).e) >= abs(error)
+
+
+def test_model_figures_print_both_bandwidths_and_the_relock(tmp_path, capsys):
+    from tests.test_model_fit import write_run
+    folder = write_run(tmp_path / "tt_27C")
+    # The made-up line reaches 3.2 GHz in band 22.
+    params = blockruns.model_figures(folder, 22)
+    printed = capsys.readouterr().out
+    assert printed.count("bandwidth_mhz = ") == 2 and "relock_cycles = " in printed
+    assert "lock after" in printed
+    assert params.r == fit.R_TYPED
+    # Band 13 of that line never reaches 3.2 GHz, so the relock can't be had.
+    blockruns.model_figures(folder, 13)
+    assert "relock_cycles not measured" in capsys.readouterr().out
+    (folder / fit.SCALARS).unlink()
+    with pytest.raises(fit.FitError, match="missing"):
+        blockruns.model_figures(folder, 22)
