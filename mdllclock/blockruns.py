@@ -104,76 +104,90 @@ def smoothed(changes, initial, width, until):
 
 
 def pwl_source(name, plus, minus, times, levels, low, high):
-    """A PWL voltage source between low and high for levels 0 to 1, in continuation lines."""
+    """A behavioural source that follows PWL corners between low and high for levels 0 to 1.
+
+    A PWL voltage source would put a breakpoint on every corner, which cost about 40 % of the detector
+    run's time points. The behavioural source's corners fall between time points instead.
+    """
     values = low + (high - low) * np.asarray(levels)
-    pairs = [f"{t:.6e} {v:.6f}" for t, v in zip(times, values)]
-    lines = [f"{name} {plus} {minus} pwl("]
+    pairs = [f"{t:.6e}, {v:.6f}" for t, v in zip(times, values)]
+    lines = [f"{name} {plus} {minus} v = pwl(time,"]
     for index in range(0, len(pairs), 6):
-        lines.append("+ " + " ".join(pairs[index:index + 6]))
-    lines[-1] += ")"
+        lines.append("+ " + ", ".join(pairs[index:index + 6]) + ("," if index + 6 < len(pairs) else ")"))
     return "\n".join(lines)
 
 
-
-def clock_file(path, ring, shape, boost_rises, until, vdd):
-    """Write the bench's CLKOUT, SEL, DIV_N and boost_on sources for the edges of ``ring_edges``, with the
-    ring's levels and edge (``shape``: high and low under VCC, 0 to 100 % edge).
+def clock_file(path, ring, shape, controls, until, vdd):
+    """Write the bench's CLKOUT, SEL and DIV_N sources for the edges of ``ring_edges``, with the ring's levels
+    and edge (``shape``: high and low under VCC, 0 to 100 % edge), and a source for each logic control.
 
     CLKOUT, SEL and DIV_N are high until the clocks start, as in standby, and SEL falls after the first
-    CLKIN edge. boost_on steps up in 100 ps at each time of boost_rises and down at the next.
+    CLKIN edge. ``controls`` maps a control (boost, cal) to the times at which it toggles from low, each
+    a 100 ps step into the 500 ohm that the body puts behind its source.
     """
     high, low, edge = shape
     start = ring["edges"][0] - T_REF
     out = toggles(ring["rises"], ring["falls"], 1)
     sel = toggles(ring["sel_rise"], np.concatenate(([start + SEL_RELEASE], ring["sel_fall"])), 1)
     div = toggles(ring["div_rise"], ring["div_fall"], 1)
-    lines = ["* BENCH RING, SELECT AND BOOST",
-             pwl_source("Voutp", "outp_src", "vcc", *smoothed(out, 1, edge, until), -low, -high),
-             pwl_source("Voutn", "outn_src", "vcc", *smoothed(out, 1, edge, until), -high, -low)]
+    lines = ["* BENCH RING, SELECT AND LOGIC CONTROLS",
+             pwl_source("Boutp", "outp_src", "vcc", *smoothed(out, 1, edge, until), -low, -high),
+             pwl_source("Boutn", "outn_src", "vcc", *smoothed(out, 1, edge, until), -high, -low)]
     for name, changes in (("sel", sel), ("div", div)):
         corners = smoothed(changes, 1, SELECT_EDGE, until)
-        lines += [pwl_source(f"V{name}p", f"{name}p_src", "vcc", *corners, -0.3, 0.0),
-                  pwl_source(f"V{name}n", f"{name}n_src", "vcc", *corners, 0.0, -0.3)]
-    boost = np.asarray(boost_rises, dtype=float)
-    times, levels = [0.0], [0.0]
-    for index, time in enumerate(boost):
-        times += [time, time + 100e-12]
-        levels += [index % 2, 1 - index % 2]
-    times.append(until)
-    levels.append(levels[-1])
-    lines.append(pwl_source("Vboost", "boost_src", "0", times, levels, 0.0, vdd))
+        lines += [pwl_source(f"B{name}p", f"{name}p_src", "vcc", *corners, -0.3, 0.0),
+                  pwl_source(f"B{name}n", f"{name}n_src", "vcc", *corners, 0.0, -0.3)]
+    for name, steps in controls.items():
+        times, levels = [0.0], [0.0]
+        for index, time in enumerate(np.sort(np.asarray(steps, dtype=float))):
+            times += [time, time + 100e-12]
+            levels += [index % 2, 1 - index % 2]
+        times.append(until)
+        levels.append(levels[-1])
+        lines.append(pwl_source(f"B{name}", f"{name}_src", "0", times, levels, 0.0, vdd))
     path.write_text("\n".join(lines) + "\n")
 
 
 # DETECTOR AND PUMP TRANSFER
 
-PD_ERRORS_PS = (-1000, -700, -500, -300, -200, -150, -100, -70, -40, -20, -10, -5, 0, 5, 10, 20, 40, 70, 100,
-                115, 130, 150, 200, 300, 500, 700, 1000)
-# An error takes one period, its charge measured in it, since the detector and pump start every period
-# afresh. From REPEAT_FROM on, where the injection can be missed, it takes two and the second is
-# measured, because MISSED's UP acts in the period after a missed one.
-REPEAT_FROM = 100e-12
+PD_ERRORS_PS = (-1000, -400, -150, -100, -70, -40, -20, -10, -5, 0, 5, 10, 20, 40, 70, 100, 250, 1000)
+# Each error takes two periods and the second is measured. In a single period the charge still carried
+# 1 to 5 fC of the error before it at tt_27C, and MISSED's UP acts in the period after a missed one.
+# EARLY is read in a last pass with cal_on set and boost_on low, one period an error, because EARLY
+# is decided at CLKIN's edge alone. It flipped between -13 and -10 ps at tt_27C, near the detector's
+# zero, so the pass is dense there.
+OFFSET_ERRORS_PS = (-34, -28, -24, -21, -18, -15, -13, -11, -9, -6, 0, 8)
 PD_LEAD = 2       # extra periods at the first error once the clocks start
-PD_BETWEEN = 4    # periods at zero error between the passes, in which boost_on rises
+PD_BETWEEN = 3    # periods at zero error before each later pass, in which the controls change
 PD_START = 1e-9
 PD_SETTLE = "600n"
 PD_STEP = "5p"
+PD_OPTIONS = ()
+PASSES = ((False, False), (True, False), (False, True))   # boost_on, cal_on
 
 
-def pd_schedule(errors_ps=PD_ERRORS_PS):
-    """Per reference period the error and whether boost_on is set, and the periods measured as
-    (period, error, boost), over the errors with boost_on low and then high."""
-    errors, boost, measured = [], [], []
-    for high in (False, True):
-        if high:
+def pd_schedule(errors_ps=PD_ERRORS_PS, offset_errors_ps=OFFSET_ERRORS_PS):
+    """The errors of the detector run, one a reference period, and the periods measured.
+
+    Returns (errors, controls, measured): controls maps boost and cal to the periods in which each
+    changes, and measured lists (period, error, boost, cal) over the errors with boost_on low, then high,
+    then over the offset errors with cal_on set.
+    """
+    errors, measured, changes = [], [], {"boost": [], "cal": []}
+    state = {"boost": False, "cal": False}
+    for index, (boost, cal) in enumerate(PASSES):
+        if index:
+            for name, level in (("boost", boost), ("cal", cal)):
+                if state[name] != level:
+                    changes[name].append(len(errors))
+                    state[name] = level
             errors += [0.0] * PD_BETWEEN
-            boost += [True] * PD_BETWEEN
-        for index, error_ps in enumerate(errors_ps):
-            count = (2 if error_ps * PS >= REPEAT_FROM else 1) + (PD_LEAD if index == 0 and not high else 0)
-            errors += [error_ps * PS] * count
-            boost += [high] * count
-            measured.append((len(errors) - 1, error_ps * PS, high))
-    return np.array(errors), np.array(boost), measured
+        else:
+            errors += [errors_ps[0] * PS] * PD_LEAD
+        for error_ps in (offset_errors_ps if cal else errors_ps):
+            errors += [error_ps * PS] * (1 if cal else 2)
+            measured.append((len(errors) - 1, error_ps * PS, boost, cal))
+    return np.array(errors), changes, measured
 
 
 def check_edges(time, clkin, edges, tolerance=5e-12):
@@ -203,60 +217,83 @@ def pd_windows(edges, errors):
 
 
 def pd_table(data, schedule, edges):
-    """The charge into VCTRL and MISSED at each measured period, as rows of (error, charge, boost, missed).
-    CLKIN's rising edges in the data must match the schedule's."""
+    """The charge into VCTRL, the detector's MISSED and EARLY at each measured period, as rows of (error,
+    charge, boost, cal, MISSED, EARLY). CLKIN's rising edges in the data must match the schedule's."""
     time = data["time"]
     check_edges(time, data["clkin"], edges)
-    errors = np.array([error for _, error, _ in schedule])
-    windows = pd_windows(edges[[period for period, _, _ in schedule]], errors)
+    errors = np.array([row[1] for row in schedule])
+    windows = pd_windows(edges[[row[0] for row in schedule]], errors)
     rows = []
-    for (period, error, boost), (t0, t1) in zip(schedule, windows):
-        flag = np.interp(edges[period] + 0.4 * T_REF, time, data["missed"]) > 0
-        rows.append((error, charge(time, data["ivctrl"], t0, t1), boost, bool(flag)))
+    for (period, error, boost, cal), (t0, t1) in zip(schedule, windows):
+        late = edges[period] + 0.4 * T_REF
+        rows.append((error, charge(time, data["ivctrl"], t0, t1), boost, cal,
+                     bool(np.interp(late, time, data["missed"]) > 0), bool(np.interp(late, time, data["early"]) > 0)))
     return rows
 
 
-def pd_columns(rows):
-    """(errors, charge, charge with boost, missed) from pd_table's rows; each error needs both boost
-    states, and MISSED counts as set where either pass set it."""
-    low = {error: (net, missed) for error, net, boost, missed in rows if not boost}
-    high = {error: (net, missed) for error, net, boost, missed in rows if boost}
+def pd_columns(rows, injected):
+    """(errors, charge, charge with boost, missed) from the rows of pd_table with cal_on low, and the bench
+    ring's injection of each row; each error needs both boost states.
+
+    missed follows the ring, which is injected while SEL rises before CLKIN, and not the detector's
+    MISSED, since the model's missed period is one in which the ring is not retimed. The detector's
+    own MISSED is in the charge.
+    """
+    low = {row[0]: (row, hit) for row, hit in zip(rows, injected) if not row[2] and not row[3]}
+    high = {row[0]: (row, hit) for row, hit in zip(rows, injected) if row[2] and not row[3]}
     if set(low) != set(high) or not low:
         raise ValueError("every error needs a period with boost_on low and one with it high")
     errors = np.array(sorted(low))
-    return (errors, np.array([low[e][0] for e in errors]), np.array([high[e][0] for e in errors]),
-            np.array([low[e][1] or high[e][1] for e in errors]))
+    if any(low[e][1] != high[e][1] for e in errors):
+        raise ValueError("the bench ring is injected at an error in one pass and not in the other")
+    return (errors, np.array([low[e][0][1] for e in errors]), np.array([high[e][0][1] for e in errors]),
+            np.array([not low[e][1] for e in errors]))
 
 
-def pd_transfer(corner, band, vlock, n=N, errors_ps=PD_ERRORS_PS, name="pd_transfer"):
+def pd_transfer(corner, band, vlock, n=N, errors_ps=PD_ERRORS_PS, offset_errors_ps=OFFSET_ERRORS_PS,
+                name="pd_transfer"):
     """The detector and pump's charge into VCTRL per reference period over the errors, boost_on low and
-    high, from one run in which the bench ring's edges step from one error to the next."""
-    errors, boost, schedule = pd_schedule(errors_ps)
+    high, and EARLY over the offset errors with cal_on set, from one run in which the bench ring's edges
+    step from one error to the next.
+
+    Returns (errors, charge, charge with boost, missed) and the offset pass's (errors, EARLY).
+    """
+    errors, changes, schedule = pd_schedule(errors_ps, offset_errors_ps)
     ring = ring_edges(errors, n, PD_START)
     stop = ring["edges"][-1] + 0.8 * T_REF
-    boost_rises = [ring["edges"][schedule[len(errors_ps) - 1][0]] + 0.72 * T_REF]
+    # Each control changes after the last window of the pass before it has closed.
+    controls = {control: [ring["edges"][period - 1] + 0.72 * T_REF for period in periods]
+                for control, periods in changes.items()}
     clocks = corner.folder / f"{name}_clocks.cir"
-    clock_file(clocks, ring, ring_shape(corner), boost_rises, stop, corner.vdd)
+    clock_file(clocks, ring, ring_shape(corner), controls, stop, corner.vdd)
 
     control = ["set wr_singlescale", "set wr_vecnames",
-               "save i(vhold) v(xpdc.missed_p) v(xpdc.missed_n) v(clkin_p) v(clkin_n)",
+               "save i(vhold) v(xpdc.missed_p) v(xpdc.missed_n) v(early_p) v(early_n) v(clkin_p) v(clkin_n)",
+               *PD_OPTIONS,
                f"tran 2p {stop:.4e} 0 {PD_STEP}",
                "let ivctrl = i(vhold)",
                "let missed = v(xpdc.missed_p) - v(xpdc.missed_n)",
+               "let early = v(early_p) - v(early_n)",
                "let clkin = v(clkin_p) - v(clkin_n)",
-               f"wrdata {name}.txt ivctrl missed clkin"]
-    params = line_bits(band) | {"vlock": f"{vlock:.4f}", "tstart": f"{PD_START:.4e}", "n8": int(n == 8), "cal": 0}
+               f"wrdata {name}.txt ivctrl missed early clkin"]
+    params = line_bits(band) | {"vlock": f"{vlock:.4f}", "tstart": f"{PD_START:.4e}", "n8": int(n == 8)}
     text = deck(f"* {name}: detector and pump transfer at {corner.name}", corner,
                 ["benches/supplies.cir", "benches/cml_stand_ins.sp", "benches/pd_transfer.cir", str(clocks.resolve())],
                 params, control, hierarchy=(), pseudo_transient=PD_SETTLE, careful=True)
+    (corner.folder / f"{name}.txt").unlink(missing_ok=True)
     run(name, text, corner.folder)
-    data = waves.read(corner.folder / f"{name}.txt", ["ivctrl", "missed", "clkin"], until=stop)
+    data = waves.read(corner.folder / f"{name}.txt", ["ivctrl", "missed", "early", "clkin"], until=stop)
     rows = pd_table(data, schedule, ring["edges"])
-    for (period, error, high), (_, net, _, missed) in zip(schedule, rows):
-        rule = "injected" if ring["injected"][period] else "missed"
-        print(f"{name}: error {error * 1e12:+7.1f} ps, boost {int(high)}: {net / FC:+9.3f} fC, "
-              f"MISSED {int(missed)} (bench ring {rule})", flush=True)
-    return pd_columns(rows)
+    for (period, *_), (error, net, boost, cal, missed, early) in zip(schedule, rows):
+        if cal:
+            print(f"{name}: error {error * 1e12:+7.1f} ps, cal_on: EARLY {int(early)}", flush=True)
+        else:
+            rule = "injected" if ring["injected"][period] else "not injected"
+            print(f"{name}: error {error * 1e12:+7.1f} ps, boost {int(boost)}: {net / FC:+9.3f} fC, "
+                  f"detector's MISSED {int(missed)}, bench ring {rule}", flush=True)
+    offset = [(row[0], row[5]) for row in rows if row[3]]
+    injected = [bool(ring["injected"][period]) for period, *_ in schedule]
+    return pd_columns(rows, injected), (np.array([e for e, _ in offset]), np.array([bit for _, bit in offset]))
 
 
 def ring_shape(corner):
@@ -430,38 +467,21 @@ def pole_figures(time, current, vfine, step=STEP_SIZE, settled_window=POLE_SETTL
     return tau, float(np.mean(charges[settled])) / step
 
 
+def loaded_filter(c1, c2, tau, capacitance):
+    """The model's C2 and pole from the filter and the line bias's pole (its time constant with VCTRL held,
+    and the capacitance behind it).
+
+    The charge on VCTRL spreads onto the pole's capacitor within a period or two, so that capacitor
+    belongs in C1 + C2. The pole's own time constant holds only against a held VCTRL. Against the
+    filter's C1 + C2 it is shorter by their share of the whole, and the model's ring control then
+    follows its total charge exactly.
+    """
+    if not all(math.isfinite(value) and value > 0 for value in (c1, c2, tau, capacitance)):
+        raise ValueError("the filter and pole figures must be positive and finite")
+    return c2 + capacitance, tau * (c1 + c2) / (c1 + c2 + capacitance)
+
+
 # SAMPLER OFFSET
-
-OFFSET_ERRORS_PS = tuple(range(-20, 21))
-
-
-def sampler_offset(corner, band, vlock, n=N, errors_ps=OFFSET_ERRORS_PS, name="sampler"):
-    """EARLY's offset o_s with SWAP = 0 (EARLY reads early while the error is under -o_s), from EARLY read
-    once a reference period over errors one period each."""
-    errors = np.concatenate(([errors_ps[0] * PS] * PD_LEAD, np.array(errors_ps) * PS))
-    ring = ring_edges(errors, n, PD_START)
-    stop = ring["edges"][-1] + 0.8 * T_REF
-    clocks = corner.folder / f"{name}_clocks.cir"
-    clock_file(clocks, ring, ring_shape(corner), [], stop, corner.vdd)
-    control = ["set wr_singlescale", "set wr_vecnames",
-               "save v(early_p) v(early_n) v(clkin_p) v(clkin_n)",
-               f"tran 2p {stop:.4e} 0 5p",
-               "let early = v(early_p) - v(early_n)",
-               "let clkin = v(clkin_p) - v(clkin_n)",
-               f"wrdata {name}.txt early clkin"]
-    params = line_bits(band) | {"vlock": f"{vlock:.4f}", "tstart": f"{PD_START:.4e}", "n8": int(n == 8), "cal": 1}
-    text = deck(f"* {name}: EARLY's flip point at {corner.name}", corner,
-                ["benches/supplies.cir", "benches/cml_stand_ins.sp", "benches/pd_transfer.cir", str(clocks.resolve())],
-                params, control, hierarchy=(), pseudo_transient=PD_SETTLE, careful=True)
-    run(name, text, corner.folder)
-    data = waves.read(corner.folder / f"{name}.txt", ["early", "clkin"], until=stop)
-    edges = ring["edges"]
-    check_edges(data["time"], data["clkin"], edges)
-    early = np.interp(edges[PD_LEAD:] + 0.4 * T_REF, data["time"], data["early"]) > 0
-    print(f"{name}: EARLY from {errors_ps[0]:+d} to {errors_ps[-1]:+d} ps: "
-          + "".join(str(int(bit)) for bit in early), flush=True)
-    return flip_offset(np.array(errors_ps) * PS, early)
-
 
 def flip_offset(errors, early):
     """o_s from EARLY at increasing errors: EARLY must read early up to one error and late from the next,
@@ -621,7 +641,11 @@ def model_runs(corner, line, band):
     folder = corner.folder
     for stale in (fit.PD_TRANSFER, fit.TRIM, fit.WAKE, fit.SCALARS):
         (folder / stale).unlink(missing_ok=True)
-    vlock, slope = lock_voltage(line, band)
+    try:
+        vlock, slope = lock_voltage(line, band)
+    except ValueError as failure:
+        print(f"bandwidth_mhz and relock_cycles not measured: no lock voltage in band {band} ({failure})", flush=True)
+        return None
     print(f"model runs at band {band}, VCTRL {vlock:.4f} V for {1e12 / F_TARGET:.2f} ps on the line", flush=True)
     scalars, missing = {}, []
 
@@ -634,7 +658,8 @@ def model_runs(corner, line, band):
             return None
 
     # DETECTOR AND PUMP
-    pd_columns_ = attempt("detector and pump transfer", lambda: pd_transfer(corner, band, vlock))
+    detector = attempt("detector and pump transfer", lambda: pd_transfer(corner, band, vlock))
+    pd_columns_, offset_pass = detector if detector else (None, None)
 
     # TRIM, LEAKAGE AND FILTER
     def pump():
@@ -671,13 +696,14 @@ def model_runs(corner, line, band):
     pole_figures_ = attempt("line bias pole", pole)
     if filter_figures and pole_figures_:
         (c1, c2, r1), (tau, capacitance) = filter_figures, pole_figures_
-        c2_model = c2 + capacitance
-        scalars.update(c1_f=c1, c2_f=c2_model, r1_ohm=r1, pole_s=tau, kick_share=(c1 / (c1 + c2_model)) ** 2)
+        c2_model, pole = loaded_filter(c1, c2, tau, capacitance)
+        scalars.update(c1_f=c1, c2_f=c2_model, r1_ohm=r1, pole_s=pole, kick_share=(c1 / (c1 + c2_model)) ** 2)
         print(f"model filter: C1 {c1 * 1e15:.1f} fF, C2 {c2_model * 1e15:.1f} fF with the line bias's pole "
-              f"capacitor, R1 {r1:.1f} ohm, kick_share {scalars['kick_share']:.4f}", flush=True)
+              f"capacitor, R1 {r1:.1f} ohm, pole {pole * 1e9:.3f} ns as the filter loads it, kick_share "
+              f"{scalars['kick_share']:.4f}", flush=True)
 
     # SAMPLER
-    offset = attempt("sampler offset", lambda: sampler_offset(corner, band, vlock))
+    offset = attempt("sampler offset", lambda: flip_offset(*offset_pass)) if offset_pass else None
     if offset is not None:
         scalars["sampler_offset_ps"] = offset / PS
         print(f"EARLY's offset o_s {offset / PS:+.2f} ps with SWAP = 0", flush=True)
@@ -704,9 +730,12 @@ def model_runs(corner, line, band):
         print("bandwidth_mhz and relock_cycles not measured: the model can't be fitted without "
               + ", ".join(missing or sorted(set(fit.SCALAR_KEYS) - set(scalars))), flush=True)
         return None
-    fit.write_scalars(folder / fit.SCALARS, scalars)
+    fit.write_scalars(folder / fit.SCALARS, {key: float(value) for key, value in scalars.items()})
     try:
-        return model_figures(folder, band)
+        params = model_figures(folder, band)
     except ValueError as failure:
         print(f"bandwidth_mhz and relock_cycles not measured: {failure}", flush=True)
         return None
+    print("model at N = 6 not fitted: the detector transfer, EARLY's offset and r are measured with the "
+          "ring at 3.2 GHz only", flush=True)
+    return params

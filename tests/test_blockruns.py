@@ -78,23 +78,29 @@ def test_a_pulse_shorter_than_the_window_peaks_under_full_swing():
 
 
 def test_a_pwl_source_maps_levels_between_its_values():
-    text = blockruns.pwl_source("Vx", "a", "b", [0.0, 1e-9], [0.0, 1.0], -0.3, 0.0)
-    assert text.startswith("Vx a b pwl(") and text.endswith(")")
-    assert "0.000000e+00 -0.300000 1.000000e-09 0.000000" in text
+    text = blockruns.pwl_source("Bx", "a", "b", np.arange(8) * 1e-9, [0.0, 1.0] * 4, -0.3, 0.0)
+    lines = text.splitlines()
+    assert lines[0] == "Bx a b v = pwl(time," and text.endswith(")")
+    assert lines[1].startswith("+ 0.000000e+00, -0.300000, 1.000000e-09, 0.000000,") and lines[1].endswith(",")
+    assert lines[2] == "+ 6.000000e-09, -0.300000, 7.000000e-09, 0.000000)"
 
 
 # DETECTOR TRANSFER
 
-def test_schedule_measures_each_error_with_boost_low_then_high():
-    errors, boost, measured = blockruns.pd_schedule((-10, 0, 150))
-    assert [(error / PS, high) for _, error, high in measured] == [
-        (-10, False), (0, False), (150, False), (-10, True), (0, True), (150, True)]
-    for period, error, high in measured:
-        assert errors[period] == error and boost[period] == high
-    # 150 ps can be missed, so it is measured in its second period.
-    index = measured[2][0]
-    assert errors[index - 1] == errors[index] and errors[index - 2] != errors[index]
-    assert boost.sum() == blockruns.PD_BETWEEN + 4
+def test_schedule_measures_each_error_with_boost_low_then_high_then_early():
+    errors, changes, measured = blockruns.pd_schedule((-10, 0, 150), (-1, 1))
+    assert [(error / PS, boost, cal) for _, error, boost, cal in measured] == [
+        (-10, False, False), (0, False, False), (150, False, False), (-10, True, False), (0, True, False),
+        (150, True, False), (-1, False, True), (1, False, True)]
+    for period, error, _, _ in measured:
+        assert errors[period] == error
+    # Each error of the transfer is measured in its second period, and EARLY in the first.
+    for period, error, _, cal in measured:
+        assert (errors[period - 1] == error) != cal
+    # boost_on rises before the second pass and falls before the third, as cal_on rises.
+    second, third = measured[3][0], measured[6][0]
+    assert changes["boost"] == [second - 1 - blockruns.PD_BETWEEN, third - blockruns.PD_BETWEEN]
+    assert changes["cal"] == [third - blockruns.PD_BETWEEN]
 
 
 def test_charge_integrates_over_the_window_with_interpolated_ends():
@@ -110,50 +116,58 @@ def test_windows_are_centred_between_clkin_and_the_ring():
     np.testing.assert_allclose(windows, [[8.25e-9, 10.75e-9], [18.95e-9, 21.45e-9]])
 
 
-def synthetic_run(schedule_errors, charges, missed_periods=(), shift=0.0):
+def synthetic_run(schedule_errors, charges, missed_periods=(), early_periods=(), shift=0.0):
     """Data of a detector run: CLKIN's edges, a 100 ps current pulse after each own edge carrying
-    the period's charge, and MISSED high through the given periods."""
+    the period's charge, and MISSED and EARLY high through the given periods."""
     ring = blockruns.ring_edges(np.asarray(schedule_errors), start=1e-9)
     time = np.arange(0, ring["edges"][-1] + 2e-9, 1e-12)
     clkin = np.where(((time - 1e-9) % T_REF) < T_REF / 2, 0.3, -0.3)
     clkin[time < 1e-9] = -0.3
     current = np.zeros_like(time)
     missed = np.full_like(time, -0.3)
+    early = np.full_like(time, -0.3)
     for period, (edge, error, q) in enumerate(zip(ring["edges"], schedule_errors, charges)):
         start = edge + max(error, 0.0) + shift
         current[(time >= start) & (time < start + 100 * PS)] += q / (100 * PS)
-        if period in missed_periods:
-            missed[(time > edge) & (time < edge + T_REF)] = 0.3
-    return {"time": time, "clkin": clkin, "ivctrl": current, "missed": missed}, ring
+        for flags, signal in ((missed_periods, missed), (early_periods, early)):
+            if period in flags:
+                signal[(time > edge) & (time < edge + T_REF)] = 0.3
+    return {"time": time, "clkin": clkin, "ivctrl": current, "missed": missed, "early": early}, ring
 
 
 def test_detector_table_gives_each_period_its_own_charge_and_missed():
     errors = [-500 * PS, 20 * PS, 300 * PS]
     charges = [-200 * FC, 8 * FC, 120 * FC]
-    data, ring = synthetic_run(errors, charges, missed_periods=(2,))
-    schedule = [(k, e, False) for k, e in enumerate(errors)]
+    data, ring = synthetic_run(errors, charges, missed_periods=(2,), early_periods=(0,))
+    schedule = [(k, e, False, False) for k, e in enumerate(errors)]
     rows = blockruns.pd_table(data, schedule, ring["edges"])
     np.testing.assert_allclose([row[1] for row in rows], charges, rtol=0.015)
-    assert [row[3] for row in rows] == [False, False, True]
+    assert [row[4] for row in rows] == [False, False, True]
+    assert [row[5] for row in rows] == [True, False, False]
 
 
 def test_detector_table_fails_on_a_missing_clkin_edge():
     data, ring = synthetic_run([0.0, 0.0, 0.0], [0.0] * 3)
     data["clkin"][data["time"] > ring["edges"][1] - 0.5e-9] = -0.3
     with pytest.raises(ValueError, match="rising edges"):
-        blockruns.pd_table(data, [(0, 0.0, False)], ring["edges"])
+        blockruns.pd_table(data, [(0, 0.0, False, False)], ring["edges"])
 
 
 def test_columns_pair_the_boost_states_in_error_order():
-    rows = [(10 * PS, 4 * FC, False, False), (-10 * PS, -4 * FC, False, False),
-            (-10 * PS, -9 * FC, True, False), (10 * PS, 4.5 * FC, True, True)]
-    errors, low, high, missed = blockruns.pd_columns(rows)
+    rows = [(10 * PS, 4 * FC, False, False, False, False), (-10 * PS, -4 * FC, False, False, False, True),
+            (-10 * PS, -9 * FC, True, False, False, True), (10 * PS, 4.5 * FC, True, False, True, False),
+            (0.0, 1 * FC, False, True, False, True)]
+    injected = [False, True, True, False, True]
+    errors, low, high, missed = blockruns.pd_columns(rows, injected)
     np.testing.assert_allclose(errors, [-10 * PS, 10 * PS])
     np.testing.assert_allclose(low, [-4 * FC, 4 * FC])
     np.testing.assert_allclose(high, [-9 * FC, 4.5 * FC])
+    # missed follows the bench ring, not the detector's MISSED.
     assert list(missed) == [False, True]
     with pytest.raises(ValueError, match="boost"):
-        blockruns.pd_columns(rows[:3])
+        blockruns.pd_columns(rows[:3] + rows[4:], injected[:3] + injected[4:])
+    with pytest.raises(ValueError, match="one pass"):
+        blockruns.pd_columns(rows, [True, True, True, False, True])
 
 
 # TRIM AND LEAKAGE
@@ -226,6 +240,14 @@ def test_pole_figures_of_a_known_rc():
     assert capacitance == pytest.approx(cp, rel=0.01)
     with pytest.raises(ValueError, match="vfine moved"):
         blockruns.pole_figures(time, current, np.full_like(time, 1.35))
+
+
+def test_the_pole_capacitor_joins_c2_and_the_filter_shortens_the_pole():
+    c2, pole = blockruns.loaded_filter(0.45e-12, 0.15e-12, 3.6e-9, 0.3e-12)
+    assert c2 == pytest.approx(0.45e-12)
+    assert pole == pytest.approx(3.6e-9 * 0.6 / 0.9)
+    with pytest.raises(ValueError):
+        blockruns.loaded_filter(0.45e-12, -0.1e-12, 3.6e-9, 0.3e-12)
 
 
 # SAMPLER
