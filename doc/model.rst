@@ -6,9 +6,9 @@ section sets out. ``model/loop.py`` runs it (``Params`` at one corner and
 one N, ``Controls`` for one reference period, ``Loop.step``), and
 ``model/fit.py`` builds ``Params`` from a corner's block-run files. The
 typical sets ``model/typical.json`` (N = 8) and ``model/typical_n6.json``
-(N = 6) are for the logic bench. The model is not yet wired into any bench
-or into the sign-off configuration, and no row of the specification takes
-a figure from it yet.
+(N = 6) are for the logic bench. The blocks bench measures every parameter
+at its corner, fits the model at N = 8 and prints the bandwidth and relock
+rows from it (below).
 
 Equations as implemented
 ------------------------
@@ -115,7 +115,12 @@ Parameters and where they come from
 
 ``model/fit.py`` reads the files below from one corner's blocks run
 folder, and its docstring defines each format. A missing file, a garbled
-line or a missing key raises ``FitError``.
+line or a missing key raises ``FitError``. The blocks bench
+(``mdllclock/blockruns.py``) writes every file from its own runs at the
+corner, after its line sweep, gain sweep and standby run. Every run takes
+the band of the bench's search on the line and the lock voltage, the VCTRL
+at which the band's line points (sweep and gain points) put the ring at
+312.5 ps.
 
 .. list-table::
    :header-rows: 1
@@ -125,21 +130,98 @@ line or a missing key raises ``FitError``.
      - Made by
    * - ``tuning.csv``, ``gain.csv``
      - T(band, v)
-     - the blocks bench's line and gain sweeps (``gain.csv`` is not written
-       yet)
+     - the line sweep over every band, and the gain sweep 50 mV either
+       side of both ends of the fine range in the band of the search
    * - ``pd_transfer.csv``
      - Q_pd without and with boost, the missed limit
-     - PDC and pump over ±1 ns, not built yet
+     - the detector run (below), less the pump's own DC at TRIM 32 times
+       Tref
    * - ``trim.csv``
      - I_trim(TRIM)
-     - pump, not built yet
+     - the pump run's DC into VCTRL at codes 0, 16, 32, 48 and 63 less the
+       DC at code 32, linear between those codes
    * - ``wake.csv``
      - the ring's period offset after ``line_on``
-     - line bias, ring and pump wake run, not built yet
+     - the wake run
    * - ``loop_scalars.txt``
-     - r, C1, C2, R1, tau_p, kick_share, leakage, standby leakage, o_s,
-       vmid, vfast
-     - inject bench (r), pump, filter and PDC benches, not built yet
+     - r
+     - the inject bench's runs at the corner (below)
+   * -
+     - C1, C2, R1
+     - the pump run's step of VCTRL, with the line bias's pole capacitor
+       added to C2
+   * -
+     - tau_p
+     - the pole run, shortened by the filter's share of C1 + C2
+   * -
+     - kick_share
+     - (C1/(C1 + C2))² from the C1 and C2 above
+   * -
+     - leakage, standby leakage, vmid, vfast
+     - the pump run (DC at TRIM 32, and in standby)
+   * -
+     - o_s
+     - the detector run's last pass
+
+The runs are these.
+
+- **Detector run.** The detector, pump and filter of the trim sweep, with
+  the line bias of the dummy MUX at the band and lock voltage, and VCTRL
+  held at the lock voltage by a source whose current is integrated over
+  each reference period. CLKIN is the bench's 400 MHz clock. CLKOUT has the
+  ring's levels and edge, and the ring restarts from each injected CLKIN
+  edge and runs N equal periods to its own N-th rising edge, placed at the
+  period's error. SEL rises 30 ps after the N-th falling edge of CLKOUT
+  and falls 63.75 ps after the later rising edge, and DIV_N is low from
+  SEL's rise to 30 ps after the next falling edge, as in the trim sweep.
+  The ring counts as injected while SEL rises before CLKIN, and otherwise
+  it runs on from its own edge, so that a missed row is one in which the
+  ring is not retimed. One run steps through the errors, two reference
+  periods each with the second measured, first with ``boost_on`` low,
+  then high. The charge of a period is taken over one reference period
+  centred halfway between CLKIN's edge and the ring's own edge. A last
+  pass with ``cal_on`` set reads EARLY once a period over errors from -34
+  to +8 ps, and o_s is minus the error halfway between the last early and
+  the first late reading.
+- **Pump run.** Pump, filter, bias and level cell, with the detector's
+  outputs at rest and VCTRL held at the lock voltage. A transient after
+  the pseudo-transient start gives each DC as the mean over 20 to 30 ns,
+  because the start's own operating point carried capacitor current into
+  VCTRL. At TRIM 32 VCTRL then steps by 10 mV, and the charge that follows
+  gives C1 + C2 (its mean 1.2 to 6 ns after the step) and the decay of
+  the rest gives C1 and R1·C1. The pump's output behind the isolation
+  gate charges in this decay too and lands mostly in C1. Standby takes
+  ``pump_on`` low and ``isolate`` high, at a gmin of 1e-15 S.
+- **Pole run.** The line bias on a 10 mV step of VCTRL. vfine's rise gives
+  the pole's time constant against a held VCTRL, and the charge into the
+  line bias gives the pole's capacitor. The model's C1 + C2 holds that
+  capacitor, since the loop's charge spreads onto it within a period or
+  two, and its pole is the line bias's time constant times
+  (C1 + C2)/(C1 + C2 + C_pole) of the filter alone. With these two the
+  model's VCTRL is the loop's total charge over the total capacitance and
+  the ring's control follows it as the real vfine does.
+- **Wake run.** The ring and line bias of the line sweep start in standby
+  (``line_on`` low). ``line_on`` rises at 3.75 ns, the MUX passes the next
+  CLKIN edge with SEL still high, and SEL then falls so that the ring runs
+  free for 50 ns. Each ring period less the mean period over the last
+  10 ns, against the time of its middle since ``line_on`` rose, is the
+  wake table.
+- **Injection residual.** The inject bench's own free-running and injected
+  runs, from the band of the search and the lock voltage instead of a
+  band search of its own. Its deck carries other loads than the line
+  deck, so a regula falsi about the lock voltage (the line's slope for the
+  first step) finds the VCTRL at which it runs free within 0.5 ps of
+  312.5 ps first. When the inject bench's measurement fails, r is not
+  measured and the bench prints ``bandwidth_mhz`` and ``relock_cycles``
+  as not measured, with the reason.
+
+From the fitted model the bench prints ``bandwidth_mhz`` twice, at VCTRL
+0.8 V and 1.8 V in the band of the search, and ``relock_cycles`` after
+10 µs of standby from the lock point of the TRIM code that locks nearest
+zero error, with the wake table. The lock count and the period error of
+``run_lock`` from that TRIM with VCTRL at vfast are printed as information.
+The model is not fitted at N = 6, because the detector run, EARLY's offset
+and r are measured with the ring at 3.2 GHz only.
 
 The typical sets
 ----------------

@@ -277,7 +277,7 @@ def load(path):
 
 # THE TYPICAL SET
 
-# The blocks bench prints its gain sweep's points but does not write gain.csv yet.
+# The typical sets take the gain sweep's points from the lines that the blocks bench prints.
 GAIN_LINE = re.compile(r"^band (\d+) at (\d+\.\d+) V: (\d+\.\d+) GHz$")
 GAIN_POINTS = 4
 

@@ -317,3 +317,57 @@ def test_model_figures_print_both_bandwidths_and_the_relock(tmp_path, capsys):
     (folder / fit.SCALARS).unlink()
     with pytest.raises(fit.FitError, match="missing"):
         blockruns.model_figures(folder, 22)
+
+
+class Corner:
+    def __init__(self, folder):
+        self.name, self.vdd, self.folder = "tt_27C", 1.2, folder
+
+
+def stub_runs(monkeypatch, residual):
+    """Every run of the model replaced by the typed figures, the injection residual by ``residual``."""
+    pd, trim, wake, scalars = fit.typed_tables()
+    currents = {code: trim[code] + 0.05e-6 for code in blockruns.TRIM_POINTS}
+    time = np.linspace(0, 36e-9, 36001)
+    step = np.where(time >= 30e-9, 1.0, 0.0)
+    monkeypatch.setattr(blockruns, "pd_transfer", lambda *args: (
+        pd, (np.array([-3, -1, 1, 3]) * PS, np.array([True, True, False, False]))))
+    monkeypatch.setattr(blockruns, "pump_dc", lambda *args: (
+        currents, {"vmid": 1.3, "vfast": 1.75, "standby": -1e-12}, {"time": time, "ivctrl": step}))
+    monkeypatch.setattr(blockruns, "filter_step", lambda *args: (0.45e-12, 0.1e-12, 500.0))
+    monkeypatch.setattr(blockruns, "pole_step", lambda *args: (3.6e-9, 0.3e-12))
+    monkeypatch.setattr(blockruns, "wake", lambda *args: (np.array([1e-9, 2e-9]), np.array([20 * PS, 0.0])))
+    monkeypatch.setattr(blockruns, "residual", residual)
+
+
+def test_model_runs_write_every_file_and_print_the_rows(tmp_path, monkeypatch, capsys):
+    from tests.test_model_fit import frequency, write_run
+    folder = write_run(tmp_path / "tt_27C", skip=(fit.PD_TRANSFER, fit.TRIM, fit.WAKE, fit.SCALARS))
+    stub_runs(monkeypatch, lambda *args: -0.2)
+    line = {(22, v): frequency(22, v) for v in (0.8, 1.3, 1.8)}
+    params = blockruns.model_runs(Corner(folder), line, 22)
+    printed = capsys.readouterr().out
+    assert printed.count("bandwidth_mhz = ") == 2 and "relock_cycles = " in printed
+    assert params.r == -0.2 and params.sampler_offset_s == pytest.approx(0.0)
+    # The pump's own DC at code 32 leaves the detector's table and stays in the leakage.
+    assert params.leak_a == pytest.approx(0.05e-6)
+    assert params.detector_charge(0.0, False) == pytest.approx(-0.05e-6 * T_REF)
+    assert params.c_total == pytest.approx(0.85e-12)
+    assert params.pole_s == pytest.approx(3.6e-9 * 0.55 / 0.85)
+
+
+def test_model_runs_leave_the_rows_unprinted_when_a_run_fails(tmp_path, monkeypatch, capsys):
+    from tests.test_model_fit import frequency, write_run
+    folder = write_run(tmp_path / "tt_27C", skip=(fit.PD_TRANSFER, fit.TRIM, fit.WAKE, fit.SCALARS))
+
+    def failing(*args):
+        raise ValueError("the ring did not stay injected")
+
+    stub_runs(monkeypatch, failing)
+    line = {(22, v): frequency(22, v) for v in (0.8, 1.3, 1.8)}
+    assert blockruns.model_runs(Corner(folder), line, 22) is None
+    printed = capsys.readouterr().out
+    assert "injection residual r not measured: the ring did not stay injected" in printed
+    assert "bandwidth_mhz and relock_cycles not measured" in printed
+    assert "bandwidth_mhz = " not in printed and "relock_cycles = " not in printed
+    assert not (folder / fit.SCALARS).exists()
