@@ -327,7 +327,9 @@ def pump_dc(corner, vlock, codes=TRIM_POINTS, name="pump_dc"):
 
     Returns ({code: current}, {"vmid": v, "vfast": v, "standby": current}, step data at the middle code).
     """
-    control = ["set wr_singlescale", "set wr_vecnames", "save i(vhold) v(vmid) v(vfast)"]
+    # Gear damps the alternating current that plain trap left on the held source after the start, about
+    # 90 nA from step to step in standby at tt_27C, and no edge is timed here.
+    control = ["set wr_singlescale", "set wr_vecnames", "save i(vhold) v(vmid) v(vfast)", "option method=gear"]
     cases = [(code, []) for code in codes] + [("standby", ["alter vpump_on dc = 0", f"alter visolate dc = {corner.vdd}",
                                                             "option gmin=1e-15"])]
     for case, changes in cases:
@@ -439,7 +441,7 @@ def filter_step(time, charge_in, step=STEP_SIZE, settle=FILTER_SETTLE):
 def pole_step(corner, band, vlock, name="pole_step"):
     """The line bias's fine input after a step of VCTRL: (time constant of the pole, its capacitance on
     VCTRL)."""
-    control = ["set wr_singlescale", "set wr_vecnames", "save i(vvctrl) v(xline.vfine)",
+    control = ["set wr_singlescale", "set wr_vecnames", "save i(vvctrl) v(xline.vfine)", "option method=gear",
                f"tran 2p {POLE_STOP:.4e} 0 20p", "let ivctrl = i(vvctrl)", "let vfine = v(xline.vfine)",
                f"wrdata {name}.txt ivctrl vfine"]
     params = line_bits(band) | {"vlock": f"{vlock:.4f}", "tstep": f"{STEP_TIME:.4e}", "vstep": f"{STEP_SIZE:.4e}"}
