@@ -1,12 +1,9 @@
-"""Block runs that give the z-domain model its parameters at the bench's corner, and the model's figures."""
-
 import math
 
 import numpy as np
 
 from . import measure, waves
-from .bench import (BANDS, F_TARGET, N, T_REF, TRIM_ZERO, VCTRL_FAST, VCTRL_SLOW, bits, figure, report,
-                    ring_clock)
+from .bench import F_TARGET, N, T_REF, TRIM_ZERO, VCTRL_FAST, VCTRL_SLOW, bits, figure, ring_clock
 from .ngspice import SimulationError, deck, run
 
 PS, FC, NA = 1e-12, 1e-15, 1e-9
@@ -504,6 +501,7 @@ WAKE = 3.75e-9
 WAKE_STOP = WAKE + 50e-9
 WAKE_SETTLED = 10e-9
 WAKE_SETTLE = "150n"
+FIRST_CLKIN = 0.5e-9 + 12.5e-12   # middle of the wake body's first CLKIN edge
 
 
 def wake(corner, band, vlock, name="wake"):
@@ -521,9 +519,6 @@ def wake(corner, band, vlock, name="wake"):
     data = waves.read(corner.folder / f"{name}.txt", ["clkout"], until=WAKE_STOP)
     rises = measure.crossings(data["time"], data["clkout"], "rise", hysteresis=0.05)
     return wake_offsets(rises[rises > release], WAKE, WAKE_STOP - WAKE_SETTLED)
-
-
-FIRST_CLKIN = 0.5e-9 + 12.5e-12
 
 
 def wake_offsets(rises, woken, settled_from):
