@@ -147,13 +147,13 @@ def clock_file(path, ring, shape, controls, until, vdd):
 
 # DETECTOR AND PUMP TRANSFER
 
-PD_ERRORS_PS = (-1000, -400, -150, -100, -70, -40, -20, -10, -5, 0, 5, 10, 20, 40, 70, 100, 250, 1000)
+PD_ERRORS_PS = (-1000, -300, -100, -70, -40, -20, -10, -5, 0, 5, 10, 20, 40, 70, 100, 300, 1000)
 # Each error takes two periods and the second is measured. In a single period the charge still carried
 # 1 to 5 fC of the error before it at tt_27C, and MISSED's UP acts in the period after a missed one.
 # EARLY is read in a last pass with cal_on set and boost_on low, one period an error, because EARLY
-# is decided at CLKIN's edge alone. It flipped between -13 and -10 ps at tt_27C, near the detector's
-# zero, so the pass is dense there.
-OFFSET_ERRORS_PS = (-34, -28, -24, -21, -18, -15, -13, -11, -9, -6, 0, 8)
+# is decided at CLKIN's edge alone. It flipped between -13 and -11 ps at tt_27C, between -18 and
+# -15 ps at ss_125C and above +8 ps at ff_m40C, so the pass spans -40 to +34 ps.
+OFFSET_ERRORS_PS = (-40, -30, -24, -19, -15, -12, -9, -6, -3, 0, 3, 6, 9, 12, 16, 20, 26, 34)
 PD_LEAD = 2       # extra periods at the first error once the clocks start
 PD_BETWEEN = 3    # periods at zero error before each later pass, in which the controls change
 PD_START = 1e-9
