@@ -8,6 +8,7 @@
 
 import csv
 import math
+import os
 import sys
 
 import numpy as np
@@ -169,8 +170,11 @@ def blocks(corner):
         print(f"standby_power_mw not measured: {failure}", flush=True)
 
     # MODEL
-    from .blockruns import model_runs
-    model_runs(corner, {point: frequency for point, (frequency, _) in (results | local).items()}, band)
+    # The model's own block runs took this bench past 60 CPU minutes at ff_m40C, which would push the
+    # sign-off run past an hour, so they run under make model, which records its results.
+    if os.environ.get("MDLL_MODEL_RUNS") == "1":
+        from .blockruns import model_runs
+        model_runs(corner, {point: frequency for point, (frequency, _) in (results | local).items()}, band)
 
 
 def bands_holding(f_min, f_max, frequency):
