@@ -483,9 +483,9 @@ marks the reference phase step.
 Run times
 ---------
 
-CPU times are those that each ngspice run of the benches printed in the CI
-run above, with all fifteen bench corners running side by side on an
-8-core machine, so they are not idle-machine figures.
+The CPU times below are those that each ngspice run printed in development
+runs of the benches on 79a9397, with up to ten ngspice runs side by side on
+the 8-core machine, so they are not idle-machine figures.
 
 .. list-table::
    :header-rows: 1
@@ -494,61 +494,32 @@ run above, with all fifteen bench corners running side by side on an
      - tt_27C (s)
      - ss_125C (s)
      - ff_m40C (s)
-   * - blocks: line sweep, 96 points
-     - 542
-     - 467
-     - 621
-   * - blocks: local gain, 4 points
-     - 18
-     - 18
-     - 24
-   * - blocks: standby, whole IP
-     - 230
-     - 226
-     - 236
-   * - release: boost release
-     - 24
-     - 24
-     - 27
-   * - startup: 1 us and 20 ns supply ramps
-     - 18
-     - 8
-     - 163
-   * - inject: band search, 5 line points
-     - 30
-     - 30
-     - 30
-   * - inject: VCTRL search, 3 free runs
-     - 202
-     - 184
-     - 183
-   * - inject: injected run, 26 periods with six kicks
-     - 327
-     - 322
-     - 402
-   * - loop: band search, 5 line points
-     - 30
-     - 25
-     - 35
    * - loop: trim sweep, careful start
-     - 273
-     - 257
-     - 285
+     - 389
+     - 390
+     - 394
    * - loop: closed loop, 72 periods
-     - 1031
-     - 903
-     - 1412
+     - 1542
+     - 1388
+     - 2083
+   * - inject: injected run, 26 periods with six kicks
+     - 575
+     - 520
+     - 560
+   * - jitter estimate (make jitter, outside the sign-off run)
+     - 730
+     - 637
+     - 796
+   * - offset: one mismatch sample (detector, pump and the RTL's trim search)
+     - 243 to 325
+     -
+     -
 
-The loop bench took 22.2 CPU minutes at tt_27C, 19.8 at ss_125C and 28.9 at
-ff_m40C (band search, trim sweep and closed loop), over the 25 minutes a
-corner that the review of the loop at the corners asks at ff_m40C, and not
-measured on an idle machine (open item ``loop_time``). In the development
-run on e7ff462 it took 24.5, 22.1 and 30.0 CPU minutes. The closed loop now
-runs 72 periods under trap at a 5 ps step, where it ran 56 under Gear. The
-injection bench took 9.3, 8.9 and 10.3 CPU minutes. The whole ``.ci/run``
-took 29 min 40 s of wall time (145 CPU minutes). Each bench's ``minutes`` in
-``signoff/mdll.toml`` is at least twice its longest corner (blocks 60,
-release 5, inject 30, loop 120, startup 8).
+The loop bench took about 33 CPU minutes at tt_27C and 42 at ff_m40C in these
+runs, over the 25 minutes a corner asked for (open item ``loop_time``).
+WALLTIME Each bench's ``minutes``
+in ``signoff/mdll.toml`` is at least twice its longest corner seen so far
+(blocks 60, release 5, inject 30, loop 120, startup 8, offset 15, logic 5).
 
 Outside the sign-off run: the pdc testbench's window sweep took 734 to
 808 s of CPU a corner and its quick cases 260 to 319 s, the pump
