@@ -517,7 +517,11 @@ the 8-core machine, so they are not idle-machine figures.
 
 The loop bench took about 33 CPU minutes at tt_27C and 42 at ff_m40C in these
 runs, over the 25 minutes a corner asked for (open item ``loop_time``).
-WALLTIME Each bench's ``minutes``
+The whole ``.ci/run`` on a clean clone of 36ef052 had run for 49 minutes of
+wall time and was still in the loop bench at tt_27C and ff_m40C when this
+revision was written. Its loop bench at ss_125C gave the development figures
+again (lock in 18 periods, period error 0.075 ps, 1610 s for the closed
+loop). Each bench's ``minutes``
 in ``signoff/mdll.toml`` is at least twice its longest corner seen so far
 (blocks 60, release 5, inject 30, loop 120, startup 8, offset 15, logic 5).
 
