@@ -176,12 +176,13 @@ The runs are these.
   SEL's rise to 30 ps after the next falling edge, as in the trim sweep.
   The ring counts as injected while SEL rises before CLKIN, and otherwise
   it runs on from its own edge, so that a missed row is one in which the
-  ring is not retimed. One run steps through the errors, two reference
-  periods each with the second measured, first with ``boost_on`` low,
-  then high. The charge of a period is taken over one reference period
+  ring is not retimed. One run steps through 17 errors from -1 ns to
+  +1 ns, two reference periods each with the second measured, first with
+  ``boost_on`` low, then high. With one period an error the charge still
+  carried 1 to 5 fC of the error before. The charge of a period is taken over one reference period
   centred halfway between CLKIN's edge and the ring's own edge. A last
-  pass with ``cal_on`` set reads EARLY once a period over errors from -34
-  to +8 ps, and o_s is minus the error halfway between the last early and
+  pass with ``cal_on`` set reads EARLY once a period over errors from -40
+  to +34 ps, and o_s is minus the error halfway between the last early and
   the first late reading.
 - **Pump run.** Pump, filter, bias and level cell, with the detector's
   outputs at rest and VCTRL held at the lock voltage. A transient after
@@ -222,6 +223,145 @@ zero error, with the wake table. The lock count and the period error of
 ``run_lock`` from that TRIM with VCTRL at vfast are printed as information.
 The model is not fitted at N = 6, because the detector run, EARLY's offset
 and r are measured with the ring at 3.2 GHz only.
+
+What the block runs gave
+------------------------
+
+The blocks bench ran with these runs at all three corners (schematic), one
+corner at a time beside other work on the machine. ss_125C and ff_m40C
+ran the tree as committed. tt_27C ran it with the detector run's earlier
+grids (18 errors, and EARLY read from -34 to +8 ps, which placed its flip
+between -13 and -11 ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_27C
+     - ss_125C
+     - ff_m40C
+   * - band of the search, lock voltage (V)
+     - 13, 1.461
+     - 26, 1.392
+     - 5, 1.681
+   * - charge into VCTRL at 0 ps, slope over ±5 ps
+     - 11.8 fC, 0.71 fC/ps
+     - 10.4 fC, 0.56 fC/ps
+     - 12.2 fC, 0.71 fC/ps (first run)
+   * - detector's MISSED first set at
+     - +40 ps
+     - +40 ps
+     - +40 ps (first run)
+   * - pump DC at TRIM 32, bleed from code 0 to 63 (µA)
+     - -0.080, -4.17 to +4.07
+     - -0.359, -3.74 to +3.66
+     - -0.008, -4.71 to +4.58
+   * - C1, C2 of the filter, R1
+     - 690 fF, 66 fF, 289 Ω
+     - 714 fF, 70 fF, 357 Ω
+     - 659 fF, 52 fF, 226 Ω
+   * - pole capacitor, pole against a held VCTRL, as loaded
+     - 312 fF, 3.72 ns, 2.64 ns
+     - 341 fF, 4.03 ns, 2.81 ns
+     - 283 fF, 2.96 ns, 2.12 ns
+   * - o_s with SWAP = 0
+     - +12 ps
+     - +17 ps
+     - not measured
+   * - standby leakage into VCTRL
+     - -0.2 pA
+     - +169 pA
+     - -0.2 pA
+   * - wake offset at first, largest in the first 20 ns
+     - +173 ps, 206 ps
+     - +301 ps, 305 ps
+     - +103 ps, 125 ps
+   * - r
+     - not measured
+     - -0.534
+     - not measured
+   * - ``bandwidth_mhz`` at 0.8 V, 1.8 V
+     - not measured
+     - 5.64, 5.35
+     - not measured
+   * - ``relock_cycles``
+     - not measured
+     - 42
+     - not measured
+
+At ss_125C the model was fitted. Its trim ends at code 0, 2.0 ps short of
+zero error, and ``run_lock`` from vfast (start error -96 ps) locks after
+33 periods with a period error of 2.0 ps. Both model rows are missed there
+(bandwidth 5.35 to 5.64 MHz against at least 6 MHz, relock 42 periods
+against at most 20).
+
+At tt_27C the inject bench's run left the ring 34.8 ps late on CLKIN at
+its fourth kick, outside the 30 ps over which r is taken, so r and the
+model's rows were not measured. The three kicks before it gave r of
+-0.60, -0.74 and -0.42.
+
+At ff_m40C the detector run stopped with a timestep too small at
+129.8 ns, in its second pass, in a transistor of the INWIN sampler's
+load, so the detector table and o_s were not measured. The inject bench's
+run left the ring 30.5 ps late at its second kick (r of -0.73 at the
+first), so r was not measured either, and neither were the model's rows.
+The figures marked as the first run come from an earlier run of the bench
+at ff_m40C with the earlier grids, whose detector run completed (1181 s)
+but whose bench did not finish within 60 minutes. Its EARLY pass read
+early at every error up to +8 ps.
+
+The table shows a few things about the loop as it stands.
+
+- The detector and pump put 10 to 12 fC into VCTRL at zero error, about
+  as much as the trim bleed of about ±4 µA takes off at its end (±10 fC a
+  period), so the model's trim ends at code 0, about 2 ps short of zero
+  error.
+- The detector sets MISSED from +40 ps or less, while the bench's ring is
+  still injected up to about +135 ps (SEL rising before CLKIN). MISSED's
+  UP is in the charge of those rows, and the table's missed column
+  follows the ring.
+- The line bias's pole capacitor adds 0.28 to 0.34 pF to the 0.71 to
+  0.78 pF of the filter with the pump's output, which lowers the loop gain
+  against the architecture's 0.6 pF.
+- The ring wakes 100 to 300 ps slow a period and rings for about 15 ns,
+  which sets the relock count.
+
+The detector run took most of the time. At 5 ps steps it costs about
+10 s of CPU a reference period at tt_27C, and a 10 ps step stopped with a
+timestep too small, so it does not fit in a few minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run (CPU s)
+     - tt_27C
+     - ss_125C
+     - ff_m40C
+   * - line sweep with its reruns, gain sweep, standby run
+     - 695, 28, 304
+     - 634, 32, 379
+     - 1045, 41, 353
+   * - detector run
+     - 1019
+     - 1032
+     - 809, stopped at 129.8 ns
+   * - pump run, pole run, wake run
+     - 48, 6, 51
+     - 43, 6, 51
+     - 51, 6, 56
+   * - injection residual (free-running runs, injected run)
+     - 327, 513
+     - 295, 668
+     - 401, 828
+   * - whole blocks bench
+     - 2991 (49.9 min)
+     - 3140 (52.3 min)
+     - 3590 (59.8 min)
+
+The bench passed 30 minutes at every corner. At ff_m40C the first run with
+these runs did not finish within the 60 minutes that ``signoff/mdll.toml``
+allowed, so the blocks bench now has 90. The second took 63 minutes of
+wall time.
 
 The typical sets
 ----------------
