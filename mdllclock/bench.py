@@ -83,7 +83,7 @@ def line_sweep(corner, points, name):
     shared log must not count more aborted runs than there are short points.
     """
     params = {f"bit{bit}": 0 for bit in range(5)} | {"vctrl": VCTRL_MID}
-    bodies = ["benches/supplies.cir", "benches/cml_stand_ins.sp", "benches/line.cir"]
+    bodies = ["benches/supplies.cir", "benches/cml_stand_ins.sp", "benches/line.cir", "benches/line_ring.cir"]
     title = f"* {name}: ring line sweep at {corner.name}"
     files = [corner.folder / f"{name}_{index}.txt" for index in range(len(points))]
     for path in files:
@@ -246,14 +246,18 @@ def ring_clock(corner):
     return {"ring_high": high, "ring_low": low, "ring_edge": f"{edge:.4e}"}
 
 
-LOCKED_BODIES = ["benches/supplies.cir", "benches/cml_stand_ins.sp", "benches/trim_sweep.cir"]
+LOCKED_BODIES = ["benches/supplies.cir", "benches/cml_stand_ins.sp", "benches/trim_sweep.cir", "benches/locked_blocks.cir"]
 # The detector's dummy MUX runs on the ring's own tail and load lines, so the locked decks hold a line
 # bias. The release deck and the drift runs take a band near the middle of the range.
 LOCKED_BAND = 13
 
 
+def band_bits(band):
+    return {f"bit{bit}": level for bit, level in enumerate(bits(band, 5))}
+
+
 def line_bias(band, vctrl=VCTRL_MID):
-    return {f"bit{bit}": level for bit, level in enumerate(bits(band, 5))} | {"vctrl_line": vctrl}
+    return band_bits(band) | {"vctrl_line": vctrl}
 
 # BOOST RELEASE
 # boost_on falls 0.5 ns after a reference edge, in the quiet part of the period, and VCTRL is compared

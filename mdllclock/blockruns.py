@@ -3,7 +3,7 @@ import math
 import numpy as np
 
 from . import measure, waves
-from .bench import F_TARGET, N, T_REF, TRIM_ZERO, VCTRL_FAST, VCTRL_SLOW, bits, figure, ring_clock
+from .bench import F_TARGET, N, T_REF, TRIM_ZERO, VCTRL_FAST, VCTRL_SLOW, band_bits, bits, figure, line_bias, ring_clock
 from .ngspice import SimulationError, deck, run
 
 PS, FC, NA = 1e-12, 1e-15, 1e-9
@@ -273,9 +273,9 @@ def pd_transfer(corner, band, vlock, n=N, errors_ps=PD_ERRORS_PS, offset_errors_
                "let early = v(early_p) - v(early_n)",
                "let clkin = v(clkin_p) - v(clkin_n)",
                f"wrdata {name}.txt ivctrl missed early clkin"]
-    params = line_bits(band) | {"vlock": f"{vlock:.4f}", "tstart": f"{PD_START:.4e}", "n8": int(n == 8)}
+    params = line_bias(band, f"{vlock:.4f}") | {"vlock": f"{vlock:.4f}", "tstart": f"{PD_START:.4e}", "n8": int(n == 8)}
     text = deck(f"* {name}: detector and pump transfer at {corner.name}", corner,
-                ["benches/supplies.cir", "benches/cml_stand_ins.sp", "benches/pd_transfer.cir", str(clocks.resolve())],
+                ["benches/supplies.cir", "benches/cml_stand_ins.sp", "benches/pd_transfer.cir", "benches/locked_blocks.cir", str(clocks.resolve())],
                 params, control, hierarchy=(), pseudo_transient=PD_SETTLE, careful=True)
     (corner.folder / f"{name}.txt").unlink(missing_ok=True)
     run(name, text, corner.folder)
@@ -296,10 +296,6 @@ def pd_transfer(corner, band, vlock, n=N, errors_ps=PD_ERRORS_PS, offset_errors_
 def ring_shape(corner):
     clock = ring_clock(corner)
     return clock["ring_high"], clock["ring_low"], float(clock["ring_edge"])
-
-
-def line_bits(band):
-    return {f"bit{bit}": level for bit, level in enumerate(bits(band, 5))}
 
 
 # TRIM, LEAKAGE AND FILTER
@@ -438,10 +434,10 @@ def filter_step(time, charge_in, step=STEP_SIZE, settle=FILTER_SETTLE):
 def pole_step(corner, band, vlock, name="pole_step"):
     """The line bias's fine input after a step of VCTRL: (time constant of the pole, its capacitance on
     VCTRL)."""
-    control = ["set wr_singlescale", "set wr_vecnames", "save i(vvctrl) v(xline.vfine)", "option method=gear",
+    control = ["set wr_singlescale", "set wr_vecnames", "save i(vvctrl) v(xline.vfine)",
                f"tran 2p {POLE_STOP:.4e} 0 20p", "let ivctrl = i(vvctrl)", "let vfine = v(xline.vfine)",
                f"wrdata {name}.txt ivctrl vfine"]
-    params = line_bits(band) | {"vlock": f"{vlock:.4f}", "tstep": f"{STEP_TIME:.4e}", "vstep": f"{STEP_SIZE:.4e}"}
+    params = band_bits(band) | {"vlock": f"{vlock:.4f}", "tstep": f"{STEP_TIME:.4e}", "vstep": f"{STEP_SIZE:.4e}"}
     text = deck(f"* {name}: the line bias's fine pole at {corner.name}", corner,
                 ["benches/supplies.cir", "benches/line_bias_step.cir"], params, control, hierarchy=(),
                 pseudo_transient=PUMP_SETTLE)
@@ -511,9 +507,9 @@ def wake(corner, band, vlock, name="wake"):
                f"tran 2p {WAKE_STOP:.4e} 0 4p",
                "let clkout = v(clkout_p) - v(clkout_n)",
                f"wrdata {name}.txt clkout"]
-    params = line_bits(band) | {"vctrl": f"{vlock:.4f}", "twake": f"{WAKE:.4e}", "trelease": f"{release:.4e}"}
+    params = band_bits(band) | {"vctrl": f"{vlock:.4f}", "twake": f"{WAKE:.4e}", "trelease": f"{release:.4e}"}
     text = deck(f"* {name}: the line's wake from standby at {corner.name}", corner,
-                ["benches/supplies.cir", "benches/cml_stand_ins.sp", "benches/wake.cir"], params, control,
+                ["benches/supplies.cir", "benches/cml_stand_ins.sp", "benches/wake.cir", "benches/line_ring.cir"], params, control,
                 pseudo_transient=WAKE_SETTLE)
     run(name, text, corner.folder)
     data = waves.read(corner.folder / f"{name}.txt", ["clkout"], until=WAKE_STOP)

@@ -100,8 +100,7 @@ def lock_corner(crossing, folder):
     """The crossing as a sign-off corner for the decks of detector, pump and filter in lock."""
     header = folder / "corner.spice"
     header.write_text(crossing.header())
-    cells = folder / "cells.spice"
-    cells.write_text(f".include {testbench.STDCELLS}\n" + "".join(f".include {ROOT / 'circuits' / cell}.sp\n" for cell in RELEASE_CELLS))
+    cells = testbench.cells_netlist(folder, RELEASE_CELLS, stdcells=True)
     return Corner(crossing.name, crossing.vdd, crossing.vcc, crossing.temp, header, cells, folder)
 
 

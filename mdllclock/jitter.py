@@ -1133,17 +1133,13 @@ def plot(folder, png, loop=None):
 
 def development_corner(name):
     """A kit corner from make kit, with the cells that the jitter runs use, in build/jitter/NAME."""
-    from .testbench import STDCELLS, header
+    from .testbench import cells_netlist, header, supplies
     folder = ROOT / "build/jitter" / name
     folder.mkdir(parents=True, exist_ok=True)
-    cells = folder / "cells.spice"
-    cells.write_text(f".include {STDCELLS}\n" + "".join(
-        f".include {ROOT / 'circuits' / cell}.sp\n"
-        for cell in ("mux", "delay", "gate", "line_bias", "bias", "driver", "pump", "filter", "level")))
+    cells = cells_netlist(folder, ("mux", "delay", "gate", "line_bias", "bias", "driver", "pump", "filter", "level"),
+                          stdcells=True)
     os.environ["SPICE_USERINIT_DIR"] = str(ROOT / "build/spice")
-    levels = {"tt_27C": (1.2, 2.5, 27), "ss_125C": (1.14, 2.375, 125), "ff_m40C": (1.26, 2.625, -40)}
-    vdd, vcc, temp = levels[name]
-    return Corner(name, vdd, vcc, temp, header(name), cells, folder)
+    return Corner(name, *supplies(name), header(name), cells, folder)
 
 
 def main(argv):

@@ -2,6 +2,7 @@
 
 import os
 import re
+import tomllib
 from pathlib import Path
 
 from . import stress
@@ -19,6 +20,24 @@ def header(corner):
     path = ROOT / "build/corners" / f"{corner}.spice"
     if not path.is_file():
         raise SimulationError(f"{path} is missing, run make kit first")
+    return path
+
+
+def supplies(corner):
+    """VDD, VCC and temperature of a sign-off corner, from the locked limits."""
+    with open(ROOT / "signoff/mdll.limits.toml", "rb") as handle:
+        corners = {item["name"]: item for item in tomllib.load(handle)["corner"]}
+    if corner not in corners:
+        raise SimulationError(f"unknown corner {corner!r}, not one of {', '.join(corners)}")
+    item = corners[corner]
+    return item["vdd"], item["params"]["vcc"], item["temp"]
+
+
+def cells_netlist(folder, cells, stdcells=False):
+    """A netlist in the folder that includes each named cell of circuits/, and the kit's standard cells."""
+    path = Path(folder) / "cells.spice"
+    path.write_text((f".include {STDCELLS}\n" if stdcells else "")
+                    + "".join(f".include {ROOT / 'circuits' / cell}.sp\n" for cell in cells))
     return path
 
 

@@ -26,3 +26,22 @@ def test_two_corner_headers_fail():
 def test_missing_include_fails():
     with pytest.raises(FileNotFoundError):
         testbench.deck(BODY.replace("circuits/pump.sp", "circuits/none.sp"), "/corners/ss.spice")
+
+
+def test_supplies_of_each_corner_come_from_the_limits():
+    assert testbench.supplies("tt_27C") == (1.2, 2.5, 27)
+    assert testbench.supplies("ss_125C") == (1.14, 2.375, 125)
+    assert testbench.supplies("ff_m40C") == (1.26, 2.625, -40)
+
+
+def test_supplies_of_an_unknown_corner_fail():
+    with pytest.raises(SimulationError, match="unknown corner"):
+        testbench.supplies("nokit_27C")
+
+
+def test_cells_netlist_includes_each_cell_once(tmp_path):
+    path = testbench.cells_netlist(tmp_path, ("mux", "gate"), stdcells=True)
+    lines = path.read_text().splitlines()
+    assert lines[0] == f".include {testbench.STDCELLS}"
+    assert [line.rsplit("/", 1)[-1] for line in lines[1:]] == ["mux.sp", "gate.sp"]
+    assert testbench.cells_netlist(tmp_path, ("mux",)).read_text().count(".include") == 1
