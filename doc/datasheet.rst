@@ -483,9 +483,13 @@ marks the reference phase step.
 Run times
 ---------
 
-The CPU times below are those that each ngspice run printed in development
-runs of the benches on 79a9397, with up to ten ngspice runs side by side on
-the 8-core machine, so they are not idle-machine figures.
+The CPU times below are those that each ngspice run printed in the
+clean-clone ``.ci/run`` of 36ef052, where the sign-off run holds fifteen
+bench corners side by side on the 8-core machine, so they are not
+idle-machine figures. That run ended SIGNOFF FAIL after 3845 s of wall time
+(3753 s in the specification's benches), because the start-up bench
+stopped with a timestep too small at ss_125C and ff_m40C (doc/failures.rst,
+Benches and simulation). Every other bench ran to its end.
 
 .. list-table::
    :header-rows: 1
@@ -494,36 +498,41 @@ the 8-core machine, so they are not idle-machine figures.
      - tt_27C (s)
      - ss_125C (s)
      - ff_m40C (s)
-   * - loop: trim sweep, careful start
-     - 389
-     - 390
-     - 394
-   * - loop: closed loop, 72 periods
-     - 1542
-     - 1388
-     - 2083
+   * - blocks: line sweep with its reruns, gain sweep, standby run
+     - 862, 33, 418
+     - 810, 35, 397
+     - 1090, 40, 462
+   * - release
+     - 53
+     - 51
+     - 63
    * - inject: injected run, 26 periods with six kicks
-     - 575
+     - 654
+     - 651
+     - 805
+   * - loop: trim sweep, careful start
+     - 523
      - 520
-     - 560
-   * - jitter estimate (make jitter, outside the sign-off run)
+     - 596
+   * - loop: closed loop, 72 periods
+     - 1811
+     - 1610
+     - 2471
+   * - offset: one mismatch sample, ten samples at tt_27C
+     - 364 to 410
+     -
+     -
+   * - jitter estimate (make jitter, outside the sign-off run, development runs on 79a9397)
      - 730
      - 637
      - 796
-   * - offset: one mismatch sample (detector, pump and the RTL's trim search)
-     - 243 to 325
-     -
-     -
 
-The loop bench took about 33 CPU minutes at tt_27C and 42 at ff_m40C in these
-runs, over the 25 minutes a corner asked for (open item ``loop_time``).
-The whole ``.ci/run`` on a clean clone of 36ef052 had run for 49 minutes of
-wall time and was still in the loop bench at tt_27C and ff_m40C when this
-revision was written. Its loop bench at ss_125C gave the development figures
-again (lock in 18 periods, period error 0.075 ps, 1610 s for the closed
-loop). Each bench's ``minutes``
-in ``signoff/mdll.toml`` is at least twice its longest corner seen so far
-(blocks 60, release 5, inject 30, loop 120, startup 8, offset 15, logic 5).
+The loop bench's 51 CPU minutes at ff_m40C set the run's wall time, over
+the 25 minutes a corner asked for (open item ``loop_time``), and the ten
+offset samples add about 65 CPU minutes. Each bench's ``minutes`` in
+``signoff/mdll.toml`` is at least twice its longest corner seen so far
+(blocks 60, release 5, inject 45, loop 120, startup 8, offset 15 a sample,
+logic 5).
 
 Outside the sign-off run: the pdc testbench's window sweep took 734 to
 808 s of CPU a corner and its quick cases 260 to 319 s, the pump

@@ -485,10 +485,14 @@ from the run that the datasheet names.
      - The IP drew 76.86 mW at tt_27C, the detector 8.7 mA against 5.9 mA
        and the pump 2.67 mA against 1.8 mA.
      - serious
-     - The detector runs at 5.87 mA in lock at tt_27C (tails at 0.05 to
+     - The detector ran at 5.87 mA in lock at tt_27C (tails at 0.05 to
        0.4 mA with their loads raised, EARLY's dummy data tap on
-       ``cal_on``). The pump is at 2.72 mA, not repaired. The two-gate
-       ring would have saved about 3.5 mA.
+       ``cal_on``). Its dummy MUX now copies the ring's MUX and D1's first
+       gate, which took it to 6.02 mA in lock and 6.55 mA calibrating
+       (``benches/pdc_tb.sp`` at tt_27C, a development run whose cases did
+       not run, open item ``pdc_testbench``). The pump is at 2.72 mA, not
+       repaired. The IP draws 64.8 mW at tt_27C with the ring of light
+       gates (development loop run on 79a9397).
      - The loop bench's power at tt_27C, the detector and pump
        testbenches; open item ``pump_budget``.
    * - CR-4
@@ -496,9 +500,10 @@ from the run that the datasheet names.
        from 0.118 to 0.211, and UP's small-pulse gain takes ff_m40C to
        about 19 MHz.
      - serious
-     - Not fixed in the IP. The two-gate ring carried a 40 to 60 MHz pole
-       on the fine input (42 to 58 MHz over the corners); the fine share
-       that falls with band code and UP's linearity are not built.
+     - In part. The line bias now holds a pole of 11 kOhm (rhigh) and a
+       14 x 14 um MIM capacitor on the fine input, 3.72 ns at tt_27C by the
+       model's pole run. The fine share that falls with band code and UP's
+       linearity are not built.
      - The blocks bench's local gain at both ends of the fine range; open
        items ``fine_share`` and ``pump_budget``.
    * - CR-5
@@ -509,7 +514,11 @@ from the run that the datasheet names.
        with xmu 0.4 had run the ring 0.4 % slow. Decks with their own
        ``.tran`` start in Gear and change to trap at a 2 ps pause, and the
        loop runs at a 5 ps step. The loop bench now runs 72 periods with
-       the phase step, and its CPU time is in the datasheet.
+       the phase step, and its CPU time is in the datasheet. Three decks
+       time no edge and keep Gear: the pump's DC run, the ``.noise``
+       operating points of the jitter estimate, and a start-up case that
+       stopped under trap with a timestep too small, which the start-up
+       bench then reruns under Gear and names in its log.
      - The CPU time of every bench at every corner in the datasheet; open
        item ``loop_time``.
    * - CR-6

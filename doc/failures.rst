@@ -848,3 +848,14 @@ Benches and simulation
   D2 and then in the bandgap's Q1) in the development sign-off run on
   e7ff462, while its free-running decks started. A 200 ns start got it
   through (development run), and the bench now takes it.
+- With the ring of light gates the start-up bench stopped with "timestep
+  too small" in an npn of a CLKOUT load, of the driver or of the bandgap
+  at ss_125C and ff_m40C in the clean-clone sign-off run on 36ef052, 1 ns
+  after SEL fell. A 0.2 ns step, tighter abstol and chgtol, rshunt, itl4,
+  trtol, a 2 ps step pace from just before SEL's edge, a slower SEL edge,
+  one CLKOUT load in place of three and Gear each moved the failure to
+  other corners and times, sometimes into the hold or the ramp's end,
+  where no saved node moves (development runs of the start-up bench at
+  the three corners). The bench now runs each case under trap at 0.2 ns
+  and reruns a case that stops so under Gear, which passed at every
+  corner. Its log names the method.

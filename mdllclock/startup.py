@@ -20,7 +20,13 @@ from .ngspice import ROOT, Corner, SimulationError, deck, run
 # 3.221 GHz at the 0.4 ns limit, 10 ps and 5 ps at tt_27C), and runs limited to 5 ps stopped with
 # "timestep too small" during the bias start at ss_125C and ff_m40C, so the frequency is printed as the
 # 1 us case runs and the swing shows that the ring runs.
-CASES = [("", 1e-6, 0.4e-6, 1e-9), ("fast_", 20e-9, 0.4e-6, 0.4e-9)]
+CASES = [("", 1e-6, 0.4e-6, 0.2e-9), ("fast_", 20e-9, 0.4e-6, 0.2e-9)]
+# With the ring of light gates a run stops now and then with a timestep too small in an npn of a CLKOUT
+# load, the driver or the bandgap, at the ramp's end, in the hold or where SEL falls, and which corner
+# fails moves with the method, the step and the tolerances. Nothing in the saved nodes moves at those
+# times. A case that stops so is run again under Gear, and the method is printed. Gear slows the ring,
+# which touches only the frequency, printed for information.
+METHODS = ("trap", "gear")
 RING_TIME = 10e-9
 RING_FROM = 3e-9
 ERROR_AFTER = 100e-9
@@ -31,10 +37,10 @@ VECTORS = ["iref_line", "iref_pump", "vbg", "clkout"]
 CELLS = ["bias", "line_bias", "mux", "delay", "gate", "driver"]
 
 
-def startup_deck(corner, name, ramp, start, step):
+def startup_deck(corner, name, ramp, start, step, method="trap"):
     params = ({f"bit{bit}": level for bit, level in enumerate(bits(BAND, 5))}
               | {"vctrl": VCTRL, "ramp": f"{ramp:.4e}", "tstart": f"{start:.4e}"})
-    control = ["set wr_singlescale", "set wr_vecnames", "set numdgt=16",
+    control = ["set wr_singlescale", "set wr_vecnames", "set numdgt=16", f"option method={method}",
                "save i(viref_line) i(viref_pump) v(xbias.vbg) v(clkout_p) v(clkout_n)",
                f"tran {step:.4e} {start + RING_TIME:.4e} 0 {step:.4e} uic",
                "let iref_line = i(viref_line)",
@@ -69,8 +75,16 @@ def startup(corner):
         name = prefix + "startup"
         start = ramp + run_free
         stop = start + RING_TIME
-        (corner.folder / f"{name}.txt").unlink(missing_ok=True)
-        run(name, startup_deck(corner, name, ramp, start, step), corner.folder)
+        for method in METHODS:
+            (corner.folder / f"{name}.txt").unlink(missing_ok=True)
+            try:
+                run(name, startup_deck(corner, name, ramp, start, step, method), corner.folder)
+                break
+            except SimulationError as failure:
+                if "imestep too small" not in (corner.folder / f"{name}.log").read_text() or method == METHODS[-1]:
+                    raise
+                print(f"{name}: {method} stopped with a timestep too small ({failure})", flush=True)
+        print(f"{name}: method {method}", flush=True)
         data = waves.read(corner.folder / f"{name}.txt", VECTORS, until=stop)
         time = data["time"]
 
