@@ -488,7 +488,7 @@ clean-clone ``.ci/run`` of 36ef052, where the sign-off run holds fifteen
 bench corners side by side on the 8-core machine, so they are not
 idle-machine figures. That run ended SIGNOFF FAIL after 3845 s of wall time
 (3753 s in the specification's benches), because the start-up bench
-stopped with a timestep too small at ss_125C and ff_m40C (doc/failures.rst,
+stopped with a timestep too small at ss_125C and ff_m40C (see Design failures,
 Benches and simulation). Every other bench ran to its end.
 
 .. list-table::

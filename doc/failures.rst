@@ -414,6 +414,21 @@ Detector
   well. With the dummy MUX at 0.3 mA both decks ran at every corner with
   the bench's own start.
 
+- The offset bench's ten mismatch samples gave no trimmed offset in the
+  clean-clone sign-off run on 36ef052, because in every sample EARLY did
+  not flip between about -4 and +5 ps with SWAP = 0. The sampler holds
+  about 3.7 ps of hysteresis, and with SWAP = 1 its gate on the dummy
+  MUX's CLKOUT path is armed while that path's last pulse is still
+  falling (offset note, Sampler). The model's block runs read EARLY's
+  offset at +12 ps at tt_27C and +17 ps at ss_125C with SWAP = 0
+  (development runs of the blocks bench under make model). Not fixed yet
+  (open item ``trim_mismatch``).
+- Once the dummy MUX moved onto the ring's tail and load lines, the pdc
+  testbench's own line bias did not settle in its start from zero, so
+  every quick case at tt_27C read a missed injection with no UP or DN1
+  (development run with -D quick). Not fixed yet (open item
+  ``pdc_testbench``).
+
 Pump and filter
 ---------------
 
@@ -859,3 +874,11 @@ Benches and simulation
   the three corners). The bench now runs each case under trap at 0.2 ns
   and reruns a case that stops so under Gear, which passed at every
   corner. Its log names the method.
+- The model's detector run stopped with a timestep too small at 129.8 ns
+  at ff_m40C at 5 ps steps, and a 10 ps step stopped at tt_27C
+  (development runs of the blocks bench under make model), so the model
+  at ff_m40C was not fitted in those runs.
+- The jitter estimate's pump and filter ``.noise`` deck found its dump
+  state only at a gmin of 1e-12 S. At the other decks' 1e-10 S the state
+  at tt_27C read wrong, so that deck alone keeps the smaller gmin (jitter
+  note, Sources).
