@@ -419,7 +419,7 @@ Detector
   not flip between about -4 and +5 ps with SWAP = 0. The sampler holds
   about 3.7 ps of hysteresis, and with SWAP = 1 its gate on the dummy
   MUX's CLKOUT path is armed while that path's last pulse is still
-  falling (offset note, Sampler). The model's block runs read EARLY's
+  falling (static offset note, The samplers). The model's block runs read EARLY's
   offset at +12 ps at tt_27C and +17 ps at ss_125C with SWAP = 0
   (development runs of the blocks bench under make model). Not fixed yet
   (open item ``trim_mismatch``).
@@ -878,7 +878,7 @@ Benches and simulation
   at ff_m40C at 5 ps steps, and a 10 ps step stopped at tt_27C
   (development runs of the blocks bench under make model), so the model
   at ff_m40C was not fitted in those runs.
-- The jitter estimate's pump and filter ``.noise`` deck found its dump
-  state only at a gmin of 1e-12 S. At the other decks' 1e-10 S the state
-  at tt_27C read wrong, so that deck alone keeps the smaller gmin (jitter
-  note, Sources).
+- At the noise decks' gmin of 1e-10 S the jitter estimate's pump deck
+  read about 7000 times more noise in its dump state at tt_27C than 1 mV
+  either side of that VCTRL, on the same operating point. The pump deck
+  alone runs at 1e-12 S (jitter note, Device noise).
