@@ -92,7 +92,8 @@ locked:
 | periods to settle within 5 ps after the phase step | 2 | 2 | not locked |
 
 The jitter estimate from .noise and the ring's impulse sensitivity
-(`make jitter`, outside the sign-off run, with the architecture's hand
+(development runs of `python3 -m mdllclock.jitter run` on 805ea32, the ring
+of light gates, outside the sign-off run, with the architecture's hand
 figures for r and the loop gain) gives 3.90, 2.98 and 4.02 ps rms from 10 kHz
 to 200 MHz at tt_27C, ss_125C and ff_m40C, three quarters of it from the line
 bias. It is a model estimate, not a transient figure, and the reference is
