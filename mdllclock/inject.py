@@ -36,9 +36,12 @@ def no_kicks():
         f"tkick{index}": "1" for index in range(1, len(KICKS) + 1)}
 
 
-def kicks():
-    params = {}
-    for index, (edge, size) in enumerate(KICKS, start=1):
+def kicks(schedule=KICKS):
+    """The body's kick parameters for (edge, size) pairs, the body's other kicks left at zero."""
+    if len(schedule) > len(KICKS):
+        raise ValueError(f"the injection body holds {len(KICKS)} kicks, not {len(schedule)}")
+    params = no_kicks()
+    for index, (edge, size) in enumerate(schedule, start=1):
         params[f"kick{index}"] = f"{size:.4e}"
         params[f"tkick{index}"] = f"{FIRST_EDGE + edge * T_REF - 0.625e-9:.4e}"
     return params
@@ -97,8 +100,8 @@ def find_vctrl(period_at, target, start=VCTRL_MID, low=VCTRL_SLOW, high=VCTRL_FA
 
 # INJECTED RING
 
-def injected_run(corner, band, vctrl):
-    stop = FIRST_EDGE + (STOP_EDGE + 0.5) * T_REF
+def injected_run(corner, band, vctrl, schedule=KICKS, stop_edge=STOP_EDGE, name="injected"):
+    stop = FIRST_EDGE + (stop_edge + 0.5) * T_REF
     vectors = ["clkout", "clkin", "out", "sel", "mux", "ckr", "cko", "clkout_p", "vcc"]
     control = ["set wr_singlescale", "set wr_vecnames",
                "save v(clkout_p) v(clkout_n) v(clkin_p) v(clkin_n) v(out_p) v(out_n) v(sel_p) v(sel_n) v(vcc)"
@@ -113,28 +116,28 @@ def injected_run(corner, band, vctrl):
                "let cko = v(xpdc.cko_p) - v(xpdc.cko_n)",
                "let clkout_p = v(clkout_p)",
                "let vcc = v(vcc)",
-               "wrdata injected.txt " + " ".join(vectors[:-2]) + " clkout_p vcc"]
-    params = code_params(band, vctrl) | kicks() | {"thold": f"{HOLD_RELEASE:.4e}"}
-    run("injected", deck(f"* injected: ring injected by the divider at {corner.name}", corner, INJECTED_BODIES,
-                         params, control, pseudo_transient=SETTLE, careful=True, transient=f"1p {stop:.4e} 0 {STEP}"),
+               f"wrdata {name}.txt " + " ".join(vectors[:-2]) + " clkout_p vcc"]
+    params = code_params(band, vctrl) | kicks(schedule) | {"thold": f"{HOLD_RELEASE:.4e}"}
+    run(name, deck(f"* {name}: ring injected by the divider at {corner.name}", corner, INJECTED_BODIES,
+                   params, control, pseudo_transient=SETTLE, careful=True, transient=f"1p {stop:.4e} 0 {STEP}"),
         corner.folder)
-    return waves.read(corner.folder / "injected.txt", ["time", *vectors], until=stop)
+    return waves.read(corner.folder / f"{name}.txt", ["time", *vectors], until=stop)
 
 
-def reference_edges(data):
+def reference_edges(data, stop_edge=STOP_EDGE):
     """CLKIN's rising edges, counted from the first at FIRST_EDGE."""
     edges = measure.crossings(data["time"], data["clkin"], "rise")
     edges = edges[edges > FIRST_EDGE - T_REF / 4]
-    if len(edges) < STOP_EDGE + 1 or abs(edges[0] - FIRST_EDGE) > T_REF / 4:
+    if len(edges) < stop_edge + 1 or abs(edges[0] - FIRST_EDGE) > T_REF / 4:
         raise ValueError(f"CLKIN shows {len(edges)} rising edges from {FIRST_EDGE * 1e9:g} ns, "
-                         f"not the {STOP_EDGE + 1} of the run")
-    return edges[:STOP_EDGE + 1]
+                         f"not the {stop_edge + 1} of the run")
+    return edges[:stop_edge + 1]
 
 
-def residuals(leads, reference):
-    """r of every kick, from the leads of the ring's own edges on reference edges 0 to STOP_EDGE."""
+def residuals(leads, reference, schedule=KICKS):
+    """r of every kick, from the leads of the ring's own edges on the reference edges."""
     values = []
-    for edge, size in KICKS:
+    for edge, size in schedule:
         if abs(leads[edge]) > RESIDUAL_LIMIT:
             raise ValueError(f"the ring's edge sits {leads[edge] * 1e12:+.1f} ps off CLKIN at kick {edge}, "
                              f"outside the {RESIDUAL_LIMIT * 1e12:.0f} ps of lock")
@@ -170,7 +173,7 @@ def inject(corner):
     figure("sel_shift_ps", lambda: sel_shift(reference, rises, falls) * 1e12)
 
 
-def ring_residual(reference, rises, falls):
+def ring_residual(reference, rises, falls, schedule=KICKS):
     """The kicks' r of largest magnitude, after checking that no cycle slipped from the settled periods on."""
     first = SETTLED[0] - 1
     _, errors = measure.period_errors(falls[falls > reference[first]], reference[first:], N, T_OUT / 3)
@@ -182,7 +185,7 @@ def ring_residual(reference, rises, falls):
     leads = np.concatenate((np.full(SETTLED[0], math.nan), measure.ring_leads(rises, reference[SETTLED[0]:], T_OUT)))
     print("ring leads from reference edge {}: {}".format(
         SETTLED[0], " ".join(f"{lead * 1e12:+.2f}" for lead in leads[SETTLED[0]:])), flush=True)
-    return measure.largest_magnitude(residuals(leads, reference))
+    return measure.largest_magnitude(residuals(leads, reference, schedule))
 
 
 def clock_shape(data, reference):
