@@ -3,7 +3,7 @@ CONFIG := signoff/mdll.toml
 SIM := build/signoff/mdll.sim
 PLOTS := doc/plots
 
-.PHONY: setup kit test line loop logic model plots lock-plots jitter crossings drift tables signoff clean
+.PHONY: setup kit test line loop logic plots lock-plots jitter crossings drift tables signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -15,7 +15,7 @@ kit:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# LINE SWEEP AT THE TYPICAL CORNER
+# THE BLOCKS BENCH AT THE TYPICAL CORNER, WITH THE MODEL RUNS, AND ITS TUNING PLOT
 line: setup
 	signoff sim $(CONFIG) blocks --corner tt_27C
 	$(PYTHON) -m mdllclock.plots tuning $(SIM).blocks/spec/blocks/tt_27C/tuning.csv $(PLOTS)/tuning_tt_27C.png
@@ -35,13 +35,6 @@ loop: setup
 # LOGIC: RESET TEST IN ICARUS AND THE COCOTB BENCH AROUND THE TYPICAL MODEL
 logic: setup
 	$(PYTHON) -m mdllclock.logic all
-
-# THE BLOCKS BENCH WITH THE MODEL'S BLOCK RUNS AND FIGURES, OUTSIDE CI
-MODEL_CORNER ?= tt_27C
-model: setup
-	mkdir -p build
-	MDLL_MODEL_RUNS=1 signoff sim $(CONFIG) blocks --corner $(MODEL_CORNER) --out build/signoff/model_$(MODEL_CORNER) \
-		2>&1 | tee build/model_$(MODEL_CORNER).log
 
 plots: line loop
 

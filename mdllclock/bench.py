@@ -8,7 +8,6 @@
 
 import csv
 import math
-import os
 import sys
 
 import numpy as np
@@ -170,11 +169,8 @@ def blocks(corner):
         print(f"standby_power_mw not measured: {failure}", flush=True)
 
     # MODEL
-    # The model's own block runs took this bench past 60 CPU minutes at ff_m40C, which would push the
-    # sign-off run past an hour, so they run under make model, which records its results.
-    if os.environ.get("MDLL_MODEL_RUNS") == "1":
-        from .blockruns import model_runs
-        model_runs(corner, {point: frequency for point, (frequency, _) in (results | local).items()}, band)
+    from .blockruns import model_runs
+    model_runs(corner, {point: frequency for point, (frequency, _) in (results | local).items()}, band)
 
 
 def bands_holding(f_min, f_max, frequency):
@@ -184,7 +180,7 @@ def bands_holding(f_min, f_max, frequency):
     return [band for band, (low, high) in enumerate(zip(f_min, f_max)) if low <= frequency <= high]
 
 
-def search_band(frequency_at_mid):
+def search_band(frequency_at_mid, target=F_TARGET):
     """The band that the logic's search ends on, from the ring's frequency at mid VCTRL for a band code.
 
     Five binary steps from the MSB. A ring at or under the target keeps the trial bit, a faster one drops it.
@@ -195,7 +191,7 @@ def search_band(frequency_at_mid):
         frequency = frequency_at_mid(trial)
         if not (math.isfinite(frequency) and frequency > 0):
             raise ValueError(f"band {trial} has no frequency at mid VCTRL ({frequency})")
-        if frequency <= F_TARGET:
+        if frequency <= target:
             band = trial
     return band
 

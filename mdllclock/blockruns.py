@@ -1,9 +1,11 @@
 import math
+import re
 
 import numpy as np
 
 from . import measure, waves
-from .bench import F_TARGET, N, T_REF, TRIM_ZERO, VCTRL_FAST, VCTRL_SLOW, band_bits, bits, figure, line_bias, ring_clock
+from .bench import (F_REF, F_TARGET, N, T_REF, TRIM_ZERO, VCTRL_FAST, VCTRL_MID, VCTRL_SLOW, band_bits, bits, figure,
+                    line_bias, report, ring_clock, search_band)
 from .ngspice import SimulationError, deck, run
 
 PS, FC, NA = 1e-12, 1e-15, 1e-9
@@ -147,43 +149,51 @@ def clock_file(path, ring, shape, controls, until, vdd):
 
 # DETECTOR AND PUMP TRANSFER
 
-PD_ERRORS_PS = (-1000, -300, -100, -70, -40, -20, -10, -5, 0, 5, 10, 20, 40, 70, 100, 300, 1000)
-# Each error takes two periods and the second is measured. In a single period the charge still carried
-# 1 to 5 fC of the error before it at tt_27C, and MISSED's UP acts in the period after a missed one.
-# EARLY is read in a last pass with cal_on set and boost_on low, one period an error, because EARLY
-# is decided at CLKIN's edge alone. It flipped between -13 and -11 ps at tt_27C, between -18 and
-# -15 ps at ss_125C and above +8 ps at ff_m40C, so the pass spans -40 to +34 ps.
-OFFSET_ERRORS_PS = (-40, -30, -24, -19, -15, -12, -9, -6, -3, 0, 3, 6, 9, 12, 16, 20, 26, 34)
+PD_ERRORS_PS = (-1000, -300, -100, -40, -20, -10, -5, 0, 5, 10, 20, 40, 100, 150, 1000)
+# The second pass runs with boost_on and cal_on set, as in the logic's trim search, and reads EARLY in
+# every period. It runs down from +40 ps, because DN2 acts on a fast ring only, and is fine over
+# -40 to +40 ps, where EARLY flipped between -8 and -4 ps at tt_27C in this pass. DN2's charge was
+# linear from -100 to -1000 ps at tt_27C (-472 fC at -300 ps against -478 fC between them).
+BOOST_ERRORS_PS = (40, 30, 22, 15, 10, 5, 0, -5, -10, -15, -20, -26, -33, -40, -60, -100, -1000)
+OFFSET_SPAN_PS = 40
+# One period an error, and a second before it after a step of more than PD_JUMP_PS or where the ring
+# misses. In a single period after a step of several hundred ps the charge still carried 1 to 5 fC
+# of the error before it at tt_27C, and MISSED's UP acts in the period after a missed one.
+PD_JUMP_PS = 150
 PD_LEAD = 2       # extra periods at the first error once the clocks start
-PD_BETWEEN = 3    # periods at zero error before each later pass, in which the controls change
+PD_BETWEEN = 3    # periods at zero error before the second pass, in which the controls change
 PD_START = 1e-9
 PD_SETTLE = "600n"
 PD_STEP = "5p"
 PD_OPTIONS = ()
-PASSES = ((False, False), (True, False), (False, True))   # boost_on, cal_on
 
 
-def pd_schedule(errors_ps=PD_ERRORS_PS, offset_errors_ps=OFFSET_ERRORS_PS):
+def pd_periods(error_ps, previous_ps, n=N):
+    """Periods at an error: two where the bench ring misses or the error steps far, else one."""
+    missed = error_ps * PS >= T_REF / n / 2 - SEL_DELAY
+    return 2 if missed or abs(error_ps - previous_ps) > PD_JUMP_PS else 1
+
+
+def pd_schedule(errors_ps=PD_ERRORS_PS, boost_errors_ps=BOOST_ERRORS_PS, n=N):
     """The errors of the detector run, one a reference period, and the periods measured.
 
     Returns (errors, controls, measured): controls maps boost and cal to the periods in which each
-    changes, and measured lists (period, error, boost, cal) over the errors with boost_on low, then high,
-    then over the offset errors with cal_on set.
+    changes, and measured lists (period, error, boost, cal), first over the errors with both low and
+    then over the boost errors with both set.
     """
-    errors, measured, changes = [], [], {"boost": [], "cal": []}
-    state = {"boost": False, "cal": False}
-    for index, (boost, cal) in enumerate(PASSES):
-        if index:
-            for name, level in (("boost", boost), ("cal", cal)):
-                if state[name] != level:
-                    changes[name].append(len(errors))
-                    state[name] = level
-            errors += [0.0] * PD_BETWEEN
-        else:
-            errors += [errors_ps[0] * PS] * PD_LEAD
-        for error_ps in (offset_errors_ps if cal else errors_ps):
-            errors += [error_ps * PS] * (1 if cal else 2)
-            measured.append((len(errors) - 1, error_ps * PS, boost, cal))
+    errors = [errors_ps[0] * PS] * PD_LEAD
+    measured, previous = [], errors_ps[0]
+    for error_ps in errors_ps:
+        errors += [error_ps * PS] * pd_periods(error_ps, previous, n)
+        measured.append((len(errors) - 1, error_ps * PS, False, False))
+        previous = error_ps
+    changes = {"boost": [len(errors)], "cal": [len(errors)]}
+    errors += [0.0] * PD_BETWEEN
+    previous = 0
+    for error_ps in boost_errors_ps:
+        errors += [error_ps * PS] * pd_periods(error_ps, previous, n)
+        measured.append((len(errors) - 1, error_ps * PS, True, True))
+        previous = error_ps
     return np.array(errors), changes, measured
 
 
@@ -229,33 +239,48 @@ def pd_table(data, schedule, edges):
 
 
 def pd_columns(rows, injected):
-    """(errors, charge, charge with boost, missed) from the rows of pd_table with cal_on low, and the bench
-    ring's injection of each row; each error needs both boost states.
+    """(errors, charge, charge with boost, missed) from the rows of pd_table and the bench ring's injection
+    of each row, on every error of either pass.
 
-    missed follows the ring, which is injected while SEL rises before CLKIN, and not the detector's
-    MISSED, since the model's missed period is one in which the ring is not retimed. The detector's
-    own MISSED is in the charge.
+    Each column is linear between its own pass's errors. The boost pass stops short of the missed
+    errors, and above its last error the boost column repeats the charge without boost, since DN2 acts
+    on a fast ring only. missed follows the ring, which is injected while SEL rises before CLKIN, and
+    not the detector's MISSED, since the model's missed period is one in which the ring is not
+    retimed. The detector's own MISSED is in the charge.
     """
-    low = {row[0]: (row, hit) for row, hit in zip(rows, injected) if not row[2] and not row[3]}
-    high = {row[0]: (row, hit) for row, hit in zip(rows, injected) if row[2] and not row[3]}
-    if set(low) != set(high) or not low:
-        raise ValueError("every error needs a period with boost_on low and one with it high")
-    errors = np.array(sorted(low))
-    if any(low[e][1] != high[e][1] for e in errors):
-        raise ValueError("the bench ring is injected at an error in one pass and not in the other")
-    return (errors, np.array([low[e][0][1] for e in errors]), np.array([high[e][0][1] for e in errors]),
-            np.array([not low[e][1] for e in errors]))
+    low = {row[0]: (row[1], hit) for row, hit in zip(rows, injected) if not row[2]}
+    high = {row[0]: (row[1], hit) for row, hit in zip(rows, injected) if row[2]}
+    if len(low) < 2 or len(high) < 2:
+        raise ValueError("both passes need at least two errors")
+    if min(high) < min(low) or max(high) > max(low):
+        raise ValueError("the boost pass reaches beyond the errors of the pass without boost")
+    errors = np.array(sorted(set(low) | set(high)))
+    hits = {}
+    for error in errors:
+        found = {table[error][1] for table in (low, high) if error in table}
+        if len(found) != 1:
+            raise ValueError("the bench ring is injected at an error in one pass and not in the other")
+        hits[error] = found.pop()
+    low_errors, high_errors = np.array(sorted(low)), np.array(sorted(high))
+    missing = [error for error in errors if not hits[error]]
+    if missing and high_errors[-1] >= missing[0]:
+        raise ValueError("the boost pass reaches the errors at which the bench ring misses")
+    charge = np.interp(errors, low_errors, [low[e][0] for e in low_errors])
+    boost = np.interp(errors, high_errors, [high[e][0] for e in high_errors])
+    boost = np.where(errors > high_errors[-1], charge, boost)
+    return errors, charge, boost, np.array([not hits[e] for e in errors])
 
 
-def pd_transfer(corner, band, vlock, n=N, errors_ps=PD_ERRORS_PS, offset_errors_ps=OFFSET_ERRORS_PS,
+def pd_transfer(corner, band, vlock, n=N, errors_ps=PD_ERRORS_PS, boost_errors_ps=BOOST_ERRORS_PS,
                 name="pd_transfer"):
-    """The detector and pump's charge into VCTRL per reference period over the errors, boost_on low and
-    high, and EARLY over the offset errors with cal_on set, from one run in which the bench ring's edges
+    """The detector and pump's charge into VCTRL per reference period over the errors, with boost_on and
+    cal_on low and then set, and EARLY in the second pass, from one run in which the bench ring's edges
     step from one error to the next.
 
-    Returns (errors, charge, charge with boost, missed) and the offset pass's (errors, EARLY).
+    Returns (errors, charge, charge with boost, missed) and the second pass's (errors, EARLY) within
+    OFFSET_SPAN_PS, errors increasing.
     """
-    errors, changes, schedule = pd_schedule(errors_ps, offset_errors_ps)
+    errors, changes, schedule = pd_schedule(errors_ps, boost_errors_ps, n)
     ring = ring_edges(errors, n, PD_START)
     stop = ring["edges"][-1] + 0.8 * T_REF
     # Each control changes after the last window of the pass before it has closed.
@@ -282,13 +307,11 @@ def pd_transfer(corner, band, vlock, n=N, errors_ps=PD_ERRORS_PS, offset_errors_
     data = waves.read(corner.folder / f"{name}.txt", ["ivctrl", "missed", "early", "clkin"], until=stop)
     rows = pd_table(data, schedule, ring["edges"])
     for (period, *_), (error, net, boost, cal, missed, early) in zip(schedule, rows):
-        if cal:
-            print(f"{name}: error {error * 1e12:+7.1f} ps, cal_on: EARLY {int(early)}", flush=True)
-        else:
-            rule = "injected" if ring["injected"][period] else "not injected"
-            print(f"{name}: error {error * 1e12:+7.1f} ps, boost {int(boost)}: {net / FC:+9.3f} fC, "
-                  f"detector's MISSED {int(missed)}, bench ring {rule}", flush=True)
-    offset = [(row[0], row[5]) for row in rows if row[3]]
+        rule = "injected" if ring["injected"][period] else "not injected"
+        print(f"{name}: error {error * 1e12:+7.1f} ps, boost {int(boost)}: {net / FC:+9.3f} fC, "
+              f"detector's MISSED {int(missed)}, bench ring {rule}" + (f", EARLY {int(early)}" if cal else ""),
+              flush=True)
+    offset = sorted((row[0], row[5]) for row in rows if row[3] and abs(row[0]) <= OFFSET_SPAN_PS * PS + 1e-15)
     injected = [bool(ring["injected"][period]) for period, *_ in schedule]
     return pd_columns(rows, injected), (np.array([e for e, _ in offset]), np.array([bit for _, bit in offset]))
 
@@ -532,47 +555,63 @@ def wake_offsets(rises, woken, settled_from):
 
 # INJECTION RESIDUAL
 
+# Two kicks of 10 ps, one each way, two reference periods apart. r of a kick needs no settled lead
+# before it, so the first comes two periods after the first settled edge.
+RESIDUAL_KICKS = ((7, 10e-12), (9, -10e-12))
+RESIDUAL_STOP_EDGE = 10
+RESIDUAL_STEP_LIMIT = 0.2
+
+
+def corrected_vctrl(vstart, period, slope, target=T_REF / N, limit=RESIDUAL_STEP_LIMIT):
+    """VCTRL one Newton step from vstart, at which the ring that runs ``period`` there runs ``target``,
+    along the line's slope dT/dV."""
+    if not all(math.isfinite(value) for value in (vstart, period, slope)) or slope >= 0:
+        raise ValueError("the period must be finite and the ring must get faster with VCTRL")
+    step = (target - period) / slope
+    if abs(step) > limit:
+        raise ValueError(f"the ring runs {period * 1e12:.3f} ps at {vstart:.4f} V, {abs(step):.3f} V from "
+                         f"{target * 1e12:.2f} ps along the line")
+    return vstart + step
+
+
 def residual(corner, band, vstart, slope):
-    """r at this corner by the inject bench's own runs, from VCTRL vstart that the line sweep gives for the
-    output period, so that no band search is run. The free-running ring of the inject deck carries
-    other loads than the line deck's, so a regula falsi about vstart (slope: the line's dT/dV) finds the
-    VCTRL at which it runs at the output period first."""
+    """r at this corner by the inject bench's deck, from VCTRL vstart that the line sweep gives for the
+    output period, so that no band search is run. The inject deck carries other loads than the line
+    deck, so one free-running run at vstart and a Newton step along the line's slope (dT/dV) set the
+    VCTRL of the injected run."""
     from . import inject
 
-    trials = {}
-
-    def period_at(level):
-        key = round(level, 4)
-        if key not in trials:
-            trials[key] = inject.free_period(corner, band, key, f"free{len(trials)}")
-        return trials[key]
-
-    first = period_at(vstart)
-    span = max(0.05, 1.5 * abs((first - inject.T_OUT) / slope))
-    vctrl, period = inject.find_vctrl(period_at, inject.T_OUT, start=vstart, low=vstart - span, high=vstart + span)
-    if abs(period - inject.T_OUT) > inject.PERIOD_TOLERANCE:
-        raise ValueError(f"the free-running period is {period * 1e12:.3f} ps at {vctrl:.4f} V, more than "
-                         f"{inject.PERIOD_TOLERANCE * 1e12:.1f} ps off {inject.T_OUT * 1e12:.1f} ps")
-    print(f"injection: band {band} runs free at {period * 1e12:.3f} ps at {vctrl:.4f} V", flush=True)
-    data = inject.injected_run(corner, band, vctrl)
-    reference = inject.reference_edges(data)
+    period = inject.free_period(corner, band, round(vstart, 4), "free0")
+    vctrl = round(corrected_vctrl(vstart, period, slope), 4)
+    print(f"injection: band {band} runs free at {period * 1e12:.3f} ps at {vstart:.4f} V, so the injected run "
+          f"takes {vctrl:.4f} V", flush=True)
+    data = inject.injected_run(corner, band, vctrl, RESIDUAL_KICKS, RESIDUAL_STOP_EDGE)
+    reference = inject.reference_edges(data, RESIDUAL_STOP_EDGE)
     rises = measure.crossings(data["time"], data["clkout"], "rise")
     falls = measure.crossings(data["time"], data["clkout"], "fall")
-    return inject.ring_residual(reference, rises, falls)
+    return inject.ring_residual(reference, rises, falls, RESIDUAL_KICKS)
 
 
 # MODEL
 
 MODEL_PERIODS = 72
 BANDWIDTH_ENDS = (VCTRL_SLOW, VCTRL_FAST)
+ROWS = ("bandwidth_mhz", "relock_cycles", "cold_lock_us", "cold_lock_2g4_us")
+COLD_LOCK_CASES = {8: ("cold_lock_n8", "cold_lock_us"), 6: ("cold_lock_n6", "cold_lock_2g4_us")}
+COLD_LOCK_NOTE = re.compile(r"^(\w+): cold lock at N = (\d+): (.*) us$")
 
 
-def lock_voltage(line, band):
-    """VCTRL at which the band's line points put the ring at the output period."""
+def not_measured(names, reason):
+    for name in names:
+        print(f"{name} not measured: {reason}", flush=True)
+
+
+def lock_voltage(line, band, frequency=F_TARGET):
+    """VCTRL at which the band's line points put the ring at the output period, and the line's dT/dV there."""
     from model.loop import LineCurve
-    points = sorted((vctrl, 1 / frequency) for (code, vctrl), frequency in line.items() if code == band)
+    points = sorted((vctrl, 1 / value) for (code, vctrl), value in line.items() if code == band)
     curve = LineCurve(points)
-    return curve.vctrl_for(1 / F_TARGET), curve.slope(curve.vctrl_for(1 / F_TARGET))
+    return curve.vctrl_for(1 / frequency), curve.slope(curve.vctrl_for(1 / frequency))
 
 
 def model_trim(params, band):
@@ -590,11 +629,12 @@ def model_trim(params, band):
     return code, errors[code]
 
 
-def model_figures(folder, band, n=N):
-    """Fit the model from the run folder and print its figures at the band of the search."""
-    from model import fit, loop
+def model_figures(params, band):
+    """Print the bandwidth at both ends of the fine range and the relock of the fitted model at the band
+    of the search, with the lock from preset codes as information."""
+    from model import loop
 
-    params = fit.params_from_run(folder, n)
+    n = params.n
     for vctrl in BANDWIDTH_ENDS:
         value = figure("bandwidth_mhz", lambda: loop.bandwidth_hz(params, band, vctrl) / 1e6)
         if value is not None:
@@ -620,7 +660,65 @@ def model_figures(folder, band, n=N):
               f"{measure.locked_period_error(errors) * 1e12:.3f} ps (information, no row)", flush=True)
     except ValueError as failure:
         print(f"model at N = {n} from preset codes: no lock figure ({failure})", flush=True)
-    return params
+
+
+def cold_lock_figures(notes, outcomes):
+    """{row: (microseconds or None, message)} of the cold lock cases, from the logic bench's notes and its
+    outcome of each case (None where it passed). A case that noted no lock time gives None and its
+    failure; one that noted a time keeps it, with its failure if it failed too."""
+    times = {}
+    for line in notes.splitlines():
+        match = COLD_LOCK_NOTE.match(line.strip())
+        if not match:
+            continue
+        case, n, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            raise ValueError(f"the cold lock note {line.strip()!r} holds no time") from None
+        if case in times:
+            raise ValueError(f"case {case} noted two cold lock times")
+        times[case] = (int(n), value)
+    figures = {}
+    for n, (case, row) in COLD_LOCK_CASES.items():
+        if case not in outcomes:
+            raise ValueError(f"the logic bench gave no outcome for {case}")
+        if case not in times:
+            figures[row] = (None, f"{case} noted no lock time ({outcomes[case] or 'it passed'})")
+            continue
+        noted_n, value = times[case]
+        if noted_n != n or not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{case} noted a cold lock of {value} us at N = {noted_n}")
+        figures[row] = (value, outcomes[case])
+    return figures
+
+
+def cold_lock(folder, sets):
+    """The RTL under cocotb around the model of this corner from enable to lock at N = 8 and N = 6, through
+    the logic bench's cold lock cases, and the rows cold_lock_us and cold_lock_2g4_us."""
+    from .logic import LogicError, bench
+    from .logic_bench import NOTES
+
+    rows = [row for _, row in COLD_LOCK_CASES.values()]
+    logic = folder / "logic"
+    try:
+        paths = {}
+        for n, params in sets.items():
+            paths[n] = folder / f"model_n{n}.json"
+            params.to_json(paths[n], {"from_run": str(folder), "n": n})
+        outcomes = bench(paths, logic, cases=[case for case, _ in COLD_LOCK_CASES.values()])
+        notes = logic / NOTES
+        figures = cold_lock_figures(notes.read_text() if notes.is_file() else "", outcomes)
+    except (LogicError, OSError, ValueError) as failure:
+        not_measured(rows, f"the logic bench around the model failed ({failure})")
+        return
+    for row, (value, message) in figures.items():
+        if value is None:
+            not_measured([row], message)
+            continue
+        report(row, value)
+        if message:
+            print(f"{row}: the cold lock case also failed: {message}", flush=True)
 
 
 # ALL RUNS OF THE MODEL
@@ -637,7 +735,7 @@ def model_runs(corner, line, band):
     try:
         vlock, slope = lock_voltage(line, band)
     except ValueError as failure:
-        print(f"bandwidth_mhz and relock_cycles not measured: no lock voltage in band {band} ({failure})", flush=True)
+        not_measured(ROWS, f"no lock voltage in band {band} ({failure})")
         return None
     print(f"model runs at band {band}, VCTRL {vlock:.4f} V for {1e12 / F_TARGET:.2f} ps on the line", flush=True)
     scalars, missing = {}, []
@@ -720,15 +818,26 @@ def model_runs(corner, line, band):
 
     # MODEL
     if missing or set(scalars) != set(fit.SCALAR_KEYS):
-        print("bandwidth_mhz and relock_cycles not measured: the model can't be fitted without "
-              + ", ".join(missing or sorted(set(fit.SCALAR_KEYS) - set(scalars))), flush=True)
+        not_measured(ROWS, "the model can't be fitted without "
+                     + ", ".join(missing or sorted(set(fit.SCALAR_KEYS) - set(scalars))))
         return None
     fit.write_scalars(folder / fit.SCALARS, {key: float(value) for key, value in scalars.items()})
     try:
-        params = model_figures(folder, band)
+        sets = {n: fit.params_from_run(folder, n) for n in (N, 6)}
     except ValueError as failure:
-        print(f"bandwidth_mhz and relock_cycles not measured: {failure}", flush=True)
+        not_measured(ROWS, f"the model can't be fitted ({failure})")
         return None
-    print("model at N = 6 not fitted: the detector transfer, EARLY's offset and r are measured with the "
-          "ring at 3.2 GHz only", flush=True)
-    return params
+    model_figures(sets[N], band)
+
+    # N = 6
+    try:
+        band6 = search_band(lambda code: line[(code, VCTRL_MID)], 6 * F_REF)
+        vlock6, _ = lock_voltage(line, band6, 6 * F_REF)
+        print(f"model at N = 6: the line's search ends on band {band6}, which runs at 416.67 ps at VCTRL "
+              f"{vlock6:.4f} V", flush=True)
+    except (KeyError, ValueError) as failure:
+        print(f"model at N = 6: no band or lock voltage for 2.4 GHz on the line ({failure})", flush=True)
+    print("model assumption: the model at N = 6 takes the detector transfer, EARLY's offset and r measured "
+          "with the ring at 3.2 GHz", flush=True)
+    cold_lock(folder, sets)
+    return sets[N]

@@ -87,20 +87,31 @@ def test_a_pwl_source_maps_levels_between_its_values():
 
 # DETECTOR TRANSFER
 
-def test_schedule_measures_each_error_with_boost_low_then_high_then_early():
-    errors, changes, measured = blockruns.pd_schedule((-10, 0, 150), (-1, 1))
-    assert [(error / PS, boost, cal) for _, error, boost, cal in measured] == [
-        (-10, False, False), (0, False, False), (150, False, False), (-10, True, False), (0, True, False),
-        (150, True, False), (-1, False, True), (1, False, True)]
+def test_schedule_measures_each_error_without_boost_then_with_boost_and_cal():
+    errors, changes, measured = blockruns.pd_schedule((-1000, -10, 0, 150), (10, 0, -300))
+    assert [(round(error / PS), boost, cal) for _, error, boost, cal in measured] == [
+        (-1000, False, False), (-10, False, False), (0, False, False), (150, False, False), (10, True, True),
+        (0, True, True), (-300, True, True)]
     for period, error, _, _ in measured:
         assert errors[period] == error
-    # Each error of the transfer is measured in its second period, and EARLY in the first.
-    for period, error, _, cal in measured:
-        assert (errors[period - 1] == error) != cal
-    # boost_on rises before the second pass and falls before the third, as cal_on rises.
-    second, third = measured[3][0], measured[6][0]
-    assert changes["boost"] == [second - 1 - blockruns.PD_BETWEEN, third - blockruns.PD_BETWEEN]
-    assert changes["cal"] == [third - blockruns.PD_BETWEEN]
+    periods = [np.count_nonzero(errors == error) for error in np.array([-10, 150, 10, -300]) * PS]
+    # Steps of 990 and 300 ps and the missed error take a period to settle, a small step none.
+    assert errors[measured[2][0] - 1] == -10 * PS
+    assert periods == [2, 2, 1, 2]
+    assert list(errors[:blockruns.PD_LEAD + 1]) == [-1000 * PS] * (blockruns.PD_LEAD + 1)
+    # Both controls rise together after the first pass, over the periods at zero error.
+    assert changes == {"boost": [measured[3][0] + 1], "cal": [measured[3][0] + 1]}
+    assert not errors[measured[3][0] + 1:measured[3][0] + 1 + blockruns.PD_BETWEEN].any()
+
+
+def test_two_periods_where_the_ring_misses_or_the_error_steps_far():
+    assert blockruns.pd_periods(120, 100) == 1
+    assert blockruns.pd_periods(130, 120) == 2
+    assert blockruns.pd_periods(-100, 100) == 2
+    assert blockruns.pd_periods(100, -100) == 2
+    assert blockruns.pd_periods(-100, -40) == 1
+    # At N = 6 the ring is still injected at 170 ps.
+    assert blockruns.pd_periods(170, 160, n=6) == 1
 
 
 def test_charge_integrates_over_the_window_with_interpolated_ends():
@@ -153,21 +164,35 @@ def test_detector_table_fails_on_a_missing_clkin_edge():
         blockruns.pd_table(data, [(0, 0.0, False, False)], ring["edges"])
 
 
-def test_columns_pair_the_boost_states_in_error_order():
-    rows = [(10 * PS, 4 * FC, False, False, False, False), (-10 * PS, -4 * FC, False, False, False, True),
-            (-10 * PS, -9 * FC, True, False, False, True), (10 * PS, 4.5 * FC, True, False, True, False),
-            (0.0, 1 * FC, False, True, False, True)]
-    injected = [False, True, True, False, True]
+def test_columns_join_both_passes_on_every_error():
+    rows = [(-100 * PS, -40 * FC, False, False, False, False), (10 * PS, 4 * FC, False, False, False, False),
+            (300 * PS, 120 * FC, False, False, True, False),
+            (10 * PS, 5 * FC, True, True, False, False), (-20 * PS, -9 * FC, True, True, False, True),
+            (-100 * PS, -200 * FC, True, True, False, True)]
+    injected = [True, True, False, True, True, True]
     errors, low, high, missed = blockruns.pd_columns(rows, injected)
-    np.testing.assert_allclose(errors, [-10 * PS, 10 * PS])
-    np.testing.assert_allclose(low, [-4 * FC, 4 * FC])
-    np.testing.assert_allclose(high, [-9 * FC, 4.5 * FC])
-    # missed follows the bench ring, not the detector's MISSED.
-    assert list(missed) == [False, True]
-    with pytest.raises(ValueError, match="boost"):
-        blockruns.pd_columns(rows[:3] + rows[4:], injected[:3] + injected[4:])
+    np.testing.assert_allclose(errors, [-100 * PS, -20 * PS, 10 * PS, 300 * PS])
+    # Each column is linear between its own errors, in either order of the rows.
+    np.testing.assert_allclose(low, [-40 * FC, -8 * FC, 4 * FC, 120 * FC])
+    np.testing.assert_allclose(high, [-200 * FC, -9 * FC, 5 * FC, 120 * FC])
+    assert list(missed) == [False, False, False, True]
+    again = blockruns.pd_columns(rows[::-1], injected[::-1])
+    for first, second in zip((errors, low, high, missed), again):
+        np.testing.assert_array_equal(first, second)
+
+
+def test_columns_fail_on_a_pass_that_reaches_too_far_or_disagrees():
+    rows = [(-100 * PS, -40 * FC, False, False, False, False), (300 * PS, 120 * FC, False, False, True, False),
+            (-100 * PS, -200 * FC, True, True, False, True), (10 * PS, 5 * FC, True, True, False, False)]
+    injected = [True, False, True, True]
     with pytest.raises(ValueError, match="one pass"):
-        blockruns.pd_columns(rows, [True, True, True, False, True])
+        blockruns.pd_columns(rows, [True, False, False, True])
+    with pytest.raises(ValueError, match="beyond"):
+        blockruns.pd_columns(rows + [(-300 * PS, -400 * FC, True, True, False, True)], injected + [True])
+    with pytest.raises(ValueError, match="misses"):
+        blockruns.pd_columns(rows + [(300 * PS, 150 * FC, True, True, True, False)], injected + [False])
+    with pytest.raises(ValueError, match="two errors"):
+        blockruns.pd_columns(rows[:3], injected[:3])
 
 
 # TRIM AND LEAKAGE
@@ -304,19 +329,91 @@ def test_model_trim_picks_the_code_nearest_zero_error():
 
 def test_model_figures_print_both_bandwidths_and_the_relock(tmp_path, capsys):
     from tests.test_model_fit import write_run
-    folder = write_run(tmp_path / "tt_27C")
+    params = fit.params_from_run(write_run(tmp_path / "tt_27C"))
     # The made-up line reaches 3.2 GHz in band 22.
-    params = blockruns.model_figures(folder, 22)
+    blockruns.model_figures(params, 22)
     printed = capsys.readouterr().out
     assert printed.count("bandwidth_mhz = ") == 2 and "relock_cycles = " in printed
     assert "lock after" in printed
-    assert params.r == fit.R_TYPED
     # Band 13 of that line never reaches 3.2 GHz, so the relock can't be had.
-    blockruns.model_figures(folder, 13)
+    blockruns.model_figures(params, 13)
     assert "relock_cycles not measured" in capsys.readouterr().out
-    (folder / fit.SCALARS).unlink()
-    with pytest.raises(fit.FitError, match="missing"):
-        blockruns.model_figures(folder, 22)
+
+
+# COLD LOCK
+
+OUTCOMES = {"cold_lock_n8": None, "cold_lock_n6": None}
+
+
+def test_cold_lock_times_come_from_the_notes_of_each_case():
+    notes = "cold_lock_n6: cold lock at N = 6: 1.90 us\nother: a note\ncold_lock_n8: cold lock at N = 8: 1.20 us\n"
+    figures = blockruns.cold_lock_figures(notes, OUTCOMES)
+    assert figures == {"cold_lock_us": (1.2, None), "cold_lock_2g4_us": (1.9, None)}
+    # A slow lock keeps its time and the case's failure.
+    figures = blockruns.cold_lock_figures(notes, OUTCOMES | {"cold_lock_n8": "cold lock took 3.20 us"})
+    assert figures["cold_lock_us"] == (1.2, "cold lock took 3.20 us")
+
+
+def test_a_case_without_a_lock_time_gives_no_figure():
+    figures = blockruns.cold_lock_figures("cold_lock_n8: cold lock at N = 8: 1.20 us\n",
+                                          OUTCOMES | {"cold_lock_n6": "no lock with the period error within 5 ps"})
+    assert figures["cold_lock_2g4_us"][0] is None and "no lock" in figures["cold_lock_2g4_us"][1]
+
+
+@pytest.mark.parametrize("notes, outcomes, match", [
+    ("cold_lock_n8: cold lock at N = 8: fast us\n", OUTCOMES, "no time"),
+    ("cold_lock_n8: cold lock at N = 6: 1.2 us\n", OUTCOMES, "N = 6"),
+    ("cold_lock_n8: cold lock at N = 8: 1.2 us\ncold_lock_n8: cold lock at N = 8: 1.3 us\n", OUTCOMES, "two"),
+    ("cold_lock_n8: cold lock at N = 8: -1 us\n", OUTCOMES, "-1"),
+    ("", {"cold_lock_n8": None}, "no outcome"),
+])
+def test_garbled_cold_lock_notes_fail(notes, outcomes, match):
+    with pytest.raises(ValueError, match=match):
+        blockruns.cold_lock_figures(notes, outcomes)
+
+
+def test_cold_lock_prints_both_rows_from_the_logic_bench(tmp_path, monkeypatch, capsys):
+    from mdllclock import logic
+    from tests.test_model_fit import write_run
+    params = fit.params_from_run(write_run(tmp_path / "tt_27C"))
+    called = {}
+
+    def bench(paths, folder, cases):
+        called.update(paths=paths, cases=cases)
+        folder.mkdir(parents=True)
+        (folder / "notes.txt").write_text("cold_lock_n8: cold lock at N = 8: 1.50 us\n")
+        return {"cold_lock_n8": None, "cold_lock_n6": "no lock with the period error within 5 ps in 340 cycles"}
+
+    monkeypatch.setattr(logic, "bench", bench)
+    blockruns.cold_lock(tmp_path, {8: params, 6: params})
+    printed = capsys.readouterr().out
+    assert "cold_lock_us = 1.5\n" in printed
+    assert "cold_lock_2g4_us not measured: cold_lock_n6 noted no lock time (no lock" in printed
+    assert sorted(called["cases"]) == ["cold_lock_n6", "cold_lock_n8"]
+    assert loop.Params.from_json(called["paths"][6]).r == params.r
+
+    def broken(*args, **options):
+        raise logic.LogicError("iverilog is not installed")
+
+    monkeypatch.setattr(logic, "bench", broken)
+    blockruns.cold_lock(tmp_path, {8: params, 6: params})
+    printed = capsys.readouterr().out
+    assert "cold_lock_us not measured: " in printed and "cold_lock_2g4_us not measured: " in printed
+    assert " = " not in printed
+
+
+# INJECTION RESIDUAL
+
+def test_newton_step_moves_a_slow_ring_to_higher_vctrl():
+    slope = -30 * PS
+    assert blockruns.corrected_vctrl(1.5, T_OUT + 1.5 * PS, slope) == pytest.approx(1.55)
+    assert blockruns.corrected_vctrl(1.5, T_OUT - 3 * PS, slope) == pytest.approx(1.4)
+    with pytest.raises(ValueError, match="faster"):
+        blockruns.corrected_vctrl(1.5, T_OUT, 30 * PS)
+    with pytest.raises(ValueError, match="finite"):
+        blockruns.corrected_vctrl(1.5, math.nan, slope)
+    with pytest.raises(ValueError, match="V from"):
+        blockruns.corrected_vctrl(1.5, T_OUT + 9 * PS, slope)
 
 
 class Corner:
@@ -338,16 +435,24 @@ def stub_runs(monkeypatch, residual):
     monkeypatch.setattr(blockruns, "pole_step", lambda *args: (3.6e-9, 0.3e-12))
     monkeypatch.setattr(blockruns, "wake", lambda *args: (np.array([1e-9, 2e-9]), np.array([20 * PS, 0.0])))
     monkeypatch.setattr(blockruns, "residual", residual)
+    cold = []
+    monkeypatch.setattr(blockruns, "cold_lock", lambda folder, sets: cold.append(sets))
+    return cold
 
 
 def test_model_runs_write_every_file_and_print_the_rows(tmp_path, monkeypatch, capsys):
     from tests.test_model_fit import frequency, write_run
     folder = write_run(tmp_path / "tt_27C", skip=(fit.PD_TRANSFER, fit.TRIM, fit.WAKE, fit.SCALARS))
-    stub_runs(monkeypatch, lambda *args: -0.2)
-    line = {(22, v): frequency(22, v) for v in (0.8, 1.3, 1.8)}
+    cold = stub_runs(monkeypatch, lambda *args: -0.2)
+    line = {(band, v): frequency(band, v) for band in range(32) for v in (0.8, 1.3, 1.8)}
     params = blockruns.model_runs(Corner(folder), line, 22)
     printed = capsys.readouterr().out
     assert printed.count("bandwidth_mhz = ") == 2 and "relock_cycles = " in printed
+    # The cold lock runs on the same fit at both N, and the 2.4 GHz band comes from the same line.
+    assert [sorted(sets) for sets in cold] == [[6, 8]] and cold[0][8] is params and cold[0][6].n == 6
+    assert cold[0][6].r == params.r
+    assert "model at N = 6: the line's search ends on band 9," in printed
+    assert "model assumption: " in printed
     assert params.r == -0.2 and params.sampler_offset_s == pytest.approx(0.0)
     # The pump's own DC at code 32 leaves the detector's table and stays in the leakage.
     assert params.leak_a == pytest.approx(0.05e-6)
@@ -368,6 +473,7 @@ def test_model_runs_leave_the_rows_unprinted_when_a_run_fails(tmp_path, monkeypa
     assert blockruns.model_runs(Corner(folder), line, 22) is None
     printed = capsys.readouterr().out
     assert "injection residual r not measured: the ring did not stay injected" in printed
-    assert "bandwidth_mhz and relock_cycles not measured" in printed
-    assert "bandwidth_mhz = " not in printed and "relock_cycles = " not in printed
+    for row in blockruns.ROWS:
+        assert f"{row} not measured: the model can't be fitted without injection residual r" in printed
+        assert f"{row} = " not in printed
     assert not (folder / fit.SCALARS).exists()
