@@ -1,3 +1,4 @@
+import csv
 import math
 import re
 
@@ -7,6 +8,7 @@ from . import measure, waves
 from .bench import (F_REF, F_TARGET, N, T_REF, TRIM_ZERO, VCTRL_FAST, VCTRL_MID, VCTRL_SLOW, band_bits, bits, figure,
                     line_bias, report, ring_clock, search_band)
 from .ngspice import SimulationError, deck, run
+from .ngspice import _child_cpu as child_cpu
 
 PS, FC, NA = 1e-12, 1e-15, 1e-9
 
@@ -693,6 +695,16 @@ def cold_lock_figures(notes, outcomes):
     return figures
 
 
+def final_state(path):
+    """The logic's state, band and TRIM in the last cycle of a case's trace, as a phrase."""
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows or any(rows[-1].get(key) in (None, "") for key in ("state", "band", "trim")):
+        raise ValueError(f"{path} holds no final state")
+    last = rows[-1]
+    return f"the logic ends in {last['state']} at band {last['band']}, TRIM {last['trim']}"
+
+
 def cold_lock(folder, sets):
     """The RTL under cocotb around the model of this corner from enable to lock at N = 8 and N = 6, through
     the logic bench's cold lock cases, and the rows cold_lock_us and cold_lock_2g4_us."""
@@ -706,14 +718,21 @@ def cold_lock(folder, sets):
         for n, params in sets.items():
             paths[n] = folder / f"model_n{n}.json"
             params.to_json(paths[n], {"from_run": str(folder), "n": n})
+        before = child_cpu()
         outcomes = bench(paths, logic, cases=[case for case, _ in COLD_LOCK_CASES.values()])
+        print(f"cold lock: {child_cpu() - before:.0f} s CPU", flush=True)
         notes = logic / NOTES
         figures = cold_lock_figures(notes.read_text() if notes.is_file() else "", outcomes)
     except (LogicError, OSError, ValueError) as failure:
         not_measured(rows, f"the logic bench around the model failed ({failure})")
         return
+    cases = {row: case for case, row in COLD_LOCK_CASES.values()}
     for row, (value, message) in figures.items():
         if value is None:
+            try:
+                message += f"; {final_state(logic / f'{cases[row]}.csv')}"
+            except (OSError, ValueError):
+                pass
             not_measured([row], message)
             continue
         report(row, value)

@@ -382,6 +382,7 @@ def test_cold_lock_prints_both_rows_from_the_logic_bench(tmp_path, monkeypatch, 
         called.update(paths=paths, cases=cases)
         folder.mkdir(parents=True)
         (folder / "notes.txt").write_text("cold_lock_n8: cold lock at N = 8: 1.50 us\n")
+        (folder / "cold_lock_n6.csv").write_text("cycle,band,trim,state\n0,16,32,idle\n1,13,0,failed\n")
         return {"cold_lock_n8": None, "cold_lock_n6": "no lock with the period error within 5 ps in 340 cycles"}
 
     monkeypatch.setattr(logic, "bench", bench)
@@ -389,6 +390,7 @@ def test_cold_lock_prints_both_rows_from_the_logic_bench(tmp_path, monkeypatch, 
     printed = capsys.readouterr().out
     assert "cold_lock_us = 1.5\n" in printed
     assert "cold_lock_2g4_us not measured: cold_lock_n6 noted no lock time (no lock" in printed
+    assert "cycles); the logic ends in failed at band 13, TRIM 0\n" in printed
     assert sorted(called["cases"]) == ["cold_lock_n6", "cold_lock_n8"]
     assert loop.Params.from_json(called["paths"][6]).r == params.r
 
@@ -400,6 +402,17 @@ def test_cold_lock_prints_both_rows_from_the_logic_bench(tmp_path, monkeypatch, 
     printed = capsys.readouterr().out
     assert "cold_lock_us not measured: " in printed and "cold_lock_2g4_us not measured: " in printed
     assert " = " not in printed
+
+
+def test_the_final_state_needs_a_whole_last_row(tmp_path):
+    path = tmp_path / "case.csv"
+    path.write_text("cycle,band,trim,state\n0,16,32,idle\n1,12,5,locked\n")
+    assert blockruns.final_state(path) == "the logic ends in locked at band 12, TRIM 5"
+    path.write_text("cycle,band,trim,state\n0,16,32,idle\n1,12\n")
+    with pytest.raises(ValueError, match="no final state"):
+        blockruns.final_state(path)
+    with pytest.raises(OSError):
+        blockruns.final_state(tmp_path / "missing.csv")
 
 
 # INJECTION RESIDUAL
