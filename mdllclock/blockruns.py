@@ -151,11 +151,12 @@ def clock_file(path, ring, shape, controls, until, vdd):
 
 # DETECTOR AND PUMP TRANSFER
 
-PD_ERRORS_PS = (-1000, -300, -100, -40, -20, -10, -5, 0, 5, 10, 20, 40, 100, 150, 1000)
+PD_ERRORS_PS = (-1000, -100, -40, -20, -10, -5, 0, 5, 10, 20, 40, 100, 150, 1000)
 # The second pass runs with boost_on and cal_on set, as in the logic's trim search, and reads EARLY in
 # every period. It runs down from +40 ps, because DN2 acts on a fast ring only, and is fine over
-# -40 to +40 ps, where EARLY flipped between -8 and -4 ps at tt_27C in this pass. DN2's charge was
-# linear from -100 to -1000 ps at tt_27C (-472 fC at -300 ps against -478 fC between them).
+# -40 to +40 ps, where EARLY flipped between -8 and -4 ps at tt_27C and between +22 and +30 ps at
+# ff_m40C in this pass. The charge from -100 to -1000 ps was near linear at tt_27C, with boost
+# (-472 fC at -300 ps against -478 fC between them) and without (-142 fC against -128 fC).
 BOOST_ERRORS_PS = (40, 30, 22, 15, 10, 5, 0, -5, -10, -15, -20, -26, -33, -40, -60, -100, -1000)
 OFFSET_SPAN_PS = 40
 # One period an error, and a second before it after a step of more than PD_JUMP_PS or where the ring
@@ -313,9 +314,16 @@ def pd_transfer(corner, band, vlock, n=N, errors_ps=PD_ERRORS_PS, boost_errors_p
         print(f"{name}: error {error * 1e12:+7.1f} ps, boost {int(boost)}: {net / FC:+9.3f} fC, "
               f"detector's MISSED {int(missed)}, bench ring {rule}" + (f", EARLY {int(early)}" if cal else ""),
               flush=True)
-    offset = sorted((row[0], row[5]) for row in rows if row[3] and abs(row[0]) <= OFFSET_SPAN_PS * PS + 1e-15)
     injected = [bool(ring["injected"][period]) for period, *_ in schedule]
-    return pd_columns(rows, injected), (np.array([e for e, _ in offset]), np.array([bit for _, bit in offset]))
+    return pd_columns(rows, injected), offset_readings(rows)
+
+
+def offset_readings(rows, span=OFFSET_SPAN_PS * PS):
+    """(errors, EARLY) of the rows of pd_table with cal_on set, within ``span`` of zero and with the
+    detector's MISSED low, errors increasing. MISSED overrides EARLY, and at ff_m40C EARLY read early at
+    +40 ps with MISSED set, above a late reading at +30 ps."""
+    readings = sorted((row[0], row[5]) for row in rows if row[3] and not row[4] and abs(row[0]) <= span * (1 + 1e-9))
+    return np.array([error for error, _ in readings]), np.array([early for _, early in readings], dtype=bool)
 
 
 def ring_shape(corner):

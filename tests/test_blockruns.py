@@ -277,6 +277,16 @@ def test_the_pole_capacitor_joins_c2_and_the_filter_shortens_the_pole():
 
 # SAMPLER
 
+def test_offset_readings_skip_periods_without_cal_far_out_or_missed():
+    rows = [(30 * PS, 1 * FC, True, True, False, False), (-40 * PS, -9 * FC, True, True, False, True),
+            (40 * PS, 9 * FC, True, True, True, True), (-60 * PS, -9 * FC, True, True, False, True),
+            (0.0, 1 * FC, False, False, False, False), (-5 * PS, 0.0, True, True, False, True)]
+    errors, early = blockruns.offset_readings(rows)
+    np.testing.assert_allclose(errors, [-40 * PS, -5 * PS, 30 * PS])
+    assert list(early) == [True, True, False]
+    assert blockruns.flip_offset(errors, early) == pytest.approx(-12.5 * PS)
+
+
 def test_flip_offset_sign_follows_the_flip_point():
     errors = np.arange(-10, 11) * PS
     assert blockruns.flip_offset(errors, errors < -3.5 * PS) == pytest.approx(3.5 * PS)
