@@ -506,6 +506,15 @@ the 8-core machine, so they are not idle-machine figures.
      - 575
      - 520
      - 560
+   * - blocks: whole bench with the model runs, on 3d43435
+     - 2057
+     - 1957
+     - 2485
+   * - blocks: model runs alone (detector, pump, pole, wake, injection,
+       cold lock)
+     - 986
+     - 955
+     - 1129
    * - jitter estimate (make jitter, outside the sign-off run)
      - 730
      - 637
@@ -523,7 +532,10 @@ revision was written. Its loop bench at ss_125C gave the development figures
 again (lock in 18 periods, period error 0.075 ps, 1610 s for the closed
 loop). Each bench's ``minutes``
 in ``signoff/mdll.toml`` is at least twice its longest corner seen so far
-(blocks 60, release 5, inject 30, loop 120, startup 8, offset 15, logic 5).
+(blocks 90, release 5, inject 30, loop 120, startup 8, offset 15, logic 5).
+The blocks bench's rows come from its runs on 3d43435, the three corners
+side by side beside other work, which took 40, 38 and 47 minutes of wall
+time at tt_27C, ss_125C and ff_m40C.
 
 Outside the sign-off run: the pdc testbench's window sweep took 734 to
 808 s of CPU a corner and its quick cases 260 to 319 s, the pump
@@ -538,10 +550,12 @@ process whose CPU print counts every run that has ended.
 Not measured yet
 ----------------
 
-The z-domain model, the logic, the offset bench and the drawn ring core are
-not built. Jitter, relock, cold lock, bandwidth, agreement and the trimmed
-offset with mismatch have no figure yet, and each stands in
-``signoff/pending``. The supply current of each block in lock is not
+The drawn ring core and the logic's flow script are not built. Jitter,
+agreement and the trimmed offset with mismatch have no figure yet. The
+blocks bench fits the model at every corner and prints bandwidth, relock
+and cold lock from it (model notes), but bandwidth and relock are missed
+and the cold lock is not measured at ss_125C and ff_m40C, where the
+logic's trim search fails. Each stands in ``signoff/pending``. The supply current of each block in lock is not
 measured in the loop bench yet; the detector and pump figures above come
 from their testbenches. The reference is taken as noiseless wherever
 jitter is estimated.

@@ -7,8 +7,9 @@ one N, ``Controls`` for one reference period, ``Loop.step``), and
 ``model/fit.py`` builds ``Params`` from a corner's block-run files. The
 typical sets ``model/typical.json`` (N = 8) and ``model/typical_n6.json``
 (N = 6) are for the logic bench. The blocks bench measures every parameter
-at its corner, fits the model at N = 8 and prints the bandwidth and relock
-rows from it (below).
+at its corner, fits the model at N = 8 and N = 6, and prints the
+bandwidth, relock and cold lock rows from it at every corner of the
+sign-off run (below).
 
 Equations as implemented
 ------------------------
@@ -145,7 +146,8 @@ at which the band's line points (sweep and gain points) put the ring at
      - the wake run
    * - ``loop_scalars.txt``
      - r
-     - the inject bench's runs at the corner (below)
+     - a free-running and an injected run of the inject bench's decks at
+       the corner (below)
    * -
      - C1, C2, R1
      - the pump run's step of VCTRL, with the line bias's pole capacitor
@@ -161,7 +163,7 @@ at which the band's line points (sweep and gain points) put the ring at
      - the pump run (DC at TRIM 32, and in standby)
    * -
      - o_s
-     - the detector run's last pass
+     - the detector run's second pass
 
 The runs are these.
 
@@ -176,14 +178,26 @@ The runs are these.
   SEL's rise to 30 ps after the next falling edge, as in the trim sweep.
   The ring counts as injected while SEL rises before CLKIN, and otherwise
   it runs on from its own edge, so that a missed row is one in which the
-  ring is not retimed. One run steps through 17 errors from -1 ns to
-  +1 ns, two reference periods each with the second measured, first with
-  ``boost_on`` low, then high. With one period an error the charge still
-  carried 1 to 5 fC of the error before. The charge of a period is taken over one reference period
-  centred halfway between CLKIN's edge and the ring's own edge. A last
-  pass with ``cal_on`` set reads EARLY once a period over errors from -40
-  to +34 ps, and o_s is minus the error halfway between the last early and
-  the first late reading.
+  ring is not retimed. One run steps through the errors in two passes, one
+  reference period an error. The first pass, with ``boost_on`` and
+  ``cal_on`` low, runs up through -1000, -100, -40, -20, -10, -5, 0,
+  5, 10, 20, 40, 100, 150 and 1000 ps. The second sets both, as the
+  logic's trim search does, and runs down from +40 ps through 14 errors
+  between ±40 ps and then -60, -100 and -1000 ps, reading EARLY in every
+  period. An error takes a second period before the measured one where
+  the bench ring misses, because MISSED's UP acts in the period after a
+  missed one, and where it steps more than 150 ps from the error before,
+  because a single period after a step of several hundred ps still
+  carried 1 to 5 fC of the error before. The charge of a period is taken
+  over one reference period centred halfway between CLKIN's edge and the
+  ring's own edge. Each column of ``pd_transfer.csv`` is linear between
+  its own pass's errors, on every error of either pass. DN2 acts on a fast
+  ring only, so the boost column repeats the charge without boost above
+  +40 ps. o_s is minus the error halfway between the last early and the
+  first late reading of the second pass within ±40 ps. Readings in
+  periods where the detector's own MISSED is set are left out, because
+  MISSED overrides EARLY (at ff_m40C EARLY read early at +40 ps with
+  MISSED set, above a late reading at +30 ps).
 - **Pump run.** Pump, filter, bias and level cell, with the detector's
   outputs at rest and VCTRL held at the lock voltage. A transient after
   the pseudo-transient start gives each DC as the mean over 20 to 30 ns,
@@ -207,31 +221,59 @@ The runs are these.
   free for 50 ns. Each ring period less the mean period over the last
   10 ns, against the time of its middle since ``line_on`` rose, is the
   wake table.
-- **Injection residual.** The inject bench's own free-running and injected
-  runs, from the band of the search and the lock voltage instead of a
-  band search of its own. Its deck carries other loads than the line
-  deck, so a regula falsi about the lock voltage (the line's slope for the
-  first step) finds the VCTRL at which it runs free within 0.5 ps of
-  312.5 ps first. When the inject bench's measurement fails, r is not
-  measured and the bench prints ``bandwidth_mhz`` and ``relock_cycles``
-  as not measured, with the reason.
+- **Injection residual.** The inject bench's free-running and injected
+  decks, from the band of the search and the lock voltage instead of a
+  band search of its own. Its deck carries other loads than the line deck,
+  so one free-running run at the lock voltage and a Newton step along the
+  line's slope give the VCTRL of the injected run, which no second
+  free-running run checks. The injected run stops at reference edge 10,
+  after kicks of +10 ps at edge 7 and -10 ps at edge 9, and r is the
+  kick's r of larger magnitude, as the inject bench takes it over its own
+  six kicks. r of one kick needs no settled lead before it, so the kicks
+  need not wait for the ringing after the divider's release to die out.
 
-From the fitted model the bench prints ``bandwidth_mhz`` twice, at VCTRL
-0.8 V and 1.8 V in the band of the search, and ``relock_cycles`` after
-10 µs of standby from the lock point of the TRIM code that locks nearest
-zero error, with the wake table. The lock count and the period error of
-``run_lock`` from that TRIM with VCTRL at vfast are printed as information.
-The model is not fitted at N = 6, because the detector run, EARLY's offset
-and r are measured with the ring at 3.2 GHz only.
+Rows from the fitted model
+--------------------------
+
+The bench fits the model at N = 8 and prints these rows from it (model).
+
+- ``bandwidth_mhz`` twice, at VCTRL 0.8 V and 1.8 V in the band of the
+  search. The sign-off command judges every value printed under a name, so
+  the row holds only if both ends of the fine range meet it.
+- ``relock_cycles`` after 10 µs of standby, from the lock point of the
+  TRIM code that locks nearest zero error. VCTRL droops with the standby
+  leakage, the ring wakes with the wake table, and the code's bleed acts
+  from the first period on.
+- ``cold_lock_us`` and ``cold_lock_2g4_us`` from the logic bench's cases
+  ``cold_lock_n8`` and ``cold_lock_n6``. The RTL runs in Icarus under
+  cocotb and drives the model fitted at this corner, from ``enable``
+  through the band search and trim to a lock with the period error within
+  5 ps. The fits go into the corner's folder as ``model_n8.json`` and
+  ``model_n6.json``, and the cases run in its ``logic`` folder. A case
+  that notes no lock time gives no figure, and the reason names the
+  logic's state, band and TRIM at the end of the case.
+
+A row that can't be had is printed as ``NAME not measured:`` with the
+reason, never as a number. A run that fails leaves all four rows
+unmeasured, because the model can't be fitted without it. The lock count
+and period error of ``run_lock`` from that TRIM with VCTRL at vfast are
+printed as information.
+
+The model at N = 6 is fitted from the same files. Its line is the same
+sweep, so the logic's search finds the 2.4 GHz band on it, and the bench
+prints the band that the search on the line ends on and its lock
+voltage. The detector transfer, EARLY's offset and r are measured with the
+ring at 3.2 GHz only, and the bench prints this as a model assumption.
+The missed limit at N = 6 is therefore the table's +150 ps, where the
+bench ring at 2.4 GHz would still be injected up to about 178 ps.
 
 What the block runs gave
 ------------------------
 
-The blocks bench ran with these runs at all three corners (schematic), one
-corner at a time beside other work on the machine. ss_125C and ff_m40C
-ran the tree as committed. tt_27C ran it with the detector run's earlier
-grids (18 errors, and EARLY read from -34 to +8 ps, which placed its flip
-between -13 and -11 ps).
+The blocks bench ran once at each corner on commit 3d43435, the three
+corners side by side (``signoff sim signoff/mdll.toml blocks --corner
+CORNER``, schematic). The rows in the last part of the table are model
+figures.
 
 .. list-table::
    :header-rows: 1
@@ -241,94 +283,134 @@ between -13 and -11 ps).
      - ss_125C
      - ff_m40C
    * - band of the search, lock voltage (V)
-     - 13, 1.461
-     - 26, 1.392
-     - 5, 1.681
-   * - charge into VCTRL at 0 ps, slope over ±5 ps
-     - 11.8 fC, 0.71 fC/ps
-     - 10.4 fC, 0.56 fC/ps
-     - 12.2 fC, 0.71 fC/ps (first run)
-   * - detector's MISSED first set at
-     - +40 ps
-     - +40 ps
-     - +40 ps (first run)
+     - 13, 1.465
+     - 26, 1.387
+     - 5, 1.676
+   * - charge into VCTRL at 0 ps, slope over ±5 ps, boost off
+     - 3.7 fC, 0.58 fC/ps
+     - 7.6 fC, 0.63 fC/ps
+     - 5.3 fC, 0.48 fC/ps
+   * - the same with ``boost_on`` and ``cal_on`` set
+     - 6.2 fC, 0.80 fC/ps
+     - 5.3 fC, 0.63 fC/ps
+     - 3.0 fC, 1.13 fC/ps
+   * - charge at -40 and -100 ps with boost, without boost (fC)
+     - -23.3, -87.0; -23.8, -56.6
+     - -18.6, -58.3; -18.7, -48.7
+     - -27.2, -135.3; -23.5, -61.6
+   * - detector's MISSED first set at, bench ring missed from
+     - +40 ps, +150 ps
+     - +40 ps, +150 ps
+     - +40 ps, +150 ps
    * - pump DC at TRIM 32, bleed from code 0 to 63 (µA)
      - -0.080, -4.17 to +4.07
      - -0.359, -3.74 to +3.66
      - -0.008, -4.71 to +4.58
    * - C1, C2 of the filter, R1
-     - 690 fF, 66 fF, 289 Ω
-     - 714 fF, 70 fF, 357 Ω
-     - 659 fF, 52 fF, 226 Ω
+     - 690 fF, 65 fF, 289 Ω
+     - 715 fF, 70 fF, 357 Ω
+     - 660 fF, 52 fF, 226 Ω
    * - pole capacitor, pole against a held VCTRL, as loaded
      - 312 fF, 3.72 ns, 2.64 ns
      - 341 fF, 4.03 ns, 2.81 ns
      - 283 fF, 2.96 ns, 2.12 ns
    * - o_s with SWAP = 0
-     - +12 ps
-     - +17 ps
-     - not measured
+     - +2.5 ps
+     - +7.5 ps
+     - -26 ps
    * - standby leakage into VCTRL
      - -0.2 pA
      - +169 pA
      - -0.2 pA
    * - wake offset at first, largest in the first 20 ns
-     - +173 ps, 206 ps
-     - +301 ps, 305 ps
-     - +103 ps, 125 ps
-   * - r
+     - +175 ps, 210 ps
+     - +298 ps, 305 ps
+     - +86 ps, 124 ps
+   * - free-running period at the lock voltage in the inject deck, VCTRL
+       of the injected run
+     - 313.94 ps, 1.507 V
+     - 316.48 ps, 1.509 V
+     - 312.35 ps, 1.672 V
+   * - r at the kicks of +10 and -10 ps
+     - -0.445, -0.729
+     - -0.337, -0.405
+     - -0.618, -0.530
+   * - 2.4 GHz band of the search on the line, lock voltage (V)
+     - 6, 1.390
+     - 14, 1.404
+     - 1, 1.341
+   * - ``bandwidth_mhz`` at 0.8 V, 1.8 V (model)
+     - 6.56, 5.02
+     - 6.85, 5.76
+     - 5.78, 5.28
+   * - ``relock_cycles`` (model)
+     - 28
+     - 33
+     - 16
+   * - ``cold_lock_us``, ``cold_lock_2g4_us`` (model)
+     - 2.17, 2.17
      - not measured
-     - -0.534
-     - not measured
-   * - ``bandwidth_mhz`` at 0.8 V, 1.8 V
-     - not measured
-     - 5.64, 5.35
-     - not measured
-   * - ``relock_cycles``
-     - not measured
-     - 42
      - not measured
 
-At ss_125C the model was fitted. Its trim ends at code 0, 2.0 ps short of
-zero error, and ``run_lock`` from vfast (start error -96 ps) locks after
-33 periods with a period error of 2.0 ps. Both model rows are missed there
-(bandwidth 5.35 to 5.64 MHz against at least 6 MHz, relock 42 periods
-against at most 20).
+The bandwidth misses its 6 MHz at 1.8 V at every corner and at both ends
+at ff_m40C, and the relock misses its 20 periods at tt_27C and ss_125C.
+The model locks from preset codes (TRIM 20, 8 and 18, VCTRL at vfast)
+within 21, 21 and 8 periods.
 
-At tt_27C the inject bench's run left the ring 34.8 ps late on CLKIN at
-its fourth kick, outside the 30 ps over which r is taken, so r and the
-model's rows were not measured. The three kicks before it gave r of
--0.60, -0.74 and -0.42.
+At ss_125C the trim search's half with SWAP = 1 runs down to TRIM 0 at
+both N and the logic ends in ``failed``. The trim bleed at code 0 does not
+move the lock point as far as EARLY's flip at +7.5 ps. At ff_m40C o_s is
+-26 ps. There the trim search ends at TRIM 0 in the same way at N = 8,
+and at N = 6 the band search ends on band 0 and fails, because EARLY reads
+early up to +26 ps. At tt_27C a development run with an earlier grid of
+the pass with boost (4 ps steps) read the flip between -8 and -4 ps
+(o_s +6 ps), and its cold lock failed in the trim search in the same
+way, so the cold lock at tt_27C hangs on o_s to within the grid's step.
 
-At ff_m40C the detector run stopped with a timestep too small at
-129.8 ns, in its second pass, in a transistor of the INWIN sampler's
-load, so the detector table and o_s were not measured. The inject bench's
-run left the ring 30.5 ps late at its second kick (r of -0.73 at the
-first), so r was not measured either, and neither were the model's rows.
-The figures marked as the first run come from an earlier run of the bench
-at ff_m40C with the earlier grids, whose detector run completed (1181 s)
-but whose bench did not finish within 60 minutes. Its EARLY pass read
-early at every error up to +8 ps.
+The table shows a few more things about the loop.
 
-The table shows a few things about the loop as it stands.
-
-- The detector and pump put 10 to 12 fC into VCTRL at zero error, about
-  as much as the trim bleed of about ±4 µA takes off at its end (±10 fC a
-  period), so the model's trim ends at code 0, about 2 ps short of zero
-  error.
-- The detector sets MISSED from +40 ps or less, while the bench's ring is
-  still injected up to about +135 ps (SEL rising before CLKIN). MISSED's
-  UP is in the charge of those rows, and the table's missed column
-  follows the ring.
-- The line bias's pole capacitor adds 0.28 to 0.34 pF to the 0.71 to
-  0.78 pF of the filter with the pump's output, which lowers the loop gain
-  against the architecture's 0.6 pF.
-- The ring wakes 100 to 300 ps slow a period and rings for about 15 ns,
+- Without boost the charge near zero error is not monotonic (-5.5 fC at
+  -20 ps and -7.0 fC at -10 ps at tt_27C). A development run at tt_27C
+  and ss_125C with two periods at each error from -20 to +20 ps gave
+  first and second periods up to 6 fC apart, and second periods that
+  scatter as much, so a second period does not settle the table there.
+  The slope over ±5 ps, which sets the model's gain, is uncertain by
+  about a third.
+- With boost the charge grows past about -60 ps, DN2's dead zone, and is
+  near linear from there to -1000 ps.
+- The detector sets MISSED from +40 ps, while the bench ring is injected
+  up to 126 ps. MISSED's UP is in the charge of those rows, and the
+  table's missed column follows the ring.
+- The ring wakes 86 to 300 ps slow a period and rings for about 20 ns,
   which sets the relock count.
 
-The detector run took most of the time. At 5 ps steps it costs about
-10 s of CPU a reference period at tt_27C, and a 10 ps step stopped with a
-timestep too small, so it does not fit in a few minutes.
+CPU of the model runs
+---------------------
+
+Before these runs were cut, the detector run took 1019 to 1181 s a corner
+and the injection residual 840 to 1229 s, which put the blocks bench at
+50 to 60 CPU minutes a corner. We cut both.
+
+- The detector run went from 94 reference periods to 40. The separate
+  EARLY pass is gone, since EARLY is read in the pass with boost, which
+  also sets ``cal_on``. That pass stops at +40 ps, and the pass without
+  boost keeps -1000, -100 and +100 ps as its only points beyond ±40 ps
+  besides the missed ones. Each error takes one period, except after a
+  long step and where the ring misses.
+- The injection residual takes one free-running run and a Newton step
+  instead of a regula falsi of three or more runs, and an injected run of
+  10 reference periods with two kicks instead of 26 with six.
+
+The model still gets what it needs from the table: the slope over ±5 ps
+without boost, the missed side at +150 and +1000 ps with MISSED's UP, the
+DN2 dead zone between -40 and -100 ps with boost, and EARLY in 5 to 10 ps
+steps over ±40 ps. r comes from kicks of 10 ps, the size of the loop's
+errors near lock, and the inject bench still takes its own row over 5, 10
+and 20 ps each way.
+
+The CPU times below are those that each run printed in the runs of the
+table above, with up to a dozen ngspice runs of other work beside them on
+the 8-core machine. The cold lock's time counts Icarus and cocotb.
 
 .. list-table::
    :header-rows: 1
@@ -338,30 +420,45 @@ timestep too small, so it does not fit in a few minutes.
      - ss_125C
      - ff_m40C
    * - line sweep with its reruns, gain sweep, standby run
-     - 695, 28, 304
-     - 634, 32, 379
-     - 1045, 41, 353
-   * - detector run
-     - 1019
-     - 1032
-     - 809, stopped at 129.8 ns
+     - 689, 40, 342
+     - 631, 33, 338
+     - 972, 39, 345
+   * - detector run, 40 periods
+     - 584
+     - 501
+     - 667
    * - pump run, pole run, wake run
-     - 48, 6, 51
-     - 43, 6, 51
-     - 51, 6, 56
-   * - injection residual (free-running runs, injected run)
-     - 327, 513
-     - 295, 668
-     - 401, 828
+     - 32, 6, 34
+     - 42, 5, 52
+     - 40, 4, 58
+   * - injection residual (free-running run, injected run)
+     - 69, 260
+     - 100, 254
+     - 115, 244
+   * - cold lock, both N
+     - 1
+     - 1
+     - 1
+   * - model runs
+     - 986
+     - 955
+     - 1129
    * - whole blocks bench
-     - 2991 (49.9 min)
-     - 3140 (52.3 min)
-     - 3590 (59.8 min)
+     - 2057 (34.3 min)
+     - 1957 (32.6 min)
+     - 2485 (41.4 min)
 
-The bench passed 30 minutes at every corner. At ff_m40C the first run with
-these runs did not finish within the 60 minutes that ``signoff/mdll.toml``
-allowed, so the blocks bench now has 90. The second took 63 minutes of
-wall time.
+The model runs came to 955 to 986 s at tt_27C and ss_125C and to 1129 s at
+ff_m40C, where the line sweep and the detector run cost 14 to 40 % more
+CPU than at tt_27C. That is over the 900 s a corner sought, most of all at
+ff_m40C. The whole blocks bench took 41 CPU minutes at ff_m40C, about as
+long as the loop bench there (42 minutes in its development runs). The
+same deck's CPU moves with the machine's load: a development run of the
+injected run at tt_27C, with the same VCTRL and kicks, took 197 s against
+260 s here, and a detector run of an earlier grid of 47 periods 539 s.
+Further cuts that are not tried yet are a coarser start for the detector
+run (its 600 ns start takes 50 ps steps) and kicks one period earlier in
+the injected run.
 
 The typical sets
 ----------------

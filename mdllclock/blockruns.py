@@ -154,8 +154,8 @@ def clock_file(path, ring, shape, controls, until, vdd):
 PD_ERRORS_PS = (-1000, -100, -40, -20, -10, -5, 0, 5, 10, 20, 40, 100, 150, 1000)
 # The second pass runs with boost_on and cal_on set, as in the logic's trim search, and reads EARLY in
 # every period. It runs down from +40 ps, because DN2 acts on a fast ring only, and is fine over
-# -40 to +40 ps, where EARLY flipped between -8 and -4 ps at tt_27C and between +22 and +30 ps at
-# ff_m40C in this pass. The charge from -100 to -1000 ps was near linear at tt_27C, with boost
+# -40 to +40 ps, where EARLY flipped between -5 and 0 ps at tt_27C, -10 and -5 ps at ss_125C and
+# +22 and +30 ps at ff_m40C. The charge from -100 to -1000 ps was near linear at tt_27C, with boost
 # (-472 fC at -300 ps against -478 fC between them) and without (-142 fC against -128 fC).
 BOOST_ERRORS_PS = (40, 30, 22, 15, 10, 5, 0, -5, -10, -15, -20, -26, -33, -40, -60, -100, -1000)
 OFFSET_SPAN_PS = 40

@@ -54,8 +54,9 @@ made on a clean clone of commit 36ef052, and the loop and injection figures
 from development runs of the same benches (`signoff sim`) on commit 79a9397,
 whose circuits are those of 36ef052. All are on the schematic at the corners
 of the specification. Nothing
-is drawn or extracted yet. The z-domain model is built but not yet fitted by
-the blocks bench, so no row takes a model figure.
+is drawn or extracted yet. The bandwidth, relock and cold lock rows come
+from the z-domain model that the blocks bench fits at each corner, in its
+runs on commit 3d43435 (model).
 
 | Row | Limit | tt_27C | ss_125C | ff_m40C | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -73,7 +74,10 @@ the blocks bench, so no row takes a model figure.
 | power | at most 80 mW | 64.8 | | | loop | met |
 | logic_bench, logic_cases, logic_reset | see the specification | 0 failures in 17 cases, 0 unknown outputs | | | logic | met |
 | trim_mismatch | at most 2 ps | not measured | | | offset | missed, the EARLY sampler misreads |
-| jitter, relock, cold_lock, cold_lock_2g4, bandwidth, agreement | see the specification | no figure | no figure | no figure | model | not fitted by the blocks bench |
+| bandwidth | at least 6 MHz at both ends of the fine range | 6.56, 5.02 | 6.85, 5.76 | 5.78, 5.28 | blocks (model) | missed |
+| relock | at most 20 cycles | 28 | 33 | 16 | blocks (model) | missed at tt_27C and ss_125C |
+| cold_lock, cold_lock_2g4 | at most 3 us | 2.17, 2.17 | not measured | not measured | blocks (model) | the trim search fails at ss_125C and ff_m40C |
+| jitter, agreement | see the specification | no figure | no figure | no figure | model | not built |
 | route_violations, setup and hold slack | see the specification | no figure | | | flow | not built |
 
 The loop bench picks its codes from its own block runs at each corner, closes
