@@ -235,7 +235,7 @@ The runs are these.
 Rows from the fitted model
 --------------------------
 
-The bench fits the model at N = 8 and prints these rows from it (model).
+The bench prints these rows from the fitted model (model).
 
 - ``bandwidth_mhz`` twice, at VCTRL 0.8 V and 1.8 V in the band of the
   search. The sign-off command judges every value printed under a name, so
@@ -456,9 +456,10 @@ long as the loop bench there (42 minutes in its development runs). The
 same deck's CPU moves with the machine's load: a development run of the
 injected run at tt_27C, with the same VCTRL and kicks, took 197 s against
 260 s here, and a detector run of an earlier grid of 47 periods 539 s.
-Further cuts that are not tried yet are a coarser start for the detector
-run (its 600 ns start takes 50 ps steps) and kicks one period earlier in
-the injected run.
+A coarser start for the detector run (its 600 ns start takes 50 ps steps)
+failed with 250 ps steps at tt_27C with a timestep too small in a
+development run, though it got through at ss_125C and ff_m40C. Kicks one
+period earlier in the injected run are not tried yet.
 
 The typical sets
 ----------------

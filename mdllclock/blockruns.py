@@ -716,11 +716,14 @@ def final_state(path):
 def cold_lock(folder, sets):
     """The RTL under cocotb around the model of this corner from enable to lock at N = 8 and N = 6, through
     the logic bench's cold lock cases, and the rows cold_lock_us and cold_lock_2g4_us."""
-    from .logic import LogicError, bench
-    from .logic_bench import NOTES
-
     rows = [row for _, row in COLD_LOCK_CASES.values()]
     logic = folder / "logic"
+    try:
+        from .logic import LogicError, bench
+        from .logic_bench import NOTES
+    except ImportError as failure:
+        not_measured(rows, f"the logic bench can't be loaded ({failure})")
+        return
     try:
         paths = {}
         for n, params in sets.items():
