@@ -149,3 +149,23 @@ def test_vctrl_search_fails_outside_the_fine_range():
     period_at, _ = linear_ring(at_mid=350 * PS)
     with pytest.raises(ValueError, match="outside the band"):
         inject.find_vctrl(period_at, T_OUT)
+
+
+# KICK SCHEDULES
+
+def test_a_short_kick_schedule_leaves_the_other_kicks_at_zero():
+    params = inject.kicks(((7, 10 * PS), (9, -10 * PS)))
+    assert float(params["kick1"]) == pytest.approx(10 * PS) and float(params["kick2"]) == pytest.approx(-10 * PS)
+    assert float(params["tkick2"]) - float(params["tkick1"]) == pytest.approx(2 * T_REF)
+    assert all(params[f"kick{index}"] == 0 for index in range(3, len(inject.KICKS) + 1))
+    with pytest.raises(ValueError, match="holds"):
+        inject.kicks(inject.KICKS + ((26, 5 * PS),))
+
+
+def test_reference_edges_up_to_the_last_edge_of_a_run():
+    time = np.arange(0, 30e-9, 1e-12)
+    clkin = np.sin(2 * np.pi * 400e6 * (time - 1e-9))
+    edges = inject.reference_edges({"time": time, "clkin": clkin}, stop_edge=10)
+    assert len(edges) == 11 and edges[0] == pytest.approx(1e-9, abs=2e-12)
+    with pytest.raises(ValueError, match="not the 27"):
+        inject.reference_edges({"time": time, "clkin": clkin})
