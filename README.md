@@ -74,7 +74,7 @@ runs on commit 3d43435 (model).
 | power | at most 80 mW | 64.8 | | | loop | met |
 | logic_bench, logic_cases, logic_reset | see the specification | 0 failures in 17 cases, 0 unknown outputs | | | logic | met |
 | trim_mismatch | at most 2 ps | not measured | | | offset | missed, the EARLY sampler misreads |
-| bandwidth | at least 6 MHz at both ends of the fine range | 6.56, 5.02 | 6.85, 5.76 | 5.78, 5.28 | blocks (model) | missed |
+| bandwidth | 6 to 15 MHz at both ends of the fine range | 6.56, 5.02 | 6.85, 5.76 | 5.78, 5.28 | blocks (model) | missed |
 | relock | at most 20 cycles | 28 | 33 | 16 | blocks (model) | missed at tt_27C and ss_125C |
 | cold_lock, cold_lock_2g4 | at most 3 us | 2.17, 2.17 | not measured | not measured | blocks (model) | the trim search fails at ss_125C and ff_m40C |
 | jitter, agreement | see the specification | no figure | no figure | no figure | model | not built |
