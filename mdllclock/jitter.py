@@ -101,6 +101,21 @@ class Loop:
     gain: float = 0.167  # K, the integral share
     proportional: float = 0.08 * 0.167  # Kp, R1's kick
     origin: str = "the architecture's hand figures, not yet from the model"
+    pole: float = 1.0  # a = 1 - exp(-Tref/tau_p) of the pole before the ring, 1 for none
+
+
+def model_loop(params, band, trim):
+    """The loop of the model fitted at a corner (model.loop.Params at N = 8), linearised at the lock point of
+    the band and TRIM code: its r, and Ki, Kp and a at the ring's control voltage in lock."""
+    from model.loop import lock_point, loop_gains
+
+    if params.n != round(F_TARGET / F_REF):
+        raise ValueError(f"the estimate is taken at {F_TARGET / 1e9:.1f} GHz, so the model must be fitted at "
+                         f"N = {round(F_TARGET / F_REF)}, not {params.n}")
+    locked = lock_point(params, band, trim)
+    ki, kp, a = loop_gains(params, band, locked.v_ring)
+    return Loop(params.r, ki, kp, f"the model fitted at {params.corner}, band {band}, TRIM {trim}, in lock "
+                f"{locked.e * 1e12:+.2f} ps off zero with the ring's control at {locked.v_ring:.4f} V", a)
 
 
 # RAW FILES
@@ -285,6 +300,7 @@ class Sensitivity:
     mean: float
     cosine: list
     sine: list
+    residual: float = 0.0  # rms of the kicks' departure from the series
 
     def at(self, phase):
         phase = np.asarray(phase, dtype=float)
@@ -319,9 +335,11 @@ def fit_sensitivity(phases, shifts, charge, period, harmonics=HARMONICS):
     columns = [np.ones_like(phases)]
     for order in range(1, harmonics + 1):
         columns += [np.cos(2 * math.pi * order * phases), np.sin(2 * math.pi * order * phases)]
-    solution, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+    matrix = np.column_stack(columns)
+    solution, *_ = np.linalg.lstsq(matrix, values, rcond=None)
+    residual = math.sqrt(np.mean((values - matrix @ solution) ** 2))
     return Sensitivity(float(solution[0]), [float(value) for value in solution[1::2]],
-                       [float(value) for value in solution[2::2]])
+                       [float(value) for value in solution[2::2]], residual)
 
 
 def cycle_profile(time, value, rises, grid, start, stop):
@@ -810,14 +828,18 @@ def loop_transfers(frequency, f_ref, loop):
         if abs(loop.residual) >= 1:
             raise ValueError(f"the injection with r = {loop.residual} is not stable")
         return injection_transfer(frequency, f_ref, loop.residual), np.zeros_like(z)
-    roots = np.roots([1, loop.gain + loop.proportional - loop.residual - 1, loop.residual - loop.proportional])
+    r, a = loop.residual, loop.pole
+    if not 0 < a <= 1:
+        raise ValueError(f"the pole's share a = {a} lies outside (0, 1]")
+    characteristic = np.polyadd(np.polymul(np.polymul([1, -r], [1, a - 1]), [1, -1]),
+                                [0, a * (loop.gain + loop.proportional), -a * loop.proportional, 0])
+    roots = np.roots(characteristic)
     if np.any(np.abs(roots) >= 1):
-        raise ValueError(f"the loop with r = {loop.residual}, K = {loop.gain} and Kp = {loop.proportional} is not "
+        raise ValueError(f"the loop with r = {r}, K = {loop.gain}, Kp = {loop.proportional} and a = {a} is not "
                          f"stable (roots {', '.join(f'{abs(root):.3f}' for root in roots)} in magnitude)")
-    characteristic = z * z + (loop.gain + loop.proportional - loop.residual - 1) * z + loop.residual - loop.proportional
-    ring = (z - 1) ** 2 / characteristic
-    detector = -(loop.proportional * (z - 1) + loop.gain * z) / characteristic
-    return ring, detector
+    forward = a / (1 - (1 - a) / z) * (loop.gain / (z - 1) + loop.proportional / z)
+    denominator = 1 - r / z + forward
+    return (1 - 1 / z) / denominator, -forward / denominator
 
 
 def interpolate(frequency, density, at):
@@ -1016,7 +1038,8 @@ def measure_sources(corner, band, known=None):
         charge = kicks.capacitance[gate.name] * kicks.swing[gate.name]
         print(f"jitter: {gate.node} {kicks.capacitance[gate.name] * 1e15:.0f} fF, swing "
               f"{kicks.swing[gate.name] * 1e3:.0f} mV, ISF rms {sensitivity.rms * charge:.3f}, "
-              f"dc {sensitivity.mean * charge:+.4f}, delay {kicks.delays[gate.name] * 1e12:.2f} ps", flush=True)
+              f"dc {sensitivity.mean * charge:+.4f}, fit residual {sensitivity.residual * charge:.4f}, "
+              f"delay {kicks.delays[gate.name] * 1e12:.2f} ps", flush=True)
     total = sum(np.sum(np.abs(shifts)) for shifts in kicks.shifts.values())
     print(f"jitter: the kick windows leave {kicks.unsettled * 1e12:+.4f} ps of the settled shift out, against "
           f"{total * 1e12:.3f} ps of kicked shifts in all", flush=True)
@@ -1035,7 +1058,8 @@ def measure_sources(corner, band, known=None):
             "slope": slope, "period": kicks.period,
             "kicks": {gate.name: {"phases": kicks.phases[gate.name].tolist(), "shifts": kicks.shifts[gate.name].tolist(),
                                   "capacitance": kicks.capacitance[gate.name], "swing": kicks.swing[gate.name],
-                                  "delay": kicks.delays[gate.name]}
+                                  "delay": kicks.delays[gate.name],
+                                  "fit_residual": kicks.sensitivity[gate.name].residual}
                       for gate in GATES},
             "lines": kicks.lines, "line_parts": parts, "sources": [asdict(source) for source in sources]}
 
@@ -1055,8 +1079,8 @@ def load(folder):
 def summary(facts, sources, loop):
     """Print the figure and each source's share, and return the integration."""
     result = integrate(sources, loop, f_ring=facts["f_ring"])
-    print(f"jitter: loop r = {loop.residual:+.3f}, K = {loop.gain:.4f}, Kp = {loop.proportional:.4f} "
-          f"({loop.origin})", flush=True)
+    print(f"jitter: loop r = {loop.residual:+.3f}, K = {loop.gain:.4f}, Kp = {loop.proportional:.4f}, "
+          f"a = {loop.pole:.3f} ({loop.origin})", flush=True)
     print(f"jitter: {facts['corner']}, band {facts['band']}, VCTRL {facts['vctrl']:.4f} V, from {facts['folder']}; "
           "a model estimate from .noise and the ring's impulse sensitivity, with a noiseless reference", flush=True)
     free = 10 * math.log10(float(np.interp(math.log(1e6), np.log(result.frequency), result.free_ring)))
@@ -1073,14 +1097,15 @@ def summary(facts, sources, loop):
 
 
 def jitter(corner, band=None, line=None, loop=None):
-    """The integrated jitter at the corner. With the blocks bench's line sweep (band, VCTRL) to
-    (frequency, delay), its band and points are taken instead of new line runs."""
+    """The integrated jitter at the corner. With the blocks bench's line sweep, (band, VCTRL) to
+    (frequency, delay) or to the frequency alone, its band and points are taken instead of new line runs."""
     before = _child_cpu()
     if band is None:
         band = band_search(corner)
     known = None
     if line is not None:
-        known = {vctrl: result[0] for (code, vctrl), result in line.items() if code == band}
+        known = {vctrl: result[0] if isinstance(result, (tuple, list)) else result
+                 for (code, vctrl), result in line.items() if code == band}
     facts = measure_sources(corner, band, known)
     (corner.folder / RESULTS).write_text(json.dumps(facts, indent=1))
     print(f"jitter runs: {_child_cpu() - before:.0f} s CPU", flush=True)
@@ -1123,7 +1148,8 @@ def plot(folder, png, loop=None):
     axes.grid(True, which="both", lw=0.3)
     axes.legend(fontsize="x-small", loc="upper left", bbox_to_anchor=(1.02, 1), borderaxespad=0)
     axes.set_title(f"{facts['corner']}, model estimate from .noise and the ring's impulse sensitivity, "
-                   f"r = {result.loop.residual:+.2f}, K = {result.loop.gain:.3f}", fontsize="small")
+                   f"r = {result.loop.residual:+.2f}, K = {result.loop.gain:.3f}, a = {result.loop.pole:.2f}",
+                   fontsize="small")
     figure.tight_layout()
     Path(png).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(png, dpi=100)
@@ -1156,15 +1182,16 @@ def main(argv):
         command.add_argument("--r", type=float, default=Loop.residual)
         command.add_argument("--gain", type=float, default=Loop.gain)
         command.add_argument("--proportional", type=float, default=Loop.proportional)
+        command.add_argument("--pole", type=float, default=Loop.pole)
     options = parser.parse_args(argv[1:])
     try:
         if options.command == "run":
             corner = development_corner(options.corner) if options.corner else Corner.from_environment()
             jitter(corner)
             return 0
-        loop = Loop(options.r, options.gain, options.proportional,
-                    Loop.origin if (options.r, options.gain, options.proportional)
-                    == (Loop.residual, Loop.gain, Loop.proportional) else "given on the command line")
+        given = (options.r, options.gain, options.proportional, options.pole)
+        loop = Loop(*given[:3], Loop.origin if given == (Loop.residual, Loop.gain, Loop.proportional, Loop.pole)
+                    else "given on the command line", options.pole)
         if options.command == "integrate":
             summary(*load(options.folder), loop)
         else:

@@ -32,6 +32,17 @@ def test_sensitivity_of_a_known_table():
     np.testing.assert_allclose(fit.at(grid), known(grid), rtol=0, atol=1e3)
 
 
+def test_the_fit_residual_holds_what_the_series_leaves_out():
+    phases = np.arange(16) / 16
+    exact = jitter.fit_sensitivity(phases, shifts_for(known, phases), CHARGE, PERIOD, harmonics=3)
+    assert exact.residual < 1e-6 * exact.rms
+    fifth = 10e12 * np.cos(10 * math.pi * phases)
+    rough = jitter.fit_sensitivity(phases, shifts_for(lambda phase: known(phase) + fifth, phases), CHARGE, PERIOD,
+                                   harmonics=3)
+    assert rough.residual == pytest.approx(10e12 / math.sqrt(2), rel=1e-9)
+    assert rough.rms == pytest.approx(exact.rms, rel=1e-9)
+
+
 def test_a_later_crossing_is_a_negative_sensitivity():
     phases = np.arange(16) / 16
     later = jitter.fit_sensitivity(phases, np.full(16, 0.5e-12), CHARGE, PERIOD)
@@ -413,6 +424,78 @@ def test_loop_transfers():
 def test_an_unstable_loop_fails():
     with pytest.raises(ValueError, match="not stable"):
         jitter.loop_transfers(np.array([1e6]), 400e6, jitter.Loop(-0.9, 0.5, 0.0))
+    with pytest.raises(ValueError, match="pole"):
+        jitter.loop_transfers(np.array([1e6]), 400e6, jitter.Loop(-0.5, 0.167, 0.0134, pole=0.0))
+
+
+# LOOP FROM THE MODEL
+
+BAND = 13
+
+
+def typed_params(**changes):
+    """The model's typed figures on a line whose N·|dT/dV| is 250 ps/V in every band, with the ring on
+    frequency at 1.3 V in BAND: Ki = 250 ps/V · 400 uA / 0.6 pF = 1/6."""
+    from dataclasses import replace
+
+    from model import fit
+    from model.loop import BANDS, T_REF
+    points = {(band, vctrl): 1 / (T_REF / 8 * (1 - 0.02 * (band - BAND)) - 250e-12 / 8 * (vctrl - 1.3))
+              for band in range(BANDS) for vctrl in (0.8, 1.3, 1.8)}
+    pd, trim, wake, scalars = fit.typed_tables()
+    params = fit.build("tt_27C", 8, fit.line_from_points(points, "test line"), pd, trim, wake, scalars)
+    return replace(params, **changes)
+
+
+def test_loop_of_the_typed_model():
+    loop = jitter.model_loop(typed_params(), BAND, 32)
+    assert loop.residual == -0.5
+    assert loop.gain == pytest.approx(1 / 6, rel=1e-9)
+    # R1 = 0.5 kohm with a kick share of (0.5/0.6)^2 gives Kp = R1 (5/6)^2 0.6 pF / 2.5 ns of Ki.
+    assert loop.proportional == pytest.approx(500 * (5 / 6) ** 2 * 0.6e-12 / 2.5e-9 / 6, rel=1e-9)
+    assert loop.pole == pytest.approx(1 - math.exp(-2.5e-9 * 2 * math.pi * 50e6), rel=1e-9)
+    assert "tt_27C, band 13, TRIM 32" in loop.origin
+
+
+def test_the_loop_follows_the_model_after_a_reference_step():
+    """The detector errors of the time-domain model after a 1 ps reference step are those of the ring's
+    transfer: the step is a ring phase of -1 ps from then on. Without the pole they are 8 % of the step off."""
+    from model import loop as model
+    params = typed_params()
+    locked = model.lock_point(params, BAND, 32)
+    step, periods, points = 1e-12, 40, 4096
+    errors = model.run_controls(locked, [model.Controls(BAND)] * periods, shift_at=0, shift_s=step).errors_s
+
+    def response(loop):
+        frequency = np.arange(1, points) / points * 400e6
+        ring, _ = jitter.loop_transfers(frequency, 400e6, loop)
+        phase = ring / (1 - np.exp(-2j * math.pi * frequency / 400e6))
+        return -step * np.real(np.fft.ifft(np.append(0, phase)))[:periods]
+
+    loop = jitter.model_loop(params, BAND, 32)
+    assert errors[0] == pytest.approx(-step, rel=1e-9)
+    np.testing.assert_allclose(response(loop), errors, rtol=0, atol=1e-4 * step)
+    without = jitter.Loop(loop.residual, loop.gain, loop.proportional, pole=1.0)
+    assert np.max(np.abs(response(without) - errors)) > 0.05 * step
+
+
+def test_the_detector_transfer_takes_the_pole():
+    loop = jitter.model_loop(typed_params(), BAND, 32)
+    frequency = np.array([1e4, 20e6, 200e6])
+    ring, detector = jitter.loop_transfers(frequency, 400e6, loop)
+    assert abs(detector[0] + 1) < 2e-3
+    z = np.exp(2j * math.pi * frequency / 400e6)
+    forward = loop.pole / (1 - (1 - loop.pole) / z) * (loop.gain / (z - 1) + loop.proportional / z)
+    np.testing.assert_allclose(detector, -forward * ring / (1 - 1 / z), rtol=1e-12)
+
+
+def test_a_model_loop_that_cannot_be_had_fails():
+    with pytest.raises(ValueError, match="N = 8"):
+        jitter.model_loop(typed_params(n=6), BAND, 32)
+    with pytest.raises(ValueError, match="TRIM code 64"):
+        jitter.model_loop(typed_params(), BAND, 64)
+    with pytest.raises(ValueError, match="no points for band 40"):
+        jitter.model_loop(typed_params(), 40, 32)
 
 
 def flat(name, kind, level):
