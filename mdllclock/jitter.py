@@ -52,8 +52,8 @@ CLKOUT = ("clkout_p", "clkout_n")
 
 # KICK RUN
 START = 4e-9
-KICKS_PER_GATE = 16
-KICK_SPACING = 3  # output periods from one kick to the next
+KICKS_PER_GATE = 8
+KICK_SPACING = 2.5  # output periods from one kick to the next
 KICK_CHARGE = 0.5e-15
 KICK_HALF_WIDTH = 4e-12
 # The first period and a half after a kick still carries its amplitude disturbance.
@@ -62,7 +62,7 @@ SETTLE = 4e-9
 LINE_PROBES = (1e-6, 2e-6)  # A into the tail line, then into the load line
 PROBE_HOLD = 4e-9
 PROBE_RAMP = 100e-12
-MAX_STEP = T_OUT / 200
+MAX_STEP = T_OUT / 150
 RING_SETTLE = "150n"
 
 # TUNING
@@ -77,7 +77,7 @@ BALANCE_SHORT = 1.0  # ohm across the driving gate's outputs
 BALANCE_PUSH = 30e-6  # A out of the following gate's kicked node
 LINE_PARTS = 8  # largest generators of the line bias to print
 PHASES = 256
-HARMONICS = 4
+HARMONICS = 3  # eight kicks a gate leave one to spare
 PUMP_SETTLE = "600n"
 # At the default gmin of the noise decks, the pump's off state at VCTRL 1.46417 V (tt_27C) read about
 # 7000 times the noise of 1 mV either side, with the same operating point. 1e-12 S reads it as its
@@ -324,7 +324,7 @@ def fit_sensitivity(phases, shifts, charge, period, harmonics=HARMONICS):
         raise ValueError("phases or shifts hold non-finite values")
     if np.any(phases < 0) or np.any(phases >= 1):
         raise ValueError("phases must lie in [0, 1)")
-    if len(phases) < 2 * harmonics + 3:
+    if len(phases) < 2 * harmonics + 2:
         raise ValueError(f"{len(phases)} kicks are too few for {harmonics} harmonics")
     ordered = np.sort(phases)
     if np.max(np.diff(np.append(ordered, ordered[0] + 1))) > 0.25:

@@ -134,6 +134,16 @@ def test_kick_schedule_walks_the_cycle():
     np.testing.assert_allclose(times[4], 1e-9 + 13 * PERIOD, rtol=1e-12)
 
 
+def test_the_default_schedule_covers_the_cycle_once_a_gate():
+    schedule = jitter.kick_schedule(period=PERIOD, start=0.0)
+    assert 20 <= len(schedule) <= 50
+    for gate in range(len(jitter.GATES)):
+        phases = sorted(round(time / PERIOD % 1 * jitter.KICKS_PER_GATE, 6) % jitter.KICKS_PER_GATE
+                        for owner, time in schedule if owner == gate)
+        assert phases == list(range(jitter.KICKS_PER_GATE))
+    assert jitter.KICKS_PER_GATE >= 2 * jitter.HARMONICS + 2
+
+
 # GATE DELAYS
 
 def test_crossings_of_a_cycle_profile():
