@@ -114,8 +114,9 @@ def model_loop(params, band, trim):
                          f"N = {round(F_TARGET / F_REF)}, not {params.n}")
     locked = lock_point(params, band, trim)
     ki, kp, a = loop_gains(params, band, locked.v_ring)
-    return Loop(params.r, ki, kp, f"the model fitted at {params.corner}, band {band}, TRIM {trim}, in lock "
-                f"{locked.e * 1e12:+.2f} ps off zero with the ring's control at {locked.v_ring:.4f} V", a)
+    return Loop(params.r, ki, kp, f"the model's loop at {params.corner}, band {band}, TRIM {trim}, locked "
+                f"{round(locked.e * 1e12, 2) + 0.0:+.2f} ps off zero with the ring's control at "
+                f"{locked.v_ring:.4f} V", a)
 
 
 # RAW FILES
@@ -492,7 +493,7 @@ def kick_run(corner, band, vctrl):
              + [f"v(xquiet.{node})" for node in nodes] + [f"v(xkicked.{gate.node})" for gate in GATES]
              + [f"v(x{copy}.{line})" for copy in ("quiet", "kicked") for line in LINES])
     control = ["set wr_singlescale", "set wr_vecnames", "save " + " ".join(dict.fromkeys(saved)),
-               f"tran 1p {stop:.4e} 0 {MAX_STEP:.4e}",
+               f"tran 1p {stop:.9e} 0 {MAX_STEP:.4e}",
                "let quiet = v(xquiet.clkout_p) - v(xquiet.clkout_n)",
                "let kicked = v(xkicked.clkout_p) - v(xkicked.clkout_n)"]
     control += [f"let node{index} = v(xquiet.{node})" for index, node in enumerate(nodes)]
