@@ -62,6 +62,8 @@ SETTLE = 4e-9
 LINE_PROBES = (1e-6, 2e-6)  # A into the tail line, then into the load line
 PROBE_HOLD = 4e-9
 PROBE_RAMP = 100e-12
+# Both rings take the same steps, so the lag between them keeps little of the step's error, and 1.56 ps
+# steps gave the same estimate for 1.3 times the CPU.
 MAX_STEP = T_OUT / 150
 RING_SETTLE = "150n"
 
@@ -1149,8 +1151,8 @@ def plot(folder, png, loop=None):
     axes.grid(True, which="both", lw=0.3)
     axes.legend(fontsize="x-small", loc="upper left", bbox_to_anchor=(1.02, 1), borderaxespad=0)
     axes.set_title(f"{facts['corner']}, model estimate from .noise and the ring's impulse sensitivity, "
-                   f"r = {result.loop.residual:+.2f}, K = {result.loop.gain:.3f}, a = {result.loop.pole:.2f}",
-                   fontsize="small")
+                   f"r = {result.loop.residual:+.2f}, K = {result.loop.gain:.3f}"
+                   + (f", a = {result.loop.pole:.2f}" if result.loop.pole < 1 else ""), fontsize="small")
     figure.tight_layout()
     Path(png).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(png, dpi=100)
