@@ -16,7 +16,8 @@ The method follows A. Hajimiri and T. H. Lee, "A General Theory of Phase
 Noise in Electrical Oscillators", IEEE Journal of Solid-State Circuits,
 vol. 33, no. 2, 1998, with the ISF measured on the free-running ring and the
 noise sources taken from ``.noise`` at the bias points of the cycle. The
-transfers come from the Model section of the architecture.
+transfers come from the Model section of the architecture and from the
+z-domain loop model.
 
 The ring has five gates: the MUX (twice a light gate), D1's two light gates
 and D2's two gates, of which the second is three light gates wide and drives
@@ -81,15 +82,17 @@ of the kicked ring's CLKOUT crossings behind the quiet ring's reads zero
 until the first kick. The ring is set to the band of the search and to the
 VCTRL at which it runs at 3.2 GHz, found by secant steps on line points.
 
-- Each gate's kicked node (one side of its output) takes 16 triangular
+- Each gate's kicked node (one side of its output) takes 8 triangular
   current pulses of 0.5 fC and 8 ps base, about 8 % of a light gate's swing
-  charge and 3 % of D2's second gate. The kicks are three periods apart,
-  each 1/16 of a period further along the cycle, and the next gate starts
-  one period later.
+  charge and 3 % of D2's second gate. All 40 kicks are 2.625 periods
+  apart, so each gate's kicks land 1/8 of a period further along the cycle
+  each time, and the gates take their kicks in turn.
 - The shift of a kick is the change of the mean lag over all CLKOUT
   crossings from 1.5 periods after the kick to the next kick. The kick's
   phase is counted from the quiet ring's last rising crossing.
-- The ISF of a node is fitted as a Fourier series to the fourth harmonic.
+- The ISF of a node is fitted as a Fourier series to the third harmonic,
+  which leaves one kick to spare. The run prints the rms of the kicks'
+  departure from the series as the fit residual, on the ISF's scale.
   The complement node's ISF is the same half a period on.
 - A node's capacitance is the kick's charge over the median step that it
   makes across its own 8 ps, since the kicked ring lags the quiet one by the
@@ -102,7 +105,13 @@ VCTRL at which it runs at 3.2 GHz, found by secant steps on line points.
   checked once the last kick has settled.
 - Two probe currents at the end of the run, 1 uA into the tail line and then
   2 uA into the load line of the kicked ring, give the ring's fractional
-  frequency change per volt on each line, fitted cycle by cycle.
+  frequency change per volt on each line, fitted cycle by cycle. Each
+  probe is held for 4 ns. A refit of the 80-kick run at tt_27C (c5960db,
+  schematic) on the first 2 ns of each hold alone moved the tail line's
+  figure from -0.39 to -0.21 per volt, so the holds were kept.
+- The deck runs 48.8 ns at steps of at most 2.08 ps (1/150 of a period).
+  Both rings take the same steps, so the lag between them carries little
+  of the step's own error.
 
 The kicked nodes, the input pairs that switch each gate and the instances
 whose noise lands on each gate are kept in one table (``GATES`` in
@@ -166,29 +175,49 @@ Loop
 
 The model is sampled once per reference period, with the ring's free-running
 phase taken at the reference edges including its aliases. With the integral
-share K, the proportional share Kp and the residual r, the error of the
-ring's N-th edge before injection follows
+share K, the proportional share Kp, the residual r and the share
+a = 1 - exp(-Tref/tau_p) of the pole between VCTRL and the ring, the error
+of the ring's N-th edge before injection follows
 
-- from the ring's phase: H_ring(z) = (z - 1)^2 / P(z),
-- from a timing error at the detector: H_det(z) = -(Kp (z - 1) + K z) / P(z),
+- from the ring's phase: H_ring(z) = (1 - 1/z) / D(z),
+- from a timing error at the detector: H_det(z) = -G(z) / D(z),
 
-with P(z) = z^2 + (K + Kp - r - 1) z + r - Kp and z = exp(j 2 pi f / f_ref).
-With no loop gain H_ring falls back to (1 - 1/z) / (1 - r/z). The rms jitter
-is the square root of twice the integral of the two-sided timing spectrum
-from 10 kHz to 200 MHz, which is the whole band of the sampled model.
+with G(z) = a / (1 - (1 - a)/z) (K/(z - 1) + Kp/z), D(z) = 1 - r/z + G(z)
+and z = exp(j 2 pi f / f_ref). This is the loop of "The z-domain loop
+model" near lock (section Loop runs). Without the pole (a = 1) it is the
+architecture's second-order loop, H_ring(z) = (z - 1)^2 / P(z) and
+H_det(z) = -(Kp (z - 1) + K z) / P(z) with
+P(z) = z^2 + (K + Kp - r - 1) z + r - Kp. With no loop gain H_ring falls
+back to (1 - 1/z) / (1 - r/z). A test steps the reference by 1 ps in the
+time-domain model near lock, and its detector errors match H_ring's to
+1e-4 of the step. Without the pole they are 8 % of the step off. The rms
+jitter is the square root of twice the integral of the two-sided timing
+spectrum from 10 kHz to 200 MHz, which is the whole band of the sampled
+model.
 
-The loop's parameters are inputs of the integration. Until the blocks bench
-supplies r and K at each corner we take r = -0.5, K = 0.167 and Kp = 0.08 K,
-the hand figures of the architecture, and every printed figure says so. The
-injection bench measured r = -0.53 on this ring at ss_125C (development
-run), and that corner is also given with it below.
+The loop's parameters are inputs of the integration. ``model_loop(params,
+band, trim)`` in ``mdllclock/jitter.py`` takes them from the model at a
+corner (``Params`` at N = 8): r as fitted, and Ki (K here), Kp and a from
+the model's linearisation at the ring's control voltage in the lock point of
+the band and TRIM code. The blocks bench is to call
+
+``jitter(corner, band, line=results, loop=model_loop(params, band, trim))``
+
+with its line sweep, the band of its search, the fitted model and the TRIM
+code that locks the model nearest zero error, and print ``jitter_ps`` as a
+model figure. It does not do so yet. Every figure below therefore takes
+r = -0.5, K = 0.167, Kp = 0.08 K and no pole, the hand figures of the
+architecture, and says so. The typical set ``model/typical.json`` at
+band 13 and TRIM 32 gives K = 0.181, Kp = 0.015 and a = 0.544, and
+its effect on tt_27C is given below, as is the injection bench's
+r = -0.534 at ss_125C (development run).
 
 Results
 -------
 
 The development runs of ``python3 -m mdllclock.jitter run --corner NAME``
-on 805ea32 (run folders ``build/jitter/NAME``, schematic) give the
-figures below, as model estimates from ``.noise`` and the impulse
+on f3fe809 (run folders ``build/jitter/NAME``, schematic, 40 kicks) give
+the figures below, as model estimates from ``.noise`` and the impulse
 sensitivity, against the specification's 6 ps and its stretch of 4.5 ps.
 
 .. list-table::
@@ -203,29 +232,29 @@ sensitivity, against the specification's 6 ps and its stretch of 4.5 ps.
      - free ring L(1 MHz) (dBc/Hz)
    * - tt_27C
      - 13
-     - 1.464
-     - 3.1996
-     - -0.378
-     - -1.591
-     - -69.7
+     - 1.4627
+     - 3.2022
+     - -0.393
+     - -1.595
+     - -69.8
    * - ss_125C
      - 26
-     - 1.391
-     - 3.1993
-     - +0.242
-     - -0.854
+     - 1.3879
+     - 3.2008
+     - +0.249
+     - -0.853
      - -70.6
    * - ff_m40C
      - 5
-     - 1.682
-     - 3.2009
-     - -0.927
-     - -2.120
+     - 1.6765
+     - 3.2021
+     - -0.919
+     - -2.118
      - -69.2
 
 The line columns give the ring's fractional frequency change per volt on
-each line. The rms jitter by source, in ps, with r = -0.5, K = 0.167 and
-Kp = 0.08 K, is:
+each line. The rms jitter by source, in ps, with r = -0.5, K = 0.167,
+Kp = 0.08 K and no pole, is:
 
 .. list-table::
    :header-rows: 1
@@ -235,57 +264,62 @@ Kp = 0.08 K, is:
      - ss_125C
      - ff_m40C
    * - line bias
-     - 3.402
-     - 2.453
-     - 3.508
+     - 3.414
+     - 2.264
+     - 3.547
    * - D1, first gate
-     - 0.971
-     - 0.846
-     - 1.003
+     - 1.015
+     - 0.903
+     - 1.106
    * - D1, second gate
-     - 0.935
-     - 0.834
-     - 0.963
+     - 0.861
+     - 0.842
+     - 0.978
    * - D2, first gate
-     - 0.931
-     - 0.845
-     - 0.968
+     - 0.800
+     - 0.802
+     - 0.808
    * - MUX
-     - 0.743
-     - 0.650
-     - 0.774
+     - 0.779
+     - 0.712
+     - 0.809
    * - D2, second gate with the loads on CLKOUT
-     - 0.566
-     - 0.526
-     - 0.588
+     - 0.578
+     - 0.467
+     - 0.547
    * - injected edge
-     - 0.145
-     - 0.127
-     - 0.151
+     - 0.152
+     - 0.139
+     - 0.158
    * - detector gates
-     - 0.114
-     - 0.100
-     - 0.119
+     - 0.120
+     - 0.107
+     - 0.129
    * - pump
-     - 0.076
+     - 0.088
      - 0.074
-     - 0.077
+     - 0.079
    * - line bias at the detector
-     - 0.033
+     - 0.031
      - 0.023
-     - 0.045
+     - 0.042
    * - filter
-     - 0.011
-     - 0.013
+     - 0.012
+     - 0.014
      - 0.010
    * - total
-     - 3.895
-     - 2.979
-     - 4.021
+     - 3.880
+     - 2.838
+     - 4.052
 
 Every corner lies under the 6 ps limit and under the 4.5 ps stretch. With
-the injection bench's r = -0.53 the ss_125C total is 3.050 ps, of which the
-line bias gives 2.505 ps.
+the injection bench's r = -0.534 the ss_125C total is 2.910 ps, of which
+the line bias gives 2.311 ps. With the loop of the typical set at band 13
+and TRIM 32 (K = 0.181, Kp = 0.015, a = 0.544) the tt_27C total is
+3.679 ps. Most of that change comes from the pole, which alone takes the
+hand loop's 3.880 ps to 3.664 ps, because it lowers the loop's peaking
+near fref/2, where the line bias is largest. These three figures come from
+``python3 -m mdllclock.jitter integrate`` on the runs above.
 
 At tt_27C the kicked nodes read as follows. The ISF is normalised to the
 node's swing charge, the capacitance times the swing per side.
@@ -298,49 +332,59 @@ node's swing charge, the capacitance times the swing per side.
      - swing per side (mV)
      - ISF rms
      - ISF mean
+     - fit residual
      - delay (ps)
    * - MUX output (mux_p)
-     - 37
+     - 35
      - 245
-     - 0.316
-     - +0.012
+     - 0.310
+     - +0.031
+     - 0.026
      - 26.8
    * - D1, first gate (xd1.mid_p)
-     - 23
+     - 22
      - 273
-     - 0.396
-     - +0.013
+     - 0.420
+     - +0.047
+     - 0.032
      - 32.4
    * - D1, second gate (d1_p)
-     - 23
+     - 21
      - 274
-     - 0.381
-     - +0.011
+     - 0.356
+     - +0.036
+     - 0.022
      - 32.4
    * - D2, first gate (xd2.mid_p)
-     - 23
+     - 22
      - 270
-     - 0.393
-     - +0.007
+     - 0.331
+     - +0.045
+     - 0.007
      - 32.9
    * - D2, second gate (clkout_p)
-     - 58
+     - 55
      - 285
-     - 0.349
-     - +0.030
+     - 0.336
+     - +0.042
+     - 0.010
      - 31.8
 
 At the other corners capacitance and swing differ from these by up to
-13 %, and the ISF rms lies between 0.29 and 0.44. The kick windows missed at
-most 0.010 ps of the settled shift, against 64 to 94 ps of shifts in all, and the
-line fits left 28 to 67 fs of period residual.
+11 %, the ISF rms lies between 0.27 and 0.47, and the fit residual
+between 0.002 and 0.042. The kick windows missed at most 0.017 ps of the
+settled shift, against 33 to 48 ps of shifts in all, and the line fits
+left 25 to 59 fs of period residual.
 
-The line bias dominates at every corner, with 76 % of the variance at tt_27C and ff_m40C and 68 % at ss_125C.
-Without it the total would be 1.90, 1.69 and 1.97 ps. Nearly all of its
-share (99 % of the variance) lies above 10 MHz, beyond the loop, where it
-acts as frequency noise of every gate at once and only the injection clears
-it. It is white noise, mostly MOS channel noise. By part of the line bias,
-as shares of its variance:
+The line bias dominates at every corner, with 77 % of the variance at
+tt_27C and ff_m40C and 64 % at ss_125C. Without it the total would be
+1.84, 1.71 and 1.96 ps. Nearly all of its share (99 % of the variance at
+tt_27C) lies above 10 MHz, beyond the loop, where it acts as frequency
+noise of every gate at once and only the injection clears it. It is white
+noise, mostly MOS channel noise. The table below splits it by part of the
+line bias, as shares of its variance in the 80-kick runs of 805ea32. The
+parts were not regrouped for the runs above, whose largest generators at
+tt_27C are the same.
 
 .. list-table::
    :header-rows: 1
@@ -382,8 +426,59 @@ more current, would cut this share, and a low-pass on the load line must be
 weighed against the speed at which the ring follows VCTRL. ss_125C, where
 the ring is least sensitive to both lines, sees the least of it.
 
-The CPU times of the runs, each as its ngspice run printed it on a machine
-shared with other runs, were (s):
+Against 80 kicks
+~~~~~~~~~~~~~~~~
+
+Until f3fe809 the kick deck held 80 kicks, 16 a gate three periods apart,
+fitted to the fourth harmonic, over 92.5 ns at 1.56 ps steps. We ran it
+again on c5960db at all three corners, beside the 40-kick runs and on the
+same band and VCTRL, so the noise runs of both are the same. In ps, with
+the hand loop:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt_27C, 80 / 40 kicks
+     - ss_125C, 80 / 40 kicks
+     - ff_m40C, 80 / 40 kicks
+   * - ring gates together
+     - 1.852 / 1.831
+     - 1.682 / 1.701
+     - 1.945 / 1.946
+   * - total
+     - 3.893 / 3.880
+     - 2.826 / 2.838
+     - 4.059 / 4.052
+
+The ISF of a CML gate is a narrow pulse at each edge of its output, and
+neither 8 nor 16 kicks a gate resolve it. Refitted to the fourth harmonic
+as before, the 80 kicks at tt_27C leave a residual of 0.049 to 0.066 on the ISF's
+scale. So each gate's own figure moves with the kicks' phases, by up to
+16 % (D2's first gate at ff_m40C, 0.808 against 0.961 ps), and the ISF
+mean reads 0.020 to 0.055 with 40 kicks against 0.003 to 0.035 with 80.
+The five gates together moved by 1.1 % or less, and the totals by less
+than 0.5 %, because the gates' errors partly cancel and the line bias,
+which does not use the ISF, carries 64 to 77 % of the variance. The
+capacitance read from the kicks' steps is 2 to 9 % lower with 40 kicks,
+which raises the normalised ISF in the table above by as much but does
+not enter the noise. The line figures agree within 2.2 %.
+
+The step was checked on its own at tt_27C, with the kick decks of
+8767229 at 2.08 ps steps and of the same tree with 1.56 ps steps. Both
+stopped at reading their data, 0.4 ps short of the stop time that the
+reader asked for (fixed in f3fe809), so a script outside the tree took
+their data through the estimate's own functions with the noise runs of the
+80-kick run. The 1.56 ps deck gave
+every gate within 4.5 % and the total within 0.01 % of the 2.08 ps deck,
+for 230 s of CPU against 179 s.
+
+CPU
+~~~
+
+The CPU times of the f3fe809 runs, each as its ngspice run printed it,
+were (s). The machine ran 9 to 11 ngspice processes on 8 cores at the
+time, ours and other work's.
 
 .. list-table::
    :header-rows: 1
@@ -393,51 +488,51 @@ shared with other runs, were (s):
      - ss_125C
      - ff_m40C
    * - band search, 5 line points
-     - 42
-     - 29
-     - 56
+     - 46
+     - 48
+     - 58
    * - line points at 0.8, 1.3 and 1.8 V
-     - 29
-     - 17
-     - 32
-   * - one secant step (at tt_27C run again on its own)
-     - 26
+     - 25
+     - 23
+     - 23
+   * - one secant step
      - 6
-     - 10
-   * - kick deck, 80 kicks and two line probes, 92.5 ns at 1.56 ps steps
-     - 546
-     - 483
-     - 592
+     - 9
+     - 9
+   * - kick deck, 40 kicks and two line probes, 48.8 ns at 2.08 ps steps
+     - 202
+     - 191
+     - 263
    * - ring ``.noise``, switched states and the line sum, 31 runs
-     - 49
-     - 59
-     - 47
+     - 70
+     - 58
+     - 70
    * - ring ``.noise``, each gate balanced, 15 runs
-     - 28
-     - 31
-     - 32
+     - 48
+     - 38
+     - 48
    * - pump and filter ``.noise``
-     - 10
-     - 11
-     - 28
+     - 16
+     - 13
+     - 27
    * - all
-     - 730
-     - 637
-     - 796
+     - 412
+     - 379
+     - 497
 
 Called from the blocks bench, which already has the band and the line
 points, the estimate needs one secant step, the kick deck and the two noise
-decks, 590 to 710 s a corner. The bench passes its line sweep and the
-loop's figures at the corner, as
-``jitter(corner, band, line=results, loop=Loop(r, K, Kp, origin))``, and
-the estimate prints ``jitter_ps``.
+decks, 342, 309 and 417 s at tt_27C, ss_125C and ff_m40C. The 80-kick runs
+of c5960db beside them took 469, 473 and 564 s for the kick deck and
+582, 590 and 717 s for the same part.
 
 .. image:: plots/phase_noise_tt_27C.png
 
 The plot shows the output phase noise by source at tt_27C, a model
 estimate from ``.noise`` and the impulse sensitivity, not a transient run.
-It is drawn by ``mdllclock/jitter.py`` (``make jitter``) from the tt_27C run
-above, with the five gates summed into one curve. The dashed line is the
+It is drawn by ``python3 -m mdllclock.jitter plot``, the second step of
+``make jitter``, from the tt_27C run of f3fe809 above, with the hand loop and
+the five gates summed into one curve. The dashed line is the
 free-running ring with its gates, line bias and filter, before the injection
 and the loop.
 
@@ -462,7 +557,10 @@ What is an estimate
 - The line bias's share assumes that the ring's frequency follows the tail
   and load lines as it does at DC, up to the lines' own bandwidth as
   ``.noise`` gives it.
-- r, K and Kp are not yet the model's figures at the corner.
+- The figures above take the architecture's hand loop. The blocks bench
+  does not yet call the estimate with the model fitted at its corner.
+- Each gate's ISF rests on 8 kicks, so its own share can be 16 % off
+  (Against 80 kicks). The sum over the gates holds to about 1 %.
 
 Running it
 ----------
@@ -471,6 +569,6 @@ Running it
 ``python3 -m mdllclock.jitter run --corner NAME`` runs it at another corner
 from ``make kit``, and started by the sign-off command without a corner it
 takes the corner from the environment. ``python3 -m mdllclock.jitter
-integrate FOLDER --r R --gain K --proportional KP`` integrates the sources of
-an earlier run with other loop parameters and lists the largest generators
+integrate FOLDER --r R --gain K --proportional KP --pole A`` integrates the
+sources of an earlier run with other loop parameters and lists the largest generators
 of the line bias, and ``plot FOLDER PNG`` draws them.
