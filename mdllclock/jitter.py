@@ -1105,14 +1105,22 @@ def jitter(corner, band=None, line=None, loop=None):
     before = _child_cpu()
     if band is None:
         band = band_search(corner)
-    known = None
-    if line is not None:
-        known = {vctrl: result[0] if isinstance(result, (tuple, list)) else result
-                 for (code, vctrl), result in line.items() if code == band}
-    facts = measure_sources(corner, band, known)
+    facts = measure_sources(corner, band, None if line is None else line_points(line, band))
     (corner.folder / RESULTS).write_text(json.dumps(facts, indent=1))
     print(f"jitter runs: {_child_cpu() - before:.0f} s CPU", flush=True)
     return summary(facts, [Source(**source) for source in facts["sources"]], loop or Loop())
+
+
+def line_points(line, band):
+    """VCTRL to frequency of the band's points in a line sweep that maps (band, VCTRL) to (frequency, delay)
+    or to the frequency alone."""
+    points = {}
+    for (code, vctrl), result in line.items():
+        if code == band:
+            points[float(vctrl)] = float(result[0] if isinstance(result, (tuple, list)) else result)
+    if len(points) < 2:
+        raise ValueError(f"the line sweep holds {len(points)} points in band {band}, not two or more")
+    return points
 
 
 def _child_cpu():

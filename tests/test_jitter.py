@@ -248,6 +248,18 @@ def test_secant_reaches_the_target():
     assert len(calls) <= jitter.TUNE_STEPS
 
 
+def test_line_points_of_the_band_in_either_form():
+    sweep = {(13, 0.8): (3.0e9, 40e-12), (13, 1.3): (3.2e9, 40e-12), (13, 1.8): (3.4e9, 40e-12),
+             (14, 1.3): (3.5e9, 40e-12)}
+    expected = {0.8: 3.0e9, 1.3: 3.2e9, 1.8: 3.4e9}
+    assert jitter.line_points(sweep, 13) == expected
+    assert jitter.line_points({point: result[0] for point, result in sweep.items()}, 13) == expected
+    with pytest.raises(ValueError, match="1 points in band 14"):
+        jitter.line_points(sweep, 14)
+    with pytest.raises(ValueError):
+        jitter.line_points({(13, 0.8): "fast", (13, 1.3): 3.2e9}, 13)
+
+
 def test_secant_fails_outside_the_range_or_on_a_falling_curve():
     with pytest.raises(ValueError, match="outside"):
         jitter.secant_vctrl(lambda v: 3e9, {0.8: 3.0e9, 1.8: 3.1e9}, 3.2e9)
