@@ -52,8 +52,8 @@ CLKOUT = ("clkout_p", "clkout_n")
 
 # KICK RUN
 START = 4e-9
-KICKS_PER_GATE = 16
-KICK_SPACING = 3  # output periods from one kick to the next
+KICKS_PER_GATE = 8
+KICK_SPACING = 2.5  # output periods from one kick to the next
 KICK_CHARGE = 0.5e-15
 KICK_HALF_WIDTH = 4e-12
 # The first period and a half after a kick still carries its amplitude disturbance.
@@ -62,7 +62,9 @@ SETTLE = 4e-9
 LINE_PROBES = (1e-6, 2e-6)  # A into the tail line, then into the load line
 PROBE_HOLD = 4e-9
 PROBE_RAMP = 100e-12
-MAX_STEP = T_OUT / 200
+# Both rings take the same steps, so the lag between them keeps little of the step's error, and 1.56 ps
+# steps gave the same estimate for 1.3 times the CPU.
+MAX_STEP = T_OUT / 150
 RING_SETTLE = "150n"
 
 # TUNING
@@ -77,7 +79,7 @@ BALANCE_SHORT = 1.0  # ohm across the driving gate's outputs
 BALANCE_PUSH = 30e-6  # A out of the following gate's kicked node
 LINE_PARTS = 8  # largest generators of the line bias to print
 PHASES = 256
-HARMONICS = 4
+HARMONICS = 3  # eight kicks a gate leave one to spare
 PUMP_SETTLE = "600n"
 # At the default gmin of the noise decks, the pump's off state at VCTRL 1.46417 V (tt_27C) read about
 # 7000 times the noise of 1 mV either side, with the same operating point. 1e-12 S reads it as its
@@ -101,6 +103,22 @@ class Loop:
     gain: float = 0.167  # K, the integral share
     proportional: float = 0.08 * 0.167  # Kp, R1's kick
     origin: str = "the architecture's hand figures, not yet from the model"
+    pole: float = 1.0  # a = 1 - exp(-Tref/tau_p) of the pole before the ring, 1 for none
+
+
+def model_loop(params, band, trim):
+    """The loop of the model fitted at a corner (model.loop.Params at N = 8), linearised at the lock point of
+    the band and TRIM code: its r, and Ki, Kp and a at the ring's control voltage in lock."""
+    from model.loop import lock_point, loop_gains
+
+    if params.n != round(F_TARGET / F_REF):
+        raise ValueError(f"the estimate is taken at {F_TARGET / 1e9:.1f} GHz, so the model must be fitted at "
+                         f"N = {round(F_TARGET / F_REF)}, not {params.n}")
+    locked = lock_point(params, band, trim)
+    ki, kp, a = loop_gains(params, band, locked.v_ring)
+    return Loop(params.r, ki, kp, f"the model's loop at {params.corner}, band {band}, TRIM {trim}, locked "
+                f"{round(locked.e * 1e12, 2) + 0.0:+.2f} ps off zero with the ring's control at "
+                f"{locked.v_ring:.4f} V", a)
 
 
 # RAW FILES
@@ -285,6 +303,7 @@ class Sensitivity:
     mean: float
     cosine: list
     sine: list
+    residual: float = 0.0  # rms of the kicks' departure from the series
 
     def at(self, phase):
         phase = np.asarray(phase, dtype=float)
@@ -308,7 +327,7 @@ def fit_sensitivity(phases, shifts, charge, period, harmonics=HARMONICS):
         raise ValueError("phases or shifts hold non-finite values")
     if np.any(phases < 0) or np.any(phases >= 1):
         raise ValueError("phases must lie in [0, 1)")
-    if len(phases) < 2 * harmonics + 3:
+    if len(phases) < 2 * harmonics + 2:
         raise ValueError(f"{len(phases)} kicks are too few for {harmonics} harmonics")
     ordered = np.sort(phases)
     if np.max(np.diff(np.append(ordered, ordered[0] + 1))) > 0.25:
@@ -319,9 +338,11 @@ def fit_sensitivity(phases, shifts, charge, period, harmonics=HARMONICS):
     columns = [np.ones_like(phases)]
     for order in range(1, harmonics + 1):
         columns += [np.cos(2 * math.pi * order * phases), np.sin(2 * math.pi * order * phases)]
-    solution, *_ = np.linalg.lstsq(np.column_stack(columns), values, rcond=None)
+    matrix = np.column_stack(columns)
+    solution, *_ = np.linalg.lstsq(matrix, values, rcond=None)
+    residual = math.sqrt(np.mean((values - matrix @ solution) ** 2))
     return Sensitivity(float(solution[0]), [float(value) for value in solution[1::2]],
-                       [float(value) for value in solution[2::2]])
+                       [float(value) for value in solution[2::2]], residual)
 
 
 def cycle_profile(time, value, rises, grid, start, stop):
@@ -474,7 +495,7 @@ def kick_run(corner, band, vctrl):
              + [f"v(xquiet.{node})" for node in nodes] + [f"v(xkicked.{gate.node})" for gate in GATES]
              + [f"v(x{copy}.{line})" for copy in ("quiet", "kicked") for line in LINES])
     control = ["set wr_singlescale", "set wr_vecnames", "save " + " ".join(dict.fromkeys(saved)),
-               f"tran 1p {stop:.4e} 0 {MAX_STEP:.4e}",
+               f"tran 1p {stop:.9e} 0 {MAX_STEP:.4e}",
                "let quiet = v(xquiet.clkout_p) - v(xquiet.clkout_n)",
                "let kicked = v(xkicked.clkout_p) - v(xkicked.clkout_n)"]
     control += [f"let node{index} = v(xquiet.{node})" for index, node in enumerate(nodes)]
@@ -810,14 +831,18 @@ def loop_transfers(frequency, f_ref, loop):
         if abs(loop.residual) >= 1:
             raise ValueError(f"the injection with r = {loop.residual} is not stable")
         return injection_transfer(frequency, f_ref, loop.residual), np.zeros_like(z)
-    roots = np.roots([1, loop.gain + loop.proportional - loop.residual - 1, loop.residual - loop.proportional])
+    r, a = loop.residual, loop.pole
+    if not 0 < a <= 1:
+        raise ValueError(f"the pole's share a = {a} lies outside (0, 1]")
+    characteristic = np.polyadd(np.polymul(np.polymul([1, -r], [1, a - 1]), [1, -1]),
+                                [0, a * (loop.gain + loop.proportional), -a * loop.proportional, 0])
+    roots = np.roots(characteristic)
     if np.any(np.abs(roots) >= 1):
-        raise ValueError(f"the loop with r = {loop.residual}, K = {loop.gain} and Kp = {loop.proportional} is not "
+        raise ValueError(f"the loop with r = {r}, K = {loop.gain}, Kp = {loop.proportional} and a = {a} is not "
                          f"stable (roots {', '.join(f'{abs(root):.3f}' for root in roots)} in magnitude)")
-    characteristic = z * z + (loop.gain + loop.proportional - loop.residual - 1) * z + loop.residual - loop.proportional
-    ring = (z - 1) ** 2 / characteristic
-    detector = -(loop.proportional * (z - 1) + loop.gain * z) / characteristic
-    return ring, detector
+    forward = a / (1 - (1 - a) / z) * (loop.gain / (z - 1) + loop.proportional / z)
+    denominator = 1 - r / z + forward
+    return (1 - 1 / z) / denominator, -forward / denominator
 
 
 def interpolate(frequency, density, at):
@@ -1016,7 +1041,8 @@ def measure_sources(corner, band, known=None):
         charge = kicks.capacitance[gate.name] * kicks.swing[gate.name]
         print(f"jitter: {gate.node} {kicks.capacitance[gate.name] * 1e15:.0f} fF, swing "
               f"{kicks.swing[gate.name] * 1e3:.0f} mV, ISF rms {sensitivity.rms * charge:.3f}, "
-              f"dc {sensitivity.mean * charge:+.4f}, delay {kicks.delays[gate.name] * 1e12:.2f} ps", flush=True)
+              f"dc {sensitivity.mean * charge:+.4f}, fit residual {sensitivity.residual * charge:.4f}, "
+              f"delay {kicks.delays[gate.name] * 1e12:.2f} ps", flush=True)
     total = sum(np.sum(np.abs(shifts)) for shifts in kicks.shifts.values())
     print(f"jitter: the kick windows leave {kicks.unsettled * 1e12:+.4f} ps of the settled shift out, against "
           f"{total * 1e12:.3f} ps of kicked shifts in all", flush=True)
@@ -1035,7 +1061,8 @@ def measure_sources(corner, band, known=None):
             "slope": slope, "period": kicks.period,
             "kicks": {gate.name: {"phases": kicks.phases[gate.name].tolist(), "shifts": kicks.shifts[gate.name].tolist(),
                                   "capacitance": kicks.capacitance[gate.name], "swing": kicks.swing[gate.name],
-                                  "delay": kicks.delays[gate.name]}
+                                  "delay": kicks.delays[gate.name],
+                                  "fit_residual": kicks.sensitivity[gate.name].residual}
                       for gate in GATES},
             "lines": kicks.lines, "line_parts": parts, "sources": [asdict(source) for source in sources]}
 
@@ -1055,8 +1082,8 @@ def load(folder):
 def summary(facts, sources, loop):
     """Print the figure and each source's share, and return the integration."""
     result = integrate(sources, loop, f_ring=facts["f_ring"])
-    print(f"jitter: loop r = {loop.residual:+.3f}, K = {loop.gain:.4f}, Kp = {loop.proportional:.4f} "
-          f"({loop.origin})", flush=True)
+    print(f"jitter: loop r = {loop.residual:+.3f}, K = {loop.gain:.4f}, Kp = {loop.proportional:.4f}, "
+          f"a = {loop.pole:.3f} ({loop.origin})", flush=True)
     print(f"jitter: {facts['corner']}, band {facts['band']}, VCTRL {facts['vctrl']:.4f} V, from {facts['folder']}; "
           "a model estimate from .noise and the ring's impulse sensitivity, with a noiseless reference", flush=True)
     free = 10 * math.log10(float(np.interp(math.log(1e6), np.log(result.frequency), result.free_ring)))
@@ -1073,18 +1100,27 @@ def summary(facts, sources, loop):
 
 
 def jitter(corner, band=None, line=None, loop=None):
-    """The integrated jitter at the corner. With the blocks bench's line sweep (band, VCTRL) to
-    (frequency, delay), its band and points are taken instead of new line runs."""
+    """The integrated jitter at the corner. With the blocks bench's line sweep, (band, VCTRL) to
+    (frequency, delay) or to the frequency alone, its band and points are taken instead of new line runs."""
     before = _child_cpu()
     if band is None:
         band = band_search(corner)
-    known = None
-    if line is not None:
-        known = {vctrl: result[0] for (code, vctrl), result in line.items() if code == band}
-    facts = measure_sources(corner, band, known)
+    facts = measure_sources(corner, band, None if line is None else line_points(line, band))
     (corner.folder / RESULTS).write_text(json.dumps(facts, indent=1))
     print(f"jitter runs: {_child_cpu() - before:.0f} s CPU", flush=True)
     return summary(facts, [Source(**source) for source in facts["sources"]], loop or Loop())
+
+
+def line_points(line, band):
+    """VCTRL to frequency of the band's points in a line sweep that maps (band, VCTRL) to (frequency, delay)
+    or to the frequency alone."""
+    points = {}
+    for (code, vctrl), result in line.items():
+        if code == band:
+            points[float(vctrl)] = float(result[0] if isinstance(result, (tuple, list)) else result)
+    if len(points) < 2:
+        raise ValueError(f"the line sweep holds {len(points)} points in band {band}, not two or more")
+    return points
 
 
 def _child_cpu():
@@ -1123,7 +1159,8 @@ def plot(folder, png, loop=None):
     axes.grid(True, which="both", lw=0.3)
     axes.legend(fontsize="x-small", loc="upper left", bbox_to_anchor=(1.02, 1), borderaxespad=0)
     axes.set_title(f"{facts['corner']}, model estimate from .noise and the ring's impulse sensitivity, "
-                   f"r = {result.loop.residual:+.2f}, K = {result.loop.gain:.3f}", fontsize="small")
+                   f"r = {result.loop.residual:+.2f}, K = {result.loop.gain:.3f}"
+                   + (f", a = {result.loop.pole:.2f}" if result.loop.pole < 1 else ""), fontsize="small")
     figure.tight_layout()
     Path(png).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(png, dpi=100)
@@ -1156,15 +1193,16 @@ def main(argv):
         command.add_argument("--r", type=float, default=Loop.residual)
         command.add_argument("--gain", type=float, default=Loop.gain)
         command.add_argument("--proportional", type=float, default=Loop.proportional)
+        command.add_argument("--pole", type=float, default=Loop.pole)
     options = parser.parse_args(argv[1:])
     try:
         if options.command == "run":
             corner = development_corner(options.corner) if options.corner else Corner.from_environment()
             jitter(corner)
             return 0
-        loop = Loop(options.r, options.gain, options.proportional,
-                    Loop.origin if (options.r, options.gain, options.proportional)
-                    == (Loop.residual, Loop.gain, Loop.proportional) else "given on the command line")
+        given = (options.r, options.gain, options.proportional, options.pole)
+        loop = Loop(*given[:3], Loop.origin if given == (Loop.residual, Loop.gain, Loop.proportional, Loop.pole)
+                    else "given on the command line", options.pole)
         if options.command == "integrate":
             summary(*load(options.folder), loop)
         else:
