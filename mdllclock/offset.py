@@ -13,7 +13,7 @@ from model import loop
 from . import measure, waves
 from .bench import (FIRST_EDGE, LOCKED_BAND, LOCKED_BODIES, N, SETTLE, T_REF, TRIM_CODES, TRIM_PRESET_END, TRIM_ZERO,
                     bits, line_bias, offset_seconds, report, ring_clock)
-from .ngspice import Corner, SimulationError, deck, run
+from .ngspice import TRAP, Corner, SimulationError, deck, run
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_PARAMS = ROOT / "model" / "typical.json"
@@ -23,6 +23,9 @@ TRIM_STEPS = loop.TRIM_CODES
 # Every run holds the trim sweep's netlist unchanged, so it draws the same mismatch. It starts with
 # cal_on high, as in the trim search, because EARLY read 2 ps or more apart in the first tens of ns
 # after cal_on rose. The 600 ns start for the trim DAC's gate line takes 1 ns steps instead of 50 ps.
+# Each transient is its run's own analysis, so that chgtol rises from 1e-16 to 1e-15 at the pause 2 ps in,
+# which cut a sample's CPU by a fifth and moved its offsets by up to 0.07 ps. The start stays in trap, as
+# it was under tran commands, because Gear took a quarter more iterations for the same solution.
 START_STEP = "1n"
 # The aim run reads the error at the dummy outputs on the second, third and fourth CLKIN edges, with CLKIN
 # 0, 8 and 16 ps late at the detector's inputs, since the dummy MUX's skew spread from -3 to +20 ps over
@@ -30,8 +33,8 @@ START_STEP = "1n"
 # first edge is not read in any run, because the dummy MUX's CLKIN path starts about 9 ps late on it.
 AIM_INPUTS = (0.0, -8e-12, -16e-12)
 AIM_START = FIRST_EDGE + T_REF
-AIM_STOP = AIM_START + (len(AIM_INPUTS) - 1) * T_REF + 0.5e-9
-# The ramp run holds one transient for each TRIM code, SWAP = 0 with the first and 1 with the second.
+AIM_STOP = AIM_START + (len(AIM_INPUTS) - 1) * T_REF + 0.3e-9
+# There is one ramp run for each TRIM code, SWAP = 0 with the first and 1 with the second.
 # From the second edge on, each CLKIN edge comes about 1 ps earlier against CLKOUT's at the dummy
 # outputs, over 4 ps either side of their alignment. The drift is then taken near the error at which
 # the trimmed loop locks, because the pump's charge per ps of error was 1.1 to 1.2 times the nominal
@@ -111,23 +114,20 @@ def sources(corner, code, swap):
 def aim_control(corner, codes=TRIM_CODES):
     return (["set wr_singlescale", "set wr_vecnames", SAVED, *sources(corner, codes[0], 0)]
             + [f"alter @{source}[pulse] = {vector}" for source, vector in input_pulses(AIM_INPUTS).items()]
-            + [f"tran 2p {AIM_STOP:.4e} 0 5p", *VECTORS, "wrdata aim.txt clkin ckr cko"])
+            + [TRAP, "run", *VECTORS, "wrdata aim.txt clkin ckr cko"])
 
 
-def ramp_control(corner, inputs, codes=TRIM_CODES):
-    lines = ["set wr_singlescale", "set wr_vecnames", SAVED]
-    for swap, code in enumerate(codes):
-        lines += sources(corner, code, swap)
-        lines += [f"alter @{source}[pulse] = {vector}" for source, vector in input_pulses(inputs).items()]
-        lines += [f"tran 2p {STOP:.4e} 0 5p", *VECTORS, f"wrdata ramp_{code}.txt v(vctrl) clkin ckr cko early",
-                  "destroy all"]
-    return lines
+def ramp_control(corner, inputs, code, swap):
+    return (["set wr_singlescale", "set wr_vecnames", SAVED, *sources(corner, code, swap)]
+            + [f"alter @{source}[pulse] = {vector}" for source, vector in input_pulses(inputs).items()]
+            + [TRAP, "run", *VECTORS, f"wrdata ramp_{code}.txt v(vctrl) clkin ckr cko early"])
 
 
-def locked_deck(corner, title, control):
+def locked_deck(corner, title, control, stop):
     return deck(f"* {title} at {corner.name}", corner, LOCKED_BODIES,
                 {"skew": 0, "boost": 0, "trelease": 0} | ring_clock(corner) | line_bias(LOCKED_BAND),
-                control, hierarchy=(), pseudo_transient=SETTLE, careful=True, start_step=START_STEP)
+                control, hierarchy=(), pseudo_transient=SETTLE, careful=True, start_step=START_STEP,
+                transient=f"2p {stop:.4e} 0 5p")
 
 
 # MEASUREMENTS
@@ -339,8 +339,8 @@ def sample_cpu():
 
 
 def offset(corner, codes=TRIM_CODES):
-    aim_log = run("aim", locked_deck(corner, "aim: the dummy outputs' error with mismatch", aim_control(corner, codes)),
-                  corner.folder)
+    aim_log = run("aim", locked_deck(corner, "aim: the dummy outputs' error with mismatch", aim_control(corner, codes),
+                                     AIM_STOP), corner.folder)
     data = waves.read(corner.folder / "aim.txt", ["time", "clkin", "ckr", "cko"], until=AIM_STOP)
     errors = edge_errors(data["time"], data["ckr"], data["cko"],
                          window_edges(data["time"], data["clkin"], AIM_START, len(AIM_INPUTS)))
@@ -349,9 +349,12 @@ def offset(corner, codes=TRIM_CODES):
         flush=True)
     centre, gain = aim(AIM_INPUTS, errors, RAMP_CENTRE)
 
-    ramp_log = run("ramp", locked_deck(corner, "ramp: detector, pump and samplers with mismatch",
-                                       ramp_control(corner, ramp_inputs(centre, gain), codes)), corner.folder)
-    print(f"the aim and ramp runs start alike at all {same_start(aim_log, ramp_log)} nodes", flush=True)
+    inputs = ramp_inputs(centre, gain)
+    for swap, code in enumerate(codes):
+        log = run(f"ramp_{code}", locked_deck(corner, f"ramp at TRIM {code}: detector, pump and samplers with mismatch",
+                                              ramp_control(corner, inputs, code, swap), STOP), corner.folder)
+        if swap == 0:
+            print(f"the aim and ramp runs start alike at all {same_start(aim_log, log)} nodes", flush=True)
 
     offsets, reads = [], []
     for code in codes:

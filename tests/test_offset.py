@@ -6,7 +6,7 @@ import pytest
 
 from mdllclock import measure, offset
 from mdllclock.bench import C_FILTER, FIRST_EDGE, I_CP, T_REF, offset_seconds
-from mdllclock.ngspice import Corner
+from mdllclock.ngspice import TRAP, Corner
 from model import loop
 
 CASES = Path(__file__).parent / "cases"
@@ -158,20 +158,31 @@ def test_ramp_inputs_step_the_outputs_by_the_ramp_step():
 def test_aim_and_ramp_runs_start_from_the_same_sources():
     corner = Corner("tt_27C", 1.2, 2.5, 27, Path("h"), Path("c"), Path("."))
 
-    def before_first_tran(lines):
-        first = next(index for index, line in enumerate(lines) if line.startswith("tran "))
-        return [line for line in lines[:first] if not line.startswith("alter @vref")]
+    def before_run(lines):
+        return [line for line in lines[:lines.index("run")] if not line.startswith("alter @vref")]
 
     aim = offset.aim_control(corner)
-    lines = offset.ramp_control(corner, offset.ramp_inputs(-1 * PS, 1.2))
-    assert before_first_tran(lines) == before_first_tran(aim)
+    inputs = offset.ramp_inputs(-1 * PS, 1.2)
+    low, high = (offset.ramp_control(corner, inputs, code, swap) for swap, code in enumerate(offset.TRIM_CODES))
+    assert before_run(low) == before_run(aim)
     assert {"alter vtrim4 dc = 1.2", "alter vtrim5 dc = 0.0", "alter vswap dc = 0.0", "alter vcal_on dc = 1.2"} <= set(
-        before_first_tran(aim))
-    trans = [index for index, line in enumerate(lines) if line.startswith("tran ")]
-    assert len(trans) == 2
-    assert {"alter vtrim5 dc = 1.2", "alter vswap dc = 1.2", "alter vcal_on dc = 1.2"} <= set(lines[trans[0]:trans[1]])
-    assert [line for line in lines if line.startswith("wrdata")] == [
+        before_run(aim))
+    assert {"alter vtrim5 dc = 1.2", "alter vswap dc = 1.2", "alter vcal_on dc = 1.2"} <= set(before_run(high))
+    assert [line for line in low if line.startswith("alter @vref")] == [
+        line for line in high if line.startswith("alter @vref")]
+    assert [line for line in low + high if line.startswith("wrdata")] == [
         "wrdata ramp_16.txt v(vctrl) clkin ckr cko early", "wrdata ramp_48.txt v(vctrl) clkin ckr cko early"]
+
+
+def test_runs_start_in_trap_and_lift_chgtol_at_the_pause():
+    corner = Corner("tt_27C", 1.2, 2.5, 27, Path("h"), Path("c"), Path("."))
+    lines = offset.locked_deck(corner, "aim", offset.aim_control(corner), offset.AIM_STOP).splitlines()
+    assert lines.index(".tran 2p 8.8000e-09 0 5p") < lines.index(".control")
+    start = lines.index("optran 0 0 0 1n 600n 0")
+    assert start < lines.index(TRAP) < lines.index("stop when time > 2p") < lines.index("run")
+    assert lines.index("run") < lines.index("option chgtol=1e-15") < lines.index("resume") < lines.index(
+        "wrdata aim.txt clkin ckr cko")
+    assert [line for line in lines if line.startswith("tran ")] == []
 
 
 @pytest.mark.parametrize("swap, flip", [(0, -3.4 * PS), (1, 0.7 * PS)])
