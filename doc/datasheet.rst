@@ -511,11 +511,13 @@ the 8-core machine, so they are not idle-machine figures.
      - 637
      - 796
    * - offset: one mismatch sample (detector, pump and the RTL's trim search)
-     - 243 to 325
+     - 213 to 293
      -
      -
 
-The loop bench took about 33 CPU minutes at tt_27C and 42 at ff_m40C in these
+The offset line comes instead from the bench's ten-sample sign-off run on
+073599a, two samples side by side among about ten ngspice runs. The loop
+bench took about 33 CPU minutes at tt_27C and 42 at ff_m40C in these
 runs, over the 25 minutes a corner asked for (open item ``loop_time``).
 The whole ``.ci/run`` on a clean clone of 36ef052 had run for 49 minutes of
 wall time and was still in the loop bench at tt_27C and ff_m40C when this
@@ -523,7 +525,7 @@ revision was written. Its loop bench at ss_125C gave the development figures
 again (lock in 18 periods, period error 0.075 ps, 1610 s for the closed
 loop). Each bench's ``minutes``
 in ``signoff/mdll.toml`` is at least twice its longest corner seen so far
-(blocks 60, release 5, inject 30, loop 120, startup 8, offset 15, logic 5).
+(blocks 60, release 5, inject 30, loop 120, startup 8, offset 12, logic 5).
 
 Outside the sign-off run: the pdc testbench's window sweep took 734 to
 808 s of CPU a corner and its quick cases 260 to 319 s, the pump

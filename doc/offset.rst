@@ -17,41 +17,45 @@ The sign-off command runs ``python3 -m mdllclock.offset`` once for each
 sample with its own seed. Its header takes the kit's mismatch libraries
 (``mos_tt_mismatch``, ``res_typ_mismatch``, ``cap_typ_mismatch``,
 ``hbt_typ_mismatch``) and ``.option seed`` set to the sample's number, so
-ngspice draws the sample's mismatch when it reads the netlist. Both runs
+ngspice draws the sample's mismatch when it reads the netlist. The runs
 below hold the trim sweep's locked body unchanged (detector, pump, filter,
 bias, level shifters and the line bias of the dummy MUX at band 13), so
-they draw the same mismatch. The ramp run's first start must print the
-same initial transient solution as the aim run, node for node, or the
-sample fails.
+they draw the same mismatch. The ramp run at TRIM 16 must print the same
+initial transient solution as the aim run, node for node, or the sample
+fails.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - Transients
+     - Transient
      - Read
    * - aim
-     - one of 9 ns at TRIM 16 with SWAP = 0, CLKIN 0, 8 and 16 ps late at
-       the detector's inputs on the second to fourth edges
+     - 8.8 ns at TRIM 16 with SWAP = 0, CLKIN 0, 8 and 16 ps late at the
+       detector's inputs on the second to fourth edges
      - the error at the dummy outputs on each of those edges
-   * - ramp
-     - one of 24.4 ns at TRIM 16 with SWAP = 0, and one at TRIM 48 with
-       SWAP = 1
+   * - ramp_16
+     - 24.4 ns at TRIM 16 with SWAP = 0
      - VCTRL 0.2 ns before each CLKIN edge from 6 ns on, the error at the
        dummy outputs and EARLY 0.75 ns after each edge from 3.5 ns on
+   * - ramp_48
+     - 24.4 ns at TRIM 48 with SWAP = 1, with the CLKIN edges of ramp_16
+     - as in ramp_16
 
 Every run starts with ``cal_on`` and ``pump_on`` high and ``boost_on``
-low, from a 600 ns pseudo-transient in 1 ns steps. The first CLKIN edge
-of a run is never read, because the dummy MUX's CLKIN path starts about
-9 ps late on it.
+low, from a 600 ns pseudo-transient in 1 ns steps under trap. Its
+transient is the deck's own analysis, which pauses 2 ps in and goes on
+at chgtol 1e-15 instead of the start's 1e-16, as the loop deck does. The
+first CLKIN edge of a run is never read, because the dummy MUX's CLKIN
+path starts about 9 ps late on it.
 
 - **Aim.** The dummy MUX's skew spread from -3 to +20 ps over the samples,
   and the error at its outputs moved 1.0 to 1.6 ps for each ps at its
   inputs over that span. The three errors of the aim run give, by the
   piece of their line that holds zero, the input error at which the dummy
   outputs align and the gain there.
-- **Ramp.** In each ramp transient the nine read edges step the error at
-  the dummy outputs by about 1 ps, from the ring 4 ps early to 4 ps late.
+- **Ramp.** In each ramp run the nine read edges step the error at the
+  dummy outputs by about 1 ps, from the ring 4 ps early to 4 ps late.
 - **Offset at a code.** VCTRL's least-squares slope over its eight
   samples becomes seconds with the nominal C1 + C2 and I_CP, as in the
   trim sweep. The errors of the seven edges between the samples are taken
@@ -101,15 +105,107 @@ two, and with the start in 250 ps steps. The bench therefore starts in
 in runs of their own, since a first form with the trim sweep's two runs
 and a separate ramp run took 444 s for seed 1.
 
+Nearly all of a sample's CPU goes to the transients, not to the start.
+In copies of seed 1's decks on c5960db (development runs, schematic) the
+600 ns start took 3,863 Newton iterations and 11 s. The aim run's 9 ns
+transient took 12,436 iterations, and the ramp's transient at TRIM 16
+took 33,751 over 8,091 accepted and 1,746 rejected time points. Time
+points fall about every 3 ps wherever CLKOUT switches, so the cost per
+ns hardly varies along a run.
+
+The bench therefore runs each transient as its deck's own analysis,
+because only then does the careful deck's pause 2 ps in lift chgtol to
+1e-15. A tran command keeps the start's 1e-16 throughout, which is why
+the two ramp transients are separate runs. The lift took a quarter of
+the iterations off the ramp transient. The start stays in trap, since a
+start in Gear reached the same solution to 30 uV in 23 % more
+iterations. The aim run now stops 0.3 ns after its last edge instead of
+0.5 ns.
+
+The two forms ran side by side with ``signoff sim signoff/mdll.toml
+offset --corner tt_27C --samples 2 -j 1``, on c5960db and on the code of
+073599a, while about ten ngspice runs shared the 8-core machine. All
+figures are schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Seed 1, c5960db
+     - Seed 1, 073599a
+     - Seed 2, c5960db
+     - Seed 2, 073599a
+   * - aim errors at 0, -8, -16 ps (ps)
+     - -7.20, -17.07, -26.09
+     - -7.16, -17.02, -26.13
+     - -7.26, -16.49, -24.79
+     - -7.29, -16.48, -24.81
+   * - offset at TRIM 16 (ps)
+     - +1.87
+     - +1.93
+     - -0.24
+     - -0.19
+   * - offset at TRIM 48 (ps)
+     - +20.89
+     - +20.94
+     - +18.89
+     - +18.96
+   * - untrimmed_ps
+     - 11.38
+     - 11.43
+     - 9.324
+     - 9.386
+   * - EARLY with SWAP = 0, ramp span (ps)
+     - low, -3.58 to +5.29
+     - low, -3.60 to +5.34
+     - high, -3.67 to +5.51
+     - high, -3.65 to +5.59
+   * - CPU of the sample (s)
+     - 286
+     - 225
+     - 315
+     - 250
+
+Both forms fail both samples on the same line, EARLY not flipping with
+SWAP = 0, and the cut is a fifth of the CPU. The offsets rose by 0.05 to
+0.07 ps and the errors at the dummy outputs moved by up to 0.08 ps. The
+rise grows with chgtol (0.023 ps at 3e-16 and 0.048 ps at 5e-16 in the
+TRIM 16 ramp of seed 1), so it is the transient's charge error rather
+than noise. At chgtol 1e-16, by comparison, a tmax of 10 ps moved that
+ramp's offset by 0.0002 ps and its errors by up to 0.03 ps.
+
+Seed 3 of c5960db, a development run of the bench in a copy of its
+sign-off folder, read EARLY as in the run on 073599a below. Its flip
+with SWAP = 0 lay at -0.33 ps against -0.46 ps, because its ramp sat
+0.13 ps later, and its offsets were 0.04 ps lower. The c5960db decks of
+seeds 1 and 2 took 280 and 268 s in an earlier run with fewer runs
+beside them, so a sample's CPU moves with the machine's load.
+
+We tried these as well and did not keep them (seed 1, development runs):
+
+- A start of 400 ns left the line bias and the detector's nodes 10 mV
+  from the 600 ns start, and one of 300 ns left the trim sum 66 mV off.
+- Starts in 2 ns and 5 ns steps reached the 1 ns start's solution to
+  10 uV, but took only 16 and 25 % fewer iterations, about 2 s a start.
+- A tmax of 10 ps rejected more points at chgtol 1e-16 and saved nothing.
+  With chgtol 1e-15 it saved 16 % of the ramp's iterations, but the
+  errors at the dummy outputs moved by up to 0.2 ps.
+- reltol 2e-4 after the pause saved a further 10 % of the iterations and
+  raised the offset by another 0.02 ps.
+- A start shared by the aim run and ramp_16 would save one start, about
+  11 s. ngspice's snsave and snload carried a small RC deck's state
+  across two runs, but they were not tried on this deck.
+
 Figures
 -------
 
 The sign-off run below is ``signoff sim signoff/mdll.toml offset --corner
-tt_27C --samples 10 -j 2`` on commit 7ae9f70, two samples side by side, on
-a machine that other ngspice runs shared. No sample gave a figure, so the
-row is not met. The dummy skew is the error at the dummy outputs with the
-clocks aligned at the detector's inputs (aim run), and the offsets are in
-ps from the dummy outputs aligned.
+tt_27C --samples 10 -j 2`` on commit 073599a, two samples side by side, on
+a machine that about ten ngspice runs shared. All figures are schematic.
+No sample gave a figure, so the row is not met. The dummy skew is the
+error at the dummy outputs with the clocks aligned at the detector's
+inputs (aim run), and the offsets are in ps from the dummy outputs
+aligned.
 
 .. list-table::
    :header-rows: 1
@@ -123,90 +219,103 @@ ps from the dummy outputs aligned.
      - trimmed_ps
      - CPU (s)
    * - 1
-     - +1.64
-     - +1.56
-     - +21.80
-     - 11.68
-     - low from -3.60 to +3.43
+     - -7.16
+     - +1.93
+     - +20.94
+     - 11.43
+     - low from -3.60 to +5.34
      - not measured
-     - 243
+     - 213
    * - 2
-     - +14.93
-     - +5.51
-     - +25.07
-     - 15.29
-     - low from -3.76 to +3.91
+     - -7.29
+     - -0.19
+     - +18.96
+     - 9.386
+     - high from -3.65 to +5.59
      - not measured
-     - 254
+     - 233
    * - 3
-     - +16.88
-     - +3.15
-     - +23.85
-     - 13.50
-     - low from -3.78 to +4.24
-     - not measured
-     - 317
-   * - 4
-     - +9.81
-     - -2.99
-     - +17.39
-     - 7.20
-     - low from -3.07 to +2.90
-     - not measured
-     - 325
-   * - 5
-     - +10.36
-     - -1.90
-     - +19.12
-     - 8.61
-     - low from -3.79 to +3.55
-     - not measured
-     - 292
-   * - 6
-     - -2.85
-     - not measured
-     - not measured
-     - not measured
-     - high from -4.06 to +3.70, low on the last edge
+     - -2.71
+     - +21.11
+     - +40.15
+     - 30.63
+     - high from -4.12 to -1.02, low from +0.09 to +4.49
      - not measured
      - 282
+   * - 4
+     - -15.02
+     - +8.74
+     - +28.70
+     - 18.72
+     - high from -2.41 to +7.38
+     - not measured
+     - 293
+   * - 5
+     - -1.93
+     - -5.45
+     - +13.81
+     - 4.179
+     - low from -3.97 to +4.25
+     - not measured
+     - 216
+   * - 6
+     - -3.30
+     - -4.30
+     - +16.08
+     - 5.888
+     - high from -3.99 to +4.26
+     - not measured
+     - 226
    * - 7
-     - +5.82
-     - +6.07
-     - +27.53
-     - 16.80
-     - high from -3.82 to +3.38
+     - -3.76
+     - +0.65
+     - +22.76
+     - 11.71
+     - high from -4.01 to +4.43
      - not measured
-     - 300
+     - 244
    * - 8
-     - +6.84
-     - -6.37
-     - +14.06
-     - 3.85
-     - low from -4.08 to +3.87
+     - -9.39
+     - +2.46
+     - +21.34
+     - 11.90
+     - low from -3.06 to +7.39
      - not measured
-     - 294
+     - 261
    * - 9
-     - +19.60
-     - +3.09
-     - +22.56
-     - 12.83
-     - low from -3.77 to +3.49
+     - +7.95
+     - +2.40
+     - +22.65
+     - 12.53
+     - low from -3.92 to +3.69
+     - not measured
+     - 259
+   * - 10
+     - +1.11
+     - +1.36
+     - +20.79
+     - 11.08
+     - high from -4.02 to +4.06
      - not measured
      - 255
-   * - 10
-     - +11.11
-     - +7.65
-     - +28.19
-     - 17.92
-     - high from -3.47 to +2.90
-     - not measured
-     - 249
 
-Seed 6 failed the ramp's check, because on its last edge the error at the
-dummy outputs fell back by 1.25 ps as EARLY went low. A sample took 243 to
-325 s of CPU, of which the aim run took 42 to 65 s and the ramp run 200 to
-273 s. The run took 47 CPU minutes and 24 minutes in all.
+Seed 3's EARLY flipped at -0.46 ps with SWAP = 0, but read high from
+-4.18 to +4.45 ps with SWAP = 1, and the sample failed there. Every
+other seed failed with SWAP = 0. A sample took 213 to 293 s of CPU, of
+which the aim run took 37 to 54 s and each ramp run 72 to 134 s. The run
+took 41 CPU minutes and 23 minutes in all. Seeds 1 and 2 gave the same
+figures and lines as in the side-by-side runs above.
+
+The dummy skew now spans -15 to +8 ps, against the -3 to +20 ps that set
+the aim's inputs. In eight seeds the outputs align beyond the aim's 0 ps
+input, so the aim extends its first piece there, and the ramps of seeds
+4 and 8 ran from -2.4 and -3.1 ps up to +7.4 ps instead of 4 ps either
+side.
+
+The ten-sample run on 7ae9f70 that this note gave before took 243 to
+325 s a sample. Its figures differ from these, and the MUX, detector and
+bias netlists and the locked decks' body changed between the two
+commits.
 
 An earlier run (commit 48d1695) aimed its ramps with a fixed gain of 1.2,
 so that they sat 1 to 5 ps early where the skew was large. Three seeds
@@ -244,18 +353,20 @@ seed 3 with SWAP = 1.
 The samplers
 ------------
 
-The samplers, not the detector and pump, keep the row from being met.
-In every seed the offset falls 0.61 to 0.67 ps a code, and the line
-through the two codes crosses zero between codes 4 and 26, inside the
-range. The line itself was not checked at a third code.
+The samplers keep the row from being met in every seed. The offset
+rises 0.59 to 0.69 ps a code, and in nine seeds the line through the two
+codes crosses zero between codes 2 and 25, inside the range. In seed 3
+it crosses at code -19.5, so TRIM 0 still leaves about +11.6 ps, and
+that seed would miss the row with a perfect sampler. The line itself was
+not checked at a third code.
 
 - **Hysteresis.** With SWAP = 0 and seed 1, EARLY went high between -3.86
   and -5.79 ps on a falling ramp and low again between -2.02 and -0.22 ps
   on a rising one, about 3.7 ps of hysteresis around -3 ps (development
   run on seed 1). Seed 7 read high
-  from -13 to +4 ps both ways. A band that wide explains why every seed
-  of the sign-off run held one reading over its ramp of 4 ps either side
-  of zero, seven low and three high.
+  from -13 to +4 ps both ways. A band that wide
+  explains why nine seeds of the sign-off run held one reading over
+  their ramps of 4 ps either side of zero, four low and five high.
 - **Start.** With ``cal_on`` rising 0.5 ns into the run, EARLY read low
   at -4.9 ps, where it read high at -5.1 ps with ``cal_on`` high from the
   start (seed 1, development runs). Every run therefore starts with
