@@ -174,13 +174,13 @@ TRIM 16 ramp of seed 1), so it is the transient's charge error rather
 than noise. At chgtol 1e-16, by comparison, a tmax of 10 ps moved that
 ramp's offset by 0.0002 ps and its errors by up to 0.03 ps.
 
-Seed 3 of c5960db, a development run of the bench in a copy of its sign-
-off folder, read EARLY as in the run on 073599a below. Its flip with
-SWAP = 0 lay at -0.33 ps against -0.46 ps, because its ramp sat 0.13 ps
-later, and its offsets were 0.04 ps lower. In seed 1 all three starts
-printed the same solution on both commits, node for node, so the figures
-moved in the transients alone. The c5960db decks of seeds 1 and 2 took
-280 and 268 s in an earlier run with fewer runs beside them, so a
+Seed 3 of c5960db, a development run of the bench in a copy of its
+sign-off folder, read EARLY as in the run on 073599a below. Its flip
+with SWAP = 0 lay at -0.33 ps against -0.46 ps, because its ramp sat
+0.13 ps later, and its offsets were 0.04 ps lower. In seed 1 all three
+starts printed the same solution on both commits, node for node, so the
+figures moved in the transients alone. The c5960db decks of seeds 1 and
+2 took 280 and 268 s in an earlier run with fewer runs beside them, so a
 sample's CPU moves with the machine's load.
 
 We tried these as well and did not keep them (seed 1, development runs):
