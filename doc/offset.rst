@@ -171,8 +171,10 @@ SWAP = 0, and the cut is a fifth of the CPU. The offsets rose by 0.05 to
 0.07 ps and the errors at the dummy outputs moved by up to 0.08 ps. The
 rise grows with chgtol (0.023 ps at 3e-16 and 0.048 ps at 5e-16 in the
 TRIM 16 ramp of seed 1), so it is the transient's charge error rather
-than noise. At chgtol 1e-16, by comparison, a tmax of 10 ps moved that
-ramp's offset by 0.0002 ps and its errors by up to 0.03 ps.
+than noise. That ramp paused and resumed at 2 ps without the lift gave
+the tran command's offset and errors to 0.001 ps. At chgtol 1e-16 a
+tmax of 10 ps moved its offset by 0.0002 ps and its errors by up to
+0.03 ps.
 
 Seed 3 of c5960db, a development run of the bench in a copy of its
 sign-off folder, read EARLY as in the run on 073599a below. Its flip
