@@ -198,7 +198,8 @@ We tried these as well and did not keep them (seed 1, development runs):
   raised the offset by another 0.02 ps.
 - A start shared by the aim run and ramp_16 would save one start, about
   11 s. ngspice's snsave and snload carried a small RC deck's state
-  across two runs, but they were not tried on this deck.
+  across two runs, but snload ended in a segmentation fault on this deck
+  with the state that the aim run saved at its pause.
 
 Figures
 -------
