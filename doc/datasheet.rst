@@ -535,15 +535,19 @@ Benches and simulation). Every other bench ran to its end.
      - 730
      - 637
      - 796
+   * - offset: one mismatch sample after the CPU cut (development run on 073599a, ten samples two at a time)
+     - 213 to 293
+     -
+     -
 
 The loop bench's 51 CPU minutes at ff_m40C set the run's wall time, over
-the 25 minutes a corner asked for (open item ``loop_time``), and the ten
-offset samples add about 65 CPU minutes. Each bench's ``minutes`` in
-``signoff/mdll.toml`` is at least twice its longest corner seen so far
-(blocks 90, release 5, inject 45, loop 120, startup 8, offset 15 a sample,
-logic 5). The blocks bench's model runs come from its development runs on
-3d43435, the three corners side by side beside other work, which took 40,
-38 and 47 minutes of wall time at tt_27C, ss_125C and ff_m40C.
+the 25 minutes a corner asked for (open item ``loop_time``). Each bench's
+``minutes`` in ``signoff/mdll.toml`` is at least twice its longest corner
+seen so far (blocks 90, release 5, inject 45, loop 120, startup 8, offset
+12 a sample, logic 5). The blocks bench's model runs come from its
+development runs on 3d43435, the three corners side by side beside other
+work, which took 40, 38 and 47 minutes of wall time at tt_27C, ss_125C and
+ff_m40C.
 
 Outside the sign-off run: the pdc testbench's window sweep took 734 to
 808 s of CPU a corner and its quick cases 260 to 319 s, the pump
