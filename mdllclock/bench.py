@@ -169,8 +169,19 @@ def blocks(corner):
         print(f"standby_power_mw not measured: {failure}", flush=True)
 
     # MODEL
-    from .blockruns import model_runs
-    model_runs(corner, {point: frequency for point, (frequency, _) in (results | local).items()}, band)
+    from .blockruns import model_runs, model_trim
+    params = model_runs(corner, {point: frequency for point, (frequency, _) in (results | local).items()}, band)
+
+    # JITTER
+    from .jitter import jitter, model_loop
+    if params is None:
+        print("jitter_ps not measured: the model was not fitted at this corner", flush=True)
+        return
+    try:
+        trim, _ = model_trim(params, band)
+        jitter(corner, band, line=results | local, loop=model_loop(params, band, trim))
+    except (SimulationError, ValueError, OSError) as failure:
+        print(f"jitter_ps not measured: {failure}", flush=True)
 
 
 def bands_holding(f_min, f_max, frequency):
