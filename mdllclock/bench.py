@@ -10,11 +10,13 @@ import csv
 import math
 import os
 import sys
+import time
+from concurrent.futures import ThreadPoolExecutor, wait
 
 import numpy as np
 
 from . import measure, waves
-from .ngspice import ABORTED, Corner, SimulationError, deck, run
+from .ngspice import ABORTED, Corner, SimulationError, child_cpu, deck, run
 
 F_REF = 400e6
 T_REF = 1 / F_REF
@@ -303,34 +305,46 @@ def trim_sweep(corner, band=LOCKED_BAND):
     return measure.trim_zero(TRIM_CODES, offsets), untrimmed
 
 
+def side_by_side(*tasks):
+    """Run each task in a thread of its own and return their results in order. Every task runs to its end
+    before the first failure, in the tasks' order, is raised."""
+    with ThreadPoolExecutor(max_workers=max(1, len(tasks))) as pool:
+        futures = [pool.submit(task) for task in tasks]
+        wait(futures)
+    return [future.result() for future in futures]
+
+
 def offset_seconds(slope):
     """A drift of VCTRL as the static timing offset that causes it, with the nominal C1 and pump current."""
     return slope * T_REF * C_FILTER / I_CP
 
 
 def drifts(corner, codes, band=LOCKED_BAND, name="trim", careful=False):
-    """The static offset in seconds that the detector and pump would lock to, at each TRIM code, from one run.
+    """The static offset in seconds that the detector and pump would lock to, at each TRIM code, from one run
+    a code, the runs side by side.
 
     The offset counts from the two dummy MUX outputs aligned. The bench's clocks align CLKIN and CLKOUT at
     the detector's inputs, where the dummy MUX's CLKIN path, switched by SEL, runs later than its CLKOUT
     path, so the skew of the dummy outputs in the same run is taken off the drift's offset.
     """
-    control = ["set wr_singlescale", "set wr_vecnames",
-               "save v(vctrl) v(clkin_p) v(clkin_n) v(xpdc.ckr_p) v(xpdc.cko_p) v(xpdc.vbb)"]
     stop = FIRST_EDGE + (TRIM_CYCLES + 2) * T_REF
-    for code in codes:
-        control += [f"alter vtrim{bit} dc = {corner.vdd * level}" for bit, level in enumerate(bits(code, 6))]
-        control += [f"tran 2p {stop:.4e} 0 5p",
-                    "let clkin = v(clkin_p) - v(clkin_n)",
-                    "let ckr = v(xpdc.ckr_p) - v(xpdc.vbb)",
-                    "let cko = v(xpdc.cko_p) - v(xpdc.vbb)",
-                    f"wrdata {name}_{code}.txt v(vctrl) clkin ckr cko",
-                    "destroy all"]
-    text = deck(f"* {name}: static offset of detector and pump at {corner.name}", corner, LOCKED_BODIES,
-                {"skew": 0, "boost": 0, "trelease": 0} | ring_clock(corner) | line_bias(band), control, hierarchy=(),
-                pseudo_transient=SETTLE,
-                careful=careful)
-    run(name, text, corner.folder)
+
+    def drift_run(code):
+        control = ["set wr_singlescale", "set wr_vecnames",
+                   "save v(vctrl) v(clkin_p) v(clkin_n) v(xpdc.ckr_p) v(xpdc.cko_p) v(xpdc.vbb)",
+                   *(f"alter vtrim{bit} dc = {corner.vdd * level}" for bit, level in enumerate(bits(code, 6))),
+                   f"tran 2p {stop:.4e} 0 5p",
+                   "let clkin = v(clkin_p) - v(clkin_n)",
+                   "let ckr = v(xpdc.ckr_p) - v(xpdc.vbb)",
+                   "let cko = v(xpdc.cko_p) - v(xpdc.vbb)",
+                   f"wrdata {name}_{code}.txt v(vctrl) clkin ckr cko"]
+        text = deck(f"* {name}_{code}: static offset of detector and pump at TRIM {code} at {corner.name}", corner,
+                    LOCKED_BODIES, {"skew": 0, "boost": 0, "trelease": 0} | ring_clock(corner) | line_bias(band),
+                    control, hierarchy=(), pseudo_transient=SETTLE, careful=careful)
+        (corner.folder / f"{name}_{code}.txt").unlink(missing_ok=True)
+        run(f"{name}_{code}", text, corner.folder)
+
+    side_by_side(*(lambda code=code: drift_run(code) for code in codes))
 
     offsets = []
     for code in codes:
@@ -358,31 +372,37 @@ def loop_run(corner, band, trim):
               | {"thold": f"{HOLD_RELEASE:.4e}", "tclose": f"{CLOSE:.4e}", "tboost": f"{release_boost:.4e}",
                  "tstep": f"{STEP:.4e}", "tstep_size": f"{STEP_SIZE:.4e}"})
     control = ["set wr_singlescale", "set wr_vecnames",
-               "save v(out_p) v(out_n) v(clkin_p) v(clkin_n) v(xdut.vctrl) v(xdut.xpump.trim_gate) i(vvcc) i(vvdd)",
+               "save v(out_p) v(out_n) v(clkin_p) v(clkin_n) v(xdut.vctrl) v(xdut.xring.xbias.vfine) "
+               "v(xdut.xpump.trim_gate) i(vvcc) i(vvdd)",
                "run",
                "let out = v(out_p) - v(out_n)",
                "let clkin = v(clkin_p) - v(clkin_n)",
                "let vctrl = v(xdut.vctrl)",
+               "let vfine = v(xdut.xring.xbias.vfine)",
                "let trim_gate = v(xdut.xpump.trim_gate)",
                "let ivcc = i(vvcc)",
                "let ivdd = i(vvdd)",
-               "wrdata loop.txt out clkin vctrl trim_gate ivcc ivdd"]
+               "wrdata loop.txt out clkin vctrl vfine trim_gate ivcc ivdd"]
     text = deck(f"* loop: closed loop at {corner.name}", corner, ["benches/supplies.cir", "benches/loop.cir"], params, control,
                 hierarchy=("circuits/ring.sp", "circuits/mdll.sp"), pseudo_transient=SETTLE, careful=True,
                 transient=f"2p {stop:.4e} 0 {LOOP_STEP}")
     run("loop", text, corner.folder)
-    return waves.read(corner.folder / "loop.txt", ["time", "out", "clkin", "vctrl", "trim_gate", "ivcc", "ivdd"],
-                      until=stop)
+    return waves.read(corner.folder / "loop.txt", ["time", "out", "clkin", "vctrl", "vfine", "trim_gate", "ivcc",
+                                                   "ivdd"], until=stop)
 
 
 def loop(corner):
+    from .agreement import loop_agreement, model_params
+
+    started = time.monotonic()
     band = band_search(corner)
     report("band", band)
     trim, offset = trim_sweep(corner, band)
     report("trim", trim)
     report("untrimmed_offset_ps", offset * 1e12)
 
-    data = loop_run(corner, band, trim)
+    # CLOSED LOOP AND THE MODEL'S BLOCK RUNS
+    data, params = side_by_side(lambda: loop_run(corner, band, trim), lambda: model_params(corner, band))
     gate = data["trim_gate"][data["time"] > CLOSE]
     print(f"trim_gate from the loop's close to its end: {gate.min():.4f} to {gate.max():.4f} V", flush=True)
 
@@ -408,6 +428,8 @@ def loop(corner):
             data["time"], {"vcc": data["ivcc"], "vdd": data["ivdd"]}, {"vcc": corner.vcc, "vdd": corner.vdd}, start,
             end))
     figure("step_settle_cycles", lambda: settled(stepped))
+    figure("agreement_pct", lambda: loop_agreement(params, band, trim, data, times, errors, STEP))
+    print(f"loop bench: {child_cpu():.0f} s CPU in ngspice, {time.monotonic() - started:.0f} s wall", flush=True)
 
 
 def locked(errors):

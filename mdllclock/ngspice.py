@@ -4,6 +4,7 @@ import os
 import re
 import resource
 import subprocess
+import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -114,18 +115,26 @@ def run(name, text, folder, strict=True):
     folder = Path(folder)
     path = folder / f"{name}.sp"
     path.write_text(text)
-    before = _child_cpu()
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
+    # The CPU is the process's own, from wait4, because benches run decks side by side in threads
+    # and the children's total would count a neighbour's run that ended meanwhile.
+    with tempfile.TemporaryFile() as output, tempfile.TemporaryFile() as errors:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=output, stderr=errors)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        log = ""
+        for stream in (output, errors):
+            stream.seek(0)
+            log += stream.read().decode(errors="replace")
     (folder / f"{name}.log").write_text(log)
-    print(f"{name}: {_child_cpu() - before:.0f} s CPU", flush=True)
+    print(f"{name}: {usage.ru_utime + usage.ru_stime:.0f} s CPU", flush=True)
     found = FAILURE.search(log) if strict else None
-    if done.returncode != 0 or found:
-        reason = found.group(0).strip() if found else f"exit code {done.returncode}"
+    if process.returncode != 0 or found:
+        reason = found.group(0).strip() if found else f"exit code {process.returncode}"
         raise SimulationError(f"{name}: ngspice failed ({reason}); see {folder / (name + '.log')}")
     return log
 
 
-def _child_cpu():
+def child_cpu():
+    """CPU seconds of every child process that has ended."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime

@@ -9,8 +9,9 @@ file below must be there and whole: a missing file, a garbled line or a missing 
 Each CSV file starts with exactly the header shown and has one value per column on every line.
 
 tuning.csv       band,vctrl,f_ghz
-                 The line sweep, as mdllclock.bench.write_tuning writes it: every band 0 to 31 at each
-                 VCTRL of the sweep, the ring's free-running frequency in GHz.
+                 The line sweep, as mdllclock.bench.write_tuning writes it: the ring's free-running
+                 frequency in GHz at each VCTRL of the sweep, every band 0 to 31 from the blocks bench and
+                 the band of the search alone from the loop bench. The typical set needs every band.
 gain.csv         band,vctrl,f_ghz
                  The gain sweep's points (VCTRL 0.05 V either side of both ends of the fine range in the
                  band of the search), in tuning.csv's format; they join the line points of their band.
@@ -128,24 +129,26 @@ def read_line_points(path):
     return points
 
 
-def line_from_points(points, where):
-    """{band: [(vctrl, period)]} from (band, vctrl) -> f_hz points; every band must be there."""
-    missing = sorted(set(range(BANDS)) - {band for band, _ in points})
+def line_from_points(points, where, every=True):
+    """{band: [(vctrl, period)]} from (band, vctrl) -> f_hz points; every band must be there unless every
+    is False."""
+    bands = sorted({band for band, _ in points})
+    missing = sorted(set(range(BANDS)) - set(bands)) if every else [] if bands else list(range(BANDS))
     if missing:
         raise FitError(f"{where}: no points for bands {missing}")
     return {band: sorted((vctrl, 1 / f) for (code, vctrl), f in points.items() if code == band)
-            for band in range(BANDS)}
+            for band in bands}
 
 
 def read_line(folder):
-    """The line's curves from tuning.csv and gain.csv of a run folder."""
+    """The line's curves from tuning.csv and gain.csv of a run folder, for the bands that tuning.csv holds."""
     folder = Path(folder)
     points = read_line_points(folder / TUNING)
     for key, frequency in read_line_points(folder / GAIN).items():
         if key in points:
             raise FitError(f"{folder / GAIN}: band {key[0]} at {key[1]} V is also in {TUNING}")
         points[key] = frequency
-    return line_from_points(points, folder)
+    return line_from_points(points, folder, every=False)
 
 
 def read_pd_transfer(path):

@@ -131,12 +131,16 @@ def test_a_table_without_the_missed_case_or_short_of_one_ns_fails(tmp_path):
         fit.params_from_run(folder)
 
 
-def test_a_band_missing_from_the_line_or_a_trim_code_missing_fails(tmp_path):
+def test_a_band_with_one_point_or_a_trim_code_missing_fails(tmp_path):
     folder = write_run(tmp_path / "run")
     path = folder / fit.TUNING
-    path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if not line.startswith("31,")))
-    with pytest.raises(fit.FitError, match=r"bands \[31\]"):
+    lines = path.read_text().splitlines()
+    band_31 = [line for line in lines if line.startswith("31,")]
+    path.write_text("".join(line + "\n" for line in lines if line not in band_31[1:]))
+    with pytest.raises(fit.FitError, match="band 31: a band needs at least two"):
         fit.params_from_run(folder)
+    with pytest.raises(fit.FitError, match=r"bands \[31\]"):
+        fit.line_from_points({key: f for key, f in fit.read_line_points(path).items() if key[0] != 31}, path)
     folder = write_run(tmp_path / "other")
     path = folder / fit.TRIM
     path.write_text("".join(line + "\n" for line in path.read_text().splitlines() if not line.startswith("63,")))
