@@ -517,6 +517,10 @@ the 8-core machine, so they are not idle-machine figures.
 
 The loop bench took about 33 CPU minutes at tt_27C and 42 at ff_m40C in these
 runs, over the 25 minutes a corner asked for (open item ``loop_time``).
+With its two trim codes side by side and the model's block runs beside the
+closed loop, the loop bench took 36.2 minutes of wall time and 3639 s of
+ngspice CPU at tt_27C on e4978ba, beside other work (The z-domain loop
+model, The agreement figure).
 The whole ``.ci/run`` on a clean clone of 36ef052 had run for 49 minutes of
 wall time and was still in the loop bench at tt_27C and ff_m40C when this
 revision was written. Its loop bench at ss_125C gave the development figures

@@ -8,7 +8,9 @@ one N, ``Controls`` for one reference period, ``Loop.step``), and
 typical sets ``model/typical.json`` (N = 8) and ``model/typical_n6.json``
 (N = 6) are for the logic bench. The blocks bench measures every parameter
 at its corner, fits the model at N = 8 and prints the bandwidth and relock
-rows from it (below).
+rows from it (below). The loop bench fits it in the same way from its own
+runs and compares its response to a reference phase step with the
+transistors' (The agreement figure, below).
 
 Equations as implemented
 ------------------------
@@ -362,6 +364,102 @@ The bench passed 30 minutes at every corner. At ff_m40C the first run with
 these runs did not finish within the 60 minutes that ``signoff/mdll.toml``
 allowed, so the blocks bench now has 90. The second took 63 minutes of
 wall time.
+
+The agreement figure
+--------------------
+
+The loop bench measures ``agreement_pct`` against the model fitted at its
+own corner, from block runs that it makes itself. After the band search
+and the trim sweep, the closed loop and a second thread run side by side.
+The second thread sweeps the locked band's line at the seven VCTRL points
+that the blocks bench takes in that band (0.75 to 1.85 V, run
+``model_line``), writes ``tuning.csv`` and ``gain.csv`` with that band
+alone, and calls the blocks bench's model runs (``model_runs``), which
+make the detector, pump, pole, wake and injection runs and fit the model.
+The fit takes the bands that ``tuning.csv`` holds. Only the typical sets
+need every band, for the logic's band search.
+
+The model starts from the transistors' state at the phase step:
+
+- the band and TRIM of the loop bench,
+- the detector error of the last held period, from the 10 held period
+  errors before the step with the residual's share taken out (each period
+  error is -e[k] - r·e[k-1]/(N - 1)),
+- VCTRL and the pole node (the line bias's ``vfine``) at the middle of the
+  step's 20 ps ramp.
+
+The line deck's ring carries other loads than the loop's, so the model's
+VCTRL and pole node both move by one shift that puts the model's ring, at
+the pole node, at the period that holds that error steady. Without the
+shift the model would read the offset between the two decks as drift. In
+the run below the loop held its pole node at 1.514 V, where the line
+points put N·T 13 ps under the reference period, and the line reached
+312.5 ps at 1.465 V.
+
+The model then runs 30 reference periods with the reference 20 ps later
+from the first, as the transistors do. The figure is the largest
+difference between the two sequences of period errors, divided by the step
+and by the model's peak response after the step, whichever share is larger
+(R2-4). The bench prints both sequences, both shares and, as information,
+the model's period error over the same 30 periods without the step. A
+model that was not fitted, fewer than 10 held periods or 30 periods after
+the step, or a period after the step that ends on no injected edge leaves
+the figure unprinted, with the reason.
+
+What the loop bench's run gave
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We ran ``signoff sim signoff/mdll.toml loop --corner tt_27C --out
+build/signoff/agree_tt_27C`` on e4978ba (schematic), beside other work on
+the machine. It has not been run at ss_125C or ff_m40C in this form.
+
+The transistors gave band 13, TRIM 14, lock after 16 periods, a period
+error of 0.14 ps and a settling of 2 periods after the step. Their period
+errors after the step began +26.59, -9.90, +3.05 and -3.74 ps and stayed
+within 2.1 ps after that.
+
+The model was not fitted, so ``agreement_pct`` was not measured. The inject
+bench's run inside the model runs found the ring's free-running period of
+312.485 ps at 1.5058 V, but its kick moved the ring's lead by only 1.16 ps,
+under the 2 ps that the residual's fit needs, so r was not measured (the
+open item ``ring_residual`` reports the same at tt_27C). Every other model
+run completed.
+
+The transistors' first period after the step is 6.6 ps longer than the
+step. In the model that period's error is -e, the step plus the held error
+(-0.32 ps), whatever r is, so the difference there is about 6.3 ps, or
+31 % of the step. The model does not carry this part of the injected edge,
+so it will miss the 20 % limit at tt_27C even once r is measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of the run
+     - CPU (s)
+     - Wall time (s)
+   * - band search, five runs one after the other
+     - 29
+     - 29
+   * - trim sweep, codes 16 and 48 side by side
+     - 217, 218
+     - 222
+   * - closed loop, 72 periods
+     - 1360
+     - 1461
+   * - model runs beside it (line points 49, detector 927, pump 32, pole
+       5, wake 43, free-running ring 284, injected ring 477)
+     - 1817
+     - 1918
+   * - whole bench
+     - 3639
+     - 2170
+
+In a development run of the loop bench at tt_27C made before c5960db, whose
+trim deck held the same circuit with both codes in one run, the trim sweep
+took 485 s of CPU and gave the same offsets (+1.41 ps at code 16,
++21.61 ps at code 48) and the same closed-loop figures. The model runs ended
+7.6 minutes after the closed loop, so they set the bench's wall time at
+tt_27C.
 
 The typical sets
 ----------------

@@ -59,10 +59,10 @@ def model_start(params, band, trim, error_s, vctrl, pole):
     """The model's loop at the transistors' error, VCTRL and pole node, and the shift of the model's VCTRL
     from the transistors'.
 
-    The line deck's ring carries other loads than the loop deck's, and at tt_27C it ran at the output period
-    0.05 to 0.15 V away from the loop's VCTRL, which the model would take for tens of ps of drift a period.
-    So both voltages move by one shift that puts the model's ring, at the pole node, at the period that
-    holds the error steady.
+    The line deck's ring carries other loads than the loop deck's. In the loop bench's run at tt_27C the loop
+    held its pole node at 1.514 V, where the line points put N·T 13 ps under the reference period, and they
+    reached the output period at 1.465 V. So both voltages move by one shift that puts the model's ring, at
+    the pole node, at the period that holds the error steady.
     """
     from model.loop import Loop, residual
 
@@ -96,6 +96,8 @@ def step_agreement(params, state, transistor_errors, step_s=STEP_SIZE):
 def loop_agreement(params, band, trim, data, times, errors, step_time):
     """agreement_pct from the closed loop's data and period errors and the fitted model, with both
     responses printed."""
+    from model.loop import step_response
+
     if params is None:
         raise ValueError("the model was not fitted from this bench's block runs")
     if params.n != N:
@@ -116,4 +118,7 @@ def loop_agreement(params, band, trim, data, times, errors, step_time):
               flush=True)
     print(f"largest difference {100 * of_step:.1f} % of the step, {100 * of_peak:.1f} % of the model's peak "
           f"{np.max(np.abs(model_errors)) * 1e12:.2f} ps", flush=True)
+    unstepped = step_response(params, state, 0.0, STEP_PERIODS)
+    print(f"the model from the same start without the step: period error {unstepped[0] * 1e12:+.2f} ps at first, "
+          f"{unstepped[-1] * 1e12:+.2f} ps after {STEP_PERIODS} periods (information)", flush=True)
     return 100 * share

@@ -99,6 +99,7 @@ def test_the_model_agrees_with_its_own_response_and_not_with_a_reversed_one(para
     assert agreement.loop_agreement(params, BAND, TRIM, data, times, errors, bench.STEP) == pytest.approx(0, abs=1e-6)
     printed = capsys.readouterr().out
     assert "period 29 from the step" in printed and "of the model's peak" in printed
+    assert "without the step: period error" in printed
     data, times, errors = closed_loop(params, -1)
     assert agreement.loop_agreement(params, BAND, TRIM, data, times, errors, bench.STEP) > 100
 
