@@ -1,5 +1,7 @@
 import numpy as np
 
+from model import fit, loop
+from . import blockruns
 from .bench import GAIN_STEP, N, STEP_SIZE, VCTRL_FAST, VCTRL_MID, VCTRL_SLOW, line_sweep, write_tuning
 from .ngspice import SimulationError
 
@@ -19,15 +21,12 @@ def line_points(band):
 def model_params(corner, band):
     """The model fitted at the corner from block runs that this bench makes itself, with the line of the
     locked band alone, or None with the reason printed."""
-    from model import fit
-    from .blockruns import model_runs
-
     line, gain = line_points(band)
     try:
         results = line_sweep(corner, line + gain, "model_line")
         write_tuning(corner.folder / fit.TUNING, {point: results[point] for point in line})
         write_tuning(corner.folder / fit.GAIN, {point: results[point] for point in gain})
-        params = model_runs(corner, {point: frequency for point, (frequency, _) in results.items()}, band)
+        params = blockruns.model_runs(corner, {point: frequency for point, (frequency, _) in results.items()}, band)
     except (SimulationError, ValueError, OSError) as failure:
         print(f"the model's block runs failed: {failure}", flush=True)
         return None
@@ -44,14 +43,12 @@ def detector_error(params, period_errors):
     Each period error is -e[k] - residual(e[k-1])/(N - 1), so e follows from the first period on, with
     the first e taken as minus its period error.
     """
-    from model.loop import residual
-
     errors = np.asarray(period_errors, dtype=float)
     if errors.ndim != 1 or len(errors) == 0 or not np.all(np.isfinite(errors)):
         raise ValueError("the held periods before the step need finite period errors")
     error = -errors[0]
     for period_error in errors[1:]:
-        error = -period_error - residual(params, error) / (params.n - 1)
+        error = -period_error - loop.residual(params, error) / (params.n - 1)
     return float(error)
 
 
@@ -64,11 +61,9 @@ def model_start(params, band, trim, error_s, vctrl, pole):
     reached the output period at 1.465 V. So both voltages move by one shift that puts the model's ring, at
     the pole node, at the period that holds the error steady.
     """
-    from model.loop import Loop, residual
-
-    period = (params.t_ref + error_s - residual(params, error_s)) / params.n
+    period = (params.t_ref + error_s - loop.residual(params, error_s)) / params.n
     shift = params.curve(band).vctrl_for(period) - pole
-    state = Loop(params, band, trim, vctrl + shift, error_s)
+    state = loop.Loop(params, band, trim, vctrl + shift, error_s)
     state.v_ring = pole + shift
     return state, shift
 
@@ -78,8 +73,6 @@ def model_start(params, band, trim, error_s, vctrl, pole):
 def step_agreement(params, state, transistor_errors, step_s=STEP_SIZE):
     """The largest model-to-transistor difference over the 30 periods from the step, as a share of the step
     and of the model's peak response: (larger share, share of the step, share of the peak, model errors)."""
-    from model.loop import agreement, step_response
-
     transistor_errors = np.asarray(transistor_errors, dtype=float)
     if len(transistor_errors) < STEP_PERIODS:
         raise ValueError(f"the transistors give {len(transistor_errors)} periods after the step, not "
@@ -87,8 +80,8 @@ def step_agreement(params, state, transistor_errors, step_s=STEP_SIZE):
     transistor_errors = transistor_errors[:STEP_PERIODS]
     if not np.all(np.isfinite(transistor_errors)):
         raise ValueError("a period after the step ends on no injected edge on transistors")
-    model_errors = step_response(params, state, step_s, STEP_PERIODS)
-    share = agreement(model_errors, transistor_errors, step_s)
+    model_errors = loop.step_response(params, state, step_s, STEP_PERIODS)
+    share = loop.agreement(model_errors, transistor_errors, step_s)
     difference = np.max(np.abs(model_errors - transistor_errors))
     return share, difference / abs(step_s), difference / np.max(np.abs(model_errors)), model_errors
 
@@ -96,8 +89,6 @@ def step_agreement(params, state, transistor_errors, step_s=STEP_SIZE):
 def loop_agreement(params, band, trim, data, times, errors, step_time):
     """agreement_pct from the closed loop's data and period errors and the fitted model, with both
     responses printed."""
-    from model.loop import step_response
-
     if params is None:
         raise ValueError("the model was not fitted from this bench's block runs")
     if params.n != N:
@@ -118,7 +109,7 @@ def loop_agreement(params, band, trim, data, times, errors, step_time):
               flush=True)
     print(f"largest difference {100 * of_step:.1f} % of the step, {100 * of_peak:.1f} % of the model's peak "
           f"{np.max(np.abs(model_errors)) * 1e12:.2f} ps", flush=True)
-    unstepped = step_response(params, state, 0.0, STEP_PERIODS)
+    unstepped = loop.step_response(params, state, 0.0, STEP_PERIODS)
     print(f"the model from the same start without the step: period error {unstepped[0] * 1e12:+.2f} ps at first, "
           f"{unstepped[-1] * 1e12:+.2f} ps after {STEP_PERIODS} periods (information)", flush=True)
     return 100 * share

@@ -138,7 +138,7 @@ def test_model_params_fit_from_the_locked_band_alone(tmp_path, monkeypatch):
         fit.write_scalars(corner.folder / fit.SCALARS, scalars)
         return fit.params_from_run(corner.folder)
 
-    monkeypatch.setattr("mdllclock.blockruns.model_runs", runs)
+    monkeypatch.setattr(agreement.blockruns, "model_runs", runs)
     params = agreement.model_params(Corner(tmp_path), 22)
     assert sorted(swept) == [(22, v) for v in (0.75, 0.8, 0.85, 1.3, 1.75, 1.8, 1.85)]
     assert set(handed[0]) == set(swept)
