@@ -519,8 +519,8 @@ The loop bench took about 33 CPU minutes at tt_27C and 42 at ff_m40C in these
 runs, over the 25 minutes a corner asked for (open item ``loop_time``).
 With its two trim codes side by side and the model's block runs beside the
 closed loop, the loop bench took 36.2 minutes of wall time and 3639 s of
-ngspice CPU at tt_27C on e4978ba, beside other work (The z-domain loop
-model, The agreement figure).
+ngspice CPU at tt_27C on e4978ba, and 37.2 minutes and 3738 s at ss_125C on
+50ddb30, beside other work (The z-domain loop model, The agreement figure).
 The whole ``.ci/run`` on a clean clone of 36ef052 had run for 49 minutes of
 wall time and was still in the loop bench at tt_27C and ff_m40C when this
 revision was written. Its loop bench at ss_125C gave the development figures
@@ -543,9 +543,10 @@ Not measured yet
 ----------------
 
 The z-domain model, the logic, the offset bench and the drawn ring core are
-not built. Jitter, relock, cold lock, bandwidth, agreement and the trimmed
-offset with mismatch have no figure yet, and each stands in
-``signoff/pending``. The supply current of each block in lock is not
+not built. Jitter, relock, cold lock, bandwidth and the trimmed offset with
+mismatch have no figure yet, and each stands in ``signoff/pending``. The
+agreement row has a figure at ss_125C alone, 27.85 % against 20 % (The
+z-domain loop model, The agreement figure). The supply current of each block in lock is not
 measured in the loop bench yet; the detector and pump figures above come
 from their testbenches. The reference is taken as noiseless wherever
 jitter is estimated.

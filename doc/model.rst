@@ -406,60 +406,124 @@ model that was not fitted, fewer than 10 held periods or 30 periods after
 the step, or a period after the step that ends on no injected edge leaves
 the figure unprinted, with the reason.
 
-What the loop bench's run gave
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+What the loop bench's runs gave
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 We ran ``signoff sim signoff/mdll.toml loop --corner tt_27C --out
-build/signoff/agree_tt_27C`` on e4978ba (schematic), beside other work on
-the machine. It has not been run at ss_125C or ff_m40C in this form.
-
-The transistors gave band 13, TRIM 14, lock after 16 periods, a period
-error of 0.14 ps and a settling of 2 periods after the step. Their period
-errors after the step began +26.59, -9.90, +3.05 and -3.74 ps and stayed
-within 2.1 ps after that.
-
-The model was not fitted, so ``agreement_pct`` was not measured. The inject
-bench's run inside the model runs found the ring's free-running period of
-312.485 ps at 1.5058 V, but its kick moved the ring's lead by only 1.16 ps,
-under the 2 ps that the residual's fit needs, so r was not measured (the
-open item ``ring_residual`` reports the same at tt_27C). Every other model
-run completed.
-
-The transistors' first period after the step is 6.6 ps longer than the
-step. In the model that period's error is -e, the step plus the held error
-(-0.32 ps), whatever r is, so the difference there is about 6.3 ps, or
-31 % of the step. The model does not carry this part of the injected edge,
-so it will miss the 20 % limit at tt_27C even once r is measured.
+build/signoff/agree_tt_27C`` on e4978ba and the same command at ss_125C
+(``--out build/signoff/agree_ss_125C``) on 50ddb30, one after the other and
+beside other work on the machine (schematic). The bench has not been run at
+ff_m40C in this form.
 
 .. list-table::
    :header-rows: 1
 
-   * - Part of the run
-     - CPU (s)
-     - Wall time (s)
+   * - Figure
+     - tt_27C
+     - ss_125C
+   * - band, TRIM
+     - 13, 14
+     - 26, 16
+   * - lock (periods), period error in lock
+     - 16, 0.14 ps
+     - 18, 0.075 ps
+   * - model's lock voltage on the line, transistors' VCTRL at the step
+     - 1.465 V, 1.512 V
+     - 1.387 V, 1.511 V
+   * - shift of the model's VCTRL
+     - none, no model
+     - -124.9 mV
+   * - r from the inject bench's runs
+     - not measured
+     - -0.449
+   * - ``agreement_pct``
+     - not measured
+     - 27.85 (27.9 % of the step, 27.8 % of the model's peak)
+
+At tt_27C the model was not fitted, so ``agreement_pct`` was not measured.
+The inject bench's run inside the model runs found the ring's free-running
+period of 312.485 ps at 1.5058 V, but its kick moved the ring's lead by only
+1.16 ps, under the 2 ps that the residual's fit needs, so r was not measured
+(the open item ``ring_residual`` reports the same at tt_27C). Every other
+model run completed.
+
+At ss_125C every run completed and the model was fitted. The period errors
+after the step were these (ps).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Period from the step
+     - 0
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+     - 29
+   * - transistors
+     - +24.38
+     - -6.16
+     - +1.38
+     - -1.96
+     - -1.14
+     - -1.47
+     - +0.80
+   * - model
+     - +20.05
+     - -11.73
+     - +4.39
+     - -2.95
+     - +0.68
+     - -0.79
+     - +1.04
+
+The largest difference is 5.57 ps, in period 1, and the row's 20 % limit
+is missed. Two parts of the model miss the transistors.
+
+- The transistors' injected period is longer than the step, by 4.4 ps at
+  ss_125C and 6.6 ps at tt_27C. In the model that period's error is -e,
+  the step plus the held error, whatever r is. At tt_27C that part alone is
+  31 % of the step.
+- The model rings harder after the step. Its r is the largest magnitude
+  over the inject bench's six kicks, -0.449 from the -20 ps kick, while
+  the +20 ps kick, of the reference step's sign and size, gave -0.251.
+
+Without the step the model's period error moved from +0.05 to +1.10 ps over
+the 30 periods, so its own lock point at TRIM 16 lies about 1 ps from the
+transistors'.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part of the run, CPU and wall time (s)
+     - tt_27C
+     - ss_125C
    * - band search, five runs one after the other
-     - 29
-     - 29
+     - 29, 29
+     - 49, 50
    * - trim sweep, codes 16 and 48 side by side
-     - 217, 218
-     - 222
+     - 217 and 218, 222
+     - 195 and 195, 215
    * - closed loop, 72 periods
-     - 1360
-     - 1461
-   * - model runs beside it (line points 49, detector 927, pump 32, pole
-       5, wake 43, free-running ring 284, injected ring 477)
-     - 1817
-     - 1918
+     - 1360, 1461
+     - 1378, 1418
+   * - model runs beside it
+     - 1817, 1918
+     - 1923, 1963
    * - whole bench
-     - 3639
-     - 2170
+     - 3639, 2170
+     - 3738, 2229
+
+The model runs were the line points (48 to 49 s), the detector run (927 and
+1054 s), the pump, pole and wake runs (80 and 89 s), the free-running ring
+(284 and 259 s) and the injected ring (477 and 473 s). They ended 7.6 and
+9.1 minutes after the closed loop, so they set the bench's wall time.
 
 In a development run of the loop bench at tt_27C made before c5960db, whose
 trim deck held the same circuit with both codes in one run, the trim sweep
 took 485 s of CPU and gave the same offsets (+1.41 ps at code 16,
-+21.61 ps at code 48) and the same closed-loop figures. The model runs ended
-7.6 minutes after the closed loop, so they set the bench's wall time at
-tt_27C.
++21.61 ps at code 48) and the same closed-loop figures.
 
 The typical sets
 ----------------
