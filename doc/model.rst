@@ -392,9 +392,8 @@ The line deck's ring carries other loads than the loop's, so the model's
 VCTRL and pole node both move by one shift that puts the model's ring, at
 the pole node, at the period that holds that error steady. Without the
 shift the model would read the offset between the two decks as drift. In
-the run below the loop held its pole node at 1.514 V, where the line
-points put N·T 13 ps under the reference period, and the line reached
-312.5 ps at 1.465 V.
+the runs below the line reached 312.5 ps at 1.465 V at tt_27C and at
+1.387 V at ss_125C, while the loop held VCTRL near 1.51 V at both.
 
 The model then runs 30 reference periods with the reference 20 ps later
 from the first, as the transistors do. The figure is the largest

@@ -56,10 +56,10 @@ def model_start(params, band, trim, error_s, vctrl, pole):
     """The model's loop at the transistors' error, VCTRL and pole node, and the shift of the model's VCTRL
     from the transistors'.
 
-    The line deck's ring carries other loads than the loop deck's. In the loop bench's run at tt_27C the loop
-    held its pole node at 1.514 V, where the line points put N·T 13 ps under the reference period, and they
-    reached the output period at 1.465 V. So both voltages move by one shift that puts the model's ring, at
-    the pole node, at the period that holds the error steady.
+    The line deck's ring carries other loads than the loop deck's. In the loop bench's runs the line reached
+    the output period 0.05 V under the loop's VCTRL at tt_27C and 0.12 V under it at ss_125C, which the model
+    would take for 13 ps and more of drift a period. So both voltages move by one shift that puts the model's
+    ring, at the pole node, at the period that holds the error steady.
     """
     period = (params.t_ref + error_s - loop.residual(params, error_s)) / params.n
     shift = params.curve(band).vctrl_for(period) - pole
