@@ -548,6 +548,10 @@ seen so far (blocks 90, release 5, inject 45, loop 120, startup 8, offset
 development runs on 3d43435, the three corners side by side beside other
 work, which took 40, 38 and 47 minutes of wall time at tt_27C, ss_125C and
 ff_m40C.
+With its two trim codes side by side and the model's block runs beside the
+closed loop, the loop bench took 36.2 minutes of wall time and 3639 s of
+ngspice CPU at tt_27C on e4978ba, and 37.2 minutes and 3738 s at ss_125C on
+50ddb30, beside other work (The z-domain loop model, The agreement figure).
 
 Outside the sign-off run: the pdc testbench's window sweep took 734 to
 808 s of CPU a corner and its quick cases 260 to 319 s, the pump
@@ -562,12 +566,14 @@ process whose CPU print counts every run that has ended.
 Not measured yet
 ----------------
 
-The drawn ring core and the logic's flow script are not built. Jitter,
-agreement and the trimmed offset with mismatch have no figure yet. The
-blocks bench fits the model at every corner and prints bandwidth, relock
-and cold lock from it (model notes), but bandwidth and relock are missed
-and the cold lock is not measured at ss_125C and ff_m40C, where the
-logic's trim search fails. Each stands in ``signoff/pending``. The supply current of each block in lock is not
+The drawn ring core and the logic's flow script are not built. The
+blocks bench fits the model at every corner and prints bandwidth, relock,
+cold lock and jitter from it (model notes), but bandwidth and relock are
+missed and the cold lock is not measured at ss_125C and ff_m40C, where the
+logic's trim search fails. The agreement row has a figure at ss_125C
+alone, 27.85 % against 20 % (The z-domain loop model, The agreement
+figure), and the trimmed offset with mismatch has none. Each stands in
+``signoff/pending``. The supply current of each block in lock is not
 measured in the loop bench yet; the detector and pump figures above come
 from their testbenches. The reference is taken as noiseless wherever
 jitter is estimated.
