@@ -8,7 +8,7 @@ from . import measure, waves
 from .bench import (F_REF, F_TARGET, N, T_REF, TRIM_ZERO, VCTRL_FAST, VCTRL_MID, VCTRL_SLOW, band_bits, bits, figure,
                     line_bias, report, ring_clock, search_band)
 from .ngspice import SimulationError, deck, run
-from .ngspice import _child_cpu as child_cpu
+from .ngspice import child_cpu
 
 PS, FC, NA = 1e-12, 1e-15, 1e-9
 
