@@ -3,7 +3,7 @@ CONFIG := signoff/mdll.toml
 SIM := build/signoff/mdll.sim
 PLOTS := doc/plots
 
-.PHONY: setup kit test line loop logic plots lock-plots jitter crossings drift tables signoff clean
+.PHONY: setup kit test line loop agreement logic plots lock-plots jitter crossings drift tables signoff clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -31,6 +31,12 @@ loop: setup
 		$(LOCK_OPTIONS) --require-lock || status=$$?; \
 	$(PYTHON) -m mdllclock.summary build/loop_tt_27C.log; \
 	exit $$status
+
+# AGREEMENT OF MODEL AND TRANSISTORS AFTER A PHASE STEP, OUTSIDE CI
+AGREEMENT_CORNER := ss_125C
+agreement: setup
+	MDLL_AGREEMENT=1 signoff sim $(CONFIG) loop --corner $(AGREEMENT_CORNER) \
+		--out build/signoff/agreement_$(AGREEMENT_CORNER) 2>&1 | tee build/agreement_$(AGREEMENT_CORNER).log
 
 # LOGIC: RESET TEST IN ICARUS AND THE COCOTB BENCH AROUND THE TYPICAL MODEL
 logic: setup

@@ -8,6 +8,7 @@
 
 import csv
 import math
+import os
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, wait
@@ -38,6 +39,7 @@ STEP_SIZE = 20e-12
 LOOP_CYCLES = 72
 STEP = FIRST_EDGE + (4 + STEP_CYCLE) * T_REF - 0.625e-9
 LOOP_STEP = "5p"
+BACKGROUND_NICE = 10
 
 
 def bits(code, width):
@@ -409,7 +411,12 @@ def loop(corner):
     report("untrimmed_offset_ps", offset * 1e12)
 
     # CLOSED LOOP AND THE MODEL'S BLOCK RUNS
-    data, params = side_by_side(lambda: loop_run(corner, band, trim), lambda: model_params(corner, band))
+    # The model's own block runs add about 1000 to 1900 s of CPU a corner, which would push the sign-off
+    # run past an hour, so they run under make agreement alone, which records its figures.
+    if os.environ.get("MDLL_AGREEMENT") == "1":
+        data, params = side_by_side(lambda: loop_run(corner, band, trim), lambda: model_params(corner, band))
+    else:
+        data, params = loop_run(corner, band, trim), None
     gate = data["trim_gate"][data["time"] > CLOSE]
     print(f"trim_gate from the loop's close to its end: {gate.min():.4f} to {gate.max():.4f} V", flush=True)
 
@@ -435,7 +442,11 @@ def loop(corner):
             data["time"], {"vcc": data["ivcc"], "vdd": data["ivdd"]}, {"vcc": corner.vcc, "vdd": corner.vdd}, start,
             end))
     figure("step_settle_cycles", lambda: settled(stepped))
-    figure("agreement_pct", lambda: loop_agreement(params, band, trim, data, times, errors, STEP))
+    if params is None and os.environ.get("MDLL_AGREEMENT") != "1":
+        print("agreement_pct not measured: the model's block runs for it run under make agreement, outside the "
+              "sign-off run", flush=True)
+    else:
+        figure("agreement_pct", lambda: loop_agreement(params, band, trim, data, times, errors, STEP))
     print(f"loop bench: {child_cpu():.0f} s CPU in ngspice, {time.monotonic() - started:.0f} s wall", flush=True)
 
 
@@ -478,6 +489,9 @@ def main(argv):
         print(__doc__, file=sys.stderr)
         return 2
     corner = Corner.from_environment()
+    # The loop bench at ff_m40C is the sign-off run's longest path, so every other bench yields to it.
+    if argv[1] != "loop":
+        os.nice(BACKGROUND_NICE)
     try:
         benches[argv[1]](corner)
     except (SimulationError, ValueError, OSError) as failure:

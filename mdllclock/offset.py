@@ -11,8 +11,8 @@ import numpy as np
 from model import loop
 
 from . import measure, waves
-from .bench import (FIRST_EDGE, LOCKED_BAND, LOCKED_BODIES, N, SETTLE, T_REF, TRIM_CODES, TRIM_PRESET_END, TRIM_ZERO,
-                    bits, line_bias, offset_seconds, report, ring_clock)
+from .bench import (BACKGROUND_NICE, FIRST_EDGE, LOCKED_BAND, LOCKED_BODIES, N, SETTLE, T_REF, TRIM_CODES,
+                    TRIM_PRESET_END, TRIM_ZERO, bits, line_bias, offset_seconds, report, ring_clock)
 from .ngspice import TRAP, Corner, SimulationError, deck, run
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -383,6 +383,7 @@ def main(argv):
     if len(argv) != 1:
         print("usage: python3 -m mdllclock.offset, started by the sign-off command", file=sys.stderr)
         return 2
+    os.nice(BACKGROUND_NICE)
     try:
         corner = Corner.from_environment()
     except SimulationError as failure:
