@@ -467,7 +467,11 @@ The agreement figure
 --------------------
 
 The loop bench measures ``agreement_pct`` against the model fitted at its
-own corner, from block runs that it makes itself. After the band search
+own corner, from block runs that it makes itself. Those runs add 1000 to
+1900 s of CPU a corner, which would push the sign-off run past an hour, so
+they run under ``make agreement`` (``MDLL_AGREEMENT=1``, ss_125C unless
+``AGREEMENT_CORNER`` names another), and the sign-off run prints the
+figure as not measured. After the band search
 and the trim sweep, the closed loop and a second thread run side by side.
 The second thread sweeps the locked band's line at the seven VCTRL points
 that the blocks bench takes in that band (0.75 to 1.85 V, run
