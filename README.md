@@ -56,7 +56,9 @@ whose circuits are those of 36ef052. All are on the schematic at the corners
 of the specification. Nothing
 is drawn or extracted yet. The bandwidth, relock and cold lock rows come
 from the z-domain model that the blocks bench fits at each corner, in its
-runs on commit 3d43435 (model).
+runs on commit 3d43435 (model), and the jitter row from its runs on
+7970368 (model). The agreement figure comes from the loop bench under
+`make agreement` at ss_125C on 50ddb30.
 
 | Row | Limit | tt_27C | ss_125C | ff_m40C | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -77,7 +79,8 @@ runs on commit 3d43435 (model).
 | bandwidth | 6 to 15 MHz at both ends of the fine range | 6.56, 5.02 | 6.85, 5.76 | 5.78, 5.28 | blocks (model) | missed |
 | relock | at most 20 cycles | 28 | 33 | 16 | blocks (model) | missed at tt_27C and ss_125C |
 | cold_lock, cold_lock_2g4 | at most 3 us | 2.17, 2.17 | not measured | not measured | blocks (model) | the trim search fails at ss_125C and ff_m40C |
-| jitter, agreement | see the specification | no figure | no figure | no figure | model | not built |
+| jitter | at most 6 ps (stretch 4.5) | 4.81 | 2.63 | 4.28 | blocks (model) | met, stretch missed at tt_27C |
+| agreement | at most 20 % | not measured | 27.85 | not run | make agreement (model and schematic) | missed, outside the sign-off run |
 | route_violations, setup and hold slack | see the specification | no figure | | | flow | not built |
 
 The loop bench picks its codes from its own block runs at each corner, closes
