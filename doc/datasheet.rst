@@ -111,7 +111,9 @@ from the blocks bench in the ``signoff run signoff/mdll.toml`` that
 ``.ci/run`` made on a clean clone of commit 36ef052 (empty HOME). The loop
 and injection figures come from development runs of the loop and injection
 benches (``signoff sim``) on commit 79a9397, whose circuits are those of
-36ef052. None comes from an extracted layout or from the model.
+36ef052. None comes from an extracted layout. The model figures after
+that table come from the z-domain model that the blocks bench fits from
+its own block runs at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -211,6 +213,44 @@ benches (``signoff sim``) on commit 79a9397, whose circuits are those of
      - 2
      - 2
      - not locked
+
+Model figures, from the model that the blocks bench fits at each corner
+(development runs ``signoff sim signoff/mdll.toml blocks`` on 7970368, and
+the loop bench under ``make agreement`` on 50ddb30 for the agreement):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt_27C
+     - ss_125C
+     - ff_m40C
+   * - integrated jitter, 10 kHz to 200 MHz at 3.2 GHz, noiseless reference (ps)
+     - at most 6 (stretch 4.5)
+     - 4.81
+     - 2.63
+     - 4.28
+   * - closed-loop bandwidth at VCTRL 0.8 V / 1.8 V in the band of the search (MHz)
+     - 6 to 15
+     - 6.56 / 5.02
+     - 6.85 / 5.76
+     - 5.78 / 5.28
+   * - relock after 10 us of standby (reference periods)
+     - at most 20
+     - 28
+     - 33
+     - 16
+   * - cold lock, RTL driving the model, N = 8 / N = 6 (us)
+     - at most 3
+     - 2.17 / 2.17
+     - not measured, trim search fails
+     - not measured, trim search fails
+   * - agreement after a 20 ps reference phase step (%)
+     - at most 20
+     - not measured, no r
+     - 27.85
+     - not run
 
 The ring of light gates settles without alternation at every corner. At
 ff_m40C the loop holds a static period error of +11.4 ps: a copy of the loop
