@@ -209,10 +209,12 @@ Each was checked against the circuits and benches as they stand.
      - serious
      - A transistor wake run of line bias, ring and pump at each corner
        feeds the model's relock run.
-     - Not built yet. A development run of the first ring at tt_27C, not
-       kept in the repository and made before its line bias was made fast,
-       showed the case: the ring restarted about 10 ns after ``line_on``
-       and ran 9 % slow 13 ns later (open item ``review_line_wake``).
+     - The blocks bench's wake run at each corner (line bias, ring and
+       pump) gives the model's wake table, and the relock row starts from
+       it. The ring wakes 175 to 300 ps slow a period at tt_27C and
+       ss_125C and rings for about 20 ns, and relock takes 28, 33 and 16
+       periods at tt_27C, ss_125C and ff_m40C (``signoff sim`` of the
+       blocks bench on 7970368, model), over the 20 of the row.
    * - R2-6
      - In the two-run form, ten cycles started in lock from a preset VCTRL
        average only half of the true offset at ss_125C.
