@@ -211,8 +211,8 @@ Each was checked against the circuits and benches as they stand.
        feeds the model's relock run.
      - The blocks bench's wake run at each corner (line bias, ring and
        pump) gives the model's wake table, and the relock row starts from
-       it. The ring wakes 175 to 300 ps slow a period at tt_27C and
-       ss_125C and rings for about 20 ns, and relock takes 28, 33 and 16
+       it. The ring's first period after wake is 175, 298 and 86 ps slow
+       at tt_27C, ss_125C and ff_m40C, and relock takes 28, 33 and 16
        periods at tt_27C, ss_125C and ff_m40C (``signoff sim`` of the
        blocks bench on 7970368, model), over the 20 of the row.
    * - R2-6
