@@ -39,6 +39,7 @@ STEP_SIZE = 20e-12
 LOOP_CYCLES = 72
 STEP = FIRST_EDGE + (4 + STEP_CYCLE) * T_REF - 0.625e-9
 LOOP_STEP = "5p"
+LINE_PARTS = 3
 BACKGROUND_NICE = 10
 
 
@@ -111,6 +112,15 @@ def line_sweep(corner, points, name):
     return results
 
 
+def line_sweep_parts(corner, points, name, parts=LINE_PARTS):
+    """line_sweep in decks side by side, each taking every parts-th point, so that every deck holds
+    slow and fast bands alike."""
+    shares = [(f"{name}{part}", points[part::parts]) for part in range(parts) if points[part::parts]]
+    found = side_by_side(*(lambda part=part, share=share: line_sweep(corner, share, part) for part, share in shares))
+    merged = {point: value for result in found for point, value in result.items()}
+    return {point: merged[point] for point in points}
+
+
 def read_point(path):
     """The waveforms of one line point, or None where the file is missing or stops short."""
     try:
@@ -136,7 +146,7 @@ def write_tuning(path, results):
 
 def blocks(corner):
     points = [(band, vctrl) for band in range(BANDS) for vctrl in (VCTRL_SLOW, VCTRL_MID, VCTRL_FAST)]
-    results = line_sweep(corner, points, "line")
+    results = line_sweep_parts(corner, points, "line")
     write_tuning(corner.folder / "tuning.csv", results)
 
     f_min = [results[(band, VCTRL_SLOW)][0] for band in range(BANDS)]
@@ -165,26 +175,39 @@ def blocks(corner):
         below, above = (local[(band, vctrl + side * GAIN_STEP)][0] for side in (-1, 1))
         figure(name, lambda: 1e12 * local_gain(below, above, GAIN_STEP))
 
-    # STANDBY
-    from .standby import standby_power
-    try:
-        report("standby_power_mw", standby_power(corner))
-    except (SimulationError, ValueError, OSError) as failure:
-        print(f"standby_power_mw not measured: {failure}", flush=True)
-
-    # MODEL
+    # STANDBY, MODEL AND JITTER RUNS SIDE BY SIDE
+    # They are independent until the jitter's loop, and side by side they keep this bench off the sign-off
+    # run's longest path.
     from .blockruns import model_runs, model_trim
-    params = model_runs(corner, {point: frequency for point, (frequency, _) in (results | local).items()}, band)
+    from .jitter import Source, measured, model_loop, summary
+    from .standby import standby_power
+
+    def standby():
+        try:
+            report("standby_power_mw", standby_power(corner))
+        except (SimulationError, ValueError, OSError) as failure:
+            print(f"standby_power_mw not measured: {failure}", flush=True)
+
+    def noise():
+        try:
+            return measured(corner, band, line=results | local)
+        except (SimulationError, ValueError, OSError) as failure:
+            print(f"jitter_ps not measured: {failure}", flush=True)
+            return None
+
+    line = {point: frequency for point, (frequency, _) in (results | local).items()}
+    _, params, facts = side_by_side(standby, lambda: model_runs(corner, line, band), noise)
 
     # JITTER
-    from .jitter import jitter, model_loop
+    if facts is None:
+        return
     if params is None:
         print("jitter_ps not measured: the model was not fitted at this corner", flush=True)
         return
     try:
         trim, _ = model_trim(params, band)
-        jitter(corner, band, line=results | local, loop=model_loop(params, band, trim))
-    except (SimulationError, ValueError, OSError) as failure:
+        summary(facts, [Source(**source) for source in facts["sources"]], model_loop(params, band, trim))
+    except (ValueError, KeyError, TypeError) as failure:
         print(f"jitter_ps not measured: {failure}", flush=True)
 
 

@@ -1103,12 +1103,18 @@ def jitter(corner, band=None, line=None, loop=None):
     """The integrated jitter at the corner. With the blocks bench's line sweep, (band, VCTRL) to
     (frequency, delay) or to the frequency alone, its band and points are taken instead of new line runs."""
     before = _child_cpu()
+    facts = measured(corner, band, line)
+    print(f"jitter runs: {_child_cpu() - before:.0f} s CPU", flush=True)
+    return summary(facts, [Source(**source) for source in facts["sources"]], loop or Loop())
+
+
+def measured(corner, band=None, line=None):
+    """The runs of the estimate, kept in the corner's folder, without the loop."""
     if band is None:
         band = band_search(corner)
     facts = measure_sources(corner, band, None if line is None else line_points(line, band))
     (corner.folder / RESULTS).write_text(json.dumps(facts, indent=1))
-    print(f"jitter runs: {_child_cpu() - before:.0f} s CPU", flush=True)
-    return summary(facts, [Source(**source) for source in facts["sources"]], loop or Loop())
+    return facts
 
 
 def line_points(line, band):

@@ -81,3 +81,35 @@ def test_step_settles_or_slips():
         bench.settled(errors)
     with pytest.raises(ValueError, match="end of the run"):
         bench.settled(np.concatenate((np.full(27, 0.5 * PS), [7 * PS])))
+
+
+def test_line_sweep_parts_keeps_every_point_in_order(monkeypatch):
+    from mdllclock import bench
+    calls = []
+
+    def sweep(corner, points, name):
+        calls.append((name, list(points)))
+        return {point: (1e9 * point[0] + point[1], 1e-12 * point[0]) for point in reversed(points)}
+
+    monkeypatch.setattr(bench, "line_sweep", sweep)
+    points = [(band, vctrl) for band in range(5) for vctrl in (0.8, 1.3)]
+    results = bench.line_sweep_parts(None, points, "line", parts=3)
+    assert list(results) == points
+    assert results[(4, 1.3)] == (4e9 + 1.3, 4e-12)
+    assert sorted(name for name, _ in calls) == ["line0", "line1", "line2"]
+    assert sorted(point for _, share in calls for point in share) == sorted(points)
+
+
+def test_line_sweep_parts_fails_when_a_deck_fails(monkeypatch):
+    import pytest
+    from mdllclock import bench
+    from mdllclock.ngspice import SimulationError
+
+    def sweep(corner, points, name):
+        if name == "line1":
+            raise SimulationError("line1: ngspice failed")
+        return {point: (1.0, 0.0) for point in points}
+
+    monkeypatch.setattr(bench, "line_sweep", sweep)
+    with pytest.raises(SimulationError):
+        bench.line_sweep_parts(None, [(0, 0.8), (1, 0.8), (2, 0.8)], "line", parts=3)
