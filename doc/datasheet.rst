@@ -111,7 +111,8 @@ from the blocks bench in the ``signoff run signoff/mdll.toml`` that
 ``.ci/run`` made on a clean clone of commit 36ef052 (empty HOME). The loop
 and injection figures come from development runs of the loop and injection
 benches (``signoff sim``) on commit 79a9397, whose circuits are those of
-36ef052. None comes from an extracted layout. The model figures after
+36ef052. The clean-clone run on 17dca9d gave every line, loop and
+injection figure of the table again to the printed digit. None comes from an extracted layout. The model figures after
 that table come from the z-domain model that the blocks bench fits from
 its own block runs at each corner.
 
@@ -524,12 +525,13 @@ Run times
 ---------
 
 The CPU times below are those that each ngspice run printed in the
-clean-clone ``.ci/run`` of 36ef052, where the sign-off run holds fifteen
-bench corners side by side on the 8-core machine, so they are not
-idle-machine figures. That run ended SIGNOFF FAIL after 3845 s of wall time
-(3753 s in the specification's benches), because the start-up bench
-stopped with a timestep too small at ss_125C and ff_m40C (see Design failures,
-Benches and simulation). Every other bench ran to its end.
+clean-clone ``.ci/run`` of 17dca9d, where the sign-off run holds every
+bench corner side by side on the 8-core machine, so they are not
+idle-machine figures. That run ended SIGNOFF OPEN after 3268 s of wall
+time (3192 s in the specification's benches). The loop bench runs at
+normal priority and every other bench at nice 10, because the loop at
+ff_m40C is the run's longest path. It took 2320 s of CPU and 2133 s of
+wall time there.
 
 .. list-table::
    :header-rows: 1
@@ -539,59 +541,64 @@ Benches and simulation). Every other bench ran to its end.
      - ss_125C (s)
      - ff_m40C (s)
    * - blocks: line sweep with its reruns, gain sweep, standby run
-     - 862, 33, 418
-     - 810, 35, 397
-     - 1090, 40, 462
+     - 714, 34, 276
+     - 660, 23, 293
+     - 950, 27, 272
+   * - blocks: model runs (detector, pump, pole, wake, free and injected runs)
+     - 820
+     - 807
+     - 1000
+   * - blocks: jitter runs (tune, kicks, ring and pump ``.noise``)
+     - 327
+     - 293
+     - 445
+   * - blocks: whole bench
+     - 2171
+     - 2076
+     - 2694
    * - release
-     - 53
-     - 51
-     - 63
-   * - inject: injected run, 26 periods with six kicks
-     - 654
-     - 651
-     - 805
-   * - loop: trim sweep, careful start
-     - 523
-     - 520
-     - 596
+     - 29
+     - 29
+     - 33
+   * - startup, both ramps
+     - 72
+     - 86, one case rerun under Gear
+     - 44
+   * - inject: search, three free runs, injected run of 26 periods with six kicks
+     - 769
+     - 737
+     - 953
+   * - loop: trim sweep, two codes side by side
+     - 197 and 192
+     - 183 and 186
+     - 192 and 201
    * - loop: closed loop, 72 periods
-     - 1811
-     - 1610
-     - 2471
+     - 1298
+     - 1171
+     - 1870
+   * - loop: whole bench, wall time
+     - 1545
+     - 1406
+     - 2133
    * - offset: one mismatch sample, ten samples at tt_27C
-     - 364 to 410
-     -
-     -
-   * - blocks: whole bench with the model runs (development runs on 3d43435)
-     - 2057
-     - 1957
-     - 2485
-   * - blocks: model runs alone (detector, pump, pole, wake, injection,
-       cold lock)
-     - 986
-     - 955
-     - 1129
-   * - jitter estimate (make jitter, outside the sign-off run, development runs on 79a9397)
-     - 730
-     - 637
-     - 796
-   * - offset: one mismatch sample after the CPU cut (development run on 073599a, ten samples two at a time)
-     - 213 to 293
+     - 188 to 264
      -
      -
 
-The loop bench's 51 CPU minutes at ff_m40C set the run's wall time, over
-the 25 minutes a corner asked for (open item ``loop_time``). Each bench's
-``minutes`` in ``signoff/mdll.toml`` is at least twice its longest corner
-seen so far (blocks 90, release 5, inject 45, loop 120, startup 8, offset
-12 a sample, logic 5). The blocks bench's model runs come from its
-development runs on 3d43435, the three corners side by side beside other
-work, which took 40, 38 and 47 minutes of wall time at tt_27C, ss_125C and
-ff_m40C.
-With its two trim codes side by side and the model's block runs beside the
-closed loop, the loop bench took 36.2 minutes of wall time and 3639 s of
-ngspice CPU at tt_27C on e4978ba, and 37.2 minutes and 3738 s at ss_125C on
-50ddb30, beside other work (The z-domain loop model, The agreement figure).
+After that run the blocks bench splits its line sweep into three decks and
+runs its standby, model and jitter runs side by side. The figures of the
+bench stayed the same to the printed digit, and it took 19 and 23 minutes
+of wall time at tt_27C and ff_m40C (development runs ``signoff sim`` on
+6030303, two corners side by side beside the end of the sign-off run),
+against 36 and 45 minutes in one sequence (development runs on 7970368,
+three corners and a loop run side by side). The jitter estimate outside the sign-off run (``make
+jitter``) took 412, 379 and 497 s at the three corners with the hand loop
+(development runs on f3fe809).
+
+Each bench's ``minutes`` in ``signoff/mdll.toml`` is at least twice its
+longest corner seen so far (blocks 90, release 5, inject 45, loop 120,
+startup 8, offset 12 a sample, logic 5). The loop bench is still over the
+25 minutes a corner asked for (open item ``loop_time``).
 
 Outside the sign-off run: the pdc testbench's window sweep took 734 to
 808 s of CPU a corner and its quick cases 260 to 319 s, the pump

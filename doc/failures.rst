@@ -882,3 +882,12 @@ Benches and simulation
   read about 7000 times more noise in its dump state at tt_27C than 1 mV
   either side of that VCTRL, on the same operating point. The pump deck
   alone runs at 1e-12 S (jitter note, Device noise).
+- The clean-clone sign-off run on 36ef052 took 3845 s of wall time, over
+  the hour it must stay under, because its fifteen bench corners shared
+  the 8 cores evenly and the loop bench at ff_m40C, its longest path at
+  51 CPU minutes, got about half a core. Every bench but the loop now runs
+  at nice 10, the loop's trim codes run side by side, and the run on
+  17dca9d took 3268 s with the model runs and the jitter estimate added
+  to the blocks bench. There the blocks bench at ff_m40C became the last
+  to end, so its line sweep and its standby, model and jitter runs now go
+  side by side too.
