@@ -166,10 +166,15 @@ first on the command line). Some testbenches have their own runner:
     make crossings                                    # each block at the crossings, npn VCE
     make drift                                        # offset over temperature, TRIM frozen
     make tables                                       # CML gate delay and hv MOS gm/ID tables
+    make jitter                                       # jitter estimate and phase noise plot at tt_27C
+    make agreement                                    # loop bench with the model's phase step, ss_125C
 
 CI runs `.ci/run`, which installs what it uses,
 runs `make test`, runs `signoff run` on every configuration in `signoff/` and
-prints the open items.
+prints the open items. On a clean clone of 17dca9d it took 3268 s of wall
+time on the 8-core machine and ended `SIGNOFF OPEN`. The agreement figure's
+own block runs would push it past an hour, so they run under `make
+agreement` alone.
 
 ## Layout of the repository
 
