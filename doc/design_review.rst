@@ -312,7 +312,13 @@ datasheet names.
        the clock side stand in for the data side's extra sampler inputs, a
        match sized at tt_27C.
      - The pdc testbench's window sweep (-40 to +40 ps in 2 ps steps):
-       EARLY flips 16 to 28 ps inside INWIN at every corner.
+       EARLY flips 16 to 28 ps inside INWIN at every corner. With the
+       mismatch of the offset bench EARLY misreads: about 3.7 ps of
+       hysteresis, and with SWAP = 1 a gate left half set, so no sample
+       gives a trimmed offset (open item ``trim_mismatch``). The model's
+       fit reads EARLY's offset at +2.5, +7.5 and -26 ps at tt_27C,
+       ss_125C and ff_m40C, and the logic's trim search rails at the last
+       two (open item ``cold_lock``).
    * - TR-6
      - Band 0 ran above 2.3 GHz at ff_m40C, so N = 6 could not calibrate
        there, and band 31 had little margin at ss_125C.
