@@ -525,13 +525,14 @@ Run times
 ---------
 
 The CPU times below are those that each ngspice run printed in the
-clean-clone ``.ci/run`` of 17dca9d, where the sign-off run holds every
+clean-clone ``.ci/run`` of 6030303, where the sign-off run holds every
 bench corner side by side on the 8-core machine, so they are not
-idle-machine figures. That run ended SIGNOFF OPEN after 3268 s of wall
-time (3192 s in the specification's benches). The loop bench runs at
+idle-machine figures. That run ended SIGNOFF OPEN after 1863 s of wall
+time (1806 s in the specification's benches). The loop bench runs at
 normal priority and every other bench at nice 10, because the loop at
-ff_m40C is the run's longest path. It took 2320 s of CPU and 2133 s of
-wall time there.
+ff_m40C was the run's longest path. The blocks bench runs its line sweep
+in three decks side by side, and then its standby, model and jitter runs
+side by side.
 
 .. list-table::
    :header-rows: 1
@@ -540,65 +541,65 @@ wall time there.
      - tt_27C (s)
      - ss_125C (s)
      - ff_m40C (s)
-   * - blocks: line sweep with its reruns, gain sweep, standby run
-     - 714, 34, 276
-     - 660, 23, 293
-     - 950, 27, 272
+   * - blocks: line sweep in three decks with their reruns, gain sweep
+     - 169, 165, 169; 21
+     - 154, 156, 155; 18
+     - 210, 194, 216, three reruns 66; 25
+   * - blocks: standby run
+     - 214
+     - 208
+     - 216
    * - blocks: model runs (detector, pump, pole, wake, free and injected runs)
-     - 820
-     - 807
-     - 1000
+     - 583
+     - 555
+     - 662
    * - blocks: jitter runs (tune, kicks, ring and pump ``.noise``)
-     - 327
-     - 293
-     - 445
-   * - blocks: whole bench
-     - 2171
-     - 2076
-     - 2694
+     - 238
+     - 220
+     - 286
    * - release
-     - 29
-     - 29
-     - 33
+     - 22
+     - 21
+     - 24
    * - startup, both ramps
-     - 72
-     - 86, one case rerun under Gear
-     - 44
+     - 52
+     - 60, both cases rerun under Gear
+     - 23
    * - inject: search, three free runs, injected run of 26 periods with six kicks
-     - 769
-     - 737
-     - 953
+     - 500
+     - 474
+     - 623
    * - loop: trim sweep, two codes side by side
-     - 197 and 192
-     - 183 and 186
-     - 192 and 201
+     - 118 and 120
+     - 113 and 115
+     - 129 and 130
    * - loop: closed loop, 72 periods
-     - 1298
-     - 1171
-     - 1870
+     - 867
+     - 791
+     - 1167
    * - loop: whole bench, wall time
-     - 1545
-     - 1406
-     - 2133
+     - 1015
+     - 933
+     - 1332
    * - offset: one mismatch sample, ten samples at tt_27C
-     - 188 to 264
+     - 143 to 161
      -
      -
 
-After that run the blocks bench splits its line sweep into three decks and
-runs its standby, model and jitter runs side by side. The figures of the
-bench stayed the same to the printed digit, and it took 19 and 23 minutes
-of wall time at tt_27C and ff_m40C (development runs ``signoff sim`` on
-6030303, two corners side by side beside the end of the sign-off run),
-against 36 and 45 minutes in one sequence (development runs on 7970368,
-three corners and a loop run side by side). The jitter estimate outside the sign-off run (``make
-jitter``) took 412, 379 and 497 s at the three corners with the hand loop
-(development runs on f3fe809).
+The same run on 17dca9d, before the blocks bench went side by side, took
+3268 s of wall time, and the CPU of every run came out 1.4 to 1.6 times
+these figures, because development runs shared the machine with it (blocks 2171, 2076
+and 2694 s, loop 1732, 1584 and 2320 s, offset 188 to 264 s a sample).
+The figures of every row were the same to the printed digit in both runs.
+The jitter estimate outside the sign-off run (``make jitter``) took 412,
+379 and 497 s at the three corners with the hand loop (development runs on
+f3fe809, beside other work).
 
 Each bench's ``minutes`` in ``signoff/mdll.toml`` is at least twice its
 longest corner seen so far (blocks 90, release 5, inject 45, loop 120,
-startup 8, offset 12 a sample, logic 5). The loop bench is still over the
-25 minutes a corner asked for (open item ``loop_time``).
+startup 8, offset 12 a sample, logic 5). The loop bench at ff_m40C took
+1332 s of wall time, within the 25 minutes a corner asked for, but 2133 s
+in the run on 17dca9d (open item ``loop_time``).
 
 Outside the sign-off run: the pdc testbench's window sweep took 734 to
 808 s of CPU a corner and its quick cases 260 to 319 s, the pump

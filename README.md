@@ -171,7 +171,7 @@ first on the command line). Some testbenches have their own runner:
 
 CI runs `.ci/run`, which installs what it uses,
 runs `make test`, runs `signoff run` on every configuration in `signoff/` and
-prints the open items. On a clean clone of 17dca9d it took 3268 s of wall
+prints the open items. On a clean clone of 6030303 it took 1863 s of wall
 time on the 8-core machine and ended `SIGNOFF OPEN`. The agreement figure's
 own block runs would push it past an hour, so they run under `make
 agreement` alone.
