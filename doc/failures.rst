@@ -891,3 +891,11 @@ Benches and simulation
   to the blocks bench. There the blocks bench at ff_m40C became the last
   to end, so its line sweep and its standby, model and jitter runs now go
   side by side too.
+- The jitter estimate's 40-kick deck wrote its stop time to four digits
+  and ended 0.4 ps short of the time its reader asks for, so the reader
+  refused both first 40-kick runs at tt_27C (development runs on
+  8767229). The deck now writes the stop time in full.
+- In the model's detector run at ff_m40C one EARLY reading at +40 ps was
+  taken while the detector's own MISSED was set, and it broke the fit of
+  EARLY's offset (development run of the detector on h-model work before
+  3d43435). EARLY is now read only where MISSED is low.

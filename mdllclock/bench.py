@@ -436,7 +436,8 @@ def loop(corner):
     # CLOSED LOOP AND THE MODEL'S BLOCK RUNS
     # The model's own block runs add about 1000 to 1900 s of CPU a corner, which would push the sign-off
     # run past an hour, so they run under make agreement alone, which records its figures.
-    if os.environ.get("MDLL_AGREEMENT") == "1":
+    agreement = os.environ.get("MDLL_AGREEMENT") == "1"
+    if agreement:
         data, params = side_by_side(lambda: loop_run(corner, band, trim), lambda: model_params(corner, band))
     else:
         data, params = loop_run(corner, band, trim), None
@@ -465,7 +466,7 @@ def loop(corner):
             data["time"], {"vcc": data["ivcc"], "vdd": data["ivdd"]}, {"vcc": corner.vcc, "vdd": corner.vdd}, start,
             end))
     figure("step_settle_cycles", lambda: settled(stepped))
-    if params is None and os.environ.get("MDLL_AGREEMENT") != "1":
+    if not agreement:
         print("agreement_pct not measured: the model's block runs for it run under make agreement, outside the "
               "sign-off run", flush=True)
     else:

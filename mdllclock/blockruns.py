@@ -1,6 +1,7 @@
 import csv
 import math
 import re
+import time
 
 import numpy as np
 
@@ -8,7 +9,6 @@ from . import measure, waves
 from .bench import (F_REF, F_TARGET, N, T_REF, TRIM_ZERO, VCTRL_FAST, VCTRL_MID, VCTRL_SLOW, band_bits, bits, figure,
                     line_bias, report, ring_clock, search_band)
 from .ngspice import SimulationError, deck, run
-from .ngspice import child_cpu
 
 PS, FC, NA = 1e-12, 1e-15, 1e-9
 
@@ -729,9 +729,10 @@ def cold_lock(folder, sets):
         for n, params in sets.items():
             paths[n] = folder / f"model_n{n}.json"
             params.to_json(paths[n], {"from_run": str(folder), "n": n})
-        before = child_cpu()
+        # Wall time, since the children's CPU would count the neighbouring threads' runs that end meanwhile
+        started = time.monotonic()
         outcomes = bench(paths, logic, cases=[case for case, _ in COLD_LOCK_CASES.values()])
-        print(f"cold lock: {child_cpu() - before:.0f} s CPU", flush=True)
+        print(f"cold lock: {time.monotonic() - started:.0f} s wall", flush=True)
         notes = logic / NOTES
         figures = cold_lock_figures(notes.read_text() if notes.is_file() else "", outcomes)
     except (LogicError, OSError, ValueError) as failure:

@@ -3,7 +3,6 @@ import json
 import math
 import os
 import re
-import resource
 import sys
 from dataclasses import asdict, dataclass, field
 from pathlib import Path
@@ -13,7 +12,7 @@ import numpy as np
 from . import measure, waves
 from .bench import (F_REF, F_TARGET, I_CP, T_REF, VCTRL_FAST, VCTRL_MID, VCTRL_SLOW, band_search, bits, line_sweep,
                     report)
-from .ngspice import ROOT, Corner, SimulationError, deck, run
+from .ngspice import ROOT, Corner, SimulationError, child_cpu, deck, run
 
 T_OUT = 1 / F_TARGET
 VOLTS_PER_KELVIN = 8.617333e-5  # k/q
@@ -1102,9 +1101,9 @@ def summary(facts, sources, loop):
 def jitter(corner, band=None, line=None, loop=None):
     """The integrated jitter at the corner. With the blocks bench's line sweep, (band, VCTRL) to
     (frequency, delay) or to the frequency alone, its band and points are taken instead of new line runs."""
-    before = _child_cpu()
+    before = child_cpu()
     facts = measured(corner, band, line)
-    print(f"jitter runs: {_child_cpu() - before:.0f} s CPU", flush=True)
+    print(f"jitter runs: {child_cpu() - before:.0f} s CPU", flush=True)
     return summary(facts, [Source(**source) for source in facts["sources"]], loop or Loop())
 
 
@@ -1127,11 +1126,6 @@ def line_points(line, band):
     if len(points) < 2:
         raise ValueError(f"the line sweep holds {len(points)} points in band {band}, not two or more")
     return points
-
-
-def _child_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # PLOT
