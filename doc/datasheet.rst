@@ -591,7 +591,10 @@ The same run on 17dca9d, before the blocks bench went side by side, took
 these figures, because development runs shared the machine with it (blocks 2171, 2076
 and 2694 s, loop 1732, 1584 and 2320 s, offset 188 to 264 s a sample).
 The figures of every row were the same to the printed digit in both runs.
-The jitter estimate outside the sign-off run (``make jitter``) took 412,
+The loop bench with the agreement's own block runs (``make agreement``)
+took 3639 s of ngspice CPU and 36.2 minutes of wall time at tt_27C on
+e4978ba, and 3738 s and 37.2 minutes at ss_125C on 50ddb30, beside other
+work. The jitter estimate outside the sign-off run (``make jitter``) took 412,
 379 and 497 s at the three corners with the hand loop (development runs on
 f3fe809, beside other work).
 
