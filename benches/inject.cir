@@ -1,15 +1,12 @@
 * INJECTION BODY
 * The ring with its line bias and bias, the divider clocked by CLKOUT, the detector on its inputs and
 * the driver into the clock load. VCTRL is ideal. The ring's instance and its select come from
-* inject/free.cir or inject/injected.cir.
+* inject/free.cir or inject/injected.cir, and the reference's phase (node kick) from inject/kicks.cir
+* or the sampler sweep's own phase body.
 
 * REFERENCE THROUGH 50 OHM
 * Smooth edges of about 20 ps, because under trap a PWL corner stopped the ring with a timestep too
-* small. The phase of the reference moves by the kicks, each spread over 20 ps in the middle of a low
-* half period, where the tanh is flat.
-Bkick kick 0 v = {kick1}*(0.5+0.5*tanh((time-{tkick1})/20p)) + {kick2}*(0.5+0.5*tanh((time-{tkick2})/20p))
-+ + {kick3}*(0.5+0.5*tanh((time-{tkick3})/20p)) + {kick4}*(0.5+0.5*tanh((time-{tkick4})/20p))
-+ + {kick5}*(0.5+0.5*tanh((time-{tkick5})/20p)) + {kick6}*(0.5+0.5*tanh((time-{tkick6})/20p))
+* small. The phase moves only in the middle of a low half period, where the tanh is flat.
 Brefp refp_src vcc v = -0.15 + 0.15*tanh(32*sin(2*pi*400e6*(time - 1n - v(kick))))
 Brefn refn_src vcc v = -0.15 - 0.15*tanh(32*sin(2*pi*400e6*(time - 1n - v(kick))))
 Rrefp refp_src clkin_p 50
@@ -25,11 +22,11 @@ Vvctrl vctrl 0 {vctrl}
 Vline_on line_on 0 {vdd}
 Vdivider_on divider_on 0 {vdd}
 Vn8 n8 0 {vdd}
-Vswap swap 0 0
+Vswap swap 0 {vdd*swap_bit}
 Visolate isolate 0 0
 Vpreset_mid preset_mid 0 0
 Vpreset_fast preset_fast 0 0
-Vcal_on cal_on 0 0
+Vcal_on cal_on 0 {vdd*cal_bit}
 Vpump_on pump_on 0 {vdd}
 Bhold hold_src 0 v = {vdd}*(0.5-0.5*tanh((time-{thold})/20p))
 Rhold hold_src hold 500

@@ -1,16 +1,17 @@
 import math
+from pathlib import Path
 
 import numpy as np
 
 from . import measure, waves
 from .bench import (FIRST_EDGE, HOLD_RELEASE, N, T_REF, VCTRL_FAST, VCTRL_MID, VCTRL_SLOW, band_search, bits,
-                    figure, report)
-from .ngspice import deck, run
+                    figure, report, side_by_side)
+from .ngspice import SimulationError, deck, run
 
 T_OUT = T_REF / N
-FREE_BODIES = ["benches/supplies.cir", "benches/cml_stand_ins.sp", "benches/inject.cir", "benches/inject/free.cir"]
-INJECTED_BODIES = ["benches/supplies.cir", "benches/cml_stand_ins.sp", "benches/inject.cir",
-                   "benches/inject/injected.cir"]
+BODY = ["benches/supplies.cir", "benches/cml_stand_ins.sp", "benches/inject.cir"]
+FREE_BODIES = [*BODY, "benches/inject/kicks.cir", "benches/inject/free.cir"]
+INJECTED_BODIES = [*BODY, "benches/inject/kicks.cir", "benches/inject/injected.cir"]
 # The injected deck's 100 ns start failed at ff_m40C with the bias of the supply-ramp repair.
 SETTLE = "200n"
 STEP = "2p"
@@ -47,8 +48,9 @@ def kicks(schedule=KICKS):
     return params
 
 
-def code_params(band, vctrl):
-    return {f"bit{bit}": level for bit, level in enumerate(bits(band, 5))} | {"vctrl": f"{vctrl:.4f}"}
+def code_params(band, vctrl, swap=0, cal=0):
+    return {f"bit{bit}": level for bit, level in enumerate(bits(band, 5))} | {
+        "vctrl": f"{vctrl:.4f}", "swap_bit": swap, "cal_bit": cal}
 
 
 # FREE RING
@@ -149,6 +151,162 @@ def residuals(leads, reference, schedule=KICKS):
     return values
 
 
+# SAMPLER SWEEP
+# The reference's phase jumps in the middle of every low half period, so that the ring's own N-th edge
+# meets CLKIN at a new error in each reference period: up across INWIN's window, then down across
+# EARLY's flip. The error settles near the jump / (1 - r), so the jumps reach past the window at every
+# corner. The detector's bits are read just before CLKIN falls, where the converter takes them.
+SWEEP_FIRST_EDGE = 7
+SWEEP_UP = np.arange(-65.0, 65.01, 2.5) * 1e-12
+SWEEP_DOWN = np.arange(25.0, -20.01, -2.5) * 1e-12
+SWEEP_JUMPS = np.concatenate(([-15e-12, -30e-12, -45e-12], SWEEP_UP, [55e-12, 45e-12, 35e-12], SWEEP_DOWN))
+SWEEP_READ = 1.2e-9
+SWEEP_MARGIN = 0.1
+SWEEP_STOP_EDGE = SWEEP_FIRST_EDGE + len(SWEEP_JUMPS)
+
+
+def sweep_legs(first=SWEEP_FIRST_EDGE):
+    """The reference edges of the sweep's up and down legs, lead-ins left out."""
+    up = first + 3 + np.arange(len(SWEEP_UP))
+    down = up[-1] + 4 + np.arange(len(SWEEP_DOWN))
+    return up, down
+
+
+def phase_body(path, jumps, first=SWEEP_FIRST_EDGE, ramp=20e-12):
+    """A body that drives the reference's phase (node kick) so that reference edge first + i comes
+    jumps[i] earlier on the edge before it than the ring's own N-th edge would, each change a ramp in
+    the middle of the low half period before the edge."""
+    jumps = np.asarray(jumps, dtype=float)
+    if jumps.ndim != 1 or len(jumps) == 0 or not np.all(np.isfinite(jumps)):
+        raise ValueError("the jumps must be a finite, non-empty 1-D array")
+    phase, corners = 0.0, [(0.0, 0.0)]
+    for index, jump in enumerate(jumps):
+        middle = FIRST_EDGE + (first + index) * T_REF - T_REF / 4
+        corners.append((middle - ramp / 2, phase))
+        phase -= jump
+        corners.append((middle + ramp / 2, phase))
+    pairs = [f"{time:.6e}, {level:.6e}" for time, level in corners]
+    lines = ["* REFERENCE PHASE OF THE SAMPLER SWEEP, WRITTEN BY mdllclock.inject", "Bkick kick 0 v = pwl(time,"]
+    for index in range(0, len(pairs), 4):
+        lines.append("+ " + ", ".join(pairs[index:index + 4]) + ("," if index + 4 < len(pairs) else ")"))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def sampler_run(corner, band, vctrl, swap, name):
+    """The injected ring with the detector calibrating at one SWAP, over the sweep's reference phases."""
+    stop = FIRST_EDGE + (SWEEP_STOP_EDGE + 0.5) * T_REF
+    phase = corner.folder / f"{name}_phase.cir"
+    phase_body(phase, SWEEP_JUMPS)
+    vectors = ["clkout", "clkin", "early", "inwin", "sel", "divn"]
+    control = ["set wr_singlescale", "set wr_vecnames",
+               "save v(clkout_p) v(clkout_n) v(clkin_p) v(clkin_n) v(early_p) v(early_n) v(inwin_p) v(inwin_n)"
+               " v(sel_p) v(sel_n) v(divn_p) v(divn_n)",
+               "run",
+               *(f"let {vector} = v({vector}_p) - v({vector}_n)" for vector in vectors),
+               f"wrdata {name}.txt " + " ".join(vectors)]
+    params = code_params(band, vctrl, swap=swap, cal=1) | {"thold": f"{HOLD_RELEASE:.4e}"}
+    bodies = [*BODY, str(phase), "benches/inject/injected.cir"]
+    run(name, deck(f"* {name}: sampler sweep at SWAP = {swap} at {corner.name}", corner, bodies, params, control,
+                   pseudo_transient=SETTLE, careful=True, transient=f"1p {stop:.4e} 0 {STEP}"), corner.folder)
+    return waves.read(corner.folder / f"{name}.txt", ["time", *vectors], until=stop)
+
+
+def sampler_readings(data, swap, legs):
+    """EARLY as the logic takes it (inverted while SWAP = 1) and INWIN in each leg, with the ring's lead on
+    CLKIN at the same reference edges: a list of (errors, early, inwin) per leg."""
+    reference = reference_edges(data, SWEEP_STOP_EDGE)
+    rises = measure.crossings(data["time"], data["clkout"], "rise")
+    readings = []
+    for leg in legs:
+        edges = reference[leg]
+        errors = measure.ring_leads(rises, edges, T_OUT)
+        early = measure.sampler_bits(data["time"], data["early"], edges + SWEEP_READ, SWEEP_MARGIN)
+        inwin = measure.sampler_bits(data["time"], data["inwin"], edges + SWEEP_READ, SWEEP_MARGIN)
+        readings.append((errors, early ^ swap, inwin))
+    return readings
+
+
+def divider_timing(data, legs):
+    """Mean delay of DIV_N's fall and of SEL's rise after the falling edge of CLKOUT that precedes the
+    ring's own N-th rising edge, over the up leg."""
+    reference = reference_edges(data, SWEEP_STOP_EDGE)
+    time = data["time"]
+    rises, falls = (measure.crossings(time, data["clkout"], direction) for direction in ("rise", "fall"))
+    own = reference[legs[0]] + measure.ring_leads(rises, reference[legs[0]], T_OUT)
+    last_fall = measure.following(falls, own - T_OUT)
+    delays = []
+    for signal, direction in (("divn", "fall"), ("sel", "rise")):
+        edges = measure.crossings(time, data[signal], direction)
+        index = np.searchsorted(edges, own) - 1
+        if np.any(index < 0):
+            raise ValueError(f"{signal} has no {direction}ing edge before a compared CLKOUT edge")
+        delays.append(float(np.mean(edges[index] - last_fall)))
+    return delays
+
+
+def sampler_figures(results):
+    """Per SWAP (a dict of (up flip, down flip, INWIN's low and high ends)), the largest EARLY flip and the
+    nearer and farther INWIN end from the up leg's flip."""
+    if sorted(results) != [0, 1]:
+        raise ValueError("the sampler figures need both SWAP runs")
+    flips = [flip for up, down, _, _ in results.values() for flip in (up, down)]
+    spans = [distance for up, _, low, high in results.values() for distance in (up - low, high - up)]
+    return measure.largest_magnitude(flips), min(spans), max(spans)
+
+
+def sampler_sweep(corner, band, vctrl, swap):
+    """One SWAP's sweep: (up flip, down flip, INWIN's low and high ends), each in seconds."""
+    data = sampler_run(corner, band, vctrl, swap, f"sampler{swap}")
+    legs = sweep_legs()
+    try:
+        divn, sel = divider_timing(data, legs)
+        print(f"sampler sweep, SWAP = {swap}: DIV_N falls {divn * 1e12:+.1f} ps and SEL rises {sel * 1e12:+.1f} ps "
+              "after the CLKOUT falling edge before the compared edge", flush=True)
+    except ValueError as failure:
+        print(f"sampler sweep, SWAP = {swap}: divider timing not measured: {failure}", flush=True)
+    (up_errors, up_early, up_inwin), (down_errors, down_early, _) = sampler_readings(data, swap, legs)
+    for leg, errors, early, inwin in (("up", up_errors, up_early, up_inwin), ("down", down_errors, down_early, None)):
+        print(f"sampler sweep, SWAP = {swap}, {leg}: " + " ".join(
+            f"{error * 1e12:+.1f}:{bit}{'' if inwin is None else inwin[index]}"
+            for index, (error, bit) in enumerate(zip(errors, early))), flush=True)
+    up, below = measure.single_change(up_errors, up_early)
+    down, under = measure.single_change(down_errors, down_early)
+    if below != 1 or under != 1:
+        raise ValueError(f"EARLY reads late for the fast ring at SWAP = {swap}")
+    low, high = measure.high_interval(up_errors, up_inwin)
+    if not low < up < high:
+        raise ValueError(f"EARLY flips at {up * 1e12:+.1f} ps, outside INWIN ({low * 1e12:+.1f} to "
+                         f"{high * 1e12:+.1f} ps) at SWAP = {swap}")
+    print(f"sampler sweep, SWAP = {swap}: EARLY flips at {up * 1e12:+.1f} ps going up and {down * 1e12:+.1f} ps "
+          f"going down, INWIN is high from {low * 1e12:+.1f} to {high * 1e12:+.1f} ps", flush=True)
+    return up, down, low, high
+
+
+def samplers(corner, band, vctrl):
+    """Both SWAP sweeps side by side, and the sampler figures from them."""
+    def one(swap):
+        try:
+            return sampler_sweep(corner, band, vctrl, swap)
+        except (ValueError, SimulationError) as failure:
+            print(f"sampler sweep, SWAP = {swap}: {failure}", flush=True)
+            return None
+
+    results = dict(zip((0, 1), side_by_side(lambda: one(0), lambda: one(1))))
+    missing = [swap for swap, result in results.items() if result is None]
+
+    def figures():
+        if missing:
+            raise ValueError("the sweep at SWAP = " + " and ".join(map(str, missing)) + " gave no reading")
+        return sampler_figures(results)
+
+    values = figure("early_flip_ps", lambda: figures()[0] * 1e12)
+    if values is not None:
+        figure("inwin_inner_ps", lambda: figures()[1] * 1e12)
+        figure("inwin_outer_ps", lambda: figures()[2] * 1e12)
+    else:
+        print("inwin_inner_ps and inwin_outer_ps not measured: no sampler figures", flush=True)
+
+
 def inject(corner):
     band = band_search(corner)
     report("band", band)
@@ -160,7 +318,7 @@ def inject(corner):
         raise ValueError(f"the free-running period is {period * 1e12:.3f} ps, more than "
                          f"{PERIOD_TOLERANCE * 1e12:.1f} ps off {T_OUT * 1e12:.1f} ps")
 
-    data = injected_run(corner, band, vctrl)
+    data, _ = side_by_side(lambda: injected_run(corner, band, vctrl), lambda: samplers(corner, band, vctrl))
     reference = reference_edges(data)
     rises = measure.crossings(data["time"], data["clkout"], "rise")
     falls = measure.crossings(data["time"], data["clkout"], "fall")

@@ -428,3 +428,68 @@ def side_shape(time, side, supply, t0, t1):
         raise ValueError("the clock does not swing in the window")
     steepest = float(np.max(np.abs(np.diff(v) / np.diff(t))))
     return supply - high, supply - low, (high - low) / steepest
+
+
+# SAMPLERS
+
+def sampler_bits(time, value, times, margin):
+    """A differential sampler output read at each time, 1 above ``margin`` and 0 below -``margin``.
+    A reading between the two is undecided and fails."""
+    time, value = _trace(time, value)
+    times = _edges(times, "reading times")
+    if not (math.isfinite(margin) and margin > 0):
+        raise ValueError("the margin must be positive and finite")
+    if len(times) == 0 or times[0] < time[0] or times[-1] > time[-1]:
+        raise ValueError("the reading times must lie inside the data")
+    levels = np.interp(times, time, value)
+    undecided = np.flatnonzero(np.abs(levels) < margin)
+    if len(undecided):
+        first = undecided[0]
+        raise ValueError(f"the sampler reads {levels[first] * 1e3:+.0f} mV at {times[first]:.5g} s, "
+                         f"inside the {margin * 1e3:.0f} mV of an undecided bit")
+    return (levels > 0).astype(int)
+
+
+def _readings(errors, bits):
+    errors = np.asarray(errors, dtype=float)
+    bits = np.asarray(bits)
+    if errors.ndim != 1 or errors.shape != bits.shape or len(errors) < 2:
+        raise ValueError("errors and bits must be 1-D arrays of the same length, at least two")
+    if not np.all(np.isfinite(errors)):
+        raise ValueError("errors hold non-finite values")
+    if not np.all(np.isin(bits, (0, 1))):
+        raise ValueError("bits must be 0 or 1")
+    order = np.argsort(errors, kind="stable")
+    errors, bits = errors[order], bits[order].astype(int)
+    if np.any(np.diff(errors) <= 0):
+        raise ValueError("two readings were taken at the same error")
+    return errors, bits
+
+
+def single_change(errors, bits):
+    """Where a bit read over a swept error changes, taken in order of error: (error, level below it).
+
+    The error is the midpoint of the two readings on either side of the change. A bit that never changes,
+    or changes more than once, fails."""
+    errors, bits = _readings(errors, bits)
+    changes = np.flatnonzero(np.diff(bits))
+    if len(changes) != 1:
+        raise ValueError(f"the bit changes {len(changes)} times between {errors[0] * 1e12:+.1f} and "
+                         f"{errors[-1] * 1e12:+.1f} ps, not once")
+    index = changes[0]
+    return float((errors[index] + errors[index + 1]) / 2), int(bits[index])
+
+
+def high_interval(errors, bits):
+    """The ends of the one run of 1s in a bit read over a swept error, taken in order of error, each the
+    midpoint of the readings on either side. The bit must be 0 at both ends of the sweep."""
+    errors, bits = _readings(errors, bits)
+    if bits[0] or bits[-1]:
+        raise ValueError(f"the bit is high at an end of the sweep ({errors[0] * 1e12:+.1f} to "
+                         f"{errors[-1] * 1e12:+.1f} ps)")
+    rises, falls = np.flatnonzero(np.diff(bits) > 0), np.flatnonzero(np.diff(bits) < 0)
+    if len(rises) != 1 or len(falls) != 1:
+        raise ValueError(f"the bit is high over {len(rises)} intervals of the sweep, not one")
+    low = (errors[rises[0]] + errors[rises[0] + 1]) / 2
+    high = (errors[falls[0]] + errors[falls[0] + 1]) / 2
+    return float(low), float(high)

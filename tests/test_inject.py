@@ -169,3 +169,103 @@ def test_reference_edges_up_to_the_last_edge_of_a_run():
     assert len(edges) == 11 and edges[0] == pytest.approx(1e-9, abs=2e-12)
     with pytest.raises(ValueError, match="not the 27"):
         inject.reference_edges({"time": time, "clkin": clkin})
+
+
+# SAMPLERS
+
+def test_sampler_bits_read_the_sign_at_each_time():
+    time = np.linspace(0, 4e-9, 401)
+    value = 0.3 * np.sign(np.sin(2 * np.pi * 250e6 * time + 0.1))
+    bits = measure.sampler_bits(time, value, [1e-9, 3e-9], 0.1)
+    np.testing.assert_array_equal(bits, [1, 0])
+    np.testing.assert_array_equal(measure.sampler_bits(time, -value, [1e-9, 3e-9], 0.1), [0, 1])
+
+
+def test_an_undecided_or_missing_reading_fails():
+    time = np.linspace(0, 4e-9, 401)
+    with pytest.raises(ValueError, match="undecided"):
+        measure.sampler_bits(time, np.full(401, 0.05), [1e-9], 0.1)
+    with pytest.raises(ValueError, match="inside the data"):
+        measure.sampler_bits(time, np.full(401, 0.3), [5e-9], 0.1)
+    with pytest.raises(ValueError):
+        measure.sampler_bits(time, np.full(400, 0.3), [1e-9], 0.1)
+
+
+def test_single_change_at_the_midpoint_in_either_order():
+    errors = np.array([-6, -4, -2, 0, 2, 4]) * PS
+    early = np.array([1, 1, 1, 0, 0, 0])
+    assert measure.single_change(errors, early) == (pytest.approx(-1 * PS), 1)
+    assert measure.single_change(errors[::-1], early[::-1]) == (pytest.approx(-1 * PS), 1)
+    assert measure.single_change(errors, 1 - early) == (pytest.approx(-1 * PS), 0)
+    shifted = measure.single_change(errors, np.array([1, 1, 1, 1, 1, 0]))
+    assert shifted == (pytest.approx(3 * PS), 1)
+
+
+def test_a_bit_that_never_changes_or_changes_twice_fails():
+    errors = np.array([-6, -4, -2, 0, 2, 4]) * PS
+    with pytest.raises(ValueError, match="0 times"):
+        measure.single_change(errors, np.zeros(6, int))
+    with pytest.raises(ValueError, match="3 times"):
+        measure.single_change(errors, np.array([1, 0, 1, 0, 0, 0]))
+    with pytest.raises(ValueError, match="same error"):
+        measure.single_change(np.array([0, 0, 2]) * PS, np.array([1, 0, 0]))
+    with pytest.raises(ValueError, match="0 or 1"):
+        measure.single_change(errors, np.array([1, 2, 1, 0, 0, 0]))
+    with pytest.raises(ValueError, match="non-finite"):
+        measure.single_change(np.array([0, math.nan, 2]) * PS, np.array([1, 0, 0]))
+
+
+def test_high_interval_of_a_window_in_either_order():
+    errors = np.arange(-30, 31, 5) * PS
+    inwin = (np.abs(errors) < 21 * PS).astype(int)
+    low, high = measure.high_interval(errors, inwin)
+    assert low == pytest.approx(-22.5 * PS) and high == pytest.approx(22.5 * PS)
+    assert measure.high_interval(errors[::-1], inwin[::-1]) == (pytest.approx(low), pytest.approx(high))
+    skewed = (np.abs(errors - 10 * PS) < 11 * PS).astype(int)
+    assert measure.high_interval(errors, skewed) == (pytest.approx(-2.5 * PS), pytest.approx(22.5 * PS))
+
+
+def test_a_window_open_at_an_end_or_twice_fails():
+    errors = np.arange(-30, 31, 5) * PS
+    with pytest.raises(ValueError, match="end of the sweep"):
+        measure.high_interval(errors, np.ones(len(errors), int))
+    twice = np.zeros(len(errors), int)
+    twice[[3, 4, 8, 9]] = 1
+    with pytest.raises(ValueError, match="2 intervals"):
+        measure.high_interval(errors, twice)
+
+
+def test_phase_body_moves_the_reference_by_each_jump(tmp_path):
+    path = tmp_path / "phase.cir"
+    inject.phase_body(path, [10 * PS, -5 * PS], first=7)
+    text = path.read_text()
+    body = " ".join(line[1:] for line in text.splitlines() if line.startswith("+"))
+    values = [float(token) for token in body.replace(")", " ").replace(",", " ").split()]
+    times, levels = values[0::2], values[1::2]
+    assert levels[-1] == pytest.approx(-5 * PS)
+    # The first jump takes 10 ps off the phase in the low half period before edge 7.
+    middle = 1e-9 + 7 * T_REF - T_REF / 4
+    assert np.interp(middle - 20 * PS, times, levels) == pytest.approx(0.0)
+    assert np.interp(middle + 20 * PS, times, levels) == pytest.approx(-10 * PS)
+    with pytest.raises(ValueError):
+        inject.phase_body(path, [])
+
+
+def test_sweep_legs_cover_the_jumps():
+    up, down = inject.sweep_legs()
+    assert len(up) == len(inject.SWEEP_UP) and len(down) == len(inject.SWEEP_DOWN)
+    assert inject.SWEEP_JUMPS[up[0] - inject.SWEEP_FIRST_EDGE] == inject.SWEEP_UP[0]
+    assert inject.SWEEP_JUMPS[down[-1] - inject.SWEEP_FIRST_EDGE] == inject.SWEEP_DOWN[-1]
+    assert down[-1] == inject.SWEEP_STOP_EDGE - 1
+
+
+def test_sampler_figures_take_the_worst_of_both_swaps_in_either_order():
+    first = (-3 * PS, -1 * PS, -25 * PS, 20 * PS)
+    second = (2 * PS, 4 * PS, -12 * PS, 35 * PS)
+    for results in ({0: first, 1: second}, {0: second, 1: first}):
+        flip, inner, outer = inject.sampler_figures(results)
+        assert flip == pytest.approx(4 * PS)
+        assert inner == pytest.approx(14 * PS)
+        assert outer == pytest.approx(33 * PS)
+    with pytest.raises(ValueError, match="both"):
+        inject.sampler_figures({0: first})
