@@ -104,20 +104,34 @@ Xqrp vcc q_p vss rppd w=1u l=2.6u b=0
 Xqrn vcc q_n vss rppd w=1u l=2.6u b=0
 Xqt qtail bias vss vss sg13_hv_nmos w=5u l=0.5u ng=1 m=4
 
-* DIVN, OPEN WHILE CLK HIGH
-* divn = NOT (b1 AND NOT a2) OR q, held through the low half. It takes the count ahead of
+* LAST CYCLE, OPEN WHILE CLK HIGH
+* last = NOT (b1 AND NOT a2) OR q, held through the low half. It takes the count ahead of
 * term, so it settles early in the high half, and it stays high while the count is parked.
 Xnc1 nt ck_p ntail vss npn13G2 Nx=1
 Xnc2 nh ck_n ntail vss npn13G2 Nx=1
-Xnd1 divn_n b1_n nt vss npn13G2 Nx=1
-Xnd2 divn_n a2_p nt vss npn13G2 Nx=1
-Xnd4 divn_n q_p nt vss npn13G2 Nx=1
-Xnd3 divn_p vfix nt vss npn13G2 Nx=1
-Xnh1 divn_n divn_p nh vss npn13G2 Nx=1
-Xnh2 divn_p divn_n nh vss npn13G2 Nx=1
-Xnrp vcc divn_p vss rppd w=1u l=2.6u b=0
-Xnrn vcc divn_n vss rppd w=1u l=2.6u b=0
+Xnd1 last_n b1_n nt vss npn13G2 Nx=1
+Xnd2 last_n a2_p nt vss npn13G2 Nx=1
+Xnd4 last_n q_p nt vss npn13G2 Nx=1
+Xnd3 last_p vfix nt vss npn13G2 Nx=1
+Xnh1 last_n last_p nh vss npn13G2 Nx=1
+Xnh2 last_p last_n nh vss npn13G2 Nx=1
+Xnrp vcc last_p vss rppd w=1u l=2.6u b=0
+Xnrn vcc last_n vss rppd w=1u l=2.6u b=0
 Xnt ntail bias vss vss sg13_hv_nmos w=5u l=0.5u ng=1 m=4
+
+* DIVN, OPEN WHILE CLK LOW
+* last retimed on the falling edge, as q is, so DIV_N falls with SEL on the N-th falling edge and
+* rises one period later. It must not fall while CLKOUT is still high, because the detector's sampler
+* gates arm on it.
+Xvc1 vt ck_n vtail vss npn13G2 Nx=1
+Xvc2 vh ck_p vtail vss npn13G2 Nx=1
+Xvd1 divn_n last_p vt vss npn13G2 Nx=1
+Xvd2 divn_p last_n vt vss npn13G2 Nx=1
+Xvh1 divn_n divn_p vh vss npn13G2 Nx=1
+Xvh2 divn_p divn_n vh vss npn13G2 Nx=1
+Xvrp vcc divn_p vss rppd w=1u l=2.6u b=0 ; 750 ohm, 0.4 mA
+Xvrn vcc divn_n vss rppd w=1u l=2.6u b=0
+Xvt vtail bias vss vss sg13_hv_nmos w=5u l=0.5u ng=1 m=4
 
 * SEL = q AND (NOT clkin OR term)
 Xsc1 slow ci_n stail vss npn13G2 Nx=1

@@ -108,8 +108,8 @@ Xra2 vcc arm_n vss rppd w=0.5u l=1.7u b=0
 * FOLLOWERS TO LEVEL 2
 * The followers on the window and the CLKIN copy take a collector resistor, because their inputs
 * swing 0.35 V or more and their VCE would reach 1.43 V cold.
-* The SEL and DIV_N followers run at 50 uA. Their rising edge, which the follower drives, arms the
-* sampler gates ahead of CLKIN, and the slow falling edge only disarms them.
+* The DIV_N follower runs at 50 uA. Its rising edge, which the follower drives, arms the sampler arm
+* latch ahead of CLKIN, and the slow falling edge only disarms it.
 Xqf1 wcol win_p win2 vss npn13G2 Nx=1
 Xrf1 vcc wcol vss rppd w=0.5u l=3.6u b=0  ; 2k
 Xmf1 win2 iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1
@@ -119,10 +119,10 @@ Xqf8 vcc arm_n arm2n vss npn13G2 Nx=1
 Xmf8 arm2n iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1
 Xqf3 vcc missed_n missn2 vss npn13G2 Nx=1
 Xmf3 missn2 iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1
-Xqf4 vcc sel_p sel2 vss npn13G2 Nx=1
-Xmf4 sel2 iref vss vss sg13_hv_nmos w=3u l=0.45u ng=1 m=1  ; 50 uA
 Xqf7 vcc divn_n divb2 vss npn13G2 Nx=1
-Xmf7 divb2 iref vss vss sg13_hv_nmos w=3u l=0.45u ng=1 m=1
+Xmf7 divb2 iref vss vss sg13_hv_nmos w=3u l=0.45u ng=1 m=1  ; 50 uA
+Xqf10 vcc gk_p gk2 vss npn13G2 Nx=1
+Xmf10 gk2 iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1  ; four gate tails
 Xqf6 kcol ckw_p ckw2 vss npn13G2 Nx=1
 Xrf6 vcc kcol vss rppd w=0.5u l=3.6u b=0
 Xmf6 ckw2 iref smis vss sg13_hv_nmos w=6u l=0.45u ng=1 m=1
@@ -163,25 +163,39 @@ Xmz zt iref spump vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3  ; 0.3 mA
 Xrz1 vcc dn2_p vss rppd w=0.5u l=1.7u b=0  ; 1k, 0.3 V into the pump's followers
 Xrz2 vcc dn2_n vss rppd w=0.5u l=1.7u b=0
 
+* SAMPLER ARM
+* Set by the window and held while DIV_N is low, so the sampler gates arm with the PD, after the
+* CLKOUT copy has fallen, and never on the tail of the previous CLKOUT pulse. It holds through both
+* compared edges until DIV_N rises, half a period after the injected edge. In the period of a missed
+* injection the window does not open, so the samplers keep their last reading, and MISSED makes the
+* next one read slow.
+Xqk1 gk_n win_p gkh vss npn13G2 Nx=1
+Xqk2 gk_n gk_p gkh vss npn13G2 Nx=1
+Xqk3 gk_p vbb gkh vss npn13G2 Nx=1
+Xqk4 gkh divb2 gkt vss npn13G2 Nx=1
+Xqk5 gk_c vbb2 gkt vss npn13G2 Nx=1
+Xqk6 gk_p vcc gk_c vss npn13G2 Nx=1  ; cascode
+Xmk gkt iref vss vss sg13_hv_nmos w=15u l=0.45u ng=1 m=1  ; 0.25 mA, 0.37 V on 1.5k
+Xrk1 vcc gk_p vss rppd w=0.5u l=2.7u b=0
+Xrk2 vcc gk_n vss rppd w=0.5u l=2.7u b=0
+
 * SAMPLER GATES WITH SWAP
-* Gate 1 feeds the samplers' data and gate 2 their clock. Each group is a latch armed while SEL is
-* high or DIV_N is low: group A is set by CLKOUT, group B by CLKIN, and SWAP picks the group that
-* each gate runs. The latch keeps the edge until well after both edges, so the sampler clock is
-* never a short pulse. MISSED sets group B as soon as it is armed, so after a missed injection the
-* CLKIN side leads and the next decision reads slow with either SWAP.
+* Gate 1 feeds the samplers' data and gate 2 their clock. Each group is a latch armed by the sampler
+* arm: group A is set by CLKOUT, group B by CLKIN, and SWAP picks the group that each gate runs.
+* The latch keeps the edge until well after both edges, so the sampler clock is never a short pulse.
+* MISSED sets group B as soon as it is armed, so after a missed injection the CLKIN side leads and
+* the next decision reads slow with either SWAP.
 Xqs1 ds_n cko_p s1a vss npn13G2 Nx=1
 Xqs2 ds_n ds_p s1a vss npn13G2 Nx=1
 Xqs3 ds_p vbb s1a vss npn13G2 Nx=1
-Xqs4 s1a sel2 s1at vss npn13G2 Nx=1
-Xqs5 s1a divb2 s1at vss npn13G2 Nx=1
+Xqs4 s1a gk2 s1at vss npn13G2 Nx=1
 Xqs6 ds_c vbb2 s1at vss npn13G2 Nx=1
 Xms1a s1at iref ssw0 vss sg13_hv_nmos w=15u l=0.45u ng=1 m=1  ; 0.25 mA, 0.37 V on 1.5k
 Xqs7 ds_n ckr_p s1b vss npn13G2 Nx=1
 Xqs13 ds_n missed_p s1b vss npn13G2 Nx=1
 Xqs8 ds_n ds_p s1b vss npn13G2 Nx=1
 Xqs9 ds_p vbb s1b vss npn13G2 Nx=1
-Xqs10 s1b sel2 s1bt vss npn13G2 Nx=1
-Xqs11 s1b divb2 s1bt vss npn13G2 Nx=1
+Xqs10 s1b gk2 s1bt vss npn13G2 Nx=1
 Xqs12 ds_c vbb2 s1bt vss npn13G2 Nx=1
 Xqs14 ds_p vcc ds_c vss npn13G2 Nx=1  ; cascode for both disarm devices
 Xms1b s1bt iref ssw1 vss sg13_hv_nmos w=15u l=0.45u ng=1 m=1
@@ -190,16 +204,14 @@ Xrs2 vcc ds_n vss rppd w=0.5u l=2.7u b=0
 Xqc1 cs_n cko_p s2a vss npn13G2 Nx=1
 Xqc2 cs_n cs_p s2a vss npn13G2 Nx=1
 Xqc3 cs_p vbb s2a vss npn13G2 Nx=1
-Xqc4 s2a sel2 s2at vss npn13G2 Nx=1
-Xqc5 s2a divb2 s2at vss npn13G2 Nx=1
+Xqc4 s2a gk2 s2at vss npn13G2 Nx=1
 Xqc6 cs_c vbb2 s2at vss npn13G2 Nx=1
 Xms2a s2at iref ssw1 vss sg13_hv_nmos w=15u l=0.45u ng=1 m=1
 Xqc7 cs_n ckr_p s2b vss npn13G2 Nx=1
 Xqc13 cs_n missed_p s2b vss npn13G2 Nx=1
 Xqc8 cs_n cs_p s2b vss npn13G2 Nx=1
 Xqc9 cs_p vbb s2b vss npn13G2 Nx=1
-Xqc10 s2b sel2 s2bt vss npn13G2 Nx=1
-Xqc11 s2b divb2 s2bt vss npn13G2 Nx=1
+Xqc10 s2b gk2 s2bt vss npn13G2 Nx=1
 Xqc12 cs_c vbb2 s2bt vss npn13G2 Nx=1
 Xqc14 cs_p vcc cs_c vss npn13G2 Nx=1
 Xms2b s2bt iref ssw0 vss sg13_hv_nmos w=15u l=0.45u ng=1 m=1

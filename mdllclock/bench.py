@@ -3,7 +3,7 @@
     python3 -m mdllclock.bench blocks    line sweep over every band, driver into its load
     python3 -m mdllclock.bench release   step of VCTRL when boost_on falls in lock
     python3 -m mdllclock.bench loop      band search, trim sweep, the closed loop on transistors and the model beside it
-    python3 -m mdllclock.bench inject    the ring open loop, injected by the divider: its residual r and the samplers
+    python3 -m mdllclock.bench inject    the ring open loop, injected by the divider: its residual r
 """
 
 import csv

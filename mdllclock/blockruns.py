@@ -2,6 +2,7 @@ import csv
 import math
 import re
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -152,13 +153,11 @@ def clock_file(path, ring, shape, controls, until, vdd):
 # DETECTOR AND PUMP TRANSFER
 
 PD_ERRORS_PS = (-1000, -100, -40, -20, -10, -5, 0, 5, 10, 20, 40, 100, 150, 1000)
-# The second pass runs with boost_on and cal_on set, as in the logic's trim search, and reads EARLY in
-# every period. It runs down from +40 ps, because DN2 acts on a fast ring only, and is fine over
-# -40 to +40 ps, where EARLY flipped between -5 and 0 ps at tt_27C, -10 and -5 ps at ss_125C and
-# +22 and +30 ps at ff_m40C. The charge from -100 to -1000 ps was near linear at tt_27C, with boost
-# (-472 fC at -300 ps against -478 fC between them) and without (-142 fC against -128 fC).
+# The second pass runs with boost_on and cal_on set, as in the logic's trim search. It runs down from
+# +40 ps, because DN2 acts on a fast ring only, and is fine over -40 to +40 ps. The charge from -100
+# to -1000 ps was near linear at tt_27C, with boost (-472 fC at -300 ps against -478 fC between them)
+# and without (-142 fC against -128 fC).
 BOOST_ERRORS_PS = (40, 30, 22, 15, 10, 5, 0, -5, -10, -15, -20, -26, -33, -40, -60, -100, -1000)
-OFFSET_SPAN_PS = 40
 # One period an error, and a second before it after a step of more than PD_JUMP_PS or where the ring
 # misses. In a single period after a step of several hundred ps the charge still carried 1 to 5 fC
 # of the error before it at tt_27C, and MISSED's UP acts in the period after a missed one.
@@ -277,11 +276,11 @@ def pd_columns(rows, injected):
 def pd_transfer(corner, band, vlock, n=N, errors_ps=PD_ERRORS_PS, boost_errors_ps=BOOST_ERRORS_PS,
                 name="pd_transfer"):
     """The detector and pump's charge into VCTRL per reference period over the errors, with boost_on and
-    cal_on low and then set, and EARLY in the second pass, from one run in which the bench ring's edges
-    step from one error to the next.
+    cal_on low and then set, from one run in which the bench ring's edges step from one error to the next.
 
-    Returns (errors, charge, charge with boost, missed) and the second pass's (errors, EARLY) within
-    OFFSET_SPAN_PS, errors increasing.
+    Returns (errors, charge, charge with boost, missed), errors increasing. EARLY is printed in the second
+    pass, as the bench ring's stand-in SEL and DIV_N give it; the model's samplers come from the sampler
+    sweep with the real divider.
     """
     errors, changes, schedule = pd_schedule(errors_ps, boost_errors_ps, n)
     ring = ring_edges(errors, n, PD_START)
@@ -315,15 +314,7 @@ def pd_transfer(corner, band, vlock, n=N, errors_ps=PD_ERRORS_PS, boost_errors_p
               f"detector's MISSED {int(missed)}, bench ring {rule}" + (f", EARLY {int(early)}" if cal else ""),
               flush=True)
     injected = [bool(ring["injected"][period]) for period, *_ in schedule]
-    return pd_columns(rows, injected), offset_readings(rows)
-
-
-def offset_readings(rows, span=OFFSET_SPAN_PS * PS):
-    """(errors, EARLY) of the rows of pd_table with cal_on set, within ``span`` of zero and with the
-    detector's MISSED low, errors increasing. MISSED overrides EARLY, and at ff_m40C EARLY read early at
-    +40 ps with MISSED set, above a late reading at +30 ps."""
-    readings = sorted((row[0], row[5]) for row in rows if row[3] and not row[4] and abs(row[0]) <= span * (1 + 1e-9))
-    return np.array([error for error, _ in readings]), np.array([early for _, early in readings], dtype=bool)
+    return pd_columns(rows, injected)
 
 
 def ring_shape(corner):
@@ -511,19 +502,6 @@ def loaded_filter(c1, c2, tau, capacitance):
 
 # SAMPLER OFFSET
 
-def flip_offset(errors, early):
-    """o_s from EARLY at increasing errors: EARLY must read early up to one error and late from the next,
-    and the flip point is taken halfway between them."""
-    errors, early = np.asarray(errors, dtype=float), np.asarray(early, dtype=bool)
-    if errors.shape != early.shape or len(errors) < 2 or np.any(np.diff(errors) <= 0):
-        raise ValueError("EARLY needs increasing errors, one bit each")
-    flips = np.flatnonzero(early[:-1] != early[1:])
-    if len(flips) != 1 or not early[0] or early[-1]:
-        raise ValueError("EARLY does not go from early to late exactly once over the errors")
-    k = flips[0]
-    return -(errors[k] + errors[k + 1]) / 2
-
-
 # WAKE FROM STANDBY
 
 WAKE = 3.75e-9
@@ -584,17 +562,23 @@ def corrected_vctrl(vstart, period, slope, target=T_REF / N, limit=RESIDUAL_STEP
     return vstart + step
 
 
-def residual(corner, band, vstart, slope):
-    """r at this corner by the inject bench's deck, from VCTRL vstart that the line sweep gives for the
-    output period, so that no band search is run. The inject deck carries other loads than the line
-    deck, so one free-running run at vstart and a Newton step along the line's slope (dT/dV) set the
-    VCTRL of the injected run."""
+def injection_vctrl(corner, band, vstart, slope):
+    """VCTRL of the injected runs at this corner, from VCTRL vstart that the line sweep gives for the output
+    period, so that no band search is run. The inject deck carries other loads than the line deck, so one
+    free-running run at vstart and a Newton step along the line's slope (dT/dV) set it."""
     from . import inject
 
     period = inject.free_period(corner, band, round(vstart, 4), "free0")
     vctrl = round(corrected_vctrl(vstart, period, slope), 4)
-    print(f"injection: band {band} runs free at {period * 1e12:.3f} ps at {vstart:.4f} V, so the injected run "
-          f"takes {vctrl:.4f} V", flush=True)
+    print(f"injection: band {band} runs free at {period * 1e12:.3f} ps at {vstart:.4f} V, so the injected runs "
+          f"take {vctrl:.4f} V", flush=True)
+    return vctrl
+
+
+def residual(corner, band, vctrl):
+    """r at this corner by the inject bench's deck."""
+    from . import inject
+
     data = inject.injected_run(corner, band, vctrl, RESIDUAL_KICKS, RESIDUAL_STOP_EDGE)
     reference = inject.reference_edges(data, RESIDUAL_STOP_EDGE)
     rises = measure.crossings(data["time"], data["clkout"], "rise")
@@ -754,11 +738,27 @@ def cold_lock(folder, sets):
 
 # ALL RUNS OF THE MODEL
 
+SAMPLER_ROWS = ("early_flip_ps", "inwin_inner_ps", "inwin_outer_ps")
+
+
+def sampler_scalars(results):
+    """The model's sampler figures in ps from the sweep's results by SWAP, (up flip, down flip, INWIN's low
+    and high ends) in seconds: o_s is the mean of the two flips, with its sign as the model takes it."""
+    if sorted(results) != [0, 1] or any(result is None for result in results.values()):
+        raise ValueError("the sampler sweep gave no reading at SWAP = 0 and 1")
+    (up0, down0, low0, high0), (up1, down1, low1, high1) = results[0], results[1]
+    return {"sampler_offset_ps": -(up0 + down0) / 2 / PS, "sampler_offset_swap_ps": (up1 + down1) / 2 / PS,
+            "inwin_low_ps": low0 / PS, "inwin_high_ps": high0 / PS,
+            "inwin_low_swap_ps": low1 / PS, "inwin_high_swap_ps": high1 / PS}
+
+
 def model_runs(corner, line, band):
     """Measure every parameter of the model at the corner, write the fit's files into the corner's folder,
     fit the model and print its figures. A run that fails leaves its file unwritten, and the model
     unfitted, with the reason printed."""
     from model import fit
+
+    from . import inject
 
     folder = corner.folder
     for stale in (fit.PD_TRANSFER, fit.TRIM, fit.WAKE, fit.SCALARS):
@@ -766,7 +766,7 @@ def model_runs(corner, line, band):
     try:
         vlock, slope = lock_voltage(line, band)
     except ValueError as failure:
-        not_measured(ROWS, f"no lock voltage in band {band} ({failure})")
+        not_measured(SAMPLER_ROWS + ROWS, f"no lock voltage in band {band} ({failure})")
         return None
     print(f"model runs at band {band}, VCTRL {vlock:.4f} V for {1e12 / F_TARGET:.2f} ps on the line", flush=True)
     scalars, missing = {}, []
@@ -779,9 +779,18 @@ def model_runs(corner, line, band):
             missing.append(what)
             return None
 
+    # INJECTED RUNS' VCTRL, THEN THE SAMPLER SWEEP BESIDE THE RUNS BELOW
+    vinject = attempt("injected runs' VCTRL", lambda: injection_vctrl(corner, band, vlock, slope))
+    sweep = None
+    if vinject is not None:
+        sweeps = ThreadPoolExecutor(max_workers=1)
+        sweep = sweeps.submit(inject.samplers, corner, band, vinject)
+        sweeps.shutdown(wait=False)
+    else:
+        not_measured(SAMPLER_ROWS, "no VCTRL for the injected runs")
+
     # DETECTOR AND PUMP
-    detector = attempt("detector and pump transfer", lambda: pd_transfer(corner, band, vlock))
-    pd_columns_, offset_pass = detector if detector else (None, None)
+    pd_columns_ = attempt("detector and pump transfer", lambda: pd_transfer(corner, band, vlock))
 
     # TRIM, LEAKAGE AND FILTER
     def pump():
@@ -824,12 +833,6 @@ def model_runs(corner, line, band):
               f"capacitor, R1 {r1:.1f} ohm, pole {pole * 1e9:.3f} ns as the filter loads it, kick_share "
               f"{scalars['kick_share']:.4f}", flush=True)
 
-    # SAMPLER
-    offset = attempt("sampler offset", lambda: flip_offset(*offset_pass)) if offset_pass else None
-    if offset is not None:
-        scalars["sampler_offset_ps"] = offset / PS
-        print(f"EARLY's offset o_s {offset / PS:+.2f} ps with SWAP = 0", flush=True)
-
     # WAKE
     def woken():
         times, offsets = wake(corner, band, vlock)
@@ -842,10 +845,18 @@ def model_runs(corner, line, band):
     attempt("wake", woken)
 
     # INJECTION RESIDUAL
-    r = attempt("injection residual r", lambda: residual(corner, band, vlock, slope))
+    r = attempt("injection residual r", lambda: residual(corner, band, vinject)) if vinject is not None else None
     if r is not None:
         scalars["r"] = r
         print(f"injection residual r is {r:+.3f} at band {band}, by the inject bench's measurement", flush=True)
+
+    # SAMPLERS
+    fitted = attempt("samplers", lambda: sampler_scalars(sweep.result())) if sweep else None
+    if fitted is not None:
+        scalars.update(fitted)
+        print("model samplers: o_s {sampler_offset_ps:+.2f} ps with SWAP = 0 and {sampler_offset_swap_ps:+.2f} ps "
+              "with SWAP = 1, INWIN from {inwin_low_ps:+.2f} to {inwin_high_ps:+.2f} ps and from "
+              "{inwin_low_swap_ps:+.2f} to {inwin_high_swap_ps:+.2f} ps".format(**fitted), flush=True)
 
     # MODEL
     if missing or set(scalars) != set(fit.SCALAR_KEYS):

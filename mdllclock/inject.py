@@ -152,23 +152,28 @@ def residuals(leads, reference, schedule=KICKS):
 
 
 # SAMPLER SWEEP
-# The reference's phase jumps in the middle of every low half period, so that the ring's own N-th edge
-# meets CLKIN at a new error in each reference period: up across INWIN's window, then down across
-# EARLY's flip. The error settles near the jump / (1 - r), so the jumps reach past the window at every
+# The blocks bench runs it and fits the model's samplers from it. The reference's phase jumps in the
+# middle of every low half period, so that the ring's own N-th edge meets CLKIN at a new error in each
+# reference period: up across INWIN's window, finer near EARLY's flip, then down across the flip
+# alone. The error settles near the jump / (1 - r), so the jumps reach past the window at every
 # corner. The detector's bits are read just before CLKIN falls, where the converter takes them.
 SWEEP_FIRST_EDGE = 7
-SWEEP_UP = np.arange(-65.0, 65.01, 2.5) * 1e-12
-SWEEP_DOWN = np.arange(25.0, -20.01, -2.5) * 1e-12
-SWEEP_JUMPS = np.concatenate(([-15e-12, -30e-12, -45e-12], SWEEP_UP, [55e-12, 45e-12, 35e-12], SWEEP_DOWN))
+SWEEP_LEAD = np.array([-30.0, -60.0, -75.0]) * 1e-12
+SWEEP_UP = np.array([-75, -65, -57, -50, -44, -38, -33, -28, -24, -20, -16, -13, -10, -7.5, -5, -2.5, 0,
+                     2.5, 5, 7.5, 10, 13, 16, 20, 24, 28, 33, 38, 44, 50, 57, 65, 75]) * 1e-12
+SWEEP_TURN = np.array([45.0, 20.0]) * 1e-12
+SWEEP_DOWN = np.arange(10.0, -35.01, -3.0) * 1e-12
+SWEEP_JUMPS = np.concatenate((SWEEP_LEAD, SWEEP_UP, SWEEP_TURN, SWEEP_DOWN))
 SWEEP_READ = 1.2e-9
 SWEEP_MARGIN = 0.1
+SWEEP_STEP = "4p"
 SWEEP_STOP_EDGE = SWEEP_FIRST_EDGE + len(SWEEP_JUMPS)
 
 
 def sweep_legs(first=SWEEP_FIRST_EDGE):
-    """The reference edges of the sweep's up and down legs, lead-ins left out."""
-    up = first + 3 + np.arange(len(SWEEP_UP))
-    down = up[-1] + 4 + np.arange(len(SWEEP_DOWN))
+    """The reference edges of the sweep's up and down legs."""
+    up = first + len(SWEEP_LEAD) + np.arange(len(SWEEP_UP))
+    down = up[-1] + 1 + len(SWEEP_TURN) + np.arange(len(SWEEP_DOWN))
     return up, down
 
 
@@ -185,6 +190,8 @@ def phase_body(path, jumps, first=SWEEP_FIRST_EDGE, ramp=20e-12):
         corners.append((middle - ramp / 2, phase))
         phase -= jump
         corners.append((middle + ramp / 2, phase))
+    # ngspice's pwl() goes on along its last segment, so a flat one closes the table.
+    corners.append((corners[-1][0] + 1.0, phase))
     pairs = [f"{time:.6e}, {level:.6e}" for time, level in corners]
     lines = ["* REFERENCE PHASE OF THE SAMPLER SWEEP, WRITTEN BY mdllclock.inject", "Bkick kick 0 v = pwl(time,"]
     for index in range(0, len(pairs), 4):
@@ -207,7 +214,7 @@ def sampler_run(corner, band, vctrl, swap, name):
     params = code_params(band, vctrl, swap=swap, cal=1) | {"thold": f"{HOLD_RELEASE:.4e}"}
     bodies = [*BODY, str(phase), "benches/inject/injected.cir"]
     run(name, deck(f"* {name}: sampler sweep at SWAP = {swap} at {corner.name}", corner, bodies, params, control,
-                   pseudo_transient=SETTLE, careful=True, transient=f"1p {stop:.4e} 0 {STEP}"), corner.folder)
+                   pseudo_transient=SETTLE, careful=True, transient=f"1p {stop:.4e} 0 {SWEEP_STEP}"), corner.folder)
     return waves.read(corner.folder / f"{name}.txt", ["time", *vectors], until=stop)
 
 
@@ -283,7 +290,8 @@ def sampler_sweep(corner, band, vctrl, swap):
 
 
 def samplers(corner, band, vctrl):
-    """Both SWAP sweeps side by side, and the sampler figures from them."""
+    """Both SWAP sweeps side by side, with the sampler figures from them printed. Returns the sweeps'
+    results by SWAP, None for one that gave no reading."""
     def one(swap):
         try:
             return sampler_sweep(corner, band, vctrl, swap)
@@ -305,6 +313,7 @@ def samplers(corner, band, vctrl):
         figure("inwin_outer_ps", lambda: figures()[2] * 1e12)
     else:
         print("inwin_inner_ps and inwin_outer_ps not measured: no sampler figures", flush=True)
+    return results
 
 
 def inject(corner):
@@ -318,7 +327,7 @@ def inject(corner):
         raise ValueError(f"the free-running period is {period * 1e12:.3f} ps, more than "
                          f"{PERIOD_TOLERANCE * 1e12:.1f} ps off {T_OUT * 1e12:.1f} ps")
 
-    data, _ = side_by_side(lambda: injected_run(corner, band, vctrl), lambda: samplers(corner, band, vctrl))
+    data = injected_run(corner, band, vctrl)
     reference = reference_edges(data)
     rises = measure.crossings(data["time"], data["clkout"], "rise")
     falls = measure.crossings(data["time"], data["clkout"], "fall")

@@ -35,7 +35,10 @@ loop_scalars.txt key = value, one a line, blank lines and lines starting with # 
                  kick_share         share of the detector's charge whose R1 kick reaches the ring
                  leak_a             DC current into VCTRL with the pump on, besides TRIM, A
                  standby_leak_a     current into VCTRL while isolated (negative: VCTRL droops), A
-                 sampler_offset_ps  the EARLY sampler's offset o_s, ps
+                 sampler_offset_ps  the EARLY sampler's offset o_s with SWAP = 0 (EARLY flips at -o_s), ps
+                 sampler_offset_swap_ps  o_s with SWAP = 1 (EARLY as the logic reads it flips at +o_s), ps
+                 inwin_low_ps, inwin_high_ps  the errors between which INWIN is high with SWAP = 0, ps
+                 inwin_low_swap_ps, inwin_high_swap_ps  the same with SWAP = 1, ps
                  vmid_v, vfast_v    the preset voltages, V
 
 The JSON file that Params.to_json writes holds the Params fields in SI units, with "generated" first.
@@ -65,7 +68,8 @@ PD_HEADER = ["error_ps", "charge_fc", "charge_boost_fc", "missed"]
 TRIM_HEADER = ["code", "current_na"]
 WAKE_HEADER = ["t_ns", "period_offset_ps"]
 SCALAR_KEYS = ("r", "c1_f", "c2_f", "r1_ohm", "pole_s", "kick_share", "leak_a", "standby_leak_a",
-               "sampler_offset_ps", "vmid_v", "vfast_v")
+               "sampler_offset_ps", "sampler_offset_swap_ps", "inwin_low_ps", "inwin_high_ps", "inwin_low_swap_ps",
+               "inwin_high_swap_ps", "vmid_v", "vfast_v")
 PD_SPAN_PS = 1000
 PS, FC, NA, NS = 1e-12, 1e-15, 1e-9, 1e-9
 
@@ -229,8 +233,11 @@ def build(corner, n, line, pd, trim, wake, scalars):
                       trim_current_a=trim, leak_a=scalars["leak_a"], standby_leak_a=scalars["standby_leak_a"],
                       c1_f=scalars["c1_f"], c2_f=scalars["c2_f"], r1_ohm=scalars["r1_ohm"],
                       pole_s=scalars["pole_s"], kick_share=scalars["kick_share"],
-                      sampler_offset_s=scalars["sampler_offset_ps"] * PS, vmid_v=scalars["vmid_v"],
-                      vfast_v=scalars["vfast_v"], wake=list(zip(*wake)))
+                      sampler_offset_s=scalars["sampler_offset_ps"] * PS,
+                      sampler_offset_swap_s=scalars["sampler_offset_swap_ps"] * PS,
+                      inwin_edges_s=((scalars["inwin_low_ps"] * PS, scalars["inwin_high_ps"] * PS),
+                                     (scalars["inwin_low_swap_ps"] * PS, scalars["inwin_high_swap_ps"] * PS)),
+                      vmid_v=scalars["vmid_v"], vfast_v=scalars["vfast_v"], wake=list(zip(*wake)))
     except ValueError as failure:
         raise FitError(str(failure)) from None
 
@@ -266,7 +273,7 @@ def write_wake(path, t_s, offset_s):
 
 
 def write_scalars(path, scalars):
-    """Write loop_scalars.txt from {key: value}, sampler_offset_ps in ps and the rest in SI units."""
+    """Write loop_scalars.txt from {key: value}, the sampler keys in ps and the rest in SI units."""
     Path(path).write_text("".join(f"{key} = {scalars[key]!r}\n" for key in SCALAR_KEYS))
 
 
@@ -311,6 +318,7 @@ R_TYPED = -0.5
 TRIM_STEP = 125e-9
 VMID, VFAST = 1.3, 1.75
 STANDBY_LEAK = -1e-9
+INWIN_HALF_PS = 20.0
 PD_GRID_PS = (-1000, -500, -300, -200, -100, -50, -30, -21, -20, -19, -10, -5, -2, 0, 2, 5, 10, 20, 50, 100, 150,
               200, 300, 500, 1000)
 
@@ -351,7 +359,9 @@ def typed_tables(n=8):
     wake = (np.array([0.0]), np.array([0.0]))
     scalars = {"r": R_TYPED, "c1_f": C1, "c2_f": C2, "r1_ohm": R1, "pole_s": 1 / (2 * math.pi * POLE_HZ),
                "kick_share": (C1 / (C1 + C2)) ** 2, "leak_a": 0.0, "standby_leak_a": STANDBY_LEAK,
-               "sampler_offset_ps": 0.0, "vmid_v": VMID, "vfast_v": VFAST}
+               "sampler_offset_ps": 0.0, "sampler_offset_swap_ps": 0.0, "inwin_low_ps": -INWIN_HALF_PS,
+               "inwin_high_ps": INWIN_HALF_PS, "inwin_low_swap_ps": -INWIN_HALF_PS, "inwin_high_swap_ps": INWIN_HALF_PS,
+               "vmid_v": VMID, "vfast_v": VFAST}
     return (error, charge, boost, missed), trim, wake, scalars
 
 

@@ -147,8 +147,12 @@ class Params:
 
     line maps each band to its sweep points (vctrl_V, period_s), sorted by VCTRL. The pd tables give the
     detector and pump's net charge into VCTRL in one reference period at each error, boost_on low and
-    high. sampler_offset_s is the offset seen with SWAP = 0. wake lists (t_s, period_offset_s), the ring's
-    period less its settled period over the time since line_on rose.
+    high. sampler_offset_s is the offset seen with SWAP = 0, so that EARLY flips at -sampler_offset_s, and
+    sampler_offset_swap_s the one with SWAP = 1, where EARLY as the logic reads it flips at
+    +sampler_offset_swap_s; without it SWAP = 1 mirrors SWAP = 0. inwin_edges_s holds the errors between
+    which INWIN is high, (low, high) at SWAP = 0 and at SWAP = 1; without it INWIN is high within
+    inwin_half_s of each flip. wake lists (t_s, period_offset_s), the ring's period less its settled period
+    over the time since line_on rose.
     """
     corner: str
     n: int
@@ -172,6 +176,8 @@ class Params:
     wake: tuple
     t_ref: float = T_REF
     inwin_half_s: float = 20e-12
+    sampler_offset_swap_s: float = None
+    inwin_edges_s: tuple = None
 
     def __post_init__(self):
         def store(name, value):
@@ -231,8 +237,32 @@ class Params:
         _number(self.kick_share, "kick_share", 0, 1)
         for name in ("leak_a", "standby_leak_a", "sampler_offset_s"):
             _number(getattr(self, name), name)
+
+        # Samplers
+        # The defaults stay None rather than being filled in, so that a copy with a new sampler_offset_s
+        # (dataclasses.replace) mirrors it at SWAP = 1 and moves INWIN with it.
+        if self.sampler_offset_swap_s is not None:
+            _number(self.sampler_offset_swap_s, "sampler_offset_swap_s")
+        if self.inwin_edges_s is not None:
+            edges = np.asarray(self.inwin_edges_s, dtype=float)
+            if edges.shape != (2, 2) or not np.all(np.isfinite(edges)) or np.any(edges[:, 0] >= edges[:, 1]):
+                raise ValueError("inwin_edges_s must hold (low, high) at SWAP = 0 and 1, low under high")
+            store("inwin_edges_s", tuple((float(low), float(high)) for low, high in edges))
         _number(self.vmid_v, "vmid_v", *V_RAILS)
         _number(self.vfast_v, "vfast_v", *V_RAILS)
+
+    def sampler_offset(self, swap):
+        """o_s at a SWAP."""
+        if swap and self.sampler_offset_swap_s is not None:
+            return self.sampler_offset_swap_s
+        return self.sampler_offset_s
+
+    def inwin_edges(self, swap):
+        """The errors (low, high) between which INWIN is high at a SWAP."""
+        if self.inwin_edges_s is not None:
+            return self.inwin_edges_s[1 if swap else 0]
+        flip = self.sampler_offset(swap) * (1 if swap else -1)
+        return flip - self.inwin_half_s, flip + self.inwin_half_s
 
     @property
     def c_total(self):
@@ -272,6 +302,8 @@ class Params:
         for name in ("pd_error_s", "pd_charge_c", "pd_charge_boost_c", "trim_current_a"):
             data[name] = list(data[name])
         data["wake"] = [list(point) for point in self.wake]
+        if self.inwin_edges_s is not None:
+            data["inwin_edges_s"] = [list(edges) for edges in self.inwin_edges_s]
         return data
 
     @classmethod
@@ -279,7 +311,8 @@ class Params:
         names = [item.name for item in fields(cls)]
         if not isinstance(data, dict):
             raise ValueError("parameters must be a JSON object")
-        missing = [name for name in names if name not in data and name not in ("t_ref", "inwin_half_s")]
+        optional = ("t_ref", "inwin_half_s", "sampler_offset_swap_s", "inwin_edges_s")
+        missing = [name for name in names if name not in data and name not in optional]
         unknown = sorted(set(data) - set(names) - {"generated"})
         if missing or unknown:
             raise ValueError(f"parameters lack {missing} or hold unknown entries {unknown}")
@@ -453,8 +486,9 @@ class Loop:
             # Samplers
             sign = -1 if c.swap else 1
             if c.cal_on:
-                early = bool(c.swap) if (missed or self.missed) else bool(sign * error < -p.sampler_offset_s)
-            inwin = bool(not missed and abs(error + sign * p.sampler_offset_s) < p.inwin_half_s)
+                early = bool(c.swap) if (missed or self.missed) else bool(sign * error < -p.sampler_offset(c.swap))
+            low, high = p.inwin_edges(c.swap)
+            inwin = bool(not missed and low < error < high)
 
             # Detector
             charge_pd = p.detector_charge(error, c.boost_on)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from mdllclock import blockruns
+from mdllclock import blockruns, inject
 from model import fit, loop
 
 PS, FC = 1e-12, 1e-15
@@ -277,26 +277,23 @@ def test_the_pole_capacitor_joins_c2_and_the_filter_shortens_the_pole():
 
 # SAMPLER
 
-def test_offset_readings_skip_periods_without_cal_far_out_or_missed():
-    rows = [(30 * PS, 1 * FC, True, True, False, False), (-40 * PS, -9 * FC, True, True, False, True),
-            (40 * PS, 9 * FC, True, True, True, True), (-60 * PS, -9 * FC, True, True, False, True),
-            (0.0, 1 * FC, False, False, False, False), (-5 * PS, 0.0, True, True, False, True)]
-    errors, early = blockruns.offset_readings(rows)
-    np.testing.assert_allclose(errors, [-40 * PS, -5 * PS, 30 * PS])
-    assert list(early) == [True, True, False]
-    assert blockruns.flip_offset(errors, early) == pytest.approx(-12.5 * PS)
+def test_sampler_scalars_take_the_mean_flip_with_the_model_sign_at_each_swap():
+    results = {0: (-4 * PS, -2 * PS, -25 * PS, 20 * PS), 1: (1 * PS, 5 * PS, -17 * PS, 26 * PS)}
+    scalars = blockruns.sampler_scalars(results)
+    # EARLY flips at -o_s with SWAP = 0 and, as the logic reads it, at +o_s with SWAP = 1.
+    assert scalars["sampler_offset_ps"] == pytest.approx(3.0)
+    assert scalars["sampler_offset_swap_ps"] == pytest.approx(3.0)
+    assert (scalars["inwin_low_ps"], scalars["inwin_high_ps"]) == (pytest.approx(-25.0), pytest.approx(20.0))
+    assert (scalars["inwin_low_swap_ps"], scalars["inwin_high_swap_ps"]) == (pytest.approx(-17.0), pytest.approx(26.0))
+    swapped = blockruns.sampler_scalars({0: results[1], 1: results[0]})
+    assert swapped["sampler_offset_ps"] == pytest.approx(-3.0) and swapped["sampler_offset_swap_ps"] == pytest.approx(-3.0)
 
 
-def test_flip_offset_sign_follows_the_flip_point():
-    errors = np.arange(-10, 11) * PS
-    assert blockruns.flip_offset(errors, errors < -3.5 * PS) == pytest.approx(3.5 * PS)
-    assert blockruns.flip_offset(errors, errors < 4.5 * PS) == pytest.approx(-4.5 * PS)
-
-
-@pytest.mark.parametrize("bits", [[1, 0, 1, 0], [1, 1, 1, 1], [0, 0, 1, 1]])
-def test_flip_offset_needs_exactly_one_flip_from_early_to_late(bits):
-    with pytest.raises(ValueError, match="exactly once"):
-        blockruns.flip_offset(np.arange(4) * PS, np.array(bits, dtype=bool))
+def test_sampler_scalars_need_both_sweeps():
+    with pytest.raises(ValueError, match="no reading"):
+        blockruns.sampler_scalars({0: (0.0, 0.0, -PS, PS), 1: None})
+    with pytest.raises(ValueError, match="no reading"):
+        blockruns.sampler_scalars({0: (0.0, 0.0, -PS, PS)})
 
 
 # WAKE
@@ -444,14 +441,18 @@ class Corner:
         self.name, self.vdd, self.folder = "tt_27C", 1.2, folder
 
 
+SWEEPS = {0: (-1 * PS, 1 * PS, -20 * PS, 20 * PS), 1: (-2 * PS, 0.0, -24 * PS, 18 * PS)}
+
+
 def stub_runs(monkeypatch, residual):
     """Every run of the model replaced by the typed figures, the injection residual by ``residual``."""
     pd, trim, wake, scalars = fit.typed_tables()
     currents = {code: trim[code] + 0.05e-6 for code in blockruns.TRIM_POINTS}
     time = np.linspace(0, 36e-9, 36001)
     step = np.where(time >= 30e-9, 1.0, 0.0)
-    monkeypatch.setattr(blockruns, "pd_transfer", lambda *args: (
-        pd, (np.array([-3, -1, 1, 3]) * PS, np.array([True, True, False, False]))))
+    monkeypatch.setattr(blockruns, "pd_transfer", lambda *args: pd)
+    monkeypatch.setattr(blockruns, "injection_vctrl", lambda *args: 1.5)
+    monkeypatch.setattr(inject, "samplers", lambda *args: SWEEPS)
     monkeypatch.setattr(blockruns, "pump_dc", lambda *args: (
         currents, {"vmid": 1.3, "vfast": 1.75, "standby": -1e-12}, {"time": time, "ivctrl": step}))
     monkeypatch.setattr(blockruns, "filter_step", lambda *args: (0.45e-12, 0.1e-12, 500.0))
@@ -477,6 +478,8 @@ def test_model_runs_write_every_file_and_print_the_rows(tmp_path, monkeypatch, c
     assert "model at N = 6: the line's search ends on band 9," in printed
     assert "model assumption: " in printed
     assert params.r == -0.2 and params.sampler_offset_s == pytest.approx(0.0)
+    assert params.sampler_offset(True) == pytest.approx(-1 * PS)
+    assert params.inwin_edges(True) == (pytest.approx(-24 * PS), pytest.approx(18 * PS))
     # The pump's own DC at code 32 leaves the detector's table and stays in the leakage.
     assert params.leak_a == pytest.approx(0.05e-6)
     assert params.detector_charge(0.0, False) == pytest.approx(-0.05e-6 * T_REF)
@@ -500,3 +503,16 @@ def test_model_runs_leave_the_rows_unprinted_when_a_run_fails(tmp_path, monkeypa
         assert f"{row} not measured: the model can't be fitted without injection residual r" in printed
         assert f"{row} = " not in printed
     assert not (folder / fit.SCALARS).exists()
+
+
+def test_model_runs_leave_the_model_unfitted_without_a_sampler_sweep(tmp_path, monkeypatch, capsys):
+    from tests.test_model_fit import frequency, write_run
+    folder = write_run(tmp_path / "tt_27C", skip=(fit.PD_TRANSFER, fit.TRIM, fit.WAKE, fit.SCALARS))
+    stub_runs(monkeypatch, lambda *args: -0.2)
+    monkeypatch.setattr(inject, "samplers", lambda *args: {0: SWEEPS[0], 1: None})
+    line = {(22, v): frequency(22, v) for v in (0.8, 1.3, 1.8)}
+    assert blockruns.model_runs(Corner(folder), line, 22) is None
+    printed = capsys.readouterr().out
+    assert "samplers not measured: the sampler sweep gave no reading at SWAP = 0 and 1" in printed
+    for row in blockruns.ROWS:
+        assert f"{row} not measured: the model can't be fitted without samplers" in printed

@@ -243,6 +243,8 @@ def test_phase_body_moves_the_reference_by_each_jump(tmp_path):
     values = [float(token) for token in body.replace(")", " ").replace(",", " ").split()]
     times, levels = values[0::2], values[1::2]
     assert levels[-1] == pytest.approx(-5 * PS)
+    # The table ends on a flat segment, because ngspice extends the last one.
+    assert levels[-2] == levels[-1] and times[-1] - times[-2] > 0.9
     # The first jump takes 10 ps off the phase in the low half period before edge 7.
     middle = 1e-9 + 7 * T_REF - T_REF / 4
     assert np.interp(middle - 20 * PS, times, levels) == pytest.approx(0.0)

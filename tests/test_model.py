@@ -70,7 +70,7 @@ def test_fast_ring_reads_early_and_slow_ring_does_not():
 
 
 def test_sampler_offset_flips_with_swap_so_the_mean_cancels_it():
-    params = make_params(sampler_offset_s=3 * PS)
+    params = make_params(sampler_offset_s=3 * PS, sampler_offset_swap_s=None, inwin_edges_s=None)
     # The flip point sits at -o_s with SWAP = 0 and at +o_s with SWAP = 1, where the raw bit reads slow.
     assert samplers(params, -2 * PS).early is False
     assert samplers(params, -4 * PS).early is True
@@ -78,6 +78,34 @@ def test_sampler_offset_flips_with_swap_so_the_mean_cancels_it():
     assert samplers(params, 4 * PS, swap=True).early is True
     assert samplers(params, -2 * PS).inwin is True
     assert samplers(params, 18 * PS).inwin is False
+
+
+def test_each_swap_takes_its_own_offset_and_window():
+    params = make_params(sampler_offset_s=3 * PS, sampler_offset_swap_s=-5 * PS,
+                         inwin_edges_s=((-20 * PS, 15 * PS), (-30 * PS, 10 * PS)))
+    # SWAP = 0 flips at -3 ps, and SWAP = 1, as the logic reads it, at -5 ps, where the raw bit reads slow.
+    assert samplers(params, -2 * PS).early is False
+    assert samplers(params, -4 * PS).early is True
+    assert samplers(params, -4 * PS, swap=True).early is True
+    assert samplers(params, -6 * PS, swap=True).early is False
+    assert samplers(params, 12 * PS).inwin is True
+    assert samplers(params, 17 * PS).inwin is False
+    assert samplers(params, 12 * PS, swap=True).inwin is False
+    assert samplers(params, -25 * PS, swap=True).inwin is True
+    assert samplers(params, -25 * PS).inwin is False
+    with pytest.raises(ValueError, match="low under high"):
+        make_params(inwin_edges_s=((10 * PS, -10 * PS), (-10 * PS, 10 * PS)))
+    with pytest.raises(ValueError, match="SWAP = 0 and 1"):
+        make_params(inwin_edges_s=((-10 * PS, 10 * PS),))
+
+
+def test_sampler_offsets_and_window_survive_json(tmp_path):
+    params = make_params(sampler_offset_s=3 * PS, sampler_offset_swap_s=-5 * PS,
+                         inwin_edges_s=((-20 * PS, 15 * PS), (-30 * PS, 10 * PS)))
+    params.to_json(tmp_path / "set.json")
+    again = loop.Params.from_json(tmp_path / "set.json")
+    assert again.sampler_offset(True) == pytest.approx(-5 * PS)
+    assert again.inwin_edges(True) == (pytest.approx(-30 * PS), pytest.approx(10 * PS))
 
 
 def test_early_is_invalid_while_cal_on_is_low():
