@@ -44,9 +44,11 @@ comes after CLKIN, and a positive charge raises VCTRL.
      - v_ring[k+1] = v_ring[k] + a·(v[k+1] + R1·q_p[k]/Tref - v_ring[k]),
        a = 1 - exp(-Tref/tau_p), q_p = kick_share·Q_pd(e[k])
    * - samplers
-     - EARLY = s·e[k] < -o_s and INWIN = \|e[k] + s·o_s\| < 20 ps, with
-       s = -1 while SWAP = 1. EARLY is the bit as the PDC puts it out (the
-       logic inverts it under SWAP), and it is None while ``cal_on`` is low.
+     - EARLY = s·e[k] < -o_s(SWAP) and INWIN = low(SWAP) < e[k] <
+       high(SWAP), with s = -1 while SWAP = 1, so that EARLY as the logic
+       reads it flips at -o_s(0) and at +o_s(1). EARLY is the bit as the
+       PDC puts it out (the logic inverts it under SWAP), and it is None
+       while ``cal_on`` is low.
    * - period error
      - -e[k] - (residual of e[k-1])/(N - 1). The ring's own N-th period is
        T[k], so the cycle ending on the injected edge is short by e[k], and
@@ -164,8 +166,8 @@ at which the band's line points (sweep and gain points) put the ring at
      - leakage, standby leakage, vmid, vfast
      - the pump run (DC at TRIM 32, and in standby)
    * -
-     - o_s
-     - the detector run's second pass
+     - o_s and INWIN's edges at each SWAP
+     - the sampler sweep
 
 The runs are these.
 
@@ -195,11 +197,27 @@ The runs are these.
   ring's own edge. Each column of ``pd_transfer.csv`` is linear between
   its own pass's errors, on every error of either pass. DN2 acts on a fast
   ring only, so the boost column repeats the charge without boost above
-  +40 ps. o_s is minus the error halfway between the last early and the
-  first late reading of the second pass within ±40 ps. Readings in
-  periods where the detector's own MISSED is set are left out, because
-  MISSED overrides EARLY (at ff_m40C EARLY read early at +40 ps with
-  MISSED set, above a late reading at +30 ps).
+  +40 ps. EARLY is printed in the second pass, as the bench ring's SEL and
+  DIV_N give it, but the model takes its samplers from the sampler sweep.
+- **Sampler sweep.** The inject bench's injected deck (ring, divider,
+  detector and their loads, VCTRL held by an ideal source) at the band of
+  the search and the VCTRL of the injection residual's runs, with
+  ``cal_on`` high, once at each SWAP, the two side by side and beside the
+  other runs. The reference's phase jumps in the middle of every low half
+  period, so that each reference period meets the ring's own N-th edge at
+  a new error: 33 periods up from about -60 to +50 ps, finer near zero,
+  and 16 down from about +8 to -25 ps. The error of each period is the
+  ring's own rising CLKOUT edge less CLKIN's, both at the detector's
+  inputs, and EARLY and INWIN are read just before CLKIN falls, where the
+  converter takes them. In order of error, EARLY as the logic reads it
+  must change exactly once on each leg and INWIN must be high over one
+  interval of the up leg that holds EARLY's flip. o_s(0) is minus the
+  mean of the two flips at SWAP = 0 and o_s(1) the mean at SWAP = 1, and
+  INWIN's edges come from the up leg. The bench prints the project rows
+  ``early_flip_ps`` (the flip of largest magnitude over both legs and both
+  SWAP), ``inwin_inner_ps`` and ``inwin_outer_ps`` (the nearer and the
+  farther of INWIN's edges from the up leg's flip, least and largest over
+  both SWAP), and the divider's DIV_N and SEL timing from the same runs.
 - **Pump run.** Pump, filter, bias and level cell, with the detector's
   outputs at rest and VCTRL held at the lock voltage. A transient after
   the pseudo-transient start gives each DC as the mean over 20 to 30 ns,
@@ -225,7 +243,8 @@ The runs are these.
   wake table.
 - **Injection residual.** The inject bench's free-running and injected
   decks, from the band of the search and the lock voltage instead of a
-  band search of its own. Its deck carries other loads than the line deck,
+  band search of its own. Its free-running run comes first, because the
+  sampler sweep takes its VCTRL too. Its deck carries other loads than the line deck,
   so one free-running run at the lock voltage and a Newton step along the
   line's slope give the VCTRL of the injected run, which no second
   free-running run checks. The injected run stops at reference edge 10,
@@ -264,7 +283,7 @@ printed as information.
 The model at N = 6 is fitted from the same files. Its line is the same
 sweep, so the logic's search finds the 2.4 GHz band on it, and the bench
 prints the band that the search on the line ends on and its lock
-voltage. The detector transfer, EARLY's offset and r are measured with the
+voltage. The detector transfer, the samplers and r are measured with the
 ring at 3.2 GHz only, and the bench prints this as a model assumption.
 The missed limit at N = 6 is therefore the table's +150 ps, where the
 bench ring at 2.4 GHz would still be injected up to about 178 ps.

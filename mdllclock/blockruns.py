@@ -879,7 +879,7 @@ def model_runs(corner, line, band):
               f"{vlock6:.4f} V", flush=True)
     except (KeyError, ValueError) as failure:
         print(f"model at N = 6: no band or lock voltage for 2.4 GHz on the line ({failure})", flush=True)
-    print("model assumption: the model at N = 6 takes the detector transfer, EARLY's offset and r measured "
+    print("model assumption: the model at N = 6 takes the detector transfer, the samplers and r measured "
           "with the ring at 3.2 GHz", flush=True)
     cold_lock(folder, sets)
     return sets[N]

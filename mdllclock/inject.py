@@ -48,6 +48,25 @@ def kicks(schedule=KICKS):
     return params
 
 
+# The careful start's 50 ps steps lost the free-running deck at tt_27C on a ring gate, where 25 ps got
+# through, so a start that fails is run again once at that step.
+RETRY_START_STEP = "25p"
+START_FAILED = "Transient op failed"
+
+
+def started(name, make_deck, folder):
+    """Run the deck that make_deck(start_step) writes, and once more at RETRY_START_STEP when its
+    pseudo-transient start fails."""
+    try:
+        return run(name, make_deck(None), folder)
+    except SimulationError:
+        log = Path(folder) / f"{name}.log"
+        if not log.is_file() or START_FAILED not in log.read_text(errors="replace"):
+            raise
+    print(f"{name}: the start failed, so it runs again from {RETRY_START_STEP} steps", flush=True)
+    return run(name, make_deck(RETRY_START_STEP), folder)
+
+
 def code_params(band, vctrl, swap=0, cal=0):
     return {f"bit{bit}": level for bit, level in enumerate(bits(band, 5))} | {
         "vctrl": f"{vctrl:.4f}", "swap_bit": swap, "cal_bit": cal}
@@ -61,8 +80,9 @@ def free_period(corner, band, vctrl, name):
                "let clkout = v(clkout_p) - v(clkout_n)",
                f"wrdata {name}.txt clkout"]
     params = code_params(band, vctrl) | no_kicks() | {"thold": "2n"}
-    run(name, deck(f"* {name}: free-running ring at {corner.name}", corner, FREE_BODIES, params, control,
-                   pseudo_transient=SETTLE, careful=True, transient=f"1p {FREE_STOP:.4e} 0 {STEP}"), corner.folder)
+    started(name, lambda step: deck(f"* {name}: free-running ring at {corner.name}", corner, FREE_BODIES, params,
+                                    control, pseudo_transient=SETTLE, careful=True,
+                                    transient=f"1p {FREE_STOP:.4e} 0 {STEP}", start_step=step), corner.folder)
     data = waves.read(corner.folder / f"{name}.txt", ["time", "clkout"], until=FREE_STOP)
     period = 1 / measure.frequency(data["time"], data["clkout"], FREE_START, 8)
     print(f"{name}: band {band} at {vctrl:.4f} V runs at {period * 1e12:.3f} ps", flush=True)
@@ -120,9 +140,9 @@ def injected_run(corner, band, vctrl, schedule=KICKS, stop_edge=STOP_EDGE, name=
                "let vcc = v(vcc)",
                f"wrdata {name}.txt " + " ".join(vectors[:-2]) + " clkout_p vcc"]
     params = code_params(band, vctrl) | kicks(schedule) | {"thold": f"{HOLD_RELEASE:.4e}"}
-    run(name, deck(f"* {name}: ring injected by the divider at {corner.name}", corner, INJECTED_BODIES,
-                   params, control, pseudo_transient=SETTLE, careful=True, transient=f"1p {stop:.4e} 0 {STEP}"),
-        corner.folder)
+    started(name, lambda step: deck(f"* {name}: ring injected by the divider at {corner.name}", corner,
+                                    INJECTED_BODIES, params, control, pseudo_transient=SETTLE, careful=True,
+                                    transient=f"1p {stop:.4e} 0 {STEP}", start_step=step), corner.folder)
     return waves.read(corner.folder / f"{name}.txt", ["time", *vectors], until=stop)
 
 
@@ -213,8 +233,9 @@ def sampler_run(corner, band, vctrl, swap, name):
                f"wrdata {name}.txt " + " ".join(vectors)]
     params = code_params(band, vctrl, swap=swap, cal=1) | {"thold": f"{HOLD_RELEASE:.4e}"}
     bodies = [*BODY, str(phase), "benches/inject/injected.cir"]
-    run(name, deck(f"* {name}: sampler sweep at SWAP = {swap} at {corner.name}", corner, bodies, params, control,
-                   pseudo_transient=SETTLE, careful=True, transient=f"1p {stop:.4e} 0 {SWEEP_STEP}"), corner.folder)
+    started(name, lambda step: deck(f"* {name}: sampler sweep at SWAP = {swap} at {corner.name}", corner, bodies,
+                                    params, control, pseudo_transient=SETTLE, careful=True,
+                                    transient=f"1p {stop:.4e} 0 {SWEEP_STEP}", start_step=step), corner.folder)
     return waves.read(corner.folder / f"{name}.txt", ["time", *vectors], until=stop)
 
 

@@ -271,3 +271,34 @@ def test_sampler_figures_take_the_worst_of_both_swaps_in_either_order():
         assert outer == pytest.approx(33 * PS)
     with pytest.raises(ValueError, match="both"):
         inject.sampler_figures({0: first})
+
+
+# START
+
+def test_a_failed_start_runs_again_at_the_smaller_step(tmp_path, monkeypatch):
+    steps = []
+
+    def fake_run(name, text, folder):
+        steps.append(text)
+        if len(steps) == 1:
+            (tmp_path / f"{name}.log").write_text("Error: Transient op failed, timestep too small\n")
+            raise inject.SimulationError("ngspice failed")
+        return "log"
+
+    monkeypatch.setattr(inject, "run", fake_run)
+    assert inject.started("deck", lambda step: f"start {step}", tmp_path) == "log"
+    assert steps == ["start None", f"start {inject.RETRY_START_STEP}"]
+
+
+def test_any_other_failure_is_not_run_again(tmp_path, monkeypatch):
+    calls = []
+
+    def fake_run(name, text, folder):
+        calls.append(text)
+        (tmp_path / f"{name}.log").write_text("Error: doAnalyses: timestep too small at 40 ns\n")
+        raise inject.SimulationError("ngspice failed")
+
+    monkeypatch.setattr(inject, "run", fake_run)
+    with pytest.raises(inject.SimulationError):
+        inject.started("deck", lambda step: f"start {step}", tmp_path)
+    assert calls == ["start None"]
