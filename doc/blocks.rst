@@ -69,8 +69,10 @@ Behaviour at the pins
   ``clkout`` follows ``clkin`` inverted, half an output period later.
 - ``sel`` high selects ``b`` (CLKIN). It rises on the N-th falling edge of
   CLKOUT and falls once CLKIN and CLKOUT are both high.
-- ``divn`` is low during the last CLKOUT cycle before injection, so the
-  detector window is open while CLKIN, CLKOUT and DIV_N are all low.
+- ``divn`` falls just after the N-th falling edge of CLKOUT, with SEL's
+  rise, and rises one CLKOUT period later, so the detector window is open
+  while CLKIN, CLKOUT and DIV_N are all low. It stays high while ``hold``
+  is high.
 - ``hold`` high holds the divider in its terminal state, so that SEL stays
   high. After ``hold`` falls, SEL falls at the next overlap of CLKIN and
   CLKOUT, and rises again on the N-th falling edge of CLKOUT after that.

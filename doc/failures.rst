@@ -233,8 +233,40 @@ Divider
   likely cause, not checked, is hold releasing close to a clock edge. At
   8 GHz at ss_125C the chain opened no window in one reference period.
 
+- DIV_N came from a latch open while CLKOUT is high, so it fell on the
+  rising edge that starts the last cycle before injection, 118 ps before
+  CLKOUT's N-th falling edge at tt_27C, and the detector's sampler gates,
+  armed on DIV_N or SEL, set from the previous CLKOUT pulse (see Detector).
+  The block benches had driven DIV_N from a stand-in that falls after the
+  N-th falling edge, as the architecture places it. That signal now passes
+  one more latch, open while CLKOUT is low, so DIV_N falls 18 to 32 ps
+  after the N-th falling edge and stays high in hold as before (sampler
+  sweep and divider check, development runs).
+
 Detector
 --------
+
+- In the whole IP EARLY never followed the phase: with the real divider
+  the sampler sweep read EARLY constant at either SWAP and INWIN high from
+  -62 to +31 ps at tt_27C (development run on 99d9194's bench with the
+  earlier circuits). The gates, armed on DIV_N low or SEL high, armed while
+  both dummy MUX outputs still carried the previous CLKOUT pulse, so
+  group A and group B set from that one pulse through two paths. No block
+  bench drove the detector from the real divider. The gates now arm from
+  a latch that the window sets and DIV_N holds, so they arm with the PD,
+  after the CLKOUT copy has fallen.
+- A first arm latch set on the CLKOUT copy itself, against a level half
+  of vbb's drop below VCC, so that it would set only once that copy was
+  well down. It set at the right time but lost its hold when the copy
+  fell again at the compared edge, because its hold pair had only 60 mV
+  over that level and the falling edge, coupled through the set device,
+  pulled the held output down. EARLY never changed at tt_27C and ss_125C
+  (development sweeps). The window-set latch holds against vbb, as the
+  gates do.
+- The careful start of the inject bench's free-running deck stopped with
+  a timestep too small on a ring gate at tt_27C once the arm latch was in
+  (blocks bench, development run). The same deck started from 25 ps
+  steps, so a start that fails runs again once from 25 ps.
 
 - When CLKIN switched, the bias lines and the tail gate line bounced 15 to
   25 mV and set the arm and DN1 latches outside the window. Larger cmim

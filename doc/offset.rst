@@ -379,12 +379,13 @@ not checked at a third code.
   self-heating (about 5 ns a device) may lie behind this and the
   hysteresis, but the two were not told apart.
 - **SWAP = 1.** The sampler gate that SWAP = 1 sets from the dummy MUX's
-  CLKOUT path is armed by SEL and DIV_N while that path still carries the
-  previous CLKOUT pulse, which falls about 40 ps later and only 75 mV
-  below its threshold with the ring's own edges. The gate is left half
-  set near its threshold. Without mismatch EARLY then read high from
-  -2.7 to +8.9 ps, and with seed 1 low from -7 to +25 ps, after which
-  MISSED took over (development runs).
+  CLKOUT path was armed by SEL and DIV_N while that path still carried the
+  previous CLKOUT pulse, and it was left half set near its threshold.
+  Without mismatch EARLY then read high from -2.7 to +8.9 ps, and with
+  seed 1 low from -7 to +25 ps, after which MISSED took over (development
+  runs on 073599a). The gates now arm from a latch that the window sets,
+  after the CLKOUT copy has fallen. The figures of this note are from the
+  detector before that change.
 
 These belong to the pdc cell, and they were reported rather than changed
 here. The pdc testbench drives CLKOUT as a square clock with 25 ps edges,

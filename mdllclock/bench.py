@@ -16,7 +16,7 @@ from concurrent.futures import ThreadPoolExecutor, wait
 import numpy as np
 
 from . import measure, waves
-from .ngspice import ABORTED, Corner, SimulationError, child_cpu, deck, run
+from .ngspice import ABORTED, Corner, SimulationError, child_cpu, deck, run, started
 
 F_REF = 400e6
 T_REF = 1 / F_REF
@@ -303,7 +303,9 @@ ACROSS = (RELEASE - 0.1e-9, RELEASE + 1.5e-9)
 
 def release(corner):
     """Step of VCTRL when boost_on falls in lock."""
-    run("release", release_deck(corner), corner.folder)
+    # The default 1 ns start lost the release deck with a test fault in the pump at ss_125C, where
+    # 250 ps got through.
+    started("release", lambda step: release_deck(corner, start_step=step), corner.folder, "250p")
     step = release_step(corner.folder)
     print(f"boost release: VCTRL steps {step * 1e3:+.3f} mV", flush=True)
     report("boost_release_mv", abs(step) * 1e3)
@@ -312,13 +314,13 @@ def release(corner):
 RELEASE_STOP = ACROSS[1] + 0.3e-9
 
 
-def release_deck(corner, careful=False):
+def release_deck(corner, careful=False, start_step=None):
     control = ["set wr_singlescale", "set wr_vecnames", "save v(vctrl)",
                f"tran 2p {RELEASE_STOP:.4e} 0 5p", "wrdata release.txt v(vctrl)"]
     return deck(f"* release: boost_on falls in lock at {corner.name}", corner, LOCKED_BODIES,
                 {"skew": 0, "boost": 1, "trelease": f"{RELEASE:.4e}"} | ring_clock(corner) | line_bias(LOCKED_BAND),
                 control, hierarchy=(),
-                pseudo_transient=SETTLE, careful=careful)
+                pseudo_transient=SETTLE, careful=careful, start_step=start_step)
 
 
 def release_step(folder):

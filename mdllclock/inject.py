@@ -3,10 +3,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, waves
+from . import measure, ngspice, waves
 from .bench import (FIRST_EDGE, HOLD_RELEASE, N, T_REF, VCTRL_FAST, VCTRL_MID, VCTRL_SLOW, band_search, bits,
                     figure, report, side_by_side)
-from .ngspice import SimulationError, deck, run
+from .ngspice import SimulationError, deck
 
 T_OUT = T_REF / N
 BODY = ["benches/supplies.cir", "benches/cml_stand_ins.sp", "benches/inject.cir"]
@@ -51,20 +51,10 @@ def kicks(schedule=KICKS):
 # The careful start's 50 ps steps lost the free-running deck at tt_27C on a ring gate, where 25 ps got
 # through, so a start that fails is run again once at that step.
 RETRY_START_STEP = "25p"
-START_FAILED = "Transient op failed"
 
 
 def started(name, make_deck, folder):
-    """Run the deck that make_deck(start_step) writes, and once more at RETRY_START_STEP when its
-    pseudo-transient start fails."""
-    try:
-        return run(name, make_deck(None), folder)
-    except SimulationError:
-        log = Path(folder) / f"{name}.log"
-        if not log.is_file() or START_FAILED not in log.read_text(errors="replace"):
-            raise
-    print(f"{name}: the start failed, so it runs again from {RETRY_START_STEP} steps", flush=True)
-    return run(name, make_deck(RETRY_START_STEP), folder)
+    return ngspice.started(name, make_deck, folder, RETRY_START_STEP)
 
 
 def code_params(band, vctrl, swap=0, cal=0):

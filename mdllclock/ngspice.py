@@ -138,3 +138,23 @@ def child_cpu():
     """CPU seconds of every child process that has ended."""
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+# Messages of a start that lost its way: the pseudo-transient's own failure, and a Newton failure in
+# the first picoseconds of the analysis, which stops the run at its pause.
+START_FAILURES = ("Transient op failed", "Too many iterations without convergence")
+
+
+def started(name, make_deck, folder, retry_step):
+    """Run the deck that make_deck(start_step) writes, with the deck's own start step (None) and, when the
+    start fails, once more from retry_step."""
+    try:
+        return run(name, make_deck(None), folder)
+    except SimulationError:
+        log = Path(folder) / f"{name}.log"
+        text = log.read_text(errors="replace") if log.is_file() else ""
+        if not any(message in text for message in START_FAILURES):
+            raise
+    print(f"{name}: the start failed, so it runs again from {retry_step} steps", flush=True)
+    return run(name, make_deck(retry_step), folder)
+

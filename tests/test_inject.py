@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from mdllclock import inject, measure
+from mdllclock import inject, measure, ngspice
 
 PS = 1e-12
 T_REF = 2.5e-9
@@ -285,7 +285,7 @@ def test_a_failed_start_runs_again_at_the_smaller_step(tmp_path, monkeypatch):
             raise inject.SimulationError("ngspice failed")
         return "log"
 
-    monkeypatch.setattr(inject, "run", fake_run)
+    monkeypatch.setattr(ngspice, "run", fake_run)
     assert inject.started("deck", lambda step: f"start {step}", tmp_path) == "log"
     assert steps == ["start None", f"start {inject.RETRY_START_STEP}"]
 
@@ -295,10 +295,25 @@ def test_any_other_failure_is_not_run_again(tmp_path, monkeypatch):
 
     def fake_run(name, text, folder):
         calls.append(text)
-        (tmp_path / f"{name}.log").write_text("Error: doAnalyses: timestep too small at 40 ns\n")
+        (tmp_path / f"{name}.log").write_text("doAnalyses: TRAN:  Timestep too small; time = 4e-08\n")
         raise inject.SimulationError("ngspice failed")
 
-    monkeypatch.setattr(inject, "run", fake_run)
+    monkeypatch.setattr(ngspice, "run", fake_run)
     with pytest.raises(inject.SimulationError):
         inject.started("deck", lambda step: f"start {step}", tmp_path)
     assert calls == ["start None"]
+
+
+def test_a_newton_failure_at_the_start_runs_again_too(tmp_path, monkeypatch):
+    steps = []
+
+    def fake_run(name, text, folder):
+        steps.append(text)
+        if len(steps) == 1:
+            (tmp_path / f"{name}.log").write_text("doAnalyses: Too many iterations without convergence\n")
+            raise inject.SimulationError("ngspice failed")
+        return "log"
+
+    monkeypatch.setattr(ngspice, "run", fake_run)
+    assert inject.started("deck", lambda step: f"start {step}", tmp_path) == "log"
+    assert steps[-1] == f"start {inject.RETRY_START_STEP}"

@@ -39,26 +39,28 @@ the ring's MUX and of D1's first gate on the ring's own tail and load lines,
 so the detector sees the injected edge and the ring's own edge through the
 same paths as the ring.
 
-On transistors the closed loop locks at tt_27C in 16 reference periods to a
-period error of 0.14 ps, and at ss_125C in 18 periods to 0.08 ps, and it takes
-a 20 ps reference phase step in two periods without alternating. At ff_m40C
-it settles as smoothly but to a static period error of +11.4 ps, outside the
-5 ps of lock: there the detector locks 6.5 ps off its dummy outputs'
-alignment, because the trim sweep measures the offset at VCTRL near 1.3 V
-while band 5 locks at 1.72 V, near the fine range's end. The injection
-residual r is -0.44 at ss_125C and -0.72 at ff_m40C against the project
-row's +-0.3, and at tt_27C the bench's fit gives no figure.
+On transistors the closed loop locks at tt_27C in 11 reference periods to a
+period error of 0.15 ps, at ss_125C in 15 periods to 0.78 ps and at ff_m40C
+in 9 periods to 2.87 ps, and it takes a 20 ps reference phase step in two
+periods at tt_27C and ss_125C and four at ff_m40C. The injection residual r
+is -0.45 at ss_125C against the project row's +-0.3.
 
-The blocks bench's figures below come from the `signoff run` that `.ci/run`
-made on a clean clone of commit 36ef052, and the loop and injection figures
-from development runs of the same benches (`signoff sim`) on commit 79a9397,
-whose circuits are those of 36ef052. All are on the schematic at the corners
-of the specification. Nothing
-is drawn or extracted yet. The bandwidth, relock and cold lock rows come
-from the z-domain model that the blocks bench fits at each corner, in its
-runs on commit 3d43435 (model), and the jitter row from its runs on
-7970368 (model). The agreement figure comes from the loop bench under
-`make agreement` at ss_125C on 50ddb30.
+The detector's samplers give EARLY and INWIN to the logic once a reference
+period. The divider's DIV_N falls 18 to 32 ps after the N-th falling edge of
+CLKOUT, and the sampler gates arm from a latch that the detector's window
+sets, so they compare the CLKOUT and CLKIN edges of one period. The blocks
+bench sweeps the reference's phase across the window with the real divider
+at each SWAP. EARLY then changes once and INWIN is high over one window
+around its flip at every corner, but the flip lies 4 to 19 ps early of zero
+error at tt_27C and ss_125C with either SWAP, so the trim cannot bring the
+model's lock point within 5 ps there.
+
+Every figure below comes from the `signoff run` that `.ci/run` made on a
+clean clone of commit ffcc579, on the schematic at the corners of the
+specification, except the agreement figure, which comes from the loop
+bench under `make agreement` at ss_125C on 50ddb30. Nothing is drawn or
+extracted yet. The bandwidth, relock, cold lock and jitter rows come from
+the z-domain model that the blocks bench fits at each corner (model).
 
 | Row | Limit | tt_27C | ss_125C | ff_m40C | Bench | Status |
 |---|---|---|---|---|---|---|
@@ -67,21 +69,29 @@ runs on commit 3d43435 (model), and the jitter row from its runs on
 | band_overlap | at least 15 % | 43.7 | 44.5 | 37.5 | blocks | met |
 | driver_delay (stretch) | at most 40 ps | 18.1 | 22.3 | 14.8 | blocks | met |
 | standby_power (stretch) | at most 1 mW | 6.66 | 5.62 | 7.95 | blocks | missed |
-| ring_residual (project) | -0.3 to 0.3 | not measured | -0.44 | -0.72 | inject | missed |
-| lock_typical | at most 40 cycles | 16 | | | loop | met |
-| lock_corners | at most 40 cycles | 16 | 18 | not locked | loop | missed at ff_m40C |
-| lock_start | at least 20 ps | 73.7 | 84.9 | 20.4 | loop | met |
-| period_error | at most 4 ps | 0.14 | 0.08 | not measured | loop | met at tt_27C and ss_125C on the schematic |
-| spur | at most -35 dBc | -66.8 | -72.4 | not measured | loop | met at tt_27C and ss_125C |
-| power | at most 80 mW | 64.8 | | | loop | met |
+| sampler_flip (project) | -5 to 5 ps | -7.32 | -18.65 | -4.95 | blocks | missed at tt_27C and ss_125C |
+| inwin_inner (project) | at least 10 ps | 11.71 | 21.61 | 8.55 | blocks | missed at ff_m40C |
+| inwin_outer (project) | at most 40 ps | 21.87 | 31.15 | 14.42 | blocks | met |
+| ring_residual (project) | -0.3 to 0.3 | not measured | -0.45 | not measured | inject | missed |
+| lock_typical | at most 40 cycles | 11 | | | loop | met |
+| lock_corners | at most 40 cycles | 11 | 15 | 9 | loop | met |
+| lock_start | at least 20 ps | 82.9 | 77.1 | 18.86 | loop | missed at ff_m40C |
+| period_error | at most 4 ps | 0.15 | 0.78 | 2.87 | loop | met on the schematic |
+| spur | at most -35 dBc | -66.1 | -52.1 | -40.7 | loop | met |
+| power | at most 80 mW | 66.4 | | | loop | met |
 | logic_bench, logic_cases, logic_reset | see the specification | 0 failures in 17 cases, 0 unknown outputs | | | logic | met |
-| trim_mismatch | at most 2 ps | not measured | | | offset | missed, the EARLY sampler misreads |
-| bandwidth | 6 to 15 MHz at both ends of the fine range | 6.56, 5.02 | 6.85, 5.76 | 5.78, 5.28 | blocks (model) | missed |
-| relock | at most 20 cycles | 28 | 33 | 16 | blocks (model) | missed at tt_27C and ss_125C |
-| cold_lock, cold_lock_2g4 | at most 3 us | 2.17, 2.17 | not measured | not measured | blocks (model) | the trim search fails at ss_125C and ff_m40C |
-| jitter | at most 6 ps (stretch 4.5) | 4.81 | 2.63 | 4.28 | blocks (model) | met, stretch missed at tt_27C |
+| trim_mismatch | at most 2 ps | not measured | | | offset | missed, the samples ran out of time |
+| bandwidth | 6 to 15 MHz at both ends of the fine range | 7.02, 5.36 | 6.55, 5.51 | 6.54, 5.97 | blocks (model) | missed |
+| relock | at most 20 cycles | 27 | 35 | 15 | blocks (model) | missed at tt_27C and ss_125C |
+| cold_lock, cold_lock_2g4 | at most 3 us | not locked within 5 ps | not locked within 5 ps | 2.17, 2.17 | blocks (model) | missed at tt_27C and ss_125C |
+| jitter | at most 6 ps (stretch 4.5) | 3.88 | 2.64 | 4.33 | blocks (model) | met, stretch met |
 | agreement | at most 20 % | not measured | 27.85 | not run | make agreement (model and schematic) | missed, outside the sign-off run |
 | route_violations, setup and hold slack | see the specification | no figure | | | flow | not built |
+
+In the ring_residual row the inject bench's free-running deck stopped at its
+start at tt_27C and ff_m40C in that run. Such a start now runs again from
+25 ps steps. In the cold lock rows the logic ends in lock, but the model's
+period error stays over 5 ps.
 
 The loop bench picks its codes from its own block runs at each corner, closes
 the loop from VCTRL preset to vfast (1.85 V), releases boost after 16
@@ -93,10 +103,10 @@ locked:
 | Loop bench step | tt_27C | ss_125C | ff_m40C |
 |---|---|---|---|
 | band from the binary search at VCTRL 1.3 V | 13 | 26 | 5 |
-| TRIM code from the static-offset sweep | 14 | 16 | 18 |
-| static offset of detector and pump at TRIM 32 (ps) | 11.5 | 8.9 | 10.6 |
-| peak period error over the held periods (ps) | 4.8 | 4.5 | not locked |
-| periods to settle within 5 ps after the phase step | 2 | 2 | not locked |
+| TRIM code from the static-offset sweep | 13 | 14 | 17 |
+| static offset of detector and pump at TRIM 32 (ps) | 12.3 | 10.0 | 11.5 |
+| peak period error over the held periods (ps) | 3.4 | 4.2 | 4.9 |
+| periods to settle within 5 ps after the phase step | 2 | 2 | 4 |
 
 The jitter estimate from .noise and the ring's impulse sensitivity
 (development runs of `python3 -m mdllclock.jitter run` on 805ea32, the ring
@@ -107,8 +117,9 @@ bias. It is a model estimate, not a transient figure, and the reference is
 taken as noiseless.
 
 The lock transients (`doc/plots/lock_tt_27C.png`, `lock_ss_125C.png`,
-`lock_ff_m40C.png`) were drawn by `mdllclock/plots.py` from the waveforms of
-the development loop runs on 79a9397, and the tuning curves at tt_27C
+`lock_ff_m40C.png`) were drawn by `mdllclock/plots.py` (`make lock-plots`)
+from the waveforms of the clean-clone sign-off run on ffcc579, and the
+tuning curves at tt_27C
 (`doc/plots/tuning_tt_27C.png`) from the tuning table of the CI run on
 36ef052, all schematic. The phase noise by source
 (`doc/plots/phase_noise_tt_27C.png`) is the jitter estimate's, drawn by
