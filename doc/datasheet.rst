@@ -106,15 +106,13 @@ Measured figures
 ----------------
 
 All figures are from the schematic (``circuits/`` with the kit's junction
-areas and estimated wire loads). The line, driver and standby figures come
-from the blocks bench in the ``signoff run signoff/mdll.toml`` that
-``.ci/run`` made on a clean clone of commit 36ef052 (empty HOME). The loop
-and injection figures come from development runs of the loop and injection
-benches (``signoff sim``) on commit 79a9397, whose circuits are those of
-36ef052. The clean-clone run on 17dca9d gave every line, loop and
-injection figure of the table again to the printed digit. None comes from an extracted layout. The model figures after
-that table come from the z-domain model that the blocks bench fits from
-its own block runs at each corner.
+areas and estimated wire loads). The loop, injection and sampler figures
+come from the ``signoff run signoff/mdll.toml`` that ``.ci/run`` made on a
+clean clone of commit ffcc579 (empty HOME). The line and driver figures
+come from the clean-clone run on 36ef052, and the ring, line bias and driver
+have not changed since. None comes from an extracted layout. The model
+figures after that table come from the z-domain model that the blocks bench
+fits from its own block runs at each corner, in the run on ffcc579.
 
 .. list-table::
    :header-rows: 1
@@ -161,63 +159,89 @@ its own block runs at each corner.
      - 14.8
    * - injection residual r (ring and divider open loop, free period within 0.5 ps of 312.5 ps)
      - -0.3 to 0.3 (project row)
-     - not measured
-     - -0.44
-     - -0.72
+     - not measured, start failed
+     - -0.45
+     - not measured, start failed
    * - free-running period in the injection bench (ps), VCTRL
      - within 0.5 of 312.5
-     - 312.31, 1.511 V
-     - 312.32, 1.511 V
-     - 312.40, 1.674 V
+     -
+     - 312.37, 1.514 V
+     -
    * - CLKOUT swing per side in the injection bench (mV)
      - near 300
-     - 275
+     -
      - 284
-     - 283
+     -
+   * - DIV_N's fall and SEL's rise after CLKOUT's N-th falling edge (ps)
+     -
+     - +23.9, +35.5
+     - +31.6, +46.8
+     - +18.4, +27.4
+   * - EARLY's flip as the logic reads it, up and down the sweep, SWAP = 0 / SWAP = 1 (ps)
+     - -5 to 5 (project row)
+     - -4.1, -7.3 / -4.1, -7.3
+     - -10.2, -11.4 / -17.2, -18.6
+     - -1.8, -5.0 / +1.5, +1.1
+   * - INWIN high over the up leg, SWAP = 0 / SWAP = 1 (ps)
+     - each edge 10 to 40 from the flip (project rows)
+     - -21.9 to +14.1 / -26.0 to +7.6
+     - -32.2 to +17.6 / -48.4 to +4.4
+     - -12.9 to +11.9 / -12.9 to +10.1
    * - TRIM code from the loop bench's static-offset sweep
      -
+     - 13
      - 14
-     - 16
-     - 18
+     - 17
    * - static offset of detector and pump at TRIM 32 (ps, nominal 0.6 pF and 400 uA)
      -
+     - 12.3
+     - 10.0
      - 11.5
-     - 8.9
-     - 10.6
    * - period error of the first reference period (ps)
      - at least 20
-     - 73.7
-     - 84.9
-     - 20.4
+     - 82.9
+     - 77.1
+     - 18.9
    * - reference periods to lock
      - at most 40
-     - 16
-     - 18
-     - not locked
+     - 11
+     - 15
+     - 9
    * - period error in lock, mean of the last 10 periods before the step (ps)
      - at most 4 (extracted)
-     - 0.14
-     - 0.08
-     - not measured (static +11.4)
+     - 0.15
+     - 0.78
+     - 2.87
    * - reference spur from that period error (dBc)
      - at most -35
-     - -66.8
-     - -72.4
-     - not measured
+     - -66.1
+     - -52.1
+     - -40.7
    * - power of both supplies in lock (mW)
      - at most 80 at tt_27C
-     - 64.8
-     - 58.3
-     - not measured
+     - 66.4
+     - 59.7
+     - 75.9
    * - periods to settle within 5 ps after a 20 ps reference phase step
      -
      - 2
      - 2
-     - not locked
+     - 4
+
+The sampler figures come from the blocks bench's sampler sweep: the ring,
+the real divider and the detector, open loop with VCTRL held, the reference's
+phase stepped across the window once a period with ``cal_on`` high (model
+notes, Sampler sweep). The error is the ring's own rising CLKOUT edge less
+CLKIN's at the detector's inputs. The two SWAP flips lie close together, so
+the samplers' own offset is small, but both lie early of zero error at
+tt_27C and ss_125C, and the SWAP mean cannot take out what is common to
+them. In the run on ffcc579 the inject bench's free-running deck stopped at
+its start at tt_27C and ff_m40C. Such a start now runs again from 25 ps
+steps.
 
 Model figures, from the model that the blocks bench fits at each corner
-(development runs ``signoff sim signoff/mdll.toml blocks`` on 7970368, and
-the loop bench under ``make agreement`` on 50ddb30 for the agreement):
+(the run on ffcc579, and the loop bench under ``make agreement`` on 50ddb30
+for the agreement):
 
 .. list-table::
    :header-rows: 1
@@ -229,37 +253,34 @@ the loop bench under ``make agreement`` on 50ddb30 for the agreement):
      - ff_m40C
    * - integrated jitter, 10 kHz to 200 MHz at 3.2 GHz, noiseless reference (ps)
      - at most 6 (stretch 4.5)
-     - 4.81
-     - 2.63
-     - 4.28
+     - 3.88
+     - 2.64
+     - 4.33
    * - closed-loop bandwidth at VCTRL 0.8 V / 1.8 V in the band of the search (MHz)
      - 6 to 15
-     - 6.56 / 5.02
-     - 6.85 / 5.76
-     - 5.78 / 5.28
+     - 7.02 / 5.36
+     - 6.55 / 5.51
+     - 6.54 / 5.97
    * - relock after 10 us of standby (reference periods)
      - at most 20
-     - 28
-     - 33
-     - 16
+     - 27
+     - 35
+     - 15
    * - cold lock, RTL driving the model, N = 8 / N = 6 (us)
      - at most 3
+     - not measured, period error stays over 5 ps
+     - not measured, period error stays over 5 ps
      - 2.17 / 2.17
-     - not measured, trim search fails
-     - not measured, trim search fails
    * - agreement after a 20 ps reference phase step (%)
      - at most 20
      - not measured, no r
      - 27.85
      - not run
 
-The ring of light gates settles without alternation at every corner. At
-ff_m40C the loop holds a static period error of +11.4 ps: a copy of the loop
-deck with the detector's nodes saved showed the detector locked with its
-CLKIN copy 6.5 ps late on its CLKOUT copy, because the loop bench's trim
-sweep measures the detector's offset at VCTRL near 1.3 V while band 5 locks
-at 1.72 V there. The injection bench's fit gives no r at tt_27C, because one
-kick moved the ring's lead by only 1.3 ps, under the 2 ps that the fit needs.
+At tt_27C and ss_125C the logic's cold lock ends in lock (band 13 and TRIM
+31, band 26 and TRIM 46 at N = 8), but the model's period error never comes
+within 5 ps in 340 periods, because the trim aims the lock point at the
+samplers' flips above.
 
 The trim sweep and the release deck clock the detector with CLKOUT shaped as
 the ring of light gates gives it (8, 16 and 5 mV high and 283, 300 and 288 mV
@@ -268,7 +289,10 @@ from development runs of the injection bench). The sweep measures the skew
 of the dummy MUX's two outputs in the same run and takes it off the offset.
 
 Block figures from the block testbenches (schematic, development runs of
-the committed testbenches, not part of CI):
+the committed testbenches, not part of CI). The pdc testbench's figures are
+of the detector before the sampler arm latch, which adds a 0.25 mA latch
+and a 0.1 mA follower and drops a 50 uA SEL follower, and its window sweep
+drives DIV_N from a stand-in (open item ``pdc_testbench``).
 
 .. list-table::
    :header-rows: 1
@@ -278,11 +302,6 @@ the committed testbenches, not part of CI):
      - ss_125C
      - ff_m40C
      - Testbench
-   * - EARLY's flip point, INWIN's edges (ps)
-     - -3; -23, +23
-     - +1; -27, +35
-     - -3; -19, +15
-     - ``pdc_tb.sp -D window``
    * - detector current in lock / calibrating / standby (mA, budget 5.9 in lock)
      - 5.87 / 6.40 / 5.03
      - 5.79 / 6.30 / 4.95
@@ -521,6 +540,14 @@ drawn by ``mdllclock/plots.py`` (``make lock-plots`` and the tuning plot of
 e7ff462, whose loop and line figures equal the CI run's. The dashed line
 marks the reference phase step.
 
+The divider check (``python3 -m mdllclock.divider CORNER``, development
+runs on 1c9d90a's circuits) passes at every corner. Its chain counts from
+1.0 to 8.0 GHz at tt_27C and ff_m40C and to 7.5 GHz at ss_125C. At 3.2 GHz
+its window, taken on the testbench's own clock, opens 125.7, 116.3 and
+135.1 ps before CLKIN rises at tt_27C, ss_125C and ff_m40C, DIV_N stays
+low for one output period, and the divider draws 6.50, 6.42 and 6.63 mA
+from VCC, iref not included.
+
 Run times
 ---------
 
@@ -586,6 +613,17 @@ side by side.
      -
      -
 
+The clean-clone run on ffcc579, with the sampler sweeps in the blocks
+bench, took 68.5 minutes of wall time (4034 s in the specification's
+benches) and ended SIGNOFF FAIL on lock_start at ff_m40C and on a test
+fault whose release deck stopped at its start. Its ngspice CPU, with every
+bench corner beside it: the sampler sweeps 990 and 1018 s at tt_27C, 931
+and 936 s at ss_125C and 1265 and 1273 s at ff_m40C, the detector run 715,
+668 and 805 s, the residual's injected run 327, 337 and 358 s, and the
+loop bench 2343, 2244 and 3172 s (2103, 2014 and 2906 s of wall time).
+The offset bench's samples ran out of their 3 times 12 minutes there, and
+the third run of sample 1 took 95 s alone.
+
 The same run on 17dca9d, before the blocks bench went side by side, took
 3268 s of wall time, and the CPU of every run came out 1.4 to 1.6 times
 these figures, because development runs shared the machine with it (blocks 2171, 2076
@@ -599,8 +637,8 @@ work. The jitter estimate outside the sign-off run (``make jitter``) took 412,
 f3fe809, beside other work).
 
 Each bench's ``minutes`` in ``signoff/mdll.toml`` is at least twice its
-longest corner seen so far (blocks 90, release 5, inject 45, loop 120,
-startup 8, offset 12 a sample, logic 5). The loop bench at ff_m40C took
+longest corner seen so far (blocks 120, release 5, inject 45, loop 120,
+startup 8, offset 30 a sample, logic 5). The loop bench at ff_m40C took
 1332 s of wall time, within the 25 minutes a corner asked for, but 2133 s
 in the run on 17dca9d (open item ``loop_time``).
 
@@ -620,8 +658,8 @@ Not measured yet
 The drawn ring core and the logic's flow script are not built. The
 blocks bench fits the model at every corner and prints bandwidth, relock,
 cold lock and jitter from it (model notes), but bandwidth and relock are
-missed and the cold lock is not measured at ss_125C and ff_m40C, where the
-logic's trim search fails. The agreement row has a figure at ss_125C
+missed, and the cold lock is not measured at tt_27C and ss_125C, where the
+model's period error stays over 5 ps after the trim. The agreement row has a figure at ss_125C
 alone, 27.85 % against 20 % (The z-domain loop model, The agreement
 figure), and the trimmed offset with mismatch has none. Each stands in
 ``signoff/pending``. The supply current of each block in lock is not

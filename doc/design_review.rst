@@ -311,14 +311,12 @@ datasheet names.
        does not fit under the cold floor at 2.375 V, and two capacitors on
        the clock side stand in for the data side's extra sampler inputs, a
        match sized at tt_27C.
-     - The pdc testbench's window sweep (-40 to +40 ps in 2 ps steps):
-       EARLY flips 16 to 28 ps inside INWIN at every corner. With the
-       mismatch of the offset bench EARLY misreads: about 3.7 ps of
-       hysteresis, and with SWAP = 1 a gate left half set, so no sample
-       gives a trimmed offset (open item ``trim_mismatch``). The model's
-       fit reads EARLY's offset at +2.5, +7.5 and -26 ps at tt_27C,
-       ss_125C and ff_m40C, and the logic's trim search rails at the last
-       two (open item ``cold_lock``).
+     - The blocks bench's sampler sweep with the real divider (rows
+       sampler_flip, inwin_inner and inwin_outer): EARLY flips 8.5 to
+       31 ps inside INWIN at every corner, and its two SWAP flips lie 0 to
+       7 ps apart, but 4 to 19 ps early of zero error at tt_27C and
+       ss_125C (clean-clone run on ffcc579). The offset bench gave no
+       sample in that run (open item ``trim_mismatch``).
    * - TR-6
      - Band 0 ran above 2.3 GHz at ff_m40C, so N = 6 could not calibrate
        there, and band 31 had little margin at ss_125C.
@@ -588,3 +586,23 @@ from the run that the datasheet names.
        the loop locked and which rows the sign-off command found met and
        open, and exits by the lock.
      - ``tests/test_summary.py``; the README's command.
+
+Findings on the whole IP
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - IP-1
+     - DIV_N fell while CLKOUT was high, so the sampler gates set from the
+       previous pulse and EARLY stayed fixed.
+     - serious
+     - DIV_N retimed on CLKOUT's falling edge, and a window-set latch arms
+       the gates.
+     - Blocks rows sampler_flip, inwin_inner, inwin_outer.

@@ -931,3 +931,14 @@ Benches and simulation
   taken while the detector's own MISSED was set, and it broke the fit of
   EARLY's offset (development run of the detector on h-model work before
   3d43435). EARLY is now read only where MISSED is low.
+- In the clean-clone sign-off run on ffcc579 the release deck with the
+  test fault ``dn2_shift_sink`` stopped at its 1 ns pseudo-transient start
+  at ss_125C, so the fault gave no figure instead of a failing row. From
+  250 ps steps the same deck ran and gave 163 mV. The inject bench's
+  free-running deck at tt_27C and ff_m40C stopped on a Newton failure
+  just after its start in the same run, and ran from 25 ps steps. A start
+  that fails in these decks now runs again once from the smaller step.
+- In the same run no offset sample ended within three times its
+  12 minutes, because the blocks bench's sampler sweeps and every other
+  bench corner shared the 8 cores with the ten samples. The third run of
+  sample 1 took 95 s alone. The bench now has 30 minutes a sample.
