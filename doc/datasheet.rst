@@ -546,7 +546,11 @@ runs on 1c9d90a's circuits) passes at every corner. Its chain counts from
 its window, taken on the testbench's own clock, opens 125.7, 116.3 and
 135.1 ps before CLKIN rises at tt_27C, ss_125C and ff_m40C, DIV_N stays
 low for one output period, and the divider draws 6.50, 6.42 and 6.63 mA
-from VCC, iref not included.
+from VCC, iref not included. The testbench's clock has no dummy MUX
+behind it. In the detector the window opens when its CLKOUT copy falls,
+which came 30 to 40 ps after DIV_N at tt_27C (development run of the
+injected deck with the detector's nodes saved), so there the window is
+set by the copies, not by DIV_N. The other corners were not looked at.
 
 Run times
 ---------
