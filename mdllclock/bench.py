@@ -2,7 +2,8 @@
 
     python3 -m mdllclock.bench blocks    line sweep over every band, driver into its load
     python3 -m mdllclock.bench release   step of VCTRL when boost_on falls in lock
-    python3 -m mdllclock.bench loop      band search, trim sweep, the closed loop on transistors and the model beside it
+    python3 -m mdllclock.bench loop      band search, trim sweep, sampler sweep, the closed loop on transistors at the
+                                         sweep's code and at the trim search's, and the model beside it
     python3 -m mdllclock.bench inject    the ring open loop, injected by the divider: its residual r
 """
 
@@ -11,6 +12,7 @@ import math
 import os
 import sys
 import time
+from collections import namedtuple
 from concurrent.futures import ThreadPoolExecutor, wait
 
 import numpy as np
@@ -39,6 +41,13 @@ STEP_SIZE = 20e-12
 LOOP_CYCLES = 72
 STEP = FIRST_EDGE + (4 + STEP_CYCLE) * T_REF - 0.625e-9
 LOOP_STEP = "5p"
+# A short loop holds SHORT_HELD periods after boost_on falls and has no phase step, so its last ten
+# periods lie as far from the close as those that the full loop judges before its step. At the full
+# loop's code it is taken from the full loop's periods up to SHORT_STOP, which are the same run.
+SHORT_HELD = 22
+SHORT_CYCLES = BOOST_CYCLES + SHORT_HELD + 1
+SHORT_STOP = CLOSE + SHORT_CYCLES * T_REF
+SECOND_STEP = 16
 LINE_PARTS = 3
 BACKGROUND_NICE = 10
 
@@ -234,6 +243,69 @@ def search_band(frequency_at_mid, target=F_TARGET):
     return band
 
 
+# TRIM SEARCH ON EARLY
+
+TRIM_HIGHEST = 63
+SEARCH_START = 0b10000
+TRIM_ROWS = ("period_error_ps", "spur_dbc", "trim_period_error_ps")
+TrimSearch = namedtuple("TrimSearch", "code first second rail")
+
+
+def lead_line(leads):
+    """The loop's lock lead at any TRIM code from the leads measured at two or more codes ({code: lead}),
+    straight between neighbouring codes and on along the end segments beyond them."""
+    if len(leads) < 2:
+        raise ValueError(f"the lock lead is known at {len(leads)} TRIM codes, fewer than two")
+    for code, lead in leads.items():
+        if int(code) != code or not 0 <= code <= TRIM_HIGHEST:
+            raise ValueError(f"{code} is no TRIM code")
+        if not math.isfinite(lead):
+            raise ValueError(f"the lock lead at TRIM {code} is not finite")
+    codes = sorted(leads)
+    if len({leads[code] for code in codes}) == 1:
+        raise ValueError("the lock lead is the same at every code, so TRIM does not move it")
+
+    def lead_at(code):
+        index = min(max(int(np.searchsorted(codes, code)) - 1, 0), len(codes) - 2)
+        low, high = codes[index], codes[index + 1]
+        return leads[low] + (leads[high] - leads[low]) * (code - low) / (high - low)
+
+    return lead_at
+
+
+def search_pass(fast_at):
+    """One pass of binary_search.sv: fast_at(trim) is EARLY's majority at an even TRIM code. Returns the
+    5-bit result and whether the last step asked for a code beyond a rail."""
+    code = SEARCH_START
+    for bit in reversed(range(5)):
+        fast = fast_at(2 * code)
+        result = code & ~(1 << bit) if fast else code
+        if bit:
+            result |= 1 << (bit - 1)
+        code = result
+    return code, (code == 0 and fast) or (code == 31 and not fast)
+
+
+def trim_search(leads, flips):
+    """The TRIM code that trim_search.sv ends on, from the lock lead at measured codes and EARLY's flip as
+    the logic reads it at each SWAP ({0: flip, 1: flip}), all in seconds of port lead.
+
+    EARLY reads fast where the lock lead lies below the flip. Each pass stands for the odd code 2a + 1
+    between two even codes and the mean of two passes is a + b + 1, but a pass that rails ends the search
+    on its railed code.
+    """
+    lead_at = lead_line(leads)
+    if sorted(flips) != [0, 1] or not all(math.isfinite(flip) for flip in flips.values()):
+        raise ValueError("the trim search needs a finite flip at SWAP = 0 and 1")
+    first, rail = search_pass(lambda trim: lead_at(trim) < flips[0])
+    if rail:
+        return TrimSearch(2 * first, first, None, True)
+    second, rail = search_pass(lambda trim: lead_at(trim) < flips[1])
+    if rail:
+        return TrimSearch(2 * second, first, second, True)
+    return TrimSearch(first + second + 1, first, second, False)
+
+
 def local_gain(below, above, step):
     """N·|dT/dV| in s/V from the ring's frequencies at VCTRL - step and VCTRL + step."""
     if not all(math.isfinite(value) and value > 0 for value in (below, above, step)):
@@ -398,31 +470,57 @@ def drifts(corner, codes, band=LOCKED_BAND, name="trim", careful=False):
 
 # CLOSED LOOP
 
-def loop_run(corner, band, trim):
+def loop_run(corner, band, trim, name="loop", cycles=LOOP_CYCLES, step=True):
+    """The closed loop from preset codes, with the reference's phase step at STEP or, without ``step``, none."""
     release_boost = CLOSE + BOOST_CYCLES * T_REF
-    stop = CLOSE + LOOP_CYCLES * T_REF
+    stop = CLOSE + cycles * T_REF
     params = ({f"band{bit}": level for bit, level in enumerate(bits(band, 5))}
               | {f"trim{bit}": level for bit, level in enumerate(bits(trim, 6))}
               | {"thold": f"{HOLD_RELEASE:.4e}", "tclose": f"{CLOSE:.4e}", "tboost": f"{release_boost:.4e}",
-                 "tstep": f"{STEP:.4e}", "tstep_size": f"{STEP_SIZE:.4e}"})
+                 "tstep": f"{STEP if step else stop + T_REF:.4e}", "tstep_size": f"{STEP_SIZE if step else 0:.4e}"})
     control = ["set wr_singlescale", "set wr_vecnames",
-               "save v(out_p) v(out_n) v(clkin_p) v(clkin_n) v(xdut.vctrl) v(xdut.xring.xbias.vfine) "
-               "v(xdut.xpump.trim_gate) i(vvcc) i(vvdd)",
+               "save v(out_p) v(out_n) v(clkin_p) v(clkin_n) v(xdut.clkout_p) v(xdut.clkout_n) v(xdut.vctrl) "
+               "v(xdut.xring.xbias.vfine) v(xdut.xpump.trim_gate) i(vvcc) i(vvdd)",
                "run",
                "let out = v(out_p) - v(out_n)",
                "let clkin = v(clkin_p) - v(clkin_n)",
+               "let clkout = v(xdut.clkout_p) - v(xdut.clkout_n)",
                "let vctrl = v(xdut.vctrl)",
                "let vfine = v(xdut.xring.xbias.vfine)",
                "let trim_gate = v(xdut.xpump.trim_gate)",
                "let ivcc = i(vvcc)",
                "let ivdd = i(vvdd)",
-               "wrdata loop.txt out clkin vctrl vfine trim_gate ivcc ivdd"]
-    text = deck(f"* loop: closed loop at {corner.name}", corner, ["benches/supplies.cir", "benches/loop.cir"], params, control,
+               f"wrdata {name}.txt out clkin clkout vctrl vfine trim_gate ivcc ivdd"]
+    text = deck(f"* {name}: closed loop at TRIM {trim} at {corner.name}", corner,
+                ["benches/supplies.cir", "benches/loop.cir"], params, control,
                 hierarchy=("circuits/ring.sp", "circuits/mdll.sp"), pseudo_transient=SETTLE, careful=True,
                 transient=f"2p {stop:.4e} 0 {LOOP_STEP}")
-    run("loop", text, corner.folder)
-    return waves.read(corner.folder / "loop.txt", ["time", "out", "clkin", "vctrl", "vfine", "trim_gate", "ivcc",
-                                                   "ivdd"], until=stop)
+    (corner.folder / f"{name}.txt").unlink(missing_ok=True)
+    run(name, text, corner.folder)
+    return waves.read(corner.folder / f"{name}.txt", ["time", "out", "clkin", "clkout", "vctrl", "vfine", "trim_gate",
+                                                      "ivcc", "ivdd"], until=stop)
+
+
+def loop_errors(data):
+    """The period error of each reference period after the loop closes, as (reference time, error)."""
+    reference = measure.crossings(data["time"], data["clkin"], "rise")
+    output = measure.crossings(data["time"], data["out"], "fall")
+    return measure.period_errors(output, reference[reference > CLOSE], N, T_REF / N / 3)
+
+
+def lock_leads(data, end):
+    """The ring's lead at the detector's inputs on each rising CLKIN edge at the IP's pins, from the fall of
+    boost_on to ``end``."""
+    return measure.port_leads(data["time"], data["clkout"], data["clkin"], CLOSE + BOOST_CYCLES * T_REF, end,
+                              T_REF / N)
+
+
+def lock_lead(data, end, code):
+    """The mean of lock_leads, printed with its spread."""
+    leads = lock_leads(data, end)
+    print(f"lock lead at TRIM {code}: {np.mean(leads) * 1e12:+.2f} ps, from {leads.min() * 1e12:+.2f} to "
+          f"{leads.max() * 1e12:+.2f} ps over {len(leads)} reference edges", flush=True)
+    return float(np.mean(leads))
 
 
 def loop(corner):
@@ -431,25 +529,31 @@ def loop(corner):
     started = time.monotonic()
     band = band_search(corner)
     report("band", band)
-    trim, offset = trim_sweep(corner, band)
-    report("trim", trim)
-    report("untrimmed_offset_ps", offset * 1e12)
 
-    # CLOSED LOOP AND THE MODEL'S BLOCK RUNS
+    # STATIC-OFFSET SWEEP AND CLOSED LOOPS BESIDE THE SAMPLER SWEEP
     # The model's own block runs add about 1000 to 1900 s of CPU a corner, which would push the sign-off
     # run past an hour, so they run under make agreement alone, which records its figures.
     agreement = os.environ.get("MDLL_AGREEMENT") == "1"
-    if agreement:
-        data, params = side_by_side(lambda: loop_run(corner, band, trim), lambda: model_params(corner, band))
-    else:
-        data, params = loop_run(corner, band, trim), None
+
+    def loops():
+        trim, offset = trim_sweep(corner, band)
+        report("trim", trim)
+        report("untrimmed_offset_ps", offset * 1e12)
+        second = second_code(trim)
+        print(f"short closed loop at TRIM {second}, {second - trim:+d} codes from the static-offset sweep's code",
+              flush=True)
+        tasks = [lambda: loop_run(corner, band, trim), lambda: short_loop(corner, band, second)]
+        if agreement:
+            tasks.append(lambda: model_params(corner, band))
+        return trim, second, *side_by_side(*tasks)
+
+    (trim, second, data, short, *params), flips = side_by_side(loops, lambda: early_flips(corner, band))
+    params = params[0] if agreement else None
+
     gate = data["trim_gate"][data["time"] > CLOSE]
     print(f"trim_gate from the loop's close to its end: {gate.min():.4f} to {gate.max():.4f} V", flush=True)
 
-    reference = measure.crossings(data["time"], data["clkin"], "rise")
-    reference = reference[reference > CLOSE]
-    output = measure.crossings(data["time"], data["out"], "fall")
-    times, errors = measure.period_errors(output, reference, N, T_REF / N / 3)
+    times, errors = loop_errors(data)
     for index, error in enumerate(errors):
         print(f"reference period {index}: period error {error * 1e12:+.2f} ps"
               + (" (after the phase step)" if times[index] > STEP else ""), flush=True)
@@ -458,12 +562,13 @@ def loop(corner):
     figure("start_error_ps", lambda: measure.start_error(errors) * 1e12)
     cycles = figure("lock_cycles", lambda: locked(held))
     if cycles is None:
-        print("period_error_ps, spur_dbc and power_mw not measured: they are figures in lock", flush=True)
+        print("peak_period_error_ps and power_mw not measured: they are figures in lock", flush=True)
     else:
-        figure("period_error_ps", lambda: measure.locked_period_error(held) * 1e12)
+        print(f"period error at the static-offset sweep's code {trim}: "
+              f"{measure.locked_period_error(held) * 1e12:.3f} ps (information, no row)", flush=True)
         figure("peak_period_error_ps", lambda: measure.peak_error(held[int(cycles):]) * 1e12)
-        figure("spur_dbc", lambda: measure.spur_dbc(F_TARGET, measure.locked_period_error(held)))
-        start, end = measure.last_periods(reference[reference < STEP])
+        reference = measure.crossings(data["time"], data["clkin"], "rise")
+        start, end = measure.last_periods(reference[(reference > CLOSE) & (reference < STEP)])
         figure("power_mw", lambda: 1e3 * measure.supply_power(
             data["time"], {"vcc": data["ivcc"], "vdd": data["ivdd"]}, {"vcc": corner.vcc, "vdd": corner.vdd}, start,
             end))
@@ -473,12 +578,128 @@ def loop(corner):
               "sign-off run", flush=True)
     else:
         figure("agreement_pct", lambda: loop_agreement(params, band, trim, data, times, errors, STEP))
+
+    # TRIM SEARCH ON EARLY
+    leads = {}
+    for code, run_data, end in ((trim, data, STEP), (second, short, SHORT_STOP)):
+        if run_data is None:
+            continue
+        try:
+            leads[code] = lock_lead(run_data, end, code)
+        except ValueError as failure:
+            print(f"lock lead at TRIM {code} not measured: {failure}", flush=True)
+    searched_loop(corner, band, flips, leads, {code: run_data for code, run_data in ((trim, data), (second, short))
+                                               if run_data is not None})
     print(f"loop bench: {child_cpu():.0f} s CPU in ngspice, {time.monotonic() - started:.0f} s wall", flush=True)
 
 
-def locked(errors):
+# SHORT LOOPS AND THE SAMPLER SWEEP FOR THE TRIM SEARCH
+
+def second_code(code):
+    """The second TRIM code of the lock lead, SECOND_STEP above the sweep's code or below it near the top."""
+    if int(code) != code or not 0 <= code <= TRIM_HIGHEST:
+        raise ValueError(f"{code} is no TRIM code")
+    return int(code) - SECOND_STEP if code > 40 else int(code) + SECOND_STEP
+
+
+def short_loop(corner, band, code):
+    """A short closed loop at a TRIM code, or None with the reason printed."""
+    try:
+        return loop_run(corner, band, code, name=f"loop_trim{code}", cycles=SHORT_CYCLES, step=False)
+    except (SimulationError, ValueError, OSError) as failure:
+        print(f"short closed loop at TRIM {code} failed: {failure}", flush=True)
+        return None
+
+
+def short_figures(data, code):
+    """The period errors from the fall of boost_on and the lock lead of a loop's periods up to SHORT_STOP.
+    A loop that holds outside the 5 ps lock window still gives its period error, which its row then judges."""
+    keep = data["time"] <= SHORT_STOP
+    window = {name: values[keep] for name, values in data.items()}
+    times, errors = loop_errors(window)
+    held = errors[times > CLOSE + BOOST_CYCLES * T_REF]
+    print(f"closed loop at TRIM {code}, period errors from the fall of boost_on: "
+          + " ".join(f"{error * 1e12:+.2f}" for error in held) + " ps", flush=True)
+    lead = lock_lead(window, SHORT_STOP, code)
+    if len(held) < SHORT_HELD - 1:
+        raise ValueError(f"only {len(held)} periods follow the fall of boost_on, fewer than {SHORT_HELD - 1}")
+    if measure.lock_cycles(held, hold=0) is None:
+        print(f"closed loop at TRIM {code}: the period error ends outside the 5 ps lock window", flush=True)
+    return held, lead
+
+
+def early_flips(corner, band):
+    """EARLY's flip as the logic reads it at SWAP = 0 and 1 at the loop's band, from the sampler sweep at the
+    injection VCTRL that the band's line gives, or None with the reason printed."""
+    from . import inject
+    from .agreement import line_points
+    from .blockruns import injection_vctrl, lock_voltage
+
+    try:
+        line, gain = line_points(band)
+        results = line_sweep(corner, line + gain, "flip_line")
+        vlock, slope = lock_voltage({point: frequency for point, (frequency, _) in results.items()}, band)
+        vctrl = injection_vctrl(corner, band, vlock, slope, name="flip_free")
+        sweeps = side_by_side(*(lambda swap=swap: inject.sampler_sweep(corner, band, vctrl, swap,
+                                                                       f"flip_sampler{swap}") for swap in (0, 1)))
+        flips = inject.logic_flips(dict(zip((0, 1), sweeps)))
+    except (SimulationError, ValueError, OSError) as failure:
+        print(f"sampler sweep at band {band} gave no flips: {failure}", flush=True)
+        return None
+    for swap, (up, down, _, _) in zip((0, 1), sweeps):
+        print(f"sampler sweep at band {band}, VCTRL {vctrl:.4f} V, SWAP = {swap}: EARLY flips at {up * 1e12:+.1f} ps "
+              f"going up and {down * 1e12:+.1f} ps going down, {flips[swap] * 1e12:+.2f} ps between them "
+              "(information, no row)", flush=True)
+    return flips
+
+
+def searched_loop(corner, band, flips, leads, runs):
+    """The trim search's code from the flips and the lock leads, and the closed loop's period error at it."""
+    if flips is None or len(leads) < 2:
+        reason = ("the sampler sweep gave no flips" if flips is None
+                  else "the lock lead is known at fewer than two codes")
+        for name in ("trim_search", *TRIM_ROWS):
+            print(f"{name} not measured: {reason}", flush=True)
+        return
+    code = figure("trim_search", lambda: show_search(trim_search(leads, flips), leads))
+    if code is None:
+        for name in TRIM_ROWS:
+            print(f"{name} not measured: the trim search gave no code", flush=True)
+        return
+
+    try:
+        data = runs[code] if code in runs else loop_run(corner, band, code, name=f"loop_trim{code}",
+                                                       cycles=SHORT_CYCLES, step=False)
+        errors, lead = short_figures(data, code)
+        again = show_search(trim_search(leads | {code: lead}, flips), leads | {code: lead})
+    except (SimulationError, ValueError, OSError) as failure:
+        for name in TRIM_ROWS:
+            print(f"{name} not measured at TRIM {code}: {failure}", flush=True)
+        return
+    if abs(again - code) > 1:
+        for name in TRIM_ROWS:
+            print(f"{name} not measured: with the lock lead at TRIM {code} the trim search ends on {again}, more than "
+                  f"one code from {code}", flush=True)
+        return
+    figure("period_error_ps", lambda: measure.locked_period_error(errors) * 1e12)
+    figure("spur_dbc", lambda: measure.spur_dbc(F_TARGET, measure.locked_period_error(errors)))
+    figure("trim_period_error_ps", lambda: measure.locked_period_error(errors) * 1e12)
+
+
+def show_search(found, leads):
+    codes = ", ".join(f"{code} ({lead * 1e12:+.2f} ps)" for code, lead in sorted(leads.items()))
+    passes = [result for result in (found.first, found.second) if result is not None]
+    ends = [f"SWAP = {swap} ends at {2 * result + 1}" for swap, result in enumerate(passes)]
+    if found.rail:
+        ends[-1] = f"SWAP = {len(passes) - 1} rails at {found.code}"
+    print(f"trim search on the lock leads at TRIM {codes}: {', '.join(ends)}, so it applies TRIM {found.code}",
+          flush=True)
+    return found.code
+
+
+def locked(errors, hold=20):
     """The period from which the loop holds lock: every error within 5 ps, and no growing alternation."""
-    cycles = measure.lock_cycles(errors)
+    cycles = measure.lock_cycles(errors, hold=hold)
     if cycles is None:
         raise ValueError("the period error is outside 5 ps at the end of the held periods, so the loop never locked")
     if measure.alternation_grows(errors[cycles:]):

@@ -562,13 +562,13 @@ def corrected_vctrl(vstart, period, slope, target=T_REF / N, limit=RESIDUAL_STEP
     return vstart + step
 
 
-def injection_vctrl(corner, band, vstart, slope):
+def injection_vctrl(corner, band, vstart, slope, name="free0"):
     """VCTRL of the injected runs at this corner, from VCTRL vstart that the line sweep gives for the output
     period, so that no band search is run. The inject deck carries other loads than the line deck, so one
     free-running run at vstart and a Newton step along the line's slope (dT/dV) set it."""
     from . import inject
 
-    period = inject.free_period(corner, band, round(vstart, 4), "free0")
+    period = inject.free_period(corner, band, round(vstart, 4), name)
     vctrl = round(corrected_vctrl(vstart, period, slope), 4)
     print(f"injection: band {band} runs free at {period * 1e12:.3f} ps at {vstart:.4f} V, so the injected runs "
           f"take {vctrl:.4f} V", flush=True)

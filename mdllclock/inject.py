@@ -272,9 +272,9 @@ def sampler_figures(results):
     return measure.largest_magnitude(flips), min(spans), max(spans)
 
 
-def sampler_sweep(corner, band, vctrl, swap):
+def sampler_sweep(corner, band, vctrl, swap, name=None):
     """One SWAP's sweep: (up flip, down flip, INWIN's low and high ends), each in seconds."""
-    data = sampler_run(corner, band, vctrl, swap, f"sampler{swap}")
+    data = sampler_run(corner, band, vctrl, swap, name or f"sampler{swap}")
     legs = sweep_legs()
     try:
         divn, sel = divider_timing(data, legs)
@@ -298,6 +298,20 @@ def sampler_sweep(corner, band, vctrl, swap):
     print(f"sampler sweep, SWAP = {swap}: EARLY flips at {up * 1e12:+.1f} ps going up and {down * 1e12:+.1f} ps "
           f"going down, INWIN is high from {low * 1e12:+.1f} to {high * 1e12:+.1f} ps", flush=True)
     return up, down, low, high
+
+
+def logic_flips(results):
+    """EARLY's flip as the logic reads it at SWAP = 0 and 1, each the mean of the sweep's up and down flips,
+    from the sweeps' results by SWAP."""
+    if sorted(results) != [0, 1]:
+        raise ValueError("the flips need the sweeps at SWAP = 0 and 1")
+    flips = {}
+    for swap, result in sorted(results.items()):
+        if result is None or len(result) != 4 or not all(math.isfinite(value) for value in result):
+            raise ValueError(f"the sweep at SWAP = {swap} gave no finite reading")
+        up, down, _, _ = result
+        flips[swap] = (up + down) / 2
+    return flips
 
 
 def samplers(corner, band, vctrl):

@@ -356,6 +356,18 @@ def ring_leads(out_rises, ref_rises, period):
     return leads
 
 
+def port_leads(time, clkout, clkin, t0, t1, period, least=4):
+    """Lead of CLKOUT's rising edge on each of CLKIN's rising edges from t0 to t1, out less in, as
+    ring_leads takes it. Both clocks are differential, crossing zero at their edges."""
+    if not (math.isfinite(t0) and math.isfinite(t1) and t0 < t1):
+        raise ValueError("the window must satisfy t0 < t1")
+    reference = crossings(time, clkin, "rise")
+    reference = reference[(reference >= t0) & (reference <= t1)]
+    if len(reference) < least:
+        raise ValueError(f"{len(reference)} rising CLKIN edges from {t0:.4g} to {t1:.4g} s, fewer than {least}")
+    return ring_leads(crossings(time, clkout, "rise"), reference, period)
+
+
 def dummy_skew(time, clkin_copy, clkout_copy, ref_rises, window):
     """Mean time of the dummy MUX's CLKOUT path less its CLKIN path, at the CLKIN path's first rising
     crossing after each reference edge, against the CLKOUT path's nearest rising crossing.
