@@ -70,14 +70,30 @@ Xmr mr_t iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3  ; 0.3 mA
 Xrr1 vcc ckw_p vss rppd w=0.5u l=2.2u b=0  ; 1.27k
 Xrr2 vcc ckw_n vss rppd w=0.5u l=2.2u b=0
 
+* CLKOUT FOR THE WINDOW
+* The window takes its CLKOUT from a buffer on the dummy MUX output, not from the compared copy. On
+* cko_p its OR pair would load the copy only while CLKOUT closes the window, so the copy's delay would
+* follow the phase and move EARLY's flip early with either SWAP. A second buffer on the CLKIN copy's
+* MUX output keeps the loads of both paths equal.
+Xqo1 cwo_n mo_p mot vss npn13G2 Nx=1
+Xqo2 cwo_p mo_n mot vss npn13G2 Nx=1
+Xmo mot iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3  ; 0.3 mA, as the CLKIN copy
+Xro1 vcc cwo_p vss rppd w=0.5u l=2.2u b=0  ; 1.27k
+Xro2 vcc cwo_n vss rppd w=0.5u l=2.2u b=0
+Xqo3 cwi_n mi_p mit vss npn13G2 Nx=1  ; balance only
+Xqo4 cwi_p mi_n mit vss npn13G2 Nx=1
+Xmi2 mit iref vss vss sg13_hv_nmos w=6u l=0.45u ng=1 m=3
+Xro3 vcc cwi_p vss rppd w=0.5u l=2.2u b=0
+Xro4 vcc cwi_n vss rppd w=0.5u l=2.2u b=0
+
 * WINDOW
 * Normal group: open while CLKIN, CLKOUT and DIV_N are all low.
 * After a missed injection CLKIN is already high, so the window is SEL high and CLKOUT low instead.
 Xqw1 win_p ckw_p wn vss npn13G2 Nx=1
-Xqw2 win_p cko_p wn vss npn13G2 Nx=1
+Xqw2 win_p cwo_p wn vss npn13G2 Nx=1
 Xqw3 win_p divn_p wn vss npn13G2 Nx=1
 Xqw4 win_n vbb wn vss npn13G2 Nx=1
-Xqw5 win_p cko_p wm vss npn13G2 Nx=1
+Xqw5 win_p cwo_p wm vss npn13G2 Nx=1
 Xqw6 win_p sel_n wm vss npn13G2 Nx=1
 Xqw7 win_n vbb wm vss npn13G2 Nx=1
 Xqw8 wn missn2 wt vss npn13G2 Nx=1
@@ -184,11 +200,14 @@ Xrk2 vcc gk_n vss rppd w=0.5u l=2.7u b=0
 * arm: group A is set by CLKOUT, group B by CLKIN, and SWAP picks the group that each gate runs.
 * The latch keeps the edge until well after both edges, so the sampler clock is never a short pulse.
 * MISSED sets group B as soon as it is armed, so after a missed injection the CLKIN side leads and
-* the next decision reads slow with either SWAP.
+* the next decision reads slow with either SWAP. Group A carries a copy of the MISSED device with its
+* base at the CML low level, because the MISSED device's leak at 125 C sets group B about 1.5 ps
+* sooner otherwise.
 Xqs1 ds_n cko_p s1a vss npn13G2 Nx=1
 Xqs2 ds_n ds_p s1a vss npn13G2 Nx=1
 Xqs3 ds_p vbb s1a vss npn13G2 Nx=1
 Xqs4 s1a gk2 s1at vss npn13G2 Nx=1
+Xqs5 ds_n vlow s1a vss npn13G2 Nx=1  ; matches Xqs13's leak
 Xqs6 ds_c vbb2 s1at vss npn13G2 Nx=1
 Xms1a s1at iref ssw0 vss sg13_hv_nmos w=15u l=0.45u ng=1 m=1  ; 0.25 mA, 0.37 V on 1.5k
 Xqs7 ds_n ckr_p s1b vss npn13G2 Nx=1
@@ -205,6 +224,7 @@ Xqc1 cs_n cko_p s2a vss npn13G2 Nx=1
 Xqc2 cs_n cs_p s2a vss npn13G2 Nx=1
 Xqc3 cs_p vbb s2a vss npn13G2 Nx=1
 Xqc4 s2a gk2 s2at vss npn13G2 Nx=1
+Xqc5 cs_n vlow s2a vss npn13G2 Nx=1  ; matches Xqc13's leak
 Xqc6 cs_c vbb2 s2at vss npn13G2 Nx=1
 Xms2a s2at iref ssw1 vss sg13_hv_nmos w=15u l=0.45u ng=1 m=1
 Xqc7 cs_n ckr_p s2b vss npn13G2 Nx=1

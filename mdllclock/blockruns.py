@@ -741,12 +741,21 @@ def cold_lock(folder, sets):
 SAMPLER_ROWS = ("early_flip_ps", "inwin_inner_ps", "inwin_outer_ps")
 
 
-def sampler_scalars(results):
+def sampler_scalars(results, zeros):
     """The model's sampler figures in ps from the sweep's results by SWAP, (up flip, down flip, INWIN's low
-    and high ends) in seconds: o_s is the mean of the two flips, with its sign as the model takes it."""
+    and high ends) in seconds, and the lead of zero injected period error in each sweep (zeros by SWAP).
+
+    The model's error is the period error, so every lead counts from the mean of the two zero leads. o_s
+    is the mean of the two flips, with its sign as the model takes it."""
     if sorted(results) != [0, 1] or any(result is None for result in results.values()):
         raise ValueError("the sampler sweep gave no reading at SWAP = 0 and 1")
-    (up0, down0, low0, high0), (up1, down1, low1, high1) = results[0], results[1]
+    if sorted(zeros) != [0, 1] or not all(math.isfinite(zero) for zero in zeros.values()):
+        raise ValueError("the sampler sweep gave no lead of zero period error at SWAP = 0 and 1")
+    zero = (zeros[0] + zeros[1]) / 2
+    (up0, down0, low0, high0), (up1, down1, low1, high1) = (
+        tuple(value - zero for value in results[swap]) for swap in (0, 1))
+    print(f"model samplers: leads count from {zero * 1e12:+.2f} ps, where the injected period error is zero",
+          flush=True)
     return {"sampler_offset_ps": -(up0 + down0) / 2 / PS, "sampler_offset_swap_ps": (up1 + down1) / 2 / PS,
             "inwin_low_ps": low0 / PS, "inwin_high_ps": high0 / PS,
             "inwin_low_swap_ps": low1 / PS, "inwin_high_swap_ps": high1 / PS}
@@ -784,7 +793,8 @@ def model_runs(corner, line, band):
     sweep = None
     if vinject is not None:
         sweeps = ThreadPoolExecutor(max_workers=1)
-        sweep = sweeps.submit(inject.samplers, corner, band, vinject)
+        zeros = {}
+        sweep = sweeps.submit(inject.samplers, corner, band, vinject, zeros)
         sweeps.shutdown(wait=False)
     else:
         not_measured(SAMPLER_ROWS, "no VCTRL for the injected runs")
@@ -851,7 +861,7 @@ def model_runs(corner, line, band):
         print(f"injection residual r is {r:+.3f} at band {band}, by the inject bench's measurement", flush=True)
 
     # SAMPLERS
-    fitted = attempt("samplers", lambda: sampler_scalars(sweep.result())) if sweep else None
+    fitted = attempt("samplers", lambda: sampler_scalars(sweep.result(), zeros)) if sweep else None
     if fitted is not None:
         scalars.update(fitted)
         print("model samplers: o_s {sampler_offset_ps:+.2f} ps with SWAP = 0 and {sampler_offset_swap_ps:+.2f} ps "

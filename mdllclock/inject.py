@@ -262,6 +262,13 @@ def divider_timing(data, legs):
     return delays
 
 
+def zero_lead(data, legs):
+    """The lead of zero injected period error over the sweep's up leg."""
+    reference = reference_edges(data, SWEEP_STOP_EDGE)
+    rises = measure.crossings(data["time"], data["clkout"], "rise")
+    return measure.zero_error_lead(rises, reference[legs[0]], T_OUT, N)
+
+
 def sampler_figures(results):
     """Per SWAP (a dict of (up flip, down flip, INWIN's low and high ends)), the largest EARLY flip and the
     nearer and farther INWIN end from the up leg's flip."""
@@ -272,10 +279,16 @@ def sampler_figures(results):
     return measure.largest_magnitude(flips), min(spans), max(spans)
 
 
-def sampler_sweep(corner, band, vctrl, swap, name=None):
-    """One SWAP's sweep: (up flip, down flip, INWIN's low and high ends), each in seconds."""
+def sampler_sweep(corner, band, vctrl, swap, name=None, zeros=None):
+    """One SWAP's sweep: (up flip, down flip, INWIN's low and high ends), each in seconds. With zeros (a dict),
+    the lead at which the injected period error is zero goes into zeros[swap]."""
     data = sampler_run(corner, band, vctrl, swap, name or f"sampler{swap}")
     legs = sweep_legs()
+    if zeros is not None:
+        zero = zero_lead(data, legs)
+        zeros[swap] = zero
+        print(f"sampler sweep, SWAP = {swap}: the injected period error is zero at a lead of {zero * 1e12:+.2f} ps",
+              flush=True)
     try:
         divn, sel = divider_timing(data, legs)
         print(f"sampler sweep, SWAP = {swap}: DIV_N falls {divn * 1e12:+.1f} ps and SEL rises {sel * 1e12:+.1f} ps "
@@ -314,12 +327,12 @@ def logic_flips(results):
     return flips
 
 
-def samplers(corner, band, vctrl):
+def samplers(corner, band, vctrl, zeros=None):
     """Both SWAP sweeps side by side, with the sampler figures from them printed. Returns the sweeps'
     results by SWAP, None for one that gave no reading."""
     def one(swap):
         try:
-            return sampler_sweep(corner, band, vctrl, swap)
+            return sampler_sweep(corner, band, vctrl, swap, zeros=zeros)
         except (ValueError, SimulationError) as failure:
             print(f"sampler sweep, SWAP = {swap}: {failure}", flush=True)
             return None

@@ -368,6 +368,28 @@ def port_leads(time, clkout, clkin, t0, t1, period, least=4):
     return ring_leads(crossings(time, clkout, "rise"), reference, period)
 
 
+def zero_error_lead(out_rises, ref_rises, period, n, span=20e-12, least=4):
+    """The lead at which the injection leaves the ring's period unchanged, from a straight line through
+    (lead, period error) over leads within span. The ring's own edge on each reference edge has the lead,
+    and the period after it, which the injection sets, less the mean of the n - 1 before it is the error,
+    as period_errors takes it."""
+    out_rises = _edges(out_rises, "output edges")
+    leads = ring_leads(out_rises, ref_rises, period)
+    own = np.searchsorted(out_rises, np.asarray(ref_rises) + leads - period / 4)
+    if np.any(own < n - 1) or np.any(own + 1 >= len(out_rises)):
+        raise ValueError(f"an injected period lacks the {n - 1} output periods before it or its own end")
+    free = (out_rises[own] - out_rises[own - n + 1]) / (n - 1)
+    errors = out_rises[own + 1] - out_rises[own] - free
+    near = np.abs(leads) <= span
+    if np.count_nonzero(near) < least or np.ptp(leads[near]) <= 0:
+        raise ValueError(f"{np.count_nonzero(near)} injected edges within {span * 1e12:g} ps of zero lead, "
+                         f"fewer than {least} at distinct leads")
+    slope, offset = np.polyfit(leads[near], errors[near], 1)
+    if not (math.isfinite(slope) and abs(slope) >= 0.01):
+        raise ValueError(f"the injected period does not change with the lead (slope {slope:.3g})")
+    return float(-offset / slope)
+
+
 def dummy_skew(time, clkin_copy, clkout_copy, ref_rises, window):
     """Mean time of the dummy MUX's CLKOUT path less its CLKIN path, at the CLKIN path's first rising
     crossing after each reference edge, against the CLKOUT path's nearest rising crossing.

@@ -279,21 +279,33 @@ def test_the_pole_capacitor_joins_c2_and_the_filter_shortens_the_pole():
 
 def test_sampler_scalars_take_the_mean_flip_with_the_model_sign_at_each_swap():
     results = {0: (-4 * PS, -2 * PS, -25 * PS, 20 * PS), 1: (1 * PS, 5 * PS, -17 * PS, 26 * PS)}
-    scalars = blockruns.sampler_scalars(results)
+    scalars = blockruns.sampler_scalars(results, {0: 0.0, 1: 0.0})
     # EARLY flips at -o_s with SWAP = 0 and, as the logic reads it, at +o_s with SWAP = 1.
     assert scalars["sampler_offset_ps"] == pytest.approx(3.0)
     assert scalars["sampler_offset_swap_ps"] == pytest.approx(3.0)
     assert (scalars["inwin_low_ps"], scalars["inwin_high_ps"]) == (pytest.approx(-25.0), pytest.approx(20.0))
     assert (scalars["inwin_low_swap_ps"], scalars["inwin_high_swap_ps"]) == (pytest.approx(-17.0), pytest.approx(26.0))
-    swapped = blockruns.sampler_scalars({0: results[1], 1: results[0]})
+    swapped = blockruns.sampler_scalars({0: results[1], 1: results[0]}, {0: 0.0, 1: 0.0})
     assert swapped["sampler_offset_ps"] == pytest.approx(-3.0) and swapped["sampler_offset_swap_ps"] == pytest.approx(-3.0)
+
+
+def test_sampler_scalars_count_from_the_lead_of_zero_period_error():
+    results = {0: (-4 * PS, -2 * PS, -25 * PS, 20 * PS), 1: (1 * PS, 5 * PS, -17 * PS, 26 * PS)}
+    scalars = blockruns.sampler_scalars(results, {0: -2 * PS, 1: -3 * PS})
+    assert scalars["sampler_offset_ps"] == pytest.approx(0.5)
+    assert scalars["sampler_offset_swap_ps"] == pytest.approx(5.5)
+    assert (scalars["inwin_low_ps"], scalars["inwin_high_swap_ps"]) == (pytest.approx(-22.5), pytest.approx(28.5))
+    with pytest.raises(ValueError, match="zero period error"):
+        blockruns.sampler_scalars(results, {0: -2 * PS})
+    with pytest.raises(ValueError, match="zero period error"):
+        blockruns.sampler_scalars(results, {0: -2 * PS, 1: math.nan})
 
 
 def test_sampler_scalars_need_both_sweeps():
     with pytest.raises(ValueError, match="no reading"):
-        blockruns.sampler_scalars({0: (0.0, 0.0, -PS, PS), 1: None})
+        blockruns.sampler_scalars({0: (0.0, 0.0, -PS, PS), 1: None}, {0: 0.0, 1: 0.0})
     with pytest.raises(ValueError, match="no reading"):
-        blockruns.sampler_scalars({0: (0.0, 0.0, -PS, PS)})
+        blockruns.sampler_scalars({0: (0.0, 0.0, -PS, PS)}, {0: 0.0, 1: 0.0})
 
 
 # WAKE
@@ -452,7 +464,11 @@ def stub_runs(monkeypatch, residual):
     step = np.where(time >= 30e-9, 1.0, 0.0)
     monkeypatch.setattr(blockruns, "pd_transfer", lambda *args: pd)
     monkeypatch.setattr(blockruns, "injection_vctrl", lambda *args: 1.5)
-    monkeypatch.setattr(inject, "samplers", lambda *args: SWEEPS)
+    def samplers(corner, band, vctrl, zeros):
+        zeros.update({0: -1 * PS, 1: -1 * PS})
+        return SWEEPS
+
+    monkeypatch.setattr(inject, "samplers", samplers)
     monkeypatch.setattr(blockruns, "pump_dc", lambda *args: (
         currents, {"vmid": 1.3, "vfast": 1.75, "standby": -1e-12}, {"time": time, "ivctrl": step}))
     monkeypatch.setattr(blockruns, "filter_step", lambda *args: (0.45e-12, 0.1e-12, 500.0))

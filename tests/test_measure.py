@@ -470,3 +470,44 @@ def test_dummy_skew_fails_outside_the_window():
     time, clkin_copy, clkout_copy, ref = _dummy_waves(60e-12, 40e-12)
     with pytest.raises(ValueError):
         measure.dummy_skew(time, clkin_copy, clkout_copy, ref, 5e-12)
+
+
+# LEAD OF ZERO PERIOD ERROR
+
+def injected_ring(zero, gain=-0.9, n=8, period=312.5e-12, leads=np.arange(-30, 31, 3) * 1e-12):
+    """Output rises of a ring whose period after its own edge on each reference edge runs
+    gain * (lead - zero) longer than its free period, the reference edges placed at the given leads."""
+    rises, references, time = [0.0], [], 0.0
+    for lead in leads:
+        for _ in range(n - 1):
+            time += period
+            rises.append(time)
+        references.append(time - lead)
+        time += period + gain * (lead - zero)
+        rises.append(time)
+    for _ in range(n):
+        time += period
+        rises.append(time)
+    return np.array(rises), np.array(references)
+
+
+def test_zero_error_lead_of_a_known_ring():
+    for zero in (-2.5e-12, 3e-12):
+        rises, references = injected_ring(zero)
+        assert measure.zero_error_lead(rises, references, 312.5e-12, 8) == pytest.approx(zero, abs=0.05e-12)
+
+
+def test_zero_error_lead_takes_the_period_after_the_own_edge():
+    rises, references = injected_ring(4e-12, gain=0.9)
+    assert measure.zero_error_lead(rises, references, 312.5e-12, 8) == pytest.approx(4e-12, abs=0.05e-12)
+
+
+def test_zero_error_lead_refuses_too_few_or_flat_points():
+    rises, references = injected_ring(0.0, leads=np.array([-50e-12, 40e-12, 45e-12]))
+    with pytest.raises(ValueError, match="fewer than 4"):
+        measure.zero_error_lead(rises, references, 312.5e-12, 8)
+    rises, references = injected_ring(0.0, gain=0.0)
+    with pytest.raises(ValueError, match="does not change"):
+        measure.zero_error_lead(rises, references, 312.5e-12, 8)
+    with pytest.raises(ValueError):
+        measure.zero_error_lead(rises[:5], references, 312.5e-12, 8)
