@@ -108,11 +108,13 @@ Measured figures
 All figures are from the schematic (``circuits/`` with the kit's junction
 areas and estimated wire loads). The loop, injection and sampler figures
 come from the ``signoff run signoff/mdll.toml`` that ``.ci/run`` made on a
-clean clone of commit ffcc579 (empty HOME). The line and driver figures
+clean clone of commit 6f84d88 (empty HOME), except the injection bench's
+rows (free-running period, swing, r at ss_125C), which are from the run on
+ffcc579 because that bench had not ended when these notes were written. The line and driver figures
 come from the clean-clone run on 36ef052, and the ring, line bias and driver
 have not changed since. None comes from an extracted layout. The model
 figures after that table come from the z-domain model that the blocks bench
-fits from its own block runs at each corner, in the run on ffcc579.
+fits from its own block runs at each corner, in the run on 6f84d88.
 
 .. list-table::
    :header-rows: 1
@@ -174,73 +176,96 @@ fits from its own block runs at each corner, in the run on ffcc579.
      -
    * - DIV_N's fall and SEL's rise after CLKOUT's N-th falling edge (ps)
      -
-     - +23.9, +35.5
-     - +31.6, +46.8
+     - +23.8, +35.4
+     - +31.4, +46.7
      - +18.4, +27.4
    * - EARLY's flip as the logic reads it, up and down the sweep, SWAP = 0 / SWAP = 1 (ps)
      - -5 to 5 (project row)
-     - -4.1, -7.3 / -4.1, -7.3
-     - -10.2, -11.4 / -17.2, -18.6
-     - -1.8, -5.0 / +1.5, +1.1
+     - +1.6, -0.8 / +1.6, -0.8
+     - -0.0, -4.6 / -6.3, -9.3
+     - +3.2, +1.1 / +5.0, +3.7
+   * - lead at which the injected period error is zero, SWAP = 0 / SWAP = 1 (ps)
+     -
+     - -0.10
+     - -2.10 / -2.09
+     - +2.50 (mean)
    * - INWIN high over the up leg, SWAP = 0 / SWAP = 1 (ps)
      - each edge 10 to 40 from the flip (project rows)
-     - -21.9 to +14.1 / -26.0 to +7.6
-     - -32.2 to +17.6 / -48.4 to +4.4
-     - -12.9 to +11.9 / -12.9 to +10.1
+     - -12.0 to +19.3 / -18.3 to +14.0
+     - -24.2 to +27.3 / -37.3 to +14.4
+     - -7.1 to +15.9 / -7.1 to +13.6
    * - TRIM code from the loop bench's static-offset sweep
      -
-     - 13
      - 14
-     - 17
+     - 16
+     - 18
    * - static offset of detector and pump at TRIM 32 (ps, nominal 0.6 pF and 400 uA)
      -
-     - 12.3
-     - 10.0
-     - 11.5
+     - 11.4
+     - 8.6
+     - 10.9
    * - period error of the first reference period (ps)
      - at least 20
-     - 82.9
-     - 77.1
-     - 18.9
+     - 86.1
+     - 81.2
+     - 22.9
    * - reference periods to lock
      - at most 40
-     - 11
-     - 15
      - 9
-   * - period error in lock, mean of the last 10 periods before the step (ps)
+     - 13
+     - 8
+   * - period error in lock at the static-offset sweep's code, mean of the last 10 periods before the step (ps)
+     -
+     - 2.56
+     - 3.79
+     - 1.21
+   * - TRIM code that the logic's trim search ends on
+     -
+     - 17
+     - 25
+     - 19
+   * - period error in lock at that code, mean of the last 10 of 23 periods after boost_on falls (ps)
      - at most 4 (extracted)
-     - 0.15
-     - 0.78
-     - 2.87
+     - 1.27
+     - 1.42
+     - 0.89
    * - reference spur from that period error (dBc)
      - at most -35
-     - -66.1
-     - -52.1
-     - -40.7
+     - -47.9
+     - -46.8
+     - -50.9
    * - power of both supplies in lock (mW)
      - at most 80 at tt_27C
-     - 66.4
-     - 59.7
-     - 75.9
+     - 68.1
+     - 61.1
+     - 77.8
    * - periods to settle within 5 ps after a 20 ps reference phase step
      -
-     - 2
-     - 2
-     - 4
+     - 6
+     - 7
+     - 6
+
+The loop bench finds the trim search's code from its own sampler sweep at
+the band, EARLY's flip at each SWAP taken as the mean of the up and down
+flips, and from the loop's lock lead at the static-offset sweep's code and
+at a code 16 away (+1.15 and -4.50 ps at TRIM 14 and 30 at tt_27C, -0.72
+and -7.83 ps at TRIM 16 and 32 at ss_125C, +3.42 and -1.22 ps at TRIM 18
+and 34 at ff_m40C). It replays the RTL's search on them and runs a short
+closed loop at the code it ends on. There the lock lead is +0.11, -4.87 and
++3.16 ps, and the search replayed with that third lead ends on the same
+code.
 
 The sampler figures come from the blocks bench's sampler sweep: the ring,
 the real divider and the detector, open loop with VCTRL held, the reference's
 phase stepped across the window once a period with ``cal_on`` high (model
 notes, Sampler sweep). The error is the ring's own rising CLKOUT edge less
-CLKIN's at the detector's inputs. The two SWAP flips lie close together, so
-the samplers' own offset is small, but both lie early of zero error at
-tt_27C and ss_125C, and the SWAP mean cannot take out what is common to
-them. In the run on ffcc579 the inject bench's free-running deck stopped at
-its start at tt_27C and ff_m40C. Such a start now runs again from 25 ps
-steps.
+CLKIN's at the detector's inputs. The SWAP mean of the flips lies +0.5,
+-2.9 and +0.8 ps from the lead of zero period error at tt_27C, ss_125C and
+ff_m40C, and the part that reverses with SWAP (up to 2.7 ps at ss_125C) is
+the samplers' own offset, which the trim search's mean takes out.
 
 Model figures, from the model that the blocks bench fits at each corner
-(the run on ffcc579, and the loop bench under ``make agreement`` on 50ddb30
+(the run on 6f84d88, and the loop bench under ``make agreement`` on 50ddb30
 for the agreement):
 
 .. list-table::
@@ -253,23 +278,23 @@ for the agreement):
      - ff_m40C
    * - integrated jitter, 10 kHz to 200 MHz at 3.2 GHz, noiseless reference (ps)
      - at most 6 (stretch 4.5)
-     - 3.88
-     - 2.64
-     - 4.33
+     - 3.87
+     - not fitted
+     - 4.35
    * - closed-loop bandwidth at VCTRL 0.8 V / 1.8 V in the band of the search (MHz)
      - 6 to 15
-     - 7.02 / 5.36
-     - 6.55 / 5.51
-     - 6.54 / 5.97
+     - 7.15 / 5.46
+     - not fitted
+     - 6.72 / 6.13
    * - relock after 10 us of standby (reference periods)
      - at most 20
-     - 27
-     - 35
-     - 15
+     - 28
+     - not fitted
+     - 17
    * - cold lock, RTL driving the model, N = 8 / N = 6 (us)
      - at most 3
-     - not measured, period error stays over 5 ps
-     - not measured, period error stays over 5 ps
+     - 2.17 / 2.17
+     - not fitted
      - 2.17 / 2.17
    * - agreement after a 20 ps reference phase step (%)
      - at most 20
@@ -277,10 +302,11 @@ for the agreement):
      - 27.85
      - not run
 
-At tt_27C and ss_125C the logic's cold lock ends in lock (band 13 and TRIM
-31, band 26 and TRIM 46 at N = 8), but the model's period error never comes
-within 5 ps in 340 periods, because the trim aims the lock point at the
-samplers' flips above.
+The model's samplers count from the lead at which the injected period error
+is zero, which the same sweeps give. The model is not fitted at ss_125C in
+the run on 6f84d88, because the blocks bench's injected run for r swung by
+about 10 ps from period to period before its kicks and its kick moved the
+lead by only 1.85 ps, so r was not had (open item ``cold_lock``).
 
 The trim sweep and the release deck clock the detector with CLKOUT shaped as
 the ring of light gates gives it (8, 16 and 5 mV high and 283, 300 and 288 mV
@@ -291,8 +317,9 @@ of the dummy MUX's two outputs in the same run and takes it off the offset.
 Block figures from the block testbenches (schematic, development runs of
 the committed testbenches, not part of CI). The pdc testbench's figures are
 of the detector before the sampler arm latch, which adds a 0.25 mA latch
-and a 0.1 mA follower and drops a 50 uA SEL follower, and its window sweep
-drives DIV_N from a stand-in (open item ``pdc_testbench``).
+and a 0.1 mA follower and drops a 50 uA SEL follower, and before the
+window's two 0.3 mA CLKOUT buffers, and its window sweep drives DIV_N from
+a stand-in (open item ``pdc_testbench``).
 
 .. list-table::
    :header-rows: 1
@@ -617,6 +644,15 @@ side by side.
      -
      -
 
+In the clean-clone run on 6f84d88 the loop bench, which now runs its own
+sampler sweep and two short closed loops beside the static-offset sweep and
+the full loop, took 8430, 7326 and 10809 s of ngspice CPU and 4811, 4403 and
+5929 s of wall time at tt_27C, ss_125C and ff_m40C, with every other bench
+corner beside it on the 8 cores (load 15 to 21). Its own sampler sweeps took
+1036 and 1056 s of CPU at ss_125C. No idle-machine figure was taken, so the
+bench's 360 minutes and the blocks bench's 200 minutes stand on these loaded
+figures.
+
 The clean-clone run on ffcc579, with the sampler sweeps in the blocks
 bench, took 68.5 minutes of wall time (4034 s in the specification's
 benches) and ended SIGNOFF FAIL on lock_start at ff_m40C and on a test
@@ -662,8 +698,8 @@ Not measured yet
 The drawn ring core and the logic's flow script are not built. The
 blocks bench fits the model at every corner and prints bandwidth, relock,
 cold lock and jitter from it (model notes), but bandwidth and relock are
-missed, and the cold lock is not measured at tt_27C and ss_125C, where the
-model's period error stays over 5 ps after the trim. The agreement row has a figure at ss_125C
+missed at tt_27C, and at ss_125C the model is not fitted in the run on
+6f84d88, because r was not had there. The agreement row has a figure at ss_125C
 alone, 27.85 % against 20 % (The z-domain loop model, The agreement
 figure), and the trimmed offset with mismatch has none. Each stands in
 ``signoff/pending``. The supply current of each block in lock is not

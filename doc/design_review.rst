@@ -606,3 +606,10 @@ Findings on the whole IP
      - DIV_N retimed on CLKOUT's falling edge, and a window-set latch arms
        the gates.
      - Blocks rows sampler_flip, inwin_inner, inwin_outer.
+   * - IP-2
+     - The trim search aimed the lock at EARLY's flip, 4 to 10 ps early of
+       zero period error.
+     - serious
+     - The window's CLKOUT from its own buffer, and a matched MISSED
+       device in group A.
+     - Loop rows trim_period_error, period_error, spur.

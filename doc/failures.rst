@@ -942,3 +942,21 @@ Benches and simulation
   12 minutes, because the blocks bench's sampler sweeps and every other
   bench corner shared the 8 cores with the ten samples. The third run of
   sample 1 took 95 s alone. The bench now has 30 minutes a sample.
+- The logic's trim search aims the lock at EARLY's flip, and with either
+  SWAP that flip lay 4 to 10 ps early of the lead of zero period error.
+  The loop bench had judged period error at its static-offset sweep's code,
+  so its rows passed, but at the code that the trim search ends on the loop
+  held 6.34 ps at tt_27C (loop bench at TRIM 25, development run on
+  2299fcc's circuits). The window's OR pair loaded the compared CLKOUT
+  copy only while CLKOUT closed the window, so that copy's gate switched
+  later as the phase neared zero (detector development deck on stand-in
+  clocks). At 125 C the MISSED device's leak also set the CLKIN group of
+  the sampler gates about 1.5 ps early. The window now takes CLKOUT from
+  its own buffer on the dummy MUX output, with a matching buffer on the
+  CLKIN side, group A carries a matched MISSED device, and the loop bench
+  judges period error and spur at the code that the trim search ends on.
+- A first try of that repair took the window's CLKOUT from a fixed copy on
+  the ring's own output, as the window does for CLKIN. Its input pair
+  slowed the ring, which ran free at 327.5 ps instead of 319.1 ps in band 13
+  at 1.3 V at tt_27C (inject bench's free-running deck, development runs),
+  so the buffer sits on the dummy MUX output instead.

@@ -211,9 +211,15 @@ The runs are these.
   inputs, and EARLY and INWIN are read just before CLKIN falls, where the
   converter takes them. In order of error, EARLY as the logic reads it
   must change exactly once on each leg and INWIN must be high over one
-  interval of the up leg that holds EARLY's flip. o_s(0) is minus the
-  mean of the two flips at SWAP = 0 and o_s(1) the mean at SWAP = 1, and
-  INWIN's edges come from the up leg. The bench prints the project rows
+  interval of the up leg that holds EARLY's flip. The model's error is
+  the period error, so every lead counts from the lead at which the
+  injection leaves the ring's period unchanged. The up leg gives it from a
+  straight line through each period's error (the period after the ring's
+  own edge less the mean of the seven before it, as the loop bench takes
+  the period error) against the lead, over leads within 20 ps, and the
+  model takes the mean of the two SWAP runs. o_s(0) is minus the mean of
+  the two flips at SWAP = 0 and o_s(1) the mean at SWAP = 1, both from that
+  lead, and INWIN's edges come from the up leg. The bench prints the project rows
   ``early_flip_ps`` (the flip of largest magnitude over both legs and both
   SWAP), ``inwin_inner_ps`` and ``inwin_outer_ps`` (the nearer and the
   farther of INWIN's edges from the up leg's flip, least and largest over

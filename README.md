@@ -39,24 +39,25 @@ the ring's MUX and of D1's first gate on the ring's own tail and load lines,
 so the detector sees the injected edge and the ring's own edge through the
 same paths as the ring.
 
-On transistors the closed loop locks at tt_27C in 11 reference periods to a
-period error of 0.15 ps, at ss_125C in 15 periods to 0.78 ps and at ff_m40C
-in 9 periods to 2.87 ps, and it takes a 20 ps reference phase step in two
-periods at tt_27C and ss_125C and four at ff_m40C. The injection residual r
-is -0.45 at ss_125C against the project row's +-0.3.
+On transistors the closed loop locks at tt_27C in 9 reference periods, at
+ss_125C in 13 and at ff_m40C in 8. At the TRIM code that the logic's trim
+search ends on it holds a period error of 1.27, 1.42 and 0.89 ps. The
+injection residual r is -0.567 at tt_27C (blocks bench) against the project
+row's +-0.3.
 
 The detector's samplers give EARLY and INWIN to the logic once a reference
 period. The divider's DIV_N falls 18 to 32 ps after the N-th falling edge of
-CLKOUT, and the sampler gates arm from a latch that the detector's window
-sets, so they compare the CLKOUT and CLKIN edges of one period. The blocks
-bench sweeps the reference's phase across the window with the real divider
-at each SWAP. EARLY then changes once and INWIN is high over one window
-around its flip at every corner, but the flip lies 4 to 19 ps early of zero
-error at tt_27C and ss_125C with either SWAP, so the trim cannot bring the
-model's lock point within 5 ps there.
+CLKOUT, the sampler gates arm from a latch that the detector's window sets,
+and the window takes CLKOUT from its own buffer, so the compared copies of
+CLKOUT and CLKIN carry equal loads. The blocks bench sweeps the reference's
+phase across the window with the real divider at each SWAP. The SWAP mean of
+EARLY's flips lies within 3 ps of the lead at which the injected period error
+is zero at every corner, and the trim search takes out the samplers' own
+offset, which reverses with SWAP. The flip itself reaches -9.3 ps at
+ss_125C with SWAP = 1.
 
 Every figure below comes from the `signoff run` that `.ci/run` made on a
-clean clone of commit ffcc579, on the schematic at the corners of the
+clean clone of commit 6f84d88, on the schematic at the corners of the
 specification, except the agreement figure, which comes from the loop
 bench under `make agreement` at ss_125C on 50ddb30. Nothing is drawn or
 extracted yet. The bandwidth, relock, cold lock and jitter rows come from
@@ -69,44 +70,52 @@ the z-domain model that the blocks bench fits at each corner (model).
 | band_overlap | at least 15 % | 43.7 | 44.5 | 37.5 | blocks | met |
 | driver_delay (stretch) | at most 40 ps | 18.1 | 22.3 | 14.8 | blocks | met |
 | standby_power (stretch) | at most 1 mW | 6.66 | 5.62 | 7.95 | blocks | missed |
-| sampler_flip (project) | -5 to 5 ps | -7.32 | -18.65 | -4.95 | blocks | missed at tt_27C and ss_125C |
-| inwin_inner (project) | at least 10 ps | 11.71 | 21.61 | 8.55 | blocks | missed at ff_m40C |
-| inwin_outer (project) | at most 40 ps | 21.87 | 31.15 | 14.42 | blocks | met |
-| ring_residual (project) | -0.3 to 0.3 | not measured | -0.45 | not measured | inject | missed |
-| lock_typical | at most 40 cycles | 11 | | | loop | met |
-| lock_corners | at most 40 cycles | 11 | 15 | 9 | loop | met |
-| lock_start | at least 20 ps | 82.9 | 77.1 | 18.86 | loop | missed at ff_m40C |
-| period_error | at most 4 ps | 0.15 | 0.78 | 2.87 | loop | met on the schematic |
-| spur | at most -35 dBc | -66.1 | -52.1 | -40.7 | loop | met |
-| power | at most 80 mW | 66.4 | | | loop | met |
+| sampler_flip (project) | -5 to 5 ps | 1.64 | -9.25 | 5.01 | blocks | missed at ss_125C and ff_m40C |
+| inwin_inner (project) | at least 10 ps | 12.37 | 20.69 | 8.61 | blocks | missed at ff_m40C |
+| inwin_outer (project) | at most 40 ps | 19.91 | 30.98 | 12.63 | blocks | met |
+| ring_residual (project) | -0.3 to 0.3 | not measured | -0.45 | not measured | inject | missed, figures of the run on ffcc579 |
+| lock_typical | at most 40 cycles | 9 | | | loop | met |
+| lock_corners | at most 40 cycles | 9 | 13 | 8 | loop | met |
+| lock_start | at least 20 ps | 86.1 | 81.2 | 22.9 | loop | met |
+| period_error | at most 4 ps | 1.27 | 1.42 | 0.89 | loop | met on the schematic, at the trim search's code |
+| trim_period_error (project) | at most 4 ps | 1.27 | 1.42 | 0.89 | loop | met |
+| spur | at most -35 dBc | -47.9 | -46.8 | -50.9 | loop | met, at the trim search's code |
+| power | at most 80 mW | 68.1 | | | loop | met |
 | logic_bench, logic_cases, logic_reset | see the specification | 0 failures in 17 cases, 0 unknown outputs | | | logic | met |
 | trim_mismatch | at most 2 ps | not measured | | | offset | missed, the samples ran out of time |
-| bandwidth | 6 to 15 MHz at both ends of the fine range | 7.02, 5.36 | 6.55, 5.51 | 6.54, 5.97 | blocks (model) | missed |
-| relock | at most 20 cycles | 27 | 35 | 15 | blocks (model) | missed at tt_27C and ss_125C |
-| cold_lock, cold_lock_2g4 | at most 3 us | not locked within 5 ps | not locked within 5 ps | 2.17, 2.17 | blocks (model) | missed at tt_27C and ss_125C |
-| jitter | at most 6 ps (stretch 4.5) | 3.88 | 2.64 | 4.33 | blocks (model) | met, stretch met |
+| bandwidth | 6 to 15 MHz at both ends of the fine range | 7.15, 5.46 | not fitted | 6.72, 6.13 | blocks (model) | missed at tt_27C, not measured at ss_125C |
+| relock | at most 20 cycles | 28 | not fitted | 17 | blocks (model) | missed at tt_27C, not measured at ss_125C |
+| cold_lock, cold_lock_2g4 | at most 3 us | 2.17, 2.17 | not fitted | 2.17, 2.17 | blocks (model) | met at tt_27C and ff_m40C, not measured at ss_125C |
+| jitter | at most 6 ps (stretch 4.5) | 3.87 | not fitted | 4.35 | blocks (model) | met at tt_27C and ff_m40C, not measured at ss_125C |
 | agreement | at most 20 % | not measured | 27.85 | not run | make agreement (model and schematic) | missed, outside the sign-off run |
 | route_violations, setup and hold slack | see the specification | no figure | | | flow | not built |
 
-In the ring_residual row the inject bench's free-running deck stopped at its
-start at tt_27C and ff_m40C in that run. Such a start now runs again from
-25 ps steps. In the cold lock rows the logic ends in lock, but the model's
-period error stays over 5 ps.
+The model is not fitted at ss_125C in that run, because the blocks bench's
+injected run for r swung by about 10 ps from period to period before its
+kicks, so the kick moved the lead by only 1.85 ps and r was not had. The
+blocks bench gave r = -0.567 at tt_27C and -0.623 at ff_m40C.
 
-The loop bench picks its codes from its own block runs at each corner, closes
-the loop from VCTRL preset to vfast (1.85 V), releases boost after 16
-reference periods, steps the reference's phase by 20 ps after 42 periods and
-runs 72 periods in all, under trap at a 5 ps step. It judges lock over the
-periods before the step and calls a growing period-two alternation not
-locked:
+The loop bench picks its band and a first TRIM code from its own block runs
+at each corner, closes the loop from VCTRL preset to vfast (1.85 V), releases
+boost after 16 reference periods, steps the reference's phase by 20 ps after
+42 periods and runs 72 periods in all, under trap at a 5 ps step. It judges
+lock over the periods before the step and calls a growing period-two
+alternation not locked. Period error and spur are judged at the TRIM code
+that the logic's trim search ends on. The bench finds that code by replaying
+the search of the RTL on EARLY's flips at SWAP = 0 and 1, from its own
+sampler sweep at the band, and on the loop's lock lead at the first code and
+at a code 16 away, and then runs a short closed loop there (39 periods, no
+phase step):
 
 | Loop bench step | tt_27C | ss_125C | ff_m40C |
 |---|---|---|---|
 | band from the binary search at VCTRL 1.3 V | 13 | 26 | 5 |
-| TRIM code from the static-offset sweep | 13 | 14 | 17 |
-| static offset of detector and pump at TRIM 32 (ps) | 12.3 | 10.0 | 11.5 |
-| peak period error over the held periods (ps) | 3.4 | 4.2 | 4.9 |
-| periods to settle within 5 ps after the phase step | 2 | 2 | 4 |
+| TRIM code from the static-offset sweep | 14 | 16 | 18 |
+| period error at that code, information (ps) | 2.56 | 3.79 | 1.21 |
+| TRIM code that the trim search ends on | 17 | 25 | 19 |
+| static offset of detector and pump at TRIM 32 (ps) | 11.4 | 8.6 | 10.9 |
+| peak period error over the held periods (ps) | 4.3 | 4.6 | 4.1 |
+| periods to settle within 5 ps after the phase step | 6 | 7 | 6 |
 
 The jitter estimate from .noise and the ring's impulse sensitivity
 (development runs of `python3 -m mdllclock.jitter run` on 805ea32, the ring
@@ -118,7 +127,8 @@ taken as noiseless.
 
 The lock transients (`doc/plots/lock_tt_27C.png`, `lock_ss_125C.png`,
 `lock_ff_m40C.png`) were drawn by `mdllclock/plots.py` (`make lock-plots`)
-from the waveforms of the clean-clone sign-off run on ffcc579, and the
+from the waveforms of the clean-clone sign-off run on 6f84d88 (the full
+loop at the static-offset sweep's code), and the
 tuning curves at tt_27C
 (`doc/plots/tuning_tt_27C.png`) from the tuning table of the CI run on
 36ef052, all schematic. The phase noise by source
@@ -182,8 +192,9 @@ first on the command line). Some testbenches have their own runner:
 
 CI runs `.ci/run`, which installs what it uses,
 runs `make test`, runs `signoff run` on every configuration in `signoff/` and
-prints the open items. On a clean clone of 6030303 it took 1863 s of wall
-time on the 8-core machine and ended `SIGNOFF OPEN`. The agreement figure's
+prints the open items. On a clean clone of 6f84d88 its loop bench alone
+took up to 5929 s of wall time on the 8-core machine (ff_m40C), so the run
+takes about two hours. The agreement figure's
 own block runs would push it past an hour, so they run under `make
 agreement` alone.
 
