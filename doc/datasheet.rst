@@ -108,9 +108,7 @@ Measured figures
 All figures are from the schematic (``circuits/`` with the kit's junction
 areas and estimated wire loads). The loop, injection and sampler figures
 come from the ``signoff run signoff/mdll.toml`` that ``.ci/run`` made on a
-clean clone of commit 6f84d88 (empty HOME), except the injection bench's
-rows (free-running period, swing, r at ss_125C), which are from the run on
-ffcc579 because that bench had not ended when these notes were written. The line and driver figures
+clean clone of commit 6f84d88 (empty HOME). The line and driver figures
 come from the clean-clone run on 36ef052, and the ring, line bias and driver
 have not changed since. None comes from an extracted layout. The model
 figures after that table come from the z-domain model that the blocks bench
@@ -161,19 +159,19 @@ fits from its own block runs at each corner, in the run on 6f84d88.
      - 14.8
    * - injection residual r (ring and divider open loop, free period within 0.5 ps of 312.5 ps)
      - -0.3 to 0.3 (project row)
-     - not measured, start failed
-     - -0.45
-     - not measured, start failed
+     - -0.56
+     - -0.44
+     - -0.74
    * - free-running period in the injection bench (ps), VCTRL
      - within 0.5 of 312.5
-     -
-     - 312.37, 1.514 V
-     -
+     - 312.40, 1.499 V
+     - 312.35, 1.500 V
+     - 312.36, 1.668 V
    * - CLKOUT swing per side in the injection bench (mV)
      - near 300
-     -
+     - 275
      - 284
-     -
+     - 282
    * - DIV_N's fall and SEL's rise after CLKOUT's N-th falling edge (ps)
      -
      - +23.8, +35.4

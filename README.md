@@ -42,8 +42,8 @@ same paths as the ring.
 On transistors the closed loop locks at tt_27C in 9 reference periods, at
 ss_125C in 13 and at ff_m40C in 8. At the TRIM code that the logic's trim
 search ends on it holds a period error of 1.27, 1.42 and 0.89 ps. The
-injection residual r is -0.567 at tt_27C (blocks bench) against the project
-row's +-0.3.
+injection residual r is -0.56, -0.44 and -0.74 (inject bench) against the
+project row's +-0.3.
 
 The detector's samplers give EARLY and INWIN to the logic once a reference
 period. The divider's DIV_N falls 18 to 32 ps after the N-th falling edge of
@@ -73,7 +73,7 @@ the z-domain model that the blocks bench fits at each corner (model).
 | sampler_flip (project) | -5 to 5 ps | 1.64 | -9.25 | 5.01 | blocks | missed at ss_125C and ff_m40C |
 | inwin_inner (project) | at least 10 ps | 12.37 | 20.69 | 8.61 | blocks | missed at ff_m40C |
 | inwin_outer (project) | at most 40 ps | 19.91 | 30.98 | 12.63 | blocks | met |
-| ring_residual (project) | -0.3 to 0.3 | not measured | -0.45 | not measured | inject | missed, figures of the run on ffcc579 |
+| ring_residual (project) | -0.3 to 0.3 | -0.56 | -0.44 | -0.74 | inject | missed |
 | lock_typical | at most 40 cycles | 9 | | | loop | met |
 | lock_corners | at most 40 cycles | 9 | 13 | 8 | loop | met |
 | lock_start | at least 20 ps | 86.1 | 81.2 | 22.9 | loop | met |
