@@ -646,8 +646,15 @@ In the clean-clone run on 6f84d88 the loop bench, which now runs its own
 sampler sweep and two short closed loops beside the static-offset sweep and
 the full loop, took 8430, 7326 and 10809 s of ngspice CPU and 4811, 4403 and
 5929 s of wall time at tt_27C, ss_125C and ff_m40C, with every other bench
-corner beside it on the 8 cores (load 15 to 21). Its own sampler sweeps took
-1036 and 1056 s of CPU at ss_125C. No idle-machine figure was taken, so the
+corner beside it on the 8 cores (load 15 to 21). Per run, at tt_27C,
+ss_125C and ff_m40C: the full loop 2291, 1958 and 3076 s, the short loop at
+the second code 1338, 1195 and 1916 s, the short loop at the trim search's
+code 1314, 1286 and 1574 s, and its own sampler sweeps about 1238, 1046 and
+1643 s each. In the blocks bench of the same run the sampler sweeps took
+about 1105, 1053 and 1450 s each, the detector run 806, 760 and 959 s and
+the residual's injected run 367, 376 and 421 s. The loop bench's sampler
+sweep repeats the blocks bench's at the same band, because the two benches
+run side by side and share no files. No idle-machine figure was taken, so the
 bench's 360 minutes and the blocks bench's 200 minutes stand on these loaded
 figures.
 

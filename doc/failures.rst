@@ -960,3 +960,10 @@ Benches and simulation
   slowed the ring, which ran free at 327.5 ps instead of 319.1 ps in band 13
   at 1.3 V at tt_27C (inject bench's free-running deck, development runs),
   so the buffer sits on the dummy MUX output instead.
+- In the clean-clone sign-off run on 6f84d88 the blocks bench's injected run
+  for r at ss_125C swung by about 10 ps from period to period before its
+  kicks (leads +13.0, -11.4 and -13.2 ps from reference edge 5), so its kick
+  moved the lead by only 1.85 ps and r was not had. The model was then not
+  fitted at ss_125C, and bandwidth, relock, cold lock and jitter printed no
+  value there. The inject bench's own deck gave r = -0.44 in the same run.
+  Not mended yet (open item ``cold_lock``).

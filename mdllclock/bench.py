@@ -697,9 +697,9 @@ def show_search(found, leads):
     return found.code
 
 
-def locked(errors, hold=20):
+def locked(errors):
     """The period from which the loop holds lock: every error within 5 ps, and no growing alternation."""
-    cycles = measure.lock_cycles(errors, hold=hold)
+    cycles = measure.lock_cycles(errors)
     if cycles is None:
         raise ValueError("the period error is outside 5 ps at the end of the held periods, so the loop never locked")
     if measure.alternation_grows(errors[cycles:]):
@@ -712,7 +712,7 @@ def settled(errors, hold=5):
     """Periods after the phase step until every error stays within 5 ps, with no slipped cycle."""
     if not np.all(np.isfinite(errors)):
         raise ValueError("a reference period after the phase step does not hold N output periods, so a cycle slipped")
-    cycles = measure.lock_cycles(errors, hold=hold)
+    cycles = measure.lock_cycles(errors)
     if cycles is None:
         raise ValueError("the period error is outside 5 ps at the end of the run after the phase step")
     return cycles

@@ -39,7 +39,8 @@ the ring's MUX and of D1's first gate on the ring's own tail and load lines,
 so the detector sees the injected edge and the ring's own edge through the
 same paths as the ring.
 
-On transistors the closed loop locks at tt_27C in 9 reference periods, at
+On transistors (schematic, clean-clone sign-off run on 6f84d88) the closed
+loop locks at tt_27C in 9 reference periods, at
 ss_125C in 13 and at ff_m40C in 8. At the TRIM code that the logic's trim
 search ends on it holds a period error of 1.27, 1.42 and 0.89 ps. The
 injection residual r is -0.56, -0.44 and -0.74 (inject bench) against the
