@@ -966,4 +966,19 @@ Benches and simulation
   moved the lead by only 1.85 ps and r was not had. The model was then not
   fitted at ss_125C, and bandwidth, relock, cold lock and jitter printed no
   value there. The inject bench's own deck gave r = -0.44 in the same run.
-  Not mended yet (open item ``cold_lock``).
+  The blocks bench's injected run now holds the inject bench's six kicks,
+  the first at reference edge 8, and the model takes r from its two 10 ps
+  kicks at edges 11 and 20; the inject bench is gone.
+- The clean-clone ``.ci/run`` on 6f84d88 took about 7450 s in the sign-off
+  run alone, and CI did not finish within its 7200 s. The benches' ngspice
+  CPU came to about 54,000 s on the 8 cores, so the run could not end
+  sooner than about 6,800 s. Three parts of it repeated work or served no
+  row of the run: the loop bench's sampler sweeps read INWIN over the full
+  sweep of 61 reference edges although the trim search needs only EARLY's
+  flips, its full loop ran the phase step and 26 periods after it, which
+  serve only the agreement and the step's settling that the run does not
+  judge, and the inject bench ran its own free-running search and a kicked
+  run beside the blocks bench's own kicked run. The loop bench now sweeps
+  the flips alone over 39 edges, its full loop stops at the step's time
+  outside ``make agreement``, and the blocks bench's kicked run carries
+  the inject bench's figures.

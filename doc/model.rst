@@ -32,7 +32,7 @@ comes after CLKIN, and a positive charge raises VCTRL.
    * - detector error
      - e[k] = r·e[k-1] + N·T[k] - Tref after an injected period, with
        e[k-1] held within ±30 ps in the residual (the span over which the
-       inject bench measures r). After a missed period, or with ``inject``
+       blocks bench's kicked run measures r). After a missed period, or with ``inject``
        low, the ring is not retimed and e[k] = e[k-1] + N·T[k] - Tref.
    * - charge
      - q[k] = Q_pd(e[k]) + (I_trim(TRIM) + I_leak)·Tref, with Q_pd linear
@@ -64,7 +64,7 @@ The model goes beyond these equations in a few places.
   thrown back by r times that wait. The first ring of the review of the
   loop at the corners left 25 ps at 50 ps early and 37 ps at 132 ps early,
   so the hold understates large residuals. A residual table from the
-  inject bench would replace it.
+  kicked run would replace it.
 - From ``missed_limit_s`` on the injection is missed. EARLY reads slow and
   the error carries on whole into the next period. In that period MISSED
   forces EARLY slow again and holds UP on, so the detector's charge is at
@@ -150,7 +150,7 @@ at which the band's line points (sweep and gain points) put the ring at
      - the wake run
    * - ``loop_scalars.txt``
      - r
-     - a free-running and an injected run of the inject bench's decks at
+     - a free-running and a kicked injected run of the injection decks at
        the corner (below)
    * -
      - C1, C2, R1
@@ -199,7 +199,7 @@ The runs are these.
   ring only, so the boost column repeats the charge without boost above
   +40 ps. EARLY is printed in the second pass, as the bench ring's SEL and
   DIV_N give it, but the model takes its samplers from the sampler sweep.
-- **Sampler sweep.** The inject bench's injected deck (ring, divider,
+- **Sampler sweep.** The injected deck (ring, divider,
   detector and their loads, VCTRL held by an ideal source) at the band of
   the search and the VCTRL of the injection residual's runs, with
   ``cal_on`` high, once at each SWAP, the two side by side and beside the
@@ -247,17 +247,20 @@ The runs are these.
   free for 50 ns. Each ring period less the mean period over the last
   10 ns, against the time of its middle since ``line_on`` rose, is the
   wake table.
-- **Injection residual.** The inject bench's free-running and injected
-  decks, from the band of the search and the lock voltage instead of a
-  band search of its own. Its free-running run comes first, because the
-  sampler sweep takes its VCTRL too. Its deck carries other loads than the line deck,
-  so one free-running run at the lock voltage and a Newton step along the
-  line's slope give the VCTRL of the injected run, which no second
-  free-running run checks. The injected run stops at reference edge 10,
-  after kicks of +10 ps at edge 7 and -10 ps at edge 9, and r is the
-  kick's r of larger magnitude, as the inject bench takes it over its own
-  six kicks. r of one kick needs no settled lead before it, so the kicks
-  need not wait for the ringing after the divider's release to die out.
+- **Injection residual.** The free-running and injected decks (ring,
+  divider, detector and their loads, VCTRL held by an ideal source), at
+  the band of the search and the lock voltage. The free-running run comes
+  first, because the sampler sweep takes its VCTRL too. Its deck carries
+  other loads than the line deck, so one free-running run at the lock
+  voltage and a Newton step along the line's slope give the VCTRL of the
+  injected run, which no second free-running run checks. The injected run
+  settles from reference edge 5 to 7 and then takes six kicks three
+  periods apart, +5 ps at edge 8, -10, +20, -20, +10 and -5 ps, to edge
+  26. The bench prints the project row ``ring_residual``, the kick's r of
+  largest magnitude over all six, with the clock's swing, the MUX
+  mismatch and SEL's shift from the settled periods. The model takes r
+  from the two 10 ps kicks, the one of larger magnitude, as its
+  small-signal figure.
 
 Rows from the fitted model
 --------------------------
@@ -425,15 +428,14 @@ and the injection residual 840 to 1229 s, which put the blocks bench at
   besides the missed ones. Each error takes one period, except after a
   long step and where the ring misses.
 - The injection residual takes one free-running run and a Newton step
-  instead of a regula falsi of three or more runs, and an injected run of
-  10 reference periods with two kicks instead of 26 with six.
+  instead of a regula falsi of three or more runs.
 
 The model still gets what it needs from the table: the slope over ±5 ps
 without boost, the missed side at +150 and +1000 ps with MISSED's UP, the
 DN2 dead zone between -40 and -100 ps with boost, and EARLY in 5 to 10 ps
 steps over ±40 ps. r comes from kicks of 10 ps, the size of the loop's
-errors near lock, and the inject bench still takes its own row over 5, 10
-and 20 ps each way.
+errors near lock, and the row ``ring_residual`` takes the same run's kicks
+of 5, 10 and 20 ps each way.
 
 The CPU times below are those that each run printed in the runs of the
 table above, with up to a dozen ngspice runs of other work beside them on
@@ -559,7 +561,7 @@ ff_m40C in this form.
    * - shift of the model's VCTRL
      - none, no model
      - -124.9 mV
-   * - r from the inject bench's runs
+   * - r from the injection decks' runs
      - not measured
      - -0.449
    * - ``agreement_pct``
@@ -567,8 +569,8 @@ ff_m40C in this form.
      - 27.85 (27.9 % of the step, 27.8 % of the model's peak)
 
 At tt_27C the model was not fitted, so ``agreement_pct`` was not measured.
-The inject bench's run inside the model runs found the ring's free-running
-period of 312.485 ps at 1.5058 V, but its kick moved the ring's lead by only
+The injection decks' runs inside the model runs found the ring's free-running
+period of 312.485 ps at 1.5058 V, but the injected run's kick moved the ring's lead by only
 1.16 ps, under the 2 ps that the residual's fit needs, so r was not measured
 (the open item ``ring_residual`` reports the same at tt_27C). Every other
 model run completed.
@@ -612,7 +614,7 @@ is missed. Two parts of the model miss the transistors.
   the step plus the held error, whatever r is. At tt_27C that part alone is
   31 % of the step.
 - The model rings harder after the step. Its r is the largest magnitude
-  over the inject bench's six kicks, -0.449 from the -20 ps kick, while
+  over the injected run's six kicks, -0.449 from the -20 ps kick, while
   the +20 ps kick, of the reference step's sign and size, gave -0.251.
 
 Without the step the model's period error moved from +0.05 to +1.10 ps over

@@ -1,10 +1,10 @@
 """The blocks and loop benches: ngspice runs at the sign-off corner, measured into the specification's figures.
 
-    python3 -m mdllclock.bench blocks    line sweep over every band, driver into its load
+    python3 -m mdllclock.bench blocks    line sweep over every band, driver into its load, the ring injected by
+                                         its divider and kicked (its residual r), the sampler sweep, the model
     python3 -m mdllclock.bench release   step of VCTRL when boost_on falls in lock
     python3 -m mdllclock.bench loop      band search, trim sweep, sampler sweep, the closed loop on transistors at the
                                          sweep's code and at the trim search's, and the model beside it
-    python3 -m mdllclock.bench inject    the ring open loop, injected by the divider: its residual r
 """
 
 import csv
@@ -36,9 +36,13 @@ BOOST_CYCLES = 16
 # The reference's phase steps in the low half period before the STEP_CYCLE-th reference edge after the
 # loop closes. The periods before it show a lock within 20 periods with 20 held periods after it,
 # and the 30 after it the settling.
+# The step and the periods after it serve the model's agreement and the step's settling, so they run
+# under make agreement alone (MDLL_AGREEMENT=1). The sign-off run's full loop ends HELD_CYCLES after the
+# close, just past the step's time, and its rows take only the periods before it.
 STEP_CYCLE = 42
 STEP_SIZE = 20e-12
 LOOP_CYCLES = 72
+HELD_CYCLES = 43
 STEP = FIRST_EDGE + (4 + STEP_CYCLE) * T_REF - 0.625e-9
 LOOP_STEP = "5p"
 # A short loop holds SHORT_HELD periods after boost_on falls and has no phase step, so its last ten
@@ -542,7 +546,9 @@ def loop(corner):
         second = second_code(trim)
         print(f"short closed loop at TRIM {second}, {second - trim:+d} codes from the static-offset sweep's code",
               flush=True)
-        tasks = [lambda: loop_run(corner, band, trim), lambda: short_loop(corner, band, second)]
+        tasks = [lambda: loop_run(corner, band, trim, cycles=LOOP_CYCLES if agreement else HELD_CYCLES,
+                                  step=agreement),
+                 lambda: short_loop(corner, band, second)]
         if agreement:
             tasks.append(lambda: model_params(corner, band))
         return trim, second, *side_by_side(*tasks)
@@ -572,11 +578,11 @@ def loop(corner):
         figure("power_mw", lambda: 1e3 * measure.supply_power(
             data["time"], {"vcc": data["ivcc"], "vdd": data["ivdd"]}, {"vcc": corner.vcc, "vdd": corner.vdd}, start,
             end))
-    figure("step_settle_cycles", lambda: settled(stepped))
     if not agreement:
-        print("agreement_pct not measured: the model's block runs for it run under make agreement, outside the "
-              "sign-off run", flush=True)
+        print("step_settle_cycles and agreement_pct not measured: the phase step and the model's block runs for "
+              "them run under make agreement, outside the sign-off run", flush=True)
     else:
+        figure("step_settle_cycles", lambda: settled(stepped))
         figure("agreement_pct", lambda: loop_agreement(params, band, trim, data, times, errors, STEP))
 
     # TRIM SEARCH ON EARLY
@@ -640,8 +646,8 @@ def early_flips(corner, band):
         results = line_sweep(corner, line + gain, "flip_line")
         vlock, slope = lock_voltage({point: frequency for point, (frequency, _) in results.items()}, band)
         vctrl = injection_vctrl(corner, band, vlock, slope, name="flip_free")
-        sweeps = side_by_side(*(lambda swap=swap: inject.sampler_sweep(corner, band, vctrl, swap,
-                                                                       f"flip_sampler{swap}") for swap in (0, 1)))
+        sweeps = side_by_side(*(lambda swap=swap: inject.sampler_sweep(corner, band, vctrl, swap, f"flip_sampler{swap}",
+                                                                       sweep=inject.FLIPS_SWEEP) for swap in (0, 1)))
         flips = inject.logic_flips(dict(zip((0, 1), sweeps)))
     except (SimulationError, ValueError, OSError) as failure:
         print(f"sampler sweep at band {band} gave no flips: {failure}", flush=True)
@@ -730,8 +736,7 @@ def figure(name, compute):
 
 
 def main(argv):
-    from .inject import inject
-    benches = {"blocks": blocks, "release": release, "loop": loop, "inject": inject}
+    benches = {"blocks": blocks, "release": release, "loop": loop}
     if len(argv) != 2 or argv[1] not in benches:
         print(__doc__, file=sys.stderr)
         return 2

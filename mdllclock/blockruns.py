@@ -543,10 +543,9 @@ def wake_offsets(rises, woken, settled_from):
 
 # INJECTION RESIDUAL
 
-# Two kicks of 10 ps, one each way, two reference periods apart. r of a kick needs no settled lead
-# before it, so the first comes two periods after the first settled edge.
-RESIDUAL_KICKS = ((7, 10e-12), (9, -10e-12))
-RESIDUAL_STOP_EDGE = 10
+# The model takes r from the injected run's two 10 ps kicks, one each way, as its small-signal figure;
+# the row ring_residual takes the largest over all six.
+MODEL_KICK = 10e-12
 RESIDUAL_STEP_LIMIT = 0.2
 
 
@@ -576,14 +575,18 @@ def injection_vctrl(corner, band, vstart, slope, name="free0"):
 
 
 def residual(corner, band, vctrl):
-    """r at this corner by the inject bench's deck."""
+    """r of the model at this corner, from the injected run whose figures the blocks bench prints."""
     from . import inject
 
-    data = inject.injected_run(corner, band, vctrl, RESIDUAL_KICKS, RESIDUAL_STOP_EDGE)
-    reference = inject.reference_edges(data, RESIDUAL_STOP_EDGE)
-    rises = measure.crossings(data["time"], data["clkout"], "rise")
-    falls = measure.crossings(data["time"], data["clkout"], "fall")
-    return inject.ring_residual(reference, rises, falls, RESIDUAL_KICKS)
+    return model_residual(inject.injection(corner, band, vctrl))
+
+
+def model_residual(by_kick):
+    """The model's r from a run's r by kick size in seconds: the larger magnitude of the two 10 ps kicks."""
+    values = [value for size, value in by_kick.items() if math.isclose(abs(size), MODEL_KICK, rel_tol=1e-6)]
+    if len(values) != 2:
+        raise ValueError(f"the model's r needs two kicks of {MODEL_KICK * 1e12:g} ps, and the run has {len(values)}")
+    return measure.largest_magnitude(values)
 
 
 # MODEL
@@ -858,7 +861,7 @@ def model_runs(corner, line, band):
     r = attempt("injection residual r", lambda: residual(corner, band, vinject)) if vinject is not None else None
     if r is not None:
         scalars["r"] = r
-        print(f"injection residual r is {r:+.3f} at band {band}, by the inject bench's measurement", flush=True)
+        print(f"injection residual r is {r:+.3f} at band {band}, from the 10 ps kicks", flush=True)
 
     # SAMPLERS
     fitted = attempt("samplers", lambda: sampler_scalars(sweep.result(), zeros)) if sweep else None

@@ -1,11 +1,11 @@
 import math
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from . import measure, ngspice, waves
-from .bench import (FIRST_EDGE, HOLD_RELEASE, N, T_REF, VCTRL_FAST, VCTRL_MID, VCTRL_SLOW, band_search, bits,
-                    figure, report, side_by_side)
+from .bench import FIRST_EDGE, HOLD_RELEASE, N, T_REF, bits, figure, report, side_by_side
 from .ngspice import SimulationError, deck
 
 T_OUT = T_REF / N
@@ -19,9 +19,6 @@ STEP = "2p"
 # FREE-RUNNING PERIOD
 FREE_START = 2.5e-9
 FREE_STOP = 5.5e-9
-PERIOD_TOLERANCE = 0.5e-12
-SEARCH_TOLERANCE = 0.2e-12
-SEARCH_TRIALS = 8
 
 # KICKS
 # Each kick moves the reference's phase in the middle of the low half period before edge k, counted
@@ -77,37 +74,6 @@ def free_period(corner, band, vctrl, name):
     period = 1 / measure.frequency(data["time"], data["clkout"], FREE_START, 8)
     print(f"{name}: band {band} at {vctrl:.4f} V runs at {period * 1e12:.3f} ps", flush=True)
     return period
-
-
-def find_vctrl(period_at, target, start=VCTRL_MID, low=VCTRL_SLOW, high=VCTRL_FAST, tolerance=SEARCH_TOLERANCE,
-               trials=SEARCH_TRIALS):
-    """VCTRL at which the period meets the target, by regula falsi from ``start`` towards the end of the fine
-    range that brackets the target.
-
-    The ring is faster at higher VCTRL. Returns (vctrl, period) of the closest trial.
-    """
-    first = (start, period_at(start))
-    other = (high, period_at(high)) if first[1] >= target else (low, period_at(low))
-    below, above = sorted([first, other])
-    if not above[1] <= target <= below[1]:
-        raise ValueError(f"{target * 1e12:.2f} ps lies outside the band's fine range "
-                         f"({min(above[1], below[1]) * 1e12:.2f} to {max(above[1], below[1]) * 1e12:.2f} ps "
-                         f"from {below[0]:.2f} to {above[0]:.2f} V)")
-    best = min(below, above, key=lambda trial: abs(trial[1] - target))
-    kept = None
-    for _ in range(trials):
-        if abs(best[1] - target) <= tolerance:
-            break
-        (v0, p0), (v1, p1) = below, above
-        weight0, weight1 = (0.5 if kept == "below" else 1.0), (0.5 if kept == "above" else 1.0)
-        vctrl = v0 + (v1 - v0) * weight0 * (p0 - target) / (weight0 * (p0 - target) - weight1 * (p1 - target))
-        trial = (vctrl, period_at(vctrl))
-        best = min(best, trial, key=lambda candidate: abs(candidate[1] - target))
-        if trial[1] > target:
-            below, kept = trial, "above"
-        else:
-            above, kept = trial, "below"
-    return best
 
 
 # INJECTED RING
@@ -168,23 +134,57 @@ def residuals(leads, reference, schedule=KICKS):
 # alone. The error settles near the jump / (1 - r), so the jumps reach past the window at every
 # corner. The detector's bits are read just before CLKIN falls, where the converter takes them.
 SWEEP_FIRST_EDGE = 7
-SWEEP_LEAD = np.array([-30.0, -60.0, -75.0]) * 1e-12
-SWEEP_UP = np.array([-75, -65, -57, -50, -44, -38, -33, -28, -24, -20, -16, -13, -10, -7.5, -5, -2.5, 0,
-                     2.5, 5, 7.5, 10, 13, 16, 20, 24, 28, 33, 38, 44, 50, 57, 65, 75]) * 1e-12
-SWEEP_TURN = np.array([45.0, 20.0]) * 1e-12
-SWEEP_DOWN = np.arange(10.0, -35.01, -3.0) * 1e-12
-SWEEP_JUMPS = np.concatenate((SWEEP_LEAD, SWEEP_UP, SWEEP_TURN, SWEEP_DOWN))
 SWEEP_READ = 1.2e-9
 SWEEP_MARGIN = 0.1
 SWEEP_STEP = "4p"
-SWEEP_STOP_EDGE = SWEEP_FIRST_EDGE + len(SWEEP_JUMPS)
 
 
-def sweep_legs(first=SWEEP_FIRST_EDGE):
+@dataclass(frozen=True)
+class Sweep:
+    """A sweep's reference phase jumps in ps: a lead-in, the up leg, a turn and the down leg. With inwin,
+    the up leg reaches past INWIN's window, whose edges are then read."""
+    lead: tuple
+    up: tuple
+    turn: tuple
+    down: tuple
+    inwin: bool = True
+
+    @property
+    def jumps(self):
+        return np.concatenate([np.asarray(part, dtype=float) for part in (self.lead, self.up, self.turn, self.down)]) * 1e-12
+
+    @property
+    def stop_edge(self):
+        return SWEEP_FIRST_EDGE + len(self.jumps)
+
+    def legs(self, first=SWEEP_FIRST_EDGE):
+        """The reference edges of the up and down legs."""
+        up = first + len(self.lead) + np.arange(len(self.up))
+        down = up[-1] + 1 + len(self.turn) + np.arange(len(self.down))
+        return up, down
+
+
+# The blocks bench's sweep, from which the model's samplers are fitted: up across INWIN's window at every
+# corner, finer near EARLY's flip, then down across the flip alone.
+FULL_SWEEP = Sweep(lead=(-30.0, -60.0, -75.0),
+                   up=(-75, -65, -57, -50, -44, -38, -33, -28, -24, -20, -16, -13, -10, -7.5, -5, -2.5, 0,
+                       2.5, 5, 7.5, 10, 13, 16, 20, 24, 28, 33, 38, 44, 50, 57, 65, 75),
+                   turn=(45.0, 20.0),
+                   down=tuple(np.arange(10.0, -35.01, -3.0)))
+# The loop bench's sweep for the trim search, which needs EARLY's flips alone. The flips lay between
+# -9.3 and +5.0 ps at the three corners in the clean-clone run on 6f84d88, and a jump gave a lead of 0.63
+# to 0.82 times its size there, so each leg starts and ends 5 ps or more past them, in steps of 2 to
+# 2.5 ps near them. It runs to the 39th reference edge, the full sweep to the 61st.
+FLIPS_SWEEP = Sweep(lead=(-20.0, -30.0),
+                    up=(-30, -22, -16, -11, -7, -4, -2, 0, 2, 4, 7, 11, 16, 22),
+                    turn=(20.0,),
+                    down=(14, 10, 7, 4, 2, 0, -2, -4, -6, -8, -10.5, -13, -16, -20, -25),
+                    inwin=False)
+
+
+def sweep_legs(sweep=FULL_SWEEP):
     """The reference edges of the sweep's up and down legs."""
-    up = first + len(SWEEP_LEAD) + np.arange(len(SWEEP_UP))
-    down = up[-1] + 1 + len(SWEEP_TURN) + np.arange(len(SWEEP_DOWN))
-    return up, down
+    return sweep.legs()
 
 
 def phase_body(path, jumps, first=SWEEP_FIRST_EDGE, ramp=20e-12):
@@ -209,11 +209,11 @@ def phase_body(path, jumps, first=SWEEP_FIRST_EDGE, ramp=20e-12):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def sampler_run(corner, band, vctrl, swap, name):
+def sampler_run(corner, band, vctrl, swap, name, sweep=FULL_SWEEP):
     """The injected ring with the detector calibrating at one SWAP, over the sweep's reference phases."""
-    stop = FIRST_EDGE + (SWEEP_STOP_EDGE + 0.5) * T_REF
+    stop = FIRST_EDGE + (sweep.stop_edge + 0.5) * T_REF
     phase = corner.folder / f"{name}_phase.cir"
-    phase_body(phase, SWEEP_JUMPS)
+    phase_body(phase, sweep.jumps)
     vectors = ["clkout", "clkin", "early", "inwin", "sel", "divn"]
     control = ["set wr_singlescale", "set wr_vecnames",
                "save v(clkout_p) v(clkout_n) v(clkin_p) v(clkin_n) v(early_p) v(early_n) v(inwin_p) v(inwin_n)"
@@ -229,10 +229,11 @@ def sampler_run(corner, band, vctrl, swap, name):
     return waves.read(corner.folder / f"{name}.txt", ["time", *vectors], until=stop)
 
 
-def sampler_readings(data, swap, legs):
+def sampler_readings(data, swap, sweep=FULL_SWEEP):
     """EARLY as the logic takes it (inverted while SWAP = 1) and INWIN in each leg, with the ring's lead on
     CLKIN at the same reference edges: a list of (errors, early, inwin) per leg."""
-    reference = reference_edges(data, SWEEP_STOP_EDGE)
+    reference = reference_edges(data, sweep.stop_edge)
+    legs = sweep.legs()
     rises = measure.crossings(data["time"], data["clkout"], "rise")
     readings = []
     for leg in legs:
@@ -244,10 +245,11 @@ def sampler_readings(data, swap, legs):
     return readings
 
 
-def divider_timing(data, legs):
+def divider_timing(data, sweep=FULL_SWEEP):
     """Mean delay of DIV_N's fall and of SEL's rise after the falling edge of CLKOUT that precedes the
     ring's own N-th rising edge, over the up leg."""
-    reference = reference_edges(data, SWEEP_STOP_EDGE)
+    reference = reference_edges(data, sweep.stop_edge)
+    legs = sweep.legs()
     time = data["time"]
     rises, falls = (measure.crossings(time, data["clkout"], direction) for direction in ("rise", "fall"))
     own = reference[legs[0]] + measure.ring_leads(rises, reference[legs[0]], T_OUT)
@@ -262,9 +264,10 @@ def divider_timing(data, legs):
     return delays
 
 
-def zero_lead(data, legs):
+def zero_lead(data, sweep=FULL_SWEEP):
     """The lead of zero injected period error over the sweep's up leg."""
-    reference = reference_edges(data, SWEEP_STOP_EDGE)
+    reference = reference_edges(data, sweep.stop_edge)
+    legs = sweep.legs()
     rises = measure.crossings(data["time"], data["clkout"], "rise")
     return measure.zero_error_lead(rises, reference[legs[0]], T_OUT, N)
 
@@ -279,24 +282,25 @@ def sampler_figures(results):
     return measure.largest_magnitude(flips), min(spans), max(spans)
 
 
-def sampler_sweep(corner, band, vctrl, swap, name=None, zeros=None):
-    """One SWAP's sweep: (up flip, down flip, INWIN's low and high ends), each in seconds. With zeros (a dict),
-    the lead at which the injected period error is zero goes into zeros[swap]."""
-    data = sampler_run(corner, band, vctrl, swap, name or f"sampler{swap}")
-    legs = sweep_legs()
+def sampler_sweep(corner, band, vctrl, swap, name=None, zeros=None, sweep=FULL_SWEEP):
+    """One SWAP's sweep: (up flip, down flip, INWIN's low and high ends), each in seconds, INWIN's ends NaN
+    for a sweep that does not read INWIN. With zeros (a dict), the lead at which the injected period error
+    is zero goes into zeros[swap]."""
+    data = sampler_run(corner, band, vctrl, swap, name or f"sampler{swap}", sweep)
     if zeros is not None:
-        zero = zero_lead(data, legs)
+        zero = zero_lead(data, sweep)
         zeros[swap] = zero
         print(f"sampler sweep, SWAP = {swap}: the injected period error is zero at a lead of {zero * 1e12:+.2f} ps",
               flush=True)
     try:
-        divn, sel = divider_timing(data, legs)
+        divn, sel = divider_timing(data, sweep)
         print(f"sampler sweep, SWAP = {swap}: DIV_N falls {divn * 1e12:+.1f} ps and SEL rises {sel * 1e12:+.1f} ps "
               "after the CLKOUT falling edge before the compared edge", flush=True)
     except ValueError as failure:
         print(f"sampler sweep, SWAP = {swap}: divider timing not measured: {failure}", flush=True)
-    (up_errors, up_early, up_inwin), (down_errors, down_early, _) = sampler_readings(data, swap, legs)
-    for leg, errors, early, inwin in (("up", up_errors, up_early, up_inwin), ("down", down_errors, down_early, None)):
+    (up_errors, up_early, up_inwin), (down_errors, down_early, _) = sampler_readings(data, swap, sweep)
+    for leg, errors, early, inwin in (("up", up_errors, up_early, up_inwin if sweep.inwin else None),
+                                      ("down", down_errors, down_early, None)):
         print(f"sampler sweep, SWAP = {swap}, {leg}: " + " ".join(
             f"{error * 1e12:+.1f}:{bit}{'' if inwin is None else inwin[index]}"
             for index, (error, bit) in enumerate(zip(errors, early))), flush=True)
@@ -304,6 +308,10 @@ def sampler_sweep(corner, band, vctrl, swap, name=None, zeros=None):
     down, under = measure.single_change(down_errors, down_early)
     if below != 1 or under != 1:
         raise ValueError(f"EARLY reads late for the fast ring at SWAP = {swap}")
+    if not sweep.inwin:
+        print(f"sampler sweep, SWAP = {swap}: EARLY flips at {up * 1e12:+.1f} ps going up and {down * 1e12:+.1f} ps "
+              "going down", flush=True)
+        return up, down, math.nan, math.nan
     low, high = measure.high_interval(up_errors, up_inwin)
     if not low < up < high:
         raise ValueError(f"EARLY flips at {up * 1e12:+.1f} ps, outside INWIN ({low * 1e12:+.1f} to "
@@ -315,13 +323,13 @@ def sampler_sweep(corner, band, vctrl, swap, name=None, zeros=None):
 
 def logic_flips(results):
     """EARLY's flip as the logic reads it at SWAP = 0 and 1, each the mean of the sweep's up and down flips,
-    from the sweeps' results by SWAP."""
+    from the sweeps' results by SWAP. INWIN's ends, which a flips-only sweep leaves NaN, are not used."""
     if sorted(results) != [0, 1]:
         raise ValueError("the flips need the sweeps at SWAP = 0 and 1")
     flips = {}
     for swap, result in sorted(results.items()):
-        if result is None or len(result) != 4 or not all(math.isfinite(value) for value in result):
-            raise ValueError(f"the sweep at SWAP = {swap} gave no finite reading")
+        if result is None or len(result) != 4 or not all(math.isfinite(value) for value in result[:2]):
+            raise ValueError(f"the sweep at SWAP = {swap} gave no finite flip")
         up, down, _, _ = result
         flips[swap] = (up + down) / 2
     return flips
@@ -354,32 +362,32 @@ def samplers(corner, band, vctrl, zeros=None):
     return results
 
 
-def inject(corner):
-    band = band_search(corner)
-    report("band", band)
-    trials = iter(range(SEARCH_TRIALS + 2))
-    vctrl, period = find_vctrl(lambda level: free_period(corner, band, level, f"free{next(trials)}"), T_OUT)
-    report("vctrl", vctrl)
-    report("free_period_ps", period * 1e12, 6)
-    if abs(period - T_OUT) > PERIOD_TOLERANCE:
-        raise ValueError(f"the free-running period is {period * 1e12:.3f} ps, more than "
-                         f"{PERIOD_TOLERANCE * 1e12:.1f} ps off {T_OUT * 1e12:.1f} ps")
-
+def injection(corner, band, vctrl):
+    """The ring injected by its divider at a band and VCTRL, kicked by KICKS. Prints ring_residual, r of
+    largest magnitude over every kick, the clock's shape, the MUX mismatch and SEL's shift as figures, and
+    returns r of each kick by the kick's size in seconds."""
     data = injected_run(corner, band, vctrl)
     reference = reference_edges(data)
     rises = measure.crossings(data["time"], data["clkout"], "rise")
     falls = measure.crossings(data["time"], data["clkout"], "fall")
-    injected = figure("ring_residual", lambda: ring_residual(reference, rises, falls)) is not None
-    clock_shape(data, reference)
-    if not injected:
+    try:
+        values = kick_residuals(reference, rises, falls)
+    except ValueError as failure:
+        print(f"ring_residual not measured: {failure}", flush=True)
         print("mux_mismatch_ps and sel_shift_ps not measured: the ring did not stay injected", flush=True)
-        return
+        raise
+    report("ring_residual", measure.largest_magnitude(values))
+    try:
+        clock_shape(data, reference)
+    except ValueError as failure:
+        print(f"clkout_swing_mv not measured: {failure}", flush=True)
     figure("mux_mismatch_ps", lambda: mux_mismatch(data, reference, rises) * 1e12)
     figure("sel_shift_ps", lambda: sel_shift(reference, rises, falls) * 1e12)
+    return {size: value for (_, size), value in zip(KICKS, values)}
 
 
-def ring_residual(reference, rises, falls, schedule=KICKS):
-    """The kicks' r of largest magnitude, after checking that no cycle slipped from the settled periods on."""
+def kick_residuals(reference, rises, falls, schedule=KICKS):
+    """r of every kick, after checking that no cycle slipped from the settled periods on."""
     first = SETTLED[0] - 1
     _, errors = measure.period_errors(falls[falls > reference[first]], reference[first:], N, T_OUT / 3)
     print("period errors from reference edge {}: {}".format(
@@ -390,7 +398,7 @@ def ring_residual(reference, rises, falls, schedule=KICKS):
     leads = np.concatenate((np.full(SETTLED[0], math.nan), measure.ring_leads(rises, reference[SETTLED[0]:], T_OUT)))
     print("ring leads from reference edge {}: {}".format(
         SETTLED[0], " ".join(f"{lead * 1e12:+.2f}" for lead in leads[SETTLED[0]:])), flush=True)
-    return measure.largest_magnitude(residuals(leads, reference, schedule))
+    return residuals(leads, reference, schedule)
 
 
 def clock_shape(data, reference):

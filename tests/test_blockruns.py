@@ -532,3 +532,21 @@ def test_model_runs_leave_the_model_unfitted_without_a_sampler_sweep(tmp_path, m
     assert "samplers not measured: the sampler sweep gave no reading at SWAP = 0 and 1" in printed
     for row in blockruns.ROWS:
         assert f"{row} not measured: the model can't be fitted without samplers" in printed
+
+
+# THE MODEL'S r FROM THE KICKED RUN
+
+def test_model_residual_takes_the_larger_of_the_two_10_ps_kicks():
+    by_kick = {5e-12: -0.9, -10e-12: -0.31, 20e-12: -0.7, -20e-12: -0.8, 10e-12: -0.44, -5e-12: -0.95}
+    assert blockruns.model_residual(by_kick) == pytest.approx(-0.44)
+    swapped = {5e-12: -0.9, -10e-12: -0.44, 20e-12: -0.7, -20e-12: -0.8, 10e-12: -0.31, -5e-12: -0.95}
+    assert blockruns.model_residual(swapped) == pytest.approx(-0.44)
+    assert blockruns.model_residual({10e-12: 0.2, -10e-12: -0.1}) == pytest.approx(0.2)
+
+
+def test_model_residual_needs_both_10_ps_kicks():
+    for by_kick in ({10e-12: -0.4}, {5e-12: -0.4, 20e-12: -0.5}, {}):
+        with pytest.raises(ValueError):
+            blockruns.model_residual(by_kick)
+    with pytest.raises(ValueError):
+        blockruns.model_residual({10e-12: math.nan, -10e-12: -0.4})

@@ -125,32 +125,6 @@ def test_side_shape_needs_a_swing_inside_the_data():
         measure.side_shape(time, np.sin(time * 1e10), 2.5, 0.0, 2e-9)
 
 
-# VCTRL SEARCH
-
-def linear_ring(slope=-30 * PS, at_mid=318 * PS):
-    calls = []
-
-    def period_at(vctrl):
-        calls.append(vctrl)
-        return at_mid + slope * (vctrl - 1.3)
-    return period_at, calls
-
-
-def test_vctrl_search_meets_the_target_from_either_side():
-    for at_mid in (318 * PS, 305 * PS):
-        period_at, calls = linear_ring(at_mid=at_mid)
-        vctrl, period = inject.find_vctrl(period_at, T_OUT)
-        assert period == pytest.approx(T_OUT, abs=0.2 * PS)
-        assert vctrl == pytest.approx(1.3 + (T_OUT - at_mid) / (-30 * PS), abs=0.01)
-        assert len(calls) <= 2 + inject.SEARCH_TRIALS
-
-
-def test_vctrl_search_fails_outside_the_fine_range():
-    period_at, _ = linear_ring(at_mid=350 * PS)
-    with pytest.raises(ValueError, match="outside the band"):
-        inject.find_vctrl(period_at, T_OUT)
-
-
 # KICK SCHEDULES
 
 def test_a_short_kick_schedule_leaves_the_other_kicks_at_zero():
@@ -253,12 +227,24 @@ def test_phase_body_moves_the_reference_by_each_jump(tmp_path):
         inject.phase_body(path, [])
 
 
-def test_sweep_legs_cover_the_jumps():
-    up, down = inject.sweep_legs()
-    assert len(up) == len(inject.SWEEP_UP) and len(down) == len(inject.SWEEP_DOWN)
-    assert inject.SWEEP_JUMPS[up[0] - inject.SWEEP_FIRST_EDGE] == inject.SWEEP_UP[0]
-    assert inject.SWEEP_JUMPS[down[-1] - inject.SWEEP_FIRST_EDGE] == inject.SWEEP_DOWN[-1]
-    assert down[-1] == inject.SWEEP_STOP_EDGE - 1
+@pytest.mark.parametrize("sweep", [inject.FULL_SWEEP, inject.FLIPS_SWEEP])
+def test_sweep_legs_cover_the_jumps(sweep):
+    up, down = sweep.legs()
+    jumps = sweep.jumps
+    assert len(up) == len(sweep.up) and len(down) == len(sweep.down)
+    assert jumps[up[0] - inject.SWEEP_FIRST_EDGE] == pytest.approx(sweep.up[0] * PS)
+    assert jumps[up[-1] - inject.SWEEP_FIRST_EDGE] == pytest.approx(sweep.up[-1] * PS)
+    assert jumps[down[0] - inject.SWEEP_FIRST_EDGE] == pytest.approx(sweep.down[0] * PS)
+    assert jumps[down[-1] - inject.SWEEP_FIRST_EDGE] == pytest.approx(sweep.down[-1] * PS)
+    assert down[-1] == sweep.stop_edge - 1
+    # The up leg rises and the down leg falls, each past the other's end.
+    assert np.all(np.diff(sweep.up) > 0) and np.all(np.diff(sweep.down) < 0)
+    assert sweep.up[0] < sweep.down[-1] and sweep.down[0] < sweep.up[-1]
+
+
+def test_flips_sweep_is_shorter_and_reads_no_inwin():
+    assert inject.FLIPS_SWEEP.stop_edge == 39 and inject.FULL_SWEEP.stop_edge == 61
+    assert not inject.FLIPS_SWEEP.inwin and inject.FULL_SWEEP.inwin
 
 
 def test_sampler_figures_take_the_worst_of_both_swaps_in_either_order():

@@ -101,9 +101,16 @@ def test_flips_are_the_mean_of_up_and_down_at_each_swap():
     assert flips[1] == pytest.approx(1.3 * PS)
 
 
+def test_flips_take_a_flips_only_sweep_without_inwin():
+    flips = inject.logic_flips({0: (2.0 * PS, -1.0 * PS, math.nan, math.nan),
+                                1: (-3.0 * PS, -6.0 * PS, math.nan, math.nan)})
+    assert flips == {0: pytest.approx(0.5 * PS), 1: pytest.approx(-4.5 * PS)}
+
+
 def test_missing_or_garbled_sweeps_give_no_flips():
     good = (-4 * PS, -7 * PS, -21 * PS, 14 * PS)
     for results in ({0: good}, {0: good, 1: None}, {0: good, 1: (math.nan, 0.0, 0.0, 0.0)},
+                    {0: good, 1: (0.0, math.inf, math.nan, math.nan)},
                     {0: good, 1: good[:2]}, {0: good, 2: good}):
         with pytest.raises(ValueError):
             inject.logic_flips(results)

@@ -172,8 +172,9 @@ its limit. Only a run whose last line reads `SIGNOFF PASS` is signed off.
 draws `doc/plots/lock_tt_27C.png` from it whatever the rows say. Its last
 lines say whether the loop locked and which rows the sign-off command found
 met and open, and it exits non-zero when the loop did not lock.
-`signoff sim signoff/mdll.toml inject --corner tt_27C` runs the injection
-bench alone. `make lock-plots` draws the lock
+`signoff sim signoff/mdll.toml blocks --corner tt_27C` runs the block
+runs alone: the line sweep, the injected ring and its kicks, the sampler
+sweep and the model. `make lock-plots` draws the lock
 transient of every corner from the last whole sign-off run. `make line` sweeps the line at
 tt_27C and plots its tuning curves, and `make signoff` runs the whole
 sign-off. The block testbenches in `benches/` run from the repository root
