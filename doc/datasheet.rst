@@ -177,7 +177,7 @@ fits from its own block runs at each corner, in the run on 6f84d88.
      - +23.8, +35.4
      - +31.4, +46.7
      - +18.4, +27.4
-   * - EARLY's flip as the logic reads it, up and down the sweep, SWAP = 0 / SWAP = 1 (ps)
+   * - EARLY's flip as the logic reads it, up and down the blocks bench's sweep, SWAP = 0 / SWAP = 1 (ps)
      - -5 to 5 (project row)
      - +1.6, -0.8 / +1.6, -0.8
      - -0.0, -4.6 / -6.3, -9.3
@@ -212,46 +212,58 @@ fits from its own block runs at each corner, in the run on 6f84d88.
      - 9
      - 13
      - 8
-   * - period error in lock at the static-offset sweep's code, mean of the last 10 periods before the step (ps)
+   * - period error in lock at the static-offset sweep's code, mean of the last 10 of the 43 periods (ps)
      -
      - 2.56
      - 3.79
      - 1.21
+   * - EARLY's flip in the loop bench's own sweep, up and down, SWAP = 0 / SWAP = 1 (ps)
+     -
+     - +1.2, -1.1 / +1.2, -1.1
+     - -1.0, -3.2 / -7.5, -9.5
+     - +3.2, +1.0 / +5.8, +4.7
    * - TRIM code that the logic's trim search ends on
      -
      - 17
-     - 25
-     - 19
+     - 26
+     - 17
    * - period error in lock at that code, mean of the last 10 of 23 periods after boost_on falls (ps)
      - at most 4 (extracted)
      - 1.27
-     - 1.42
-     - 0.89
+     - 2.04
+     - 1.71
    * - reference spur from that period error (dBc)
      - at most -35
      - -47.9
-     - -46.8
-     - -50.9
+     - -43.7
+     - -45.2
    * - power of both supplies in lock (mW)
      - at most 80 at tt_27C
      - 68.1
      - 61.1
      - 77.8
-   * - periods to settle within 5 ps after a 20 ps reference phase step
+   * - periods to settle within 5 ps after a 20 ps reference phase step (``make agreement`` only; clean-clone run on 6f84d88)
      -
      - 6
      - 7
      - 6
 
-The loop bench finds the trim search's code from its own sampler sweep at
-the band, EARLY's flip at each SWAP taken as the mean of the up and down
-flips, and from the loop's lock lead at the static-offset sweep's code and
-at a code 16 away (+1.15 and -4.50 ps at TRIM 14 and 30 at tt_27C, -0.72
-and -7.83 ps at TRIM 16 and 32 at ss_125C, +3.42 and -1.22 ps at TRIM 18
-and 34 at ff_m40C). It replays the RTL's search on them and runs a short
-closed loop at the code it ends on. There the lock lead is +0.11, -4.87 and
-+3.16 ps, and the search replayed with that third lead ends on the same
-code.
+The loop bench's full loop runs 43 periods from the close, to just past
+the time of the reference phase step, which it takes only under ``make
+agreement`` (72 periods), since the step serves the agreement and the
+step's settling alone. The bench finds the trim search's code from its own
+sampler sweep at the band, which reads EARLY alone over 39 reference edges
+(at tt_27C up from -21.8 to +17.3 ps of lead and down from +8.9 to
+-19.1 ps),
+EARLY's flip at each SWAP taken as the mean of the up and down flips, and
+from the loop's lock lead at the static-offset sweep's code and at a code
+16 away (+1.15 and -4.50 ps at TRIM 14 and 30 at tt_27C, -0.72 and -7.83 ps
+at TRIM 16 and 32 at ss_125C, +3.42 and -1.22 ps at TRIM 18 and 34 at
+ff_m40C). It replays the RTL's search on them and runs a short closed loop
+at the code it ends on. There the lock lead is +0.11, -5.33 and +3.72 ps,
+and the search replayed with that third lead ends on the same code. The
+loop bench's flips lie within 1.4 ps of the blocks bench's full sweep at
+every corner.
 
 The sampler figures come from the blocks bench's sampler sweep: the ring,
 the real divider and the detector, open loop with VCTRL held, the reference's

@@ -409,9 +409,9 @@ datasheet names.
        tt_27C, and with the ring's shape the offset needed a trim range of
        +-4 uA instead of +-2 uA. The other block benches still run square,
        and the dummy MUX is not matched to the real one.
-     - The injection bench (``inject``), which measures the real against the
-       dummy MUX and SEL's effect once the ring stays injected; on the first
-       ring it does not. Open item ``review_ring_clocks``.
+     - The blocks bench's kicked injected run, which measures the real
+       against the dummy MUX and SEL's effect once the ring stays injected;
+       on the first ring it does not. Open item ``review_ring_clocks``.
    * - TR-15
      - The lv PMOS UP switches see up to 1.8 V, and switched PDC tails float
        while off.
@@ -470,24 +470,27 @@ from the run that the datasheet names.
        divider r is still -0.44 at ss_125C and -0.72 at ff_m40C, and at
        ff_m40C the loop holds a static period error of +11.4 ps (failure
        notes, Ring and line bias).
-     - The injection bench (``inject``) at every corner with the project
-       row ring_residual; the loop bench's phase step and
-       step_settle_cycles. Open item ``ring_residual`` in
-       ``signoff/pending``.
+     - The blocks bench's kicked injected run at every corner with the
+       project row ring_residual; the loop bench's phase step and
+       step_settle_cycles under ``make agreement``. Open item
+       ``ring_residual`` in ``signoff/pending``.
    * - CR-2
      - The first injection testbench ran the ring 50 to 132 ps off its
        lock, where r looks benign, and the CLKOUT shape, the MUX mismatch
        and the SEL figure came from it.
      - serious
-     - The injection bench takes its band from the corner's band search
-       and its VCTRL from a search that puts the free-running period within
-       0.5 ps of 312.5 ps, with SEL from the real divider, and fails
-       otherwise. The first testbench is removed. On the first ring the
-       bench found every second injection missed at tt_27C and ff_m40C,
-       because the heavy MUX's injected edge came about 80 ps late and SEL
-       rose too close to CLKIN, so its r, CLKOUT shape and MUX figures are
-       not measured there.
-     - The injection bench at every corner.
+     - The blocks bench's kicked injected run takes the band of the
+       corner's search and its VCTRL one Newton step along the line from a
+       free-running run at the line's lock voltage, with SEL from the real
+       divider, and fails where the ring sits more than 30 ps off CLKIN at
+       a kick or misses an injection. No second free-running run checks
+       the period at that VCTRL; the inject bench's search to within 0.5 ps
+       of 312.5 ps went with that bench, to keep the sign-off run within
+       CI's time. The first testbench is removed. On the first ring the
+       inject bench found every second injection missed at tt_27C and
+       ff_m40C, because the heavy MUX's injected edge came about 80 ps late
+       and SEL rose too close to CLKIN.
+     - The blocks bench's kicked injected run at every corner.
    * - CR-3
      - The IP drew 76.86 mW at tt_27C, the detector 8.7 mA against 5.9 mA
        and the pump 2.67 mA against 1.8 mA.

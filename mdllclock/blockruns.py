@@ -791,14 +791,17 @@ def model_runs(corner, line, band):
             missing.append(what)
             return None
 
-    # INJECTED RUNS' VCTRL, THEN THE SAMPLER SWEEP BESIDE THE RUNS BELOW
+    # INJECTED RUNS' VCTRL, THEN THE SAMPLER SWEEP AND THE KICKED RUN BESIDE THE RUNS BELOW
+    # The kicked run and the sweep are the longest runs here, so they go side by side with the chain of
+    # detector, pump, pole and wake runs rather than after it.
     vinject = attempt("injected runs' VCTRL", lambda: injection_vctrl(corner, band, vlock, slope))
-    sweep = None
+    sweep = kicked = None
     if vinject is not None:
-        sweeps = ThreadPoolExecutor(max_workers=1)
+        injected = ThreadPoolExecutor(max_workers=2)
         zeros = {}
-        sweep = sweeps.submit(inject.samplers, corner, band, vinject, zeros)
-        sweeps.shutdown(wait=False)
+        sweep = injected.submit(inject.samplers, corner, band, vinject, zeros)
+        kicked = injected.submit(attempt, "injection residual r", lambda: residual(corner, band, vinject))
+        injected.shutdown(wait=False)
     else:
         not_measured(SAMPLER_ROWS, "no VCTRL for the injected runs")
 
@@ -858,7 +861,7 @@ def model_runs(corner, line, band):
     attempt("wake", woken)
 
     # INJECTION RESIDUAL
-    r = attempt("injection residual r", lambda: residual(corner, band, vinject)) if vinject is not None else None
+    r = kicked.result() if kicked is not None else None
     if r is not None:
         scalars["r"] = r
         print(f"injection residual r is {r:+.3f} at band {band}, from the 10 ps kicks", flush=True)

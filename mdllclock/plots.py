@@ -52,9 +52,9 @@ def plot_lock(waves_path, png_path, n, lag, out="out", clkin="clkin", vctrl="vct
         upper.plot(times[~finite] * 1e9, np.full(np.count_nonzero(~finite), top), "x", color="tab:red",
                    label="not N cycles")
         upper.legend(loc="lower right", fontsize="small")
-    # The sign-off run's full loop ends just past the step's time and holds no step, so the line marks the
-    # step only where the data go on after it (the loop bench under make agreement).
-    if step is not None and len(times) and times[-1] > step:
+    # The sign-off run's full loop ends one period past the step's time and holds no step, so the line
+    # marks the step only where two or more periods follow it (the loop bench under make agreement).
+    if step is not None and np.count_nonzero(times > step) >= 2:
         upper.axvline(step * 1e9, color="0.5", lw=0.8, ls="--")
     upper.set_ylabel("period error (ps)")
     upper.grid(True, lw=0.3)

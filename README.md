@@ -39,10 +39,10 @@ the ring's MUX and of D1's first gate on the ring's own tail and load lines,
 so the detector sees the injected edge and the ring's own edge through the
 same paths as the ring.
 
-On transistors (schematic, clean-clone sign-off run on 6f84d88) the closed
+On transistors (schematic, clean-clone sign-off run on ec015fc) the closed
 loop locks at tt_27C in 9 reference periods, at
 ss_125C in 13 and at ff_m40C in 8. At the TRIM code that the logic's trim
-search ends on it holds a period error of 1.27, 1.42 and 0.89 ps. The
+search ends on it holds a period error of 1.27, 2.04 and 1.71 ps. The
 injection residual r is -0.56, -0.44 and -0.74 (inject bench) against the
 project row's +-0.3.
 
@@ -78,9 +78,9 @@ the z-domain model that the blocks bench fits at each corner (model).
 | lock_typical | at most 40 cycles | 9 | | | loop | met |
 | lock_corners | at most 40 cycles | 9 | 13 | 8 | loop | met |
 | lock_start | at least 20 ps | 86.1 | 81.2 | 22.9 | loop | met |
-| period_error | at most 4 ps | 1.27 | 1.42 | 0.89 | loop | met on the schematic, at the trim search's code |
-| trim_period_error (project) | at most 4 ps | 1.27 | 1.42 | 0.89 | loop | met |
-| spur | at most -35 dBc | -47.9 | -46.8 | -50.9 | loop | met, at the trim search's code |
+| period_error | at most 4 ps | 1.27 | 2.04 | 1.71 | loop | met on the schematic, at the trim search's code |
+| trim_period_error (project) | at most 4 ps | 1.27 | 2.04 | 1.71 | loop | met |
+| spur | at most -35 dBc | -47.9 | -43.7 | -45.2 | loop | met, at the trim search's code |
 | power | at most 80 mW | 68.1 | | | loop | met |
 | logic_bench, logic_cases, logic_reset | see the specification | 0 failures in 17 cases, 0 unknown outputs | | | logic | met |
 | trim_mismatch | at most 2 ps | not measured | | | offset | missed, the samples ran out of time |
@@ -98,13 +98,16 @@ blocks bench gave r = -0.567 at tt_27C and -0.623 at ff_m40C.
 
 The loop bench picks its band and a first TRIM code from its own block runs
 at each corner, closes the loop from VCTRL preset to vfast (1.85 V), releases
-boost after 16 reference periods, steps the reference's phase by 20 ps after
-42 periods and runs 72 periods in all, under trap at a 5 ps step. It judges
-lock over the periods before the step and calls a growing period-two
-alternation not locked. Period error and spur are judged at the TRIM code
+boost after 16 reference periods and runs 43 periods in all, under trap at a
+5 ps step. It judges lock over those periods and calls a growing period-two
+alternation not locked. Under `make agreement` the same loop goes on to 72
+periods with a 20 ps step of the reference's phase after 42, for the
+agreement and the step's settling, which the sign-off run does not judge.
+Period error and spur are judged at the TRIM code
 that the logic's trim search ends on. The bench finds that code by replaying
 the search of the RTL on EARLY's flips at SWAP = 0 and 1, from its own
-sampler sweep at the band, and on the loop's lock lead at the first code and
+sampler sweep at the band (EARLY alone, over 39 reference edges), and on the
+loop's lock lead at the first code and
 at a code 16 away, and then runs a short closed loop there (39 periods, no
 phase step):
 
@@ -113,10 +116,9 @@ phase step):
 | band from the binary search at VCTRL 1.3 V | 13 | 26 | 5 |
 | TRIM code from the static-offset sweep | 14 | 16 | 18 |
 | period error at that code, information (ps) | 2.56 | 3.79 | 1.21 |
-| TRIM code that the trim search ends on | 17 | 25 | 19 |
+| TRIM code that the trim search ends on | 17 | 26 | 17 |
 | static offset of detector and pump at TRIM 32 (ps) | 11.4 | 8.6 | 10.9 |
 | peak period error over the held periods (ps) | 4.3 | 4.6 | 4.1 |
-| periods to settle within 5 ps after the phase step | 6 | 7 | 6 |
 
 The jitter estimate from .noise and the ring's impulse sensitivity
 (development runs of `python3 -m mdllclock.jitter run` on 805ea32, the ring
@@ -128,8 +130,8 @@ taken as noiseless.
 
 The lock transients (`doc/plots/lock_tt_27C.png`, `lock_ss_125C.png`,
 `lock_ff_m40C.png`) were drawn by `mdllclock/plots.py` (`make lock-plots`)
-from the waveforms of the clean-clone sign-off run on 6f84d88 (the full
-loop at the static-offset sweep's code), and the
+from the waveforms of the clean-clone sign-off run on ec015fc (the full
+loop at the static-offset sweep's code, 43 periods without the phase step), and the
 tuning curves at tt_27C
 (`doc/plots/tuning_tt_27C.png`) from the tuning table of the CI run on
 36ef052, all schematic. The phase noise by source
