@@ -108,11 +108,11 @@ Measured figures
 All figures are from the schematic (``circuits/`` with the kit's junction
 areas and estimated wire loads). The loop, injection and sampler figures
 come from the ``signoff run signoff/mdll.toml`` that ``.ci/run`` made on a
-clean clone of commit 6f84d88 (empty HOME). The line and driver figures
+clean clone of commit ec015fc (empty HOME). The line and driver figures
 come from the clean-clone run on 36ef052, and the ring, line bias and driver
 have not changed since. None comes from an extracted layout. The model
 figures after that table come from the z-domain model that the blocks bench
-fits from its own block runs at each corner, in the run on 6f84d88.
+fits from its own block runs at each corner, in the run on ec015fc.
 
 .. list-table::
    :header-rows: 1
@@ -157,21 +157,26 @@ fits from its own block runs at each corner, in the run on 6f84d88.
      - 18.1
      - 22.3
      - 14.8
-   * - injection residual r (ring and divider open loop, free period within 0.5 ps of 312.5 ps)
+   * - injection residual r, largest over six kicks of 5, 10 and 20 ps each way (ring and divider open loop)
      - -0.3 to 0.3 (project row)
-     - -0.56
-     - -0.44
-     - -0.74
-   * - free-running period in the injection bench (ps), VCTRL
-     - within 0.5 of 312.5
-     - 312.40, 1.499 V
-     - 312.35, 1.500 V
-     - 312.36, 1.668 V
-   * - CLKOUT swing per side in the injection bench (mV)
+     - -0.566
+     - -0.442
+     - -0.737
+   * - r of the 10 ps kicks, the larger magnitude, as the model takes it
+     -
+     - -0.537
+     - -0.384
+     - -0.737
+   * - free-running period at the line's lock voltage in the injection deck (ps, VCTRL); VCTRL of the kicked run one Newton step on
+     -
+     - 313.62 (1.4646 V); 1.4974 V
+     - 316.17 (1.3865 V); 1.5000 V
+     - 312.06 (1.6759 V); 1.6634 V
+   * - CLKOUT swing per side in the kicked run (mV)
      - near 300
-     - 275
-     - 284
-     - 282
+     - 274.7
+     - 283.9
+     - 282.1
    * - DIV_N's fall and SEL's rise after CLKOUT's N-th falling edge (ps)
      -
      - +23.8, +35.4
@@ -275,7 +280,7 @@ ff_m40C, and the part that reverses with SWAP (up to 2.7 ps at ss_125C) is
 the samplers' own offset, which the trim search's mean takes out.
 
 Model figures, from the model that the blocks bench fits at each corner
-(the run on 6f84d88, and the loop bench under ``make agreement`` on 50ddb30
+(the run on ec015fc, and the loop bench under ``make agreement`` on 50ddb30
 for the agreement):
 
 .. list-table::
@@ -288,23 +293,23 @@ for the agreement):
      - ff_m40C
    * - integrated jitter, 10 kHz to 200 MHz at 3.2 GHz, noiseless reference (ps)
      - at most 6 (stretch 4.5)
-     - 3.87
-     - not fitted
-     - 4.35
+     - 3.77
+     - 2.61
+     - 5.19
    * - closed-loop bandwidth at VCTRL 0.8 V / 1.8 V in the band of the search (MHz)
      - 6 to 15
-     - 7.15 / 5.46
-     - not fitted
-     - 6.72 / 6.13
+     - 7.31 / 5.58
+     - 7.00 / 5.89
+     - 6.23 / 5.69
    * - relock after 10 us of standby (reference periods)
      - at most 20
      - 28
-     - not fitted
-     - 17
+     - 34
+     - 18
    * - cold lock, RTL driving the model, N = 8 / N = 6 (us)
      - at most 3
      - 2.17 / 2.17
-     - not fitted
+     - 2.17 / 2.17
      - 2.17 / 2.17
    * - agreement after a 20 ps reference phase step (%)
      - at most 20
@@ -313,15 +318,14 @@ for the agreement):
      - not run
 
 The model's samplers count from the lead at which the injected period error
-is zero, which the same sweeps give. The model is not fitted at ss_125C in
-the run on 6f84d88, because the blocks bench's injected run for r swung by
-about 10 ps from period to period before its kicks and its kick moved the
-lead by only 1.85 ps, so r was not had (open item ``cold_lock``).
+is zero, which the same sweeps give, and its r is that of the kicked run's
+two 10 ps kicks (-0.537, -0.384 and -0.737).
 
 The trim sweep and the release deck clock the detector with CLKOUT shaped as
 the ring of light gates gives it (8, 16 and 5 mV high and 283, 300 and 288 mV
 low under VCC, with 57, 60 and 56 ps edges at tt_27C, ss_125C and ff_m40C,
-from development runs of the injection bench). The sweep measures the skew
+from development runs of the inject bench, since replaced by the blocks
+bench's kicked run). The sweep measures the skew
 of the dummy MUX's two outputs in the same run and takes it off the offset.
 
 Block figures from the block testbenches (schematic, development runs of
@@ -593,14 +597,12 @@ Run times
 ---------
 
 The CPU times below are those that each ngspice run printed in the
-clean-clone ``.ci/run`` of 6030303, where the sign-off run holds every
-bench corner side by side on the 8-core machine, so they are not
-idle-machine figures. That run ended SIGNOFF OPEN after 1863 s of wall
-time (1806 s in the specification's benches). The loop bench runs at
-normal priority and every other bench at nice 10, because the loop at
-ff_m40C was the run's longest path. The blocks bench runs its line sweep
-in three decks side by side, and then its standby, model and jitter runs
-side by side.
+clean-clone ``.ci/run`` of ec015fc, where the sign-off run holds every
+bench corner side by side on the 8-core machine (load 13 to 23), so they
+are not idle-machine figures. The loop bench runs at normal priority and
+every other bench at nice 10, because the loop bench is the run's longest
+chain of runs. In all the benches printed about 47,000 s of ngspice CPU,
+so the run can't end much before 47,000 / 8 = 5,900 s.
 
 .. list-table::
    :header-rows: 1
@@ -610,94 +612,85 @@ side by side.
      - ss_125C (s)
      - ff_m40C (s)
    * - blocks: line sweep in three decks with their reruns, gain sweep
-     - 169, 165, 169; 21
-     - 154, 156, 155; 18
-     - 210, 194, 216, three reruns 66; 25
+     - 405, 402, 413; 45
+     - 376, 378, 381; 47
+     - 473, 516, 510, three reruns 166; 54
    * - blocks: standby run
-     - 214
-     - 208
-     - 216
-   * - blocks: model runs (detector, pump, pole, wake, free and injected runs)
-     - 583
-     - 555
-     - 662
-   * - blocks: jitter runs (tune, kicks, ring and pump ``.noise``)
-     - 238
-     - 220
-     - 286
-   * - release
-     - 22
-     - 21
-     - 24
-   * - startup, both ramps
-     - 52
-     - 60, both cases rerun under Gear
-     - 23
-   * - inject: search, three free runs, injected run of 26 periods with six kicks
-     - 500
-     - 474
-     - 623
-   * - loop: trim sweep, two codes side by side
-     - 118 and 120
-     - 113 and 115
-     - 129 and 130
-   * - loop: closed loop, 72 periods
-     - 867
-     - 791
-     - 1167
-   * - loop: whole bench, wall time
-     - 1015
+     - 478
+     - 457
+     - 505
+   * - blocks: free-running run (with its rerun from 25 ps steps at tt_27C)
+     - 134 + 188
+     - 124
+     - 147
+   * - blocks: detector, pump, pole and wake runs
+     - 855, 54, 8, 72
+     - 765, 48, 6, 61
+     - 1004, 68, 7, 66
+   * - blocks: sampler sweeps, 61 reference edges, SWAP = 0 and 1
+     - 1151, 1161
+     - 1054, 1063
+     - 1457, 1448
+   * - blocks: kicked injected run, 26 reference edges, six kicks
+     - 701
+     - 759
      - 933
-     - 1332
+   * - blocks: jitter runs (tune, kicks, ring and pump ``.noise``)
+     - 565
+     - 525
+     - 694
+   * - loop: band search, line points, free-running run (with its rerun from 25 ps steps at tt_27C)
+     - 69, 101, 127 + 184
+     - 70, 95, 133
+     - 84, 116, 150
+   * - loop: static-offset sweep, two codes side by side
+     - 347, 347
+     - 328, 314
+     - 384, 380
+   * - loop: sampler sweeps for the trim search, 39 reference edges, SWAP = 0 and 1
+     - 809, 808
+     - 718, 718
+     - 1045, 1031
+   * - loop: full loop, 43 periods; short loops at the second code and at the search's code, 39 periods
+     - 1380; 1293, 1249
+     - 1250; 1192, 1145
+     - 1859; 1743, 1715
+   * - loop: whole bench, CPU and wall time
+     - 6715, 3643
+     - 5964, 3399
+     - 8508, 4639
    * - offset: one mismatch sample, ten samples at tt_27C
-     - 143 to 161
+     - 376 to 392 (eight samples that ended)
      -
      -
 
-In the clean-clone run on 6f84d88 the loop bench, which now runs its own
-sampler sweep and two short closed loops beside the static-offset sweep and
-the full loop, took 8430, 7326 and 10809 s of ngspice CPU and 4811, 4403 and
-5929 s of wall time at tt_27C, ss_125C and ff_m40C, with every other bench
-corner beside it on the 8 cores (load 15 to 21). Per run, at tt_27C,
-ss_125C and ff_m40C: the full loop 2291, 1958 and 3076 s, the short loop at
-the second code 1338, 1195 and 1916 s, the short loop at the trim search's
-code 1314, 1286 and 1574 s, and its own sampler sweeps about 1238, 1046 and
-1643 s each. In the blocks bench of the same run the sampler sweeps took
-about 1105, 1053 and 1450 s each, the detector run 806, 760 and 959 s and
-the residual's injected run 367, 376 and 421 s. The loop bench's sampler
-sweep repeats the blocks bench's at the same band, because the two benches
-run side by side and share no files. No idle-machine figure was taken, so the
-bench's 360 minutes and the blocks bench's 200 minutes stand on these loaded
-figures.
+The blocks bench's kicked run ran after its detector, pump, pole and wake
+runs in that run, so at ff_m40C, whose line sweep waited longest on the
+loop bench, it ended the sign-off run at about 7,000 s. On 96f0e11 the
+kicked run goes beside the sampler sweep and that chain.
 
-The clean-clone run on ffcc579, with the sampler sweeps in the blocks
-bench, took 68.5 minutes of wall time (4034 s in the specification's
-benches) and ended SIGNOFF FAIL on lock_start at ff_m40C and on a test
-fault whose release deck stopped at its start. Its ngspice CPU, with every
-bench corner beside it: the sampler sweeps 990 and 1018 s at tt_27C, 931
-and 936 s at ss_125C and 1265 and 1273 s at ff_m40C, the detector run 715,
-668 and 805 s, the residual's injected run 327, 337 and 358 s, and the
-loop bench 2343, 2244 and 3172 s (2103, 2014 and 2906 s of wall time).
-The offset bench's samples ran out of their 3 times 12 minutes there, and
-the third run of sample 1 took 95 s alone.
+In the clean-clone run on 6f84d88, before the loop bench's sweep read
+EARLY alone and its full loop stopped at the step's time, and with the
+inject bench beside the rest, the benches printed about 54,000 s of CPU
+and the sign-off run took 7450 s, over CI's 7200 s (failure notes).
 
-The same run on 17dca9d, before the blocks bench went side by side, took
-3268 s of wall time, and the CPU of every run came out 1.4 to 1.6 times
-these figures, because development runs shared the machine with it (blocks 2171, 2076
-and 2694 s, loop 1732, 1584 and 2320 s, offset 188 to 264 s a sample).
-The figures of every row were the same to the printed digit in both runs.
 The loop bench with the agreement's own block runs (``make agreement``)
 took 3639 s of ngspice CPU and 36.2 minutes of wall time at tt_27C on
 e4978ba, and 3738 s and 37.2 minutes at ss_125C on 50ddb30, beside other
-work. The jitter estimate outside the sign-off run (``make jitter``) took 412,
-379 and 497 s at the three corners with the hand loop (development runs on
+work; it now also runs the 72-period full loop with the phase step. The
+jitter estimate outside the sign-off run (``make jitter``) took 412, 379
+and 497 s at the three corners with the hand loop (development runs on
 f3fe809, beside other work).
 
-Each bench's ``minutes`` in ``signoff/mdll.toml`` is at least twice its
-longest corner seen so far (blocks 120, release 5, inject 45, loop 120,
-startup 8, offset 30 a sample, logic 5). The loop bench at ff_m40C took
-1332 s of wall time, within the 25 minutes a corner asked for, but 2133 s
-in the run on 17dca9d (open item ``loop_time``).
+No idle-machine figure was taken. Each bench's ``minutes`` in
+``signoff/mdll.toml`` is at least twice the longest CPU that one corner of
+it printed in these loaded runs: blocks 300 (8,100 s at ff_m40C), loop
+360 (8,508 s at ff_m40C, 10,809 s on 6f84d88), offset 30 a sample,
+release 15, startup 15 and logic 5 (open item ``loop_time``). Release and
+startup had 5 and 8 minutes in the run on ec015fc, whose test fault
+``dn2_shift_sink`` then failed: its release runs had not ended after
+5 minutes at tt_27C while the run on 96f0e11 was started beside it on the
+same machine.
 
 Outside the sign-off run: the pdc testbench's window sweep took 734 to
 808 s of CPU a corner and its quick cases 260 to 319 s, the pump
@@ -714,9 +707,8 @@ Not measured yet
 
 The drawn ring core and the logic's flow script are not built. The
 blocks bench fits the model at every corner and prints bandwidth, relock,
-cold lock and jitter from it (model notes), but bandwidth and relock are
-missed at tt_27C, and at ss_125C the model is not fitted in the run on
-6f84d88, because r was not had there. The agreement row has a figure at ss_125C
+cold lock and jitter from it (model notes), but bandwidth is missed at
+every corner at VCTRL 1.8 V and relock at tt_27C and ss_125C. The agreement row has a figure at ss_125C
 alone, 27.85 % against 20 % (The z-domain loop model, The agreement
 figure), and the trimmed offset with mismatch has none. Each stands in
 ``signoff/pending``. The supply current of each block in lock is not

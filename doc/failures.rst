@@ -968,7 +968,9 @@ Benches and simulation
   value there. The inject bench's own deck gave r = -0.44 in the same run.
   The blocks bench's injected run now holds the inject bench's six kicks,
   the first at reference edge 8, and the model takes r from its two 10 ps
-  kicks at edges 11 and 20; the inject bench is gone.
+  kicks at edges 11 and 20; the inject bench is gone. In the clean-clone
+  run on ec015fc that r was -0.384 at ss_125C and the model was fitted
+  there (cold lock 2.17 us at N = 8 and N = 6).
 - The clean-clone ``.ci/run`` on 6f84d88 took about 7450 s in the sign-off
   run alone, and CI did not finish within its 7200 s. The benches' ngspice
   CPU came to about 54,000 s on the 8 cores, so the run could not end
@@ -981,4 +983,9 @@ Benches and simulation
   run beside the blocks bench's own kicked run. The loop bench now sweeps
   the flips alone over 39 edges, its full loop stops at the step's time
   outside ``make agreement``, and the blocks bench's kicked run carries
-  the inject bench's figures.
+  the inject bench's figures. The clean-clone run on ec015fc then printed
+  about 47,000 s of CPU, but its blocks bench at ff_m40C ran the longer
+  kicked run after its detector, pump, pole and wake runs, and that chain,
+  which began late because the loop bench runs at higher priority, ended
+  the sign-off run at about 7,000 s. The kicked run now goes beside that
+  chain and the sampler sweep.

@@ -43,8 +43,8 @@ On transistors (schematic, clean-clone sign-off run on ec015fc) the closed
 loop locks at tt_27C in 9 reference periods, at
 ss_125C in 13 and at ff_m40C in 8. At the TRIM code that the logic's trim
 search ends on it holds a period error of 1.27, 2.04 and 1.71 ps. The
-injection residual r is -0.56, -0.44 and -0.74 (inject bench) against the
-project row's +-0.3.
+injection residual r is -0.57, -0.44 and -0.74 (the blocks bench's kicked
+run) against the project row's +-0.3.
 
 The detector's samplers give EARLY and INWIN to the logic once a reference
 period. The divider's DIV_N falls 18 to 32 ps after the N-th falling edge of
@@ -58,7 +58,7 @@ offset, which reverses with SWAP. The flip itself reaches -9.3 ps at
 ss_125C with SWAP = 1.
 
 Every figure below comes from the `signoff run` that `.ci/run` made on a
-clean clone of commit 6f84d88, on the schematic at the corners of the
+clean clone of commit ec015fc, on the schematic at the corners of the
 specification, except the agreement figure, which comes from the loop
 bench under `make agreement` at ss_125C on 50ddb30. Nothing is drawn or
 extracted yet. The bandwidth, relock, cold lock and jitter rows come from
@@ -74,7 +74,7 @@ the z-domain model that the blocks bench fits at each corner (model).
 | sampler_flip (project) | -5 to 5 ps | 1.64 | -9.25 | 5.01 | blocks | missed at ss_125C and ff_m40C |
 | inwin_inner (project) | at least 10 ps | 12.37 | 20.69 | 8.61 | blocks | missed at ff_m40C |
 | inwin_outer (project) | at most 40 ps | 19.91 | 30.98 | 12.63 | blocks | met |
-| ring_residual (project) | -0.3 to 0.3 | -0.56 | -0.44 | -0.74 | inject | missed |
+| ring_residual (project) | -0.3 to 0.3 | -0.57 | -0.44 | -0.74 | blocks | missed |
 | lock_typical | at most 40 cycles | 9 | | | loop | met |
 | lock_corners | at most 40 cycles | 9 | 13 | 8 | loop | met |
 | lock_start | at least 20 ps | 86.1 | 81.2 | 22.9 | loop | met |
@@ -83,18 +83,16 @@ the z-domain model that the blocks bench fits at each corner (model).
 | spur | at most -35 dBc | -47.9 | -43.7 | -45.2 | loop | met, at the trim search's code |
 | power | at most 80 mW | 68.1 | | | loop | met |
 | logic_bench, logic_cases, logic_reset | see the specification | 0 failures in 17 cases, 0 unknown outputs | | | logic | met |
-| trim_mismatch | at most 2 ps | not measured | | | offset | missed, the samples ran out of time |
-| bandwidth | 6 to 15 MHz at both ends of the fine range | 7.15, 5.46 | not fitted | 6.72, 6.13 | blocks (model) | missed at tt_27C, not measured at ss_125C |
-| relock | at most 20 cycles | 28 | not fitted | 17 | blocks (model) | missed at tt_27C, not measured at ss_125C |
-| cold_lock, cold_lock_2g4 | at most 3 us | 2.17, 2.17 | not fitted | 2.17, 2.17 | blocks (model) | met at tt_27C and ff_m40C, not measured at ss_125C |
-| jitter | at most 6 ps (stretch 4.5) | 3.87 | not fitted | 4.35 | blocks (model) | met at tt_27C and ff_m40C, not measured at ss_125C |
+| trim_mismatch | at most 2 ps | not measured | | | offset | missed: one of ten samples gave 1.30 ps, seven read EARLY not flipping in the bench's window or railed, two ran out of time |
+| bandwidth | 6 to 15 MHz at both ends of the fine range | 7.31, 5.58 | 7.00, 5.89 | 6.23, 5.69 | blocks (model) | missed at every corner at 1.8 V |
+| relock | at most 20 cycles | 28 | 34 | 18 | blocks (model) | missed at tt_27C and ss_125C |
+| cold_lock, cold_lock_2g4 | at most 3 us | 2.17, 2.17 | 2.17, 2.17 | 2.17, 2.17 | blocks (model) | met |
+| jitter | at most 6 ps (stretch 4.5) | 3.77 | 2.61 | 5.19 | blocks (model) | met; the stretch is missed at ff_m40C |
 | agreement | at most 20 % | not measured | 27.85 | not run | make agreement (model and schematic) | missed, outside the sign-off run |
 | route_violations, setup and hold slack | see the specification | no figure | | | flow | not built |
 
-The model is not fitted at ss_125C in that run, because the blocks bench's
-injected run for r swung by about 10 ps from period to period before its
-kicks, so the kick moved the lead by only 1.85 ps and r was not had. The
-blocks bench gave r = -0.567 at tt_27C and -0.623 at ff_m40C.
+The model takes r from the kicked run's two 10 ps kicks: -0.537, -0.384 and
+-0.737 at tt_27C, ss_125C and ff_m40C.
 
 The loop bench picks its band and a first TRIM code from its own block runs
 at each corner, closes the loop from VCTRL preset to vfast (1.85 V), releases
@@ -170,7 +168,8 @@ its limit. Only a run whose last line reads `SIGNOFF PASS` is signed off.
     make loop     # closed loop at tt_27C on transistors, and its lock plot
     make test     # the measurement code's tests
 
-`make loop` runs the loop bench at tt_27C (about 33 minutes of CPU) and
+`make loop` runs the loop bench at tt_27C (about 112 minutes of CPU in the
+clean-clone run on ec015fc, about an hour of wall time on 8 cores) and
 draws `doc/plots/lock_tt_27C.png` from it whatever the rows say. Its last
 lines say whether the loop locked and which rows the sign-off command found
 met and open, and it exits non-zero when the loop did not lock.
@@ -196,11 +195,9 @@ first on the command line). Some testbenches have their own runner:
 
 CI runs `.ci/run`, which installs what it uses,
 runs `make test`, runs `signoff run` on every configuration in `signoff/` and
-prints the open items. On a clean clone of 6f84d88 its loop bench alone
-took up to 5929 s of wall time on the 8-core machine (ff_m40C), so the run
-takes about two hours. The agreement figure's
-own block runs would push it past an hour, so they run under `make
-agreement` alone.
+prints the open items. Its benches print about 47,000 s of ngspice CPU, so on
+the 8-core machine the run takes at least about 100 minutes. The agreement figure's own block runs
+and the loop's phase step run under `make agreement` alone.
 
 ## Layout of the repository
 
