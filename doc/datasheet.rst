@@ -599,9 +599,11 @@ Run times
 The CPU times below are those that each ngspice run printed in the
 clean-clone ``.ci/run`` of ec015fc, where the sign-off run holds every
 bench corner side by side on the 8-core machine (load 13 to 23), so they
-are not idle-machine figures. The loop bench runs at normal priority and
+are not idle-machine figures. The loop bench ran at normal priority and
 every other bench at nice 10, because the loop bench is the run's longest
-chain of runs. In all the benches printed about 47,000 s of ngspice CPU,
+chain of runs. The blocks bench now runs at nice 5, because at nice 10 its
+model runs, which follow its line sweep, waited on the loop bench and ended
+the run; that setting has not been through a whole sign-off run yet. In all the benches printed about 47,000 s of ngspice CPU,
 so the run can't end much before 47,000 / 8 = 5,900 s.
 
 .. list-table::

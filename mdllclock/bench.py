@@ -54,6 +54,9 @@ SHORT_STOP = CLOSE + SHORT_CYCLES * T_REF
 SECOND_STEP = 16
 LINE_PARTS = 3
 BACKGROUND_NICE = 10
+# The blocks bench's model runs start only after its line sweep, and at nice 10 they ended the clean-clone
+# sign-off runs on ec015fc and 96f0e11 long after the loop bench, so the blocks bench yields less.
+BLOCKS_NICE = 5
 
 
 def bits(code, width):
@@ -743,7 +746,7 @@ def main(argv):
     corner = Corner.from_environment()
     # The loop bench at ff_m40C is the sign-off run's longest path, so every other bench yields to it.
     if argv[1] != "loop":
-        os.nice(BACKGROUND_NICE)
+        os.nice(BLOCKS_NICE if argv[1] == "blocks" else BACKGROUND_NICE)
     try:
         benches[argv[1]](corner)
     except (SimulationError, ValueError, OSError) as failure:
