@@ -669,7 +669,10 @@ so the run can't end much before 47,000 / 8 = 5,900 s.
 The blocks bench's kicked run ran after its detector, pump, pole and wake
 runs in that run, so at ff_m40C, whose line sweep waited longest on the
 loop bench, it ended the sign-off run at about 7,000 s. On 96f0e11 the
-kicked run goes beside the sampler sweep and that chain.
+kicked run goes beside the sampler sweep and that chain, and the
+clean-clone ``.ci/run`` of 96f0e11 ended SIGNOFF OPEN after 6513 s in all
+(6382 s in the specification's benches), its first 20 minutes beside the
+end of the run on ec015fc.
 
 In the clean-clone run on 6f84d88, before the loop bench's sweep read
 EARLY alone and its full loop stopped at the step's time, and with the

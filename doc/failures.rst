@@ -990,6 +990,6 @@ Benches and simulation
   the sign-off run at about 7,000 s. The kicked run now goes beside that
   chain and the sampler sweep. In the clean-clone run on 96f0e11 the
   blocks bench's model runs still began about an hour in, behind the loop
-  bench, and at ff_m40C they ended the run about 25 minutes after the
-  loop bench, so the blocks bench now runs at nice 5 instead of 10. That
+  bench, and at ff_m40C they ended the run (6513 s in all) about 25
+  minutes after the loop bench, so the blocks bench now runs at nice 5 instead of 10. That
   setting has not been through a whole sign-off run.

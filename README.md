@@ -196,7 +196,8 @@ first on the command line). Some testbenches have their own runner:
 CI runs `.ci/run`, which installs what it uses,
 runs `make test`, runs `signoff run` on every configuration in `signoff/` and
 prints the open items. Its benches print about 47,000 s of ngspice CPU, so on
-the 8-core machine the run takes at least about 100 minutes. The agreement figure's own block runs
+the 8-core machine the run takes at least about 100 minutes; the clean-clone
+run on 96f0e11 ended SIGNOFF OPEN after 6513 s. The agreement figure's own block runs
 and the loop's phase step run under `make agreement` alone.
 
 ## Layout of the repository
