@@ -157,9 +157,9 @@ class Sweep:
     def stop_edge(self):
         return SWEEP_FIRST_EDGE + len(self.jumps)
 
-    def legs(self, first=SWEEP_FIRST_EDGE):
+    def legs(self):
         """The reference edges of the up and down legs."""
-        up = first + len(self.lead) + np.arange(len(self.up))
+        up = SWEEP_FIRST_EDGE + len(self.lead) + np.arange(len(self.up))
         down = up[-1] + 1 + len(self.turn) + np.arange(len(self.down))
         return up, down
 
@@ -180,11 +180,6 @@ FLIPS_SWEEP = Sweep(lead=(-20.0, -30.0),
                     turn=(20.0,),
                     down=(14, 10, 7, 4, 2, 0, -2, -4, -6, -8, -10.5, -13, -16, -20, -25),
                     inwin=False)
-
-
-def sweep_legs(sweep=FULL_SWEEP):
-    """The reference edges of the sweep's up and down legs."""
-    return sweep.legs()
 
 
 def phase_body(path, jumps, first=SWEEP_FIRST_EDGE, ramp=20e-12):
